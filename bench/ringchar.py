@@ -1,0 +1,230 @@
+"""Ring oscillator characterisation: tuning curves f[band][vctrl] from transient runs of cells/ring.
+
+Imported by bench/ring_bench.py (the `ring` bench) and bench/loop_bench.py (the band choice).
+
+Each band is one plain `ngspice -b` deck (one thread, trap integration). Inside a deck the control
+voltages run from the highest down; every run starts from the stopped ring (EN low in the operating
+point, EN rising at 0.2 ns), skips the first SKIP rising edges of CKR (start-up) and averages
+NPER periods: f = NPER / (t[SKIP+NPER] - t[SKIP]). The time step is at most a 50th of a period
+(the first run of a deck from a generous guess, each later run from the period just measured).
+Every measure has its own name, so a failed one can never leave a stale value: a frequency
+that cannot be measured raises MeasureError. Nothing is cached or shared between runs.
+"""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+SKIP = 3          # rising edges left out for the start-up
+NPER = 8          # periods averaged
+IBN_RING = 20e-6  # bias current the bias block sources into IBN_RING
+C_LOAD = 20e-15   # fbdiv + outdiv inputs on CKR
+T_EN = 0.2e-9     # EN rises here
+
+
+class MeasureError(RuntimeError):
+    """A ngspice run failed or a figure could not be measured."""
+
+
+def _log(*a):
+    print(*a, file=sys.stderr, flush=True)
+
+
+def f_guess(band):
+    """Generous frequency guess for the first run of a band deck (Hz): above any corner's."""
+    return 2.4e9 / 1.09 ** band
+
+
+def band_deck(header, netlist, band, vctrl_desc, vdd, power=True):
+    """Text of one deck: all control voltages of one band, highest first."""
+    bits = [(band >> k) & 1 for k in range(4)]
+    vh = vdd / 2
+    lines = [
+        f"* ring tuning curve, band {band}",
+        f".include {header}",
+        f".include {netlist}",
+        "VDD VDD 0 {vdd}",
+        f"IBN VDD IBN_RING {IBN_RING:g}",
+        f"VC VCTRL 0 {vctrl_desc[0]:.6g}",
+    ]
+    for k, b in enumerate(bits):
+        lines.append(f"VB{k} BAND{k} 0 {b * vdd:.6g}")
+    lines += [
+        f"VEN EN 0 PWL(0 0 {T_EN:.4g} 0 {T_EN + 50e-12:.4g} {vdd:.6g})",
+        "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD 0 ring",
+        f"CL CKR 0 {C_LOAD:g}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+    ]
+    fg = f_guess(band)
+    lines += ["save ckr vdd#branch",
+              # first run: step for the fastest plausible ring, length for a 5x slower one
+              f"set tmx = {1 / (50 * fg):.6g}",
+              f"set tst = {T_EN + (SKIP + NPER + 2) * 5.0 / fg:.6g}"]
+    for i, v in enumerate(vctrl_desc):
+        lines += [
+            f"alter vc dc = {v:.6g}",
+            "tran $tmx $tst 0 $tmx",
+            f"meas tran ta{i} WHEN v(ckr)={vh:.6g} RISE={SKIP + 1}",
+            f"meas tran tb{i} WHEN v(ckr)={vh:.6g} RISE={SKIP + 1 + NPER}",
+            f"meas tran tf{i} WHEN v(ckr)={vh:.6g} FALL={SKIP + 1}",
+            f"let per{i} = (tb{i} - ta{i}) / {NPER}",
+        ]
+        if power:
+            lines.append(f"meas tran ia{i} AVG i(vdd) FROM=$&ta{i} TO=$&tb{i}")
+        lines += [f"echo RESULT {i} $&per{i} $&ta{i} $&tf{i}" + (f" $&ia{i}" if power else ""),
+                  # next run (lower VCTRL, slower): step from this period, length 1.6x
+                  f"let tmxv = per{i} / 50",
+                  f"let tstv = {T_EN:.4g} + {SKIP + NPER + 2} * 1.6 * per{i}",
+                  'set tmx = "$&tmxv"',
+                  'set tst = "$&tstv"',
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _run_band(args):
+    header, netlist, workdir, band, vctrl, vdd, power = args
+    order = sorted(range(len(vctrl)), key=lambda k: -vctrl[k])
+    vdesc = [vctrl[k] for k in order]
+    deck = os.path.join(workdir, f"ring_band{band}.sp")
+    logf = os.path.join(workdir, f"ring_band{band}.log")
+    with open(deck, "w") as fh:
+        fh.write(band_deck(header, netlist, band, vdesc, vdd, power))
+    with open(logf, "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT,
+                            cwd=workdir).returncode
+    text = open(logf).read()
+    if rc != 0:
+        raise MeasureError(f"ngspice failed on band {band} (rc {rc}), see {logf}")
+    res = {}
+    for m in re.finditer(r"^RESULT (\d+) (\S+) (\S+) (\S+)(?: (\S+))?\s*$", text, re.M):
+        try:
+            vals = [float(x) for x in m.groups()[1:] if x is not None]
+        except ValueError:
+            continue
+        res[int(m.group(1))] = vals
+    f = [None] * len(vctrl)
+    p = [None] * len(vctrl)
+    d = [None] * len(vctrl)
+    for i, k in enumerate(order):
+        if i not in res or not res[i][0] > 0:
+            raise MeasureError(f"band {band}, VCTRL {vdesc[i]:.3g} V: frequency not measured, see {logf}")
+        per, ta, tf = res[i][:3]
+        f[k] = 1.0 / per
+        d[k] = ((tf - ta) % per) / per
+        if power:
+            p[k] = -res[i][3] * vdd
+    return f, p, d
+
+
+def measure_all(header, netlist, workdir, bands, vctrl_list, vdd, jobs=None, power=True):
+    """f, power and CKR duty [len(bands)][len(vctrl_list)] (Hz, W, fraction); raises MeasureError."""
+    if jobs is None:
+        jobs = min(4, os.cpu_count() or 1)
+    os.makedirs(workdir, exist_ok=True)
+    vl = [float(v) for v in vctrl_list]
+    tasks = [(header, netlist, workdir, int(b), vl, float(vdd), power) for b in bands]
+    with ThreadPoolExecutor(max_workers=jobs) as ex:   # each worker runs one ngspice process
+        out = list(ex.map(_run_band, tasks))
+    f = np.array([o[0] for o in out], dtype=float)
+    p = np.array([o[1] for o in out], dtype=float) if power else None
+    d = np.array([o[2] for o in out], dtype=float)
+    return f, p, d
+
+
+def measure_curves(header, netlist, workdir, bands, vctrl_list, vdd, jobs=None):
+    """f[i][j] in Hz for bands[i] at vctrl_list[j]."""
+    return measure_all(header, netlist, workdir, bands, vctrl_list, vdd, jobs, power=False)[0]
+
+
+# ---------------------------------------------------------------- figures of the plan
+NS = range(8, 17)
+FREF = 50e6
+
+
+def _at(f, vlist, v):
+    """f (per band) at control voltage v from the measured grid (exact grid point or interpolation)."""
+    vl = np.asarray(vlist, float)
+    k = np.argsort(vl)
+    return np.array([np.interp(v, vl[k], fb[k]) for fb in f])
+
+
+def band_ranges(f, vlist, vlo, vhi):
+    lo = _at(f, vlist, vlo)
+    hi = _at(f, vlist, vhi)
+    return np.minimum(lo, hi), np.maximum(lo, hi)
+
+
+def figures(f, vctrl_list, power=None, duty=None, vdd=None):
+    """The ring bench's figures from f[band 0..15][vctrl]; dict name -> value."""
+    f = np.asarray(f, float)
+    vl = np.asarray(vctrl_list, float)
+    nb = f.shape[0]
+    lo, hi = band_ranges(f, vl, 0.4, 1.4)
+    ilo, ihi = band_ranges(f, vl, 0.55, 1.25)
+    out = {}
+    # coverage over 0.4..1.4 V and the margin of the worst N in its best band
+    unc, margins, best = 0, [], {}
+    for n in NS:
+        t = n * FREF
+        m = np.minimum(t - lo, hi - t) / t * 100   # negative when outside
+        b = int(np.argmax(m))
+        best[n] = b
+        margins.append(m[b])
+        if m[b] < 0:
+            unc += 1
+    out["uncovered_n"] = unc
+    out["edge_margin_pct"] = float(min(margins))
+    # overlap of adjacent bands as a share of the narrower band's range
+    ov = []
+    for b in range(nb - 1):
+        o = min(hi[b], hi[b + 1]) - max(lo[b], lo[b + 1])
+        ov.append(o / min(hi[b] - lo[b], hi[b + 1] - lo[b + 1]) * 100)
+    out["min_overlap_pct"] = float(min(ov))
+    # project checks of the plan
+    unc_in = 0
+    for n in NS:
+        t = n * FREF
+        if not np.any((ilo <= 0.99 * t) & (1.01 * t <= ihi)):
+            unc_in += 1
+    out["uncovered_inner_n"] = unc_in
+    tune = (ihi - ilo) / (ihi + ilo) * 100
+    out["min_band_tune_pct"] = float(tune.min())
+    out["min_band_tune_full_pct"] = float(((hi - lo) / (hi + lo) * 100).min())
+    grid = vl[(vl >= 0.4 - 1e-9) & (vl <= 1.4 + 1e-9)]
+    g = np.sort(np.unique(grid))
+    fg = np.array([_at(f, vl, v) for v in g]).T          # [band][sorted grid]
+    step = fg[:-1] / fg[1:] - 1
+    out["max_step_pct"] = float(step.max() * 100)
+    out["min_step_pct"] = float(step.min() * 100)
+    # local slope against the 0.5..1.3 V secant, over 0.55..1.25 V
+    sec = (_at(f, vl, 1.3) - _at(f, vl, 0.5)) / 0.8
+    slope = np.gradient(fg, g, axis=1)
+    inner = (g >= 0.55 - 1e-9) & (g <= 1.25 + 1e-9)
+    dev = slope[:, inner] / sec[:, None] - 1
+    out["max_slope_dev_pct"] = float(np.abs(dev).max() * 100)
+    if vdd is not None and any(abs(v - vdd) < 1e-6 for v in vl):
+        out["fmax_vdd_mhz"] = float(_at(f[:1], vl, vdd)[0] / 1e6)
+    # 800 MHz (N = 16) in its best band: control voltage, local gain, power, duty
+    t = 16 * FREF
+    b = best[16]
+    if lo[b] <= t <= hi[b]:
+        fb = fg[b]
+        v800 = float(np.interp(t, fb, g))
+        out["band_800"] = b
+        out["vctrl_800_v"] = v800
+        out["kvco_800_mhz_per_v"] = float(np.interp(v800, g, slope[b]) / 1e6)
+        out["kvco_800_pct_per_v"] = float(out["kvco_800_mhz_per_v"] * 1e6 / t * 100)
+        if power is not None:
+            pg = np.array([_at(np.asarray(power, float)[b:b + 1], vl, v)[0] for v in g])
+            out["power_800_mw"] = float(np.interp(v800, g, pg) * 1e3)
+        if duty is not None:
+            dg = np.array([_at(np.asarray(duty, float)[b:b + 1], vl, v)[0] for v in g])
+            out["duty_800_pct"] = float(np.interp(v800, g, dg) * 100)
+    out["_best_band"] = best
+    return out

@@ -1,0 +1,169 @@
+# Design failures
+
+Each design failure met on the way: symptom, cause, fix. Newest last.
+
+## Behavioural loop ran away to 5 V (bench/loop_behavioural.sp)
+- Symptom: VCTRL climbed past the supply; FB edges came in bursts, then stopped.
+- Cause: the ideal VCO's phase node is a 1 F capacitor fed by a current source; the operating point
+  took the capacitor as open and put the phase node at about 8e20 V, so sin() of it was noise.
+- Fix: `.ic v(ph)=0` with the filter's initial conditions; the loop then locks in about 3.2 µs
+  from 780 MHz (2.5 % low) with the gear 3x → 2x → 1x.
+
+## Bias: resistor-free self-cascode reference had no defined current (cells/bias.spice)
+- Symptom: the ring's bias current came out at 0.5 nA or 20 to 30 µA with small W/L changes.
+- Cause: in weak and strong inversion alike, the degenerated pair and the triode device set the same
+  condition, so the current was poorly determined.
+- Fix: a beta multiplier whose "resistor" is an NMOS in triode with its gate at a VDD fraction.
+
+## Bias: triode-MOS beta multiplier spread -30/+51 % over corners
+- Symptom: IBN_RING moved -30/+51 % across tt, ss and ff with the triode gate at VDD.
+- Cause: the current goes as mobility, which dominates over temperature.
+- Fix: the triode gate at 0.35·VDD, so the falling threshold offsets the falling mobility: -0/+12 %.
+
+## Bias bench: startup and currents misread
+- Symptom: startup_us read the end of the run; transient currents differed from the operating point by 5 to 10 %.
+- Cause: voltage-source branch currents ring under trap, and a 100 Ω meter's 2 mV drop sat below the
+  default relative tolerance.
+- Fix: resistor meters read from node voltages, reltol=1e-5 vntol=1e-8 in the bias bench.
+
+## Bias bench: vector name clash
+- Symptom: garbled figures. Cause: `let ip = ...` shadowed the node vector of node IP.
+- Fix: renamed the nodes and vectors.
+
+## Bias: ladder taps 1.4 % low
+- Symptom: taps 1.4 % under their VDD fractions. Cause: the header's on-resistance compensation
+  was worked out per resistor without the m=4. Fix: top unit shortened to l=5.63; taps within 0.05 %.
+
+## Ring: bands 2 to 7 read like band 1 (cells/ring.spice)
+- Symptom: some bands gave band 1's frequency at some control voltages.
+- Cause: the 3-bit decoder nets t1..t7 had the same names as the thermometer nets T1..T7; SPICE
+  ignores case, so two gate outputs were shorted and fought (T2 at 0.47 V).
+- Fix: decoder nets renamed h1..h7, with a comment saying why.
+
+## Ring: 9 %/V tuning at 2.4 GHz
+- Symptom: far too fast, far too little tuning.
+- Cause: starve devices of W 80 with a big drain-node reservoir made the ring limited by its
+  inverters, not by the starve current.
+- Fix: smaller starve width per current, 30 fF fixed MIM per stage, no fixed current added.
+
+## Ring: V-to-I curved at low VCTRL; pre-bias sink out of saturation
+- Symptom: tuning curve bent below 0.7 V at ff. Cause: the lvt NMOS needs Vgs ≈ 0.48 V at ff, -40 °C,
+  leaving its source at 0.08 V with VCTRL at 0.55 V.
+- Fix: a PMOS follower lifts VCTRL by its |Vgs| before the NMOS V-to-I; linear within ±3 %.
+
+## Ring: V-to-I flattened above about 1.1 V
+- Cause: its drain sat on a small PMOS diode (|Vgs| ≈ 0.8 V), pushing the device into triode.
+- Fix: a separate wide lvt diode (W 20, L 0.5) with 1:1 copies to the starve diodes.
+
+## Ring: standard PMOS too weak at 1.71 V
+- Cause: pfet_01v8 needs |Vgs| ≈ 1.07 V at 1 µA/µm. Fix: lvt PMOS throughout the ring (L ≥ 0.35).
+
+## Ring bench: "measure out of interval" on a slow ring
+- Cause: the first run's window was sized from too fast a frequency guess.
+- Fix: the first window covers a ring five times slower than the guess; later runs size theirs
+  from the last period measured.
+
+## PFD bench took 16 minutes (bench/pfd_tb.sp)
+- Symptom: one corner of the PFD bench ran 16 minutes.
+- Cause: one instance per phase error (38 instances, about 3000 MOSFETs) and tstep 1 ps, which caps ngspice's step.
+- Fix: one instance per detector stepping the error once per cycle, tstep 20 ps, trtol=1: 20 s, ps accuracy kept.
+
+## PFD pulses too long (cells/pfd_pre.spice, cells/pfd_tri.spice)
+- Symptom: pfd_pre 265 ps, pfd_tri 298 ps at tt, 335 ps at ss (limit 300 ps).
+- Cause: two-inverter delay chains on top of loops of 5 to 7 gates; ss is about 1.7 times ff.
+- Fix: chains removed; the reset path's own gates set the pulse, one gate trimmed per detector.
+
+## pfd_pre slope error 17 to 20 %
+- Cause: the reset came from the dynamic nodes through an OAI gate; its rising output kicked the
+  later, still-falling node through gate-drain capacitance, shortening the later pulse by 8 to 10 ps.
+- Fix: reset taken from the stiff outputs.
+
+## PFD offsets of 1.2 ps (pfd_pre) and 0.5 ps (pfd_tri)
+- Cause: a one-order series stack gives its top and bottom inputs different delays.
+- Fix: mirrored pairs of stacks.
+
+## pfd_pre slope error 4 to 10 % at minimum pulses under 140 ps
+- Cause: the later output did not reach the rail before the reset; the heavy reset node kicked the outputs.
+- Fix: a light reset node with a skewed two-inverter buffer and a strong output pull-up.
+
+## outdiv divided periods wobbled (cells/outdiv.spice)
+- Symptom: at ÷2 and ÷4 the CKO periods repeated a ±13 ps pattern every 8 cycles; shortest pulse 48.7 %.
+- Cause: unused upper counter bits kept toggling, so the delay depended on their state.
+- Fix: bits above the selected one held at 0, so all activity repeats with CKO's period (49.3 %).
+
+## obuf rise too slow (cells/obuf.spice)
+- Symptom: 119 ps 10-90 % rise at tt. Cause: pfet sized at twice the nfet, where the kit's pfet
+  gives about a third of the nfet's current per µm at these widths.
+- Fix: last stage pfet 36 / nfet 12 µm, stage 3 pfet 12 µm: 62 ps.
+
+## fbdiv runt after reset (cells/fbdiv.spice; found reading the netlist before simulation)
+- Cause: decoding FB as Q < 6 put the value loaded during reset inside the FB window: a 2-cycle pulse after RST at N = 16.
+- Fix: FB decoded as 2 ≤ Q ≤ 5, which never holds the loaded value or 0.
+
+## outdiv bench lost its figures (bench/outdiv_tb.sp)
+- Symptom: "measure failed", no windows checked. Cause: `linearize` starts a new plot, dropping
+  vectors made before it. Fix: carry those values in shell variables.
+
+## outdiv bench: wrong expectation
+- Symptom: a 2.2 ns OE pulse at ÷8 gave no CKO pulse. Cause: the counter stops before its top bit
+  rises, which is correct and runt-free; the bench's expectation was wrong.
+- Fix: the case uses a 5.7 ns OE pulse, which must give one whole ÷8 high pulse and then stop.
+
+## seqdet: slow REF/2 toggle lost events (cells/seqdet.spice)
+- Symptom: at ss the REF-leads verdict was not monotonic near τw (SMALL at 295 ps, LOCK at 310 ps,
+  SMALL at 325 ps), and τw depended on which side led.
+- Cause: the toggle's clock-to-output (0.35 to 0.47 ns at tt) was longer than τw, so the S1 at a
+  cycle's start went to the bank that had already closed, or was split between banks.
+- Fix: a 12-inverter delay (0.62 ns) in the state path and a 4x driver for the toggle's inverse.
+
+## seqdet: unequal input paths skewed τw
+- Symptom: τw 152 ps with FB leading, 197 ps with REF leading, at tt.
+- Cause: REFP's state-gate inverter also drove the loaded clock buffer; FBP's did not.
+- Fix: separate clock and state inputs, dummy inverters so both inputs carry equal loads.
+
+## seqdet bench too slow (bench/seqdet_tb.sp)
+- Symptom: eleven edgeshape + seqdet pairs in one transient: 4.7 minutes, 1.3 GB.
+- Cause: every pair is solved at every other pair's edges.
+- Fix: four pairs a transient, three transients with `alter` of the sources, `.save` of outputs only: 2 to 2.7 minutes.
+
+## seqdet bench: ngspice control pitfalls
+- Symptom: "ambiguous output redirect", rejected `$&{expr}`, a correct run flagged as a failed measure.
+- Cause: `>` and `<` in `if`/`let` read as redirects; meas needs a plain string; logic lows sit at
+  -1e-5 V, so a "< 0" failure sentinel fired.
+- Fix: `gt`/`lt`; values passed through `set`; the sentinel is -1, checked below -0.5.
+
+## seqdet bench expected LARGE in the wrong cycle
+- Symptom: large_miss = 1 at ff in the 10 %-fast case.
+- Cause: the bench placed a lone FB pulse's check about 0.8 ns early (shaper and state delay), across
+  a cycle edge; the circuit flagged LARGE in the next cycle, as required.
+- Fix: the bench's check time includes the 0.8 ns; checks within 1 ns of a cycle edge are not counted.
+
+## Pump: 200 ps up and down charge 12.5 % apart (cells/pump.spice)
+- Cause: the on-switch was driven from the NAND and the idle switch one inverter later; the UP pair
+  overlapped at one edge and the DN pair floated at the other.
+- Fix: both switches of a pair from one driver with two delay-matched complementary outputs and a
+  weak cross-coupled pair between them.
+
+## Pump: charge mismatch -10 to -14 % at VCTRL 1.3 V
+- Cause: in the pass-gate branch the pass gate fed the final driver directly; turning off a
+  strongly-on switch at high VCTRL was 30 ps slower on that side only, so the pair overlapped.
+- Fix: an inverter between the pass gate and the final driver: within about 2.7 % at 0.5, 0.9 and
+  1.3 V at all corners.
+
+## Pump: ngspice "Mismatch: 0 formal but 1 actual params"
+- Cause: `m=2` on an instance of a nested subcircuit is handed on as a parameter to the subcircuits inside it.
+- Fix: parallel instances instead of `m=`.
+
+## Pump: switch driver stuck
+- Symptom: 0 fC, or 400 fC, from a 200 ps pulse. Cause: the cross-coupled pair was as strong as the
+  drivers and held its state. Fix: a weak pair (0.84/0.42 µm).
+
+## Pump: pulse charge spread of -5.7 to +1.1 % over 10 mismatch seeds
+- Cause: the idle-node buffer's random offset shifts how current splits between the output and idle
+  switches during edges.
+- Fix (partial): larger input pairs (32 and 48 µm²): worst of 30 samples 5.0 %. Open: a buffer with
+  less offset (see signoff/pending).
+
+## Pump bench: figures lost after the next analysis (bench/pump_tb.sp)
+- Cause: `let` vectors belong to the current analysis and vanish with the next.
+- Fix: each figure echoed right after it is computed; single values carried in `set` variables.
