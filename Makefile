@@ -27,6 +27,6 @@ pending:
 	@cat signoff/pending
 
 signoff: setup
-	signoff run $(CONFIG)
+	signoff run -v $(CONFIG)
 
 test: pytest pending signoff

@@ -6,8 +6,8 @@ Per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_V
      800 MHz control voltage lies nearest the middle calibration tap; Kvco/N at that point;
   2. runs the whole transistor loop (cells/pll.spice on the leaf blocks): bias on, calibration
      switches park VCTRL on the tap nearest the lock voltage while RST holds the dividers and
-     detectors, then the loop closes with the gear driven 3x -> 2x -> 1x by the deck, trim at its
-     reset code 35;
+     detectors, then the loop closes with the gear set from the detector's flags by a few ideal
+     gates in the deck (3x on LARGE, 2x on SMALL, 1x on LOCK), trim at its reset code 35;
   3. prints the figures of the run (name = number on stdout; logs go to SIGNOFF_DIR).
 Exits non-zero when a simulation fails or a figure cannot be measured.
 """
@@ -28,9 +28,8 @@ NFB = 16
 TRIM_RESET = 35
 TAPS = {"lo": (0.5 / 1.8, (0, 0)), "mid": (0.9 / 1.8, (1, 0)), "hi": (1.3 / 1.8, (0, 1))}
 T_CLOSE = 0.3e-6          # calibration and reset released (a REF falling edge follows at 0.315 us)
-T_2X = 0.615e-6           # gear 3x -> 2x, at a REF falling edge
-T_1X = 0.915e-6           # gear 2x -> 1x, at a REF falling edge
-T_STOP = 3.0e-6
+T_OE = 1.0e-6             # output enabled (the logic raises OE after LOCK)
+T_STOP = 3.5e-6
 LOCK_CYCLES = 32
 
 
@@ -97,14 +96,33 @@ def write_deck(path, header, netlist, vdd, band, tap):
     ]
     for name, v in dc.items():
         lines.append(f"V{name} {name} 0 {v * vdd:.6g}")
-    # RST and CAL high until the loop closes; OE rises once the loop is in 1x
+    # RST and CAL high until the loop closes; OE rises at T_OE
     lines.append(f"VRST RST 0 {pwl([(0, 1), (T_CLOSE, 1), (T_CLOSE + ramp, 0)], vdd)}")
     lines.append(f"VCAL CAL 0 {pwl([(0, 1), (T_CLOSE, 1), (T_CLOSE + ramp, 0)], vdd)}")
-    lines.append(f"VOE OE 0 {pwl([(0, 0), (T_1X, 0), (T_1X + ramp, 1)], vdd)}")
-    # gear, one-hot: 3x from closing, 2x, then 1x (the logic's policy replaces this deck's PWL)
-    lines.append(f"VG2 GEAR2 0 {pwl([(0, 1), (T_2X, 1), (T_2X + ramp, 0)], vdd)}")
-    lines.append(f"VG1 GEAR1 0 {pwl([(0, 0), (T_2X, 0), (T_2X + ramp, 1), (T_1X, 1), (T_1X + ramp, 0)], vdd)}")
-    lines.append(f"VG0 GEAR0 0 {pwl([(0, 0), (T_1X, 0), (T_1X + ramp, 1)], vdd)}")
+    lines.append(f"VOE OE 0 {pwl([(0, 0), (T_OE, 0), (T_OE + ramp, 1)], vdd)}")
+    # The gear, one-hot, from the detector's registered flags through a few ideal gates (the
+    # logic's gear policy replaces them): the flags are sampled at REF's falling edge, when the
+    # pump is idle; 3x on LARGE or before any verdict, 2x on SMALL, 1x on LOCK.
+    lines += [
+        "AGB [LARGE SMALL LOCK REF] [gl gs gk gref] gear_adc",
+        ".model gear_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        "AGN gref grefn gear_inv",
+        ".model gear_inv d_inverter(rise_delay=1p fall_delay=1p)",
+        "AGZ gzero gear_low",
+        ".model gear_low d_pulldown(load=1e-15)",
+        "AFL gl grefn gzero gzero ql qlb gear_ff",
+        "AFS gs grefn gzero gzero qs qsb gear_ff",
+        "AFK gk grefn gzero gzero qk qkb gear_ff",
+        ".model gear_ff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)",
+        "ANV [qsb qkb] gnone gear_and",
+        "AG3 [ql gnone] g3 gear_or",
+        "AG2 [qs qlb] g2 gear_and",
+        "AG1 [qk qlb qsb] g1 gear_and",
+        ".model gear_and d_and(rise_delay=1p fall_delay=1p)",
+        ".model gear_or d_or(rise_delay=1p fall_delay=1p)",
+        "AGD [g1 g2 g3] [GEAR0 GEAR1 GEAR2] gear_dac",
+        f".model gear_dac dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=50p t_fall=50p)",
+    ]
     lines += [
         "Xpll REF EN RST CAL PSEL0 PSEL1 BAND0 BAND1 BAND2 BAND3 N0 N1 N2 N3 N4 D0 D1 OE",
         "+ GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK_ADC LARGE SMALL LOCK VDD 0 pll",

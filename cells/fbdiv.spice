@@ -6,11 +6,12 @@
 *   N4 only tells 16 from 0, which is outside the range, so N4 is not used inside).
 *   TC  <= (Q == 2) | RST          registered terminal count, one cycle early
 *   Q   <= TC ? L : Q - 1          states L, L-1, .. 1: exactly N cycles per period
-*   FBr <= (2 <= Q <= 5) & ~RST     high 4 cycles of N (duty 25 to 50 %); the window
-*                                   never holds L or 0, so no runt pulse after RST
+*   FBr <= (2 <= Q <= 7) & ~RST     high 6 cycles of N (7.5 ns at N = 16, longer than the edge
+*                                   shaper's W of 4 to 7 ns, so FBP is as wide as REFP); the
+*                                   window never holds L (8..15, or 0) or 0, so no runt after RST
 *   FB   = FBr & ~RST               buffered; RST also forces FB low at once
 * Every FB rising edge is the output of the FBr flop, on the CKR edge after the one that brings
-* Q to 5, so FB's edge jitter is that of one flop plus its two-gate driver.
+* Q to 7, so FB's edge jitter is that of one flop plus its two-gate driver.
 * RST is sampled synchronously (CKR must run for 2 cycles while RST is high); while RST is
 * high TC = 1, so Q is reloaded with L each cycle. Counting starts on the first CKR edge after
 * RST falls, and the first FB rising edge comes on the (N - 3)th CKR edge after RST falls.
@@ -135,8 +136,8 @@ XM3 tc N3 tcb dec3 dn3 VDD VSS fbdiv_aoi22 $ bit 3
 
 * ---- terminal count and FB decode ----
 XTC qb3 qb2 q1 qb0 RST tcn VDD VSS fbdiv_aoi41 $ tcn = ~((Q == 2) | RST)
-XFX q2 q1 qb2 qb1 x21 VDD VSS fbdiv_aoi22 $ x21 = q2 xor q1: Q3 = 0 and this is Q in 2..5
-XFD qb3 x21 rstb fbn VDD VSS fbdiv_nand3 $ fbn = ~((2 <= Q <= 5) & ~RST)
+XFX qb2 qb1 x21 VDD VSS fbdiv_nand2 $ x21 = q2 | q1: with Q3 = 0 this is Q in 2..7 (6 cycles high, > W at N = 16)
+XFD qb3 x21 rstb fbn VDD VSS fbdiv_nand3 $ fbn = ~((2 <= Q <= 7) & ~RST)
 
 * ---- flip-flops (all on the buffered CKR) ----
 XF0 dn0 ck q0 VDD VSS fbdiv_tspc $ count bit 0
