@@ -3,11 +3,13 @@
 
 Per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER):
   1. measures the ring's tuning curves at this corner (bench/ringchar.py) and picks the band whose
-     800 MHz control voltage lies nearest the middle calibration tap; Kvco/N at that point;
-  2. runs the whole transistor loop (cells/pll.spice on the leaf blocks): bias on, calibration
-     switches park VCTRL on the tap nearest the lock voltage while RST holds the dividers and
-     detectors, then the loop closes with the gear set from the detector's flags by a few ideal
-     gates in the deck (3x on LARGE, 2x on SMALL, 1x on LOCK), trim at its reset code 35;
+     800 MHz control voltage lies nearest the middle of the control range; then fits that band's
+     lock voltage and Kvco in the loop's own context (bias, ring, dividers and buffer of the same
+     netlist, VCTRL forced): the plan's "VCTRL started at the fit's lock voltage" (review R7);
+  2. runs the whole transistor loop (cells/pll.spice on the leaf blocks) from that start: both
+     filter plates at the fitted lock voltage in the operating point, RST released in phase with
+     REF, the gear set from the detector's flags by a few ideal gates in the deck (3x on LARGE,
+     2x on SMALL, 1x on LOCK), trim at its reset code 35;
   3. prints the figures of the run (name = number on stdout; logs go to SIGNOFF_DIR).
 Exits non-zero when a simulation fails or a figure cannot be measured.
 """
@@ -27,9 +29,17 @@ FREF = 50e6
 NFB = 16
 TRIM_RESET = 35
 TAPS = {"lo": (0.5 / 1.8, (0, 0)), "mid": (0.9 / 1.8, (1, 0)), "hi": (1.3 / 1.8, (0, 1))}
-T_CLOSE = 0.3e-6          # calibration and reset released (a REF falling edge follows at 0.315 us)
-T_OE = 1.0e-6             # output enabled (the logic raises OE after LOCK)
-T_STOP = 3.5e-6
+# Both filter plates start at the fitted lock voltage (operating point) with CAL low, and RST
+# falls fbdiv's start delay (measured in the fit, about 13 ns) before a REF rising edge, so the
+# first FB edge meets REF and the loop starts near phase and frequency lock (a phase-aligned
+# start, as the logic's sequencer will make). OE rises once the loop runs, so outdiv loads D
+# while stopped (R5).
+T_REF0 = 5e-9             # first REF rising edge
+T_ALIGN = T_REF0 + 5 / FREF   # REF edge that the first FB edge meets: 105 ns
+T_OE = 0.2e-6
+T_STOP = 2.0e-6
+FIT_STEP = 0.03           # V, first bracket of the lock-voltage fit
+FIT_RST = 20e-9           # RST release in the fit deck
 LOCK_CYCLES = 32
 
 
@@ -38,8 +48,8 @@ def log(*a):
 
 
 def choose_band(header, netlist, workdir, vdd, jobs):
-    """Band whose 800 MHz control voltage lies nearest the middle tap; that voltage and Kvco."""
-    vlist = [0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35]
+    """Band whose 800 MHz control voltage (ring bench conditions) lies nearest the middle tap."""
+    vlist = [0.5, 0.7, 0.9, 1.1, 1.3]   # coarse: the band choice only; the lock point is fitted in context
     bands = list(range(16))
     f = np.asarray(ringchar.measure_curves(header, netlist, os.path.join(workdir, "ringfit"),
                                            bands, vlist, vdd, jobs), dtype=float)
@@ -55,15 +65,106 @@ def choose_band(header, netlist, workdir, vdd, jobs):
             best = (b, vl)
     if best is None:
         raise RuntimeError(f"no band holds {target/1e6:.0f} MHz between {vlist[0]} and {vlist[-1]} V")
-    b, vl = best
-    # local gain at the lock point from two close points in that band
-    vk = [vl - 0.05, vl + 0.05]
-    fk = np.asarray(ringchar.measure_curves(header, netlist, os.path.join(workdir, "ringkv"),
-                                            [b], vk, vdd, jobs), dtype=float)[0]
-    kvco = (fk[1] - fk[0]) / (vk[1] - vk[0])
     np.savetxt(os.path.join(workdir, "ring_fit.csv"), np.column_stack([vlist, f.T]), delimiter=",",
                header="vctrl_v," + ",".join(f"band{k}_hz" for k in bands))
-    return b, vl, kvco
+    return best
+
+
+def control_bits(band):
+    dc = {}
+    for k, v in enumerate(bits(band, 4)):
+        dc[f"BAND{k}"] = v
+    for k, v in enumerate(bits(NFB, 5)):
+        dc[f"N{k}"] = v
+    for k, v in enumerate(bits(TRIM_RESET, 6)):
+        dc[f"TRIM{k}"] = v
+    dc["D0"] = dc["D1"] = 0
+    return dc
+
+
+def fit_deck(path, header, netlist, vdd, band, vctrl):
+    """Open loop in the loop's context: bias, idle pump, ring, fbdiv, outdiv, obuf into 150 fF,
+    as cells/pll.spice connects them, with VCTRL forced; the ring is started at 0.2 ns."""
+    dc = control_bits(band)
+    lines = [
+        "* dangearclock open-loop ring fit, written by bench/loop_bench.py",
+        f".include {header}",
+        f".include {netlist}",
+        "VDD VDD 0 {vdd}",
+        f"VEN EN 0 {vdd:.6g}",
+        f"VENR ENR 0 PWL(0 0 0.2n 0 0.25n {vdd:.6g})",
+        f"VCT VCTRL 0 {vctrl:.6f}",
+        f"VOE OE 0 PWL(0 0 5n 0 5.05n {vdd:.6g})",
+        f"VRST RST 0 PWL(0 {vdd:.6g} {FIT_RST:.6g} {vdd:.6g} {FIT_RST + 50e-12:.6g} 0)",
+    ]
+    lines += [f"V{k} {k} 0 {v * vdd:.6g}" for k, v in dc.items()]
+    lines += [
+        "Xbias EN IBN_PUMP IBN_RING VP_LO VP_MID VP_HI VDD 0 bias",
+        "Xcp 0 0 0 0 0 0 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump",
+        "Xring VCTRL BAND0 BAND1 BAND2 BAND3 ENR IBN_RING CKR VDD 0 ring",
+        "Xfb CKR N0 N1 N2 N3 N4 RST FB VDD 0 fbdiv",
+        "Xod CKR D0 D1 OE CKO VDD 0 outdiv",
+        "Xob CKO CLK_ADC VDD 0 obuf",
+        "CADC CLK_ADC 0 150f",
+        "CFB FB 0 20f",
+        ".options method=trap",
+        ".save v(CKR) v(FB)",
+        ".tran 10p 45n 0 10p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "write fit.raw",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def fit_freq(args):
+    header, netlist, folder, vdd, band, v = args
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "fit.sp")
+    fit_deck(deck, header, netlist, vdd, band, v)
+    with open(os.path.join(folder, "fit.log"), "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=lf, stderr=subprocess.STDOUT).returncode
+    raw = os.path.join(folder, "fit.raw")
+    if rc != 0 or not os.path.exists(raw):
+        raise RuntimeError(f"fit run failed (exit {rc}); see {folder}/fit.log")
+    d = lm.read_raw(raw)
+    e = lm.crossings(d["time"], d["v(ckr)"], vdd / 2)
+    e = e[e > 15e-9]
+    fb = lm.crossings(d["time"], d["v(fb)"], vdd / 2)
+    fb = fb[fb > FIT_RST]
+    if len(fb) == 0:
+        raise RuntimeError(f"no FB edge after RST in {folder}")
+    return lm.frequency(e), fb[0] - FIT_RST
+
+
+def fit_lock(header, netlist, workdir, vdd, band, v0, jobs):
+    """Lock voltage of 800 MHz and Kvco there, in the loop's context: a bracket of three points,
+    then two points 5 mV either side of the first estimate; also the delay from RST falling to
+    fbdiv's first FB edge at that rate (mean of the last two points)."""
+    from concurrent.futures import ThreadPoolExecutor
+    target = NFB * FREF
+    pts, vl = [], v0
+    for rnd, vs in enumerate([[v0 - FIT_STEP, v0, v0 + FIT_STEP], None]):
+        if vs is None:
+            vs = [vl - 0.005, vl + 0.005]
+        args = [(header, netlist, os.path.join(workdir, f"fit{rnd}_{k}"), vdd, band, v) for k, v in enumerate(vs)]
+        with ThreadPoolExecutor(jobs) as pool:
+            res = list(pool.map(fit_freq, args))
+        fs = [r[0] for r in res]
+        dfb = float(np.mean([r[1] for r in res]))
+        pts += list(zip(vs, fs))
+        v_arr, f_arr = np.array([p[0] for p in pts]), np.array([p[1] for p in pts])
+        near = np.argsort(np.abs(f_arr - target))[:2]
+        (va, fa), (vb, fb) = sorted(zip(v_arr[near], f_arr[near]))
+        kvco = (fb - fa) / (vb - va)
+        vl = va + (target - fa) / kvco
+        log(f"fit round {rnd}: " + ", ".join(f"{v:.4f} V {f/1e6:.3f} MHz" for v, f in zip(vs, fs))
+            + f" -> {vl:.4f} V")
+    return vl, kvco, dfb
 
 
 def bits(value, n):
@@ -74,32 +175,27 @@ def pwl(points, vdd):
     return "PWL(" + " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in points) + ")"
 
 
-def write_deck(path, header, netlist, vdd, band, tap):
+def write_deck(path, header, netlist, vdd, band, vstart, t_close):
     ramp = 50e-12
-    dc = {}
-    for k, v in enumerate(bits(band, 4)):
-        dc[f"BAND{k}"] = v
-    for k, v in enumerate(bits(NFB, 5)):
-        dc[f"N{k}"] = v
-    for k, v in enumerate(bits(TRIM_RESET, 6)):
-        dc[f"TRIM{k}"] = v
-    dc["D0"] = dc["D1"] = 0
-    dc["PSEL0"], dc["PSEL1"] = TAPS[tap][1]
+    dc = control_bits(band)
+    dc["PSEL0"], dc["PSEL1"] = TAPS["mid"][1]
     dc["EN"] = 1
+    dc["CAL"] = 0
     lines = [
         "* dangearclock transistor loop, written by bench/loop_bench.py for one corner",
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'cells', 'pll.spice')}",
         "VDD VDD 0 {vdd}",
-        f"VREF REF 0 PULSE(0 {{vdd}} 5n {ramp} {ramp} {0.5 / FREF - ramp:.6g} {1 / FREF:.6g})",
+        f"VREF REF 0 PULSE(0 {{vdd}} {T_REF0:.6g} {ramp} {ramp} {0.5 / FREF - ramp:.6g} {1 / FREF:.6g})",
     ]
     for name, v in dc.items():
         lines.append(f"V{name} {name} 0 {v * vdd:.6g}")
-    # RST and CAL high until the loop closes; OE rises at T_OE
-    lines.append(f"VRST RST 0 {pwl([(0, 1), (T_CLOSE, 1), (T_CLOSE + ramp, 0)], vdd)}")
-    lines.append(f"VCAL CAL 0 {pwl([(0, 1), (T_CLOSE, 1), (T_CLOSE + ramp, 0)], vdd)}")
+    # RST holds the dividers, PFDs and detector until the loop closes, in phase with REF
+    lines.append(f"VRST RST 0 {pwl([(0, 1), (t_close, 1), (t_close + ramp, 0)], vdd)}")
     lines.append(f"VOE OE 0 {pwl([(0, 0), (T_OE, 0), (T_OE + ramp, 1)], vdd)}")
+    # both filter plates start at the fitted lock voltage
+    lines.append(f".ic v(xpll.vctrl)={vstart:.6f} v(xpll.xlpf.x)={vstart:.6f}")
     # The gear, one-hot, from the detector's registered flags through a few ideal gates (the
     # logic's gear policy replaces them): the flags are sampled at REF's falling edge, when the
     # pump is idle; 3x on LARGE or before any verdict, 2x on SMALL, 1x on LOCK.
@@ -143,7 +239,7 @@ def write_deck(path, header, netlist, vdd, band, tap):
         f.write("\n".join(lines) + "\n")
 
 
-def measure(raw, vdd):
+def measure(raw, vdd, t_close):
     d = lm.read_raw(raw)
     t = d["time"]
     if t[-1] < T_STOP * 0.999:
@@ -151,8 +247,8 @@ def measure(raw, vdd):
     ref = lm.crossings(t, d["v(ref)"], vdd / 2)
     fb = lm.crossings(t, d["v(xpll.fb)"], vdd / 2)
     out = lm.crossings(t, d["v(clk_adc)"], vdd / 2)
-    ref = ref[ref > T_CLOSE]
-    fb = fb[fb > T_CLOSE]
+    ref = ref[ref > t_close]
+    fb = fb[fb > t_close]
     # the detector's verdict for each cycle, read at the REF falling edge that follows
     flag = lm.sample_at(t, d["v(lock)"], ref + 0.5 / FREF)
     gear1x = lm.sample_at(t, d["v(gear0)"], ref + 0.5 / FREF)
@@ -161,7 +257,7 @@ def measure(raw, vdd):
     ok, ppm = lm.freq_ok(out, FREF, NFB, ref_last[0], ref_last[-1])
     fig = {"locked": int(held and ok), "freq_err_ppm": ppm}
     tl = lm.lock_time(ref[:-1], flag[:-1], vdd / 2, LOCK_CYCLES)
-    fig["lock_us"] = (tl - T_CLOSE) * 1e6 if np.isfinite(tl) else float("nan")
+    fig["lock_us"] = (tl - t_close) * 1e6 if np.isfinite(tl) else float("nan")
     e = lm.phase_error(ref, fb)
     win = e[-LOCK_CYCLES - 1:-1]
     fig["static_phase_ps"] = float(np.nanmean(win)) * 1e12 if np.all(np.isfinite(win)) else float("nan")
@@ -178,11 +274,13 @@ def main():
     work = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     jobs = max(1, min(4, os.cpu_count() or 1))
-    band, vlock, kvco = choose_band(header, netlist, work, vdd, jobs)
-    tap = min(TAPS, key=lambda k: abs(TAPS[k][0] * vdd - vlock))
-    log(f"band {band}, lock voltage {vlock:.3f} V, Kvco {kvco/1e6:.1f} MHz/V, tap {tap}")
+    band, v_ring = choose_band(header, netlist, work, vdd, jobs)
+    vlock, kvco, dfb = fit_lock(header, netlist, work, vdd, band, v_ring, jobs)
+    t_close = T_ALIGN - dfb
+    log(f"band {band}: ring bench estimate {v_ring:.3f} V; in the loop's context {vlock:.4f} V, "
+        f"Kvco {kvco/1e6:.1f} MHz/V; RST to first FB {dfb*1e9:.2f} ns")
     deck = os.path.join(work, "loop.sp")
-    write_deck(deck, header, netlist, vdd, band, tap)
+    write_deck(deck, header, netlist, vdd, band, vlock, t_close)
     t0 = time.time()
     with open(os.path.join(work, "loop.log"), "w") as lf:
         rc = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=lf, stderr=subprocess.STDOUT).returncode
@@ -191,8 +289,9 @@ def main():
     if rc != 0 or not os.path.exists(raw):
         log(f"ngspice failed (exit {rc}); see {work}/loop.log")
         return 1
-    fig = measure(raw, vdd)
+    fig = measure(raw, vdd, t_close)
     fig["band"] = band
+    fig["vlock_ring_v"] = v_ring
     fig["vlock_fit_v"] = vlock
     fig["kvco_n_mhz_per_v"] = kvco / NFB / 1e6
     fig["sim_us_per_min"] = T_STOP * 1e6 / minutes

@@ -3,7 +3,6 @@
 Used by the loop benches (behavioural and transistor) and tested in tests/test_loopmeas.py
 on synthetic inputs with known answers. Nothing here runs a simulation.
 """
-import struct
 
 import numpy as np
 

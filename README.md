@@ -39,7 +39,65 @@ One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet
 
 ## Results
 
-RESULTS_TABLE
+Each figure names the run that made it. "loop run" is `signoff sim signoff/dangearclock.toml loop
+--corner tt,ss_125C_1v71,ff_m40C_1v89 --out build/looprun4` (the three corners side by side,
+session ngspice, 2.0 µs each); the block figures are each block bench's `signoff sim` run at that
+corner, on the schematics (no layout is extracted yet). The sign-off run in CI recomputes all of
+them; its table is `build/signoff/dangearclock/spec/table.md`.
+
+**Transistor loop, N = 16, D = 1, trim at reset code 35** (loop run)
+
+| figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
+|---|---|---|---|---|
+| locked (lock held 32 cycles, output within 100 ppm) | 1 | 1 | 1 | 1 (row loop_locks) |
+| lock time after RST falls (µs) | 0.25 | 0.33 | 0.11 | |
+| output frequency error, last 32 cycles (ppm) | -8.3 | +5.4 | -12.8 | ±100 |
+| mean REF-to-FB offset, last 32 cycles (ps) | -55.9 | **-192.5** | -15.3 | ±150 (row static_phase_error; ss pending) |
+| supply power (mW) | 4.21 | 3.44 | 5.32 | ≤ 20 at tt (row power) |
+| band chosen for 800 MHz | 4 | 1 | 8 | |
+| lock voltage fitted in the loop's context (V) | 0.916 | 0.760 | 0.926 | |
+| Kvco/N at that point (MHz/V) | 15.1 | 10.7 | 18.3 | plan 12.5 |
+| loop current I1x (pump bench, code 35, µA) | 44.2 | 44.0 | 44.6 | plan 43.75 |
+| simulation speed (simulated µs per minute, 3 corners at once) | 0.20 | 0.26 | 0.17 | (R7) |
+
+The loop starts as the plan's R7 has it: the bench fits the 800 MHz lock voltage of the chosen
+band in the loop's own context (bias, idle pump, ring, dividers and buffer of the same netlist,
+VCTRL forced), starts both filter plates there, and releases RST in phase with REF; until the
+logic exists, a few ideal gates in the deck set the gear from the detector's flags (3x on LARGE,
+2x on SMALL, 1x on LOCK). The ss offset of -192 ps is the type-2 loop's slow tail (τz = R·C1 =
+0.72 µs at ss) excited by the first cycles' 0.65 ns error, not a static offset: a 5.5 µs ss run
+(session, `/tmp` deck, not part of CI) read -53 ps at 5.3 µs and still falling. CI's stock ngspice
+ran the loop deck about 5.7 times slower than the session's build (0.6 µs of the tt deck, machine
+loaded), so each corner of the loop bench takes about an hour in CI; the corners run side by side.
+
+![lock transient at tt](doc/loop_lock_tt.png)
+
+**Blocks** (block benches)
+
+| block | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
+|---|---|---|---|---|---|
+| ring | N from 8 to 16 in no band | 0 | 0 | 0 | 0 (band_coverage) |
+| ring | least overlap of adjacent bands (%) | 72.7 | 59.6 | 81.2 | ≥ 10 (band_overlap) |
+| ring | edge margin of the worst N (%) | 11.9 | 6.9 | 16.7 | ≥ 5 (stretch) |
+| ring | band 0 at VCTRL = VDD (MHz) | 1330 | 982 | 1867 | |
+| ring | power at 800 MHz (mW) | 1.26 | 1.00 | 1.60 | plan ≤ 5 |
+| pump | 1x up/down mismatch, 0.4 to 1.4 V (%) | 0.011 | 0.184 | 0.019 | ≤ 3; 30 samples at tt: worst 1.32 |
+| pfd_pre | dead zone (ps) / minimum pulse (ps) | 0 / 145 | 0 / 193 | 0 / 108 | no dead zone (project row) |
+| pfd_pre | slope error over ±50 ps (%) | 1.5 | 1.0 | 2.2 | ≤ 5 (project row) |
+| pfd_tri | reset pulse (ps) | 210 | 277 | 166 | 150 to 300 |
+| edgeshape | W (ns) / width mismatch (ps) | 5.28 / 0.02 | 5.64 / 0.03 | 4.72 / 0.01 | 4 to 7 / ≤ 30 |
+| seqdet | R1 cycles without LOCK (N = 9, 15; REF 45, 55 %) | 0 | 0 | 0 | 0 |
+| seqdet | τw (ps) | 205 | 273 | 160 | 120 to 300 |
+| fbdiv | wrong counts at 800 MHz and 1.6 GHz | 0 | 0 | 0 | 0 |
+| outdiv | shortest CKO pulse (% of period) | 49.3 | 48.2 | 49.5 | ≥ 45 |
+| obuf | rise / fall into 150 fF (ps) | 62 / 57 | 74 / 74 | 50 / 41 | ≤ 80 at tt |
+| bias | IBN_PUMP / IBN_RING (µA) | 9.98 / 20.3 | 7.93 / 22.7 | 12.5 / 22.2 | |
+| bias | power (mW) | 1.42 | 1.09 | 1.86 | plan ≤ 0.4 (pending) |
+| lpf | zero / pole (MHz) | 0.300 / 4.98 | 0.223 / 3.71 | 0.406 / 6.74 | 0.3 / 5 |
+| lpf | calibration settling to 0.5 % (µs) | 0.18 | 0.24 | 0.13 | ≤ 0.3 |
+
+Not built yet, so not measured: the logic, the model (bandwidth, phase margin, lock and relock
+times, jitter), the reference spur, the model match and the layouts (`signoff/pending`).
 
 ## Sign-off
 

@@ -167,3 +167,63 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 ## Pump bench: figures lost after the next analysis (bench/pump_tb.sp)
 - Cause: `let` vectors belong to the current analysis and vanish with the next.
 - Fix: each figure echoed right after it is computed; single values carried in `set` variables.
+
+## Transistor loop never flagged LOCK at tt and ss (fbdiv FB shorter than the shaper's W)
+- Symptom: the first transistor loop runs at tt phase-locked (error -20 to -45 ps, output within
+  60 ppm), yet the detector said SMALL every cycle; at ff the same netlist flagged LOCK.
+- Cause: fbdiv's FB was high 4 ring cycles, 5.0 ns at N = 16, shorter than the one-shot width W
+  (5.28 ns at tt, 5.64 ns at ss, 4.72 ns at ff). The one-shot is the input AND a timing node, so FBP
+  ended with FB while REFP ran its full W: a 280 ps S1 at the falling edges every cycle, above τw.
+  The seqdet bench had not seen it: its FB waveforms (the review's N = 9 and 15 duties) were all
+  longer than W. This is design-review finding R1 again, through the divider's duty.
+- Fix: fbdiv decodes FB as 2 ≤ Q ≤ 7, high 6 ring cycles (7.5 ns at N = 16, more at lower N),
+  above W's 7 ns ceiling; the loop then flags LOCK at every corner. Open: the shaper itself should
+  not depend on its input's width (signoff/pending, edgeshape_short_input).
+
+## Loop deck failed at ss: BSIM4 "Pclm is not positive" (cells/bias.spice)
+- Symptom: the whole loop at ss stopped in parameter checking on the bias's start-up pull-up.
+- Cause: pfet_01v8 w=0.42 l=20 falls in a model bin whose ss parameters are fatal at 125 °C.
+- Fix: l=15 (same role, about 1.3 µA).
+
+## Transistor loop took 20 minutes per corner for 5 µs, and would take hours in CI
+- Symptom: 0.14 to 0.26 simulated µs per minute with the session's ngspice; CI's stock ngspice ran
+  0.6 µs of the same tt deck at about 0.03 µs per minute (5.7 times slower, machine loaded), so a
+  3.5 µs run per corner would not fit CI's 120 minutes.
+- Cause: about 1500 transistors stepped at 25 ps or less (about 52,000 steps a µs), and most of the
+  run was spent recovering from the start: RST released at an arbitrary phase put the first FB edge
+  6 to 8 ns after REF, the 3x pump kicked VCTRL to 1.3 V, and the type-2 loop took 1 to 2 µs to
+  settle from there.
+- Fix: the operating point at t = 0 already has the bias on and VCTRL on the calibration tap, so
+  the loop closes at 92 ns; RST falls 13 ns before a REF edge, the divider's measured start delay,
+  so the first FB edge meets REF (a phase-aligned start); the gear follows the detector's flags
+  (3x on LARGE, 2x on SMALL, 1x on LOCK); the run stops at 1.6 µs.
+
+## Loop output at 100 MHz instead of 800 MHz (loop bench)
+- Symptom: a loop run locked (FB at 50 MHz), but CLK_ADC ran at one eighth of 800 MHz (-874,967 ppm).
+- Cause: the deck held OE high from the operating point; outdiv loads D only while stopped (R5),
+  so it never loaded D = 0 and kept the divide-by-8 of its power-up state. The bench, not the
+  block, was wrong: the logic raises OE only after the loop runs.
+- Fix: OE starts low and rises at 0.2 µs in the loop deck (at 5 ns in the fit deck).
+
+## Loop still settling when the run ended (frequency 250 to 420 ppm off at 1.3 µs)
+- Symptom: with both plates parked on the 0.9 V tap, or even at a lock voltage fitted from the
+  ring bench, the loop flagged LOCK but its output was still 100 to 900 ppm off at the end.
+- Cause: the type-2 loop's slow tail decays with τz = R·C1 (0.53 µs at tt, 0.72 µs at ss); its
+  size is set by how far C1 starts from its lock voltage and by the first cycles' phase error. The
+  ring bench's fit (ideal 20 µA bias, 20 fF load) put the lock voltage 60 to 80 mV off, because
+  the bias cell gives the ring 1 to 14 % more current than the ideal source and the real dividers
+  load CKR more; an arbitrary RST release added a 6 to 8 ns first error.
+- Fix: the loop bench fits the lock voltage in the loop's own context (bias, idle pump, ring,
+  fbdiv, outdiv and obuf of the same netlist, VCTRL forced; within about 6 mV of the closed loop's)
+  and starts both plates there (the plan's R7 start), measures fbdiv's start delay in the same fit
+  and releases RST that long before a REF edge, and runs 2.0 µs.
+
+## Static phase error at ss over its limit in the loop run (open)
+- Symptom: the mean REF-to-FB offset over the last 32 cycles read -184 ps (3.5 µs run, tap start)
+  and -192.5 ps (2.0 µs run, fitted start) at ss, against ±150 ps; tt and ff read -56 and -15 ps.
+- Cause: not a static offset. The first cycles' error (0.65 ns at ss: RST is sampled by CKR, so
+  the divider's start is known only to one ring period) puts charge on C1 that the type-2 loop
+  returns with τz = R·C1 = 0.72 µs at ss (R and C high); the window still sits on that tail. A
+  5.5 µs ss run read -53 ps at 5.3 µs, still falling.
+- Next: a start whose first error is inside τw (the logic's sequencer can release the divider on
+  a known CKR phase), or a window taken after the tail; the row stays in signoff/pending.
