@@ -107,16 +107,15 @@ def fit_deck(path, header, netlist, vdd, band, vctrl):
         "Xob CKO CLK_ADC VDD 0 obuf",
         "CADC CLK_ADC 0 150f",
         "CFB FB 0 20f",
-        ".options method=trap",
         ".save v(CKR) v(FB)",
-        ".tran 10p 45n 0 10p",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "write fit.raw",
-        ".endc",
-        ".end",
     ]
+    write_with_tran(path, lines, "10p 45n 0 10p", "fit.raw")
+
+
+def write_with_tran(path, lines, tran, raw):
+    """The deck's lines, then trap integration, the transient, one thread and the raw file."""
+    lines = lines + [".options method=trap", f".tran {tran}", ".control", "set num_threads=1", "run",
+                     f"write {raw}", ".endc", ".end"]
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 
@@ -224,19 +223,10 @@ def write_deck(path, header, netlist, vdd, band, vstart, t_close):
         "+ GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK_ADC LARGE SMALL LOCK VDD 0 pll",
         "* the ADC's clock input",
         "CADC CLK_ADC 0 150f",
-        ".options method=trap",
         ".save v(REF) v(xpll.fb) v(CLK_ADC) v(xpll.vctrl) v(LARGE) v(SMALL) v(LOCK)",
         "+ v(GEAR0) v(GEAR1) v(GEAR2) i(VDD)",
-        f".tran 10p {T_STOP:.6g} 0 25p",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "write loop.raw",
-        ".endc",
-        ".end",
     ]
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
+    write_with_tran(path, lines, f"10p {T_STOP:.6g} 0 25p", "loop.raw")
 
 
 def measure(raw, vdd, t_close):
