@@ -35,7 +35,7 @@ def main(raw, png):
     ax[2].set_yticklabels(["LOCK", "SMALL", "LARGE"])
     ax[2].set_xlabel("time (us)")
     ax[0].set_title("dangearclock transistor loop, N = 16, D = 1, tt: lock transient")
-    fig.text(0.01, 0.005, f"made by bench/loop_plot.py from the loop bench's run ({os.path.basename(raw)})",
+    fig.text(0.01, 0.005, f"made by bench/loop_plot.py from the loop bench ({os.path.basename(raw)})",
              fontsize=6, color="gray")
     fig.tight_layout()
     fig.savefig(png, dpi=90, metadata={"Software": "bench/loop_plot.py (generated from the loop bench)"})

@@ -39,40 +39,44 @@ One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet
 
 ## Results
 
-Each figure names the run that made it. "loop run" is `signoff sim signoff/dangearclock.toml loop
---corner tt,ss_125C_1v71,ff_m40C_1v89 --out build/looprun4` (the three corners side by side,
-session ngspice, 2.0 µs each); the block figures are each block bench's `signoff sim` run at that
-corner, on the schematics (no layout is extracted yet). The sign-off run in CI recomputes all of
-them; its table is `build/signoff/dangearclock/spec/table.md`.
+Each figure names the run that made it. "CI run" is `.ci/run` on a clean clone of this commit's
+code (session ngspice, 2026-12-21, SIGNOFF OPEN), whose `signoff run` ran every bench at tt,
+ss_125C_1v71 and ff_m40C_1v89 and the pump's 30 mismatch samples; its table is
+`build/signoff/dangearclock/spec/table.md`. All blocks are simulated from their schematics (no
+layout is extracted yet). Figures marked "block bench" come from that block's own
+`signoff sim` run at each corner, where the CI run prints no row for them.
 
-**Transistor loop, N = 16, D = 1, trim at reset code 35** (loop run)
+**Transistor loop, N = 16, D = 1, trim at reset code 35** (loop bench, CI run; 2.0 µs per corner)
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|
-| locked (lock held 32 cycles, output within 100 ppm) | 1 | 1 | 1 | 1 (row loop_locks) |
+| locked (lock held 32 cycles, output within 100 ppm) | 1 | 1 | 1 | 1 (row loop_locks, met) |
 | lock time after RST falls (µs) | 0.25 | 0.33 | 0.11 | |
-| output frequency error, last 32 cycles (ppm) | -8.3 | +5.4 | -12.8 | ±100 |
-| mean REF-to-FB offset, last 32 cycles (ps) | -55.9 | **-192.5** | -15.3 | ±150 (row static_phase_error; ss pending) |
-| supply power (mW) | 4.21 | 3.44 | 5.32 | ≤ 20 at tt (row power) |
+| output frequency error, last 32 cycles (ppm) | -7.5 | +1.1 | -9.4 | ±100 |
+| mean REF-to-FB offset, last 32 cycles (ps) | -55.8 | **-195.0** | -14.8 | ±150 (row static_phase_error; ss pending) |
+| supply power (mW) | 4.21 | 3.44 | 5.32 | ≤ 20 at tt (row power, met) |
 | band chosen for 800 MHz | 4 | 1 | 8 | |
 | lock voltage fitted in the loop's context (V) | 0.916 | 0.760 | 0.926 | |
 | Kvco/N at that point (MHz/V) | 15.1 | 10.7 | 18.3 | plan 12.5 |
-| loop current I1x (pump bench, code 35, µA) | 44.2 | 44.0 | 44.6 | plan 43.75 |
-| simulation speed (simulated µs per minute, 3 corners at once) | 0.20 | 0.26 | 0.17 | (R7) |
+| loop current I1x (pump bench, code 35, µA; block bench) | 44.2 | 44.0 | 44.6 | plan 43.75 |
+| simulation speed (simulated µs per minute, all benches at once) | 0.19 | 0.23 | 0.16 | (R7) |
 
 The loop starts as the plan's R7 has it: the bench fits the 800 MHz lock voltage of the chosen
 band in the loop's own context (bias, idle pump, ring, dividers and buffer of the same netlist,
 VCTRL forced), starts both filter plates there, and releases RST in phase with REF; until the
 logic exists, a few ideal gates in the deck set the gear from the detector's flags (3x on LARGE,
-2x on SMALL, 1x on LOCK). The ss offset of -192 ps is the type-2 loop's slow tail (τz = R·C1 =
+2x on SMALL, 1x on LOCK). The ss offset of -195 ps is the type-2 loop's slow tail (τz = R·C1 =
 0.72 µs at ss) excited by the first cycles' 0.65 ns error, not a static offset: a 5.5 µs ss run
-(session, `/tmp` deck, not part of CI) read -53 ps at 5.3 µs and still falling. CI's stock ngspice
-ran the loop deck about 5.7 times slower than the session's build (0.6 µs of the tt deck, machine
-loaded), so each corner of the loop bench takes about an hour in CI; the corners run side by side.
+of the earlier deck (VCTRL parked on the 0.9 V tap; session, outside CI) read -53 ps at 5.3 µs and
+still falling. CI's stock ngspice
+reached 0.44 µs of the tt loop deck in about 16 minutes where the session's build ran 0.6 µs in
+3.8 minutes (machine loaded), about 5.7 times slower; so each corner of the loop bench takes about
+an hour in CI (the CI run above, on the session's build, took 11 to 13 minutes a corner); the
+corners run side by side.
 
 ![lock transient at tt](doc/loop_lock_tt.png)
 
-**Blocks** (block benches)
+**Blocks** (block benches; where the limit names a row, the CI run measured the same figure through that row; bias figures and the lpf zero and pole come from their block benches only)
 
 | block | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|---|

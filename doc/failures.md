@@ -186,9 +186,9 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Fix: l=15 (same role, about 1.3 µA).
 
 ## Transistor loop took 20 minutes per corner for 5 µs, and would take hours in CI
-- Symptom: 0.14 to 0.26 simulated µs per minute with the session's ngspice; CI's stock ngspice ran
-  0.6 µs of the same tt deck at about 0.03 µs per minute (5.7 times slower, machine loaded), so a
-  3.5 µs run per corner would not fit CI's 120 minutes.
+- Symptom: 0.14 to 0.26 simulated µs per minute with the session's ngspice; CI's stock ngspice reached
+  0.44 µs of the same tt deck in about 16 minutes (about 0.03 µs per minute, 5.7 times slower than
+  the session's build, machine loaded), so a 3.5 µs run per corner would not fit CI's 120 minutes.
 - Cause: about 1500 transistors stepped at 25 ps or less (about 52,000 steps a µs), and most of the
   run was spent recovering from the start: RST released at an arbitrary phase put the first FB edge
   6 to 8 ns after REF, the 3x pump kicked VCTRL to 1.3 V, and the type-2 loop took 1 to 2 µs to
@@ -224,6 +224,6 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Cause: not a static offset. The first cycles' error (0.65 ns at ss: RST is sampled by CKR, so
   the divider's start is known only to one ring period) puts charge on C1 that the type-2 loop
   returns with τz = R·C1 = 0.72 µs at ss (R and C high); the window still sits on that tail. A
-  5.5 µs ss run read -53 ps at 5.3 µs, still falling.
+  5.5 µs ss run of the earlier deck (VCTRL parked on the 0.9 V tap) read -53 ps at 5.3 µs, still falling.
 - Next: a start whose first error is inside τw (the logic's sequencer can release the divider on
   a known CKR phase), or a window taken after the tail; the row stays in signoff/pending.
