@@ -9,7 +9,8 @@ error, small error and lock apart. The ring is a three-stage current-starved osc
 divider (1, 2, 4, 8) gives 50 to 800 MHz.
 
 Status: every analog block exists as a first-cut transistor subcircuit on the kit's devices, and the
-whole transistor loop locks at the typical corner. The logic (start-up, band search, trim, gear
+whole transistor loop locks at tt, ss and ff (loop bench); its static phase error at ss is still
+over its limit. The logic (start-up, band search, trim, gear
 policy), the z-domain model, the layouts and the jitter, spur and model-match rows are not built
 yet: `signoff/pending` lists each with its reason.
 
@@ -122,7 +123,8 @@ kit under `$PDK_ROOT` are on the machine):
 `.ci/run` runs `make test`. While designing, one bench at one corner:
 `signoff sim signoff/dangearclock.toml BENCH --corner tt` (benches: ring, pump, pfd, edgeshape,
 seqdet, fbdiv, outdiv, obuf, bias, lpf, loop). `make behavioural` runs the behavioural loop
-(`bench/loop_behavioural.sp`), the reference the transistor loop was compared against.
+(`bench/loop_behavioural.sp`: ideal blocks with the plan's numbers, which lock from 2.5 % low in
+about 3.2 µs), the reference kept while transistor blocks replace behavioural ones.
 
 ## Documents
 
