@@ -239,18 +239,20 @@ def measure(raw, vdd, t_close):
     out = lm.crossings(t, d["v(clk_adc)"], vdd / 2)
     ref = ref[ref > t_close]
     fb = fb[fb > t_close]
-    # the detector's verdict for each cycle, read at the REF falling edge that follows
+    # the detector's verdict for each cycle, read at the REF falling edge that follows; only the
+    # cycles whose reading lies inside the run count (no value held past the run's end)
+    ref = ref[ref + 0.5 / FREF <= t[-1]]
     flag = lm.sample_at(t, d["v(lock)"], ref + 0.5 / FREF)
     gear1x = lm.sample_at(t, d["v(gear0)"], ref + 0.5 / FREF)
     ref_last = ref[-LOCK_CYCLES - 1:]
-    held = lm.lock_held(flag[:-1], vdd / 2, LOCK_CYCLES) and bool(np.all(gear1x[-LOCK_CYCLES:] > vdd / 2))
+    held = lm.lock_held(flag, vdd / 2, LOCK_CYCLES) and bool(np.all(gear1x[-LOCK_CYCLES:] > vdd / 2))
     ok, ppm = lm.freq_ok(out, FREF, NFB, ref_last[0], ref_last[-1])
     fig = {"locked": int(held and ok), "freq_err_ppm": ppm}
-    tl = lm.lock_time(ref[:-1], flag[:-1], vdd / 2, LOCK_CYCLES)
+    tl = lm.lock_time(ref, flag, vdd / 2, LOCK_CYCLES)
     fig["lock_us"] = (tl - t_close) * 1e6 if np.isfinite(tl) else float("nan")
     e = lm.phase_error(ref, fb)
-    win = e[-LOCK_CYCLES - 1:-1]
-    fig["static_phase_ps"] = float(np.nanmean(win)) * 1e12 if np.all(np.isfinite(win)) else float("nan")
+    win = e[-LOCK_CYCLES:]
+    fig["static_phase_ps"] = float(np.mean(win)) * 1e12 if np.all(np.isfinite(win)) else float("nan")
     sel = (t >= ref_last[0]) & (t <= ref_last[-1])
     p = -np.trapezoid(d["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
     fig["power_mw"] = p * 1e3
