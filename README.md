@@ -54,7 +54,7 @@ layout is extracted yet). Figures marked "block bench" come from that block's ow
 | locked (lock held 32 cycles, output within 100 ppm) | 1 | 1 | 1 | 1 (row loop_locks, met) |
 | lock time after RST falls (µs) | 0.25 | 0.33 | 0.11 | |
 | output frequency error, last 32 cycles (ppm) | -7.5 | +1.1 | -9.4 | ±100 |
-| mean REF-to-FB offset, last 32 cycles (ps) | -55.8 | **-195.0** | -14.8 | ±150 (row static_phase_error; ss pending) |
+| mean REF-to-FB offset, last 32 cycles (ps) | -55.6 | **-195.0** | -14.6 | ±150 (row static_phase_error; ss pending) |
 | supply power (mW) | 4.21 | 3.44 | 5.32 | ≤ 20 at tt (row power, met) |
 | band chosen for 800 MHz | 4 | 1 | 8 | |
 | lock voltage fitted in the loop's context (V) | 0.916 | 0.760 | 0.926 | |
