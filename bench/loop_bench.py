@@ -2,15 +2,21 @@
 """Transistor loop bench (signoff command bench `loop`), N = 16, D = 1, 50 MHz reference.
 
 Per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER):
-  1. measures the ring's tuning curves at this corner (bench/ringchar.py) and picks the band whose
-     800 MHz control voltage lies nearest the middle of the control range; then fits that band's
-     lock voltage and Kvco in the loop's own context (bias, ring, dividers and buffer of the same
-     netlist, VCTRL forced): the plan's "VCTRL started at the fit's lock voltage" (review R7);
-  2. runs the whole transistor loop (cells/pll.spice on the leaf blocks) from that start: both
-     filter plates at the fitted lock voltage in the operating point, RST released in phase with
-     REF, the gear set from the detector's flags by a few ideal gates in the deck (3x on LARGE,
-     2x on SMALL, 1x on LOCK), trim at its reset code 35;
-  3. prints the figures of the run (name = number on stdout; logs go to SIGNOFF_DIR).
+  1. picks the band: the ring alone (bench/ringchar.py, ring bench conditions) at the middle tap's
+     voltage in every band, one deck; the band whose frequency lies nearest 800 MHz;
+  2. fits that band's lock voltage and Kvco in the loop's own context (bias, idle pump, ring,
+     dividers and buffer of the same netlist, VCTRL forced), two points a round, the span shrinking
+     round by round: the plan's "VCTRL started at the fit's lock voltage" (review R7); the same runs
+     give the delay from RST falling to fbdiv's first FB edge;
+  3. runs the whole transistor loop (cells/pll.spice on the leaf blocks) from that start: both
+     filter plates at the fitted lock voltage in the operating point, trim at its reset code 35,
+     the gear set from the detector's flags by a few ideal gates in the deck (3x on LARGE or before
+     any verdict, 2x on SMALL, 1x on LOCK). RST is released in phase with REF: a short first run of
+     the same deck up to the first FB edge finds that edge, and the reference is delayed so that
+     an edge of it meets the first FB edge (the phase-aligned release the logic's sequencer makes);
+     REF does not act on the loop before RST falls, so the delay leaves that edge where it was,
+     and the first error is printed (start_error_ps);
+  4. prints the figures of the run (name = number on stdout; logs go to SIGNOFF_DIR).
 Exits non-zero when a simulation fails or a figure cannot be measured.
 """
 import os
@@ -29,17 +35,20 @@ FREF = 50e6
 NFB = 16
 TRIM_RESET = 35
 TAPS = {"lo": (0.5 / 1.8, (0, 0)), "mid": (0.9 / 1.8, (1, 0)), "hi": (1.3 / 1.8, (0, 1))}
-# Both filter plates start at the fitted lock voltage (operating point) with CAL low, and RST
-# falls fbdiv's start delay (measured in the fit, about 13 ns) before a REF rising edge, so the
-# first FB edge meets REF and the loop starts near phase and frequency lock (a phase-aligned
-# start, as the logic's sequencer will make). OE rises once the loop runs, so outdiv loads D
-# while stopped (R5).
-T_REF0 = 5e-9             # first REF rising edge
-T_ALIGN = T_REF0 + 5 / FREF   # REF edge that the first FB edge meets: 105 ns
-T_OE = 0.2e-6
-T_STOP = 2.0e-6
-FIT_STEP = 0.03           # V, first bracket of the lock-voltage fit
-FIT_RST = 20e-9           # RST release in the fit deck
+# Both filter plates start at the fitted lock voltage (operating point) with CAL low; the ring runs
+# from t = 0 and its bias settles within ~30 ns (ring bench); RST falls fbdiv's start delay before
+# the REF edge N_ALIGN, and the reference is then delayed so that this edge meets the first FB edge.
+# OE rises once the loop runs, so outdiv loads D while stopped (R5).
+T_REF0 = 5e-9             # first REF rising edge, before the alignment delay
+N_ALIGN = 3               # the first FB edge meets REF edge N_ALIGN (counted from 0): 65 ns
+T_ALIGN = T_REF0 + N_ALIGN / FREF
+T_OE = T_ALIGN + 2 / FREF
+T_STOP = 1.0e-6
+FIT_SPANS = [0.03, 0.004, 0.0015, 0.0015]  # V, half-span of each round of the lock-voltage fit
+FIT_RST = 34e-9           # RST release in the fit deck (ring started at 0.2 ns)
+FIT_T = 80e-9             # fit run length
+FIT_FROM = 50e-9          # frequency from the CKR edges after this: the ring's bias nodes settle
+                          # with ~7 ns, and at 30 to 50 ns the ring still ran 0.04 % fast
 LOCK_CYCLES = 32
 
 
@@ -47,27 +56,19 @@ def log(*a):
     print(*a, file=sys.stderr, flush=True)
 
 
-def choose_band(header, netlist, workdir, vdd, jobs):
-    """Band whose 800 MHz control voltage (ring bench conditions) lies nearest the middle tap."""
-    vlist = [0.5, 0.7, 0.9, 1.1, 1.3]   # coarse: the band choice only; the lock point is fitted in context
-    bands = list(range(16))
-    f = np.asarray(ringchar.measure_curves(header, netlist, os.path.join(workdir, "ringfit"),
-                                           bands, vlist, vdd, jobs), dtype=float)
-    target = NFB * FREF
+def choose_band(header, netlist, workdir, vdd):
+    """Band whose frequency at the middle tap (ring bench conditions) lies nearest 800 MHz, and a
+    first estimate of its 800 MHz control voltage from the plan's slope (~31 %/V)."""
+    os.makedirs(workdir, exist_ok=True)
     vmid = TAPS["mid"][0] * vdd
-    best = None
-    for b in bands:
-        fb = f[b]
-        if not (fb.min() <= target <= fb.max()):
-            continue
-        vl = float(np.interp(target, fb, vlist))
-        if best is None or abs(vl - vmid) < abs(best[1] - vmid):
-            best = (b, vl)
-    if best is None:
-        raise RuntimeError(f"no band holds {target/1e6:.0f} MHz between {vlist[0]} and {vlist[-1]} V")
-    np.savetxt(os.path.join(workdir, "ring_fit.csv"), np.column_stack([vlist, f.T]), delimiter=",",
-               header="vctrl_v," + ",".join(f"band{k}_hz" for k in bands))
-    return best
+    bands = list(range(16))
+    f = np.asarray(ringchar.run_points(header, netlist, workdir, "bandpick",
+                                       [(b, vmid) for b in bands], vdd, power=False)[0])
+    target = NFB * FREF
+    b = int(np.argmin(np.abs(np.log(f / target))))
+    np.savetxt(os.path.join(workdir, "bandpick.csv"), np.column_stack([bands, f]), delimiter=",",
+               header=f"band,f_hz_at_{vmid:.4f}_v")
+    return b, float(vmid + np.log(target / f[b]) / 0.31)
 
 
 def control_bits(band):
@@ -109,7 +110,7 @@ def fit_deck(path, header, netlist, vdd, band, vctrl):
         "CFB FB 0 20f",
         ".save v(CKR) v(FB)",
     ]
-    write_with_tran(path, lines, "10p 45n 0 10p", "fit.raw")
+    write_with_tran(path, lines, f"10p {FIT_T:.6g} 0 10p", "fit.raw")
 
 
 def write_with_tran(path, lines, tran, raw):
@@ -132,7 +133,7 @@ def fit_freq(args):
         raise RuntimeError(f"fit run failed (exit {rc}); see {folder}/fit.log")
     d = lm.read_raw(raw)
     e = lm.crossings(d["time"], d["v(ckr)"], vdd / 2)
-    e = e[e > 15e-9]
+    e = e[e > FIT_FROM]
     fb = lm.crossings(d["time"], d["v(fb)"], vdd / 2)
     fb = fb[fb > FIT_RST]
     if len(fb) == 0:
@@ -140,30 +141,26 @@ def fit_freq(args):
     return lm.frequency(e), fb[0] - FIT_RST
 
 
-def fit_lock(header, netlist, workdir, vdd, band, v0, jobs):
-    """Lock voltage of 800 MHz and Kvco there, in the loop's context: a bracket of three points,
-    then two points 5 mV either side of the first estimate; also the delay from RST falling to
-    fbdiv's first FB edge at that rate (mean of the last two points)."""
+def fit_lock(header, netlist, workdir, vdd, band, v0):
+    """Lock voltage of 800 MHz and Kvco there, in the loop's context: rounds of two points either
+    side of the current estimate, the span shrinking (FIT_SPANS), until the estimate lies inside a
+    round's pair; also the delay from RST falling to fbdiv's first FB edge (mean of the last pair)."""
     from concurrent.futures import ThreadPoolExecutor
     target = NFB * FREF
-    pts, vl = [], v0
-    for rnd, vs in enumerate([[v0 - FIT_STEP, v0, v0 + FIT_STEP], None]):
-        if vs is None:
-            vs = [vl - 0.005, vl + 0.005]
+    vl = v0
+    for rnd, span in enumerate(FIT_SPANS):
+        vs = [vl - span, vl + span]
         args = [(header, netlist, os.path.join(workdir, f"fit{rnd}_{k}"), vdd, band, v) for k, v in enumerate(vs)]
-        with ThreadPoolExecutor(jobs) as pool:
+        with ThreadPoolExecutor(2) as pool:
             res = list(pool.map(fit_freq, args))
-        fs = [r[0] for r in res]
-        dfb = float(np.mean([r[1] for r in res]))
-        pts += list(zip(vs, fs))
-        v_arr, f_arr = np.array([p[0] for p in pts]), np.array([p[1] for p in pts])
-        near = np.argsort(np.abs(f_arr - target))[:2]
-        (va, fa), (vb, fb) = sorted(zip(v_arr[near], f_arr[near]))
-        kvco = (fb - fa) / (vb - va)
-        vl = va + (target - fa) / kvco
-        log(f"fit round {rnd}: " + ", ".join(f"{v:.4f} V {f/1e6:.3f} MHz" for v, f in zip(vs, fs))
-            + f" -> {vl:.4f} V")
-    return vl, kvco, dfb
+        (fa, da), (fb, db) = res
+        kvco = (fb - fa) / (vs[1] - vs[0])
+        vl = vs[0] + (target - fa) / kvco
+        dfb = (da + db) / 2
+        log(f"fit round {rnd}: {vs[0]:.4f} V {fa/1e6:.3f} MHz, {vs[1]:.4f} V {fb/1e6:.3f} MHz -> {vl:.4f} V")
+        if rnd > 0 and vs[0] <= vl <= vs[1]:
+            return vl, kvco, dfb
+    raise RuntimeError(f"lock-voltage fit did not close in on 800 MHz (last estimate {vl:.4f} V)")
 
 
 def bits(value, n):
@@ -174,7 +171,7 @@ def pwl(points, vdd):
     return "PWL(" + " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in points) + ")"
 
 
-def write_deck(path, header, netlist, vdd, band, vstart, t_close):
+def write_deck(path, header, netlist, vdd, band, vstart, t_close, t_ref0, t_stop, raw):
     ramp = 50e-12
     dc = control_bits(band)
     dc["PSEL0"], dc["PSEL1"] = TAPS["mid"][1]
@@ -186,15 +183,18 @@ def write_deck(path, header, netlist, vdd, band, vstart, t_close):
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'cells', 'pll.spice')}",
         "VDD VDD 0 {vdd}",
-        f"VREF REF 0 PULSE(0 {{vdd}} {T_REF0:.6g} {ramp} {ramp} {0.5 / FREF - ramp:.6g} {1 / FREF:.6g})",
+        f"VREF REF 0 PULSE(0 {{vdd}} {t_ref0:.6g} {ramp} {ramp} {0.5 / FREF - ramp:.6g} {1 / FREF:.6g})",
     ]
     for name, v in dc.items():
         lines.append(f"V{name} {name} 0 {v * vdd:.6g}")
-    # RST holds the dividers, PFDs and detector until the loop closes, in phase with REF
+    # RST holds the dividers, PFDs and detector until the loop closes
     lines.append(f"VRST RST 0 {pwl([(0, 1), (t_close, 1), (t_close + ramp, 0)], vdd)}")
     lines.append(f"VOE OE 0 {pwl([(0, 0), (T_OE, 0), (T_OE + ramp, 1)], vdd)}")
-    # both filter plates start at the fitted lock voltage
+    # both filter plates start at the fitted lock voltage; the ring starts from one set state
+    # (stage 1 low, 2 high, 3 low), not from its balanced operating point, where the step sizes of
+    # the first few steps (which follow the run's length) would pick its phase
     lines.append(f".ic v(xpll.vctrl)={vstart:.6f} v(xpll.xlpf.x)={vstart:.6f}")
+    lines.append(f".ic v(xpll.xring.n1)=0 v(xpll.xring.n2)={vdd:.6g} v(xpll.xring.n3)=0")
     # The gear, one-hot, from the detector's registered flags through a few ideal gates (the
     # logic's gear policy replaces them): the flags are sampled at REF's falling edge, when the
     # pump is idle; 3x on LARGE or before any verdict, 2x on SMALL, 1x on LOCK.
@@ -223,14 +223,32 @@ def write_deck(path, header, netlist, vdd, band, vstart, t_close):
         "+ GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK_ADC LARGE SMALL LOCK VDD 0 pll",
         "* the ADC's clock input",
         "CADC CLK_ADC 0 150f",
-        ".save v(REF) v(xpll.fb) v(CLK_ADC) v(xpll.vctrl) v(LARGE) v(SMALL) v(LOCK)",
+        ".save v(REF) v(xpll.fb) v(CLK_ADC) v(xpll.vctrl) v(xpll.xlpf.x) v(LARGE) v(SMALL) v(LOCK)",
         "+ v(GEAR0) v(GEAR1) v(GEAR2) i(VDD)",
     ]
-    write_with_tran(path, lines, f"10p {T_STOP:.6g} 0 25p", "loop.raw")
+    write_with_tran(path, lines, f"10p {t_stop:.6g} 0 25p", raw)
 
 
-def measure(raw, vdd, t_close):
-    d = lm.read_raw(raw)
+def run_deck(deck, folder, name):
+    """ngspice on one deck; returns the raw file's contents and the minutes taken."""
+    t0 = time.time()
+    with open(os.path.join(folder, f"{name}.log"), "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=lf, stderr=subprocess.STDOUT).returncode
+    raw = os.path.join(folder, f"{name}.raw")
+    if rc != 0 or not os.path.exists(raw):
+        raise RuntimeError(f"ngspice failed (exit {rc}); see {folder}/{name}.log")
+    return lm.read_raw(raw), (time.time() - t0) / 60
+
+
+def first_fb_edge(d, vdd, t_close):
+    fb = lm.crossings(d["time"], d["v(xpll.fb)"], vdd / 2)
+    fb = fb[fb > t_close]
+    if len(fb) == 0:
+        raise RuntimeError("no FB edge after RST in the alignment run")
+    return float(fb[0])
+
+
+def measure(d, vdd, t_close):
     t = d["time"]
     if t[-1] < T_STOP * 0.999:
         raise RuntimeError(f"the run stopped at {t[-1]*1e6:.3f} us")
@@ -257,6 +275,8 @@ def measure(raw, vdd, t_close):
     p = -np.trapezoid(d["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
     fig["power_mw"] = p * 1e3
     fig["vctrl_end_v"] = float(lm.sample_at(t, d["v(xpll.vctrl)"], [ref_last[-1]])[0])
+    fig["vc1_end_v"] = float(lm.sample_at(t, d["v(xpll.xlpf.x)"], [ref_last[-1]])[0])
+    fig["start_error_ps"] = float(e[0]) * 1e12
     return fig
 
 
@@ -265,23 +285,22 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     work = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    jobs = max(1, min(4, os.cpu_count() or 1))
-    band, v_ring = choose_band(header, netlist, work, vdd, jobs)
-    vlock, kvco, dfb = fit_lock(header, netlist, work, vdd, band, v_ring, jobs)
+    band, v_ring = choose_band(header, netlist, os.path.join(work, "ringfit"), vdd)
+    vlock, kvco, dfb = fit_lock(header, netlist, work, vdd, band, v_ring)
     t_close = T_ALIGN - dfb
     log(f"band {band}: ring bench estimate {v_ring:.3f} V; in the loop's context {vlock:.4f} V, "
         f"Kvco {kvco/1e6:.1f} MHz/V; RST to first FB {dfb*1e9:.2f} ns")
+    # alignment run: the same deck up to just past the first FB edge
+    deck = os.path.join(work, "align.sp")
+    write_deck(deck, header, netlist, vdd, band, vlock, t_close, T_REF0, T_ALIGN + 3e-9, "align.raw")
+    d, _ = run_deck(deck, work, "align")
+    t_fb = first_fb_edge(d, vdd, t_close)
+    t_ref0 = T_REF0 + (t_fb - T_ALIGN)
+    log(f"first FB edge at {t_fb*1e9:.4f} ns: reference delayed by {(t_fb - T_ALIGN)*1e12:.1f} ps")
     deck = os.path.join(work, "loop.sp")
-    write_deck(deck, header, netlist, vdd, band, vlock, t_close)
-    t0 = time.time()
-    with open(os.path.join(work, "loop.log"), "w") as lf:
-        rc = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=lf, stderr=subprocess.STDOUT).returncode
-    minutes = (time.time() - t0) / 60
-    raw = os.path.join(work, "loop.raw")
-    if rc != 0 or not os.path.exists(raw):
-        log(f"ngspice failed (exit {rc}); see {work}/loop.log")
-        return 1
-    fig = measure(raw, vdd, t_close)
+    write_deck(deck, header, netlist, vdd, band, vlock, t_close, t_ref0, T_STOP, "loop.raw")
+    d, minutes = run_deck(deck, work, "loop")
+    fig = measure(d, vdd, t_close)
     fig["band"] = band
     fig["vlock_ring_v"] = v_ring
     fig["vlock_fit_v"] = vlock

@@ -2,10 +2,11 @@
 
 Imported by bench/ring_bench.py (the `ring` bench) and bench/loop_bench.py (the band choice).
 
-Each band is one plain `ngspice -b` deck (one thread, trap integration). Inside a deck the control
-voltages run from the highest down; every run starts from the stopped ring (EN low in the operating
-point, EN rising at 0.2 ns), skips the first SKIP rising edges of CKR (start-up) and averages
-NPER periods: f = NPER / (t[SKIP+NPER] - t[SKIP]). The time step is at most a 50th of a period
+Each band is one plain `ngspice -b` deck (one thread, trap integration); a deck may also hold any
+list of (band, VCTRL) points ordered from the fastest ring to the slowest. Inside a band's deck the
+control voltages run from the highest down; every run starts from the stopped ring (EN low in the operating
+point, EN rising at 0.2 ns), leaves out the start-up (T_SETTLE after EN, then SKIP rising edges of
+CKR) and averages NPER periods. The time step is at most a 50th of a period
 (the first run of a deck from a generous guess, each later run from the period just measured).
 Every measure has its own name, so a failed one can never leave a stale value: a frequency
 that cannot be measured raises MeasureError. Nothing is cached or shared between runs.
@@ -18,7 +19,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-SKIP = 3          # rising edges left out for the start-up
+T_SETTLE = 30e-9  # edges before EN + T_SETTLE are left out: the ring's bias nodes settle with ~8 ns
+SKIP = 1          # and then the first rising edge after that
 NPER = 8          # periods averaged
 IBN_RING = 20e-6  # bias current the bias block sources into IBN_RING
 C_LOAD = 20e-15   # fbdiv + outdiv inputs on CKR
@@ -38,20 +40,21 @@ def f_guess(band):
     return 2.4e9 / 1.09 ** band
 
 
-def band_deck(header, netlist, band, vctrl_desc, vdd, power=True):
-    """Text of one deck: all control voltages of one band, highest first."""
-    bits = [(band >> k) & 1 for k in range(4)]
+def points_deck(header, netlist, points, vdd, power=True, title="ring tuning curve"):
+    """Text of one deck: the (band, VCTRL) points in the order given, which must run from the
+    fastest ring to the slowest (each run's step and length follow the period just measured)."""
     vh = vdd / 2
+    band0, v0 = points[0]
     lines = [
-        f"* ring tuning curve, band {band}",
+        f"* {title}",
         f".include {header}",
         f".include {netlist}",
         "VDD VDD 0 {vdd}",
         f"IBN VDD IBN_RING {IBN_RING:g}",
-        f"VC VCTRL 0 {vctrl_desc[0]:.6g}",
+        f"VC VCTRL 0 {v0:.6g}",
     ]
-    for k, b in enumerate(bits):
-        lines.append(f"VB{k} BAND{k} 0 {b * vdd:.6g}")
+    for k in range(4):
+        lines.append(f"VB{k} BAND{k} 0 {((band0 >> k) & 1) * vdd:.6g}")
     lines += [
         f"VEN EN 0 PWL(0 0 {T_EN:.4g} 0 {T_EN + 50e-12:.4g} {vdd:.6g})",
         "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD 0 ring",
@@ -60,26 +63,27 @@ def band_deck(header, netlist, band, vctrl_desc, vdd, power=True):
         ".control",
         "set num_threads=1",
     ]
-    fg = f_guess(band)
+    fg = f_guess(band0)
     lines += ["save ckr vdd#branch",
               # first run: step for the fastest plausible ring, length for a 5x slower one
               f"set tmx = {1 / (50 * fg):.6g}",
-              f"set tst = {T_EN + (SKIP + NPER + 2) * 5.0 / fg:.6g}"]
-    for i, v in enumerate(vctrl_desc):
+              f"set tst = {T_EN + T_SETTLE + (SKIP + NPER + 2) * 5.0 / fg:.6g}"]
+    for i, (band, v) in enumerate(points):
+        lines += [f"alter vb{k} dc = {((band >> k) & 1) * vdd:.6g}" for k in range(4)]
         lines += [
             f"alter vc dc = {v:.6g}",
             "tran $tmx $tst 0 $tmx",
-            f"meas tran ta{i} WHEN v(ckr)={vh:.6g} RISE={SKIP + 1}",
-            f"meas tran tb{i} WHEN v(ckr)={vh:.6g} RISE={SKIP + 1 + NPER}",
-            f"meas tran tf{i} WHEN v(ckr)={vh:.6g} FALL={SKIP + 1}",
+            f"meas tran ta{i} WHEN v(ckr)={vh:.6g} TD={T_EN + T_SETTLE:.6g} RISE={SKIP + 1}",
+            f"meas tran tb{i} WHEN v(ckr)={vh:.6g} TD={T_EN + T_SETTLE:.6g} RISE={SKIP + 1 + NPER}",
+            f"meas tran tf{i} WHEN v(ckr)={vh:.6g} TD={T_EN + T_SETTLE:.6g} FALL={SKIP + 1}",
             f"let per{i} = (tb{i} - ta{i}) / {NPER}",
         ]
         if power:
             lines.append(f"meas tran ia{i} AVG i(vdd) FROM=$&ta{i} TO=$&tb{i}")
         lines += [f"echo RESULT {i} $&per{i} $&ta{i} $&tf{i}" + (f" $&ia{i}" if power else ""),
-                  # next run (lower VCTRL, slower): step from this period, length 1.6x
+                  # next run (slower): step from this period, length 1.6x
                   f"let tmxv = per{i} / 50",
-                  f"let tstv = {T_EN:.4g} + {SKIP + NPER + 2} * 1.6 * per{i}",
+                  f"let tstv = {T_EN + T_SETTLE:.4g} + {SKIP + NPER + 2} * 1.6 * per{i}",
                   'set tmx = "$&tmxv"',
                   'set tst = "$&tstv"',
                   "destroy all"]
@@ -87,20 +91,19 @@ def band_deck(header, netlist, band, vctrl_desc, vdd, power=True):
     return "\n".join(lines)
 
 
-def _run_band(args):
-    header, netlist, workdir, band, vctrl, vdd, power = args
-    order = sorted(range(len(vctrl)), key=lambda k: -vctrl[k])
-    vdesc = [vctrl[k] for k in order]
-    deck = os.path.join(workdir, f"ring_band{band}.sp")
-    logf = os.path.join(workdir, f"ring_band{band}.log")
+def run_points(header, netlist, workdir, name, points, vdd, power=True):
+    """Runs the points (fastest first) in one deck; returns lists f (Hz), power (W) and CKR duty
+    (fraction) in the points' order. Raises MeasureError for a failed run or an unmeasured point."""
+    deck = os.path.join(workdir, f"{name}.sp")
+    logf = os.path.join(workdir, f"{name}.log")
     with open(deck, "w") as fh:
-        fh.write(band_deck(header, netlist, band, vdesc, vdd, power))
+        fh.write(points_deck(header, netlist, points, vdd, power, title=f"ring points, {name}"))
     with open(logf, "w") as lf:
         rc = subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT,
                             cwd=workdir).returncode
     text = open(logf).read()
     if rc != 0:
-        raise MeasureError(f"ngspice failed on band {band} (rc {rc}), see {logf}")
+        raise MeasureError(f"ngspice failed on {name} (rc {rc}), see {logf}")
     res = {}
     for m in re.finditer(r"^RESULT (\d+) (\S+) (\S+) (\S+)(?: (\S+))?\s*$", text, re.M):
         try:
@@ -108,17 +111,26 @@ def _run_band(args):
         except ValueError:
             continue
         res[int(m.group(1))] = vals
-    f = [None] * len(vctrl)
-    p = [None] * len(vctrl)
-    d = [None] * len(vctrl)
-    for i, k in enumerate(order):
+    f, p, d = [], [], []
+    for i, (band, v) in enumerate(points):
         if i not in res or not res[i][0] > 0:
-            raise MeasureError(f"band {band}, VCTRL {vdesc[i]:.3g} V: frequency not measured, see {logf}")
+            raise MeasureError(f"band {band}, VCTRL {v:.3g} V: frequency not measured, see {logf}")
         per, ta, tf = res[i][:3]
-        f[k] = 1.0 / per
-        d[k] = ((tf - ta) % per) / per
-        if power:
-            p[k] = -res[i][3] * vdd
+        f.append(1.0 / per)
+        d.append(((tf - ta) % per) / per)
+        p.append(-res[i][3] * vdd if power else None)
+    return f, p, d
+
+
+def _run_band(args):
+    """One band's deck, control voltages from the highest down; results in vctrl's order."""
+    header, netlist, workdir, band, vctrl, vdd, power = args
+    order = sorted(range(len(vctrl)), key=lambda k: -vctrl[k])
+    fo, po, do = run_points(header, netlist, workdir, f"ring_band{band}",
+                            [(band, vctrl[k]) for k in order], vdd, power)
+    f, p, d = [None] * len(vctrl), [None] * len(vctrl), [None] * len(vctrl)
+    for i, k in enumerate(order):
+        f[k], p[k], d[k] = fo[i], po[i], do[i]
     return f, p, d
 
 

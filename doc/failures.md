@@ -227,3 +227,41 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   5.5 µs ss run of the earlier deck (VCTRL parked on the 0.9 V tap) read -53 ps at 5.3 µs, still falling.
 - Next: a start whose first error is inside τw (the logic's sequencer can release the divider on
   a known CKR phase), or a window taken after the tail; the row stays in signoff/pending.
+
+## Ring frequency drifted for microseconds after a start (cells/ring.spice)
+- Symptom: alone at 0.92 V in band 4 (tt) the ring ran 795.7 MHz at 30 to 50 ns and 796.9 MHz at
+  500 ns, still rising; in the loop bench's open-loop fit context 799.4 MHz at 30 ns and 800.1 MHz at
+  200 ns. The fit read its lock voltage during that drift, 5 mV below the closed loop's, and the
+  loop's VCTRL kept moving for the whole 2 µs run.
+- Cause: an off segment's lower plate floated. It followed its stage node below VSS, and its
+  switch's drain junction pumped it up against the switch's leakage: 0.32 V at the operating point,
+  0.45 V after 500 ns. The stage's load changed with it.
+- Fix: a minimum PMOS keeper across each segment's MIM, gate on Tk. It is on while the segment is
+  off, so the plate follows its node with no DC offset (swing 0.11 to 1.72 V, inside the rails),
+  and off while the segment is on. The frequency now stays within 0.01 MHz from 30 ns to 500 ns.
+  A keeper from the plate to VDD (tried first, pfet w=0.42 l=4, about 146 kOhm) let the plate's
+  upper swing clamp on its junction, and the ring ran 16 % slower.
+
+## Ring bench measured during the ring's start-up (bench/ringchar.py)
+- Symptom: after EN the ring settles with a time constant of about 8 ns (811 MHz in the first
+  period, 797 MHz at 4.5 ns, 763 MHz from 30 ns). The bench averaged periods 4 to 12, about 3 % fast.
+- Cause: the start-up was skipped by counting edges (3), not by time.
+- Fix: edges before EN + 30 ns are left out. At tt the ring bench's 800 MHz control voltage moved
+  from 0.730 V to 0.815 V.
+
+## Loop bench ran past its 110-minute time-out in CI (bench/loop_bench.py)
+- Symptom: CI's spec check ran 6603 s and the loop bench printed no figures (loop_locks,
+  static_phase_error and power unmeasured, SIGNOFF FAIL). The same bench at tt alone, with this
+  machine's ngspice, took 96 minutes for its 2.0 µs run (0.021 simulated µs per minute) after 80
+  ring runs and five fit runs. The previous session's ngspice had run it in 11 to 13 minutes.
+- Cause: 2.0 µs of a 1,587-transistor loop at a mean step of 13 ps (outdiv and obuf edges once OE
+  is high). The run had to be that long because the loop started off its lock point: the fit read
+  the lock voltage 5 mV low during the ring's drift (entry above), the first FB edge met REF 141 ps
+  off, and the type-2 tail (τz = 0.53 µs at tt) took over a microsecond to fade.
+- Fix: the ring drift is fixed; the fit reads the ring after its start-up, in rounds of two points
+  that close in on 800 MHz; the band is picked in one deck of 16 short runs; the ring in the loop
+  deck starts from a set state, so its phase no longer depends on the run's length (with the
+  balanced operating point, a 0.3 µs and a 2.0 µs run of one deck put the first FB edge 400 ps
+  apart); a short alignment run of the same deck finds the first FB edge and REF is delayed to meet
+  it; the run is 0.9 µs.
+
