@@ -9,8 +9,8 @@ error, small error and lock apart. The ring is a three-stage current-starved osc
 divider (1, 2, 4, 8) gives 50 to 800 MHz.
 
 Status: every analog block exists as a first-cut transistor subcircuit on the kit's devices, and the
-whole transistor loop locks at tt, ss and ff (loop bench); its static phase error at ss is still
-over its limit. The logic (start-up, band search, trim, gear
+whole transistor loop locks at tt and ss in the CI run of this commit (its ff corner had not
+finished when the session ended). The logic (start-up, band search, trim, gear
 policy), the z-domain model, the layouts and the jitter, spur and model-match rows are not built
 yet: `signoff/pending` lists each with its reason.
 
@@ -40,40 +40,45 @@ One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet
 
 ## Results
 
-Each figure names the run that made it. "CI run" is `.ci/run` on a clean clone of this commit's
-code (session ngspice, 2026-12-21, SIGNOFF OPEN), whose `signoff run` ran every bench at tt,
-ss_125C_1v71 and ff_m40C_1v89 and the pump's 30 mismatch samples; its table is
-`build/signoff/dangearclock/spec/table.md`. All blocks are simulated from their schematics (no
-layout is extracted yet). Figures marked "block bench" come from that block's own
-`signoff sim` run at each corner, where the CI run prints no row for them.
+Each figure names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 757a4e3
+(this machine's ngspice, 2026-12-22), whose `signoff run` ran every bench at tt, ss_125C_1v71 and
+ff_m40C_1v89 and the pump's 30 mismatch samples. The session ended before that run's ff loop corner
+finished: its ff loop figures are not known yet. Ring figures come from the ring bench
+(`signoff sim ... ring`, one corner at a time, same commit). All blocks are simulated from their
+schematics (no layout is extracted yet). Figures marked "block bench" come from that block's own
+`signoff sim` run at each corner (first session), where the CI run prints no row for them.
 
-**Transistor loop, N = 16, D = 1, trim at reset code 35** (loop bench, CI run; 2.0 µs per corner)
+**Transistor loop, N = 16, D = 1, trim at reset code 35** (loop bench, CI run; 1.0 µs per corner)
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|
-| locked (lock held 32 cycles, output within 100 ppm) | 1 | 1 | 1 | 1 (row loop_locks, met) |
-| lock time after RST falls (µs) | 0.25 | 0.33 | 0.11 | |
-| output frequency error, last 32 cycles (ppm) | -7.5 | +1.1 | -9.4 | ±100 |
-| mean REF-to-FB offset, last 32 cycles (ps) | -55.6 | **-195.0** | -14.6 | ±150 (row static_phase_error; ss pending) |
-| supply power (mW) | 4.21 | 3.44 | 5.32 | ≤ 20 at tt (row power, met) |
-| band chosen for 800 MHz | 4 | 1 | 8 | |
-| lock voltage fitted in the loop's context (V) | 0.916 | 0.760 | 0.926 | |
-| Kvco/N at that point (MHz/V) | 15.1 | 10.7 | 18.3 | plan 12.5 |
+| locked (lock held 32 cycles, output within 100 ppm) | 1 | 1 | not finished | 1 (row loop_locks) |
+| lock time after RST falls (µs) | 0.033 | 0.033 | | |
+| output frequency error, last 32 cycles (ppm) | +60.3 | +81.4 | | ±100 |
+| mean REF-to-FB offset, last 32 cycles (ps) | +23.8 | +61.0 | | ±150 (row static_phase_error) |
+| first REF-to-FB error after the aligned release (ps) | -22.1 | -21.8 | | |
+| supply power (mW) | 4.17 | 3.43 | | ≤ 20 at tt (row power) |
+| band chosen for 800 MHz | 3 | 0 | | |
+| lock voltage fitted in the loop's context (V) / C1 at the end (V) | 0.7983 / 0.7996 | 0.6982 / 0.7000 | | |
+| Kvco/N at that point (MHz/V) | 16.4 | 11.3 | | plan 12.5 |
 | loop current I1x (pump bench, code 35, µA; block bench) | 44.2 | 44.0 | 44.6 | plan 43.75 |
-| simulation speed (simulated µs per minute, all benches at once) | 0.19 | 0.23 | 0.16 | (R7) |
+| simulation speed (simulated µs per minute, three corners at once) | 0.0143 | 0.0169 | | (R7) |
 
-The loop starts as the plan's R7 has it: the bench fits the 800 MHz lock voltage of the chosen
-band in the loop's own context (bias, idle pump, ring, dividers and buffer of the same netlist,
-VCTRL forced), starts both filter plates there, and releases RST in phase with REF; until the
-logic exists, a few ideal gates in the deck set the gear from the detector's flags (3x on LARGE,
-2x on SMALL, 1x on LOCK). The ss offset of -195 ps is the type-2 loop's slow tail (τz = R·C1 =
-0.72 µs at ss) excited by the first cycles' 0.65 ns error, not a static offset: a 5.5 µs ss run
-of the earlier deck (VCTRL parked on the 0.9 V tap; session, outside CI) read -53 ps at 5.3 µs and
-still falling. CI's stock ngspice
-reached 0.44 µs of the tt loop deck in about 16 minutes where the session's build ran 0.6 µs in
-3.8 minutes (machine loaded), about 5.7 times slower; so each corner of the loop bench takes about
-an hour in CI (the CI run above, on the session's build, took 11 to 13 minutes a corner); the
-corners run side by side.
+The loop starts as the plan's R7 has it. The bench picks the band whose frequency at the middle
+tap lies nearest 800 MHz (the ring alone, one deck), fits that band's 800 MHz lock voltage in the
+loop's own context (bias, idle pump, ring, dividers and buffer of the same netlist, VCTRL forced,
+read after the ring's start-up) and starts both filter plates there. RST is released in phase
+with REF: the ring starts from a set state, a short run of the same deck finds the first FB edge,
+and the reference is delayed so that one of its edges meets it (the first error is printed as
+start_error_ps). Until the logic exists, a few ideal gates in the deck set the gear from the
+detector's flags (3x on LARGE or before any verdict, 2x on SMALL, 1x on LOCK); with the aligned
+start the detector flags LARGE once, at its first edge pair, and LOCK from the next cycle on, so
+the gear goes 3x -> 1x and the 2x leg does not act in this run (the pfd and pump benches exercise
+pfd_tri and all three legs). What is left
+of the start is the type-2 loop's slow tail (τz = R·C1, 0.53 µs at tt and 0.72 µs at ss) from the
+fit's remaining error of 1 to 3 mV on C1. Simulation speed: the previous CI run stopped the 2.0 µs
+bench at its 110-minute time-out; this machine's ngspice ran that deck at tt alone in 96 minutes
+(0.021 simulated µs per minute), so the run is now 1.0 µs.
 
 ![lock transient at tt](doc/loop_lock_tt.png)
 
@@ -82,10 +87,10 @@ corners run side by side.
 | block | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|---|
 | ring | N from 8 to 16 in no band | 0 | 0 | 0 | 0 (band_coverage) |
-| ring | least overlap of adjacent bands (%) | 72.7 | 59.6 | 81.2 | ≥ 10 (band_overlap) |
-| ring | edge margin of the worst N (%) | 11.9 | 6.9 | 16.7 | ≥ 5 (stretch) |
-| ring | band 0 at VCTRL = VDD (MHz) | 1330 | 982 | 1867 | |
-| ring | power at 800 MHz (mW) | 1.26 | 1.00 | 1.60 | plan ≤ 5 |
+| ring | least overlap of adjacent bands (%) | 76.6 | 67.7 | 82.5 | ≥ 10 (band_overlap) |
+| ring | edge margin of the worst N (%) | 12.4 | 8.0 | 16.8 | ≥ 5 (stretch) |
+| ring | band 0 at VCTRL = VDD (MHz) | 1201 | 893 | 1659 | |
+| ring | power at 800 MHz (mW) | 1.23 | 0.99 | 1.64 | plan ≤ 5 |
 | pump | 1x up/down mismatch, 0.4 to 1.4 V (%) | 0.011 | 0.184 | 0.019 | ≤ 3; 30 samples at tt: worst 1.32 |
 | pfd_pre | dead zone (ps) / minimum pulse (ps) | 0 / 145 | 0 / 193 | 0 / 108 | no dead zone (project row) |
 | pfd_pre | slope error over ±50 ps (%) | 1.5 | 1.0 | 2.2 | ≤ 5 (project row) |

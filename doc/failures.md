@@ -218,15 +218,16 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   and starts both plates there (the plan's R7 start), measures fbdiv's start delay in the same fit
   and releases RST that long before a REF edge, and runs 2.0 µs.
 
-## Static phase error at ss over its limit in the loop run (open)
+## Static phase error at ss over its limit in the loop run
 - Symptom: the mean REF-to-FB offset over the last 32 cycles read -184 ps (3.5 µs run, tap start)
   and -192.5 ps (2.0 µs run, fitted start) at ss, against ±150 ps; tt and ff read -56 and -15 ps.
-- Cause: not a static offset. The first cycles' error (0.65 ns at ss: RST is sampled by CKR, so
-  the divider's start is known only to one ring period) puts charge on C1 that the type-2 loop
-  returns with τz = R·C1 = 0.72 µs at ss (R and C high); the window still sits on that tail. A
-  5.5 µs ss run of the earlier deck (VCTRL parked on the 0.9 V tap) read -53 ps at 5.3 µs, still falling.
-- Next: a start whose first error is inside τw (the logic's sequencer can release the divider on
-  a known CKR phase), or a window taken after the tail; the row stays in signoff/pending.
+- Cause: not a static offset but the type-2 loop's slow tail (τz = R·C1 = 0.72 µs at ss), set off
+  by a first-cycle error of 0.65 ns (RST is sampled by CKR) and by C1 starting off its lock
+  voltage: the fit read the ring during its start-up and its drift (entries below). With the
+  aligned start and the 30 to 50 ns fit, C1 still started 6 mV low at ss and a 0.9 µs run read
+  +180 ps.
+- Fix: the ring drift fixed, the fit read from 50 to 80 ns (3.2 mV higher at ss), the release
+  aligned with REF, a 1.0 µs run: +61.0 ps at ss and +23.8 ps at tt in the CI run of 757a4e3.
 
 ## Ring frequency drifted for microseconds after a start (cells/ring.spice)
 - Symptom: alone at 0.92 V in band 4 (tt) the ring ran 795.7 MHz at 30 to 50 ns and 796.9 MHz at
