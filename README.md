@@ -9,8 +9,7 @@ error, small error and lock apart. The ring is a three-stage current-starved osc
 divider (1, 2, 4, 8) gives 50 to 800 MHz.
 
 Status: every analog block exists as a first-cut transistor subcircuit on the kit's devices, and the
-whole transistor loop locks at tt and ss in the CI run of this commit (its ff corner had not
-finished when the session ended). The logic (start-up, band search, trim, gear
+whole transistor loop locks at tt, ss and ff in the CI run (SIGNOFF OPEN). The logic (start-up, band search, trim, gear
 policy), the z-domain model, the layouts and the jitter, spur and model-match rows are not built
 yet: `signoff/pending` lists each with its reason.
 
@@ -42,8 +41,7 @@ One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet
 
 Each figure names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 757a4e3
 (this machine's ngspice, 2026-12-22), whose `signoff run` ran every bench at tt, ss_125C_1v71 and
-ff_m40C_1v89 and the pump's 30 mismatch samples. The session ended before that run's ff loop corner
-finished: its ff loop figures are not known yet. Ring figures come from the ring bench
+ff_m40C_1v89 and the pump's 30 mismatch samples (SIGNOFF OPEN, exit 0, 94 minutes). Ring figures come from the ring bench
 (`signoff sim ... ring`, one corner at a time, same commit). All blocks are simulated from their
 schematics (no layout is extracted yet). Figures marked "block bench" come from that block's own
 `signoff sim` run at each corner (first session), where the CI run prints no row for them.
@@ -52,17 +50,17 @@ schematics (no layout is extracted yet). Figures marked "block bench" come from 
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|
-| locked (lock held 32 cycles, output within 100 ppm) | 1 | 1 | not finished | 1 (row loop_locks) |
-| lock time after RST falls (µs) | 0.033 | 0.033 | | |
-| output frequency error, last 32 cycles (ppm) | +60.3 | +81.4 | | ±100 |
-| mean REF-to-FB offset, last 32 cycles (ps) | +23.8 | +61.0 | | ±150 (row static_phase_error) |
-| first REF-to-FB error after the aligned release (ps) | -22.1 | -21.8 | | |
-| supply power (mW) | 4.17 | 3.43 | | ≤ 20 at tt (row power) |
-| band chosen for 800 MHz | 3 | 0 | | |
-| lock voltage fitted in the loop's context (V) / C1 at the end (V) | 0.7983 / 0.7996 | 0.6982 / 0.7000 | | |
-| Kvco/N at that point (MHz/V) | 16.4 | 11.3 | | plan 12.5 |
+| locked (lock held 32 cycles, output within 100 ppm) | 1 | 1 | 1 | 1 (row loop_locks, met) |
+| lock time after RST falls (µs) | 0.033 | 0.033 | 0.033 | |
+| output frequency error, last 32 cycles (ppm) | +60.3 | +81.4 | +86.3 | ±100 |
+| mean REF-to-FB offset, last 32 cycles (ps) | +23.8 | +61.0 | +22.8 | ±150 (row static_phase_error, met) |
+| first REF-to-FB error after the aligned release (ps) | -22.1 | -21.8 | -25.1 | |
+| supply power (mW) | 4.17 | 3.43 | 5.26 | ≤ 20 at tt (row power, met) |
+| band chosen for 800 MHz | 3 | 0 | 7 | |
+| lock voltage fitted in the loop's context (V) / C1 at the end (V) | 0.7983 / 0.7996 | 0.6982 / 0.7000 | 0.7786 / 0.7805 | |
+| Kvco/N at that point (MHz/V) | 16.4 | 11.3 | 20.0 | plan 12.5 |
 | loop current I1x (pump bench, code 35, µA; block bench) | 44.2 | 44.0 | 44.6 | plan 43.75 |
-| simulation speed (simulated µs per minute, three corners at once) | 0.0143 | 0.0169 | | (R7) |
+| simulation speed (simulated µs per minute, three corners at once) | 0.0143 | 0.0169 | 0.0135 | (R7) |
 
 The loop starts as the plan's R7 has it. The bench picks the band whose frequency at the middle
 tap lies nearest 800 MHz (the ring alone, one deck), fits that band's 800 MHz lock voltage in the
