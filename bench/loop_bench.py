@@ -14,8 +14,8 @@ Per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_V
      any verdict, 2x on SMALL, 1x on LOCK). RST is released in phase with REF: a short first run of
      the same deck up to the first FB edge finds that edge, and the reference is delayed so that
      an edge of it meets the first FB edge (the phase-aligned release the logic's sequencer makes);
-     REF does not act on the loop before RST falls, so the delay leaves that edge where it was,
-     and the first error is printed (start_error_ps);
+     the delay moves that first FB edge a little (the CI run's first errors were -22 to -25 ps,
+     not 0), and the first error is printed (start_error_ps);
   4. prints the figures of the run (name = number on stdout; logs go to SIGNOFF_DIR).
 Exits non-zero when a simulation fails or a figure cannot be measured.
 """
