@@ -1,7 +1,7 @@
 Second review of the plan: cases
 ================================
 
-Cases raised by a second reading of the plan and the specification (issue 4), in the project's
+Cases raised by a second reading of the plan and the specification, in the project's
 own words, with what the project did about each. The first review's findings R1 to R8 and their
 guards are in the review table (``doc/review.md``).
 

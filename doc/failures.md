@@ -186,9 +186,9 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Fix: l=15 (same role, about 1.3 µA).
 
 ## Transistor loop took 20 minutes per corner for 5 µs, and would take hours in CI
-- Symptom: 0.14 to 0.26 simulated µs per minute with the session's ngspice; CI's stock ngspice reached
+- Symptom: 0.14 to 0.26 simulated µs per minute with the first design runs' ngspice; CI's stock ngspice reached
   0.44 µs of the same tt deck in about 16 minutes (about 0.03 µs per minute, 5.7 times slower than
-  the session's build, machine loaded), so a 3.5 µs run per corner would not fit CI's 120 minutes.
+  that build, machine loaded), so a 3.5 µs run per corner would not fit CI's 120 minutes.
 - Cause: about 1500 transistors stepped at 25 ps or less (about 52,000 steps a µs), and most of the
   run was spent recovering from the start: RST released at an arbitrary phase put the first FB edge
   6 to 8 ns after REF, the 3x pump kicked VCTRL to 1.3 V, and the type-2 loop took 1 to 2 µs to
@@ -254,7 +254,7 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Symptom: CI's spec check ran 6603 s and the loop bench printed no figures (loop_locks,
   static_phase_error and power unmeasured, SIGNOFF FAIL). The same bench at tt alone, with this
   machine's ngspice, took 96 minutes for its 2.0 µs run (0.021 simulated µs per minute) after 80
-  ring runs and five fit runs. The previous session's ngspice had run it in 11 to 13 minutes.
+  ring runs and five fit runs. The ngspice of the earlier design runs had run it in 11 to 13 minutes.
 - Cause: 2.0 µs of a 1,587-transistor loop at a mean step of 13 ps (outdiv and obuf edges once OE
   is high). The run had to be that long because the loop started off its lock point: the fit read
   the lock voltage 5 mV low during the ring's drift (entry above), the first FB edge met REF 141 ps
