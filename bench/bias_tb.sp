@@ -1,4 +1,5 @@
-* bias_tb: bias block bench (currents into diode loads, taps, tap impedance, power, off current, start-up)
+bias testbench: currents into diode loads, taps, tap impedance, power, off current, start-up
+
 VDD VDD 0 {vdd}
 VEN EN 0 PWL(0 0 1u 0 1.002u {vdd})
 XB EN NPUMP NRING VP_LO VP_MID VP_HI VDD 0 bias
@@ -8,11 +9,14 @@ RMP NPUMP IPD 100
 XDP IPD IPD 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1
 RMR NRING IRD 100
 XDR IRD IRD 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1
+* one unit of the filter's R (10 kOhm of res_high_po) across 1 V: Icp*R tracking
+VRU RU 0 1
+XRU RU 0 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 * AC test currents for the taps' source impedance (one at a time)
 ILO 0 VP_LO DC 0 AC 0
 IMID 0 VP_MID DC 0 AC 0
 IHI 0 VP_HI DC 0 AC 0
-.options method=trap reltol=1e-5 vntol=1e-8 abstol=1e-13
+.options method=trap klu reltol=1e-5 vntol=1e-8 abstol=1e-13
 .control
 set num_threads=1
 * ---- EN low: everything off ----
@@ -40,6 +44,11 @@ let frac_mid = v(VP_MID)/v(VDD)
 let frac_hi = v(VP_HI)/v(VDD)
 echo "ibn_pump_ua = $&ibn_pump_ua"
 echo "ibn_ring_ua = $&ibn_ring_ua"
+* I_pump*R_unit against (VDD/2)/9, the bias's R_b being 9 units: VDD cancels against the taps (R6)
+let r_unit = 1/(-i(VRU))
+let track_err_pct = (ibn_pump_ua*1e-6*r_unit*9/(v(VDD)/2) - 1)*100
+echo "r_unit_ohm = $&r_unit"
+echo "pump_track_err_pct = $&track_err_pct"
 echo "vp_lo_v = $&vp_lo_v"
 echo "vp_mid_v = $&vp_mid_v"
 echo "vp_hi_v = $&vp_hi_v"
@@ -94,7 +103,8 @@ if (tsp > 1u) & (tsr > 1u)
   end
   echo "startup_us = $&startup_us"
 else
-  echo "startup_us: measurement failed"
+  echo "ERROR: startup_us not measured"
 end
+rusage time
 .endc
 .end

@@ -1,11 +1,11 @@
-* edgeshape bench: W of both one-shots, their match, and independence of the input duty (R1)
+edgeshape testbench: W of both one-shots, their match, independence of the input duty (R1)
+VDD VDD 0 {vdd}
+VSS VSS 0 0
 * Three pairs, edges aligned at 2 ns + k*20 ns (50 MHz):
 *   A: REF 50 %,  FB high 8.89 ns (N = 9: 4 of 9 ring cycles)
 *   B: REF 45 %,  FB high 9.33 ns (N = 15: 7 of 15)
 *   C: REF 55 %,  FB 50 %
 * Each output carries 15 fF (pfd_pre and seqdet inputs). Figures from the 4th cycle (62 ns).
-VDD VDD 0 {vdd}
-VSS VSS 0 0
 VRA RA 0 PULSE(0 {vdd} 2n 50p 50p 9.95n 20n)
 VFA FA 0 PULSE(0 {vdd} 2n 50p 50p 8.84n 20n)
 VRB RB 0 PULSE(0 {vdd} 2n 50p 50p 8.95n 20n)
@@ -21,7 +21,7 @@ CRB RPB 0 15f
 CFB FPB 0 15f
 CRC RPC 0 15f
 CFC FPC 0 15f
-.options method=trap
+.options method=trap klu
 .tran 5p 82n
 .control
 set num_threads=1
@@ -82,5 +82,6 @@ else
   echo "delay_ref_ps = $&o6"
   echo "power_uw = $&o7"
 end
+rusage time
 .endc
 .end

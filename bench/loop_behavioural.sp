@@ -1,18 +1,14 @@
-dangearclock behavioural loop: N = 16, D = 1, 50 MHz reference (reference for the transistor loop)
-* Ideal blocks with the plan's numbers: tri-state PFD of XSPICE flip-flops (delays set), a pump of
-* I1x = 43.75 uA (code 35) in gears 3x -> 2x -> 1x, the planned filter (R 10 k, C1 53 p, C2 3.4 p)
-* and an ideal VCO with the planned tuning law (800 MHz at 0.9 V, 200 MHz/V, Kvco/N = 12.5 MHz/V).
-* The run starts with VCTRL parked at 0.8 V (780 MHz, 2.5 % low) as the calibration switches would.
-* Run: ngspice -b bench/loop_behavioural.sp   (writes loop_behavioural.raw in the current folder)
+dangearclock behavioural loop: ideal blocks with the plan's numbers, N = 16, D = 1, 50 MHz reference
 .param vdd=1.8 fref=50e6 nfb=16 i1x=43.75u
 .param f0=800e6 kv=200e6 v0=0.9
-.options method=trap
+.options method=trap klu
 .ic v(vctrl)=0.8 v(nz)=0.8 v(ph)=0
 
+* VCTRL starts parked at 0.8 V (780 MHz, 2.5 % low), as the calibration switches leave it
 * reference, 50 % duty, 50 ps edges
 VREF ref 0 PULSE(0 {vdd} 5n 50p 50p {0.5/fref-50p} {1/fref})
 
-* ideal VCO: phase in cycles integrated on a 1 F capacitor; ring output and ideal divide-by-N
+* ideal VCO, 800 MHz at 0.9 V and 200 MHz/V (Kvco/N = 12.5 MHz/V): phase in cycles integrated on a 1 F capacitor; ring output and ideal divide-by-N
 BPH 0 ph I = {f0} + {kv}*(v(vctrl)-{v0})
 CPH ph 0 1
 BCKR ckr 0 V = {vdd/2} + {vdd/2}*tanh(10*sin(2*pi*v(ph)))
@@ -35,10 +31,11 @@ AOUT [up dn] [upa dna] dac_out
 
 * gear as the deck drives it in the transistor loop: 3x to 1.0 us, 2x to 2.0 us, then 1x
 VGEAR gear 0 PWL(0 3 1.0u 3 1.001u 2 2.0u 2 2.001u 1)
+* pump: I1x = 43.75 uA (code 35) times the gear
 BCP 0 vctrl I = {i1x}*v(gear)*(v(upa)-v(dna))/{vdd}
 
-* second-order passive filter of the plan
-RZ vctrl nz 10k
+* second-order passive filter of the plan; R follows the gear, 10 kOhm/sqrt(gear) (F11)
+BRZ vctrl nz I = (v(vctrl)-v(nz))*sqrt(v(gear))/10k
 C1 nz 0 53p
 C2 vctrl 0 3.4p
 
@@ -50,5 +47,6 @@ write loop_behavioural.raw v(ref) v(fb) v(vctrl) v(gear) v(upa) v(dna)
 meas tran vc_end AVG v(vctrl) FROM=5.5u TO=6u
 meas tran vc_pp PP v(vctrl) FROM=5.5u TO=6u
 print vc_end vc_pp
+rusage time
 .endc
 .end

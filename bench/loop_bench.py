@@ -1,28 +1,22 @@
 #!/usr/bin/env python3
-"""Transistor loop bench (signoff command bench `loop`), N = 16, D = 1, 50 MHz reference.
+"""Loop bench (signoff command bench `loop`) at N = 16, D = 1 and a 50 MHz reference.
 
-Per corner (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER):
-  1. picks the band: the ring alone (bench/ringchar.py, ring bench conditions) at the middle tap's
-     voltage in every band, one deck; the band whose frequency lies nearest 800 MHz;
-  2. fits that band's lock voltage and Kvco in the loop's own context (bias, idle pump, ring,
-     dividers and buffer of the same netlist, VCTRL forced), two points a round, the span shrinking
-     round by round: the plan's "VCTRL started at the fit's lock voltage" (review R7); the same runs
-     give the delay from RST falling to fbdiv's first FB edge;
-  3. runs the whole transistor loop (cells/pll.spice on the leaf blocks) from that start: both
-     filter plates at the fitted lock voltage in the operating point, trim at its reset code 35,
-     the gear set from the detector's flags by a few ideal gates in the deck (3x on LARGE or before
-     any verdict, 2x on SMALL, 1x on LOCK). RST is released in phase with REF: a short first run of
-     the same deck up to the first FB edge finds that edge, and the reference is delayed so that
-     an edge of it meets the first FB edge (the phase-aligned release the logic's sequencer makes);
-     the delay moves that first FB edge a little (the CI run's first errors were -22 to -25 ps,
-     not 0), and the first error is printed (start_error_ps);
-  4. prints the figures of the run (name = number on stdout; logs go to SIGNOFF_DIR).
-Exits non-zero when a simulation fails or a figure cannot be measured.
+A whole transistor loop settling from a phase error costs hours a corner, so the loop's figures
+come from two kinds of run (architecture, "Benches and sign-off"; review F1, F8 to F10): a
+settling run and a step deck in which the ring and both dividers are one behavioural oscillator
+fitted here at the corner while every other block is transistors, and ten reference cycles of the
+whole transistor loop (cells/pll.spice), started in lock with REF leading and lagging 150 ps.
+Benches share no results, so the bench fits the band, the tuning curve around the lock point, the
+ring's control input and fbdiv's delay for itself, and builds the model's fit from the same runs.
 """
 import os
+import re
+import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -32,43 +26,53 @@ import ringchar  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 50e6
+T = 1 / FREF
 NFB = 16
+FB_DUTY = 6 / 16          # fbdiv holds FB high 6 ring cycles of N (cells/fbdiv.spice)
 TRIM_RESET = 35
 TAPS = {"lo": (0.5 / 1.8, (0, 0)), "mid": (0.9 / 1.8, (1, 0)), "hi": (1.3 / 1.8, (0, 1))}
-# Both filter plates start at the fitted lock voltage (operating point) with CAL low; the ring runs
-# from t = 0 and its bias settles within ~30 ns (ring bench); RST falls fbdiv's start delay before
-# the REF edge N_ALIGN, and the reference is then delayed so that this edge meets the first FB edge.
-# OE rises once the loop runs, so outdiv loads D while stopped (R5).
-T_REF0 = 5e-9             # first REF rising edge, before the alignment delay
-N_ALIGN = 3               # the first FB edge meets REF edge N_ALIGN (counted from 0): 65 ns
-T_ALIGN = T_REF0 + N_ALIGN / FREF
-T_OE = T_ALIGN + 2 / FREF
-T_STOP = 1.0e-6
-FIT_SPANS = [0.03, 0.004, 0.0015, 0.0015]  # V, half-span of each round of the lock-voltage fit
-FIT_RST = 34e-9           # RST release in the fit deck (ring started at 0.2 ns)
+RAMP = 50e-12
+
+# fit of the lock voltage in the loop's own context (the whole deck with REF low, VCTRL forced)
+FIT_SPANS = [0.03, 0.004, 0.0015, 0.0015]  # V, half-span of each round closing in on 800 MHz
+FIT_WIDE = 0.06           # V, one more pair either side of the lock point for the curve's bend
+FIT_RST = 34e-9           # RST release in the fit deck
 FIT_T = 80e-9             # fit run length
-FIT_FROM = 50e-9          # frequency from the CKR edges after this: the ring's bias nodes settle
-                          # with ~7 ns, and at 30 to 50 ns the ring still ran 0.04 % fast
+FIT_FROM = 50e-9          # frequency from the CKR edges after this (the ring from its set state
+                          # runs within 0.01 MHz of its final frequency from 50 ns at tt)
+CURVE_DV = [-0.10, -0.06, -0.03, -0.015, 0.0, 0.015, 0.03, 0.06, 0.10]  # behavioural curve's points
+
+# settling run and step deck (behavioural ring and dividers)
+B_REF0 = 8e-9             # first REF rising edge
+B_CLOSE = 5e-9            # RST falls (the RTL's reset with it)
+SETTLE_START_S = 1e-9     # REF-to-FB error at the start (FB late): F8's 1 ns
+SETTLE_CYCLES = 150       # fixed length: F8 measured 2.46 us to settle at ss from 1 ns
+STEP_BEFORE = 64          # cycles before the 200 ps step (R8's mean)
+STEP_AFTER = 48
+STEP_S = 200e-12          # REF delayed: e(n) falls by 200 ps at the step
+K40 = 40
+
+# ten-cycle runs (whole transistor loop)
+T_REF0 = 5e-9             # first REF rising edge before the alignment delay
+N_ALIGN = 3               # the first FB edge meets REF edge N_ALIGN: 65 ns
+T_ALIGN = T_REF0 + N_ALIGN * T
+T_OE = 30e-9              # outdiv loads D while stopped (R5), then runs before the loop closes
+TEN = 10
+LEADLAG_S = 150e-12
 LOCK_CYCLES = 32
+MAX_STEP = "25p"          # the full deck's proven step limit (tool notes: a looser one moved edges)
 
 
 def log(*a):
     print(*a, file=sys.stderr, flush=True)
 
 
-def choose_band(header, netlist, workdir, vdd):
-    """Band whose frequency at the middle tap (ring bench conditions) lies nearest 800 MHz, and a
-    first estimate of its 800 MHz control voltage from the plan's slope (~31 %/V)."""
-    os.makedirs(workdir, exist_ok=True)
-    vmid = TAPS["mid"][0] * vdd
-    bands = list(range(16))
-    f = np.asarray(ringchar.run_points(header, netlist, workdir, "bandpick",
-                                       [(b, vmid) for b in bands], vdd, power=False)[0])
-    target = NFB * FREF
-    b = int(np.argmin(np.abs(np.log(f / target))))
-    np.savetxt(os.path.join(workdir, "bandpick.csv"), np.column_stack([bands, f]), delimiter=",",
-               header=f"band,f_hz_at_{vmid:.4f}_v")
-    return b, float(vmid + np.log(target / f[b]) / 0.31)
+def bits(value, n):
+    return [(value >> k) & 1 for k in range(n)]
+
+
+def pwl(points, vdd):
+    return "PWL(" + " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in points) + ")"
 
 
 def control_bits(band):
@@ -83,238 +87,525 @@ def control_bits(band):
     return dc
 
 
-def fit_deck(path, header, netlist, vdd, band, vctrl):
-    """Open loop in the loop's context: bias, idle pump, ring, fbdiv, outdiv, obuf into 150 fF,
-    as cells/pll.spice connects them, with VCTRL forced; the ring is started at 0.2 ns."""
-    dc = control_bits(band)
-    lines = [
-        "* dangearclock open-loop ring fit, written by bench/loop_bench.py",
-        f".include {header}",
-        f".include {netlist}",
-        "VDD VDD 0 {vdd}",
-        f"VEN EN 0 {vdd:.6g}",
-        f"VENR ENR 0 PWL(0 0 0.2n 0 0.25n {vdd:.6g})",
-        f"VCT VCTRL 0 {vctrl:.6f}",
-        f"VOE OE 0 PWL(0 0 5n 0 5.05n {vdd:.6g})",
-        f"VRST RST 0 PWL(0 {vdd:.6g} {FIT_RST:.6g} {vdd:.6g} {FIT_RST + 50e-12:.6g} 0)",
-    ]
-    lines += [f"V{k} {k} 0 {v * vdd:.6g}" for k, v in dc.items()]
-    lines += [
-        "Xbias EN IBN_PUMP IBN_RING VP_LO VP_MID VP_HI VDD 0 bias",
-        "Xcp 0 0 0 0 0 0 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump",
-        "Xring VCTRL BAND0 BAND1 BAND2 BAND3 ENR IBN_RING CKR VDD 0 ring",
-        "Xfb CKR N0 N1 N2 N3 N4 RST FB VDD 0 fbdiv",
-        "Xod CKR D0 D1 OE CKO VDD 0 outdiv",
-        "Xob CKO CLK_ADC VDD 0 obuf",
-        "CADC CLK_ADC 0 150f",
-        "CFB FB 0 20f",
-        ".save v(CKR) v(FB)",
-    ]
-    write_with_tran(path, lines, f"10p {FIT_T:.6g} 0 10p", "fit.raw")
+def run_ngspice(deck, folder, name):
+    """ngspice on one deck: (raw contents, CPU minutes of that ngspice). Raises on a failed run."""
+    with open(os.path.join(folder, f"{name}.log"), "w") as lf:
+        p = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=lf, stderr=subprocess.STDOUT)
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+    cpu = (ru.ru_utime + ru.ru_stime) / 60
+    raw = os.path.join(folder, f"{name}.raw")
+    if p.returncode != 0 or not os.path.exists(raw):
+        raise RuntimeError(f"ngspice failed on {name} (exit {p.returncode}); see {folder}/{name}.log")
+    return lm.read_raw(raw), cpu
 
 
-def write_with_tran(path, lines, tran, raw):
-    """The deck's lines, then trap integration, the transient, one thread and the raw file."""
-    lines = lines + [".options method=trap", f".tran {tran}", ".control", "set num_threads=1", "run",
-                     f"write {raw}", ".endc", ".end"]
+def write_deck(path, title, lines, tran, raw):
+    """A deck's lines, then trap integration, KLU, the transient, one thread and the raw file."""
+    text = [f"* {title}, written by bench/loop_bench.py"] + lines + [
+        ".options method=trap klu", f".tran {tran}", ".control", "set num_threads=1", "run",
+        f"write {raw}", "rusage time", ".endc", ".end"]
     with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
+        f.write("\n".join(text) + "\n")
+
+
+# ------------------------------------------------------------------ fits at the corner
+def choose_band(header, netlist, workdir, vdd):
+    """Band whose frequency at the middle tap (ring bench conditions) lies nearest 800 MHz, and a
+    first estimate of its 800 MHz control voltage from the plan's slope (~31 %/V)."""
+    os.makedirs(workdir, exist_ok=True)
+    vmid = TAPS["mid"][0] * vdd
+    bands = list(range(16))
+    f = np.asarray(ringchar.run_points(header, netlist, workdir, "bandpick",
+                                       [(b, vmid) for b in bands], vdd, power=False)[0])
+    target = NFB * FREF
+    b = int(np.argmin(np.abs(np.log(f / target))))
+    return b, float(vmid + np.log(target / f[b]) / 0.31)
 
 
 def fit_freq(args):
+    """(ring frequency, RST-to-first-FB delay, CKR-to-FB delay, CPU minutes) at one VCTRL."""
     header, netlist, folder, vdd, band, v = args
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "fit.sp")
-    fit_deck(deck, header, netlist, vdd, band, v)
-    with open(os.path.join(folder, "fit.log"), "w") as lf:
-        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=lf, stderr=subprocess.STDOUT).returncode
-    raw = os.path.join(folder, "fit.raw")
-    if rc != 0 or not os.path.exists(raw):
-        raise RuntimeError(f"fit run failed (exit {rc}); see {folder}/fit.log")
-    d = lm.read_raw(raw)
-    e = lm.crossings(d["time"], d["v(ckr)"], vdd / 2)
-    e = e[e > FIT_FROM]
-    fb = lm.crossings(d["time"], d["v(fb)"], vdd / 2)
+    full_deck(deck, header, netlist, vdd, band, v, FIT_RST, None, FIT_T, "fit.raw")
+    d, cpu = run_ngspice(deck, folder, "fit")
+    ckr = lm.crossings(d["time"], d["v(xpll.ckr)"], vdd / 2)
+    fb = lm.crossings(d["time"], d["v(xpll.fb)"], vdd / 2)
     fb = fb[fb > FIT_RST]
-    if len(fb) == 0:
+    late = fb[fb > FIT_FROM]
+    if len(fb) == 0 or len(late) == 0:
         raise RuntimeError(f"no FB edge after RST in {folder}")
-    return lm.frequency(e), fb[0] - FIT_RST
+    prior = ckr[np.searchsorted(ckr, late) - 1]
+    return lm.frequency(ckr[ckr > FIT_FROM]), fb[0] - FIT_RST, float(np.mean(late - prior)), cpu
 
 
 def fit_lock(header, netlist, workdir, vdd, band, v0):
-    """Lock voltage of 800 MHz and Kvco there, in the loop's context: rounds of two points either
-    side of the current estimate, the span shrinking (FIT_SPANS), until the estimate lies inside a
-    round's pair; also the delay from RST falling to fbdiv's first FB edge (mean of the last pair)."""
-    from concurrent.futures import ThreadPoolExecutor
+    """Lock voltage of 800 MHz in the loop's context: rounds of two points either side of the
+    estimate, the span shrinking (FIT_SPANS), until the estimate lies inside a round's pair; then
+    one pair FIT_WIDE either side for the curve's bend. Returns (lock voltage, [(V, f)], RST-to-FB
+    delay, CKR-to-FB delay, CPU minutes)."""
     target = NFB * FREF
-    vl = v0
-    for rnd, span in enumerate(FIT_SPANS):
-        vs = [vl - span, vl + span]
-        args = [(header, netlist, os.path.join(workdir, f"fit{rnd}_{k}"), vdd, band, v) for k, v in enumerate(vs)]
+    vl, pts, cpu = v0, [], 0.0
+
+    def pair(tag, vs):
+        nonlocal cpu
+        args = [(header, netlist, os.path.join(workdir, f"fit{tag}_{k}"), vdd, band, v) for k, v in enumerate(vs)]
         with ThreadPoolExecutor(2) as pool:
             res = list(pool.map(fit_freq, args))
-        (fa, da), (fb, db) = res
-        kvco = (fb - fa) / (vs[1] - vs[0])
-        vl = vs[0] + (target - fa) / kvco
-        dfb = (da + db) / 2
+        cpu += sum(r[3] for r in res)
+        pts.extend((v, r[0]) for v, r in zip(vs, res))
+        return res
+
+    for rnd, span in enumerate(FIT_SPANS):
+        vs = [vl - span, vl + span]
+        (fa, _, _, _), (fb, _, _, _) = res = pair(rnd, vs)
+        vl = vs[0] + (target - fa) * (vs[1] - vs[0]) / (fb - fa)
         log(f"fit round {rnd}: {vs[0]:.4f} V {fa/1e6:.3f} MHz, {vs[1]:.4f} V {fb/1e6:.3f} MHz -> {vl:.4f} V")
         if rnd > 0 and vs[0] <= vl <= vs[1]:
-            return vl, kvco, dfb
+            res += pair("w", [vl - FIT_WIDE, vl + FIT_WIDE])
+            return vl, pts, float(np.mean([r[1] for r in res])), float(np.mean([r[2] for r in res])), cpu
     raise RuntimeError(f"lock-voltage fit did not close in on 800 MHz (last estimate {vl:.4f} V)")
 
 
-def bits(value, n):
-    return [(value >> k) & 1 for k in range(n)]
+def tuning_curve(pts, vlock):
+    """Quadratic through the fit's points in (V - vlock), its constant set to 800 MHz at the lock
+    voltage the rounds closed in on: coefficients (f0, slope, bend), Hz, Hz/V, Hz/V^2."""
+    v = np.array([p[0] for p in pts]) - vlock
+    f = np.array([p[1] for p in pts])
+    c2, c1, _ = np.polyfit(v, f, 2)
+    return NFB * FREF, float(c1), float(c2)
 
 
-def pwl(points, vdd):
-    return "PWL(" + " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in points) + ")"
+def curve_table(curve, vlock):
+    f0, c1, c2 = curve
+    dv = np.array(CURVE_DV)
+    return vlock + dv, f0 + c1 * dv + c2 * dv ** 2
 
 
-def write_deck(path, header, netlist, vdd, band, vstart, t_close, t_ref0, t_stop, raw):
-    ramp = 50e-12
+def vctrl_cap(header, netlist, folder, vdd, band, vlock):
+    """The ring's VCTRL input capacitance (F): the imaginary part of the control input's current
+    at 1 MHz about the ring's operating point at the lock voltage, 20 uA into IBN_RING."""
+    os.makedirs(folder, exist_ok=True)
+    lines = [f".include {header}", f".include {netlist}", "VDD VDD 0 {vdd}",
+             f"IBN VDD IBN_RING {ringchar.IBN_RING:g}", f"VC VCTRL 0 DC {vlock:.6f} AC 1",
+             f"VEN EN 0 {vdd:.6g}"]
+    lines += [f"VB{k} BAND{k} 0 {b * vdd:.6g}" for k, b in enumerate(bits(band, 4))]
+    lines += ["XR VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD 0 ring",
+              f"CL CKR 0 {ringchar.C_LOAD:g}",
+              ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
+              "let cin = -imag(i(vc)) / (2 * pi * 1e6)", "print cin", ".endc", ".end"]
+    deck = os.path.join(folder, "cin.sp")
+    with open(deck, "w") as f:
+        f.write("* ring control input, written by bench/loop_bench.py\n" + "\n".join(lines) + "\n")
+    with open(os.path.join(folder, "cin.log"), "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=lf, stderr=subprocess.STDOUT).returncode
+    text = open(os.path.join(folder, "cin.log")).read()
+    m = re.search(r"^cin\s*=\s*(\S+)", text, re.M)
+    if rc != 0 or not m:
+        raise RuntimeError(f"ring input capacitance not measured; see {folder}/cin.log")
+    c = float(m.group(1))
+    if not 1e-15 < c < 10e-12:
+        raise RuntimeError(f"ring input capacitance {c:g} F is not plausible")
+    return c
+
+
+# ------------------------------------------------------------------ decks
+def core_lines(header, netlist, vdd, band, vstart, t_close, ref_src, gear_src, fit):
+    """Every block transistors but the ring and the two dividers, which are one behavioural
+    oscillator at f(VCTRL)/N from the fitted curve (d_osc; FB high FB_DUTY of its period), delayed
+    by fbdiv's CKR-to-FB delay; the ring's VCTRL input capacitance; outdiv and obuf off the path."""
     dc = control_bits(band)
     dc["PSEL0"], dc["PSEL1"] = TAPS["mid"][1]
-    dc["EN"] = 1
-    dc["CAL"] = 0
-    lines = [
-        "* dangearclock transistor loop, written by bench/loop_bench.py for one corner",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {os.path.join(ROOT, 'cells', 'pll.spice')}",
-        "VDD VDD 0 {vdd}",
-        f"VREF REF 0 PULSE(0 {{vdd}} {t_ref0:.6g} {ramp} {ramp} {0.5 / FREF - ramp:.6g} {1 / FREF:.6g})",
-    ]
-    for name, v in dc.items():
-        lines.append(f"V{name} {name} 0 {v * vdd:.6g}")
-    # RST holds the dividers, PFDs and detector until the loop closes
-    lines.append(f"VRST RST 0 {pwl([(0, 1), (t_close, 1), (t_close + ramp, 0)], vdd)}")
-    lines.append(f"VOE OE 0 {pwl([(0, 0), (T_OE, 0), (T_OE + ramp, 1)], vdd)}")
-    # both filter plates start at the fitted lock voltage; the ring starts from one set state
-    # (stage 1 low, 2 high, 3 low), not from its balanced operating point, where the step sizes of
-    # the first few steps (which follow the run's length) would pick its phase
-    lines.append(f".ic v(xpll.vctrl)={vstart:.6f} v(xpll.xlpf.x)={vstart:.6f}")
-    lines.append(f".ic v(xpll.xring.n1)=0 v(xpll.xring.n2)={vdd:.6g} v(xpll.xring.n3)=0")
-    # The gear, one-hot, from the detector's registered flags through a few ideal gates (the
-    # logic's gear policy replaces them): the flags are sampled at REF's falling edge, when the
-    # pump is idle; 3x on LARGE or before any verdict, 2x on SMALL, 1x on LOCK.
+    dc["EN"], dc["CAL"] = 1, 0
+    vt, ft = curve_table(fit["curve"], fit["vlock"])
+    f0 = fit["curve"][0] / NFB
+    # FB's first edge SETTLE_START (or 0) after REF's: d_osc rises when its phase reaches 1 - duty
+    t_fb = B_REF0 + fit["start_s"] - fit["ckr_fb_s"]
+    phase = (1 - FB_DUTY) - t_fb * f0
+    if not 0 <= phase < 1:
+        raise RuntimeError("first FB edge outside the oscillator's first period")
+    lines = [f".include {header}", f".include {netlist}", "VDD VDD 0 {vdd}", f"VREF REF 0 {ref_src}"]
+    lines += [f"V{k} {k} 0 {v * vdd:.6g}" for k, v in dc.items() if not k.startswith(("BAND", "N", "D"))]
     lines += [
-        "AGB [LARGE SMALL LOCK REF] [gl gs gk gref] gear_adc",
-        ".model gear_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-        "AGN gref grefn gear_inv",
-        ".model gear_inv d_inverter(rise_delay=1p fall_delay=1p)",
-        "AGZ gzero gear_low",
-        ".model gear_low d_pulldown(load=1e-15)",
-        "AFL gl grefn gzero gzero ql qlb gear_ff",
-        "AFS gs grefn gzero gzero qs qsb gear_ff",
-        "AFK gk grefn gzero gzero qk qkb gear_ff",
-        ".model gear_ff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)",
-        "ANV [qsb qkb] gnone gear_and",
-        "AG3 [ql gnone] g3 gear_or",
-        "AG2 [qs qlb] g2 gear_and",
-        "AG1 [qk qlb qsb] g1 gear_and",
-        ".model gear_and d_and(rise_delay=1p fall_delay=1p)",
-        ".model gear_or d_or(rise_delay=1p fall_delay=1p)",
-        "AGD [g1 g2 g3] [GEAR0 GEAR1 GEAR2] gear_dac",
-        f".model gear_dac dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=50p t_fall=50p)",
+        f"VRST RST 0 {pwl([(0, 1), (t_close, 1), (t_close + RAMP, 0)], vdd)}",
+        "Xbias EN IBN_PUMP IBN_RING VP_LO VP_MID VP_HI VDD 0 bias",
+        "XMRD IBN_RING IBN_RING 0 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58"
+        " $ the ring's reference diode: the bias's load",
+        "Xes REF FB REFP FBP VDD 0 edgeshape",
+        "Xpre REFP FBP EN UP1 DN1 VDD 0 pfd_pre",
+        "Xtri REF FB RST UP DN VDD 0 pfd_tri",
+        "Xsd REFP FBP RST LARGE SMALL LOCK VDD 0 seqdet",
+        "Xcp UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump",
+        "Xlpf VCTRL CAL PSEL0 PSEL1 GEAR0 GEAR1 GEAR2 VP_LO VP_MID VP_HI VDD 0 lpf",
+        f"CVC VCTRL 0 {fit['cin']:.4g} $ the ring's control input, measured at this corner",
+        "AOSC VCTRL fbd fb_osc",
+        ".model fb_osc d_osc(cntl_array=[" + " ".join(f"{v:.6f}" for v in vt) + "]",
+        "+ freq_array=[" + " ".join(f"{f / NFB:.6f}" for f in ft) + "]",
+        f"+ duty_cycle={FB_DUTY:.6f} init_phase={phase * 360:.6f} rise_delay=1p fall_delay=1p)",
+        "AFBL fbd fbl fb_delay",
+        f".model fb_delay d_buffer(rise_delay={fit['ckr_fb_s']:.4g} fall_delay={fit['ckr_fb_s']:.4g})",
+        "AFBB [fbl] [fbo] fb_dac",
+        f".model fb_dac dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=50p t_fall=50p)",
+        "RFB fbo FB 300 $ fbdiv's output stage",
+        "CFB FB 0 20f $ the two detector inputs and the FB route",
+        f".ic v(VCTRL)={vstart:.6f} v(xlpf.x)={vstart:.6f}",
     ]
-    lines += [
-        "Xpll REF EN RST CAL PSEL0 PSEL1 BAND0 BAND1 BAND2 BAND3 N0 N1 N2 N3 N4 D0 D1 OE",
-        "+ GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK_ADC LARGE SMALL LOCK VDD 0 pll",
-        "* the ADC's clock input",
-        "CADC CLK_ADC 0 150f",
-        ".save v(REF) v(xpll.fb) v(CLK_ADC) v(xpll.vctrl) v(xpll.xlpf.x) v(LARGE) v(SMALL) v(LOCK)",
-        "+ v(GEAR0) v(GEAR1) v(GEAR2) i(VDD)",
+    return lines + gear_src
+
+
+def gear_rtl_lines(vdd, t_close, vvp):
+    """The gear from rtl/gear.sv through d_cosim on Icarus (bench/gear_cosim.sv), 1 ps bridges."""
+    return [
+        f"VRSTN RSTN 0 {pwl([(0, 0), (t_close, 0), (t_close + RAMP, 1)], vdd)}",
+        f"VRUN RUN 0 {vdd:.6g}",
+        "AGI [REF RSTN LARGE SMALL LOCK RUN] [dref drstn dlarge dsmall dlock drun] gear_in",
+        f".model gear_in adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1p fall_delay=1p)",
+        "AGR [dref drstn dlarge dsmall dlock drun] [dg2 dg1 dg0 dlk dlol] gear_rtl",
+        f'.model gear_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        "AGO [dg2 dg1 dg0 dlk dlol] [GEAR2 GEAR1 GEAR0 RLOCK RLOL] gear_out",
+        f".model gear_out dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=50p t_fall=50p)",
     ]
-    write_with_tran(path, lines, f"10p {t_stop:.6g} 0 25p", raw)
 
 
-def run_deck(deck, folder, name):
-    """ngspice on one deck; returns the raw file's contents and the minutes taken."""
-    t0 = time.time()
-    with open(os.path.join(folder, f"{name}.log"), "w") as lf:
-        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=lf, stderr=subprocess.STDOUT).returncode
-    raw = os.path.join(folder, f"{name}.raw")
-    if rc != 0 or not os.path.exists(raw):
-        raise RuntimeError(f"ngspice failed (exit {rc}); see {folder}/{name}.log")
-    return lm.read_raw(raw), (time.time() - t0) / 60
+def gear_1x_lines(vdd):
+    return [f"VG0 GEAR0 0 {vdd:.6g}", "VG1 GEAR1 0 0", "VG2 GEAR2 0 0"]
 
 
-def first_fb_edge(d, vdd, t_close):
-    fb = lm.crossings(d["time"], d["v(xpll.fb)"], vdd / 2)
-    fb = fb[fb > t_close]
-    if len(fb) == 0:
-        raise RuntimeError("no FB edge after RST in the alignment run")
-    return float(fb[0])
+def ref_pulse(vdd, t0):
+    return f"PULSE(0 {vdd:.6g} {t0:.6g} {RAMP:g} {RAMP:g} {T / 2 - RAMP:.6g} {T:.6g})"
 
 
-def measure(d, vdd, t_close):
+def ref_edges_pwl(vdd, t0, cycles, shift_from, shift):
+    """REF as a list of edges; edges from cycle shift_from on are delayed by shift."""
+    pts = [(0.0, 0.0)]
+    for k in range(cycles):
+        t = t0 + k * T + (shift if k >= shift_from else 0.0)
+        pts += [(t, 0), (t + RAMP, 1), (t + T / 2, 1), (t + T / 2 + RAMP, 0)]
+    return pwl(pts, vdd)
+
+
+def settle_deck(path, header, netlist, vdd, band, fit, vvp):
+    fit = dict(fit, start_s=SETTLE_START_S)
+    lines = core_lines(header, netlist, vdd, band, fit["vlock"], B_CLOSE, ref_pulse(vdd, B_REF0),
+                       gear_rtl_lines(vdd, B_CLOSE, vvp), fit)
+    lines.append(".save v(REF) v(FB) v(VCTRL) v(xlpf.x) v(LARGE) v(SMALL) v(LOCK) v(GEAR0) v(GEAR1)"
+                 " v(GEAR2) v(RLOCK) v(RLOL)")
+    t_stop = B_REF0 + SETTLE_CYCLES * T + T / 2 + 1e-9
+    write_deck(path, "settling run", lines, f"10p {t_stop:.6g} 0 {MAX_STEP}", "settle.raw")
+
+
+def step_deck(path, header, netlist, vdd, band, fit):
+    fit = dict(fit, start_s=0.0)
+    n = STEP_BEFORE + STEP_AFTER
+    ref = ref_edges_pwl(vdd, B_REF0, n + 1, STEP_BEFORE, STEP_S)
+    lines = core_lines(header, netlist, vdd, band, fit["vlock"], B_CLOSE, ref, gear_1x_lines(vdd), fit)
+    lines.append(".save v(REF) v(FB) v(VCTRL) v(xlpf.x)")
+    t_stop = B_REF0 + n * T + STEP_S + 2e-9
+    write_deck(path, "step deck", lines, f"10p {t_stop:.6g} 0 {MAX_STEP}", "step.raw")
+
+
+def full_deck(path, header, netlist, vdd, band, vstart, t_close, t_ref0, t_stop, raw):
+    """The whole transistor loop (cells/pll.spice) with the gear held at 1x. REF's first edge is
+    edge N_ALIGN of a reference starting at t_ref0: an earlier one would hold the 1x leg's UP on
+    until the first FB edge. With t_ref0 None the loop is open: REF stays low and VCTRL is forced
+    to vstart (the fit of the ring in the loop's own context)."""
+    dc = control_bits(band)
+    dc["PSEL0"], dc["PSEL1"] = TAPS["mid"][1]
+    dc["EN"], dc["CAL"] = 1, 0
+    lines = [f".include {header}", f".include {netlist}",
+             f".include {os.path.join(ROOT, 'cells', 'pll.spice')}", "VDD VDD 0 {vdd}",
+             "VREF REF 0 " + ("0" if t_ref0 is None else ref_pulse(vdd, t_ref0 + N_ALIGN * T))]
+    lines += [f"V{k} {k} 0 {v * vdd:.6g}" for k, v in dc.items()]
+    lines += [f"VRST RST 0 {pwl([(0, 1), (t_close, 1), (t_close + RAMP, 0)], vdd)}",
+              f"VOE OE 0 {pwl([(0, 0), (T_OE, 0), (T_OE + RAMP, 1)], vdd)}"]
+    lines += gear_1x_lines(vdd)
+    # both filter plates at the fitted lock voltage; the ring from one set state (stage 1 low,
+    # 2 high, 3 low), so its phase does not follow the first steps' sizes
+    lines += [f"VCTF xpll.vctrl 0 {vstart:.6f}" if t_ref0 is None else
+              f".ic v(xpll.vctrl)={vstart:.6f} v(xpll.xlpf.x)={vstart:.6f}",
+              f".ic v(xpll.xring.n1)=0 v(xpll.xring.n2)={vdd:.6g} v(xpll.xring.n3)=0",
+              "Xpll REF EN RST CAL PSEL0 PSEL1 BAND0 BAND1 BAND2 BAND3 N0 N1 N2 N3 N4 D0 D1 OE",
+              "+ GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK_ADC LARGE SMALL LOCK VDD 0 pll",
+              "CADC CLK_ADC 0 150f $ the ADC's clock input",
+              ".save v(REF) v(xpll.fb) v(xpll.ckr) v(CLK_ADC) v(xpll.vctrl) i(VDD)"]
+    write_deck(path, "whole transistor loop", lines, f"10p {t_stop:.6g} 0 {MAX_STEP}", raw)
+
+
+# ------------------------------------------------------------------ measurements
+def edges(d, name, vdd, after):
+    e = lm.crossings(d["time"], d[name], vdd / 2)
+    return e[e > after]
+
+
+def settle_figures(d, vdd):
     t = d["time"]
-    if t[-1] < T_STOP * 0.999:
-        raise RuntimeError(f"the run stopped at {t[-1]*1e6:.3f} us")
-    ref = lm.crossings(t, d["v(ref)"], vdd / 2)
-    fb = lm.crossings(t, d["v(xpll.fb)"], vdd / 2)
-    out = lm.crossings(t, d["v(clk_adc)"], vdd / 2)
-    ref = ref[ref > t_close]
-    fb = fb[fb > t_close]
-    # the detector's verdict for each cycle, read at the REF falling edge that follows; only the
-    # cycles whose reading lies inside the run count (no value held past the run's end)
-    ref = ref[ref + 0.5 / FREF <= t[-1]]
-    flag = lm.sample_at(t, d["v(lock)"], ref + 0.5 / FREF)
-    gear1x = lm.sample_at(t, d["v(gear0)"], ref + 0.5 / FREF)
-    ref_last = ref[-LOCK_CYCLES - 1:]
-    held = lm.lock_held(flag, vdd / 2, LOCK_CYCLES) and bool(np.all(gear1x[-LOCK_CYCLES:] > vdd / 2))
-    ok, ppm = lm.freq_ok(out, FREF, NFB, ref_last[0], ref_last[-1])
-    fig = {"locked": int(held and ok), "freq_err_ppm": ppm}
-    tl = lm.lock_time(ref, flag, vdd / 2, LOCK_CYCLES)
-    fig["lock_us"] = (tl - t_close) * 1e6 if np.isfinite(tl) else float("nan")
+    ref = edges(d, "v(ref)", vdd, B_CLOSE)
+    fb = edges(d, "v(fb)", vdd, B_CLOSE)
+    ref = ref[ref + T / 2 <= t[-1]]   # a cycle counts when its reading lies inside the run
+    if len(ref) < SETTLE_CYCLES:
+        raise RuntimeError(f"the settling run holds {len(ref)} REF edges, not {SETTLE_CYCLES}")
     e = lm.phase_error(ref, fb)
-    win = e[-LOCK_CYCLES:]
-    fig["static_phase_ps"] = float(np.mean(win)) * 1e12 if np.all(np.isfinite(win)) else float("nan")
-    sel = (t >= ref_last[0]) & (t <= ref_last[-1])
-    p = -np.trapezoid(d["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
-    fig["power_mw"] = p * 1e3
-    fig["vctrl_end_v"] = float(lm.sample_at(t, d["v(xpll.vctrl)"], [ref_last[-1]])[0])
-    fig["vc1_end_v"] = float(lm.sample_at(t, d["v(xpll.xlpf.x)"], [ref_last[-1]])[0])
-    fig["start_error_ps"] = float(e[0]) * 1e12
-    return fig
+    lock = lm.sample_at(t, d["v(rlock)"], ref + T / 2)
+    g1 = lm.sample_at(t, d["v(gear0)"], ref + T / 2)
+    held = lm.lock_held(lock, vdd / 2, LOCK_CYCLES) and bool(np.all(g1[-LOCK_CYCLES:] > vdd / 2))
+    fbl = fb[fb >= ref[-LOCK_CYCLES - 1] - T / 2]
+    # the behavioural output is N times FB: FB's frequency over the last 32 cycles stands for it
+    ok, ppm = lm.freq_ok(fbl, FREF, 1, fbl[0], fbl[-1])
+    fig = {"locked": int(held and ok), "settle_freq_err_ppm": ppm,
+           "static_phase_ps": lm.static_phase(e, LOCK_CYCLES) * 1e12,
+           "settle_start_error_ps": float(e[0]) * 1e12}
+    tl = lm.lock_time(ref, lock, vdd / 2, LOCK_CYCLES)
+    fig["lock_us"] = (tl - B_CLOSE) * 1e6 if np.isfinite(tl) else float("nan")
+    k = lm.settle_index(e, 10e-12)
+    fig["settle_10ps_us"] = (ref[k] - B_CLOSE) * 1e6 if k < len(ref) else float("nan")
+    return fig, ref, e
 
 
+def step_run_error(d, vdd):
+    ref = edges(d, "v(ref)", vdd, B_CLOSE)
+    fb = edges(d, "v(fb)", vdd, B_CLOSE)
+    n = STEP_BEFORE + STEP_AFTER
+    if len(ref) < n:
+        raise RuntimeError(f"the step deck holds {len(ref)} REF edges, not {n}")
+    return lm.phase_error(ref[:n], fb)
+
+
+def ten_cycle_error(d, vdd, t_close):
+    ref = edges(d, "v(ref)", vdd, t_close)
+    fb = edges(d, "v(xpll.fb)", vdd, t_close)
+    if len(ref) < TEN + 1:
+        raise RuntimeError(f"the ten-cycle run holds {len(ref)} REF edges")
+    ref = ref[:TEN + 1]
+    return ref, lm.phase_error(ref, fb)
+
+
+# ------------------------------------------------------------------ model
+def model_blocks(header, netlist, folder, jobs=2):
+    """The pump's legs and DAC, the filter's R, C1, C2 and the pfd_pre + 1x charge curve at this
+    corner, through the model's own block decks (model/fit.py), `jobs` ngspice at a time."""
+    sys.path.insert(0, ROOT)
+    from model import fit as mf
+    os.makedirs(folder, exist_ok=True)
+    pfd_text, errs = mf.deck_pfd(header, netlist)
+    decks = {"fit_pump": mf.deck_pump(header, netlist), "fit_lpf": mf.deck_lpf(header, netlist),
+             "fit_pfd": pfd_text}
+    with ThreadPoolExecutor(jobs) as pool:
+        out = dict(zip(decks, pool.map(lambda k: mf.run_deck(folder, k, decks[k]), decks)))
+    pump = mf.parse_pump(out["fit_pump"])
+    lpf = mf.parse_lpf(out["fit_lpf"], len(mf.lpf_gear_ports(netlist)))
+    pfd = mf.parse_pfd(out["fit_pfd"], errs, pump["i_ref_a"])
+    return pump, lpf, pfd
+
+
+def model_fit(fit, blocks, vdd):
+    """The model's Fit at this corner: the bench's own tuning curve around the lock point (as a
+    one-band ring), fbdiv's CKR-to-FB delay, and the blocks above. The detector's window and W
+    are left unmeasured (nan): the gear is held at 1x, so the verdict never acts."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import pllmodel
+    if blocks is None:
+        raise RuntimeError("the model's block decks failed")
+    pump, lpf, pfd = blocks
+    vt, ft = curve_table(fit["curve"], fit["vlock"])
+    return pllmodel.Fit(
+        corner=os.environ.get("SIGNOFF_CORNER", ""), vdd=vdd, vctrl=np.asarray(vt), f_ring=np.array([ft]),
+        codes=np.asarray(pump["codes"], float), i1x_up=np.asarray(pump["i1x_up_a"]),
+        i1x_dn=np.asarray(pump["i1x_dn_a"]), leg_ratio=np.asarray(pump["leg_ratio"]),
+        shape_v=np.asarray(pump["shape_vctrl_v"]), up_shape=np.asarray(pump["up_shape"]),
+        dn_shape=np.asarray(pump["dn_shape"]), leak=float(pump["leak_a"]),
+        pfd_e=np.asarray(pfd["e_s"]), pfd_q=np.asarray(pfd["q_c"]), pfd_code=int(pfd["code"]),
+        pfd_i=float(pfd["i_a"]), r=np.array([x[0] for x in lpf] if len(lpf) == 3 else [lpf[0][0]] * 3),
+        c1=float(np.mean([x[1] for x in lpf])), c2=float(np.mean([x[2] for x in lpf])),
+        taps=np.asarray(pump["taps_v"]), cal_tau=float("nan"), tau_w=float("nan"), w=float("nan"),
+        fb_delay=fit["ckr_fb_s"], fb_high=6, source="bench/loop_bench.py")
+
+
+def model_run(mfit, e0, cycles, step_at=None):
+    """e(n) of the model started in lock (both plates at the lock voltage, FB e0 after REF), the
+    gear at 1x and the trim at its reset code; REF delayed by STEP_S from cycle step_at on."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import pllmodel
+    loop = pllmodel.Loop(mfit, n=NFB, fref=FREF)
+    loop.start_locked(0, trim=TRIM_RESET, gear=1, e0=e0)
+    e = []
+    for k in range(cycles):
+        if step_at is not None and k == step_at - 1:
+            loop.phase_step(STEP_S)     # delays the REF edge that ends this cycle
+        e.append(loop.step(0, TRIM_RESET, 1).e_s)
+    return np.array(e)
+
+
+# ------------------------------------------------------------------ the bench
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     work = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    band, v_ring = choose_band(header, netlist, os.path.join(work, "ringfit"), vdd)
-    vlock, kvco, dfb = fit_lock(header, netlist, work, vdd, band, v_ring)
+    t_start = time.time()
+    cpu = {}
+
+    vvp = os.path.join(work, "gear.vvp")
+    rc = subprocess.run(["iverilog", "-g2012", "-s", "gear_cosim", "-o", vvp,
+                         os.path.join(ROOT, "bench", "gear_cosim.sv"),
+                         os.path.join(ROOT, "rtl", "gear.sv")]).returncode
+    if rc != 0 or not os.path.exists(vvp):
+        raise RuntimeError("rtl/gear.sv did not compile for d_cosim")
+
+    # the band pick (one ngspice) beside the model's block decks (one at a time)
+    with ThreadPoolExecutor(2) as pool:
+        f_band = pool.submit(choose_band, header, netlist, os.path.join(work, "ringfit"), vdd)
+        f_blocks = pool.submit(model_blocks, header, netlist, os.path.join(work, "blocks"), 1)
+        band, v_ring = f_band.result()
+        try:
+            blocks = f_blocks.result()
+        except Exception as exc:     # the model's figures fail below; the loop's still print
+            log(f"model block decks failed: {exc}")
+            blocks = None
+    vlock, pts, dfb, dcf, cpu["fit"] = fit_lock(header, netlist, work, vdd, band, v_ring)
+    curve = tuning_curve(pts, vlock)
+    cin = vctrl_cap(header, netlist, os.path.join(work, "cin"), vdd, band, vlock)
+    fit = {"vlock": vlock, "curve": curve, "cin": cin, "ckr_fb_s": dcf, "band": band}
+    log(f"band {band}: lock voltage {vlock:.4f} V, slope {curve[1]/1e6:.1f} MHz/V, bend "
+        f"{curve[2]/1e6:.1f} MHz/V^2, VCTRL input {cin*1e15:.1f} fF, CKR to FB {dcf*1e12:.0f} ps, "
+        f"RST to first FB {dfb*1e9:.2f} ns")
+
     t_close = T_ALIGN - dfb
-    log(f"band {band}: ring bench estimate {v_ring:.3f} V; in the loop's context {vlock:.4f} V, "
-        f"Kvco {kvco/1e6:.1f} MHz/V; RST to first FB {dfb*1e9:.2f} ns")
-    # alignment run: the same deck up to just past the first FB edge
-    deck = os.path.join(work, "align.sp")
-    write_deck(deck, header, netlist, vdd, band, vlock, t_close, T_REF0, T_ALIGN + 3e-9, "align.raw")
-    d, _ = run_deck(deck, work, "align")
-    t_fb = first_fb_edge(d, vdd, t_close)
-    t_ref0 = T_REF0 + (t_fb - T_ALIGN)
-    log(f"first FB edge at {t_fb*1e9:.4f} ns: reference delayed by {(t_fb - T_ALIGN)*1e12:.1f} ps")
-    deck = os.path.join(work, "loop.sp")
-    write_deck(deck, header, netlist, vdd, band, vlock, t_close, t_ref0, T_STOP, "loop.raw")
-    d, minutes = run_deck(deck, work, "loop")
-    fig = measure(d, vdd, t_close)
-    fig["band"] = band
-    fig["vlock_ring_v"] = v_ring
-    fig["vlock_fit_v"] = vlock
-    fig["kvco_n_mhz_per_v"] = kvco / NFB / 1e6
-    fig["sim_us_per_min"] = T_STOP * 1e6 / minutes
-    fig["sim_minutes"] = minutes
+    res, errs = {}, []
+    aligned = threading.Event()
+
+    def job(name, fn):
+        try:
+            res[name] = fn()
+        except Exception as exc:   # reported below; the bench then exits non-zero
+            errs.append(f"{name}: {exc}")
+            res[name] = None
+
+    def chain_a():
+        deck = os.path.join(work, "settle.sp")
+        settle_deck(deck, header, netlist, vdd, band, fit, vvp)
+        job("settle", lambda: run_ngspice(deck, work, "settle"))
+        if "mismatched XSPICE/co-simulator" in open(os.path.join(work, "settle.log")).read():
+            errs.append("settle: d_cosim did not see gear_cosim's ports (the RTL is not in the loop)")
+            res["settle"] = None
+        aligned.wait()
+        if res.get("align") is not None:
+            job("lead", lambda: ten_run("lead", -LEADLAG_S))
+
+    def ten_run(name, shift):
+        deck = os.path.join(work, f"{name}.sp")
+        full_deck(deck, header, netlist, vdd, band, vlock, t_close, res["t_ref0"] + shift,
+                  T_ALIGN + TEN * T + 3e-9, f"{name}.raw")
+        return run_ngspice(deck, work, name)
+
+    def chain_b():
+        deck = os.path.join(work, "align.sp")
+        full_deck(deck, header, netlist, vdd, band, vlock, t_close, T_REF0, T_ALIGN + 3e-9, "align.raw")
+        job("align", lambda: run_ngspice(deck, work, "align"))
+        if res["align"] is not None:
+            fbe = edges(res["align"][0], "v(xpll.fb)", vdd, t_close)
+            if len(fbe) == 0:
+                errs.append("align: no FB edge after RST")
+                res["align"] = None
+            else:
+                res["t_ref0"] = T_REF0 + (fbe[0] - T_ALIGN) - RAMP / 2
+        aligned.set()
+        deck = os.path.join(work, "step.sp")
+        step_deck(deck, header, netlist, vdd, band, fit)
+        job("step", lambda: run_ngspice(deck, work, "step"))
+        if res.get("align") is not None:
+            job("lag", lambda: ten_run("lag", LEADLAG_S))
+
+    ta = threading.Thread(target=chain_a)
+    tb = threading.Thread(target=chain_b)
+    ta.start(); tb.start(); ta.join(); tb.join()
+    for name in ("settle", "align", "step", "lead", "lag"):
+        if res.get(name) is not None:
+            cpu[name] = res[name][1]
+    for k, v in cpu.items():
+        log(f"CPU {k}: {v:.2f} min")
+    fig = {"band": band, "vlock_v": vlock, "kvco_n_mhz_per_v": curve[1] / NFB / 1e6,
+           "vctrl_cin_ff": cin * 1e15, "ckr_fb_delay_ps": dcf * 1e12}
+    keep = {}
+
+    def part(name, need, fn):
+        """One group of figures; a failure is reported and the other groups still print."""
+        if any(res.get(k) is None for k in need):
+            errs.append(f"{name}: its runs failed")
+            return
+        try:
+            fn()
+        except Exception as exc:
+            errs.append(f"{name}: {exc}")
+
+    def settle_part():
+        sfig, ref_s, e_s = settle_figures(res["settle"][0], vdd)
+        fig.update(sfig)
+        np.savetxt(os.path.join(work, "settle_error.csv"), np.column_stack([ref_s, e_s]), delimiter=",",
+                   header="ref_edge_s,error_s")
+
+    def ten_part():
+        _, e_lead = ten_cycle_error(res["lead"][0], vdd, t_close)
+        _, e_lag = ten_cycle_error(res["lag"][0], vdd, t_close)
+        d = lm.lead_lag(e_lead, e_lag)
+        keep.update(e_lead=e_lead, e_lag=e_lag, d=d)
+        fig["correction_ok"] = lm.correction_ok(d, TEN)
+        fig["correction_ratio"] = float(d[TEN] / d[0])
+        counts = []
+        for r in ("lead", "lag"):
+            dd = res[r][0]
+            counts += list(lm.fb_counts(edges(dd, "v(xpll.ckr)", vdd, t_close), edges(dd, "v(xpll.fb)", vdd, t_close)))
+        fig["count_ok"] = lm.count_ok(counts, NFB)
+        # spur: the two runs' output edges averaged (their opposite corrections cancel), whole
+        # reference periods from the first after the aligned edge
+        t_win = res["t_ref0"] + N_ALIGN * T + T
+        outs = [lm.whole_periods(edges(res[r][0], "v(clk_adc)", vdd, 0), t_win, TEN - 1, NFB, T)
+                for r in ("lead", "lag")]
+        fig["spur_dbc"] = lm.spur_dbc((outs[0] + outs[1]) / 2, NFB)
+        fig["power_mw"] = 1e3 * np.mean([lm.mean_power(res[r][0]["time"], res[r][0]["i(vdd)"], vdd, t_win,
+                                                       t_win + (TEN - 1) * T) for r in ("lead", "lag")])
+
+    def step_part():
+        e_step = step_run_error(res["step"][0], vdd)
+        r_loop = lm.step_response(e_step, STEP_BEFORE, STEP_BEFORE)
+        fig["step_undershoot_ps"] = lm.undershoot(r_loop) * 1e12
+        fig["step_e40_ps"] = float(r_loop[K40]) * 1e12
+        mfit = model_fit(fit, blocks, vdd)
+        m_step = model_run(mfit, e_step[0], STEP_BEFORE + STEP_AFTER, STEP_BEFORE)
+        r_model = lm.step_response(m_step, STEP_BEFORE, STEP_BEFORE)
+        fig["model_undershoot_ps"] = lm.undershoot(r_model) * 1e12
+        fig["model_e40_ps"] = float(r_model[K40]) * 1e12
+        fig["match_peak_pct"] = lm.match_pct(lm.undershoot(r_model), lm.undershoot(r_loop))
+        fig["match_40_pct"] = lm.match_pct(r_model[K40], r_loop[K40])
+        np.savetxt(os.path.join(work, "step_error.csv"), np.column_stack([e_step, m_step]), delimiter=",",
+                   header="loop_error_s,model_error_s")
+        keep["mfit"] = mfit
+
+    def deviation_part():
+        if "mfit" not in keep or "d" not in keep:
+            raise RuntimeError("needs the step deck's model and the ten-cycle runs")
+        mfit, e_lead, e_lag, d = keep["mfit"], keep["e_lead"], keep["e_lag"], keep["d"]
+        d_model = lm.lead_lag(model_run(mfit, e_lead[0], TEN + 1), model_run(mfit, e_lag[0], TEN + 1))
+        fig["model_dev_pct"] = lm.model_deviation_pct(d, d_model, 1, TEN)
+        np.savetxt(os.path.join(work, "ten_cycle.csv"), np.column_stack([e_lead, e_lag, d, d_model]),
+                   delimiter=",", header="lead_error_s,lag_error_s,half_difference_s,model_half_difference_s")
+
+    part("settling run", ["settle"], settle_part)
+    part("ten-cycle runs", ["lead", "lag"], ten_part)
+    part("step deck", ["step"], step_part)
+    part("model deviation", ["lead", "lag", "step"], deviation_part)
+    ru = [resource.getrusage(w) for w in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
+    fig["cpu_min"] = sum(r.ru_utime + r.ru_stime for r in ru) / 60
+    fig["wall_min"] = (time.time() - t_start) / 60
     bad = [k for k, v in fig.items() if not np.isfinite(v)]
     for k, v in fig.items():
         if np.isfinite(v):
             print(f"{k} = {v:.6g}")
+    for e in errs:
+        log("failed: " + e)
     if bad:
         log("not measured: " + ", ".join(bad))
-        return 1 if "locked" in bad else 0
-    return 0
+    return 1 if errs or bad else 0
 
 
 if __name__ == "__main__":

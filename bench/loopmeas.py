@@ -131,3 +131,141 @@ def lock_time(ref_edges, flag_samples, level, cycles=32):
     if len(s) - start < cycles:
         return float("nan")
     return float(ref[start])
+
+
+def static_phase(e, cycles=32):
+    """Mean REF-to-FB offset over the last `cycles` cycles; nan when any of them is missing."""
+    w = np.asarray(e, dtype=float)[-cycles:]
+    if len(w) < cycles or not np.all(np.isfinite(w)):
+        return float("nan")
+    return float(np.mean(w))
+
+
+def settle_index(e, tol):
+    """First cycle from which |e(n) - e(end)| stays within tol to the end (the final value being
+    the mean of the last 32); len(e) when the last cycle is outside."""
+    e = np.asarray(e, dtype=float)
+    ok = np.abs(e - static_phase(e, min(32, len(e)))) <= tol
+    if not ok[-1]:
+        return len(e)
+    bad = np.nonzero(~ok)[0]
+    return 0 if len(bad) == 0 else int(bad[-1] + 1)
+
+
+def fb_counts(ckr_edges, fb_edges):
+    """CKR rising edges in each FB period (from one FB rising edge up to the next)."""
+    ckr = np.asarray(ckr_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if len(fb) < 2:
+        raise ValueError("need two FB edges for a period")
+    return np.diff(np.searchsorted(ckr, fb))
+
+
+def count_ok(counts, n):
+    """1 when every FB period holds exactly n ring periods."""
+    c = np.asarray(counts)
+    return int(len(c) > 0 and np.all(c == n))
+
+
+def lead_lag(e_lead, e_lag):
+    """Half the difference of the two runs' offsets, d(n) = (e_lead(n) - e_lag(n)) / 2: the
+    response to the start offset with the static offset and any common drift removed (F9)."""
+    a = np.asarray(e_lead, dtype=float)
+    b = np.asarray(e_lag, dtype=float)
+    if a.shape != b.shape:
+        raise ValueError("the lead and lag runs differ in length")
+    return (a - b) / 2
+
+
+def correction_ok(d, cycles=10):
+    """1 when the response is under half its start after `cycles` cycles (F9)."""
+    d = np.asarray(d, dtype=float)
+    if len(d) <= cycles or not np.all(np.isfinite(d[:cycles + 1])) or d[0] == 0:
+        raise ValueError("response too short or not measured")
+    return int(abs(d[cycles]) < 0.5 * abs(d[0]))
+
+
+def model_deviation_pct(d, d_model, first=1, last=10):
+    """Largest |d(n) - d_model(n)| over cycles first..last, as % of the start |d(0)| (F10)."""
+    d = np.asarray(d, dtype=float)
+    m = np.asarray(d_model, dtype=float)
+    if len(d) <= last or len(m) <= last:
+        raise ValueError("response too short")
+    dev = np.abs(d[first:last + 1] - m[first:last + 1])
+    if not np.all(np.isfinite(dev)):
+        raise ValueError("response not measured")
+    return float(np.max(dev) / abs(d[0]) * 100)
+
+
+def step_response(e, n_step, before=64):
+    """e(n) minus its mean over the `before` cycles before the step (R8), from the step on."""
+    e = np.asarray(e, dtype=float)
+    if n_step < before or len(e) <= n_step:
+        raise ValueError("not enough cycles around the step")
+    pre = e[n_step - before:n_step]
+    if not np.all(np.isfinite(pre)):
+        raise ValueError("cycles before the step not measured")
+    return e[n_step:] - np.mean(pre)
+
+
+def undershoot(r):
+    """Peak of a step response past zero (F10): the largest value of the sign opposite to its
+    start, after it first crosses zero; 0 when it never crosses."""
+    r = np.asarray(r, dtype=float)
+    s = np.sign(r[0])
+    if s == 0 or not np.all(np.isfinite(r)):
+        raise ValueError("step response starts at zero or is not measured")
+    past = np.nonzero(r * s < 0)[0]
+    if len(past) == 0:
+        return 0.0
+    return float(-s * np.max(-s * r[past[0]:]))
+
+
+def match_pct(model, loop):
+    """|model - loop| / |loop| in %."""
+    if loop == 0 or not np.isfinite(loop) or not np.isfinite(model):
+        raise ValueError("no loop figure to compare with")
+    return float(abs(model - loop) / abs(loop) * 100)
+
+
+def spur_dbc(edges, n, detrend=1):
+    """Largest reference spur (dBc) from the rising-edge times of an output at n times the
+    reference, over whole reference periods: the edges' deviation from a trend (polynomial of
+    degree `detrend` in the edge index) is the output's phase, and a phase tone of amplitude A
+    radians puts each sideband at A/2 of the carrier. The spurs are the tones at the reference's
+    harmonics 1 .. n/2 (the edge sequence sees up to half the output rate)."""
+    t = np.asarray(edges, dtype=float)
+    m = len(t)
+    if m < 2 * n or m % n or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise ValueError("edges must cover whole reference periods, in order")
+    k = np.arange(m)
+    x = t - np.polyval(np.polyfit(k, t, detrend), k)
+    per = (t[-1] - t[0]) / (m - 1)
+    phi = 2 * np.pi * x / per
+    spec = np.fft.rfft(phi)
+    p = m // n
+    worst = -np.inf
+    for h in range(1, n // 2 + 1):
+        a = np.abs(spec[h * p]) / m * (1 if 2 * h == n else 2)
+        worst = max(worst, 20 * np.log10(max(a / 2, 1e-30)))
+    return float(worst)
+
+
+def whole_periods(edges, t_from, periods, n, period):
+    """The n * periods rising edges of an output at n times the reference that start within
+    [t_from - period / (2 n), ...); raises when the run holds too few."""
+    e = np.asarray(edges, dtype=float)
+    e = e[e >= t_from - period / (2 * n)]
+    if len(e) < n * periods:
+        raise ValueError(f"only {len(e)} output edges for {periods} reference periods")
+    return e[:n * periods]
+
+
+def mean_power(t, i_supply, vdd, t_from, t_to):
+    """Mean power drawn from a supply source over [t_from, t_to] (ngspice's source current is
+    negative when the source delivers)."""
+    t = np.asarray(t, dtype=float)
+    sel = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(sel) < 2:
+        raise ValueError("no samples in the power window")
+    return float(-np.trapezoid(np.asarray(i_supply)[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd)

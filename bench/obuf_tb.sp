@@ -1,20 +1,20 @@
-obuf_tb: output buffer into the ADC's 150 fF at 800 MHz
+obuf testbench: edges and duty into the ADC's 150 fF at 800 MHz
+
+.param f = 800e6
+.param tr = 50p
+
+VDD VDD 0 {vdd}
 * Input: an ideal 800 MHz edge, 50 % duty, 50 ps 0-100 % edges (about what outdiv's output
 * gate gives at ÷1), so the duty printed is the buffer's own distortion.
 * Load: 150 fF (the ADC's clock pin) plus the cell's own wire-load estimate.
 * rise_ps, fall_ps: 10-90 % at CLK_ADC, averaged over 8 edges each after 4 settling cycles.
 * duty_pct: CLK_ADC high time at VDD/2 over the period, averaged over 8 cycles.
 * obuf_power_mw: the buffer's supply over 8 whole cycles (10 ns); the load's C V^2 f is in it.
-
-.param f = 800e6
-.param tr = 50p
-
-VDD VDD 0 {vdd}
 VIN cko 0 PULSE(0 {vdd} 1n {tr} {tr} {0.5/f-tr} {1/f})
 XB cko clk_adc VDD 0 obuf
 CADC clk_adc 0 150f
 
-.options method=trap
+.options method=trap klu
 .tran 1p 17n 0 2p
 
 .control
@@ -99,5 +99,6 @@ if ok = 1
 else
   echo obuf measure failed: no figures printed
 end
+rusage time
 .endc
 .end

@@ -1,4 +1,10 @@
-outdiv_tb: output divider ratios, runt-free start, stop and D changes at 800 MHz
+outdiv testbench: ratios, runt-free start and stop, D changes at 800 MHz (R5)
+
+.param f = 800e6
+.param tr = 30p
+
+VDD VDD 0 {vdd}
+VCK ckr 0 PULSE(0 {vdd} 1n {tr} {tr} {0.5/f-tr} {1/f})
 * One instance on an ideal 800 MHz CKR (50 % duty, 30 ps edges), CKO loaded by obuf's input
 * (a real obuf instance) and the cell's own wire load. OE and D are PWL inputs, placed at
 * unrelated phases of CKR (CKR rises at 1.015 ns + k * 1.25 ns):
@@ -22,12 +28,6 @@ outdiv_tb: output divider ratios, runt-free start, stop and D changes at 800 MHz
 * outdiv_power_mw: outdiv's supply plus the CKR source's power into it, at ÷1 over 4 whole
 *   CKR cycles (14.765-19.765 ns); obuf has its own supply and is not in it.
 * Before 8 ns OE is low and the cell settles from its power-up state (not judged).
-
-.param f = 800e6
-.param tr = 30p
-
-VDD VDD 0 {vdd}
-VCK ckr 0 PULSE(0 {vdd} 1n {tr} {tr} {0.5/f-tr} {1/f})
 VOE oe 0 PWL(0 0 10.275n 0 10.325n {vdd} 20.425n {vdd} 20.475n 0 30.575n 0 30.625n {vdd} 75.075n {vdd} 75.125n 0 91.125n 0 91.175n {vdd} 110.875n {vdd} 110.925n 0 118.775n 0 118.825n {vdd} 150.175n {vdd} 150.225n 0 162.375n 0 162.425n {vdd} 163.975n {vdd} 164.025n 0 171.675n 0 171.725n {vdd} 175.525n {vdd} 175.575n 0 176.075n 0 176.125n {vdd} 185.275n {vdd} 185.325n 0 192.875n 0 192.925n {vdd} 198.575n {vdd} 198.625n 0)
 VD0 d0 0 PWL(0 0 15.175n 0 15.225n {vdd} 100.375n {vdd} 100.425n 0 176.975n 0 177.025n {vdd})
 VD1 d1 0 PWL(0 0 15.175n 0 15.225n {vdd} 50.305n {vdd} 50.355n 0 100.375n 0 100.425n {vdd} 129.975n {vdd} 130.025n 0 176.975n 0 177.025n {vdd})
@@ -36,7 +36,7 @@ VDDB vddb 0 {vdd}
 XBUF cko clk_adc vddb 0 obuf
 CADC clk_adc 0 150f
 
-.options method=trap
+.options method=trap klu
 .tran 5p 216n
 
 .control
@@ -201,5 +201,6 @@ if pmw > 0
 else
   echo outdiv_power_mw measure failed
 end
+rusage time
 .endc
 .end

@@ -1,4 +1,11 @@
-* pfd_tb: bench of pfd_pre (precharge PFD) and pfd_tri (tri-state PFD) at a 50 MHz reference
+pfd testbench: pfd_pre and pfd_tri charge against phase error, dead zone, slope, reset pulse
+
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VEN EN 0 {vdd}
+VENL ENL 0 0
+VRL RSTL 0 0
+VRH RSTH 0 {vdd}
 * The phase error e = FB edge - REF edge (e > 0: FB late, UP wider) steps once per reference cycle
 * through -300, -200, -100, -50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100, 200, 300 ps after 1 cycle at zero; one cycle per error is
 * enough because both detectors end every cycle reset. pfd_pre gets 5 ns pulses (REFP, FBP), pfd_tri
@@ -16,13 +23,6 @@
 *   pre_en_off_ok / tri_rst_off_ok  1 when EN low / RST high keeps both outputs under 10 % of vdd
 *   tri_freq_ok      1 when UP's charge exceeds DN's 3x with FB 10 % slow, and DN's exceeds UP's 3x with FB 10 % fast
 * A failed measure prints an ERROR line and no figure.
-
-VDD VDD 0 {vdd}
-VSS VSS 0 0
-VEN EN 0 {vdd}
-VENL ENL 0 0
-VRL RSTL 0 0
-VRH RSTH 0 {vdd}
 VREFP REFP 0 PULSE(0 {vdd} 5.0n 50p 50p 4.95n 20.0n)
 VREF REF 0 PULSE(0 {vdd} 5.0n 50p 50p 9.95n 20.0n)
 VFBP FBP 0 PWL(0 0 
@@ -87,7 +87,7 @@ CL_DN_slow DN_slow 0 10f
 CL_UP_fast UP_fast 0 10f
 CL_DN_fast DN_fast 0 10f
 
-.options method=trap reltol=1e-4 trtol=1
+.options method=trap klu reltol=1e-4 trtol=1
 .control
 set num_threads=1
 tran 20p 366n
@@ -668,5 +668,6 @@ echo "tri_rst_off_ok = $&tri_rst_ok"
 echo "tri_freq_ok = $&tri_freq_ok"
 echo "tri_slow_up_pct = $&slow_up_pct"
 echo "tri_fast_dn_pct = $&fast_dn_pct"
+rusage time
 .endc
 .end

@@ -1,12 +1,11 @@
-* pump_tb: DC currents, up/down mismatch, trim, leakage, power and 200 ps charge of the charge pump
-* VCTRL is held by VC; its current is the pump's output (positive = into the filter).
-* Figures: mismatch_1x_pct, i1x_ua, i2x_ua, i3x_ua, i1x_code63_ua, leak_na, power_mw,
-*          power_max_mw, iup_1v4_drop_pct, idn_0v4_drop_pct, charge_mismatch_200ps_pct (VCTRL 0.9 V,
-*          unsigned), and signed (up - down) charge mismatch at VCTRL 0.5 and 1.3 V for the model.
+pump testbench: leg currents against VCTRL, trim, leakage, power and 200 ps pulse charge
+
+* SUPPLY, BIAS AND OUTPUT (VC holds VCTRL; its current is the pump's, positive into the filter)
 VDD VDD 0 {vdd}
 IB VDD IBN_PUMP 10u
 VC VCTRL 0 DC 0.9
-* logic inputs: DC levels are altered in .control; UP1 and DN1 carry the 200 ps pulses for .tran
+
+* LOGIC INPUTS (levels set in .control; UP1 and DN1 carry the 200 ps pulses of .tran)
 VUP1 UP1 0 DC 0 PULSE(0 {vdd} 3n 20p 20p 180p 1)
 VDN1 DN1 0 DC 0 PULSE(0 {vdd} 13n 20p 20p 180p 1)
 VUP UP 0 DC 0
@@ -20,20 +19,22 @@ VT2 TRIM2 0 DC 0
 VT3 TRIM3 0 DC 0
 VT4 TRIM4 0 DC 0
 VT5 TRIM5 0 DC 0
-XDUT UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump
-.options method=trap
 
+* DEVICE UNDER TEST
+XDUT UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump
+
+.options method=trap klu
 .control
 set num_threads=1
 op
 let hiv = v(vdd)
 set hi = "$&hiv"
-* ---- reset code 35 = 100011, gear 1x ----
+
+* CODE 35 (the reset code, 100011), 1x: up and down over VCTRL 0.4 to 1.4 V (index 5 is 0.9 V)
 alter VT0 dc = $hi
 alter VT1 dc = $hi
 alter VT5 dc = $hi
 alter VG0 dc = $hi
-* 1x up and down over VCTRL 0.4..1.4 V
 alter VUP1 dc = $hi
 dc VC 0.4 1.4 0.1
 let iup1 = i(vc)
@@ -42,102 +43,138 @@ alter VDN1 dc = $hi
 dc VC 0.4 1.4 0.1
 let idn1 = -i(vc)
 alter VDN1 dc = 0
-let iu = dc1.iup1
-let id = dc2.idn1
-let mmv = abs(iu - id) / ((iu + id) / 2) * 100
+alter VG0 dc = 0
+let iu1 = dc1.iup1
+let id1 = dc2.idn1
+let mmv = abs(iu1 - id1) / ((iu1 + id1) / 2) * 100
 let mismatch_1x_pct = vecmax(mmv)
-let i1x_ua = (iu[5] + id[5]) / 2 * 1e6
-let i1x_up_1v4_ua = iu[10] * 1e6
-let i1x_dn_0v4_ua = id[0] * 1e6
-let iup_1v4_drop_pct = (1 - iu[10] / iu[5]) * 100
-let idn_0v4_drop_pct = (1 - id[0] / id[5]) * 100
-print mmv
+let i1x_ua = (iu1[5] + id1[5]) / 2 * 1e6
+let i1x_up_1v4_ua = iu1[10] * 1e6
+let i1x_dn_0v4_ua = id1[0] * 1e6
+let iup_1v4_drop_35_pct = (1 - iu1[10] / iu1[5]) * 100
+let idn_0v4_drop_pct = (1 - id1[0] / id1[5]) * 100
 echo "mismatch_1x_pct = $&mismatch_1x_pct"
 echo "i1x_ua = $&i1x_ua"
 echo "i1x_up_1v4_ua = $&i1x_up_1v4_ua"
 echo "i1x_dn_0v4_ua = $&i1x_dn_0v4_ua"
-echo "iup_1v4_drop_pct = $&iup_1v4_drop_pct"
+echo "iup_1v4_drop_35_pct = $&iup_1v4_drop_35_pct"
 echo "idn_0v4_drop_pct = $&idn_0v4_drop_pct"
 set i1x = "$&i1x_ua"
-* leakage, all steering off, 1x gear on
+
+* LEG RATIO: 2x and 3x legs alone, up and down over 0.4 to 1.4 V, against the 1x leg's
+alter VG1 dc = $hi
+alter VUP dc = $hi
 dc VC 0.4 1.4 0.1
-let leak_g0 = vecmax(abs(i(vc)))
-* leakage, all gears on
+let iup2 = i(vc)
+alter VUP dc = 0
+alter VDN dc = $hi
+dc VC 0.4 1.4 0.1
+let idn2 = -i(vc)
+alter VDN dc = 0
+alter VG1 dc = 0
+alter VG2 dc = $hi
+alter VUP dc = $hi
+dc VC 0.4 1.4 0.1
+let iup3 = i(vc)
+alter VUP dc = 0
+alter VDN dc = $hi
+dc VC 0.4 1.4 0.1
+let idn3 = -i(vc)
+alter VDN dc = 0
+alter VG2 dc = 0
+let iu2 = dc3.iup2
+let id2 = dc4.idn2
+let iu3 = dc5.iup3
+let id3 = dc6.idn3
+let rv = vector(4)
+let rv[0] = vecmax(abs(iu2 / (2 * dc2.iu1) - 1))
+let rv[1] = vecmax(abs(id2 / (2 * dc2.id1) - 1))
+let rv[2] = vecmax(abs(iu3 / (3 * dc2.iu1) - 1))
+let rv[3] = vecmax(abs(id3 / (3 * dc2.id1) - 1))
+let leg_ratio_err_pct = vecmax(rv) * 100
+let i2x_ua = (iu2[5] + id2[5]) / 2 * 1e6
+let i3x_ua = (iu3[5] + id3[5]) / 2 * 1e6
+let ratio_2x = i2x_ua / dc2.i1x_ua
+let ratio_3x = i3x_ua / dc2.i1x_ua
+echo "i2x_ua = $&i2x_ua"
+echo "i3x_ua = $&i3x_ua"
+echo "ratio_2x = $&ratio_2x"
+echo "ratio_3x = $&ratio_3x"
+echo "leg_ratio_err_pct = $&leg_ratio_err_pct"
+
+* LEAKAGE: steering off with the 1x gear on, with every gear on, and with every gear off
+alter VG0 dc = $hi
+dc VC 0.4 1.4 0.1
+let lk0 = vecmax(abs(i(vc)))
 alter VG1 dc = $hi
 alter VG2 dc = $hi
 dc VC 0.4 1.4 0.1
-let leak_g7 = vecmax(abs(i(vc)))
-* leakage, all gears off
+let lk7 = vecmax(abs(i(vc)))
 alter VG0 dc = 0
 alter VG1 dc = 0
 alter VG2 dc = 0
 dc VC 0.4 1.4 0.1
-let leak_g00 = vecmax(abs(i(vc)))
 let lkv = vector(3)
-let lkv[0] = dc3.leak_g0
-let lkv[1] = dc4.leak_g7
-let lkv[2] = leak_g00
+let lkv[0] = dc7.lk0
+let lkv[1] = dc8.lk7
+let lkv[2] = vecmax(abs(i(vc)))
 let leak_na = vecmax(lkv) * 1e9
 echo "leak_na = $&leak_na"
-* ---- 2x leg alone at 0.9 V ----
+
+* POWER: 1x, code 35, idle at 0.9 V, with the 10 uA bias input
 alter VC dc = 0.9
-alter VG1 dc = $hi
-alter VUP dc = $hi
-op
-let tmp = i(vc)
-set u2 = "$&tmp"
-alter VUP dc = 0
-alter VDN dc = $hi
-op
-let tmp = -i(vc)
-set d2 = "$&tmp"
-alter VDN dc = 0
-alter VG1 dc = 0
-let i2x_ua = ($u2 + $d2) / 2 * 1e6
-echo "i2x_ua = $&i2x_ua"
-* ---- 3x leg alone at 0.9 V ----
-alter VG2 dc = $hi
-alter VUP dc = $hi
-op
-let tmp = i(vc)
-set u3 = "$&tmp"
-alter VUP dc = 0
-alter VDN dc = $hi
-op
-let tmp = -i(vc)
-set d3 = "$&tmp"
-alter VDN dc = 0
-alter VG2 dc = 0
-let i3x_ua = ($u3 + $d3) / 2 * 1e6
-echo "i3x_ua = $&i3x_ua"
-* ---- power: 1x gear, code 35, idle, VCTRL 0.9 V (includes the 10 uA bias input) ----
 alter VG0 dc = $hi
 op
 let power_mw = -i(vdd) * $hi * 1e3
 echo "power_mw = $&power_mw"
-* ---- code 63, 1x at 0.9 V ----
+
+* CODE 22 (010110) and CODE 63: the 1x up current's drop from 0.9 to 1.4 V, and code 63's mismatch
+alter VT0 dc = 0
+alter VT1 dc = $hi
 alter VT2 dc = $hi
-alter VT3 dc = $hi
 alter VT4 dc = $hi
+alter VT5 dc = 0
 alter VUP1 dc = $hi
-op
-let tmp = i(vc)
-set u63 = "$&tmp"
+dc VC 0.4 1.4 0.1
+let iup22 = i(vc)
+alter VT0 dc = $hi
+alter VT3 dc = $hi
+alter VT5 dc = $hi
+dc VC 0.4 1.4 0.1
+let iup63 = i(vc)
 alter VUP1 dc = 0
 alter VDN1 dc = $hi
-op
-let tmp = -i(vc)
-set d63 = "$&tmp"
+dc VC 0.4 1.4 0.1
+let idn63 = -i(vc)
 alter VDN1 dc = 0
-let i1x_code63_ua = ($u63 + $d63) / 2 * 1e6
+let iu22 = dc10.iup22
+let iu63 = dc11.iup63
+let id63 = dc12.idn63
+let i1x_code22_ua = iu22[5] * 1e6
+let i1x_code63_ua = (iu63[5] + id63[5]) / 2 * 1e6
+let iup_1v4_drop_22_pct = (1 - iu22[10] / iu22[5]) * 100
+let iup_1v4_drop_63_pct = (1 - iu63[10] / iu63[5]) * 100
+let mismatch_1x_code63_pct = vecmax(abs(iu63 - id63) / ((iu63 + id63) / 2) * 100)
+let dv = vector(3)
+let dv[0] = abs(iup_1v4_drop_22_pct)
+let dv[1] = abs(dc2.iup_1v4_drop_35_pct)
+let dv[2] = abs(iup_1v4_drop_63_pct)
+let iup_1v4_drop_pct = vecmax(dv)
+echo "i1x_code22_ua = $&i1x_code22_ua"
 echo "i1x_code63_ua = $&i1x_code63_ua"
-* ---- largest power: 3x gear, code 63, idle ----
+echo "iup_1v4_drop_22_pct = $&iup_1v4_drop_22_pct"
+echo "iup_1v4_drop_63_pct = $&iup_1v4_drop_63_pct"
+echo "iup_1v4_drop_pct = $&iup_1v4_drop_pct"
+echo "mismatch_1x_code63_pct = $&mismatch_1x_code63_pct"
+
+* LARGEST POWER: 3x, code 63, idle
 alter VG0 dc = 0
 alter VG2 dc = $hi
 op
 let power_max_mw = -i(vdd) * $hi * 1e3
 echo "power_max_mw = $&power_max_mw"
-* ---- 200 ps pulses of UP1 (at 3 ns) and DN1 (at 13 ns), 1x, code 35, VCTRL 0.9 V ----
+
+* 200 PS PULSES of UP1 (at 3 ns) and DN1 (at 13 ns): 1x, code 35, at VCTRL 0.9, 0.5 and 1.3 V
 alter VG2 dc = 0
 alter VG0 dc = $hi
 alter VT2 dc = 0
@@ -149,15 +186,14 @@ meas tran qupraw integ i(vc) from=2.8n to=12.8n
 meas tran qdnraw integ i(vc) from=12.8n to=22.8n
 let qup = qupraw - ibase * 10e-9
 let qdn = -(qdnraw - ibase * 10e-9)
-let q_up_fc = qup * 1e15
-let q_dn_fc = qdn * 1e15
-let q_ideal_fc = $i1x * 1e-6 * 200e-12 * 1e15
+let q_up_200ps_fc = qup * 1e15
+let q_dn_200ps_fc = qdn * 1e15
+let q_ideal_200ps_fc = $i1x * 1e-6 * 200e-12 * 1e15
 let charge_mismatch_200ps_pct = abs(qup - qdn) / ((qup + qdn) / 2) * 100
-echo "q_up_200ps_fc = $&q_up_fc"
-echo "q_dn_200ps_fc = $&q_dn_fc"
-echo "q_ideal_200ps_fc = $&q_ideal_fc"
+echo "q_up_200ps_fc = $&q_up_200ps_fc"
+echo "q_dn_200ps_fc = $&q_dn_200ps_fc"
+echo "q_ideal_200ps_fc = $&q_ideal_200ps_fc"
 echo "charge_mismatch_200ps_pct = $&charge_mismatch_200ps_pct"
-* ---- the same pulses at VCTRL 0.5 V and 1.3 V (edge charge against VCTRL, for the model) ----
 alter VC dc = 0.5
 tran 2p 23n
 meas tran ib_0v5 avg i(vc) from=1n to=2.8n
@@ -176,5 +212,6 @@ let qa = qu_1v3 - ib_1v3 * 10e-9
 let qb = -(qd_1v3 - ib_1v3 * 10e-9)
 let charge_mismatch_200ps_1v3_pct = (qa - qb) / ((qa + qb) / 2) * 100
 echo "charge_mismatch_200ps_1v3_pct = $&charge_mismatch_200ps_1v3_pct"
+rusage time
 .endc
 .end

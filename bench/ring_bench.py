@@ -4,13 +4,17 @@
 signoff sets SIGNOFF_HEADER (model includes, .temp, .param vdd), SIGNOFF_NETLIST (the cells),
 SIGNOFF_DIR (this run's folder: every file goes there), SIGNOFF_VDD and SIGNOFF_CORNER.
 Bench: ideal 20 uA from VDD into IBN_RING, 20 fF on CKR, BAND as DC levels, EN rising at 0.2 ns.
-Sweep: VCTRL 0.4 to 1.4 V in 0.1 V steps plus 0.55 and 1.25 V, and VDD for band 0.
+Sweep: VCTRL 0.4, 0.5 to 1.3 V in 50 mV steps (the slope's central differences), 1.4 V, and VDD
+for band 0. The drift decks rerun the same process at -40 C, 1.89 V and at 125 C, 1.71 V
+(bench/ringchar.py, measure_drift). At most two ngspice run at once.
 Prints only `name = number` lines on stdout; logs go to stderr and SIGNOFF_DIR.
 Exits non-zero when a ngspice run fails, a frequency cannot be measured or a figure is missing.
 """
 import os
+import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -33,7 +37,8 @@ def stopped_swing(header, netlist, workdir, vdd):
             "VDD VDD 0 {vdd}", f"IBN VDD IBN_RING {ringchar.IBN_RING:g}", "VC VCTRL 0 1.4",
             "VB0 BAND0 0 0", "VB1 BAND1 0 0", "VB2 BAND2 0 0", "VB3 BAND3 0 0", "VEN EN 0 0",
             "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD 0 ring",
-            f"CL CKR 0 {ringchar.C_LOAD:g}", ".options method=trap", ".control", "set num_threads=1",
+            f"CL CKR 0 {ringchar.C_LOAD:g}", ".options method=trap", ".options klu", ".control",
+            "set num_threads=1",
             "tran 10p 20n", "meas tran ckmax MAX v(ckr)", "meas tran ckmin MIN v(ckr)",
             "echo RESULT $&ckmax $&ckmin", ".endc", ".end", ""]))
     with open(logf, "w") as lf:
@@ -51,15 +56,23 @@ def stopped_swing(header, netlist, workdir, vdd):
     raise ringchar.MeasureError(f"stopped run not measured, see {logf}")
 
 
+def cpu_minutes():
+    """CPU minutes of this script and of every ngspice it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+
+
 def main():
+    t0 = time.time()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    jobs = int(os.environ.get("RING_JOBS", min(4, os.cpu_count() or 1)))
-    vlist = sorted(set([round(0.4 + 0.1 * k, 3) for k in range(11)] + [0.55, 1.25]))
-    log(f"ring bench at {corner}, VDD {vdd} V, {jobs} workers")
+    jobs = 2
+    vlist = sorted(set([0.4, 1.4] + [round(0.5 + 0.05 * k, 3) for k in range(17)]))
+    log(f"ring bench at {corner}, VDD {vdd} V, {jobs} ngspice at once")
     bands = list(range(16))
     f, p, d = ringchar.measure_all(header, netlist, workdir, bands, vlist, vdd, jobs)
     fv, pv, dv = ringchar.measure_all(header, netlist, os.path.join(workdir, "vdd"), [0],
@@ -72,7 +85,9 @@ def main():
         for r in rows:
             fh.write(f"{r[0]},{r[1]:.4g},{r[2]:.6e},{r[3]:.6e},{r[4]:.4f}\n")
     fig = ringchar.figures(f, vlist, power=p, duty=d)
-    fig["fmax_vdd_mhz"] = fv[0][0] / 1e6
+    fig.pop("max_slope_dev_pct", None)        # np.gradient on an uneven grid; slope_dev_pct is the row's
+    fig["f_max_mhz"] = fv[0][0] / 1e6
+    fig["band0_1v4_mhz"] = f[0][vlist.index(1.4)] / 1e6
     swing, high = stopped_swing(header, netlist, workdir, vdd)
     fig["stopped_ckr_swing_mv"] = swing * 1e3
     best = fig.pop("_best_band")
@@ -80,13 +95,28 @@ def main():
     log("tuning table (MHz), rows band 0..15, columns VCTRL " + " ".join(f"{v:g}" for v in vlist))
     for b in bands:
         log(f"{b:2d} " + " ".join(f"{x / 1e6:7.1f}" for x in f[b]))
-    need = ["uncovered_n", "min_overlap_pct", "edge_margin_pct", "fmax_vdd_mhz",
+    sd = ringchar.slope_dev(f, vlist)
+    if sd is not None:
+        log("slope against the 0.5/1.3 V secant (%), rows band 0..15, columns VCTRL "
+            + " ".join(f"{v:g}" for v in sd[0]))
+        for b in bands:
+            log(f"{b:2d} " + " ".join(f"{x * 100:6.1f}" for x in sd[1][b]))
+    cases, pick, curve = ringchar.measure_drift(header, netlist, os.path.join(workdir, "drift"),
+                                                jobs)
+    for c in cases:
+        log(f"drift: N={c['n']} locked {c['lock']} in band {c['band']} at {c['v_lock']:.3f} V, "
+            f"needs {c['v_new']:.3f} V at the other end: {c['share']:.1f} % of the range left")
+    fig["drift_to_range_pct"] = max(c["share"] for c in cases)
+    need = ["uncovered_n", "min_overlap_pct", "edge_margin_pct", "f_max_mhz",
             "kvco_800_mhz_per_v", "power_800_mw", "min_band_tune_pct", "max_step_pct",
-            "uncovered_inner_n"]
+            "uncovered_inner_n", "slope_dev_pct", "drift_to_range_pct"]
     missing = [k for k in need if k not in fig or not np.isfinite(fig[k])]
+    fig["cpu_min"] = cpu_minutes()
     for k, v in fig.items():
         if np.isfinite(v):
             print(f"{k} = {v:.6g}")
+    log(f"ring bench at {corner}: {(time.time() - t0) / 60:.1f} wall minutes, "
+        f"{fig['cpu_min']:.1f} CPU minutes")
     if missing:
         log("figures not measured: " + ", ".join(missing))
         return 1

@@ -2,7 +2,7 @@
 
 Imported by bench/ring_bench.py (the `ring` bench) and bench/loop_bench.py (the band choice).
 
-Each band is one plain `ngspice -b` deck (one thread, trap integration); a deck may also hold any
+Each band is one plain `ngspice -b` deck (one thread, trap integration, KLU); a deck may also hold any
 list of (band, VCTRL) points ordered from the fastest ring to the slowest. Inside a band's deck the
 control voltages run from the highest down; every run starts from the stopped ring (EN low in the operating
 point, EN rising at 0.2 ns), leaves out the start-up (T_SETTLE after EN, then SKIP rising edges of
@@ -40,16 +40,23 @@ def f_guess(band):
     return 2.4e9 / 1.09 ** band
 
 
-def points_deck(header, netlist, points, vdd, power=True, title="ring tuning curve"):
+def points_deck(header, netlist, points, vdd, power=True, title="ring tuning curve", temp=None,
+                vsup=None):
     """Text of one deck: the (band, VCTRL) points in the order given, which must run from the
-    fastest ring to the slowest (each run's step and length follow the period just measured)."""
+    fastest ring to the slowest (each run's step and length follow the period just measured).
+    temp (C) and vsup (V) replace the header's temperature and supply (the same process models);
+    with vsup, vdd must equal it."""
     vh = vdd / 2
     band0, v0 = points[0]
     lines = [
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
-        "VDD VDD 0 {vdd}",
+    ]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")     # a later .temp replaces the header's
+    lines += [
+        "VDD VDD 0 {vdd}" if vsup is None else f"VDD VDD 0 {vsup:.6g}",
         f"IBN VDD IBN_RING {IBN_RING:g}",
         f"VC VCTRL 0 {v0:.6g}",
     ]
@@ -60,6 +67,7 @@ def points_deck(header, netlist, points, vdd, power=True, title="ring tuning cur
         "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD 0 ring",
         f"CL CKR 0 {C_LOAD:g}",
         ".options method=trap",
+        ".options klu",
         ".control",
         "set num_threads=1",
     ]
@@ -91,13 +99,17 @@ def points_deck(header, netlist, points, vdd, power=True, title="ring tuning cur
     return "\n".join(lines)
 
 
-def run_points(header, netlist, workdir, name, points, vdd, power=True):
+def run_points(header, netlist, workdir, name, points, vdd, power=True, temp=None, vsup=None):
     """Runs the points (fastest first) in one deck; returns lists f (Hz), power (W) and CKR duty
-    (fraction) in the points' order. Raises MeasureError for a failed run or an unmeasured point."""
+    (fraction) in the points' order. Raises MeasureError for a failed run or an unmeasured point.
+    temp and vsup as in points_deck (then vdd is vsup)."""
     deck = os.path.join(workdir, f"{name}.sp")
     logf = os.path.join(workdir, f"{name}.log")
+    if vsup is not None:
+        vdd = vsup
     with open(deck, "w") as fh:
-        fh.write(points_deck(header, netlist, points, vdd, power, title=f"ring points, {name}"))
+        fh.write(points_deck(header, netlist, points, vdd, power, title=f"ring points, {name}",
+                             temp=temp, vsup=vsup))
     with open(logf, "w") as lf:
         rc = subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT,
                             cwd=workdir).returncode
@@ -137,7 +149,8 @@ def _run_band(args):
 def measure_all(header, netlist, workdir, bands, vctrl_list, vdd, jobs=None, power=True):
     """f, power and CKR duty [len(bands)][len(vctrl_list)] (Hz, W, fraction); raises MeasureError."""
     if jobs is None:
-        jobs = min(4, os.cpu_count() or 1)
+        jobs = 2                  # at most two ngspice at once: signoff runs benches side by side
+    jobs = max(1, min(int(jobs), 2))
     os.makedirs(workdir, exist_ok=True)
     vl = [float(v) for v in vctrl_list]
     tasks = [(header, netlist, workdir, int(b), vl, float(vdd), power) for b in bands]
@@ -220,8 +233,12 @@ def figures(f, vctrl_list, power=None, duty=None, vdd=None):
     inner = (g >= 0.55 - 1e-9) & (g <= 1.25 + 1e-9)
     dev = slope[:, inner] / sec[:, None] - 1
     out["max_slope_dev_pct"] = float(np.abs(dev).max() * 100)
+    sd = slope_dev(f, vl)
+    if sd is not None:
+        out["slope_dev_pct"] = float(np.abs(sd[1]).max() * 100)
     if vdd is not None and any(abs(v - vdd) < 1e-6 for v in vl):
         out["fmax_vdd_mhz"] = float(_at(f[:1], vl, vdd)[0] / 1e6)
+        out["f_max_mhz"] = out["fmax_vdd_mhz"]
     # 800 MHz (N = 16) in its best band: control voltage, local gain, power, duty
     t = 16 * FREF
     b = best[16]
@@ -240,3 +257,110 @@ def figures(f, vctrl_list, power=None, duty=None, vdd=None):
             out["duty_800_pct"] = float(np.interp(v800, g, dg) * 100)
     out["_best_band"] = best
     return out
+
+
+# ---------------------------------------------------------------- tuning slope (R6, F2)
+SLOPE_DV = 0.05           # central difference over +-50 mV
+SLOPE_LO, SLOPE_HI = 0.55, 1.25
+SECANT = (0.5, 1.3)       # the pair of control voltages the trim counts
+
+
+def slope_dev(f, vlist):
+    """Local slope (f(v+50 mV) - f(v-50 mV)) / 100 mV at v = 0.55..1.25 V in 50 mV steps, against
+    the secant (f(1.3) - f(0.5)) / 0.8 V of the same band. Returns (v, deviation[band][v]) as
+    fractions, or None when the grid lacks a point it needs (measured points only, no
+    interpolation)."""
+    f = np.asarray(f, float)
+    vl = [round(float(v), 4) for v in vlist]
+    idx = {v: i for i, v in enumerate(vl)}
+    vs = np.round(np.arange(SLOPE_LO, SLOPE_HI + 1e-9, SLOPE_DV), 4)
+    need = set(np.round(np.concatenate([vs - SLOPE_DV, vs + SLOPE_DV]), 4)) | set(SECANT)
+    if any(round(float(v), 4) not in idx for v in need):
+        return None
+    sec = (f[:, idx[SECANT[1]]] - f[:, idx[SECANT[0]]]) / (SECANT[1] - SECANT[0])
+    loc = np.array([(f[:, idx[round(v + SLOPE_DV, 4)]] - f[:, idx[round(v - SLOPE_DV, 4)]])
+                    / (2 * SLOPE_DV) for v in vs]).T
+    return vs, loc / sec[:, None] - 1
+
+
+# ---------------------------------------------------------------- drift in a fixed band (second review, S2)
+COLD = (-40.0, 1.89)      # temperature (C), supply (V): the conditions' fast end
+HOT = (125.0, 1.71)       # and slow end
+DRIFT_V = [1.4, 1.25, 1.1, 0.9, 0.7, 0.55]   # extrapolated below 0.55 V
+DRIFT_N = (8, 16)
+V_AIM = 0.9               # the band search aims every lock here
+V_RANGE = (0.4, 1.4)      # the control range
+
+
+def v_for(f_of_v, vlist, target):
+    """Control voltage where a measured curve reaches target, linear between points and
+    extrapolated from the end segments beyond them (a drift past the range stays a number)."""
+    v = np.asarray(vlist, float)
+    fv = np.asarray(f_of_v, float)
+    k = np.argsort(v)
+    v, fv = v[k], fv[k]
+    if target <= fv[0]:
+        return float(v[0] + (target - fv[0]) * (v[1] - v[0]) / (fv[1] - fv[0]))
+    if target >= fv[-1]:
+        return float(v[-1] + (target - fv[-1]) * (v[-1] - v[-2]) / (fv[-1] - fv[-2]))
+    return float(np.interp(target, fv, v))
+
+
+def drift_share(v_lock, v_new):
+    """The control move v_new - v_lock as a share (%) of the range left in its direction."""
+    left = (V_RANGE[1] - v_lock) if v_new >= v_lock else (v_lock - V_RANGE[0])
+    if left <= 0:
+        return float("inf")
+    return abs(v_new - v_lock) / left * 100
+
+
+def drift_cases(pick, curve):
+    """pick[cond] = f of bands 0..15 at V_AIM (Hz); curve[(cond, band)] = f at DRIFT_V (Hz).
+    For N in DRIFT_N and each direction (lock cold, then hot; lock hot, then cold): the band the
+    search picks at the lock condition (nearest V_AIM), its lock voltage, and the voltage that
+    holds the same rate in the same band at the other condition. Returns a list of dicts."""
+    out = []
+    for lock, other in (("cold", "hot"), ("hot", "cold")):
+        for n in DRIFT_N:
+            t = n * FREF
+            b = int(np.argmin(np.abs(np.asarray(pick[lock]) - t)))
+            v_lock = v_for(curve[(lock, b)], DRIFT_V, t)
+            v_new = v_for(curve[(other, b)], DRIFT_V, t)
+            out.append(dict(n=n, lock=lock, band=b, v_lock=v_lock, v_new=v_new,
+                            share=drift_share(v_lock, v_new)))
+    return out
+
+
+def drift_bands(pick):
+    """The bands drift_cases will need curves of."""
+    return sorted({int(np.argmin(np.abs(np.asarray(pick[c]) - n * FREF)))
+                   for c in ("cold", "hot") for n in DRIFT_N})
+
+
+def measure_drift(header, netlist, workdir, jobs=2):
+    """Runs the drift decks at the header's process: the 16 bands at V_AIM at both conditions,
+    then the picked bands' curves at both. Returns (cases, pick, curve); raises MeasureError."""
+    os.makedirs(workdir, exist_ok=True)
+    cond = {"cold": COLD, "hot": HOT}
+
+    def run_pick(c):
+        temp, vs = cond[c]
+        return c, run_points(header, netlist, workdir, f"drift_pick_{c}",
+                             [(b, V_AIM) for b in range(16)], vs, power=False, temp=temp,
+                             vsup=vs)[0]
+
+    jobs = max(1, min(int(jobs), 2))
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        pick = dict(ex.map(run_pick, ("cold", "hot")))
+    bands = drift_bands(pick)
+
+    def run_curve(cb):
+        c, b = cb
+        temp, vs = cond[c]
+        return cb, run_points(header, netlist, workdir, f"drift_{c}_band{b}",
+                              [(b, v) for v in DRIFT_V], vs, power=False, temp=temp,
+                              vsup=vs)[0]
+
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        curve = dict(ex.map(run_curve, [(c, b) for c in ("cold", "hot") for b in bands]))
+    return drift_cases(pick, curve), pick, curve

@@ -1,130 +1,109 @@
-* outdiv: output divider ÷1, ÷2, ÷4, ÷8 (D = 0, 1, 2, 3) with a runt-free enable.
-*
-*   en    = OE through two CKR flops (OE comes from the REF domain, asynchronous to CKR)
-*   run   = en | hold,  hold = CKO's source is high (G in ÷1, the selected count bit else)
-*   r     = run & ~div1
-*   c     <= r ? c + 1 : 0        3-bit synchronous counter; ÷2, ÷4, ÷8 take c0, c1, c2;
-*                                  bits above the selected one are held at 0, so all activity
-*                                  repeats with CKO's own period (no sub-harmonic pattern)
-*   stop  <= ~run                  registered: the counter is already 0 while stop is high
-*   Dreg  <= (stop & ~run) ? D : Dreg
-*   G     = latch(en & div1), transparent while CKR is low (a clock gate): whole CKR pulses
-*   CKO   = (CKR & G) | c[sel]
-* So: CKO stops only while low (run stays high until the selected bit or G has fallen), the
-* counter restarts from 0 (CKO low), every high and low pulse is whole, and D is taken only
-* when the counter has been 0 for a cycle with en low, so a new D can select no bit that is
-* high. In ÷1 the counter is held at 0 (r = 0) and only the gate runs.
-* Latencies: CKO's first rising edge follows the 3rd CKR edge after OE rises at ÷1 and ÷2, the
-* 4th at ÷4, the 6th at ÷8; CKR to CKO is about 230 ps at ÷1 and 350 ps divided (tt).
-* The gate latch runs on a copy of the clock delayed by two inverters, so after CKR falls the
-* NAND with CKR is closed before G can move; it closes again before en (a flop output) moves.
-* Measured (outdiv_tb, 800 MHz ideal CKR, OE and D moved at many phases, obuf as load):
-* shortest CKO pulse 49.3 / 48.2 / 49.5 % of its period at tt / ss_125C_1v71 / ff_m40C_1v89
-* (the ÷1 pulses are CKR's own high and low phases, so ÷1 duty follows CKR's duty); every
-* ratio right; 0.17 / 0.16 / 0.19 mW at ÷1. Before OE is ever seen the power-up state of the
-* flops may run for a few CKR cycles (the bench judges from 8 ns on).
-*
-* Ports: CKR D0 D1 OE -> CKO ; VDD VSS
 .subckt outdiv CKR D0 D1 OE CKO VDD VSS
+* Junction areas, single finger: ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um.
+* Wire loads at 0.1 fF per um of met1; nodes inside series stacks are shared diffusion and carry none.
 
-* ---- leaf gates (nested, prefixed outdiv_) ----
 .subckt outdiv_inv A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ 2x nmos width: pfet mobility ~1/2, balanced edges
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ minimum width: internal node, few fF of load
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nmos width: pfet mobility ~1/2, balanced edges
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width: internal node, few fF of load
 .ends outdiv_inv
 
 .subckt outdiv_nand2 A B Y VDD VSS
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ parallel pull-up, same as inverter pfet
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ parallel pull-up, same as inverter pfet
-XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-stack: 2x width for inverter-like pull-down
-XNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-stack: 2x width for inverter-like pull-down
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up, same as inverter pfet
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-stack: 2x width for inverter-like pull-down
+XNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends outdiv_nand2
 
 .subckt outdiv_nor2 A B Y VDD VSS
-XPA n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 $ 2-stack pull-up, 1.5x: timing has slack at 800 MHz
-XPB Y B n1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 $ 2-stack pull-up, 1.5x: timing has slack at 800 MHz
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ parallel pull-down, minimum
-XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ parallel pull-down, minimum
+XPA n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 2-stack pull-up, 1.5x: timing has slack at 800 MHz
+XPB Y B n1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel pull-down, minimum
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends outdiv_nor2
 
 .subckt outdiv_nand3 A B C Y VDD VSS
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ parallel pull-up, inverter-like
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ parallel pull-up, inverter-like
-XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ parallel pull-up, inverter-like
-XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 $ 3-stack, ~2.4x minimum
-XNB n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 $ 3-stack, ~2.4x minimum
-XNC n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 $ 3-stack, ~2.4x minimum
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up, inverter-like
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3-stack, ~2.4x minimum
+XNB n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNC n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends outdiv_nand3
 
 .subckt outdiv_nor3 A B C Y VDD VSS
-XPA n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ 3-stack pull-up, 2x: on the run path
-XPB n2 B n1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ 3-stack pull-up, 2x: on the run path
-XPC Y C n2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ 3-stack pull-up, 2x: on the run path
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ parallel pull-down, minimum
-XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ parallel pull-down, minimum
-XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ parallel pull-down, minimum
+XPA n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 3-stack pull-up, 2x: on the run path
+XPB n2 B n1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPC Y C n2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends outdiv_nor3
 
 * Y = ~(A*B + C*D): xor of the count and the D-register load multiplexer
 .subckt outdiv_aoi22 A B C D Y VDD VSS
-XPA n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ 2-stack pull-up, 2x inverter pfet
-XPB n1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ 2-stack pull-up, 2x inverter pfet
-XPC Y C n1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ 2-stack pull-up, 2x inverter pfet
-XPD Y D n1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ 2-stack pull-up, 2x inverter pfet
-XNA Y A n2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-stack pull-down, 2x minimum
-XNB n2 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-stack pull-down, 2x minimum
-XNC Y C n3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-stack pull-down, 2x minimum
-XND n3 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-stack pull-down, 2x minimum
+XPA n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2-stack pull-up, 2x inverter pfet
+XPB n1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPC Y C n1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPD Y D n1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNA Y A n2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2-stack pull-down, 2x minimum
+XNB n2 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNC Y C n3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XND n3 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends outdiv_aoi22
 
 * Y = ~(A*B + C*D + E*F): the count-bit selector
 .subckt outdiv_aoi222 A B C D E F Y VDD VSS
-XPA n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 $ 3-stack pull-up, 3x inverter pfet: CKO's divided edges
-XPB n1 B VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 $ 3-stack pull-up, 3x inverter pfet: CKO's divided edges
-XPC n2 C n1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 $ 3-stack pull-up, 3x inverter pfet: CKO's divided edges
-XPD n2 D n1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 $ 3-stack pull-up, 3x inverter pfet: CKO's divided edges
-XPE Y E n2 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 $ 3-stack pull-up, 3x inverter pfet: CKO's divided edges
-XPF Y F n2 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 $ 3-stack pull-up, 3x inverter pfet: CKO's divided edges
-XNA Y A n3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-stack pull-down, 2x minimum
-XNB n3 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-stack pull-down, 2x minimum
-XNC Y C n4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-stack pull-down, 2x minimum
-XND n4 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-stack pull-down, 2x minimum
-XNE Y E n5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-stack pull-down, 2x minimum
-XNF n5 F VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 $ 2-stack pull-down, 2x minimum
+XPA n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 3-stack pull-up, 3x inverter pfet: CKO's divided edges
+XPB n1 B VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPC n2 C n1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPD n2 D n1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPE Y E n2 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPF Y F n2 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XNA Y A n3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB n3 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNC Y C n4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XND n4 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNE Y E n5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNF n5 F VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends outdiv_aoi222
 
-* Positive-edge TSPC flip-flop (Yuan-Svensson, 9 devices); QN = ~D at CK's rising edge.
+* positive-edge TSPC flip-flop (Yuan and Svensson), QN = ~D at CK's rise
 .subckt outdiv_tspc D CK QN VDD VSS
-XP1 x1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ stage 1 pull-up stack (D, CK): 2x nfet for equal x edges
-XP2 X CK x1 VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 $ stage 1 clocked pfet: opens on CK high
-XN1 X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ stage 1 pull-down, near minimum
-XP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ stage 2 precharge while CK low
-XN2 Y X y1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 $ stage 2 evaluate stack: fast Y fall bounds the QN dip
-XN3 y1 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 $ stage 2 clocked foot
-XP4 QN Y VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 $ stage 3 pull-up
-XN4 QN CK q1 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 $ stage 3 pull-down stack, narrow: shallow output dip
-XN5 q1 Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 $ stage 3 pull-down stack, narrow: shallow output dip
+XP1 x1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stage 1 pull-up stack (D, CK): 2x nfet for equal x edges
+XP2 X CK x1 VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stage 1 clocked pfet: opens on CK high
+XN1 X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 pull-down, near minimum
+XP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stage 2 precharge while CK low
+XN2 Y X y1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stage 2 evaluate stack: fast Y fall bounds the QN dip
+XN3 y1 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stage 2 clocked foot
+XP4 QN Y VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stage 3 pull-up
+XN4 QN CK q1 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ stage 3 pull-down stack, narrow: shallow output dip
+XN5 q1 Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+CWX X VSS 0.5f $ 5 um inside the flop
+CWY Y VSS 0.5f $ 5 um
 .ends outdiv_tspc
 
 * Static latch, transparent while CK is low (CKB high): transmission gate plus a clocked keeper.
 .subckt outdiv_latchlo D CK CKB Q VDD VSS
-XTN D CKB m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ input pass gate nfet, on while CK low
-XTP D CK m VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ input pass gate pfet, on while CK low
-XI1P qn m VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ storage inverter
-XI1N qn m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ storage inverter
-XI2P fb qn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ keeper inverter, weak (min width)
-XI2N fb qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ keeper inverter, weak (min width)
-XKN fb CK m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ keeper pass gate nfet, on while CK high
-XKP fb CKB m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ keeper pass gate pfet, on while CK high
-XOP Q qn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ output inverter (Q = D)
-XON Q qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ output inverter (Q = D)
+XTN D CKB m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input pass gate nfet, on while CK low
+XTP D CK m VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input pass gate pfet, on while CK low
+XI1P qn m VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ storage inverter
+XI1N qn m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2P fb qn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper inverter, weak (min width)
+XI2N fb qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN fb CK m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper pass gate nfet, on while CK high
+XKP fb CKB m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper pass gate pfet, on while CK high
+XOP Q qn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output inverter (Q = D)
+XON Q qn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CWM M VSS 0.5f $ 5 um inside the latch
+CWQN QN VSS 0.5f $ 5 um
+CWFB FB VSS 0.5f $ 5 um
 .ends outdiv_latchlo
 
 * ---- clock buffer ----
 XCK1 CKR ckb0 VDD VSS outdiv_inv $ first stage: small load on CKR
 XCK2a ckb0 ck VDD VSS outdiv_inv $ second stage, 3 in parallel: 8 flops plus the output gate
-XCK2b ckb0 ck VDD VSS outdiv_inv $ second stage, 3 in parallel: 8 flops plus the output gate
-XCK2c ckb0 ck VDD VSS outdiv_inv $ second stage, 3 in parallel: 8 flops plus the output gate
+XCK2b ckb0 ck VDD VSS outdiv_inv
+XCK2c ckb0 ck VDD VSS outdiv_inv
 * the gate latch's clocks: two and three inverters after ck (delayed against the output NAND)
 XCL1 ck ckl1 VDD VSS outdiv_inv $ latch clock delay, first inverter
 XCL2 ckl1 ckl VDD VSS outdiv_inv $ latch clock (ck delayed by two inverters)
@@ -146,7 +125,8 @@ XSE2 dr0 drb1 s2 VDD VSS outdiv_nor2 $ s2 = D is 2 (÷4): ~dr0 & dr1
 XSE3 drb0 drb1 s3 VDD VSS outdiv_nor2 $ s3 = D is 3 (÷8): dr0 & dr1
 XSE0 dr0 dr1 div1 VDD VSS outdiv_nor2 $ div1 = D is 0 (÷1)
 
-* ---- run, stop and load ----
+* ---- run, stop and load: run = en | G | selected bit, so CKO stops only while low; D is loaded only
+* after a stopped cycle with en low, so a new D never selects a bit that is high (R5) ----
 XRN en g csel runb VDD VSS outdiv_nor3 $ runb = ~(en | G | csel)
 XRI runb run VDD VSS outdiv_inv $ run
 XRR runb div1 rn VDD VSS outdiv_nor2 $ rn = r = run & ~div1 = nor(runb, div1)
@@ -182,11 +162,56 @@ XGL gd ckl cklb g VDD VSS outdiv_latchlo $ G: changes only while CKR is low
 
 * ---- output: CKO = (ck & G) | csel; drives obuf (~4 fF) and its route ----
 XO1 ck g on1 VDD VSS outdiv_nand2 $ gated clock, inverted
-XOPA CKO on1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ output NAND pull-up: ~10 fF in ~40 ps
-XOPB CKO cseln VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 $ output NAND pull-up: ~10 fF in ~40 ps
-XONA CKO on1 no1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ output NAND pull-down stack, ~2x the pfet's drive/um
-XONB no1 cseln VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 $ output NAND pull-down stack, ~2x the pfet's drive/um
+XOPA CKO on1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ output NAND pull-up: ~10 fF in ~40 ps
+XOPB CKO cseln VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XONA CKO on1 no1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output NAND pull-down stack, ~2x the pfet's drive/um
+XONB no1 cseln VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* wire load estimate: CKO route from the divider to obuf
-CWCKO CKO VSS 5f $ wire load estimate
+* ---- wire loads ----
+CWCKO CKO VSS 5f $ 50 um to obuf
+CWCK CK VSS 8f $ 80 um to eight flops and the output gate
+CWCB CKB0 VSS 1f $ 10 um to the three clock drivers
+CWEN EN VSS 2f $ 20 um to run and the clock gate
+CWC0 C0 VSS 2f $ 20 um, counter bits to the xor, selector and complement
+CWC1 C1 VSS 2f $ 20 um
+CWC2 C2 VSS 2f $ 20 um
+* the other nets: 10 um each between neighbouring gates
+CWCKL1 CKL1 VSS 1f $ 10 um
+CWCKL CKL VSS 1f $ 10 um
+CWCKLB CKLB VSS 1f $ 10 um
+CWOEN1 OEN1 VSS 1f $ 10 um
+CWDN0 DN0 VSS 1f $ 10 um
+CWDR0 DR0 VSS 1f $ 10 um
+CWDN1 DN1 VSS 1f $ 10 um
+CWDR1 DR1 VSS 1f $ 10 um
+CWLD LD VSS 1f $ 10 um
+CWLDB LDB VSS 1f $ 10 um
+CWDRB0 DRB0 VSS 1f $ 10 um
+CWDRB1 DRB1 VSS 1f $ 10 um
+CWS1 S1 VSS 1f $ 10 um
+CWS2 S2 VSS 1f $ 10 um
+CWS3 S3 VSS 1f $ 10 um
+CWDIV1 DIV1 VSS 1f $ 10 um
+CWG G VSS 1f $ 10 um
+CWCSEL CSEL VSS 1f $ 10 um
+CWRUNB RUNB VSS 1f $ 10 um
+CWRUN RUN VSS 1f $ 10 um
+CWRN RN VSS 1f $ 10 um
+CWSTOP STOP VSS 1f $ 10 um
+CWLDN LDN VSS 1f $ 10 um
+CWCN0 CN0 VSS 1f $ 10 um
+CWCN1 CN1 VSS 1f $ 10 um
+CWCN2 CN2 VSS 1f $ 10 um
+CWCB0 CB0 VSS 1f $ 10 um
+CWCB1 CB1 VSS 1f $ 10 um
+CWCB2 CB2 VSS 1f $ 10 um
+CWX1 X1 VSS 1f $ 10 um
+CWA10 A10 VSS 1f $ 10 um
+CWA10N A10N VSS 1f $ 10 um
+CWX2 X2 VSS 1f $ 10 um
+CWS1B S1B VSS 1f $ 10 um
+CWCSELN CSELN VSS 1f $ 10 um
+CWGAN GAN VSS 1f $ 10 um
+CWGD GD VSS 1f $ 10 um
+CWON1 ON1 VSS 1f $ 10 um
 .ends outdiv

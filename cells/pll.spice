@@ -1,9 +1,6 @@
-* dangearclock top level: connects the leaf blocks (one block a file in cells/).
-* Included by the loop bench after the leaf blocks; never listed as a cell itself.
-* The logic (rtl/, REF domain) drives EN RST CAL PSEL BAND N D OE GEAR TRIM; until it is built
-* the loop bench drives them.
 .subckt pll REF EN RST CAL PSEL0 PSEL1 BAND0 BAND1 BAND2 BAND3 N0 N1 N2 N3 N4 D0 D1 OE
 + GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK_ADC LARGE SMALL LOCK VDD VSS
+* the leaf blocks connected; the logic (rtl/pll_ctrl.sv) drives the codes, the loop bench drives them here
 * bias: pump current tracks the filter's res_high_po; ring current does not
 Xbias EN IBN_PUMP IBN_RING VP_LO VP_MID VP_HI VDD VSS bias
 * matched rising-edge one-shots for the precharge PFD and the sequence detector (R1)
@@ -17,7 +14,7 @@ Xsd REFP FBP RST LARGE SMALL LOCK VDD VSS seqdet
 * three-leg current-steering pump, 6-bit trim
 Xcp UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD VSS pump
 * second-order passive filter with calibration switches
-Xlpf VCTRL CAL PSEL0 PSEL1 VP_LO VP_MID VP_HI VDD VSS lpf
+Xlpf VCTRL CAL PSEL0 PSEL1 GEAR0 GEAR1 GEAR2 VP_LO VP_MID VP_HI VDD VSS lpf
 * band-switched current-starved ring
 Xring VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD VSS ring
 * TSPC feedback divider, N = 8..16

@@ -1,193 +1,364 @@
-* pump: three-leg current-steering charge pump of dangearclock, with its 6-bit current-trim DAC.
-*
-* Current path (per leg k = 1, 2, 3; leg k is k parallel copies of the 1x unit, so every leg sits at
-* the same current density and the same node voltages as the 1x leg and its replica):
-*   VDD -[gear switch]- source PMOS (gate PB) - node Pk -+- UP switch  -> VCTRL
-*                                                        +- UP' switch -> DUM (held at VCTRL)
-*   VSS -[gear switch]- sink NMOS (gate VNB)  - node Nk -+- DN switch  -> VCTRL
-*                                                        +- DN' switch -> DUM
-* The source and sink of an enabled leg flow all the time and are only steered, so Pk and Nk stay
-* at the same voltage whether a pulse is on or off (no charge-sharing kick). A leg whose gear bit is
-* low has both its gear switches open and its steering held to DUM: no current reaches VCTRL.
-*
-* DAC: IBN_PUMP (10 uA from the bias) feeds a diode of 8 units; 6 binary mirror bits of 1.25 uA units,
-* switched by TRIM[5:0], sum code * 1.25 uA into the PMOS diode that sets PB (1:1 to the 1x leg).
-* Replica: a 1x unit always switched into node X; op-amp AR drives VNB so that X = VCTRL, so the sinks
-* match the sources at the present VCTRL down to the headroom limit (Miller cap CC across the sink).
-* Buffer AB (unity gain) holds DUM at VCTRL; CDUM holds it during short pulses (AB drives only
-* about +-10 uA: a DC or very long pulse lets DUM run to a rail; it recovers in about 100-200 ns).
-* Switch drive: each switch pair has one pump_drv with two delay-matched complementary outputs.
-* Both op-amps are single-stage complementary-input OTAs (pump_ota), for the 0.4..1.4 V range.
-*
-* Ports: UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0..TRIM5 IBN_PUMP -> VCTRL, VDD VSS.
 .subckt pump UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD VSS
+* Junctions: single finger until drawn, ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um.
+* Wire loads: estimated at 0.1 fF per um of met1 or met2 (both fringes), the route length in each comment.
 
-* ---- nested gates (names start with pump_, flattened by signoff) ----
+* NESTED GATES (flattened by signoff)
 .subckt pump_inv A Y VDD VSS
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ 2x nfet width: pfet mobility about half; drives switch gates of tens of fF
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ minimum-length nfet; rise and fall of similar speed with the 2 um pfet
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet: drives switch gates of tens of fF with even edges
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pump_inv
 
 .subckt pump_nand2 A B Y VDD VSS
-XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ parallel pull-up, as the inverter's pfet
-XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ parallel pull-up, as the inverter's pfet
-XMNA Y A NS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ 2-stack: twice the inverter's nfet
-XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 $ 2-stack: twice the inverter's nfet
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNA Y A NS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2-stack: twice the inverter's nfet
+XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWNS NS VSS 0.1f $ wire, 1 um of li1 inside the stack
 .ends pump_nand2
 
 .subckt pump_tg A Y VDD VSS
-XMN A VDD Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ always-on pass gate: delay about one inverter, matching the true path
-XMP A VSS Y VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ pfet half of the pass gate, 2x for mobility
+XMN A VDD Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on pass gate: one inverter's delay with no inversion
+XMP A VSS Y VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends pump_tg
 
-* weak inverter: a cross-coupled pair of these ties the two paths' crossing together
 .subckt pump_winv A Y VDD VSS
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ about 0.4x the driver: aligns the crossing, cannot hold the state
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ minimum nfet
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.4 of the driver: aligns two crossings, cannot hold a state
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pump_winv
 
-* complementary switch drive from B (active low). B is re-shaped by an inverter (the NAND's edges
-* are unequal), then split into two paths of equal delay: INV-INV-INV (L) and TG-INV-INV (H).
-* Every switch gate is driven by an inverter whose input comes from an inverter: a TG driving the
-* final inverter directly made that side's edges depend on the switch's gate load, i.e. on VCTRL.
-* Weak cross-coupled pairs tie the crossings of A2/B1 and of L/H together, so both gates of a
-* switch pair cross together on the pulse's start and on its end.
+* Complementary switch drive from B (active low): inverter, then INV-INV-INV (L) against TG-INV-INV (H),
+* every switch gate from an inverter fed by an inverter, so its edges do not depend on VCTRL;
+* weak cross-coupled pairs make both gates of a switch pair cross together.
 .subckt pump_drv B L H VDD VSS
-XI0 B C VDD VSS pump_inv $ delay and drive stage
-XA1 C A1 VDD VSS pump_inv $ delay and drive stage
-XA2 A1 A2 VDD VSS pump_inv $ delay and drive stage
-XIL A2 L VDD VSS pump_inv $ delay and drive stage
-XTB C B0 VDD VSS pump_tg $ non-inverting stage of one inverter delay
-XB1 B0 B1 VDD VSS pump_inv $ delay and drive stage
-XIH B1 H VDD VSS pump_inv $ delay and drive stage
-XKA A2 B1 VDD VSS pump_winv $ weak cross-coupled pair: aligns the crossing
-XKB B1 A2 VDD VSS pump_winv $ weak cross-coupled pair: aligns the crossing
-XKC L H VDD VSS pump_winv $ weak cross-coupled pair: aligns the crossing
-XKD H L VDD VSS pump_winv $ weak cross-coupled pair: aligns the crossing
+XI0 B C VDD VSS pump_inv
+XA1 C A1 VDD VSS pump_inv
+XA2 A1 A2 VDD VSS pump_inv
+XIL A2 L VDD VSS pump_inv
+XTB C B0 VDD VSS pump_tg
+XB1 B0 B1 VDD VSS pump_inv
+XIH B1 H VDD VSS pump_inv
+XKA A2 B1 VDD VSS pump_winv
+XKB B1 A2 VDD VSS pump_winv
+XKC L H VDD VSS pump_winv
+XKD H L VDD VSS pump_winv
+CWC C VSS 0.3f $ wire, 3 um of li1 between neighbouring gates
+CWA1 A1 VSS 0.3f
+CWA2 A2 VSS 0.3f
+CWB0 B0 VSS 0.3f
+CWB1 B1 VSS 0.3f
 .ends pump_drv
 
-* single-stage OTA with complementary input pairs; both pairs' differential currents are summed into
-* OUT by 1:1 mirrors, so the gain holds from 0.4 to 1.4 V of common mode (N pair high, P pair low).
-* TN/TP: tail nodes, fed by tail sources outside (their size sets the OTA's current).
+* Single-stage OTA with complementary input pairs, both summed into OUT by 1:1 mirrors, so its gain
+* holds over 0.4 to 1.4 V of common mode; TN and TP are its tail nodes, fed from outside.
 .subckt pump_ota INP INN OUT TN TP VDD VSS
-XN1 A1 INP TN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 $ lvt N pair: works down to about 0.6 V common mode; 32 um2: DUM's offset sets the edge charge split
-XN2 A2 INN TN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 $ matched to XN1
-XPA1 A1 A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 $ lvt diode load: keeps A1 near VDD-0.7 so the N pair stays saturated at 1.4 V input; L=3: low CLM, small systematic offset at the output's extremes
-XPA2 A2 A2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 $ matched to XPA1
-XPO1 OUT A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 $ sources I(XN1) into OUT
-XPC2 C2 A2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 $ copies I(XN2) down to the NMOS mirror
-XNC2 C2 C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 $ diode of the cross mirror
-XNO2 OUT C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 $ sinks I(XN2) from OUT
-XP1 B1 INP TP VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 $ lvt P pair: works up to about 0.9 V common mode; 48 um2 for offset
-XP2 B2 INN TP VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 $ matched to XP1
-XNB1 B1 B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 $ lvt diode load: B1 low keeps the P pair saturated at 0.4 V input; L=3 as the PMOS mirrors
-XNB2 B2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 $ matched to XNB1
-XNO1 OUT B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 $ sinks I(XP1) from OUT
-XNC1 D2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 $ copies I(XP2) up to the PMOS mirror
-XPD2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 $ diode of the cross mirror
-XPO2 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 $ sources I(XP2) into OUT
+XN1 A1 INP TN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt N pair, 32 um2 for a low offset; works down to about 0.6 V
+XN2 A2 INN TN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPA1 A1 A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt diode keeps A1 near VDD - 0.7 V, N pair saturated at 1.4 V; L = 3 for low offset
+XPA2 A2 A2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPO1 OUT A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPC2 C2 A2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNC2 C2 C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNO2 OUT C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP1 B1 INP TP VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt P pair, 48 um2; works up to about 0.9 V
+XP2 B2 INN TP VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XNB1 B1 B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt diode keeps the P pair saturated at 0.4 V
+XNB2 B2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNO1 OUT B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNC1 D2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPD2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPO2 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+CWA1 A1 VSS 1f $ wire, 10 um of met1 across the OTA
+CWA2 A2 VSS 1f
+CWC2 C2 VSS 1f
+CWD2 D2 VSS 1f
+CWB1 B1 VSS 1f
+CWB2 B2 VSS 1f
 .ends pump_ota
 
-* ---- bias of the op-amps: 1.25 uA units mirrored from IBN_PUMP ----
-XMB0 IBN_PUMP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=8 $ input diode, 8 units of 1.25 uA; L=4 for DAC matching
-XMBP VBP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 $ 2.5 uA into the PMOS bias diode
-XMBPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 $ PMOS bias diode for the P tails (2.5 uA)
-XTNR TNR IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 $ AR N tail 2.5 uA: low gm sets AR's bandwidth with CC
-XTPR TPR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 $ AR P tail 2.5 uA
-XTNB TNB IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=8 $ AB N tail 10 uA: output drive of the DUM buffer
-XTPB TPB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 $ AB P tail 10 uA
+* BIAS: 1.25 uA units mirrored from IBN_PUMP (10 uA from the bias cell)
+XMB0_0 IBN_PUMP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input diode of 8 units; L = 4 for DAC matching
+XMB0_1 IBN_PUMP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB0_2 IBN_PUMP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB0_3 IBN_PUMP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB0_4 IBN_PUMP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB0_5 IBN_PUMP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB0_6 IBN_PUMP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB0_7 IBN_PUMP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBP_0 VBP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA into the PMOS bias diode
+XMBP_1 VBP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTNR_0 TNR IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AR tails 2.5 uA: with CC they set the sink loop's bandwidth
+XTNR_1 TNR IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTPR_0 TPR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTNP_0 TNP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AP tails 2.5 uA: with CCP they set the source loop's bandwidth
+XTNP_1 TNP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTPP_0 TPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTNB_0 TNB IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AB tails 10 uA: the idle node buffer's drive
+XTNB_1 TNB IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTNB_2 TNB IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTNB_3 TNB IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTNB_4 TNB IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTNB_5 TNB IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTNB_6 TNB IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTNB_7 TNB IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTPB_0 TPB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTPB_1 TPB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTPB_2 TPB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTPB_3 TPB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- trim DAC: code * 1.25 uA into the PMOS diode at PB ----
-XMD0 D0 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=1 $ bit 0: 1 unit, 1.25 uA
-XMD1 D1 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 $ bit 1: 2 units
-XMD2 D2 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 $ bit 2: 4 units
-XMD3 D3 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=8 $ bit 3: 8 units
-XMD4 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=16 $ bit 4: 16 units
-XMD5 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=32 $ bit 5: 32 units
-XSD0 PB TRIM0 D0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 $ bit switch, scaled with the bit's current
-XSD1 PB TRIM1 D1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 $ bit switch
-XSD2 PB TRIM2 D2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 $ bit switch
-XSD3 PB TRIM3 D3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 $ bit switch
-XSD4 PB TRIM4 D4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 $ bit switch
-XSD5 PB TRIM5 D5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=32 $ bit switch
-XPDG SPD VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 $ always-on copy of the legs' gear switch, for an exact 1:1 mirror
-XPD PB PB SPD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 $ DAC diode, same as a leg unit: lvt keeps PB near 1 V so the DAC mirrors stay saturated
+* TRIM DAC: code * 1.25 uA drawn from RP, the source loop's replica node
+XMD0_0 D0 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bit 0: 1 unit
+XMD1_0 D1 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bit 1: 2 units
+XMD1_1 D1 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD2_0 D2 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bit 2: 4 units
+XMD2_1 D2 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD2_2 D2 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD2_3 D2 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3_0 D3 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bit 3: 8 units
+XMD3_1 D3 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3_2 D3 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3_3 D3 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3_4 D3 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3_5 D3 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3_6 D3 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3_7 D3 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_0 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bit 4: 16 units
+XMD4_1 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_2 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_3 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_4 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_5 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_6 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_7 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_8 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_9 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_10 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_11 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_12 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_13 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_14 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4_15 D4 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_0 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bit 5: 32 units
+XMD5_1 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_2 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_3 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_4 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_5 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_6 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_7 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_8 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_9 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_10 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_11 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_12 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_13 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_14 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_15 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_16 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_17 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_18 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_19 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_20 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_21 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_22 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_23 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_24 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_25 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_26 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_27 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_28 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_29 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_30 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5_31 D5 IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSD0 RP TRIM0 D0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit switch, width with the bit's current
+XSD1 RP TRIM1 D1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSD2 RP TRIM2 D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSD3 RP TRIM3 D3 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSD4 RP TRIM4 D4 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSD5 RP TRIM5 D5 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* ---- replica 1x unit and its feedback op-amp AR ----
-XRPG SPR VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 $ always-on gear switch, as in the legs
-XRPS PR PB SPR VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 $ replica source, as the 1x source
-XRPW X VSS PR VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 $ always-on UP switch, as in the legs
-XRNW X VDD NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ always-on DN switch, as in the legs
-XRNS NR VNB SNR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 $ replica sink, as the 1x sink
-XRNG SNR VDD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 $ always-on gear switch, as in the legs
-XAR X VCTRL VNB TNR TPR VDD VSS pump_ota $ replica op-amp: drives VNB so that X = VCTRL
-XCC X VNB sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ Miller cap across the replica sink (AR + sink = two-stage loop): a 0.1 V VCTRL step settles in about 200-300 ns, no overshoot
+* SOURCE LOOP: AP sets PB so that a replica 1x source, its drain held at VCTRL, gives the DAC's current;
+* every leg's source then gives k times it at any VCTRL, also where the source leaves saturation (F5).
+XAPG SAP VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ always-on gear switch, as in the legs
+XAPS PAP PB SAP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ replica source, as the 1x source
+XAPW RP VSS PAP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ always-on UP switch, as in the legs
+XAPWN RP VDD PAP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAP RP VCTRL PB TNP TPP VDD VSS pump_ota
+XCCP RP PB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller cap across the replica source: AP + source are a two-stage loop
 
-* ---- buffer AB: DUM follows VCTRL ----
-XAB VCTRL DUM DUM TNB TPB VDD VSS pump_ota $ unity-gain buffer: DUM follows VCTRL
-XCDUM DUM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF: DUM moves about 5 mV in a 200 ps pulse of the 1x leg
+* SINK LOOP: AR sets VNB so that a replica 1x sink takes a replica 1x source's current at VCTRL
+XRPG SPR VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRPS PR PB SPR VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRPW RN VSS PR VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRPWN RN VDD PR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRNW RN VDD NR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on DN switch, as in the legs
+XRNS NR VNB SNR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica sink, as the 1x sink
+XRNG SNR VDD VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XAR RN VCTRL VNB TNR TPR VDD VSS pump_ota
+XCC RN VNB sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ Miller cap across the replica sink: a 0.1 V VCTRL step settles in 200 to 300 ns
 
-* ---- gear decode ----
-XIG0 GEAR0 G0B VDD VSS pump_inv $ gear bit inverted for the PMOS gear switch
-XIG1 GEAR1 G1B VDD VSS pump_inv $ gear bit inverted for the PMOS gear switch
-XIG2 GEAR2 G2B VDD VSS pump_inv $ gear bit inverted for the PMOS gear switch
+* IDLE NODE: DUM follows VCTRL, so a leg's source and sink see the same voltage steered or idle
+XAB VCTRL DUM DUM TNB TPB VDD VSS pump_ota
+XCDUM DUM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF: DUM moves about 5 mV in a 200 ps 1x pulse
 
-* ---- steering drivers: NAND with the gear bit, then pump_drv (L active low, H active high);
-* the 2x and 3x legs have 2 and 3 drivers in parallel for their 2x and 3x switch loads ----
-XNU1 UP1 GEAR0 U1B VDD VSS pump_nand2 $ pulse AND gear enable (active low out)
-XDU1 U1B U1L U1H VDD VSS pump_drv $ complementary drive of this switch pair
-XND1 DN1 GEAR0 D1B VDD VSS pump_nand2 $ pulse AND gear enable (active low out)
-XDD1 D1B D1L D1H VDD VSS pump_drv $ complementary drive of this switch pair
-XNU2 UP GEAR1 U2B VDD VSS pump_nand2 $ pulse AND gear enable (active low out)
-XDU2a U2B U2L U2H VDD VSS pump_drv $ complementary drive of this switch pair
-XDU2b U2B U2L U2H VDD VSS pump_drv $ complementary drive of this switch pair
-XND2 DN GEAR1 D2B VDD VSS pump_nand2 $ pulse AND gear enable (active low out)
-XDD2a D2B D2L D2H VDD VSS pump_drv $ complementary drive of this switch pair
-XDD2b D2B D2L D2H VDD VSS pump_drv $ complementary drive of this switch pair
-XNU3 UP GEAR2 U3B VDD VSS pump_nand2 $ pulse AND gear enable (active low out)
-XDU3a U3B U3L U3H VDD VSS pump_drv $ complementary drive of this switch pair
-XDU3b U3B U3L U3H VDD VSS pump_drv $ complementary drive of this switch pair
-XDU3c U3B U3L U3H VDD VSS pump_drv $ complementary drive of this switch pair
-XND3 DN GEAR2 D3B VDD VSS pump_nand2 $ pulse AND gear enable (active low out)
-XDD3a D3B D3L D3H VDD VSS pump_drv $ complementary drive of this switch pair
-XDD3b D3B D3L D3H VDD VSS pump_drv $ complementary drive of this switch pair
-XDD3c D3B D3L D3H VDD VSS pump_drv $ complementary drive of this switch pair
+* GEAR AND STEERING DRIVE: pulse AND gear bit, then one pump_drv per unit of the leg
+XIG0 GEAR0 G0B VDD VSS pump_inv $ gear bit inverted for the PMOS gear switches
+XIG1 GEAR1 G1B VDD VSS pump_inv
+XIG2 GEAR2 G2B VDD VSS pump_inv
+XNU1 UP1 GEAR0 U1B VDD VSS pump_nand2
+XDU1a U1B U1L U1H VDD VSS pump_drv
+XND1 DN1 GEAR0 D1B VDD VSS pump_nand2
+XDD1a D1B D1L D1H VDD VSS pump_drv
+XNU2 UP GEAR1 U2B VDD VSS pump_nand2
+XDU2a U2B U2L U2H VDD VSS pump_drv
+XDU2b U2B U2L U2H VDD VSS pump_drv
+XND2 DN GEAR1 D2B VDD VSS pump_nand2
+XDD2a D2B D2L D2H VDD VSS pump_drv
+XDD2b D2B D2L D2H VDD VSS pump_drv
+XNU3 UP GEAR2 U3B VDD VSS pump_nand2
+XDU3a U3B U3L U3H VDD VSS pump_drv
+XDU3b U3B U3L U3H VDD VSS pump_drv
+XDU3c U3B U3L U3H VDD VSS pump_drv
+XND3 DN GEAR2 D3B VDD VSS pump_nand2
+XDD3a D3B D3L D3H VDD VSS pump_drv
+XDD3b D3B D3L D3H VDD VSS pump_drv
+XDD3c D3B D3L D3H VDD VSS pump_drv
 
-* ---- leg 1x (GEAR0; UP1/DN1) ----
-XG1P S1P G0B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 $ gear switch: about 20 mV drop at 44 uA; a wider one bought little headroom and cost edge matching
-XS1P P1 PB S1P VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 $ source: L=4 and 240 um2 for about 0.25 % current mismatch; Vov about 0.2 V for headroom at VCTRL 1.4 V
-XU1 VCTRL U1L P1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 $ UP switch: lvt and wide for a small drop at VCTRL 1.4 V
-XU1D DUM U1H P1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 $ idle path to DUM, as XU1
-XD1 VCTRL D1H N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ DN switch: about 10 mV drop at VCTRL 0.4 V
-XD1D DUM D1L N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 $ idle path to DUM, as XD1
-XS1N N1 VNB S1N VSS sky130_fd_pr__nfet_01v8 w=40 l=4 $ sink: 160 um2 for 0.25 % mismatch; Vov about 0.2 V
-XG1N S1N GEAR0 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 $ gear switch: under 10 mV drop at 44 uA
+* LEG 1x (GEAR0): 1 unit
+XG1Pa S1P G0B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gear switch: about 20 mV at 44 uA; a wider one bought little and cost edge matching
+XS1Pa P1 PB S1P VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ source: 240 um2 for 0.25 % mismatch; L = 4 keeps its drain junction small (a W = 120, L = 2 source doubled the pulse charge error)
+XU1a VCTRL U1L P1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ UP switch, lvt: a small drop at VCTRL 1.4 V
+XU1Da DUM U1H P1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ idle path to DUM, as the UP switch
+XU1Na VCTRL U1H P1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet half of the UP switch: the pfet alone leaves P1 0.25 V above a 0.5 V VCTRL at ss
+XU1DNa DUM U1L P1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1a VCTRL D1H N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DN switch: about 10 mV at VCTRL 0.4 V
+XD1Da DUM D1L N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ idle path to DUM, as the DN switch
+XS1Na N1 VNB S1N VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ sink: 160 um2 for 0.25 % mismatch
+XG1Na S1N GEAR0 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gear switch: under 10 mV at 44 uA
+* LEG 2x (GEAR1): 2 units
+XG2Pa S2P G1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS2Pa P2 PB S2P VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XU2a VCTRL U2L P2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU2Da DUM U2H P2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU2Na VCTRL U2H P2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU2DNa DUM U2L P2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2a VCTRL D2H N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD2Da DUM D2L N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2Na N2 VNB S2N VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XG2Na S2N GEAR1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XG2Pb S2P G1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS2Pb P2 PB S2P VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XU2b VCTRL U2L P2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU2Db DUM U2H P2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU2Nb VCTRL U2H P2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU2DNb DUM U2L P2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2b VCTRL D2H N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD2Db DUM D2L N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2Nb N2 VNB S2N VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XG2Nb S2N GEAR1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* LEG 3x (GEAR2): 3 units
+XG3Pa S3P G2B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS3Pa P3 PB S3P VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XU3a VCTRL U3L P3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU3Da DUM U3H P3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU3Na VCTRL U3H P3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU3DNa DUM U3L P3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD3a VCTRL D3H N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD3Da DUM D3L N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS3Na N3 VNB S3N VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XG3Na S3N GEAR2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XG3Pb S3P G2B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS3Pb P3 PB S3P VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XU3b VCTRL U3L P3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU3Db DUM U3H P3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU3Nb VCTRL U3H P3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU3DNb DUM U3L P3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD3b VCTRL D3H N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD3Db DUM D3L N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS3Nb N3 VNB S3N VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XG3Nb S3N GEAR2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XG3Pc S3P G2B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS3Pc P3 PB S3P VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XU3c VCTRL U3L P3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU3Dc DUM U3H P3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU3Nc VCTRL U3H P3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU3DNc DUM U3L P3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD3c VCTRL D3H N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD3Dc DUM D3L N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS3Nc N3 VNB S3N VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XG3Nc S3N GEAR2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* ---- leg 2x (GEAR1; UP/DN): two 1x units ----
-XG2P S2P G1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=2 $ 2 units of the 1x gear switch
-XS2P P2 PB S2P VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 m=2 $ 2 units of the 1x source
-XU2 VCTRL U2L P2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 $ 2 units
-XU2D DUM U2H P2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 $ 2 units
-XD2 VCTRL D2H N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 $ 2 units
-XD2D DUM D2L N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 $ 2 units
-XS2N N2 VNB S2N VSS sky130_fd_pr__nfet_01v8 w=40 l=4 m=2 $ 2 units of the 1x sink
-XG2N S2N GEAR1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 $ 2 units
-
-* ---- leg 3x (GEAR2; UP/DN): three 1x units ----
-XG3P S3P G2B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=3 $ 3 units of the 1x gear switch
-XS3P P3 PB S3P VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 m=3 $ 3 units of the 1x source
-XU3 VCTRL U3L P3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=3 $ 3 units
-XU3D DUM U3H P3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=3 $ 3 units
-XD3 VCTRL D3H N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 $ 3 units
-XD3D DUM D3L N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 $ 3 units
-XS3N N3 VNB S3N VSS sky130_fd_pr__nfet_01v8 w=40 l=4 m=3 $ 3 units of the 1x sink
-XG3N S3N GEAR2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=3 $ 3 units
-
-* ---- wire loads ----
-CWV VCTRL VSS 5f $ wire load estimate: VCTRL to the filter
-CWI IBN_PUMP VSS 3f $ wire load estimate: IBN_PUMP from the bias
-CWU UP1 VSS 2f $ wire load estimate
-CWD DN1 VSS 2f $ wire load estimate
-CWU2 UP VSS 2f $ wire load estimate
-CWD2 DN VSS 2f $ wire load estimate
+* WIRE LOADS
+CW_VCTRL VCTRL VSS 20f $ wire, 150 um along the six units and both loops, 50 um to the filter
+CW_IBN_PUMP IBN_PUMP VSS 20f $ wire, 200 um of gate line along 83 DAC and bias units
+CW_VBP VBP VSS 3f $ wire, 30 um to the four PMOS tails
+CW_TNR TNR VSS 1f $ wire, 10 um, tail to pair
+CW_TPR TPR VSS 1f
+CW_TNP TNP VSS 1f
+CW_TPP TPP VSS 1f
+CW_TNB TNB VSS 2f $ wire, 20 um, four tail units to pair
+CW_TPB TPB VSS 2f
+CW_D0 D0 VSS 0.3f $ wire, 3 um plus 2.5 um per unit of the bit
+CW_D1 D1 VSS 0.8f
+CW_D2 D2 VSS 1.3f
+CW_D3 D3 VSS 2.3f
+CW_D4 D4 VSS 4.3f
+CW_D5 D5 VSS 8.3f
+CW_RP RP VSS 5f $ wire, 50 um: six bit switches, replica and AP
+CW_SAP SAP VSS 0.5f $ wire, 5 um inside a unit
+CW_PAP PAP VSS 0.5f
+CW_SPR SPR VSS 0.5f
+CW_PR PR VSS 0.5f
+CW_NR NR VSS 0.5f
+CW_SNR SNR VSS 0.5f
+CW_PB PB VSS 17f $ wire, 170 um of gate line over eight source units and AP
+CW_VNB VNB VSS 15f $ wire, 150 um of gate line over eight sink units and AR
+CW_RN RN VSS 5f $ wire, 50 um: replica and AR
+CW_DUM DUM VSS 12f $ wire, 120 um along the six units' idle switches, AB and CDUM
+CW_G0B G0B VSS 2f $ wire, 20 um per unit of the leg
+CW_G1B G1B VSS 4f
+CW_G2B G2B VSS 6f
+CW_GEAR0 GEAR0 VSS 4f $ wire, 40 um from the port, NAND pair, inverter and gear switches
+CW_GEAR1 GEAR1 VSS 6f
+CW_GEAR2 GEAR2 VSS 8f
+CW_UP1 UP1 VSS 2f $ wire, 20 um from the port to its NAND
+CW_DN1 DN1 VSS 2f
+CW_UP UP VSS 4f $ wire, 40 um to two NANDs
+CW_DN DN VSS 4f
+CW_TRIM0 TRIM0 VSS 2f $ wire, 20 um from the port to the bit switch
+CW_TRIM1 TRIM1 VSS 2f
+CW_TRIM2 TRIM2 VSS 2f
+CW_TRIM3 TRIM3 VSS 2f
+CW_TRIM4 TRIM4 VSS 2f
+CW_TRIM5 TRIM5 VSS 2f
+CW_U1B U1B VSS 0.3f $ wire, 3 um per driver from the NAND
+CW_D1B D1B VSS 0.3f
+CW_U1L U1L VSS 1f $ wire, 10 um per unit to the switch gates
+CW_U1H U1H VSS 1f
+CW_D1L D1L VSS 1f
+CW_D1H D1H VSS 1f
+CW_S1P S1P VSS 0.5f $ wire, 5 um in a unit, 10 um per unit between units
+CW_P1 P1 VSS 0.5f
+CW_N1 N1 VSS 0.5f
+CW_S1N S1N VSS 0.5f
+CW_U2B U2B VSS 0.6f
+CW_D2B D2B VSS 0.6f
+CW_U2L U2L VSS 2f
+CW_U2H U2H VSS 2f
+CW_D2L D2L VSS 2f
+CW_D2H D2H VSS 2f
+CW_S2P S2P VSS 2f
+CW_P2 P2 VSS 2f
+CW_N2 N2 VSS 2f
+CW_S2N S2N VSS 2f
+CW_U3B U3B VSS 0.9f
+CW_D3B D3B VSS 0.9f
+CW_U3L U3L VSS 3f
+CW_U3H U3H VSS 3f
+CW_D3L D3L VSS 3f
+CW_D3H D3H VSS 3f
+CW_S3P S3P VSS 3f
+CW_P3 P3 VSS 3f
+CW_N3 N3 VSS 3f
+CW_S3N S3N VSS 3f
 .ends pump

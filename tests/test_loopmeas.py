@@ -90,3 +90,134 @@ def test_read_raw_binary(tmp_path):
     d = lm.read_raw(str(p))
     assert d["time"] == pytest.approx(t)
     assert d["v(a)"] == pytest.approx(v)
+
+
+# ---- settling, step, ten-cycle and spur measurements ----
+
+def pm_edges(n_edges, fout, beta, fmod, offset_ppm=0.0, t0=1e-9):
+    """Rising-edge times of an output at fout phase-modulated by beta*sin(2 pi fmod t) (radians)."""
+    k = np.arange(n_edges)
+    t = (t0 + k / fout) / (1 + offset_ppm * 1e-6)
+    return t + beta / (2 * np.pi * fout) * np.sin(2 * np.pi * fmod * t)
+
+
+@pytest.mark.parametrize("h,beta", [(1, 0.02), (2, 0.005), (3, 0.05)])
+def test_spur_of_a_known_tone(h, beta):
+    e = pm_edges(16 * 10, 800e6, beta, h * 50e6)
+    assert lm.spur_dbc(e, 16) == pytest.approx(20 * np.log10(beta / 2), abs=0.2)
+
+
+def test_spur_ignores_a_frequency_offset():
+    e = pm_edges(16 * 8, 800e6, 0.01, 50e6, offset_ppm=80)
+    assert lm.spur_dbc(e, 16) == pytest.approx(20 * np.log10(0.005), abs=0.2)
+    clean = pm_edges(16 * 8, 800e6, 0.0, 50e6, offset_ppm=80)
+    assert lm.spur_dbc(clean, 16) < -150
+
+
+def test_spur_needs_whole_periods():
+    e = pm_edges(16 * 8 + 3, 800e6, 0.01, 50e6)
+    with pytest.raises(ValueError):
+        lm.spur_dbc(e, 16)
+    with pytest.raises(ValueError):
+        lm.spur_dbc(e[::-1][:128], 16)
+
+
+def test_whole_periods_picks_n_per_period():
+    e = np.arange(200) / 800e6 + 0.3e-9
+    w = lm.whole_periods(e, 20e-9, 8, 16, 20e-9)
+    assert len(w) == 128 and w[0] == pytest.approx(20.3e-9)
+    with pytest.raises(ValueError):
+        lm.whole_periods(e, 200e-9, 8, 16, 20e-9)
+
+
+def test_static_phase_over_last_32():
+    e = np.r_[np.linspace(1e-9, 0, 40), np.full(32, 25e-12)]
+    assert lm.static_phase(e) == pytest.approx(25e-12)
+    e[-3] = np.nan
+    assert np.isnan(lm.static_phase(e))
+
+
+def test_settle_index():
+    e = np.r_[np.full(10, 1e-9), np.full(40, 20e-12)]
+    e[30] = 50e-12
+    assert lm.settle_index(e, 10e-12) == 31
+
+
+def test_fb_counts_and_a_missing_ring_edge():
+    ckr = np.arange(16 * 12) * 1.25e-9 + 0.1e-9
+    fb = ckr[::16] + 0.3e-9
+    c = lm.fb_counts(ckr, fb)
+    assert list(c) == [16] * 11 and lm.count_ok(c, 16) == 1
+    c = lm.fb_counts(np.delete(ckr, 40), fb)
+    assert 15 in c and lm.count_ok(c, 16) == 0
+    assert lm.count_ok([], 16) == 0
+
+
+def response(start, ratio, n=11):
+    return start * ratio ** np.arange(n)
+
+
+def test_lead_lag_removes_a_static_offset():
+    r = response(150e-12, 0.85)
+    d = lm.lead_lag(60e-12 + r, 60e-12 - r)
+    assert d == pytest.approx(r)
+    assert lm.correction_ok(d) == 1
+    # either order of the two runs: the sign flips, the verdict does not
+    assert lm.correction_ok(lm.lead_lag(60e-12 - r, 60e-12 + r)) == 1
+
+
+def test_correction_fails_a_sign_error_or_a_dead_path():
+    assert lm.correction_ok(response(150e-12, 1.05)) == 0
+    assert lm.correction_ok(response(150e-12, 1.0)) == 0
+    with pytest.raises(ValueError):
+        lm.correction_ok(response(150e-12, 0.9, n=8))
+    with pytest.raises(ValueError):
+        lm.lead_lag(np.zeros(11), np.zeros(10))
+
+
+def test_model_deviation():
+    d = response(150e-12, 0.85)
+    m = d.copy()
+    m[4] += 12e-12
+    assert lm.model_deviation_pct(d, m) == pytest.approx(8.0)
+    assert lm.model_deviation_pct(m, d) == pytest.approx(8.0)
+    assert lm.model_deviation_pct(d, d) == 0
+
+
+def loop_step(gain, offset, n_before=64, n_after=48, step=-200e-12):
+    """A sampled type-2 loop's phase error after a reference phase step (FB late positive):
+    e(n) = offset + x(n), x driven by proportional and integral correction of strength gain."""
+    x, integ, out = 0.0, 0.0, []
+    for k in range(n_before + n_after):
+        if k == n_before:
+            x += step
+        out.append(offset + x)
+        integ += 0.02 * gain * x
+        x -= 0.35 * gain * x + integ
+    return np.array(out)
+
+
+def test_step_comparison_on_the_loop_against_itself():
+    # R8: a static offset changes neither figure; a gain change does
+    a = lm.step_response(loop_step(1.0, 0.0), 64)
+    b = lm.step_response(loop_step(1.0, 20e-12), 64)
+    assert lm.match_pct(lm.undershoot(b), lm.undershoot(a)) == pytest.approx(0, abs=1e-9)
+    assert lm.match_pct(b[40], a[40]) == pytest.approx(0, abs=1e-9)
+    c = lm.step_response(loop_step(1.1, 20e-12), 64)
+    assert a[0] == pytest.approx(-200e-12)
+    assert lm.undershoot(a) > 0
+    assert 1 < lm.match_pct(lm.undershoot(c), lm.undershoot(a)) < 30
+
+
+def test_undershoot_needs_a_crossing():
+    assert lm.undershoot(np.linspace(-200e-12, -1e-12, 20)) == 0.0
+    assert lm.undershoot(np.array([-200e-12, -50e-12, 10e-12, 30e-12, 5e-12])) == pytest.approx(30e-12)
+    assert lm.undershoot(np.array([200e-12, 50e-12, -10e-12, -30e-12, -5e-12])) == pytest.approx(-30e-12)
+    with pytest.raises(ValueError):
+        lm.step_response(np.zeros(50), 64)
+
+
+def test_mean_power():
+    t = np.linspace(0, 20e-9, 201)
+    i = -np.full(201, 2e-3)
+    assert lm.mean_power(t, i, 1.8, 0, 20e-9) == pytest.approx(3.6e-3)

@@ -49,3 +49,45 @@ def test_edge_margin_of_the_worst_n():
 def test_linear_bank_has_no_slope_deviation():
     fig = ringchar.figures(linear_bank(1.0e9, 0.3, 1.1), V)
     assert fig["max_slope_dev_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_slope_dev_of_a_quadratic_band():
+    # f = 1 + c (v - 0.9)^2 on top of a unit slope: the secant over 0.5..1.3 V is the slope 1
+    # (symmetric about 0.9 V); the central difference at v is 1 + 2 c (v - 0.9), exact for a quadratic
+    v = [0.4] + [round(0.5 + 0.05 * k, 3) for k in range(17)] + [1.4]
+    c = 0.1
+    f = np.array([[s * 1e9 * (1 + (x - 0.9) + c * (x - 0.9) ** 2) for x in v] for s in (1, 1 / 1.1)])
+    vs, dev = ringchar.slope_dev(f, v)
+    secant = 1e9 * 1.0
+    assert dev[0] == pytest.approx(1e9 * (1 + 2 * c * (vs - 0.9)) / secant - 1, abs=1e-9)
+    assert ringchar.figures(f, v)["slope_dev_pct"] == pytest.approx(2 * c * 0.35 * 100, rel=1e-9)
+
+
+def test_slope_dev_needs_its_points():
+    assert ringchar.slope_dev(np.ones((1, len(V))), V) is None
+
+
+def test_drift_share_in_both_directions():
+    # locked at 1.0 V: 0.4 V of range above, 0.6 V below
+    assert ringchar.drift_share(1.0, 1.2) == pytest.approx(50.0)
+    assert ringchar.drift_share(1.0, 0.7) == pytest.approx(50.0)
+    assert ringchar.drift_share(1.0, 1.5) > 100
+
+
+def test_drift_cases_follow_the_band_picked_at_lock():
+    # cold: every band 10 % faster than hot at any voltage; bands 10 % apart, 25 %/V
+    v = np.asarray(ringchar.DRIFT_V)
+    base = [1.2e9 / 1.1 ** b for b in range(16)]
+    def curve_of(scale, b):
+        return base[b] * scale * (1 + 0.25 * (v - 0.9))
+    pick = {"cold": [x * 1.1 for x in base], "hot": list(base)}
+    curve = {(c, b): curve_of(1.1 if c == "cold" else 1.0, b) for c in ("cold", "hot") for b in range(16)}
+    cases = ringchar.drift_cases(pick, curve)
+    assert len(cases) == 4
+    for case in cases:
+        t = case["n"] * 50e6
+        b = case["band"]
+        s_lock = 1.1 if case["lock"] == "cold" else 1.0
+        s_new = 1.0 if case["lock"] == "cold" else 1.1
+        assert case["v_lock"] == pytest.approx(0.9 + (t / (base[b] * s_lock) - 1) / 0.25, abs=1e-9)
+        assert case["v_new"] == pytest.approx(0.9 + (t / (base[b] * s_new) - 1) / 0.25, abs=1e-9)

@@ -1,0 +1,188 @@
+"""The model bench's figures from a fit: bandwidth and margin over N after trim (R6), the gears'
+acquisition against 1x alone (F11), the count error of the trim (R6) and the step comparison (R8)."""
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import pllmodel as pm
+
+ROOT = Path(__file__).resolve().parent.parent
+DC_SWEEP = (-2, -1, 0, 1, 2)     # count error of dC (R6: both FB edges, M = 128)
+TRIM_SWEEP = (-1, 0, 1)          # DAC LSB
+
+
+def rtl_k_reset():
+    """BW_K's reset value as the RTL holds it (rtl/regs.sv)."""
+    text = (ROOT / "rtl" / "regs.sv").read_text()
+    m = re.search(r"bw_k\s*<=\s*12'd(\d+)", text)
+    if not m:
+        raise ValueError("rtl/regs.sv: no reset value of bw_k")
+    return int(m.group(1))
+
+
+def trim_code(k_reg, dc):
+    """bw_trim's formula: code = round(K / dC) = floor((2K + dC) / (2 dC)), held to 1..63."""
+    if dc <= 0:
+        raise ValueError(f"count difference {dc}")
+    return max(1, min(63, (2 * k_reg + dc) // (2 * dc)))
+
+
+# ---------------------------------------------------------------- R6: bandwidth and margin
+@dataclass
+class Point:
+    n: int
+    band: int
+    code: int
+    gear: int
+    bw: float
+    pm: float
+
+
+def worst(points, key, mode):
+    """The point with the least (mode "min") or greatest ("max") value of key."""
+    if not points:
+        raise ValueError("no points")
+    vals = [getattr(p, key) for p in points]
+    if any(not math.isfinite(v) for v in vals):
+        raise ValueError(f"{key}: a value is not finite")
+    k = int(np.argmin(vals) if mode == "min" else np.argmax(vals))
+    return points[k]
+
+
+def bw_sweep(fit, rows, k_reg, fref=pm.FREF):
+    """rows: [{n, band, trim, delta_c}] (the RTL's codes). Every N at its trim code, and at the codes
+    that dC +-2 would give, each +-1 LSB, in 1x (bw, pm) and 3x (bw)."""
+    pts1, pts3 = [], []
+    for r in rows:
+        n, band, dc = int(r["n"]), int(r["band"]), int(r["delta_c"])
+        codes = {int(r["trim"]) + t for t in TRIM_SWEEP}
+        for d in DC_SWEEP:
+            codes |= {trim_code(k_reg, dc + d) + t for t in TRIM_SWEEP}
+        for code in sorted(c for c in codes if 1 <= c <= 63):
+            p1 = pm.loop_params(fit, band, code, n, 1, fref)
+            pts1.append(Point(n, band, code, 1, pm.closed_loop_bw(p1), pm.phase_margin(p1)[0]))
+            p3 = pm.loop_params(fit, band, code, n, 3, fref)
+            pts3.append(Point(n, band, code, 3, pm.closed_loop_bw(p3), pm.phase_margin(p3)[0]))
+    return dict(bw_min=worst(pts1, "bw", "min"), bw_max=worst(pts1, "bw", "max"),
+                pm_min=worst(pts1, "pm", "min"), bw3x_max=worst(pts3, "bw", "max"),
+                points=pts1 + pts3)
+
+
+def mirrored_rows(fit, k_reg, ns=range(8, 17), fref=pm.FREF):
+    """The RTL's band and trim mirrored in Python: the band nearest the middle tap, dC from the
+    two taps' counts, code = round(K / dC)."""
+    rows = []
+    for n in ns:
+        band = pm.best_band(fit, n, fref)
+        if band is None:
+            raise ValueError(f"N = {n} lies in no band")
+        dc = pm.trim_counts(fit, band, n, fref)
+        rows.append(dict(n=n, band=band, delta_c=dc, trim=trim_code(k_reg, dc)))
+    return rows
+
+
+# ---------------------------------------------------------------- R6: the count error
+def fb_edge_count(f_ring, n, m, t0, fref=pm.FREF, high=6):
+    """Both FB edges in a window of m REF cycles; FB rises at t0 + k N / f_ring (any k) and falls
+    high ring cycles after each rise."""
+    if not (f_ring > 0 and n > 0 and m > 0 and math.isfinite(t0)):
+        raise ValueError("count: frequency, N and M must be positive, t0 finite")
+    tfb, win = n / f_ring, m / fref
+    k = np.arange(math.floor(-t0 / tfb) - 2, math.ceil((win - t0) / tfb) + 2)
+    edges = np.concatenate([t0 + k * tfb, t0 + k * tfb + high / f_ring])
+    return int(np.count_nonzero((edges >= 0) & (edges < win)))
+
+
+# ---------------------------------------------------------------- F11: gears against 1x alone
+class GearPolicy:
+    """rtl/gear.sv mirrored: flags through seqdet's register and two flops (the verdict of cycle k
+    acts on gear at cycle k + 4, after the REF falling edge that moves GEAR)."""
+    QUIET_3X, LOCKS_2X, LOCKS_ON, SMALLS_LOST = 4, 4, 32, 4
+    LATENCY = 4
+
+    def __init__(self, gears=True):
+        self.gears = gears
+        self.g = 3 if gears else 1
+        self.lock = False
+        self.quiet = self.locks = self.smalls = 0
+        self.large_hist = [False] * 3
+        self.pending = [self.g] * self.LATENCY
+
+    def update(self, verdict):
+        """One verdict; returns the gear the pump uses in the next cycle."""
+        lg, sm, lk = verdict == "LARGE", verdict == "SMALL", verdict == "LOCK"
+        twice = lg and any(self.large_hist)
+        self.large_hist = self.large_hist[1:] + [lg]
+        locks = min(self.locks + 1, self.LOCKS_ON) if lk else 0
+        smalls, quiet = 0, 0
+        if self.lock:
+            if twice:
+                self.lock, locks = False, 0
+                self.g = 3 if self.gears else 1
+            elif sm and self.smalls == self.SMALLS_LOST - 1:
+                self.lock, locks = False, 0
+            elif sm:
+                smalls = self.smalls + 1
+        elif lg:
+            self.g, locks = (3 if self.gears else 1), 0
+        elif self.g == 3:
+            if self.quiet == self.QUIET_3X - 1:
+                self.g, locks = 2, 0
+            else:
+                quiet, locks = self.quiet + 1, 0
+        elif self.g == 2:
+            if lk and self.locks == self.LOCKS_2X - 1:
+                self.g, locks = 1, 0
+        elif lk and self.locks == self.LOCKS_ON - 1:
+            self.lock = True
+        self.locks, self.smalls, self.quiet = locks, smalls, quiet
+        self.pending.append(self.g)
+        return self.pending.pop(0)
+
+
+def acquire(fit, n, band, code, start_pct, gears=True, fref=pm.FREF, max_cycles=2000):
+    """Time (s) from loop closure to the LOCK flag, the plates started where the ring runs
+    start_pct off N fref (or at the control range's end, if the band stops short of it) and the
+    first FB edge on a REF edge."""
+    f0 = n * fref * (1 + start_pct / 100)
+    v0 = fit.vlock(band, f0)
+    if v0 is None:            # beyond the band: from the end of the control range on that side
+        v0 = float(fit.vctrl[0] if start_pct < 0 else fit.vctrl[-1])
+    loop = pm.Loop(fit, n=n, fref=fref, v_start=v0)
+    loop.start_locked(band, code, 3 if gears else 1, e0=0.0)
+    loop.v1 = loop.v2 = v0
+    pol = GearPolicy(gears)
+    g = pol.g
+    for k in range(max_cycles):
+        cyc = loop.step(band, code, g)
+        g = pol.update(cyc.verdict)
+        if pol.lock:
+            return (k + 1 + 2) / fref          # the flag leaves the two flops' delay later
+    return math.inf
+
+
+# ---------------------------------------------------------------- R8: the step comparison
+def step_figures(e, k_step, n_before=64, at=40):
+    """Undershoot past zero and error `at` cycles after a phase step at cycle k_step, each on
+    e(n) minus its mean over the n_before cycles before the step."""
+    e = np.asarray(e, float)
+    if k_step < n_before or len(e) <= k_step + at or not np.all(np.isfinite(e)):
+        raise ValueError("step: need n_before finite cycles before and `at` after the step")
+    d = e - e[k_step - n_before:k_step].mean()
+    first = d[k_step]
+    after = d[k_step:]
+    past = after[np.sign(after) == -np.sign(first)]
+    peak = past[np.argmax(np.abs(past))] if len(past) else 0.0
+    return float(peak), float(d[k_step + at])
+
+
+def step_match(e_model, e_loop, k_step, n_before=64, at=40):
+    """|model - loop| / |loop| in %, for the undershoot and for the error `at` cycles after."""
+    pm_, am = step_figures(e_model, k_step, n_before, at)
+    pl, al = step_figures(e_loop, k_step, n_before, at)
+    if pl == 0 or al == 0:
+        raise ValueError("step: the loop's figure is zero")
+    return abs(pm_ - pl) / abs(pl) * 100, abs(am - al) / abs(al) * 100

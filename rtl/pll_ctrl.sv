@@ -1,0 +1,126 @@
+`timescale 1ns/1ps
+// The PLL's logic, on REF.
+module pll_ctrl (
+  input  logic        clk_ref,
+  input  logic        rst_n,
+  input  logic        fb,         // fbdiv's output
+  input  logic        large_v,    // seqdet's LARGE SMALL LOCK, raw
+  input  logic        small_v,
+  input  logic        lock_v,
+  input  logic [3:0]  addr,
+  input  logic [15:0] wdata,
+  input  logic        we,
+  output logic [15:0] rdata,
+  output logic        en,         // EN: bias and ring
+  output logic        rst_loop,   // RST: fbdiv, pfd_tri, seqdet
+  output logic        cal,        // CAL
+  output logic [1:0]  psel,       // PSEL: 0 = 0.5 V, 1 = 0.9 V, 2 = 1.3 V
+  output logic [3:0]  band,       // BAND
+  output logic [5:0]  trim,       // TRIM
+  output logic [2:0]  gear,       // GEAR0..2, one-hot 1x 2x 3x
+  output logic [4:0]  n,          // fbdiv's N
+  output logic [1:0]  d,          // outdiv's log2 D
+  output logic        oe,         // OE
+  output logic        lock,
+  output logic        lol,        // lock lost and not yet regained (STATUS holds the sticky bit)
+  output logic        band_fail
+);
+
+  // reset asserted at once, released on REF through two flops
+  logic rst_s1, rst_s2;
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      rst_s1 <= 1'b0;
+      rst_s2 <= 1'b0;
+    end else begin
+      rst_s1 <= 1'b1;
+      rst_s2 <= rst_s1;
+    end
+
+  logic        enable, manual, restart, load_nd, run;
+  logic [4:0]  n_set;
+  logic [1:0]  d_set;
+  logic [11:0] bw_k, edges, bs_count, bt_count, dc;
+  logic [3:0]  band_man, bs_band, seq_state;
+  logic [5:0]  trim_man, bt_trim;
+  logic [2:0]  gear_man, gear_oh;
+  logic        bs_start, bs_nb_start, bs_done, bs_nb_fail;
+  logic        bt_start, bt_tap_hi, bt_meas_done, bt_done, bt_fail;
+
+  fcount u_fcount (
+    .clk_ref, .rst_n(rst_s2), .fb, .edges
+  );
+
+  band_search u_band (
+    .clk_ref, .rst_n(rst_s2), .start(bs_start), .nb_start(bs_nb_start), .edges,
+    .band(bs_band), .done(bs_done), .nb_fail(bs_nb_fail), .count(bs_count)
+  );
+
+  bw_trim u_trim (
+    .clk_ref, .rst_n(rst_s2), .start(bt_start), .edges, .k(bw_k), .tap_hi(bt_tap_hi),
+    .meas_done(bt_meas_done), .done(bt_done), .fail(bt_fail),
+    .trim(bt_trim), .dc, .count(bt_count)
+  );
+
+  gear u_gear (
+    .clk_ref, .rst_n(rst_s2), .large_v, .small_v, .lock_v, .run, .gear_oh, .lock, .lol
+  );
+
+  seq u_seq (
+    .clk_ref, .rst_n(rst_s2), .enable, .manual, .restart, .lock, .lost_large(lol & gear_oh[2]),
+    .bs_start, .bs_nb_start, .bs_done, .bs_nb_fail,
+    .bt_start, .bt_tap_hi, .bt_meas_done, .bt_done, .bt_fail,
+    .en, .rst_loop, .cal, .psel, .run, .oe, .band_fail, .load_nd, .state(seq_state)
+  );
+
+  // N and D reach the dividers only while OE is low (the sequencer's load pulse)
+  always_ff @(posedge clk_ref or negedge rst_s2)
+    if (!rst_s2) begin
+      n <= 5'd16;
+      d <= 2'd0;
+    end else if (load_nd) begin
+      n <= n_set;
+      d <= d_set;
+    end
+
+  // the manual gear, too, moves only on REF's falling edge, when the pump is idle (R3)
+  logic       manual_n;
+  logic [2:0] gear_man_n;
+  always_ff @(negedge clk_ref or negedge rst_s2)
+    if (!rst_s2) begin
+      manual_n   <= 1'b0;
+      gear_man_n <= 3'b001;
+    end else begin
+      manual_n   <= manual;
+      gear_man_n <= gear_man;
+    end
+
+  assign band = manual ? band_man : bs_band;
+  assign trim = manual ? trim_man : bt_trim;
+  assign gear = manual_n ? gear_man_n : gear_oh;
+
+  // COUNT shows whichever counter closed a window last
+  logic [11:0] count, bs_count_q, bt_count_q;
+  logic        lol_q;
+  always_ff @(posedge clk_ref or negedge rst_s2)
+    if (!rst_s2) begin
+      count      <= '0;
+      bs_count_q <= '0;
+      bt_count_q <= '0;
+      lol_q      <= 1'b0;
+    end else begin
+      bs_count_q <= bs_count;
+      bt_count_q <= bt_count;
+      lol_q      <= lol;
+      if (bt_count != bt_count_q)      count <= bt_count;
+      else if (bs_count != bs_count_q) count <= bs_count;
+    end
+
+  regs u_regs (
+    .clk_ref, .rst_n(rst_s2), .addr, .wdata, .we, .rdata,
+    .enable, .manual, .restart, .n_set, .d_set, .bw_k, .band_man, .trim_man, .gear_man,
+    .lock, .lol_event(lol & ~lol_q), .band_fail, .oe, .band, .trim, .gear, .seq_state,
+    .count, .dc
+  );
+
+endmodule

@@ -1,0 +1,226 @@
+`timescale 1ns/1ps
+// Brings the loop up, closes it, and watches that it locks and stays locked (R4, R5).
+module seq (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       manual,       // no search, trim or watchdog: BAND, TRIM, GEAR from registers
+  input  logic       restart,      // pulse
+  input  logic       lock,
+  input  logic       lost_large,   // LOCK lost and the gear in 3x: a frequency jump
+  // band search
+  output logic       bs_start,
+  output logic       bs_nb_start,
+  input  logic       bs_done,
+  input  logic       bs_nb_fail,
+  // trim
+  output logic       bt_start,
+  input  logic       bt_tap_hi,
+  input  logic       bt_meas_done,
+  input  logic       bt_done,
+  input  logic       bt_fail,
+  // to the analog blocks and the gear policy
+  output logic       en,           // bias and ring enable
+  output logic       rst_loop,     // fbdiv, pfd_tri and seqdet reset, active high
+  output logic       cal,          // both filter plates driven from the PSEL tap
+  output logic [1:0] psel,         // 0: 0.5 V, 1: 0.9 V, 2: 1.3 V
+  output logic       run,          // loop closed: the gear policy acts
+  output logic       oe,
+  output logic       band_fail,
+  output logic       load_nd,      // pulse: N and D registers to the dividers (OE is low)
+  output logic [3:0] state
+);
+
+  localparam int unsigned T_BIAS = 50;     // REF cycles: 1 us
+  localparam int unsigned T_PARK = 15;     // 0.3 us, the filter's calibration settling
+  localparam int unsigned T_QUIET = 2;     // OE low this long before a restart moves anything:
+                                           // outdiv stops CKO low within one CKO period
+  localparam int unsigned T_WATCH = 400;   // 8 us
+  localparam logic [1:0] TAP_LO = 2'd0, TAP_MID = 2'd1, TAP_HI = 2'd2;
+
+  typedef enum logic [3:0] {
+    S_OFF = 4'd0, S_BIAS = 4'd1, S_PARK = 4'd2, S_SEARCH = 4'd3, S_TRIM = 4'd4, S_REPARK = 4'd5,
+    S_RUN = 4'd6, S_WDCOUNT = 4'd7, S_FAIL = 4'd8, S_QUIET = 4'd9
+  } st_t;
+  st_t st;
+
+  logic [8:0] timer;
+  logic       biased;       // the bias has had its microsecond since enable
+  logic       trim_busy;    // the division runs on during the re-park
+  logic       tried;        // the watchdog's neighbour band has been tried
+  logic       locked_once;  // LOCK seen since the loop closed
+  logic       oe_q;
+
+  assign state = st;
+  assign oe    = oe_q & lock;   // falls in the cycle LOCK falls
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      st          <= S_OFF;
+      timer       <= '0;
+      biased      <= 1'b0;
+      trim_busy   <= 1'b0;
+      tried       <= 1'b0;
+      locked_once <= 1'b0;
+      oe_q        <= 1'b0;
+      en          <= 1'b0;
+      rst_loop    <= 1'b1;
+      cal         <= 1'b1;
+      psel        <= TAP_MID;
+      run         <= 1'b0;
+      band_fail   <= 1'b0;
+      bs_start    <= 1'b0;
+      bs_nb_start <= 1'b0;
+      bt_start    <= 1'b0;
+      load_nd     <= 1'b0;
+    end else begin
+      bs_start    <= 1'b0;
+      bs_nb_start <= 1'b0;
+      bt_start    <= 1'b0;
+      load_nd     <= 1'b0;
+      timer       <= timer + 9'd1;
+      if (bt_done) trim_busy <= 1'b0;
+
+      if (st != S_QUIET && st != S_OFF && (restart || !enable)) begin
+        // OE first; everything else holds for T_QUIET cycles
+        oe_q  <= 1'b0;
+        st    <= S_QUIET;
+        timer <= '0;
+      end else begin
+        case (st)
+          S_OFF: begin
+            en       <= 1'b0;
+            rst_loop <= 1'b1;
+            cal      <= 1'b1;
+            psel     <= TAP_MID;
+            run      <= 1'b0;
+            biased   <= 1'b0;
+            if (enable) begin
+              st        <= S_BIAS;
+              timer     <= '0;
+              en        <= 1'b1;
+              band_fail <= 1'b0;
+              load_nd   <= 1'b1;
+            end
+          end
+          S_QUIET:
+            if (timer == 9'(T_QUIET - 1)) begin
+              timer       <= '0;
+              load_nd     <= 1'b1;
+              run         <= 1'b0;
+              cal         <= 1'b1;
+              psel        <= TAP_MID;
+              band_fail   <= 1'b0;
+              tried       <= 1'b0;
+              locked_once <= 1'b0;
+              if (!enable)     st <= S_OFF;
+              else if (biased) st <= S_PARK;
+              else             st <= S_BIAS;
+            end
+          S_BIAS:
+            if (timer == 9'(T_BIAS - 1)) begin
+              st       <= S_PARK;
+              timer    <= '0;
+              biased   <= 1'b1;
+              rst_loop <= 1'b0;
+            end
+          S_PARK:
+            if (timer == 9'(T_PARK - 1)) begin
+              timer <= '0;
+              if (manual) st <= S_REPARK;
+              else begin
+                st       <= S_SEARCH;
+                bs_start <= 1'b1;
+              end
+            end
+          S_SEARCH:
+            if (bs_done) begin
+              st        <= S_TRIM;
+              bt_start  <= 1'b1;
+              trim_busy <= 1'b1;
+            end
+          S_TRIM: begin
+            psel <= bt_tap_hi ? TAP_HI : TAP_LO;
+            if (bt_done && bt_fail) begin
+              st        <= S_FAIL;
+              psel      <= TAP_MID;
+              band_fail <= 1'b1;
+            end else if (bt_meas_done) begin
+              st    <= S_REPARK;
+              timer <= '0;
+              psel  <= TAP_MID;
+            end
+          end
+          S_REPARK: begin
+            cal  <= 1'b1;
+            psel <= TAP_MID;
+            run  <= 1'b0;
+            if (timer >= 9'(T_PARK - 1) && !trim_busy) begin
+              st    <= S_RUN;
+              timer <= '0;
+              cal   <= 1'b0;
+              run   <= 1'b1;
+            end
+          end
+          S_RUN: begin
+            oe_q <= lock;
+            if (lock) begin
+              locked_once <= 1'b1;
+              timer       <= '0;
+            end else if (!manual && locked_once && lost_large) begin
+              // a jump that slips cycles can leave the lock point past the band's 0.4..1.4 V,
+              // where the loop would still lock: a new band search and trim instead (R4)
+              timer       <= '0;
+              st          <= S_PARK;
+              cal         <= 1'b1;
+              psel        <= TAP_MID;
+              run         <= 1'b0;
+              tried       <= 1'b0;
+              locked_once <= 1'b0;
+            end else if (!manual && timer == 9'(T_WATCH - 1)) begin
+              timer <= '0;
+              if (locked_once) begin
+                // lock lost and not regained within 8 us: a new band search
+                st          <= S_PARK;
+                cal         <= 1'b1;
+                psel        <= TAP_MID;
+                run         <= 1'b0;
+                tried       <= 1'b0;
+                locked_once <= 1'b0;
+              end else if (tried) begin
+                st        <= S_FAIL;
+                band_fail <= 1'b1;
+                cal       <= 1'b1;
+                psel      <= TAP_MID;
+                run       <= 1'b0;
+              end else begin
+                st          <= S_WDCOUNT;
+                bs_nb_start <= 1'b1;
+              end
+            end
+          end
+          S_WDCOUNT:
+            if (bs_done) begin
+              timer <= '0;
+              cal   <= 1'b1;
+              psel  <= TAP_MID;
+              run   <= 1'b0;
+              if (bs_nb_fail) begin
+                st        <= S_FAIL;
+                band_fail <= 1'b1;
+              end else begin
+                st    <= S_REPARK;
+                tried <= 1'b1;
+              end
+            end
+          S_FAIL: begin
+            cal  <= 1'b1;
+            psel <= TAP_MID;
+            run  <= 1'b0;
+          end
+          default: st <= S_OFF;
+        endcase
+      end
+    end
+
+endmodule

@@ -1,0 +1,506 @@
+"""pll_ctrl closed around the sampled loop model (model/pllmodel.py), for bench/logic_run.py."""
+import json
+import math
+import os
+import traceback
+
+import cocotb
+from cocotb.triggers import Timer
+
+from model.pllmodel import Loop, load_fit
+
+FLAGS = {"LARGE": (1, 0, 0), "SMALL": (0, 1, 0), "LOCK": (0, 0, 1)}
+GEAR_OF = {1: 1, 2: 2, 4: 3}
+A_N, A_D, A_GEAR, A_STATUS = 1, 2, 6, 7
+ST_PARK, ST_SEARCH, ST_REPARK, ST_RUN, ST_WDCOUNT = 2, 3, 5, 6, 7   # seq's states
+E_RELOCK = 100e-12          # the relock row's phase error
+COLD_LIMIT_US = 20.0        # cold start to LOCK (specification)
+FLAG_LIMIT_CYCLES = 1250    # LOCK or BAND_FAIL within 25 us of a 50 MHz reference (review R4);
+                            # a rate beyond the bank's low end needs a slower reference, and the
+                            # logic counts REF cycles, so the guard is held in cycles
+RELOCK_LIMIT_US = 4.0       # after a 1 % reference step (review R3)
+V_RANGE = (0.4, 1.4)        # the control range
+
+
+class Unresolved(Exception):
+    """An RTL output read X or Z."""
+
+
+def val(sig, name):
+    v = sig.value
+    if not v.is_resolvable:
+        raise Unresolved(f"{name} = {v}")
+    return int(v)
+
+
+class Harness:
+    """The RTL and one Loop, stepped together; every cycle's record and the case's failures."""
+
+    def __init__(self, dut, fit, fref, n_model):
+        self.dut, self.fit = dut, fit
+        self.loop = Loop(fit, n=n_model, fref=fref)
+        self.verdict = None
+        self.bus = (0, 0, 0)
+        self.rec = []             # per cycle: dict
+        self.failures = []
+        self.t_release = 0.0
+        self.seen_lock = False
+        self.gear_held = True
+        self.force = None         # a verdict that overrides the model's (a detector held)
+
+    def fail(self, text):
+        if text not in self.failures:
+            self.failures.append(text)
+
+    def outputs(self):
+        d = self.dut
+        g = val(d.gear, "gear")
+        if g not in GEAR_OF:
+            raise Unresolved(f"gear not one-hot: {g:03b}")
+        return dict(band=val(d.band, "band"), trim=val(d.trim, "trim"), gear=GEAR_OF[g],
+                    cal=val(d.cal, "cal"), psel=val(d.psel, "psel"), n=val(d.n, "n"),
+                    d=val(d.d, "d"), rst=val(d.rst_loop, "rst_loop"), oe=val(d.oe, "oe"),
+                    lock=val(d.lock, "lock"), lol=val(d.lol, "lol"),
+                    band_fail=val(d.band_fail, "band_fail"), rdata=val(d.rdata, "rdata"),
+                    state=int(d.u_seq.st.value), dc=val(d.u_trim.dc, "dc"))
+
+    def watch(self, o):
+        """The guards that hold at every sample: 1x whenever LOCK (R3), OE only with LOCK (R5)."""
+        if o["lock"]:
+            self.seen_lock = True
+            if o["gear"] != 1:
+                self.gear_held = False
+                self.fail("gear left 1x while LOCK was high")
+        if o["oe"] and not o["lock"]:
+            self.fail("OE high without LOCK")
+
+    async def cycle(self):
+        """One REF cycle. The RTL's codes, read just after REF rises, go to Loop.step; FB toggles
+        at the model's edge times; the verdict reaches the flag inputs 1 ns after the next REF
+        edge, where seqdet registers it (R1). While RST is high, FB and the flags stay low."""
+        d, lp = self.dut, self.loop
+        period_ps = round(1e12 / lp.fref)
+        d.clk_ref.value = 1
+        await Timer(1, unit="ps")
+        o = self.outputs()
+        self.watch(o)
+        n = min(max(o["n"], 8), 16)
+        cyc = lp.step(band=o["band"], trim=o["trim"], gear=o["gear"], cal=o["cal"], psel=o["psel"], n=n)
+        held = o["rst"] == 1
+        events = []
+        if not held:
+            for t_s, level in cyc.fb_edges:
+                events.append((max(2, round(t_s * 1e12)), "fb", level))
+        events.append((1000, "flags", None))
+        events.append((period_ps // 2, "clk", 0))
+        events.sort(key=lambda e: e[0])
+        now = 1
+        for t_ps, what, level in events:
+            t_ps = min(t_ps, period_ps - 1)
+            if t_ps > now:
+                await Timer(t_ps - now, unit="ps")
+                now = t_ps
+            if what == "fb":
+                d.fb.value = level
+            elif what == "clk":
+                d.clk_ref.value = 0
+                await Timer(1, unit="ps")
+                now += 1
+                o2 = self.outputs()
+                self.watch(o2)
+            else:
+                flags = (0, 0, 0) if (held or self.verdict is None) else FLAGS[self.force or self.verdict]
+                d.large_v.value, d.small_v.value, d.lock_v.value = flags
+                d.addr.value, d.wdata.value, d.we.value = self.bus
+        self.verdict = None if held else cyc.verdict
+        if period_ps > now:
+            await Timer(period_ps - now, unit="ps")
+        o.update(t_us=(cyc.t_ref - self.t_release) * 1e6, e_s=cyc.e_s, verdict=cyc.verdict,
+                 vctrl=cyc.vctrl)
+        self.rec.append(o)
+        return o
+
+    async def reset(self, cycles=3):
+        d = self.dut
+        d.rst_n.value = 0
+        d.fb.value = 0
+        d.large_v.value = d.small_v.value = d.lock_v.value = 0
+        self.bus = (0, 0, 0)
+        d.addr.value, d.wdata.value, d.we.value = self.bus
+        for _ in range(cycles):
+            await self.cycle()
+        d.rst_n.value = 1
+        self.t_release = self.loop.t
+
+    async def write(self, addr, value):
+        self.bus = (addr, value, 1)
+        await self.cycle()        # the bus is set in this cycle, sampled at the next REF edge
+        self.bus = (0, 0, 0)
+        await self.cycle()
+
+    async def read(self, addr):
+        """A register read: the address for one cycle, RDATA after the next REF edge."""
+        self.bus = (addr, 0, 0)
+        await self.cycle()
+        o = await self.cycle()
+        self.bus = (0, 0, 0)
+        return o["rdata"]
+
+    async def run(self, cycles, until=None):
+        """Up to `cycles` REF cycles, or until until(record) holds; returns the cycles run."""
+        for k in range(cycles):
+            o = await self.cycle()
+            if until is not None and until(o):
+                return k + 1
+        return cycles
+
+    async def hold_after_lock(self, cycles):
+        """Runs `cycles` more and checks that LOCK held through them."""
+        k0 = len(self.rec)
+        await self.run(cycles)
+        return all(r["lock"] for r in self.rec[k0:])
+
+
+# ------------------------------------------------------------------ the cases
+def rise_time(rec, key, k0=0):
+    for r in rec[k0:]:
+        if r[key]:
+            return r["t_us"]
+    return None
+
+
+def cycles_to(rec, key):
+    for k, r in enumerate(rec):
+        if r[key]:
+            return k
+    return None
+
+
+async def cold_start(h, n, d=1, limit_us=COLD_LIMIT_US, max_cycles=1500, writes=()):
+    """Reset, optional register writes, start-up to LOCK; the time to LOCK or None."""
+    await h.reset()
+    await h.run(4)                      # the reset's release passes two flops on REF
+    for addr, value in writes:
+        await h.write(addr, value)
+    await h.run(max_cycles, until=lambda o: o["lock"] == 1 or o["band_fail"] == 1)
+    t = rise_time(h.rec, "lock")
+    if t is None:
+        h.fail(f"no LOCK within {max_cycles} cycles at N = {n}")
+        return None
+    if limit_us is not None and t > limit_us:
+        h.fail(f"LOCK at {t:.2f} us, over {limit_us} us")
+    k = cycles_to(h.rec, "lock")
+    if k > FLAG_LIMIT_CYCLES:
+        h.fail(f"LOCK after {k} REF cycles, over {FLAG_LIMIT_CYCLES}")
+    return t
+
+
+def summary(h, case, n, d, **extra):
+    last = h.rec[-1] if h.rec else {}
+    out = dict(case=case, n=n, d=d, locked=int(bool(last.get("lock"))),
+               lock_us=rise_time(h.rec, "lock"), relock_us=None, band=last.get("band"),
+               trim=last.get("trim"), delta_c=last.get("dc"), gear_1x_held=int(h.gear_held),
+               band_fail=int(bool(last.get("band_fail"))), failures=h.failures,
+               fref_hz=h.loop.fref, cycles=len(h.rec))
+    out.update(extra)
+    return out
+
+
+async def case_coldstart(h, p):
+    n = p["n"]
+    writes = [] if n == 16 else [(A_N, n)]
+    await cold_start(h, n, writes=writes)
+    if h.rec[-1]["lock"] and not await h.hold_after_lock(64):
+        h.fail("LOCK dropped within 64 cycles of the cold start")
+    if h.rec[-1]["n"] != n:
+        h.fail(f"N output {h.rec[-1]['n']}, not {n}")
+    return summary(h, "coldstart", n, 1)
+
+
+async def case_divider(h, p):
+    dv = p["d"]
+    await cold_start(h, 16, writes=[(A_D, dv)])
+    if h.rec[-1]["lock"] and not await h.hold_after_lock(32):
+        h.fail("LOCK dropped after the start")
+    if 1 << h.rec[-1]["d"] != dv:
+        h.fail(f"D output {1 << h.rec[-1]['d']}, not {dv}")
+    if not any(r["oe"] for r in h.rec[-16:]):
+        h.fail("OE never rose after LOCK")
+    return summary(h, "divider", 16, dv)
+
+
+async def case_beyond(h, p):
+    """A rate outside every band: BAND_FAIL, never LOCK, within 25 us (R4)."""
+    n = p["n"]
+    await h.reset()
+    await h.run(4)
+    if n != 16:
+        await h.write(A_N, n)
+    await h.run(p["max_cycles"], until=lambda o: o["band_fail"] == 1)
+    t_fail = rise_time(h.rec, "band_fail")
+    k_fail = cycles_to(h.rec, "band_fail")
+    if h.seen_lock:
+        h.fail("LOCK at a rate outside every band")
+    if t_fail is None:
+        h.fail("no BAND_FAIL at a rate outside every band")
+    elif k_fail > FLAG_LIMIT_CYCLES:
+        h.fail(f"BAND_FAIL after {k_fail} REF cycles, over {FLAG_LIMIT_CYCLES}")
+    else:
+        await h.run(32)
+        if h.seen_lock or not h.rec[-1]["band_fail"]:
+            h.fail("BAND_FAIL not held, or LOCK after it")
+    return summary(h, p["case"], n, 1, rate_hz=p["rate_hz"], band_fail_us=t_fail,
+                   band_fail_cycles=k_fail)
+
+
+async def case_boundary(h, p):
+    """A rate next to the boundary of two bands at the park voltage: LOCK in one of them (R4)."""
+    n = p["n"]
+    await cold_start(h, n, limit_us=None, writes=[] if n == 16 else [(A_N, n)])
+    if h.rec[-1]["band_fail"]:
+        h.fail("BAND_FAIL at a rate inside the bands")
+    band = h.rec[-1]["band"]
+    if h.rec[-1]["lock"] and band not in p["bands"]:
+        h.fail(f"locked in band {band}, not in {p['bands']}")
+    return summary(h, p["case"], n, 1, rate_hz=p["rate_hz"], boundary=p["bands"],
+                   lock_cycles=cycles_to(h.rec, "lock"))
+
+
+async def case_step(h, p):
+    """Locked, then the reference steps by 1 %: LOL set, 1x whenever LOCK, relock under 4 us (R3)."""
+    n, step = p["n"], p["step"]
+    await cold_start(h, n, writes=[] if n == 16 else [(A_N, n)])
+    if not h.rec[-1]["lock"]:
+        return summary(h, p["case"], n, 1)
+    await h.run(64)
+    await h.read(A_STATUS)            # clears LOL before the step
+    k0 = len(h.rec)
+    h.loop.fref *= 1 + step
+    t_step = (h.loop.t - h.t_release) * 1e6     # the first REF edge of the new period
+    relock_flag = None
+    lost = False
+    for _ in range(int(p["max_cycles"])):
+        o = await h.cycle()
+        lost = lost or not o["lock"]
+        if lost and o["lock"] and relock_flag is None:
+            relock_flag = o["t_us"] - t_step
+        if relock_flag is not None and len(h.rec) - k0 >= 300:
+            break
+    after = h.rec[k0:]
+    relock = None
+    for k in range(len(after) - 1, -1, -1):
+        e = after[k]["e_s"]
+        if not (isinstance(e, float) and math.isfinite(e) and abs(e) < E_RELOCK):
+            relock = after[k + 1]["t_us"] - t_step if k + 1 < len(after) else None
+            break
+    else:
+        relock = 0.0
+    status = await h.read(A_STATUS)
+    lol_seen = int(bool(status & 2) or any(r["lol"] for r in after))
+    if not lost:
+        h.fail("LOCK held through a 1 % reference step")
+    if not lol_seen:
+        h.fail("LOL not set by the step")
+    if relock is None:
+        h.fail("the phase error never settled under 100 ps after the step")
+    elif relock > RELOCK_LIMIT_US:
+        h.fail(f"relock {relock:.2f} us, over {RELOCK_LIMIT_US} us")
+    if relock_flag is None:
+        h.fail("LOCK not regained after the step")
+    return summary(h, p["case"], n, 1, relock_us=relock, relock_flag_us=relock_flag,
+                   lol_seen=lol_seen, step=step)
+
+
+async def case_tuneshift(h, p):
+    """Locked, then the tuning curve falls by 15 %: LOL, LOCK again inside the control range, and a
+    new search when the band no longer holds the rate within it (R4). Where no band holds the
+    shifted rate, the new search must end in BAND_FAIL with no LOCK."""
+    n = p["n"]
+    await cold_start(h, n, writes=[] if n == 16 else [(A_N, n)])
+    if not h.rec[-1]["lock"]:
+        return summary(h, p["case"], n, 1)
+    await h.run(32)
+    await h.read(A_STATUS)
+    k0 = len(h.rec)
+    h.loop.tuning_scale = p["scale"]
+    old_band = h.rec[-1]["band"]
+    must_search = h.fit.vlock(old_band, n * h.loop.fref / p["scale"]) is None
+    held = [b for b in range(h.fit.nbands) if h.fit.vlock(b, n * h.loop.fref / p["scale"]) is not None]
+    lost, relocked_at = False, None
+    for _ in range(int(p["max_cycles"])):
+        o = await h.cycle()
+        lost = lost or not o["lock"]
+        if (lost and o["lock"]) or o["band_fail"]:
+            relocked_at = o["t_us"] if o["lock"] else None
+            break
+    after = h.rec[k0:]
+    status = await h.read(A_STATUS)
+    searched = int(any(r["state"] == ST_SEARCH for r in after))
+    if not (status & 2 or any(r["lol"] for r in after)):
+        h.fail("LOL not set by the tuning shift")
+    if not held:
+        if relocked_at is not None or h.rec[-1]["lock"]:
+            h.fail("LOCK after the shift, with no band holding the rate")
+        if not searched or not h.rec[-1]["band_fail"]:
+            h.fail("no new search ending in BAND_FAIL, with no band holding the shifted rate")
+    elif relocked_at is None:
+        h.fail("LOCK not regained after the tuning shift")
+    else:
+        await h.run(32)
+        v = h.rec[-1]["vctrl"]
+        if must_search and not searched:
+            h.fail(f"LOCK regained without a new band search, in band {old_band}, which no longer "
+                   f"holds the rate (VCTRL {v:.3f} V)")
+        if not V_RANGE[0] <= v <= V_RANGE[1]:
+            h.fail(f"LOCK regained at VCTRL {v:.3f} V, outside {V_RANGE[0]}..{V_RANGE[1]} V")
+    return summary(h, p["case"], n, 1, new_search=searched, search_needed=int(must_search),
+                   bands_holding=held,
+                   vctrl=h.rec[-1]["vctrl"],
+                   relock_flag_us=None if relocked_at is None else relocked_at - after[0]["t_us"])
+
+
+async def case_midwrite(h, p):
+    """Writes of N during the search and of D during the trim restart the sequence; then LOCK."""
+    await h.reset()
+    await h.run(150)                    # inside the band search
+    await h.write(A_N, 12)
+    await h.run(330)                    # inside the trim
+    await h.write(A_D, 4)
+    k0 = len(h.rec)
+    await h.run(1500, until=lambda o: o["lock"] == 1)
+    o = h.rec[-1]
+    if not o["lock"]:
+        h.fail("no LOCK after writes of N and D")
+    if o["n"] != 12 or o["d"] != 2:
+        h.fail(f"N, log2 D = {o['n']}, {o['d']}, not 12, 2")
+    if not any(r["state"] == ST_SEARCH for r in h.rec[k0:]):
+        h.fail("the write of D did not restart the sequence")
+    return summary(h, "midwrite", 12, 4)
+
+
+async def case_midreset(h, p):
+    """A reset during the trim: the sequence starts again and locks."""
+    await h.reset()
+    await h.run(400)
+    await h.reset()
+    await h.run(1500, until=lambda o: o["lock"] == 1)
+    if not h.rec[-1]["lock"]:
+        h.fail("no LOCK after a reset during the trim")
+    return summary(h, "midreset", 16, 1)
+
+
+async def case_refused(h, p):
+    """Values outside N 8..16, D 1/2/4/8 and a one-hot gear are refused and flagged; LOCK holds."""
+    await cold_start(h, 16)
+    if not h.rec[-1]["lock"]:
+        return summary(h, "refused", 16, 1)
+    await h.read(A_STATUS)
+    for addr, value in [(A_N, 7), (A_N, 17), (A_N, 0), (A_D, 3), (A_D, 16), (A_D, 0), (A_GEAR, 3)]:
+        await h.write(addr, value)
+        status = await h.read(A_STATUS)
+        if not status & 0x80:
+            h.fail(f"value {value} at address {addr} not flagged")
+    o = h.rec[-1]
+    if not o["lock"] or o["n"] != 16 or o["d"] != 0:
+        h.fail("a refused value changed N or D, or dropped LOCK")
+    if (await h.read(A_N)) != 16 or (await h.read(A_D)) != 1:
+        h.fail("a refused value reached the N or D register")
+    return summary(h, "refused", 16, 1)
+
+
+async def case_watchdog(h, p):
+    """The detector never says LOCK after the loop closes: the watchdog counts, moves one band and
+    closes again (R4). With the detector released there the loop locks in the neighbour band;
+    held, the second watch ends in BAND_FAIL with the loop parked."""
+    await h.reset()
+    await h.run(1500, until=lambda o: o["state"] == ST_RUN)
+    band0 = h.rec[-1]["band"]
+    h.force = "SMALL"
+    k0 = len(h.rec)
+    if p["release"]:
+        await h.run(1000, until=lambda o: o["state"] == ST_REPARK and o["band"] != band0)
+        h.force = None
+        await h.run(600, until=lambda o: o["lock"] == 1)
+        o = h.rec[-1]
+        if not o["lock"]:
+            h.fail("no LOCK in the neighbour band after the watchdog")
+        if o["band"] not in (band0 - 1, band0 + 1):
+            h.fail(f"watchdog moved from band {band0} to {o['band']}, not to a neighbour")
+        t = o["t_us"] - h.rec[k0]["t_us"]
+        if o["lock"] and t < 8.0:
+            h.fail(f"neighbour band tried {t:.2f} us after closing, before the 8 us watch")
+    else:
+        await h.run(1200, until=lambda o: o["band_fail"] == 1)
+        await h.run(16)
+        o = h.rec[-1]
+        if not o["band_fail"] or not o["cal"]:
+            h.fail("no BAND_FAIL with the loop parked after two watches without LOCK")
+        if h.seen_lock:
+            h.fail("LOCK with the detector held off")
+        searches = sum(1 for a, b in zip(h.rec[k0:], h.rec[k0 + 1:]) if b["state"] == ST_WDCOUNT != a["state"])
+        if searches != 1:
+            h.fail(f"{searches} watchdog counts, not one neighbour band")
+    return summary(h, p["case"], 16, 1, band_start=band0)
+
+
+async def case_lostlock(h, p):
+    """LOCK lost and not regained within 8 us (the detector held at SMALL): a new band search,
+    then LOCK again once the detector is released (second review, case 2)."""
+    await cold_start(h, 16)
+    if not h.rec[-1]["lock"]:
+        return summary(h, "lostlock", 16, 1)
+    await h.run(32)
+    await h.read(A_STATUS)
+    h.force = "SMALL"
+    k0 = len(h.rec)
+    await h.run(600, until=lambda o: o["state"] == ST_SEARCH)
+    t_lol = rise_time(h.rec, "lol", k0)
+    t_park = next((r["t_us"] for r in h.rec[k0:] if r["state"] == ST_PARK), None)
+    t_search = None if t_lol is None or t_park is None else t_park - t_lol
+    h.force = None
+    await h.run(1500, until=lambda o: o["lock"] == 1)
+    after = h.rec[k0:]
+    if not any(r["lol"] for r in after):
+        h.fail("LOL not set when LOCK was lost")
+    if h.rec[-1]["state"] != ST_RUN or not h.rec[-1]["lock"]:
+        h.fail("no LOCK after the new search")
+    if t_search is None or not any(r["state"] == ST_SEARCH for r in after):
+        h.fail("no new band search 8 us after the loss")
+    elif not 7.95 <= t_search <= 8.1:
+        h.fail(f"new search {t_search:.2f} us after the loss, not 8 us")
+    return summary(h, "lostlock", 16, 1, search_after_us=t_search)
+
+
+CASES = dict(coldstart=case_coldstart, divider=case_divider, beyond=case_beyond,
+             boundary=case_boundary, step=case_step, tuneshift=case_tuneshift,
+             midwrite=case_midwrite, midreset=case_midreset, refused=case_refused,
+             watchdog=case_watchdog, lostlock=case_lostlock)
+
+
+@cocotb.test()
+async def closed_loop(dut):
+    with open(os.environ["LOGIC_RUN_SPEC"]) as fh:
+        spec = json.load(fh)
+    fit = load_fit(spec["fit"])
+    results = []
+    for p in spec["cases"]:
+        h = Harness(dut, fit, fref=p.get("fref", 50e6), n_model=p.get("n", 16))
+        try:
+            r = await CASES[p["kind"]](h, p)
+        except Unresolved as e:
+            h.fail(f"X or Z on an output: {e}")
+            r = summary(h, p["case"], p.get("n"), p.get("d", 1))
+        except Exception as e:   # a case that cannot complete is recorded as such
+            dut._log.error(traceback.format_exc())
+            r = summary(h, p["case"], p.get("n"), p.get("d", 1), crashed=1)
+            r["failures"] = h.failures + [f"case crashed: {e!r}"]
+        r["case"] = p["case"]
+        if p.get("trace"):
+            r["trace"] = {k: [float(x[k]) for x in h.rec]
+                          for k in ("t_us", "vctrl", "gear", "lock", "band", "cal", "psel", "state")}
+        results.append(r)
+        dut._log.info(f"{p['case']} n={r['n']} d={r['d']}: locked={r['locked']} "
+                      f"lock_us={r['lock_us']} band={r['band']} trim={r['trim']} "
+                      f"failures={r['failures']}")
+        with open(os.environ["LOGIC_RUN_OUT"], "w") as fh:
+            json.dump({"cases": results}, fh, indent=1)

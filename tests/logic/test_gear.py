@@ -1,0 +1,95 @@
+"""Gear policy of rtl/gear.sv against directed verdict streams (review R3, F11)."""
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+FLAGS = {"L": (1, 0, 0), "S": (0, 1, 0), "K": (0, 0, 1), "-": (0, 0, 0)}
+ONEHOT = {1: 1, 2: 2, 4: 3}
+
+
+async def start(dut):
+    Clock(dut.clk_ref, 20, unit="ns").start()
+    dut.rst_n.value = 0
+    dut.run.value = 0
+    dut.large_v.value = dut.small_v.value = dut.lock_v.value = 0
+    await Timer(50, unit="ns")
+    dut.rst_n.value = 1
+    await RisingEdge(dut.clk_ref)
+    dut.run.value = 1
+
+
+async def feed(dut, verdicts):
+    """One verdict a cycle, set 1 ns after REF rises as seqdet's flops would; returns, per cycle,
+    (gear, lock, lol) after REF's next falling edge, and every gear change's edge ('rise'/'fall')."""
+    out, moves = [], []
+    for v in verdicts:
+        await RisingEdge(dut.clk_ref)
+        g_before = int(dut.gear_oh.value)
+        await Timer(1, unit="ns")
+        dut.large_v.value, dut.small_v.value, dut.lock_v.value = FLAGS[v]
+        if int(dut.gear_oh.value) != g_before:
+            moves.append("rise")
+        await FallingEdge(dut.clk_ref)
+        g_mid = int(dut.gear_oh.value)
+        await Timer(1, unit="ns")
+        g = int(dut.gear_oh.value)
+        if g != g_mid:
+            moves.append("fall")
+        out.append((ONEHOT[g], int(dut.lock.value), int(dut.lol.value)))
+    return out, moves
+
+
+def first(out, pred):
+    return next(i for i, o in enumerate(out) if pred(o))
+
+
+@cocotb.test()
+async def acquire_then_lock(dut):
+    await start(dut)
+    out, moves = await feed(dut, "L" + "K" * 60)
+    assert out[0][0] == 3
+    # 3x -> 2x after 4 cycles without LARGE, 2x -> 1x after 4 LOCK, LOCK after 32 more
+    i2 = first(out, lambda o: o[0] == 2)
+    i1 = first(out, lambda o: o[0] == 1)
+    il = first(out, lambda o: o[1] == 1)
+    assert i1 - i2 == 4, (i2, i1)
+    assert il - i1 == 32, (i1, il)
+    assert all(o[0] == 1 for o in out[il:])
+    assert moves and set(moves) == {"fall"}, moves
+
+
+@cocotb.test()
+async def small_drops_lock_gear_held(dut):
+    await start(dut)
+    out, _ = await feed(dut, "K" * 50)
+    assert out[-1][1] == 1
+    out, moves = await feed(dut, "SSS" + "K" + "SSSS" + "K" * 6)
+    assert all(o[0] == 1 for o in out), out       # the gear never leaves 1x on SMALL
+    assert out[3][1] == 1                          # three SMALL keep LOCK
+    lost = first(out, lambda o: o[1] == 0)
+    assert out[lost][2] == 1 and lost >= 7
+    assert not moves
+
+
+@cocotb.test()
+async def two_large_go_3x(dut):
+    await start(dut)
+    out, _ = await feed(dut, "K" * 50)
+    assert out[-1][1] == 1
+    out, _ = await feed(dut, "L" + "KKKK" + "L" + "K" * 4)
+    assert all(o[1] == 1 and o[0] == 1 for o in out), "lone LARGE five cycles apart keeps LOCK"
+    out, _ = await feed(dut, "LSL" + "K" * 6)
+    assert all(o[0] == 1 for o in out if o[1] == 1)   # 1x whenever LOCK
+    lost = first(out, lambda o: o[1] == 0)
+    assert out[lost][2] == 1
+    assert any(o[0] == 3 for o in out[lost:]), out
+
+
+@cocotb.test()
+async def run_low_holds_3x(dut):
+    await start(dut)
+    out, _ = await feed(dut, "K" * 50)
+    assert out[-1][1] == 1
+    dut.run.value = 0
+    out, _ = await feed(dut, "KK")
+    assert out[-1] == (3, 0, 0)

@@ -266,3 +266,268 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   apart); a short alignment run of the same deck finds the first FB edge and REF is delayed to meet
   it; the run is 0.9 µs.
 
+
+## Pump: UP source out of saturation at the top of the range (cells/pump.spice, F5)
+- Symptom: at ss (125 °C, 1.71 V) the 1x UP current fell 12.2 % from VCTRL 0.9 to 1.4 V at code 35
+  and 24.6 % at code 63 (pump bench at ss, first cut with junction areas).
+- Cause: the 60/4 lvt source needs about 0.34 V of Vdsat at ss and had 0.26 V left after its gear
+  and UP switches. A source of the same area at a lower Vdsat (120/2) still lost 4.3 to 6.7 % to
+  channel-length modulation (device sweep at ss, codes 35 and 63), over the 3 % we set.
+- Fix: a source loop: op-amp AP sets PB so that a replica 1x source, its drain held at VCTRL, gives
+  exactly the DAC's current; all legs share PB. Pump bench: |drop| 0.49 % at ss, 0.65 % at tt,
+  1.09 % at ff over codes 22, 35 and 63.
+
+## Pump: 200 ps UP pulse lost 19 % of its charge at VCTRL 0.5 V once junctions were added
+- Symptom: at ss and VCTRL 0.5 V the UP pulse gave 6.9 fC against 8.3 fC down (pump bench
+  transient, source 120/2 with junction areas).
+- Cause: the lvt pfet UP switches have only about 0.75 V of gate drive there, so the leg node sat
+  0.25 V above VCTRL, and the source's 35 µm² drain junction on that node took the pulse's charge
+  and returned it to the idle node.
+- Fix: an nfet half on each UP switch (leg node now 55 mV above VCTRL) and the source back to 60/4,
+  halving its drain junction: 0.3 % at ss and 0.5 V. A pfet half on the DN switches was tried and
+  dropped: it raised the DN shortfall at 1.3 V at ss from 5 to 10 %.
+
+## Pump bench: leg ratio read 300 %
+- Symptom: leg_ratio_err_pct = 300 and empty ratio figures at every corner.
+- Cause: a `let` in a later ngspice plot does not see the vectors of an earlier one, so the 1x
+  currents read as missing.
+- Fix: the 1x currents are named with their plot (dc2.iu1, dc2.id1).
+
+## seqdet bench over half its time budget (bench/seqdet_tb.sp)
+- Symptom: with this machine's ngspice one transient of four edgeshape + seqdet pairs took about 150 CPU s,
+  so the three transients and their measures ran past 11 minutes at tt (15 is half the bench's 30).
+- Cause: pairs sharing a transient are each solved at every other pair's edges; one pair alone took 21 s
+  for the same 340 ns.
+- Fix: one pair, one transient a case (14 cases), and 10 cycles for the lock, SMALL and LARGE cases
+  (16 only for the tau_w ramps): 203 / 202 / 254 CPU s at tt / ss / ff. The lock cases now use fbdiv's
+  own FB high time (6 ring cycles: N = 9 13.3 ns, N = 15 8.0 ns, N = 16 7.5 ns) with REF 45, 50, 55 %.
+
+## seqdet tau_w out of its window at ss after junction areas and wire loads (cells/seqdet.spice)
+- Symptom: tau_w 280 ps at tt and above 325 ps at ss (ramp ended with LOCK), against 120 to 300 ps;
+  seqdet bench runs at tt and ss.
+- Cause: ad/as/pd/ps and 0.5 to 5 fF of wire on every net slowed the minimum-size gates of the
+  discriminator path by about a third.
+- Fix, first part: RW 8 kOhm to 1.6 kOhm and CZ 9 fF to 3 fF: 182.5 ps at tt, but 272.5 ps with FB
+  early and 302.5 with FB late at ss.
+- Cause of the split: S2 and S4 were NORs with a one-order pull-up stack, so S1 (REF first) and S3
+  (FB first) ended through different stack positions.
+- Fix: S2 and S4 with mirrored pull-up stacks: tau_w 197.5 / 287.5 / 152.5 ps at tt / ss / ff, late and
+  early equal.
+
+## pfd_tri reset pulse over 300 ps at ss (cells/pfd_tri.spice)
+- Symptom: reset pulse 294 ps at tt (pfd bench), 350 ps at ss with the output driver alone enlarged.
+- Cause: 10 fF of wire on UP and DN (100 um to the pump, estimated at 3 fF before) and the new junction
+  areas inside the reset loop.
+- Fix: output driver 5/2.5 um, QB inverter 3.36/1.68, reset NAND pull-ups 3 um, the flip-flop's reset
+  pull-down 1.68 um. With the mirrored AND's stacks also widened the pulse was 150.2 ps at ff, on the
+  bound; they were kept at 0.84 um: 205 / 272 / 158 ps at tt / ss / ff.
+
+## fbdiv bench took 7 CPU minutes at tt (bench/fbdiv_tb.sp)
+- Cause: a 5 ps step limit over 66 ns for 13 dividers. Fix: 20 ps (the truncation error control still
+  places the edges): 182 / 161 / 215 CPU s at tt / ss / ff.
+
+## fbdiv miscounts at 1.6 GHz at ss with junction and wire capacitance (unmet, three attempts)
+- Symptom: fbdiv bench at ss_125C_1v71: at 1.6 GHz N = 8, 9, 15, 16 give FB periods of 11, 4, 11 and 4
+  CKR cycles; at 800 MHz all right. A reduced deck counts right at 1.2 GHz and fails at 1.4 GHz at ss.
+  At ff it counts right at 2.0 GHz (20 % above the ring's 1.66 GHz), at tt right at 1.6 GHz.
+- Cause: the counter's loop (TSPC clock-to-output, four gates, set-up) with junction areas and 1 to 6 fF
+  of wire per net no longer fits 625 ps at 125 C and 1.71 V.
+- Attempt 1: TSPC output stage 2.0/0.84 um and evaluate stack 1.5 um: still 7, 5, 11, 3 cycles.
+- Attempt 2: attempt 1 with every critical gate (aoi22, nand3, nor3, inverters) 1.5 times wider: 11 and 4.
+- Attempt 3: attempt 2 with twice the clock buffer: 11 and 4 cycles. None was kept in the cell.
+- State: the ring reaches 0.89 GHz at ss (ring bench), inside the 1.2 GHz the divider handles there;
+  the project row's 1.6 GHz at ss stays unmet and pending. Next: a dual-modulus front stage, so only a
+  divide-by-2/3 runs at the ring's rate.
+
+## gear.sv did not compile with the interface's port names (rtl/gear.sv)
+- Symptom: Icarus and Verilator stopped at the port list ("unexpected STRENGTH keyword"), then
+  Verilator refused the gear output ("Variable has same name as instance").
+- Cause: `large` and `small` are Verilog charge-strength keywords; an output named `gear` in
+  module `gear` is legal SystemVerilog, but Verilator cannot build it.
+- Fix: the flag inputs are `large_v small_v lock_v`, the gear output `gear_oh[2:0]`; the loop
+  bench's d_cosim wrapper (bench/gear_cosim.sv) uses these names.
+
+## Logic bench: cold starts at N = 8 to 15 ran at N = 16 (tests/logic/closed_loop.py)
+- Symptom: first closed-loop run on a trial fit: every cold start locked, but the N output stayed
+  16, and the band-boundary cases locked in bands far from the boundary they aimed at.
+- Cause: the bench wrote N one cycle after releasing rst_n; pll_ctrl releases its reset through
+  two flops on REF, so the register block was still in reset and the write was lost.
+- Fix: the bench waits four REF cycles after the release before any register write.
+
+## Logic bench: refused values read as not flagged
+- Symptom: every refused write of N, D and GEAR failed its check, while the flag was set.
+- Cause: the bench left the address at STATUS after each write; a cycle with ADDR = STATUS and
+  WE = 0 is a read, which cleared the sticky REFUSED bit before the check read it. The cocotb
+  register test had the same fault, reading RDATA two cycles after the address instead of one.
+- Fix: the bus returns to CTRL (no write) after a write; reads sample RDATA one cycle after the
+  address. The register block is unchanged.
+
+## cocotb runner could not find the test module
+- Symptom: "No module named test_gear" from the simulator's Python.
+- Cause: cocotb 2.1's runner sets the simulator's PYTHONPATH to the caller's sys.path and drops
+  an extra_env PYTHONPATH.
+- Fix: tests/test_rtl.py and bench/logic_run.py put tests/logic on sys.path before the run.
+
+## A rate below the bank needs a slower reference (bench/logic_run.py)
+- Symptom: on a trial fit with a slow bank, rates 1 to 5 % under band 15 reached BAND_FAIL
+  after 26 to 27 us, over review R4's 25 us.
+- Cause: below 400 MHz at N = 8 the reference itself is under 50 MHz (20 MHz there), and the
+  logic counts reference cycles: the same 534-cycle sequence takes 2.5 times longer.
+- Fix: R4's "25 us" is held as 1250 REF cycles, 25 us of the 50 MHz reference; the time in us is
+  still recorded for each case.
+
+## Tuning shift after lock: the loop relocked past 1.4 V in the same band (rtl/seq.sv)
+- Symptom: logic bench, case tuneshift (-15 % tuning curve once locked), tt and ss fits of
+  2026-12-22: LOL, then LOCK again within 2.5 us in the old band, at VCTRL 1.445 V (tt, N = 16),
+  1.633 V (tt, N = 12) and 1.605 V (ss, N = 12), with no new search, while other bands held the
+  shifted rate near 0.9 V.
+- Cause: the plan restarts the search only when LOCK stays lost for 8 us. The 3x gear relocks
+  first, wherever the ring reaches the rate, and the logic cannot see VCTRL.
+- Fix: a loss of lock with the gear in 3x (two LARGE within four cycles, or LARGE during the
+  reacquisition) starts a new band search and trim at once. The 1 % step (SMALL, 1x) relocks as
+  before (1.33 to 1.84 us). Every fit then locks again in a band that holds the rate, within
+  0.4..1.4 V, or flags BAND_FAIL where none does (ss, N = 16).
+
+## A rate 1 and 2 % above the bank locked at the ff fit (rtl/bw_trim.sv)
+- Symptom: logic bench on the ff fit: beyond_hi_1pct and beyond_hi_2pct (2.19 and 2.21 GHz,
+  band 0 reaching 2.17 GHz at 1.4 V) passed containment and locked past 1.4 V; no BAND_FAIL.
+- Cause: the containment check extrapolated the 0.5 to 1.3 V secant to 1.4 V; the tuning curve
+  bends over at the top, so the extrapolated count overshot the band's real 1.4 V value.
+- Fix: above 1.3 V the check takes half the secant's slope, 16 C(1.3) + dC >= 16 x 256; below
+  0.5 V the secant already falls short of the curve. All six rates beyond the bank then flag
+  BAND_FAIL at every fit.
+
+## Logic bench: the N = 12 tuning-shift case ran at N = 16
+- Symptom: tuneshift at N = 12 gave the N = 16 case's band and VCTRL.
+- Cause: the case started without its write of N.
+- Fix: it writes N like the other cases.
+
+## Model: fit took 13 minutes of its 20 in two project decks (model/fit.py)
+- Symptom: the first fit at tt ran 889 s; seqdet_tb.sp took 527 s and fbdiv_tb.sp 284 s of it
+  (machine loaded to 20), for one figure each (tau_w, the CKR-to-FB delay).
+- Cause: both decks check every case of their block (eleven seqdet cases, nine divider instances).
+- Fix: the fit's own decks: one edgeshape + seqdet pair each side on a 10 ps-a-cycle error ramp
+  (124 to 156 s) and one fbdiv at N = 16 (7 s). Run: model/fit.py at tt by hand, then the model bench.
+
+## Model: pump deck read as garbage ("4.Note:")
+- Symptom: the first model bench run at tt stopped after its 12-minute fit: a current vector
+  would not parse. Cause: ngspice's gmin-stepping notes on stderr were written into the middle of
+  an echo line on stdout (one log for both). Fix: stdout and stderr to separate files; both are
+  searched for errors. Run: signoff sim ... model --corner tt (first run).
+
+## Model: charge deck at 20 ps steps misread the 1x charge
+- Symptom: Q(-100 ps) -5.13 fC against -4.44 fC, Q(0) -0.49 fC against -0.11 fC at 5 ps steps.
+- Cause: the charge is an integral of the VC source's current through ps switch edges.
+- Fix: 5 ps largest step kept (154 s at tt). Run: model/fit.py pfd deck at tt, by hand.
+
+## Model: small-signal slope of pfd_pre + pump read 1.15 from +-10 ps alone
+- Symptom: fit_pfd_slope 1.1465 at tt (model bench, first run), 13 % off the first fit's 1.01.
+- Cause: the zero-error cycles repeat only within 0.07 fC (1.6 ps), comparable to the +-10 ps
+  charges; the curve is also really steeper near zero (1.12 to 1.16 x I) than at +-200 ps (1.0).
+- Fix: a least-squares cubic over |e| <= 50 ps (residual 0.3 ps), slope taken where the charge
+  is zero: 1.13 at tt, 1.10 at ss, 1.20 at ff. Run: model bench at tt, ss, ff.
+
+## Model: the loop started "in lock" 19 ns off
+- Symptom: the first cycle of start_locked read e = 19.4 ns instead of 0.
+- Cause: with the first FB edge due before fbdiv's delay had passed, the phase crossing lay in the
+  past and its FB edge was never queued. Fix: that edge is queued at REF + e0.
+
+## Model: gears slower than 1x alone (0.87 to 0.89) on the first fit
+- Symptom: gear_speedup 0.87 at tt. Cause: the netlist copied for the first fit had the filter
+  without GEAR ports, so R stayed 10 kOhm in 2x and 3x (F11's failing case). Fix: none needed in
+  the model: the fit measures R in each gear when lpf has GEAR ports (10.0, 7.1, 5.8 kOhm at tt),
+  and the model bench then reads 1.25 at tt (F11's 1.26).
+
+## Model: count-error test saw no error
+- Symptom: the R6 test read a count error of 0. Cause: 700 and 900 MHz give whole counts over 128
+  cycles. Fix: 713.3 and 901.7 MHz; the error then reaches 1.29 counts, within the plan's +-2.
+
+## Model: lock voltage on a falling stretch of the tuning curve
+- Symptom: with the ring of 19:35 the tt curves fall from 0.4 to 0.5 V (band 10: 442 then
+  426 MHz), and a sorted interpolation could put a lock point on that stretch.
+- Cause: the first vlock treated every curve as monotonic.
+- Fix: vlock takes only rising crossings, the one nearest the middle of the range; the model
+  bench's tt figures read the same with either (run: model bench at tt, 20:02 UTC).
+
+## Ring: keepers across the bank's MIMs cost 31 % of band 0's speed (cells/ring.spice)
+- Symptom: with junction areas on every device and the wire estimates, band 0 at ss reached 674 MHz
+  at VCTRL 1.4 V (scratch ring-bench points, ss_125C_1v71 models); the same netlist with each
+  keeper replaced by a 1 MOhm resistor reached 999 MHz with smaller devices.
+- Cause: an off segment's keeper put two junctions and its channel on the stage node, and turned
+  off whenever the node fell below |Vt|, letting the MIM load the node again.
+- Fix: the switch moved in series between the stage node and the MIM, whose other plate is VSS;
+  an off segment loads the node with one drain junction and its plate does not couple to the node.
+  At tt, band 4 at 0.9 V: 862.914 MHz at 30 ns and 862.917 MHz at 480 ns after EN (no drift).
+
+## Ring: the starved stages stop tuning near the ring's own speed limit
+- Symptom: at ss, band 0, VCTRL 0.55 to 1.25 V, the frequency moved only 3 to 9 % while the
+  V-to-I current moved 50 to 180 % (runs with 10 to 100 kOhm degeneration, bigger and smaller
+  switches, starve devices 1.2 to 2 times wider, no fixed MIM). Current injected into the V-to-I
+  diode showed f rising as I^0.6 at 500 MHz and I^0.2 above 900 MHz (original ring, ss).
+- Cause: switch and starve device in series form a stack whose unstarved speed is about
+  1.2 to 1.5 GHz at ss with the bank's off junctions and wires; band 0 must run at 0.9 to 1 GHz
+  there, so the starve current controls only part of each edge.
+- Fix (partial): a fixed MIM of 19.8 fF per stage kept, degeneration lowered to about 33 kOhm with
+  a 4 uA pre-bias, so the current swings 2.7 times over 0.55..1.25 V at ss; band 0 then tunes
+  about +-11 % at ss. The slope stays concave (see signoff/pending, ring_slope_linearity).
+
+## Ring: a native V-to-I device gave no headroom at the top
+- Symptom: with nfet_03v3_nvt as the V-to-I device (gate on VCTRL), sv stopped following VCTRL
+  above 1.25 V at ss (dc sweep, ss_125C_1v71).
+- Cause: its threshold is negative (sv 0.16 to 0.3 V above VCTRL at low current), so saturation
+  needs the drain above VCTRL, while the lvt PMOS diode holds it near 1.37 V.
+- Fix: the lvt PMOS follower and lvt NMOS V-to-I kept; with a 2 uA follower and an 8/1 source
+  the follower has 0.14 V at 1.4 V at ss and sv's slope at 1.3..1.4 V is 4 % under mid-range.
+
+## Ring: bias diodes run at high overdrive starved nothing
+- Symptom: bias lines at 0.77 to 1.28 V (nbn) with the stage nodes' starve devices in triode;
+  adding current moved nothing.
+- Cause: diodes too small for their current (4/1 at 100 uA and more).
+- Fix: the chain's current held near 2 x (4 + sv/R) uA, mirror ratio 18 from 4 and 8 um^2 diodes.
+
+## Ring: tuning curves fold below 0.55 V, and a drift deck lost the ring at 0.4 V (ring bench, tt)
+- Symptom: with a 4 uA pre-bias, bands 4 to 15 ran faster at 0.4 V than at 0.5 V (band 6: 647
+  against 629 MHz), so the slope row read 77 % at 0.55 V; the drift deck at 125 C, 1.71 V
+  measured no frequency for band 6 at 0.4 V and the bench exited 1 (ring bench, tt, first run).
+- Cause: at the bottom of the range the V-to-I device is nearly off and the starve current is the
+  pre-bias alone; the ring's behaviour there is no longer set by the current.
+- Fix (partial, unverified at tt): pre-bias raised to 8 uA; the drift curves stop at 0.55 V and
+  extrapolate below. The fold needs the next design step (signoff/pending).
+
+## Loop bench: the behavioural FB's first edge came 273 ps early (bench/loop_bench.py)
+- Symptom: the settling run's first REF-to-FB error read 727 ps, not the 1 ns it was set for
+  (tt, development run of the settling deck, 30 cycles).
+- Cause: the d_osc oscillator's rise_delay did not show on its edges; the shortfall equalled the
+  delay set, fbdiv's measured CKR-to-FB delay (272 ps).
+- Fix: d_osc with 1 ps delays, followed by a d_buffer that carries fbdiv's delay: first error
+  999 ps in the next development run, 997 ps in the tt bench run.
+
+## Loop bench: the 1x leg would have pumped from the first REF edge to the first FB edge
+- Symptom: found reading the ten-cycle deck before its first run. With the gear held at 1x from
+  t = 0, REF edges before the aligned one (5, 25 and 45 ns) set pfd_pre's UP1 and hold it until
+  the first FB edge at 65 ns: 60 ns of 44 uA into the filter before the run starts.
+- Cause: the former deck started in 3x, whose leg pfd_tri leaves idle while RST is high, so the
+  early edges did nothing there.
+- Fix: REF's first edge is the aligned one.
+
+## Loop bench: both ten-cycle runs drifted 125 ps in ten cycles (ring slower in the whole deck)
+- Symptom: tt development run of the ten-cycle decks: the lead and lag offsets both rose by about
+  125 ps in ten cycles (about 600 ppm), while their half difference fell to 0.10 of its start.
+- Cause: at the same VCTRL the ring ran 799.1 MHz in the whole deck (REF low, VCTRL forced) and
+  800.0 MHz in the separate open-loop fit deck (bias, idle pump, ring, dividers and buffer, the
+  ring enabled at 0.2 ns). The gear did not move it (799.11 MHz with GEAR0 low or high); the two
+  decks start the ring differently (the whole deck from a set state with EN high in the operating
+  point), and the difference held from 50 to 110 ns.
+- Fix: the lock voltage is fitted in the whole deck itself, REF low and VCTRL forced, started as
+  the ten-cycle runs are (0.8015 V at tt against 0.7982 V before).
+
+## Loop bench: the RTL gear never acted in the ss settling run (open)
+- Symptom: `signoff sim ... loop --corner ss_125C_1v71` (20:38 UTC): GEAR0..2 and the RTL's lock
+  stayed at 0 V for the whole settling run, so no pump leg acted and the error stayed at 1.0 ns
+  (locked = 0, static_phase_ps = 1029). ngspice warned "mismatched XSPICE/co-simulator input
+  counts: 6/0" and "output counts: 5/0" for the d_cosim instance; the same deck at tt, compiled
+  from an earlier rtl/gear.sv, ran the gear 3x -> 2x -> 1x.
+- Cause: not found. The gear.vvp of that run, reloaded alone in a small deck afterwards, showed
+  no mismatch.
+- Fix so far: the bench compiles with `-s gear_cosim` and fails the settling run outright when
+  ngspice reports the mismatch, so it can no longer read as a loop that does not settle.
