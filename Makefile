@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/dangearclock.toml
 LOOPDIR := build/signoff/dangearclock.sim.loop/spec/loop/tt
 
-.PHONY: setup loop test pytest signoff behavioural pending
+.PHONY: setup loop logic test pytest signoff behavioural pending
 
 setup: $(VENV)/installed
 
@@ -23,7 +23,10 @@ $(VENV)/installed: requirements.txt
 
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt
-	python3 bench/loop_plot.py $(LOOPDIR)/loop.raw doc/loop_lock_tt.png
+	python3 bench/loop_plot.py $(LOOPDIR) doc/loop_lock_tt.png "signoff sim loop --corner tt"
+
+logic: setup
+	signoff sim $(CONFIG) logic
 
 behavioural: setup
 	mkdir -p build/behavioural && cd build/behavioural && ngspice -b ../../bench/loop_behavioural.sp

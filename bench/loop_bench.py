@@ -483,9 +483,12 @@ def main():
 
     def chain_a():
         deck = os.path.join(work, "settle.sp")
-        settle_deck(deck, header, netlist, vdd, band, fit, vvp)
+        # ngspice lowercases a .model line, quoted paths too, and the corner folders carry
+        # capitals: the deck runs in `work` and names the RTL's vvp relative to it
+        settle_deck(deck, header, netlist, vdd, band, fit, os.path.basename(vvp))
         job("settle", lambda: run_ngspice(deck, work, "settle"))
-        if "mismatched XSPICE/co-simulator" in open(os.path.join(work, "settle.log")).read():
+        slog = open(os.path.join(work, "settle.log")).read()
+        if "mismatched XSPICE/co-simulator" in slog or "Unable to open input file" in slog:
             errs.append("settle: d_cosim did not see gear_cosim's ports (the RTL is not in the loop)")
             res["settle"] = None
         aligned.wait()

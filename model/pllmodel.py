@@ -206,7 +206,7 @@ class Loop:
         self._e_up = None
         self._slip_fb = False
 
-    # set-up helpers
+    # set-up functions
     def start_locked(self, band, trim=35, gear=1, e0=0.0):
         """Both plates at the band's lock voltage, the next FB edge e0 after the next REF edge."""
         v = self.fit.vlock(band, self.n * self.fref / self.tuning_scale)

@@ -8,10 +8,12 @@ error, small error and lock apart. The ring is a three-stage current-starved osc
 4-bit MIM band bank; a TSPC divider (N = 8..16) closes the loop at 400 to 800 MHz and an output
 divider (1, 2, 4, 8) gives 50 to 800 MHz.
 
-Status: every analog block exists as a first-cut transistor subcircuit on the kit's devices, and the
-whole transistor loop locks at tt, ss and ff in the CI run (SIGNOFF OPEN). The logic (start-up, band search, trim, gear
-policy), the z-domain model, the layouts and the jitter, spur and model-match rows are not built
-yet: `signoff/pending` lists each with its reason.
+Status: every analog block is a transistor subcircuit on the kit's devices with junction areas and
+estimated wire loads; the logic (`rtl/`: start-up, band search, trim, gear, counters, registers)
+closes around a sampled model fitted at each corner (`model/`); the loop settles from a 1 ns error
+with the RTL's gear in the loop. The sign-off ends SIGNOFF OPEN: the locked bandwidth after trim is
+over 1.6 MHz (the ring's tuning slope is far from straight), the jitter estimate, the logic's flow
+and the layouts are not built, and `signoff/pending` lists each open row with its reason.
 
 ## Block diagram
 
@@ -29,7 +31,7 @@ REF --+-------->| edgeshape |--+-------->| pfd_pre |----------+
           | |             [bias] IBN_PUMP,    v                          | 4b bank|  |      (D, OE)    150 fF
           | |             IBN_RING, taps   +--------------------+        +--------+  |
           | |                              | logic (REF domain) |--> BAND TRIM GEAR |
-          | |                              |  (not built yet)   |    N D CAL PSEL OE |
+          | |                              |  rtl/pll_ctrl      |    N D CAL PSEL OE |
           | |                              +--------------------+                    |
           +-+------------------------ FB <------ [fbdiv  TSPC, N = 8..16] <----------+
 ```
@@ -39,73 +41,110 @@ One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet
 
 ## Results
 
-Each figure names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 757a4e3
-(this machine's ngspice, 2026-12-22), whose `signoff run` ran every bench at tt, ss_125C_1v71 and
-ff_m40C_1v89 and the pump's 30 mismatch samples (SIGNOFF OPEN, exit 0, 94 minutes). Ring figures come from the ring bench
-(`signoff sim ... ring`, one corner at a time, same commit). All blocks are simulated from their
-schematics (no layout is extracted yet). Figures marked "block bench" come from that block's own
-`signoff sim` run at each corner (first session), where the CI run prints no row for them.
+Each figure names the run that made it. All blocks are simulated from their schematics, with junction
+areas and wire estimates (no layout is extracted yet). Runs:
 
-**Transistor loop, N = 16, D = 1, trim at reset code 35** (loop bench, CI run; 1.0 µs per corner)
+- **CI run**: `.ci/run` on a clean clone of commit 328d47c (2026-12-22, from 20:57 UTC; this
+  machine's ngspice), `signoff run` at tt, ss_125C_1v71 and ff_m40C_1v89.
+- **loop fix runs**: `signoff sim signoff/dangearclock.toml loop --corner X` at ss and ff on the
+  committed loop bench, whose settling deck names the RTL's vvp relative to its folder (in the CI run
+  ngspice lowercased the path at ss and ff and the RTL gear never acted there; doc/failures.md).
+- **block benches**: `signoff sim ... BENCH --corner X`, one corner at a time, on the committed
+  cells (2026-12-22, 19:00 to 20:45 UTC).
+- **logic run**: `signoff sim signoff/dangearclock.toml logic` on the committed fits.
 
-| figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
-|---|---|---|---|---|
-| locked (lock held 32 cycles, output within 100 ppm) | 1 | 1 | 1 | 1 (row loop_locks, met) |
-| lock time after RST falls (µs) | 0.033 | 0.033 | 0.033 | |
-| output frequency error, last 32 cycles (ppm) | +60.3 | +81.4 | +86.3 | ±100 |
-| mean REF-to-FB offset, last 32 cycles (ps) | +23.8 | +61.0 | +22.8 | ±150 (row static_phase_error, met) |
-| first REF-to-FB error after the aligned release (ps) | -22.1 | -21.8 | -25.1 | |
-| supply power (mW) | 4.17 | 3.43 | 5.26 | ≤ 20 at tt (row power, met) |
-| band chosen for 800 MHz | 3 | 0 | 7 | |
-| lock voltage fitted in the loop's context (V) / C1 at the end (V) | 0.7983 / 0.7996 | 0.6982 / 0.7000 | 0.7786 / 0.7805 | |
-| Kvco/N at that point (MHz/V) | 16.4 | 11.3 | 20.0 | plan 12.5 |
-| loop current I1x (pump bench, code 35, µA; block bench) | 44.2 | 44.0 | 44.6 | plan 43.75 |
-| simulation speed (simulated µs per minute, three corners at once) | 0.0143 | 0.0169 | 0.0135 | (R7) |
+**Closed loop at 800 MHz (N = 16, D = 1), loop bench**
 
-The loop starts as the plan's R7 has it. The bench picks the band whose frequency at the middle
-tap lies nearest 800 MHz (the ring alone, one deck), fits that band's 800 MHz lock voltage in the
-loop's own context (bias, idle pump, ring, dividers and buffer of the same netlist, VCTRL forced,
-read after the ring's start-up) and starts both filter plates there. RST is released in phase
-with REF: the ring starts from a set state, a short run of the same deck finds the first FB edge,
-and the reference is delayed so that one of its edges meets it (the first error is printed as
-start_error_ps). Until the logic exists, a few ideal gates in the deck set the gear from the
-detector's flags (3x on LARGE or before any verdict, 2x on SMALL, 1x on LOCK); with the aligned
-start the detector flags LARGE once, at its first edge pair, and LOCK from the next cycle on, so
-the gear goes 3x -> 1x and the 2x leg does not act in this run (the pfd and pump benches exercise
-pfd_tri and all three legs). What is left
-of the start is the type-2 loop's slow tail (τz = R·C1, 0.53 µs at tt and 0.72 µs at ss) from the
-fit's remaining error of 1 to 3 mV on C1. Simulation speed: the previous CI run stopped the 2.0 µs
-bench at its 110-minute time-out; this machine's ngspice ran that deck at tt alone in 96 minutes
-(0.021 simulated µs per minute), so the run is now 1.0 µs.
+LOOP_TABLE
+
+The settling run has the ring and both dividers as one behavioural oscillator fitted at the corner
+(its band, lock voltage, local tuning curve, fbdiv's delay and the ring's VCTRL input capacitance,
+all fitted by the bench in the whole deck), every other block on transistors and the gear from
+`rtl/gear.sv` through ngspice's d_cosim on Icarus; it starts from the fitted lock voltage with a
+1 ns phase error and runs a fixed 150 reference cycles. The step deck is the same loop started in
+lock, gear held at 1x, 64 cycles, a 200 ps step, 48 cycles, against the sampled model from the same
+start. The ten-cycle runs are the whole transistor loop (`cells/pll.spice`), started in lock with
+REF leading and lagging 150 ps; spur and power come from them.
 
 ![lock transient at tt](doc/loop_lock_tt.png)
 
-**Blocks** (block benches; where the limit names a row, the CI run measured the same figure through that row; bias figures and the lpf zero and pole come from their block benches only)
+**Loop dynamics after trim (model bench, CI run; N = 8..16 with the RTL's trim codes, swept over
+ΔC ±2 and trim ±1 LSB)**
+
+| figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
+|---|---|---|---|---|
+| 1x bandwidth, least / greatest (MHz) | 1.152 / 1.843 | 0.921 / 1.887 | 1.430 / 1.928 | 1.0 to 1.6 (missed) |
+| phase margin, least (°) | 59.8 | 60.6 | 58.7 | ≥ 50 |
+| 3x bandwidth, greatest (MHz) | 2.91 | 2.97 | 2.87 | ≤ 5 |
+| cold start to LOCK, worst N (µs) | 13.68 | 13.94 | 14.08 | ≤ 20 |
+| relock after a 1 % step, worst N (µs) | 1.39 | 1.86 | 1.05 | ≤ 4 |
+| acquisition from ±10 %, gears / 1x alone (µs) | 2.20 / 3.00 | 2.42 / 3.60 | 2.14 / 2.68 | |
+| gear speed-up | 1.24 | 1.27 | 1.23 | ≥ 1.2 (F11) |
+| worst lock-point slope against the counted secant (%) | 22.6 | 31.4 | 18.0 | plan ±8 |
+| I1x at code 35 (µA) / τw (ps) / W (ns) | 44.06 / 195 / 5.54 | 35.03 / 280 / 5.94 | 55.33 / 150 / 4.92 | |
+| CPU (min) | 21.7 | 20.6 | 26.8 | |
+
+The trim counts the 0.5 to 1.3 V secant, while the loop sees the local slope at its lock point, up
+to 31 % away from it with the present ring; that, and the detector's small-signal gain of 1.10 to
+1.20 times I, put the trimmed loop over 1.6 MHz at every corner and under 1.0 MHz at ss for one N.
+The jitter estimate is not built.
+
+**Logic (logic bench, logic run; cocotb on Icarus around the model at each committed fit)**
+
+61 cases a fit: every N from 8 to 16 at D = 1 and each D; rates 1, 2 and 5 % beyond both ends of the
+range; rates across every band boundary; 1 % reference steps at N = 8 and 16; a -15 % tuning shift
+after lock; a loss of lock not regained in 8 µs; reset and writes of N and D mid-sequence; refused
+register values; OE checked against LOCK every half cycle. On the fits of the CI run: locked_n 9,
+band_fail_flagged 1, gear_1x_held 1, failures 1: on the ss fit the watchdog case at N = 16 moves to
+the neighbour band on the slow side, which cannot hold 800 MHz, and ends in BAND_FAIL where the case
+expects LOCK (a known miss, pending). 2.4 CPU minutes. Cold start 13.7 to 14.1 µs (model bench).
+
+**Ring (ring bench, CI run)**
+
+| figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
+|---|---|---|---|---|
+| N from 8 to 16 in no band | 0 | 0 | 0 | 0 |
+| least overlap of adjacent bands (%) | 57.9 | 50.1 | 52.3 | ≥ 10 |
+| edge margin of the worst N (%) | 6.7 | 5.3 | 7.3 | ≥ 5 (stretch) |
+| N not inside f(0.55 V)..f(1.25 V) of a band | 0 | 0 | 0 | 0 |
+| least band tuning over 0.55 to 1.25 V (%) | 7.9 | 6.4 | 8.6 | ≥ 12 (missed) |
+| largest band step (%) | 11.05 | 10.66 | 11.50 | ≤ 11 (missed at tt, ff) |
+| local slope against the 0.5/1.3 V secant (%) | 62.3 | 66.0 | 39.3 | ≤ 8 (missed) |
+| fixed band's drift, -40 °C 1.89 V to 125 °C 1.71 V, share of the range left (%) | 332 | 416 | 724 | ≤ 100 (missed) |
+| band 0 at 1.4 V / ring at VCTRL = VDD (MHz) | 1461 / 1475 | 1001 / 1010 | 2213 / 2248 | |
+| 800 MHz: band, VCTRL (V), Kvco (%/V) | 5, 0.840, 24.4 | 1, 0.590, 29.6 | 9, 1.012, 24.9 | |
+| power at 800 MHz (mW) | 1.75 | 1.18 | 2.56 | plan ≤ 5 |
+| CPU (min) | 23.6 | 20.6 | 28.3 | |
+
+**Pump (pump bench, block benches; 30 mismatch samples at tt)**
+
+| figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
+|---|---|---|---|---|
+| 1x up/down mismatch, 0.4 to 1.4 V (%) | 0.014 | 0.193 | 0.024 | ≤ 3; 30 samples: worst 1.31 |
+| UP current drop 0.9 → 1.4 V, codes 22/35/63 (%) | 0.65 | 0.49 | 1.09 | ≤ 3 (F5) |
+| leg ratio error (%) | 0.009 | 0.139 | 0.001 | ≤ 2 |
+| I1x at code 35 / 63 (µA) | 44.15 / 79.47 | 44.09 / 79.35 | 44.22 / 79.58 | |
+| 200 ps charge mismatch at 0.9 / 0.5 / 1.3 V (%) | 1.34 / 2.15 / 1.87 | 0.31 / 0.27 / 5.22 | 0.41 / 2.53 / 1.68 | |
+
+**Other blocks (block benches)**
 
 | block | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|---|
-| ring | N from 8 to 16 in no band | 0 | 0 | 0 | 0 (band_coverage) |
-| ring | least overlap of adjacent bands (%) | 76.6 | 67.7 | 82.5 | ≥ 10 (band_overlap) |
-| ring | edge margin of the worst N (%) | 12.4 | 8.0 | 16.8 | ≥ 5 (stretch) |
-| ring | band 0 at VCTRL = VDD (MHz) | 1201 | 893 | 1659 | |
-| ring | power at 800 MHz (mW) | 1.23 | 0.99 | 1.64 | plan ≤ 5 |
-| pump | 1x up/down mismatch, 0.4 to 1.4 V (%) | 0.011 | 0.184 | 0.019 | ≤ 3; 30 samples at tt: worst 1.32 |
-| pfd_pre | dead zone (ps) / minimum pulse (ps) | 0 / 145 | 0 / 193 | 0 / 108 | no dead zone (project row) |
-| pfd_pre | slope error over ±50 ps (%) | 1.5 | 1.0 | 2.2 | ≤ 5 (project row) |
-| pfd_tri | reset pulse (ps) | 210 | 277 | 166 | 150 to 300 |
-| edgeshape | W (ns) / width mismatch (ps) | 5.28 / 0.02 | 5.64 / 0.03 | 4.72 / 0.01 | 4 to 7 / ≤ 30 |
-| seqdet | R1 cycles without LOCK (N = 9, 15; REF 45, 55 %) | 0 | 0 | 0 | 0 |
-| seqdet | τw (ps) | 205 | 273 | 160 | 120 to 300 |
-| fbdiv | wrong counts at 800 MHz and 1.6 GHz | 0 | 0 | 0 | 0 |
-| outdiv | shortest CKO pulse (% of period) | 49.3 | 48.2 | 49.5 | ≥ 45 |
-| obuf | rise / fall into 150 fF (ps) | 62 / 57 | 74 / 74 | 50 / 41 | ≤ 80 at tt |
-| bias | IBN_PUMP / IBN_RING (µA) | 9.98 / 20.3 | 7.93 / 22.7 | 12.5 / 22.2 | |
-| bias | power (mW) | 1.42 | 1.09 | 1.86 | plan ≤ 0.4 (pending) |
-| lpf | zero / pole (MHz) | 0.300 / 4.98 | 0.223 / 3.71 | 0.406 / 6.74 | 0.3 / 5 |
+| seqdet | R1 cycles without LOCK (N = 9, 15, 16; REF 45, 50, 55 %) | 0 | 0 | 0 | 0 |
+| seqdet | τw (ps) | 197.5 | 287.5 | 152.5 | 120 to 300 |
+| edgeshape | W (ns) / width mismatch (ps) | 5.54 / 0.05 | 5.94 / 0.08 | 4.92 / 0.03 | 4 to 7 / ≤ 30 |
+| pfd_pre | dead zone (ps) / slope error (%) | 0 / 1.61 | 0 / 0.86 | 0 / 1.87 | 0 / ≤ 5 |
+| pfd_tri | reset pulse (ps) | 205 | 272 | 158 | 150 to 300 |
+| fbdiv | wrong counts at 800 MHz and 1.6 GHz | 0 | 4 | 0 | 0 (missed at ss) |
+| fbdiv | FB delay (ps) | 371 | 486 | 295 | |
+| outdiv | shortest CKO pulse (% of period) | 49.1 | 47.9 | 49.4 | ≥ 45 |
+| obuf | rise / fall into 150 fF (ps) | 66.7 / 61.5 | 80.9 / 81.1 | 54.1 / 44.6 | ≤ 80 at tt |
+| lpf | 1x R (kΩ); zero / pole (MHz) | 10.00; 0.298 / 4.92 | 11.93; 0.223 / 3.67 | 8.37; 0.403 / 6.64 | 0.3 / 5 |
+| lpf | R ratio 1x/2x, 1x/3x | 1.409, 1.724 | 1.394, 1.699 | 1.429, 1.759 | √2, √3 ± 3 % |
 | lpf | calibration settling to 0.5 % (µs) | 0.18 | 0.24 | 0.13 | ≤ 0.3 |
+| bias | IBN_PUMP / IBN_RING (µA); power (mW) | 9.98 / 20.3; 1.41 | 7.93 / 22.7; 1.09 | 12.5 / 22.2; 1.86 | plan ≤ 0.4 mW (pending) |
 
-Not built yet, so not measured: the logic, the model (bandwidth, phase margin, lock and relock
-times, jitter), the reference spur, the model match and the layouts (`signoff/pending`).
+Each block bench takes at most 4.3 CPU minutes a corner (block benches).
 
 ## Sign-off
 
@@ -117,15 +156,18 @@ that failed is on the pending list `signoff/pending`, which CI prints.
 
 ## Commands
 
-Both do their own set-up (Python packages from `requirements.txt`; ngspice, signoff and the SKY130
-kit under `$PDK_ROOT` are on the machine):
+Each does its own set-up (Python packages from `requirements.txt` into `build/venv`; ngspice, Icarus,
+signoff and the SKY130 kit under `$PDK_ROOT` are on the machine):
 
-    make loop    # the transistor loop at tt (signoff's loop bench), and the lock plot doc/loop_lock_tt.png
+    make loop    # the loop bench at tt, and the lock plot doc/loop_lock_tt.png
+    make logic   # the logic bench (cocotb on Icarus around the model, every committed fit)
     make test    # the tests: pytest, the pending list, then the whole sign-off (signoff run)
 
 `.ci/run` runs `make test`. While designing, one bench at one corner:
 `signoff sim signoff/dangearclock.toml BENCH --corner tt` (benches: ring, pump, pfd, edgeshape,
-seqdet, fbdiv, outdiv, obuf, bias, lpf, loop). `make behavioural` runs the behavioural loop
+seqdet, fbdiv, outdiv, obuf, bias, lpf, model, loop, logic). `.ci/run` prints its wall time and
+CPU minutes at its end. The committed fits `model/fits/*.toml` are copies of the model bench's
+fits at each corner (their first lines name the run). `make behavioural` runs the behavioural loop
 (`bench/loop_behavioural.sp`: ideal blocks with the plan's numbers, which lock from 2.5 % low in
 about 3.2 µs), the reference kept while transistor blocks replace behavioural ones.
 

@@ -521,13 +521,34 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Fix: the lock voltage is fitted in the whole deck itself, REF low and VCTRL forced, started as
   the ten-cycle runs are (0.8015 V at tt against 0.7982 V before).
 
-## Loop bench: the RTL gear never acted in the ss settling run (open)
+## Loop bench: the RTL gear never acted in the ss settling run
 - Symptom: `signoff sim ... loop --corner ss_125C_1v71` (20:38 UTC): GEAR0..2 and the RTL's lock
   stayed at 0 V for the whole settling run, so no pump leg acted and the error stayed at 1.0 ns
   (locked = 0, static_phase_ps = 1029). ngspice warned "mismatched XSPICE/co-simulator input
   counts: 6/0" and "output counts: 5/0" for the d_cosim instance; the same deck at tt, compiled
   from an earlier rtl/gear.sv, ran the gear 3x -> 2x -> 1x.
-- Cause: not found. The gear.vvp of that run, reloaded alone in a small deck afterwards, showed
-  no mismatch.
-- Fix so far: the bench compiles with `-s gear_cosim` and fails the settling run outright when
-  ngspice reports the mismatch, so it can no longer read as a loop that does not settle.
+- Cause: ngspice lowercases a `.model` line, the quoted sim_args path too, so the absolute path of
+  gear.vvp in the folder `ss_125C_1v71` became `ss_125c_1v71` and Icarus could not open it ("Unable
+  to open input file" in settle.log; the clean-clone CI run of 328d47c showed the same at ss, and
+  ff_m40C_1v89 carries a capital too). The tt folder has none, so tt worked. The small deck that
+  reloaded the vvp ran in a lowercase folder.
+- Fix: the settling deck runs in the bench's folder and names the vvp relative to it
+  (`gear.vvp`); the bench compiles with `-s gear_cosim` and fails the settling run outright when
+  ngspice reports the mismatch or cannot open the file.
+
+## Locked bandwidth over 1.6 MHz after the trim (model bench; unmet, three attempts)
+- Symptom: model bench, N = 8..16 after the RTL's trim, 1x gear: bw_max 2.04 MHz at tt, 2.02 at
+  ss, 2.09 at ff against 1.6 (runs of 2026-12-22, 19:51 to 20:22 UTC, on the ring as it stood at
+  19:35); bw_min, phase margin, 3x bandwidth, lock and relock are met.
+- Cause: the trim counts the 0.5-1.3 V secant of the tuning curve, while the loop sees the local
+  slope at its lock point, 12 to 36 % above that secant (F2; the plan's budget allows 8 %); the
+  pfd_pre + 1x pump small-signal gain is 1.10 to 1.20 times I, a further 10 to 20 %.
+- Attempt 1: detector slope from the charge at +-10 ps (1.15 times I): bw_max 1.63 MHz at tt on
+  the earlier ring.
+- Attempt 2: the slope as a cubic fit over +-50 ps at the zero-charge point (1.13): 1.609 MHz at
+  tt on the earlier ring; with the present ring's steeper lock-point slope, 2.04.
+- Attempt 3: BW_K swept from 1400 to 1792 on the fits, outside the bench: at 1400 the earlier
+  ring's ss fit reads 0.91 to 1.29 MHz while the ff fit still reads 1.31 to 1.67, so no single K
+  puts every corner inside.
+- Fix still to make: the ring's slope within +-8 % of the counted secant (row
+  ring_slope_linearity), then K set again in rtl/regs.sv.

@@ -1,19 +1,33 @@
 # Review table
 
-One row for each finding of the design review of the plan (R1 to R8, in *dangearclock: design
-review of the architecture*) and for each case of the second review (issue 4, S1 and S2), naming the
-test or run that guards it and its state. "Built" means the guard exists and runs in CI through
-`signoff run signoff/dangearclock.toml`; a guard not built yet is also a row of `signoff/pending`.
+One row for each finding of the design review of the plan (R1 to R8) and of the review of the
+first loop (F1 to F11), both in *dangearclock: design review of the architecture*, and for each
+case of the second review of the plan (S1, S2; `doc/design_review.rst`). Each names the test or run
+that guards it and its state. "Built" means the guard exists and runs in CI (`signoff run
+signoff/dangearclock.toml`, or pytest); a guard or a figure still open is also a row of
+`signoff/pending`. Figures are those of the clean-clone CI run named in README.md unless a row says
+otherwise.
 
 | finding | guard | state |
 |---|---|---|
-| R1 level-reading detector never sees lock at odd N | `seqdet` bench (`bench/seqdet_tb.sp`): edgeshape + seqdet, FB duty of N = 9 and 15, REF duty 45 and 55 %, LOCK every cycle after 4 (`seqdet.lock_miss`); `edgeshape` bench for W and its mismatch | built at tt, ss and ff (project rows `seqdet_lock_every_cycle`, `edgeshape_*`); logic-bench cases at odd N not built yet |
-| R2 800 MHz in no band at ss | `ring` bench at every corner: coverage, overlap, inner coverage f(0.55 V)..f(1.25 V), f at VCTRL = VDD; `fbdiv` bench dividing at 1.6 GHz | built (rows `band_coverage`, `band_overlap`, project rows `ring_*`, `fbdiv_*`) |
-| R3 gear left 1x while flagged locked | logic-bench case, 1 % step at N = 8 and 16 on every fitted corner | not built yet (logic is the next issue) |
-| R4 band search at a band edge, unbudgeted retry | logic bench with rates across every band boundary on the ss and ff fits, 1, 2, 5 % beyond the range, -15 % tuning shift after lock | not built yet |
-| R5 ADC clocked during search; runt pulses on a D write | `outdiv` bench toggling OE and D at many CKR phases (`outdiv.outdiv_min_pulse_pct` ≥ 45); logic bench OE = 0 until LOCK | outdiv bench built; logic part not built yet |
-| R6 bandwidth trim does not close over R and C corners | model bench sweeping N × corner × ΔC ±2 × trim ±1 LSB; pytest of the count error | not built yet |
-| R7 transistor loop runs would not fit CI | the loop bench records simulated µs per minute (`loop.sim_us_per_min`) at every corner it runs | built: see the datasheet table in README.md |
-| R8 40-cycle match would compare static offset | pytest of the comparison on the model against itself (+10 % gain, +20 ps offset) | not built yet |
-| S1 (issue 4, case 1) a PFD dead zone removes loop gain at lock | `pfd` bench: pfd_pre charge against error through zero, `pfd.pre_dead_zone_ps` and `pfd.pre_slope_err_pct` (project rows); model computing bandwidth and jitter from the fitted slope | PFD rows built; model part not built yet |
-| S2 (issue 4, case 2) no allowance for drift after lock, no new search after a loss | ring drift in a fixed band over temperature and supply against the control range left; logic restarting the search when LOCK is not regained within 8 µs of any loss | not built yet |
+| R1 level-reading detector never sees lock at odd N | `seqdet` bench: edgeshape + seqdet with fbdiv's FB high time at N = 9, 15, 16 and REF duty 45, 50, 55 % (`seqdet_lock_every_cycle`); `edgeshape` bench for W and its mismatch; logic-bench cases at every N 8..16 | built, met at tt, ss and ff |
+| R2 800 MHz in no band at ss | `ring` bench at every corner (coverage, overlap, inner coverage, f at VCTRL = VDD); `fbdiv` bench at 800 MHz and 1.6 GHz, and at 2.0 GHz at ff (`fbdiv_counts_2g0`) | built; coverage and overlap met; fbdiv miscounts at 1.6 GHz at ss (above the ring's ss maximum) and the ring's ff maximum (2.25 GHz) is above the 2.0 GHz checked: pending `fbdiv_counts`, `fbdiv_ring_ff_max` |
+| R3 gear left 1x while flagged locked | logic bench: 1 % reference steps up and down at N = 8 and 16 on every fitted corner, GEAR = 1x whenever LOCK = 1, LOL set, relock under 4 µs (`logic_gear_held`); fault `gear_leaves_1x_on_small` | built, met |
+| R4 band search at a band edge, unbudgeted retry | logic bench: rates across every band boundary, 1, 2 and 5 % beyond both ends of the range (BAND_FAIL, no LOCK, within 1250 REF cycles), -15 % tuning shift after lock at N = 12 and 16 | built, met on the three fits |
+| R5 ADC clocked during search; runt pulses on a D write | `outdiv` bench toggling OE and D at many CKR phases (`outdiv_no_runt`); logic bench: OE = 0 whenever LOCK is low, checked every half cycle of every case | built, met |
+| R6 bandwidth trim does not close over R and C corners | model bench: N 8..16 × corner × ΔC ±2 × trim ±1 LSB with the RTL's codes; pytest of the count error (`tests/test_model.py`) | built; bw_min, margin and 3x met, bw_max missed at every corner (pending `bandwidth_max`, F2) |
+| R7 transistor loop runs would not fit CI | replaced by F1's two runs; every bench logs its CPU time per corner, CI prints its wall time and CPU minutes | built |
+| R8 40-cycle match would compare static offset | pytest of the comparison on the model against itself (+10 % gain, +20 ps offset) and of the loop bench's comparison (`tests/test_model.py`, `tests/test_loopmeas.py`) | built, pass |
+| S1 a PFD dead zone removes loop gain at lock | `pfd` bench (`pfd_pre_dead_zone`, `pfd_pre_slope`); the model takes the pfd_pre + pump charge curve with its slope at zero | bandwidth half built; jitter half not built (pending `review_S1_model`) |
+| S2 drift after lock, no new search after a loss | ring bench `ring_drift` (a fixed band from -40 °C at 1.89 V to 125 °C at 1.71 V against the control range left); logic bench `lostlock` case: a new search 8 µs after a loss not regained | built; the logic half met, the drift missed (416 % of the range left at ss, pending `ring_drift`) |
+| F1 loop run starts in lock and does not fit CI | loop bench: the settling run (behavioural ring and dividers, RTL gear through d_cosim) and the ten-cycle runs on transistors alone; rows `loop_locks`, `loop_locks_tt`, `loop_transistor_count`, `loop_transistor_correction`; CI's time printed | built |
+| F2 the trim measures a secant the loop never sees | ring bench `ring_slope_linearity`; the model bench prints the slope error at every N and corner and judges bandwidth after the RTL's trim | built; missed (pending `ring_slope_linearity`, `bandwidth_max`) |
+| F3 no junction areas, no internal wire loads | ad, as, pd, ps on every device and an estimated wire load on every internal net of every block; ring coverage at ss with margin (band 0 at 1.4 V: 1001 MHz at ss) | built |
+| F4 CI depends on the machine's Python | .ci/run and the Makefile install into a virtual environment of their own (build/venv); CI run with an empty HOME | built |
+| F5 pump UP source leaves saturation at the top | pump rows `pump_up_headroom` (codes 22, 35, 63 at 0.9 and 1.4 V) at every corner | built, met (0.49 % at ss) |
+| F6 ring noise and control range set by small devices | ring bias diodes 4 and 8 µm² with a mirror ratio of 18; the V-to-I's headroom at ss; the jitter row | headroom and diodes built; the jitter guard not built (pending `review_F6_noise`) |
+| F7 a narrower tap pair does not rescue the trim | the trim keeps the 0.5/1.3 V pair; ring slope row at every corner | built; slope missed (as F2) |
+| F8 a settling run that stops at LOCK + 32 fails a correct loop | settling run of a fixed 150 REF cycles from a 1 ns error; `loop_locks` and `static_phase_error` at every corner | built |
+| F9 correction row failed loops with a static offset | `loop_transistor_correction` on half the difference of the lead and lag runs; pytest of the difference in both orders, a sign error and a dead path | built |
+| F10 empty peak match; ten cycles cannot see the gain | `model_match_peak` on the undershoot; project row `loop_model_deviation` (ten-cycle response against the model, ≤ 10 % of the start) | built |
+| F11 gears slower than 1x alone | lpf R follows the gear (`lpf_gear_ratio_2x`, `_3x`); 2x → 1x after 4 LOCK verdicts in rtl/gear.sv; model bench `gear_speedup` ≥ 1.2 | built |
