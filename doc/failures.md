@@ -539,7 +539,9 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 ## Locked bandwidth over 1.6 MHz after the trim (model bench; unmet, three attempts)
 - Symptom: model bench, N = 8..16 after the RTL's trim, 1x gear: bw_max 2.04 MHz at tt, 2.02 at
   ss, 2.09 at ff against 1.6 (runs of 2026-12-22, 19:51 to 20:22 UTC, on the ring as it stood at
-  19:35); bw_min, phase margin, 3x bandwidth, lock and relock are met.
+  19:35); bw_min, phase margin, 3x bandwidth, lock and relock are met. The CI run of 328d47c, on
+  the ring with its series-switched bank, reads bw_max 1.84, 1.89 and 1.93 MHz and bw_min 0.92 MHz
+  at ss (under 1.0).
 - Cause: the trim counts the 0.5-1.3 V secant of the tuning curve, while the loop sees the local
   slope at its lock point, 12 to 36 % above that secant (F2; the plan's budget allows 8 %); the
   pfd_pre + 1x pump small-signal gain is 1.10 to 1.20 times I, a further 10 to 20 %.
@@ -552,3 +554,15 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   puts every corner inside.
 - Fix still to make: the ring's slope within +-8 % of the counted secant (row
   ring_slope_linearity), then K set again in rtl/regs.sv.
+
+## Ten-cycle correction too slow at ss (loop bench; unmet)
+- Symptom: loop fix run at ss_125C_1v71 (2026-12-22, 21:52 UTC): half the lead/lag difference of
+  the two ten-cycle transistor runs is 0.59 of its 150 ps start after ten reference cycles, not
+  under 0.5 (correction_ok = 0); the model started the same way reads the same within 0.9 %, so the
+  transistors do what the model says.
+- Cause: at ss, 800 MHz locks in band 2 at 1.04 V, where the tuning curve bends over and the ring's
+  local gain is 104 MHz/V (200 MHz/V at ff, where the same runs correct to 0.14); the ten-cycle runs hold the pump at its reset code 35, so the loop runs
+  near half its tt bandwidth and corrects more slowly. The trim would raise the code, but it counts
+  the 0.5-1.3 V secant, not the local slope there (see the bandwidth entry above).
+- Fix still to make: the ring's slope within +-8 % of the secant (row ring_slope_linearity); no
+  attempt yet on this row alone.

@@ -20,14 +20,14 @@ otherwise.
 | R8 40-cycle match would compare static offset | pytest of the comparison on the model against itself (+10 % gain, +20 ps offset) and of the loop bench's comparison (`tests/test_model.py`, `tests/test_loopmeas.py`) | built, pass |
 | S1 a PFD dead zone removes loop gain at lock | `pfd` bench (`pfd_pre_dead_zone`, `pfd_pre_slope`); the model takes the pfd_pre + pump charge curve with its slope at zero | bandwidth half built; jitter half not built (pending `review_S1_model`) |
 | S2 drift after lock, no new search after a loss | ring bench `ring_drift` (a fixed band from -40 °C at 1.89 V to 125 °C at 1.71 V against the control range left); logic bench `lostlock` case: a new search 8 µs after a loss not regained | built; the logic half met, the drift missed (416 % of the range left at ss, pending `ring_drift`) |
-| F1 loop run starts in lock and does not fit CI | loop bench: the settling run (behavioural ring and dividers, RTL gear through d_cosim) and the ten-cycle runs on transistors alone; rows `loop_locks`, `loop_locks_tt`, `loop_transistor_count`, `loop_transistor_correction`; CI's time printed | built |
+| F1 loop run starts in lock and does not fit CI | loop bench: the settling run (behavioural ring and dividers, RTL gear through d_cosim) and the ten-cycle runs on transistors alone; rows `loop_locks`, `loop_locks_tt`, `loop_transistor_count`, `loop_transistor_correction`; CI's time printed | built; locks at tt, ss and ff; the ten-cycle correction missed at ss (0.59 of its start, pending `loop_transistor_correction`) |
 | F2 the trim measures a secant the loop never sees | ring bench `ring_slope_linearity`; the model bench prints the slope error at every N and corner and judges bandwidth after the RTL's trim | built; missed (pending `ring_slope_linearity`, `bandwidth_max`) |
 | F3 no junction areas, no internal wire loads | ad, as, pd, ps on every device and an estimated wire load on every internal net of every block; ring coverage at ss with margin (band 0 at 1.4 V: 1001 MHz at ss) | built |
 | F4 CI depends on the machine's Python | .ci/run and the Makefile install into a virtual environment of their own (build/venv); CI run with an empty HOME | built |
 | F5 pump UP source leaves saturation at the top | pump rows `pump_up_headroom` (codes 22, 35, 63 at 0.9 and 1.4 V) at every corner | built, met (0.49 % at ss) |
 | F6 ring noise and control range set by small devices | ring bias diodes 4 and 8 µm² with a mirror ratio of 18; the V-to-I's headroom at ss; the jitter row | headroom and diodes built; the jitter guard not built (pending `review_F6_noise`) |
 | F7 a narrower tap pair does not rescue the trim | the trim keeps the 0.5/1.3 V pair; ring slope row at every corner | built; slope missed (as F2) |
-| F8 a settling run that stops at LOCK + 32 fails a correct loop | settling run of a fixed 150 REF cycles from a 1 ns error; `loop_locks` and `static_phase_error` at every corner | built |
+| F8 a settling run that stops at LOCK + 32 fails a correct loop | settling run of a fixed 150 REF cycles from a 1 ns error; `loop_locks` and `static_phase_error` at every corner | built, met at tt, ss and ff |
 | F9 correction row failed loops with a static offset | `loop_transistor_correction` on half the difference of the lead and lag runs; pytest of the difference in both orders, a sign error and a dead path | built |
 | F10 empty peak match; ten cycles cannot see the gain | `model_match_peak` on the undershoot; project row `loop_model_deviation` (ten-cycle response against the model, ≤ 10 % of the start) | built |
 | F11 gears slower than 1x alone | lpf R follows the gear (`lpf_gear_ratio_2x`, `_3x`); 2x → 1x after 4 LOCK verdicts in rtl/gear.sv; model bench `gear_speedup` ≥ 1.2 | built |
