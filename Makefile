@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/dangearclock.toml
 LOOPDIR := build/signoff/dangearclock.sim.loop/spec/loop/tt
 
-.PHONY: setup loop logic test pytest signoff behavioural pending
+.PHONY: setup loop logic crossings test pytest signoff behavioural pending
 
 setup: $(VENV)/installed
 
@@ -27,6 +27,22 @@ loop: setup
 
 logic: setup
 	signoff sim $(CONFIG) logic
+
+# Once, outside CI: every block bench at the crossing corners, nominal devices (no mismatch
+# samples); `make -j4 crossings` runs four benches at a time (each runs at most two ngspice).
+# The table goes to doc/crossings.md.
+CROSSINGS := ss_m40C_1v71_rclow ff_125C_1v71_rchigh
+CROSS_BENCHES := ring pump pfd edgeshape seqdet fbdiv outdiv obuf bias lpf
+CROSS_LOGS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)@$(c).log))
+
+crossings: setup $(CROSS_LOGS)
+	python3 bench/crossings_table.py build/crossings "$(CROSS_BENCHES)" "$(CROSSINGS)" doc/crossings.md
+
+build/crossings/%.log:
+	mkdir -p build/crossings
+	rm -rf build/crossings/$*
+	signoff sim signoff/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --samples 0 \
+	  --out build/crossings/$* > $@.tmp 2>&1; echo "signoff sim exit $$?" >> $@.tmp; mv $@.tmp $@
 
 behavioural: setup
 	mkdir -p build/behavioural && cd build/behavioural && ngspice -b ../../bench/loop_behavioural.sp

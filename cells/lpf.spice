@@ -28,8 +28,8 @@ XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 .ends lpf_nor2
 * transmission gate between two nodes near VCTRL (0.4 to 1.4 V), on while G is high
 .subckt lpf_tg A B G GB VDD VSS
-XN A G B VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ with P 175 Ohm at 0.9 V (tt), counted in the gear's R; wider injects more charge at a gear change
-XP A GB B VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt: at ss and -40 C standard devices leave 0.9 V near their threshold (3 kOhm)
+XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt pfet's least L
 .ends lpf_tg
 
 * ---- R: 10 kOhm in 1x; S2 shorts RC for 7.1 kOhm in 2x, S3 shorts RB and RC for 5.8 kOhm in 3x ----

@@ -146,6 +146,16 @@ expects LOCK (a known miss, pending). 2.4 CPU minutes. Cold start 13.7 to 14.1 �
 
 Each block bench takes at most 4.3 CPU minutes a corner (block benches).
 
+**Crossing corners (`make -j4 crossings`, once, outside CI; doc/crossings.md)**
+
+Each block bench once, nominal devices, at ss, -40 °C, 1.71 V with R and C low, and at ff, 125 °C,
+1.71 V with R and C high. pfd, edgeshape, seqdet, outdiv, obuf and lpf hold every row judged there
+(lpf after its gear switches moved to low-threshold devices: R ratios 1.39 and 1.70 at ss, -40 °C).
+Missed, and pending as `crossing_*`: the ring bench fails at ff-hot (band 4 stops at VCTRL 0.4 V);
+the pump's 1x mismatch 5.9 % and leg ratio 2.15 % at ff-hot; fbdiv gives no FB at 1.6 GHz at
+ss-cold; the bias's ring current 11.1 µA (ss-cold) and 31.5 µA (ff-hot) against 18 to 23 µA, with
+start-up 7.0 and 1.6 µs against 1 µs.
+
 ## Sign-off
 
 The project's sign-off is the machine's `signoff` command, a required tool: `signoff run
@@ -161,6 +171,7 @@ signoff and the SKY130 kit under `$PDK_ROOT` are on the machine):
 
     make loop    # the loop bench at tt, and the lock plot doc/loop_lock_tt.png
     make logic   # the logic bench (cocotb on Icarus around the model, every committed fit)
+    make -j4 crossings  # every block bench at the crossing corners, once (doc/crossings.md)
     make test    # the tests: pytest, the pending list, then the whole sign-off (signoff run)
 
 `.ci/run` runs `make test`. While designing, one bench at one corner:

@@ -566,3 +566,28 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   the 0.5-1.3 V secant, not the local slope there (see the bandwidth entry above).
 - Fix still to make: the ring's slope within +-8 % of the secant (row ring_slope_linearity); no
   attempt yet on this row alone.
+
+## Filter: gear R ratios 1.19 and 1.36 at ss and -40 C (cells/lpf.spice)
+- Symptom: lpf bench at the crossing corner ss, -40 C, 1.71 V (signoff/crossings.toml): R in 1x
+  over R in 2x 1.19 and over 3x 1.36, against sqrt(2) and sqrt(3) within 3 %; the three signed
+  corners read 1.39 to 1.43 and 1.70 to 1.76.
+- Cause: the gear switches are transmission gates on nodes near 0.85 V; at ss and -40 C both halves
+  of a standard-threshold gate sit near their threshold (gate drive about 0.86 V), so a 40 um gate
+  that reads 175 Ohm at tt reads about 3 kOhm, a whole segment's worth.
+- Fix: both halves of each gate on low-threshold devices (nfet_01v8_lvt, pfet_01v8_lvt at its least
+  L of 0.35 um), same widths: 1.39 and 1.70 at ss -40 C with R and C low, 1.43 and 1.76 at tt;
+  leakage into VCTRL at ff, 125 C, 1.71 V 3.8 nA against 10 (lpf bench runs at each corner).
+
+## Blocks missed at the crossing corners (make crossings; not mended)
+- Symptom: each block bench once at ss, -40 C, 1.71 V with R and C low and at ff, 125 C, 1.71 V
+  with R and C high (doc/crossings.md): the ring bench fails at ff-hot (band 4 stops at 0.4 V);
+  the pump's 1x mismatch reads 5.9 % and its leg ratio 2.15 % at ff-hot; fbdiv gives no FB at 1.6
+  and 2.0 GHz at ss-cold; the bias's ring current reads 11.1 and 31.5 uA against 18 to 23 and
+  its start-up 7.0 and 1.6 us against 1. The filter's gear ratios missed too, and were mended
+  (entry above); pfd, edgeshape, seqdet, outdiv and obuf hold every row judged there.
+- Cause: the signed corners pair slow transistors with heat and fast with cold, where threshold and
+  mobility drifts partly cancel; the crossings add them. The bias's triode "resistor" was set to
+  cancel mobility with threshold, and does so only where they move together.
+- Fix still to make: a resistor-set ring reference in the bias; the pump's DN sink and leakage at
+  ff-hot; the ring's fold below 0.55 V (row ring_slope_linearity). Each stays on signoff/pending
+  as crossing_BENCH.
