@@ -1,7 +1,7 @@
 fbdiv testbench: count at N = 8, 9, 15, 16 at 800 MHz, 1.6 GHz and 2.0 GHz; power; CKR to FB delay
 
-* 800 MHz is the loop's top rate; the ring reaches 1.66 GHz at ff with its control at VDD (ring bench),
-* 0.89 GHz at ss; 2.0 GHz leaves 20 % above the ff maximum
+* 800 MHz is the loop's top rate; with its control at VDD the ring reaches 1.01 GHz at ss, 1.48 GHz
+* at tt and 2.25 GHz at ff (ring bench), so 2.0 GHz falls short of the ff maximum (pending)
 .param fa = 800e6
 .param fb = 1.6e9
 .param fc = 2.0e9

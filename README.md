@@ -44,18 +44,39 @@ One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet
 Each figure names the run that made it. All blocks are simulated from their schematics, with junction
 areas and wire estimates (no layout is extracted yet). Runs:
 
-- **CI run**: `.ci/run` on a clean clone of commit 328d47c (2026-12-22, from 20:57 UTC; this
-  machine's ngspice), `signoff run` at tt, ss_125C_1v71 and ff_m40C_1v89.
-- **loop fix runs**: `signoff sim signoff/dangearclock.toml loop --corner X` at ss and ff on the
-  committed loop bench, whose settling deck names the RTL's vvp relative to its folder (in the CI run
-  ngspice lowercased the path at ss and ff and the RTL gear never acted there; doc/failures.md).
+- **CI run**: `.ci/run` on a clean clone of commit 011e62f (2026-12-22, from 23:36 UTC; this
+  machine's ngspice), `signoff run` at tt, ss_125C_1v71 and ff_m40C_1v89 (SIGNOFF OPEN). The ring,
+  model and block figures equal those of the CI run of 328d47c, whose cells they share (the
+  filter's switches changed since, and its row below is this run's). It took 83.5 minutes of wall
+  time on 8 cores, against the 45 aimed at (pending `ci_time`).
 - **block benches**: `signoff sim ... BENCH --corner X`, one corner at a time, on the committed
   cells (2026-12-22, 19:00 to 20:45 UTC).
-- **logic run**: `signoff sim signoff/dangearclock.toml logic` on the committed fits.
+- **logic run**: `signoff sim signoff/dangearclock.toml logic` on the committed fits (the CI run
+  gives the same).
 
-**Closed loop at 800 MHz (N = 16, D = 1), loop bench**
+**Closed loop at 800 MHz (N = 16, D = 1), loop bench, CI run**
 
-LOOP_TABLE
+| figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
+|---|---|---|---|---|
+| band; lock voltage (V) | 5; 0.834 | 2; 1.039 | 9; 0.976 |  |
+| ring gain over N at lock (MHz/V) | 12.07 | 6.48 | 12.51 |  |
+| settling run: locked | 1 | 1 | 1 | 1 |
+| settling run: start error (ps) | 999.9 | 1006.4 | 996.7 | ≥ 1000 (1 ns) |
+| settling run: LOCK held from / error within 10 ps from (µs) | 1.64 / 1.58 | 2.20 / 2.48 | 1.44 / 1.66 |  |
+| static phase, last 32 cycles (ps) | +7.82 | +10.26 | +0.39 | ±150 |
+| output frequency error, last 32 cycles (ppm) | +3.8 | -45.1 | -2.2 | ±100 |
+| step: undershoot loop / model (ps) | 40.6 / 39.0 | 47.1 / 44.6 | 47.6 / 41.7 |  |
+| model match: peak / 40 cycles (%) | 4.07 / 1.67 | 5.18 / 2.38 | 12.29 / 17.26 | ≤ 20 / ≤ 20 |
+| ten cycles on transistors: counts right; correction (of start) | 1; 0.25 | 1; 0.59 | 1; 0.16 | 1; < 0.5 |
+| ten cycles: deviation from the model (%) | 2.46 | 0.91 | 1.90 | ≤ 10 (F10) |
+| reference spur (dBc) | -60.2 | -67.1 | -56.6 | ≤ -32 (stretch -40) |
+| power (mW) | 4.97 | 4.06 | 6.47 | ≤ 20 at tt |
+| CPU / wall under CI's load (min) | 81.9 / 70.7 | 76.9 / 67.7 | 84.8 / 60.2 | wall ≤ 60 (half its 120; missed at tt, ss) |
+
+At tt and ff the settling run starts 0.1 and 3.3 ps short of the 1 ns it is meant to start from
+(the bench aims at 1 ns through the fitted FB delay; pending `loop_settle_start`). The ten-cycle
+correction at ss (0.59 of its start) misses: 800 MHz locks at ss where the ring's gain over N is
+about half of tt's and the runs hold the pump at its reset code (pending).
 
 The settling run has the ring and both dividers as one behavioural oscillator fitted at the corner
 (its band, lock voltage, local tuning curve, fbdiv's delay and the ring's VCTRL input capacitance,
@@ -140,7 +161,7 @@ expects LOCK (a known miss, pending). 2.4 CPU minutes. Cold start 13.7 to 14.1 �
 | outdiv | shortest CKO pulse (% of period) | 49.1 | 47.9 | 49.4 | ≥ 45 |
 | obuf | rise / fall into 150 fF (ps) | 66.7 / 61.5 | 80.9 / 81.1 | 54.1 / 44.6 | ≤ 80 at tt |
 | lpf | 1x R (kΩ); zero / pole (MHz) | 10.00; 0.298 / 4.92 | 11.93; 0.223 / 3.67 | 8.37; 0.403 / 6.64 | 0.3 / 5 |
-| lpf | R ratio 1x/2x, 1x/3x | 1.409, 1.724 | 1.394, 1.699 | 1.429, 1.759 | √2, √3 ± 3 % |
+| lpf | R ratio 1x/2x, 1x/3x (CI run) | 1.429, 1.756 | 1.418, 1.736 | 1.435, 1.767 | √2, √3 ± 3 % |
 | lpf | calibration settling to 0.5 % (µs) | 0.18 | 0.24 | 0.13 | ≤ 0.3 |
 | bias | IBN_PUMP / IBN_RING (µA); power (mW) | 9.98 / 20.3; 1.41 | 7.93 / 22.7; 1.09 | 12.5 / 22.2; 1.86 | plan ≤ 0.4 mW (pending) |
 

@@ -591,3 +591,14 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Fix still to make: a resistor-set ring reference in the bias; the pump's DN sink and leakage at
   ff-hot; the ring's fold below 0.55 V (row ring_slope_linearity). Each stays on signoff/pending
   as crossing_BENCH.
+
+## CI over its 45-minute aim, and its CPU total read as zero (.ci/run; loop bench)
+- Symptom: the clean-clone CI run of 011e62f took 83.5 minutes on 8 cores (SIGNOFF OPEN) and
+  printed "CPU 0.0 min"; the loop bench took 60 to 71 minutes a corner there (38 to 45 when run
+  alone), over half its 120-minute time-out.
+- Cause: the trap read `times` through a pipe, in a subshell whose children's time is zero. The
+  loop bench runs about 80 CPU minutes a corner (settling run about 25, step deck about 16, fits
+  and the ten-cycle runs the rest) beside every other bench at every corner.
+- Fix: the trap reads the shell's waited-for descendants' time from /proc. The loop's cost is
+  still open (pending ci_time): a shorter step deck started from the settling run's end, or the
+  settling run's fixed 150 cycles cut to the 2.5 us that every corner needs.
