@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/dangearclock.toml
 LOOPDIR := build/signoff/dangearclock.sim.loop/spec/loop/tt
 
-.PHONY: setup loop logic crossings test pytest signoff behavioural pending
+.PHONY: setup loop logic crossings test pytest signoff behavioural pending FORCE
 
 setup: $(VENV)/installed
 
@@ -38,11 +38,14 @@ CROSS_LOGS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossi
 crossings: setup $(CROSS_LOGS)
 	python3 bench/crossings_table.py build/crossings "$(CROSS_BENCHES)" "$(CROSSINGS)" doc/crossings.md
 
-build/crossings/%.log:
+# FORCE: a log of an earlier netlist is never taken for this one's
+build/crossings/%.log: FORCE
 	mkdir -p build/crossings
 	rm -rf build/crossings/$*
 	signoff sim signoff/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --samples 0 \
 	  --out build/crossings/$* > $@.tmp 2>&1; echo "signoff sim exit $$?" >> $@.tmp; mv $@.tmp $@
+
+FORCE:
 
 behavioural: setup
 	mkdir -p build/behavioural && cd build/behavioural && ngspice -b ../../bench/loop_behavioural.sp
