@@ -5,9 +5,10 @@ A whole transistor loop settling from a phase error costs hours a corner, so the
 come from two kinds of run (architecture, "Benches and sign-off"; review F1, F8 to F10): a
 settling run and a step deck in which the ring and both dividers are one behavioural oscillator
 fitted here at the corner while every other block is transistors, and ten reference cycles of the
-whole transistor loop (cells/pll.spice), started in lock with REF leading and lagging 150 ps.
-Benches share no results, so the bench fits the band, the tuning curve around the lock point, the
-ring's control input and fbdiv's delay for itself, and builds the model's fit from the same runs.
+whole transistor loop (cells/pll.spice), started in lock, at the pump code that the RTL's trim
+sets, with REF leading and lagging 150 ps.
+Benches share no results, so the bench fits the band, the trim's code, the tuning curve around
+the lock point, the ring's control input and fbdiv's delay for itself, and builds the model's fit from the same runs.
 """
 import os
 import re
@@ -28,14 +29,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 50e6
 T = 1 / FREF
 NFB = 16
+TRIM_RESET = 35           # the pump code out of reset: the settling run's and the step deck's
+                          # (static phase is taken before any trim); the ten-cycle runs, started
+                          # in lock, hold the code that the RTL's trim sets (rtl_trim)
 FB_DUTY = 6 / 16          # fbdiv holds FB high 6 ring cycles of N (cells/fbdiv.spice)
-TRIM_RESET = 35
 TAPS = {"lo": (0.5 / 1.8, (0, 0)), "mid": (0.9 / 1.8, (1, 0)), "hi": (1.3 / 1.8, (0, 1))}
 RAMP = 50e-12
 
 # fit of the lock voltage in the loop's own context (the whole deck with REF low, VCTRL forced)
-FIT_SPANS = [0.03, 0.004, 0.0015, 0.0015]  # V, half-span of each round closing in on 800 MHz
-FIT_WIDE = 0.06           # V, one more pair either side of the lock point for the curve's bend
+FIT_SPANS = [0.06, 0.004, 0.0015, 0.0015]  # V, half-span of each round closing in on 800 MHz; the
+                          # first round's wide pair also gives the tuning curve its bend
 FIT_RST = 34e-9           # RST release in the fit deck
 FIT_T = 80e-9             # fit run length
 FIT_FROM = 50e-9          # frequency from the CKR edges after this (the ring from its set state
@@ -45,7 +48,8 @@ CURVE_DV = [-0.10, -0.06, -0.03, -0.015, 0.0, 0.015, 0.03, 0.06, 0.10]  # behavi
 # settling run and step deck (behavioural ring and dividers)
 B_REF0 = 8e-9             # first REF rising edge
 B_CLOSE = 5e-9            # RST falls (the RTL's reset with it)
-SETTLE_START_S = 1e-9     # REF-to-FB error at the start (FB late): F8's 1 ns
+SETTLE_START_S = 1.05e-9  # REF-to-FB error aimed at (FB late): F8's 1 ns and a margin for the
+                          # behavioural FB path, whose first edge lands within 7 ps of the aim
 SETTLE_CYCLES = 150       # fixed length: F8 measured 2.46 us to settle at ss from 1 ns
 STEP_BEFORE = 64          # cycles before the 200 ps step (R8's mean)
 STEP_AFTER = 48
@@ -61,6 +65,9 @@ TEN = 10
 LEADLAG_S = 150e-12
 LOCK_CYCLES = 32
 MAX_STEP = "25p"          # the full deck's proven step limit (tool notes: a looser one moved edges)
+B_MAX_STEP = "100p"       # the behavioural decks': their ring is a d_osc, whose edges are breakpoints.
+                          # At tt against 25p: every edge within 0.65 ps, lock time and static phase
+                          # (0.01 ps) unchanged, undershoot 0.26 ps less, for 36 to 42 % less CPU
 
 
 def log(*a):
@@ -75,13 +82,13 @@ def pwl(points, vdd):
     return "PWL(" + " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in points) + ")"
 
 
-def control_bits(band):
+def control_bits(band, trim):
     dc = {}
     for k, v in enumerate(bits(band, 4)):
         dc[f"BAND{k}"] = v
     for k, v in enumerate(bits(NFB, 5)):
         dc[f"N{k}"] = v
-    for k, v in enumerate(bits(TRIM_RESET, 6)):
+    for k, v in enumerate(bits(trim, 6)):
         dc[f"TRIM{k}"] = v
     dc["D0"] = dc["D1"] = 0
     return dc
@@ -123,12 +130,25 @@ def choose_band(header, netlist, workdir, vdd):
     return b, float(vmid + np.log(target / f[b]) / 0.31)
 
 
+def rtl_trim(header, netlist, workdir, vdd, band):
+    """The pump code that the RTL's trim sets in this band at N = 16, mirrored as in the model
+    bench (model/sweep.py): both FB edges counted over M_COUNT cycles at the LO and HI taps (the
+    ring under the ring bench's conditions, the taps at their nominal share of VDD), code =
+    round(BW_K / dC) with BW_K at its reset. Returns (code, dC)."""
+    sys.path.insert(0, ROOT)
+    from model import pllmodel as pm, sweep
+    vs = [TAPS["lo"][0] * vdd, TAPS["hi"][0] * vdd]
+    f = ringchar.run_points(header, netlist, workdir, "trimtaps", [(band, v) for v in vs], vdd, power=False)[0]
+    c = [int(np.floor(2 * pm.M_COUNT * fx / (NFB * FREF))) for fx in f]
+    return sweep.trim_code(sweep.rtl_k_reset(), c[1] - c[0]), c[1] - c[0]
+
+
 def fit_freq(args):
     """(ring frequency, RST-to-first-FB delay, CKR-to-FB delay, CPU minutes) at one VCTRL."""
-    header, netlist, folder, vdd, band, v = args
+    header, netlist, folder, vdd, band, trim, v = args
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "fit.sp")
-    full_deck(deck, header, netlist, vdd, band, v, FIT_RST, None, FIT_T, "fit.raw")
+    full_deck(deck, header, netlist, vdd, band, trim, v, FIT_RST, None, FIT_T, "fit.raw")
     d, cpu = run_ngspice(deck, folder, "fit")
     ckr = lm.crossings(d["time"], d["v(xpll.ckr)"], vdd / 2)
     fb = lm.crossings(d["time"], d["v(xpll.fb)"], vdd / 2)
@@ -140,31 +160,31 @@ def fit_freq(args):
     return lm.frequency(ckr[ckr > FIT_FROM]), fb[0] - FIT_RST, float(np.mean(late - prior)), cpu
 
 
-def fit_lock(header, netlist, workdir, vdd, band, v0):
+def fit_lock(header, netlist, workdir, vdd, band, trim, v0):
     """Lock voltage of 800 MHz in the loop's context: rounds of two points either side of the
-    estimate, the span shrinking (FIT_SPANS), until the estimate lies inside a round's pair; then
-    one pair FIT_WIDE either side for the curve's bend. Returns (lock voltage, [(V, f)], RST-to-FB
-    delay, CKR-to-FB delay, CPU minutes)."""
+    estimate, the span shrinking (FIT_SPANS), until the estimate lies inside a round's pair.
+    Returns (lock voltage, [(V, f)], RST-to-FB delay, CKR-to-FB delay, CPU minutes)."""
     target = NFB * FREF
-    vl, pts, cpu = v0, [], 0.0
+    vl, pts, runs, cpu = v0, [], [], 0.0
 
     def pair(tag, vs):
         nonlocal cpu
-        args = [(header, netlist, os.path.join(workdir, f"fit{tag}_{k}"), vdd, band, v) for k, v in enumerate(vs)]
+        args = [(header, netlist, os.path.join(workdir, f"fit{tag}_{k}"), vdd, band, trim, v)
+                for k, v in enumerate(vs)]
         with ThreadPoolExecutor(2) as pool:
             res = list(pool.map(fit_freq, args))
         cpu += sum(r[3] for r in res)
         pts.extend((v, r[0]) for v, r in zip(vs, res))
+        runs.extend(res)
         return res
 
     for rnd, span in enumerate(FIT_SPANS):
         vs = [vl - span, vl + span]
-        (fa, _, _, _), (fb, _, _, _) = res = pair(rnd, vs)
+        (fa, _, _, _), (fb, _, _, _) = pair(rnd, vs)
         vl = vs[0] + (target - fa) * (vs[1] - vs[0]) / (fb - fa)
         log(f"fit round {rnd}: {vs[0]:.4f} V {fa/1e6:.3f} MHz, {vs[1]:.4f} V {fb/1e6:.3f} MHz -> {vl:.4f} V")
         if rnd > 0 and vs[0] <= vl <= vs[1]:
-            res += pair("w", [vl - FIT_WIDE, vl + FIT_WIDE])
-            return vl, pts, float(np.mean([r[1] for r in res])), float(np.mean([r[2] for r in res])), cpu
+            return vl, pts, float(np.mean([r[1] for r in runs])), float(np.mean([r[2] for r in runs])), cpu
     raise RuntimeError(f"lock-voltage fit did not close in on 800 MHz (last estimate {vl:.4f} V)")
 
 
@@ -215,7 +235,7 @@ def core_lines(header, netlist, vdd, band, vstart, t_close, ref_src, gear_src, f
     """Every block transistors but the ring and the two dividers, which are one behavioural
     oscillator at f(VCTRL)/N from the fitted curve (d_osc; FB high FB_DUTY of its period), delayed
     by fbdiv's CKR-to-FB delay; the ring's VCTRL input capacitance; outdiv and obuf off the path."""
-    dc = control_bits(band)
+    dc = control_bits(band, fit["trim"])
     dc["PSEL0"], dc["PSEL1"] = TAPS["mid"][1]
     dc["EN"], dc["CAL"] = 1, 0
     vt, ft = curve_table(fit["curve"], fit["vlock"])
@@ -292,7 +312,7 @@ def settle_deck(path, header, netlist, vdd, band, fit, vvp):
     lines.append(".save v(REF) v(FB) v(VCTRL) v(xlpf.x) v(LARGE) v(SMALL) v(LOCK) v(GEAR0) v(GEAR1)"
                  " v(GEAR2) v(RLOCK) v(RLOL)")
     t_stop = B_REF0 + SETTLE_CYCLES * T + T / 2 + 1e-9
-    write_deck(path, "settling run", lines, f"10p {t_stop:.6g} 0 {MAX_STEP}", "settle.raw")
+    write_deck(path, "settling run", lines, f"10p {t_stop:.6g} 0 {B_MAX_STEP}", "settle.raw")
 
 
 def step_deck(path, header, netlist, vdd, band, fit):
@@ -302,15 +322,15 @@ def step_deck(path, header, netlist, vdd, band, fit):
     lines = core_lines(header, netlist, vdd, band, fit["vlock"], B_CLOSE, ref, gear_1x_lines(vdd), fit)
     lines.append(".save v(REF) v(FB) v(VCTRL) v(xlpf.x)")
     t_stop = B_REF0 + n * T + STEP_S + 2e-9
-    write_deck(path, "step deck", lines, f"10p {t_stop:.6g} 0 {MAX_STEP}", "step.raw")
+    write_deck(path, "step deck", lines, f"10p {t_stop:.6g} 0 {B_MAX_STEP}", "step.raw")
 
 
-def full_deck(path, header, netlist, vdd, band, vstart, t_close, t_ref0, t_stop, raw):
+def full_deck(path, header, netlist, vdd, band, trim, vstart, t_close, t_ref0, t_stop, raw):
     """The whole transistor loop (cells/pll.spice) with the gear held at 1x. REF's first edge is
     edge N_ALIGN of a reference starting at t_ref0: an earlier one would hold the 1x leg's UP on
     until the first FB edge. With t_ref0 None the loop is open: REF stays low and VCTRL is forced
     to vstart (the fit of the ring in the loop's own context)."""
-    dc = control_bits(band)
+    dc = control_bits(band, trim)
     dc["PSEL0"], dc["PSEL1"] = TAPS["mid"][1]
     dc["EN"], dc["CAL"] = 1, 0
     lines = [f".include {header}", f".include {netlist}",
@@ -381,17 +401,27 @@ def ten_cycle_error(d, vdd, t_close):
 
 
 # ------------------------------------------------------------------ model
-def model_blocks(header, netlist, folder, jobs=2):
-    """The pump's legs and DAC, the filter's R, C1, C2 and the pfd_pre + 1x charge curve at this
-    corner, through the model's own block decks (model/fit.py), `jobs` ngspice at a time."""
+def block_decks(header, netlist):
+    """The model's block decks (model/fit.py) at this corner: the pump's legs and DAC, the filter's
+    R, C1 and C2, and the pfd_pre + 1x charge curve. Returns ({name: deck text}, the pfd deck's
+    errors)."""
+    sys.path.insert(0, ROOT)
+    from model import fit as mf
+    pfd_text, errs = mf.deck_pfd(header, netlist)
+    return {"fit_pump": mf.deck_pump(header, netlist), "fit_lpf": mf.deck_lpf(header, netlist),
+            "fit_pfd": pfd_text}, errs
+
+
+def run_block(folder, name, text):
     sys.path.insert(0, ROOT)
     from model import fit as mf
     os.makedirs(folder, exist_ok=True)
-    pfd_text, errs = mf.deck_pfd(header, netlist)
-    decks = {"fit_pump": mf.deck_pump(header, netlist), "fit_lpf": mf.deck_lpf(header, netlist),
-             "fit_pfd": pfd_text}
-    with ThreadPoolExecutor(jobs) as pool:
-        out = dict(zip(decks, pool.map(lambda k: mf.run_deck(folder, k, decks[k]), decks)))
+    return mf.run_deck(folder, name, text)
+
+
+def parse_blocks(out, errs, netlist):
+    sys.path.insert(0, ROOT)
+    from model import fit as mf
     pump = mf.parse_pump(out["fit_pump"])
     lpf = mf.parse_lpf(out["fit_lpf"], len(mf.lpf_gear_ports(netlist)))
     pfd = mf.parse_pfd(out["fit_pfd"], errs, pump["i_ref_a"])
@@ -421,18 +451,18 @@ def model_fit(fit, blocks, vdd):
         fb_delay=fit["ckr_fb_s"], fb_high=6, source="bench/loop_bench.py")
 
 
-def model_run(mfit, e0, cycles, step_at=None):
+def model_run(mfit, trim, e0, cycles, step_at=None):
     """e(n) of the model started in lock (both plates at the lock voltage, FB e0 after REF), the
-    gear at 1x and the trim at its reset code; REF delayed by STEP_S from cycle step_at on."""
+    gear at 1x and the pump at the trim's code; REF delayed by STEP_S from cycle step_at on."""
     sys.path.insert(0, os.path.join(ROOT, "model"))
     import pllmodel
     loop = pllmodel.Loop(mfit, n=NFB, fref=FREF)
-    loop.start_locked(0, trim=TRIM_RESET, gear=1, e0=e0)
+    loop.start_locked(0, trim=trim, gear=1, e0=e0)
     e = []
     for k in range(cycles):
         if step_at is not None and k == step_at - 1:
             loop.phase_step(STEP_S)     # delays the REF edge that ends this cycle
-        e.append(loop.step(0, TRIM_RESET, 1).e_s)
+        e.append(loop.step(0, trim, 1).e_s)
     return np.array(e)
 
 
@@ -452,21 +482,16 @@ def main():
     if rc != 0 or not os.path.exists(vvp):
         raise RuntimeError("rtl/gear.sv did not compile for d_cosim")
 
-    # the band pick (one ngspice) beside the model's block decks (one at a time)
-    with ThreadPoolExecutor(2) as pool:
-        f_band = pool.submit(choose_band, header, netlist, os.path.join(work, "ringfit"), vdd)
-        f_blocks = pool.submit(model_blocks, header, netlist, os.path.join(work, "blocks"), 1)
-        band, v_ring = f_band.result()
-        try:
-            blocks = f_blocks.result()
-        except Exception as exc:     # the model's figures fail below; the loop's still print
-            log(f"model block decks failed: {exc}")
-            blocks = None
-    vlock, pts, dfb, dcf, cpu["fit"] = fit_lock(header, netlist, work, vdd, band, v_ring)
+    # the band pick, then the fits; the model's block decks wait for the chains below, whose
+    # decks they even out, so that the bench keeps two ngspice at work
+    band, v_ring = choose_band(header, netlist, os.path.join(work, "ringfit"), vdd)
+    trim, dcount = rtl_trim(header, netlist, os.path.join(work, "ringfit"), vdd, band)
+    bdecks, pfd_errs = block_decks(header, netlist)
+    vlock, pts, dfb, dcf, cpu["fit"] = fit_lock(header, netlist, work, vdd, band, trim, v_ring)
     curve = tuning_curve(pts, vlock)
     cin = vctrl_cap(header, netlist, os.path.join(work, "cin"), vdd, band, vlock)
-    fit = {"vlock": vlock, "curve": curve, "cin": cin, "ckr_fb_s": dcf, "band": band}
-    log(f"band {band}: lock voltage {vlock:.4f} V, slope {curve[1]/1e6:.1f} MHz/V, bend "
+    fit = {"vlock": vlock, "curve": curve, "cin": cin, "ckr_fb_s": dcf, "band": band, "trim": TRIM_RESET}
+    log(f"band {band}, trim code {trim} (dC {dcount}): lock voltage {vlock:.4f} V, slope {curve[1]/1e6:.1f} MHz/V, bend "
         f"{curve[2]/1e6:.1f} MHz/V^2, VCTRL input {cin*1e15:.1f} fF, CKR to FB {dcf*1e12:.0f} ps, "
         f"RST to first FB {dfb*1e9:.2f} ns")
 
@@ -491,19 +516,22 @@ def main():
         if "mismatched XSPICE/co-simulator" in slog or "Unable to open input file" in slog:
             errs.append("settle: d_cosim did not see gear_cosim's ports (the RTL is not in the loop)")
             res["settle"] = None
+        for name in ("fit_pump", "fit_lpf"):
+            job(name, lambda: run_block(os.path.join(work, "blocks"), name, bdecks[name]))
         aligned.wait()
         if res.get("align") is not None:
             job("lead", lambda: ten_run("lead", -LEADLAG_S))
 
     def ten_run(name, shift):
         deck = os.path.join(work, f"{name}.sp")
-        full_deck(deck, header, netlist, vdd, band, vlock, t_close, res["t_ref0"] + shift,
+        full_deck(deck, header, netlist, vdd, band, trim, vlock, t_close, res["t_ref0"] + shift,
                   T_ALIGN + TEN * T + 3e-9, f"{name}.raw")
         return run_ngspice(deck, work, name)
 
     def chain_b():
         deck = os.path.join(work, "align.sp")
-        full_deck(deck, header, netlist, vdd, band, vlock, t_close, T_REF0, T_ALIGN + 3e-9, "align.raw")
+        full_deck(deck, header, netlist, vdd, band, trim, vlock, t_close, T_REF0, T_ALIGN + 3e-9,
+                  "align.raw")
         job("align", lambda: run_ngspice(deck, work, "align"))
         if res["align"] is not None:
             fbe = edges(res["align"][0], "v(xpll.fb)", vdd, t_close)
@@ -516,18 +544,25 @@ def main():
         deck = os.path.join(work, "step.sp")
         step_deck(deck, header, netlist, vdd, band, fit)
         job("step", lambda: run_ngspice(deck, work, "step"))
+        job("fit_pfd", lambda: run_block(os.path.join(work, "blocks"), "fit_pfd", bdecks["fit_pfd"]))
         if res.get("align") is not None:
             job("lag", lambda: ten_run("lag", LEADLAG_S))
 
     ta = threading.Thread(target=chain_a)
     tb = threading.Thread(target=chain_b)
     ta.start(); tb.start(); ta.join(); tb.join()
+    blocks = None
+    try:
+        if all(res.get(k) is not None for k in bdecks):
+            blocks = parse_blocks({k: res[k] for k in bdecks}, pfd_errs, netlist)
+    except Exception as exc:        # the model's figures fail below; the loop's still print
+        errs.append(f"model block decks: {exc}")
     for name in ("settle", "align", "step", "lead", "lag"):
         if res.get(name) is not None:
             cpu[name] = res[name][1]
     for k, v in cpu.items():
         log(f"CPU {k}: {v:.2f} min")
-    fig = {"band": band, "vlock_v": vlock, "kvco_n_mhz_per_v": curve[1] / NFB / 1e6,
+    fig = {"band": band, "trim_code": trim, "vlock_v": vlock, "kvco_n_mhz_per_v": curve[1] / NFB / 1e6,
            "vctrl_cin_ff": cin * 1e15, "ckr_fb_delay_ps": dcf * 1e12}
     keep = {}
 
@@ -574,7 +609,7 @@ def main():
         fig["step_undershoot_ps"] = lm.undershoot(r_loop) * 1e12
         fig["step_e40_ps"] = float(r_loop[K40]) * 1e12
         mfit = model_fit(fit, blocks, vdd)
-        m_step = model_run(mfit, e_step[0], STEP_BEFORE + STEP_AFTER, STEP_BEFORE)
+        m_step = model_run(mfit, TRIM_RESET, e_step[0], STEP_BEFORE + STEP_AFTER, STEP_BEFORE)
         r_model = lm.step_response(m_step, STEP_BEFORE, STEP_BEFORE)
         fig["model_undershoot_ps"] = lm.undershoot(r_model) * 1e12
         fig["model_e40_ps"] = float(r_model[K40]) * 1e12
@@ -588,7 +623,7 @@ def main():
         if "mfit" not in keep or "d" not in keep:
             raise RuntimeError("needs the step deck's model and the ten-cycle runs")
         mfit, e_lead, e_lag, d = keep["mfit"], keep["e_lead"], keep["e_lag"], keep["d"]
-        d_model = lm.lead_lag(model_run(mfit, e_lead[0], TEN + 1), model_run(mfit, e_lag[0], TEN + 1))
+        d_model = lm.lead_lag(model_run(mfit, trim, e_lead[0], TEN + 1), model_run(mfit, trim, e_lag[0], TEN + 1))
         fig["model_dev_pct"] = lm.model_deviation_pct(d, d_model, 1, TEN)
         np.savetxt(os.path.join(work, "ten_cycle.csv"), np.column_stack([e_lead, e_lag, d, d_model]),
                    delimiter=",", header="lead_error_s,lag_error_s,half_difference_s,model_half_difference_s")

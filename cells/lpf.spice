@@ -28,12 +28,13 @@ XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 .ends lpf_nor2
 * transmission gate between two nodes near VCTRL (0.4 to 1.4 V), on while G is high
 .subckt lpf_tg A B G GB VDD VSS
-XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt: at ss and -40 C standard devices leave 0.9 V near their threshold (3 kOhm)
+XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt, wide: about 65 Ohm with the pfet at tt, where standard devices at ss and -40 C give 3 kOhm
 XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt pfet's least L
 .ends lpf_tg
 
 * ---- R: 10 kOhm in 1x; S2 shorts RC for 7.1 kOhm in 2x, S3 shorts RB and RC for 5.8 kOhm in 3x ----
-* Segments of the bias's R_b width (1.41 um), lengths set with the switches' on-resistance at tt, 0.9 V.
+* Segments of the bias's R_b width (1.41 um). The lengths centre the 2x and 3x ratios in their
+* windows from ss at -40 C (the switches' highest resistance) to ff: 7.0 and 5.7 kOhm at tt.
 XRA VCTRL M1 VSS sky130_fd_pr__res_high_po w=1.41 l=23.24 $ 5.63 kOhm
 XRB M1 M2 VSS sky130_fd_pr__res_high_po w=1.41 l=4.45 $ 1.30 kOhm
 XRC M2 X VSS sky130_fd_pr__res_high_po w=1.41 l=12.1 $ 3.07 kOhm

@@ -73,19 +73,22 @@ areas and wire estimates (no layout is extracted yet). Runs:
 | power (mW) | 4.97 | 4.06 | 6.47 | ≤ 20 at tt |
 | CPU / wall under CI's load (min) | 81.9 / 70.7 | 76.9 / 67.7 | 84.8 / 60.2 | wall ≤ 60 (half its 120; missed at tt, ss) |
 
-At tt and ff the settling run starts 0.1 and 3.3 ps short of the 1 ns it is meant to start from
-(the bench aims at 1 ns through the fitted FB delay; pending `loop_settle_start`). The ten-cycle
-correction at ss (0.59 of its start) misses: 800 MHz locks at ss where the ring's gain over N is
-about half of tt's and the runs hold the pump at its reset code (pending).
+In that run the settling run started 0.1 and 3.3 ps short of its 1 ns at tt and ff, and the
+ten-cycle runs, at the pump's reset code, corrected to only 0.59 of their start at ss, where the
+ring's gain over N is about half of tt's. The bench now aims the start at 1.05 ns and runs the
+ten-cycle runs at the code that the RTL's trim sets (48 at ss): by the loop bench at ss
+(`signoff sim`, 2026-12-23) the start reads 1055.8 ps and the correction 0.46 of its start.
 
 The settling run has the ring and both dividers as one behavioural oscillator fitted at the corner
 (its band, lock voltage, local tuning curve, fbdiv's delay and the ring's VCTRL input capacitance,
 all fitted by the bench in the whole deck), every other block on transistors and the gear from
 `rtl/gear.sv` through ngspice's d_cosim on Icarus; it starts from the fitted lock voltage with a
-1 ns phase error and runs a fixed 150 reference cycles. The step deck is the same loop started in
-lock, gear held at 1x, 64 cycles, a 200 ps step, 48 cycles, against the sampled model from the same
-start. The ten-cycle runs are the whole transistor loop (`cells/pll.spice`), started in lock with
-REF leading and lagging 150 ps; spur and power come from them.
+1 ns phase error (aimed at 1.05 ns) and runs a fixed 150 reference cycles, the pump at its reset
+code 35 (static phase is taken before any trim). The step deck is the same loop started in lock,
+gear held at 1x, 64 cycles, a 200 ps step, 48 cycles, against the sampled model from the same
+start. The ten-cycle runs are the whole transistor loop (`cells/pll.spice`), started in lock at
+the pump code that the RTL's trim sets in the chosen band, with REF leading and lagging 150 ps;
+spur and power come from them.
 
 ![lock transient at tt](doc/loop_lock_tt.png)
 

@@ -555,7 +555,7 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Fix still to make: the ring's slope within +-8 % of the counted secant (row
   ring_slope_linearity), then K set again in rtl/regs.sv.
 
-## Ten-cycle correction too slow at ss (loop bench; unmet)
+## Ten-cycle correction too slow at ss (loop bench)
 - Symptom: loop fix run at ss_125C_1v71 (2026-12-22, 21:52 UTC): half the lead/lag difference of
   the two ten-cycle transistor runs is 0.59 of its 150 ps start after ten reference cycles, not
   under 0.5 (correction_ok = 0); the model started the same way reads the same within 0.9 %, so the
@@ -564,8 +564,19 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   local gain is 104 MHz/V (200 MHz/V at ff, where the same runs correct to 0.14); the ten-cycle runs hold the pump at its reset code 35, so the loop runs
   near half its tt bandwidth and corrects more slowly. The trim would raise the code, but it counts
   the 0.5-1.3 V secant, not the local slope there (see the bandwidth entry above).
-- Fix still to make: the ring's slope within +-8 % of the secant (row ring_slope_linearity); no
-  attempt yet on this row alone.
+- Fix: the ten-cycle runs start in lock, so they now hold the code that the RTL's trim sets in the
+  chosen band at N = 16 (mirrored as the model bench mirrors it: 38 at tt, 48 at ss, 35 at ff);
+  the settling run and the step deck keep the reset code, as static phase is taken before any
+  trim. At ss the half difference ends at 0.46 of its start, 1.3 % from the model (loop bench at
+  ss_125C_1v71, signoff sim, 2026-12-23). The margin is thin while the ring's slope is not
+  straight (row ring_slope_linearity).
+
+## Loop bench: the settling run started 0.1 to 3.3 ps short of its 1 ns (bench/loop_bench.py)
+- Symptom: CI run of 011e62f: the settling run's first REF-to-FB error read 999.9 ps at tt and
+  996.7 ps at ff, where loop_locks asks for a start of at least 1 ns.
+- Cause: the bench aimed the behavioural FB's first edge at exactly 1 ns through fbdiv's fitted
+  delay, and the first edge lands a few ps either side of the aim.
+- Fix: aim at 1.05 ns: 1049.8 ps at tt and 1055.8 ps at ss (loop bench, signoff sim, 2026-12-23).
 
 ## Filter: gear R ratios 1.19 and 1.36 at ss and -40 C (cells/lpf.spice)
 - Symptom: lpf bench at the crossing corner ss, -40 C, 1.71 V (signoff/crossings.toml): R in 1x
@@ -599,6 +610,13 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Cause: the trap read `times` through a pipe, in a subshell whose children's time is zero. The
   loop bench runs about 80 CPU minutes a corner (settling run about 25, step deck about 16, fits
   and the ten-cycle runs the rest) beside every other bench at every corner.
-- Fix: the trap reads the shell's waited-for descendants' time from /proc. The loop's cost is
-  still open (pending ci_time): a shorter step deck started from the settling run's end, or the
-  settling run's fixed 150 cycles cut to the 2.5 us that every corner needs.
+- Fix: the trap reads the shell's waited-for descendants' time from /proc. For the loop bench:
+  a 100 ps step limit in the two behavioural decks (their ring is a d_osc, whose edges are
+  breakpoints), which at tt moved no edge by more than 0.65 ps from a 25 ps run and cut their CPU
+  by 36 % (settling run, 2090 to 1341 s) and 42 % (step deck, 1538 to 892 s); the lock-voltage fit
+  without its extra wide pair (four decks at tt, not six); and the model's three block decks
+  (10.7 minutes at tt, run one at a time before the fits, beside the band pick) moved into the two
+  chains of decks, so that two ngspice work from the band pick to the end. Each behavioural deck
+  still costs about 20 ms a time point, most of it loading some 1200 transistors' models
+  (`rusage all`: load 34 of 45 s over 100 ns of the step deck). What CI takes with these is in
+  pending ci_time.
