@@ -482,11 +482,27 @@ def main():
     if rc != 0 or not os.path.exists(vvp):
         raise RuntimeError("rtl/gear.sv did not compile for d_cosim")
 
-    # the band pick, then the fits; the model's block decks wait for the chains below, whose
-    # decks they even out, so that the bench keeps two ngspice at work
-    band, v_ring = choose_band(header, netlist, os.path.join(work, "ringfit"), vdd)
-    trim, dcount = rtl_trim(header, netlist, os.path.join(work, "ringfit"), vdd, band)
+    # the band pick (one ngspice) beside the model's block decks (one at a time): while they run the
+    # bench keeps one ngspice at work, which leaves the other benches of the sign-off their share
     bdecks, pfd_errs = block_decks(header, netlist)
+
+    def band_and_trim():
+        b, v = choose_band(header, netlist, os.path.join(work, "ringfit"), vdd)
+        return (b, v) + rtl_trim(header, netlist, os.path.join(work, "ringfit"), vdd, b)
+
+    def blocks_in_turn():
+        folder = os.path.join(work, "blocks")
+        return {k: run_block(folder, k, bdecks[k]) for k in bdecks}
+
+    with ThreadPoolExecutor(2) as pool:
+        f_band = pool.submit(band_and_trim)
+        f_blocks = pool.submit(blocks_in_turn)
+        band, v_ring, trim, dcount = f_band.result()
+        blocks = None
+        try:
+            blocks = parse_blocks(f_blocks.result(), pfd_errs, netlist)
+        except Exception as exc:     # the model's figures fail below; the loop's still print
+            log(f"model block decks failed: {exc}")
     vlock, pts, dfb, dcf, cpu["fit"] = fit_lock(header, netlist, work, vdd, band, trim, v_ring)
     curve = tuning_curve(pts, vlock)
     cin = vctrl_cap(header, netlist, os.path.join(work, "cin"), vdd, band, vlock)
@@ -516,8 +532,6 @@ def main():
         if "mismatched XSPICE/co-simulator" in slog or "Unable to open input file" in slog:
             errs.append("settle: d_cosim did not see gear_cosim's ports (the RTL is not in the loop)")
             res["settle"] = None
-        for name in ("fit_pump", "fit_lpf"):
-            job(name, lambda: run_block(os.path.join(work, "blocks"), name, bdecks[name]))
         aligned.wait()
         if res.get("align") is not None:
             job("lead", lambda: ten_run("lead", -LEADLAG_S))
@@ -544,19 +558,12 @@ def main():
         deck = os.path.join(work, "step.sp")
         step_deck(deck, header, netlist, vdd, band, fit)
         job("step", lambda: run_ngspice(deck, work, "step"))
-        job("fit_pfd", lambda: run_block(os.path.join(work, "blocks"), "fit_pfd", bdecks["fit_pfd"]))
         if res.get("align") is not None:
             job("lag", lambda: ten_run("lag", LEADLAG_S))
 
     ta = threading.Thread(target=chain_a)
     tb = threading.Thread(target=chain_b)
     ta.start(); tb.start(); ta.join(); tb.join()
-    blocks = None
-    try:
-        if all(res.get(k) is not None for k in bdecks):
-            blocks = parse_blocks({k: res[k] for k in bdecks}, pfd_errs, netlist)
-    except Exception as exc:        # the model's figures fail below; the loop's still print
-        errs.append(f"model block decks: {exc}")
     for name in ("settle", "align", "step", "lead", "lag"):
         if res.get(name) is not None:
             cpu[name] = res[name][1]
