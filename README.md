@@ -44,40 +44,44 @@ One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet
 Each figure names the run that made it. All blocks are simulated from their schematics, with junction
 areas and wire estimates (no layout is extracted yet). Runs:
 
-- **CI run**: `.ci/run` on a clean clone of commit 011e62f (2026-12-22, from 23:36 UTC; this
-  machine's ngspice), `signoff run` at tt, ss_125C_1v71 and ff_m40C_1v89 (SIGNOFF OPEN). The ring,
-  model and block figures equal those of the CI run of 328d47c, whose cells they share (the
-  filter's switches changed since, and its row below is this run's). It took 83.5 minutes of wall
-  time on 8 cores, against the 45 aimed at (pending `ci_time`).
+- **CI run of 24459a5**: `.ci/run` on a clean clone (2026-12-23, from 06:55 UTC, 8 cores): 100
+  minutes of wall time and 707.7 CPU minutes, ending **SIGNOFF FAIL**: the ring bench timed out at
+  its 40 minutes at tt and ff under a load near 16 (37.9 minutes at ss, with twice the CPU time
+  of the CI run of 011e62f). The ring bench has 60 minutes since; no CI has run with that (pending
+  `ci_time`). The loop table below is this run's.
+- **CI run of 011e62f**: `.ci/run` on a clean clone (2026-12-22, from 23:36 UTC), `signoff run`
+  at tt, ss_125C_1v71 and ff_m40C_1v89 (SIGNOFF OPEN), 83.5 minutes of wall time. The ring, model
+  and block figures below are this run's (the model bench's figures of the CI run of 24459a5 equal
+  them: bandwidth 0.921 to 1.928 MHz, cold start 14.08 µs and relock 1.86 µs at worst).
 - **block benches**: `signoff sim ... BENCH --corner X`, one corner at a time, on the committed
   cells (2026-12-22, 19:00 to 20:45 UTC).
 - **logic run**: `signoff sim signoff/dangearclock.toml logic` on the committed fits (the CI run
   gives the same).
 
-**Closed loop at 800 MHz (N = 16, D = 1), loop bench, CI run**
+**Closed loop at 800 MHz (N = 16, D = 1), loop bench, CI run of 24459a5**
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|
-| band; lock voltage (V) | 5; 0.834 | 2; 1.039 | 9; 0.976 |  |
-| ring gain over N at lock (MHz/V) | 12.07 | 6.48 | 12.51 |  |
+| band; trim code of the ten-cycle runs; lock voltage (V) | 5; 39; 0.834 | 2; 48; 1.039 | 9; 36; 0.977 |  |
+| ring gain over N at lock (MHz/V) | 12.09 | 6.49 | 12.46 |  |
 | settling run: locked | 1 | 1 | 1 | 1 |
-| settling run: start error (ps) | 999.9 | 1006.4 | 996.7 | ≥ 1000 (1 ns) |
-| settling run: LOCK held from / error within 10 ps from (µs) | 1.64 / 1.58 | 2.20 / 2.48 | 1.44 / 1.66 |  |
-| static phase, last 32 cycles (ps) | +7.82 | +10.26 | +0.39 | ±150 |
-| output frequency error, last 32 cycles (ppm) | +3.8 | -45.1 | -2.2 | ±100 |
-| step: undershoot loop / model (ps) | 40.6 / 39.0 | 47.1 / 44.6 | 47.6 / 41.7 |  |
-| model match: peak / 40 cycles (%) | 4.07 / 1.67 | 5.18 / 2.38 | 12.29 / 17.26 | ≤ 20 / ≤ 20 |
-| ten cycles on transistors: counts right; correction (of start) | 1; 0.25 | 1; 0.59 | 1; 0.16 | 1; < 0.5 |
-| ten cycles: deviation from the model (%) | 2.46 | 0.91 | 1.90 | ≤ 10 (F10) |
-| reference spur (dBc) | -60.2 | -67.1 | -56.6 | ≤ -32 (stretch -40) |
-| power (mW) | 4.97 | 4.06 | 6.47 | ≤ 20 at tt |
-| CPU / wall under CI's load (min) | 81.9 / 70.7 | 76.9 / 67.7 | 84.8 / 60.2 | wall ≤ 60 (half its 120; missed at tt, ss) |
+| settling run: start error (ps) | 1049.8 | 1056.3 | 1046.6 | ≥ 1000 (1 ns) |
+| settling run: LOCK held from / error within 10 ps from (µs) | 1.66 / 1.60 | 2.24 / 2.48 | 1.46 / 1.68 |  |
+| static phase, last 32 cycles, reset code (ps) | +8.17 | +11.50 | -0.03 | ±150 |
+| output frequency error, last 32 cycles (ppm) | +3.5 | -47.8 | -1.1 | ±100 |
+| step: undershoot loop / model (ps) | 40.6 / 38.9 | 46.8 / 44.6 | 47.5 / 41.8 |  |
+| model match: peak / 40 cycles (%) | 4.21 / 1.24 | 4.69 / 2.41 | 11.92 / 16.77 | ≤ 20 / ≤ 20 |
+| ten cycles on transistors: counts right; correction (of start) | 1; 0.19 | 1; 0.46 | 1; 0.14 | 1; < 0.5 |
+| ten cycles: deviation from the model (%) | 2.28 | 1.27 | 3.33 | ≤ 10 (F10) |
+| reference spur (dBc) | -64.3 | -67.5 | -54.5 | ≤ -32 (stretch -40) |
+| power (mW) | 4.99 | 4.13 | 6.48 | ≤ 20 at tt |
+| CPU / wall under CI's load (min) | 84.9 / 82.5 | 80.8 / 79.9 | 81.1 / 58.8 | wall ≤ 60 (half its 120) |
 
-In that run the settling run started 0.1 and 3.3 ps short of its 1 ns at tt and ff, and the
-ten-cycle runs, at the pump's reset code, corrected to only 0.59 of their start at ss, where the
-ring's gain over N is about half of tt's. The bench now aims the start at 1.05 ns and runs the
-ten-cycle runs at the code that the RTL's trim sets (48 at ss): by the loop bench at ss
-(`signoff sim`, 2026-12-23) the start reads 1055.8 ps and the correction 0.46 of its start.
+In the CI run of 011e62f the settling run started 0.1 and 3.3 ps short of its 1 ns at tt and ff,
+and the ten-cycle runs, then at the pump's reset code, corrected to only 0.59 of their start at ss.
+The bench now aims the start at 1.05 ns and runs the ten-cycle runs at the code that the RTL's
+trim sets (table above). The loop bench's wall time under CI's load is over half its 120 minutes
+at tt and ss (pending `ci_time`).
 
 The settling run has the ring and both dividers as one behavioural oscillator fitted at the corner
 (its band, lock voltage, local tuning curve, fbdiv's delay and the ring's VCTRL input capacitance,

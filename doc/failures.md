@@ -614,9 +614,29 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   a 100 ps step limit in the two behavioural decks (their ring is a d_osc, whose edges are
   breakpoints), which at tt moved no edge by more than 0.65 ps from a 25 ps run and cut their CPU
   by 36 % (settling run, 2090 to 1341 s) and 42 % (step deck, 1538 to 892 s); the lock-voltage fit
-  without its extra wide pair (four decks at tt, not six); and the model's three block decks
-  (10.7 minutes at tt, run one at a time before the fits, beside the band pick) moved into the two
-  chains of decks, so that two ngspice work from the band pick to the end. Each behavioural deck
-  still costs about 20 ms a time point, most of it loading some 1200 transistors' models
-  (`rusage all`: load 34 of 45 s over 100 ns of the step deck). What CI takes with these is in
-  pending ci_time.
+  without its extra wide pair (four decks at tt, not six). Each behavioural deck still costs about
+  20 ms a time point, most of it loading some 1200 transistors' models (`rusage all`: load 34 of
+  45 s over 100 ns of the step deck).
+
+## CI stopped: the model bench timed out when the loop bench kept two ngspice from its start
+- Symptom: clean-clone CI of 203ff7f: the model bench timed out at its 40 minutes at tt and ff
+  (39.8 minutes at ss), the loop bench took 83 and 77 minutes at tt and ss (98 and 92 CPU
+  minutes, against 72 and 71 on a quieter machine), and the ff loop bench started only 40 minutes
+  in; the run was stopped at 90 minutes.
+- Cause: the loop bench had moved the model's three block decks (10.7 minutes at tt) from its
+  start, where they run one at a time beside the band pick, into its two chains, so that it kept
+  two ngspice at work from the start. With eight benches at once and most of them running two
+  ngspice, the load stayed near 16 on 8 cores, and every deck's CPU time grew by a third or more.
+- Fix: the block decks run one at a time beside the band pick again; the model bench's time-out is
+  60 minutes (its half, 30, is still missed under CI's load: pending ci_time).
+
+## CI failed: the ring bench timed out at tt and ff under CI's load (.ci/run; ring bench)
+- Symptom: clean-clone CI of 24459a5 (100 minutes, 707.7 CPU minutes, SIGNOFF FAIL): the ring
+  bench passed its 40 minutes at tt and ff; at ss it took 37.9 minutes and 40.6 CPU minutes,
+  against 20.6 CPU minutes in the CI run of 011e62f. The model bench took 39 to 45 minutes (42 to
+  51 CPU minutes against 21 to 27) and the loop bench 59 to 83 minutes.
+- Cause: with eight benches at once, most of them running two ngspice, the load stays near 16 on
+  8 cores, and on this machine each deck's CPU time about doubles under it; the work of the
+  ring, model and loop benches at three corners fills the 8 cores for most of the run.
+- Fix made: the ring bench's time-out is 60 minutes; not yet run in CI. Fix still to make: less
+  simulation per bench (pending ci_time).
