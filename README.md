@@ -51,8 +51,8 @@ areas and wire estimates (no layout is extracted yet). Runs:
   `ci_time`). The loop table below is this run's.
 - **CI run of 011e62f**: `.ci/run` on a clean clone (2026-12-22, from 23:36 UTC), `signoff run`
   at tt, ss_125C_1v71 and ff_m40C_1v89 (SIGNOFF OPEN), 83.5 minutes of wall time. The ring, model
-  and block figures below are this run's (the model bench's figures of the CI run of 24459a5 equal
-  them: bandwidth 0.921 to 1.928 MHz, cold start 14.08 µs and relock 1.86 µs at worst).
+  and block figures below are this run's (in the CI run of 24459a5 the model bench gave the same
+  bandwidths, relock times and worst cold start, 14.08 µs; the cold start at tt read 13.66 µs).
 - **block benches**: `signoff sim ... BENCH --corner X`, one corner at a time, on the committed
   cells (2026-12-22, 19:00 to 20:45 UTC).
 - **logic run**: `signoff sim signoff/dangearclock.toml logic` on the committed fits (the CI run
