@@ -372,7 +372,9 @@ def settle_figures(d, vdd):
     fbl = fb[fb >= ref[-LOCK_CYCLES - 1] - T / 2]
     # the behavioural output is N times FB: FB's frequency over the last 32 cycles stands for it
     ok, ppm = lm.freq_ok(fbl, FREF, 1, fbl[0], fbl[-1])
-    fig = {"locked": int(held and ok), "settle_freq_err_ppm": ppm,
+    # loop_locks counts only a run that starts at least 1 ns from lock
+    started = abs(float(e[0])) >= 1e-9
+    fig = {"locked": int(held and ok and started), "settle_freq_err_ppm": ppm,
            "static_phase_ps": lm.static_phase(e, LOCK_CYCLES) * 1e12,
            "settle_start_error_ps": float(e[0]) * 1e12}
     tl = lm.lock_time(ref, lock, vdd / 2, LOCK_CYCLES)
