@@ -636,7 +636,29 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   against 20.6 CPU minutes in the CI run of 011e62f. The model bench took 39 to 45 minutes (42 to
   51 CPU minutes against 21 to 27) and the loop bench 59 to 83 minutes.
 - Cause: with eight benches at once, most of them running two ngspice, the load stays near 16 on
-  8 cores, and on this machine each deck's CPU time about doubles under it; the work of the
-  ring, model and loop benches at three corners fills the 8 cores for most of the run.
+  8 cores, and in that run each deck's CPU time about doubled (not from that load alone: sixteen
+  ring decks at once cost 12 % more each than eight, see the ring-deck entry below); the work of
+  the ring, model and loop benches at three corners fills the 8 cores for most of the run.
 - Fix made: the ring bench's time-out is 60 minutes; not yet run in CI. Fix still to make: less
   simulation per bench (pending ci_time).
+
+## CI time: three ways to cheaper ring decks measured, none taken (bench/ringchar.py)
+- Symptom: the ring's tuning points cost most of the ring bench and a third of the model bench:
+  each point starts the ring from EN low, waits T_SETTLE = 30 ns and averages 8 periods, so at ss
+  band 0 costs 58 CPU s and band 15 36 CPU s for their 19 points (measured alone, this machine).
+- Cause: the ring's frequency settles with a time constant near 6 ns, from the bias lines dsum and
+  nbn (the starve devices' gates along three stages, driven by diodes of mirror ratio 18). At ss,
+  band 0, against a 60 ns start: 12 ns leaves up to 0.14 % (at 0.4 V), 30 ns at most 0.009 %.
+- Attempts, each against the 30 ns decks at ss, bands 0 and 15:
+  1. One staircase run a band (VCTRL stepped down, the ring left running): after each 50 mV step
+     the frequency settles with the same 6 ns: 3 ns of hold leaves up to 1.41 %, 6 ns 0.82 %.
+     Holding 30 ns a step saves nothing.
+  2. The ring started from its operating point with EN high and one node set low (`.ic`): the
+     period moves from 1.159 to 1.173 ns over 25 ns exactly as from EN low, since the bias
+     lines' average moves with the oscillation itself.
+  3. Four periods averaged instead of eight: 15 % (band 0) and 27 % (band 15) less CPU, but
+     frequencies move by up to 0.025 % and the 50 mV slopes by up to 2.4 %, against a ±8 % row.
+- Also measured: sixteen copies of a ring deck at once on the 8 cores took 12 % more CPU time each
+  than eight copies, so the doubled CPU times of the CI run of 24459a5 (a pump sample 394 CPU s
+  there, 83 alone) did not come from signoff's own load; their cause was not found.
+- Kept: the 30 ns start and eight periods. CI's time stays pending (ci_time).
