@@ -44,21 +44,24 @@ One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet
 Each figure names the run that made it. All blocks are simulated from their schematics, with junction
 areas and wire estimates (no layout is extracted yet). Runs:
 
-- **CI run of 24459a5**: `.ci/run` on a clean clone (2026-12-23, from 06:55 UTC, 8 cores): 100
-  minutes of wall time and 707.7 CPU minutes, ending **SIGNOFF FAIL**: the ring bench timed out at
-  its 40 minutes at tt and ff under a load near 16 (37.9 minutes at ss, with twice the CPU time
-  of the CI run of 011e62f). The ring bench has 60 minutes since; no CI has run with that (pending
-  `ci_time`). The loop table below is this run's.
-- **CI run of 011e62f**: `.ci/run` on a clean clone (2026-12-22, from 23:36 UTC), `signoff run`
-  at tt, ss_125C_1v71 and ff_m40C_1v89 (SIGNOFF OPEN), 83.5 minutes of wall time. The ring, model
-  and block figures below are this run's (in the CI run of 24459a5 the model bench gave the same
-  bandwidths, relock times and worst cold start, 14.08 µs; the cold start at tt read 13.66 µs).
+- **CI run of 76568da**: `.ci/run` on a clean clone (2026-12-23, from 10:45 UTC, 8 cores, no other
+  simulation running), `signoff run` at tt, ss_125C_1v71 and ff_m40C_1v89: **SIGNOFF OPEN**, 67.7
+  minutes of wall time and 455.0 CPU minutes. Every bench took under half its minutes: loop 54.8,
+  53.0 and 45.5 of 120 (tt, ss, ff), model 21.4, 19.8 and 24.9 of 60, ring 21.1, 18.8 and 24.9 of
+  60. The loop, model, logic and ring figures below are this run's (the loop's and the ring's equal
+  those of the earlier runs, which ran the same decks).
+- **CI run of 24459a5**: the same on a clean clone (2026-12-23, from 06:55 UTC): 100 minutes and
+  707.7 CPU minutes, **SIGNOFF FAIL**: the ring bench timed out at its then 40 minutes at tt and ff,
+  with every deck taking about twice its CPU time of the run above (cause not found; not
+  signoff's own load, doc/failures.md).
+- **CI run of 011e62f**: the same (2026-12-22, from 23:36 UTC): SIGNOFF OPEN, 83.5 minutes. The
+  pump and block figures below are this run's and the block benches'.
 - **block benches**: `signoff sim ... BENCH --corner X`, one corner at a time, on the committed
   cells (2026-12-22, 19:00 to 20:45 UTC).
 - **logic run**: `signoff sim signoff/dangearclock.toml logic` on the committed fits (the CI run
   gives the same).
 
-**Closed loop at 800 MHz (N = 16, D = 1), loop bench, CI run of 24459a5**
+**Closed loop at 800 MHz (N = 16, D = 1), loop bench, CI run of 76568da**
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|
@@ -75,13 +78,12 @@ areas and wire estimates (no layout is extracted yet). Runs:
 | ten cycles: deviation from the model (%) | 2.28 | 1.27 | 3.33 | ≤ 10 (F10) |
 | reference spur (dBc) | -64.3 | -67.5 | -54.5 | ≤ -32 (stretch -40) |
 | power (mW) | 4.99 | 4.13 | 6.48 | ≤ 20 at tt |
-| CPU / wall under CI's load (min) | 84.9 / 82.5 | 80.8 / 79.9 | 81.1 / 58.8 | wall ≤ 60 (half its 120) |
+| CPU / wall in CI (min) | 58.9 / 54.8 | 55.7 / 53.0 | 60.8 / 45.5 | wall ≤ 60 (half its 120) |
 
 In the CI run of 011e62f the settling run started 0.1 and 3.3 ps short of its 1 ns at tt and ff,
 and the ten-cycle runs, then at the pump's reset code, corrected to only 0.59 of their start at ss.
 The bench now aims the start at 1.05 ns and runs the ten-cycle runs at the code that the RTL's
-trim sets (table above). The loop bench's wall time under CI's load is over half its 120 minutes
-at tt and ss (pending `ci_time`).
+trim sets (table above).
 
 The settling run has the ring and both dividers as one behavioural oscillator fitted at the corner
 (its band, lock voltage, local tuning curve, fbdiv's delay and the ring's VCTRL input capacitance,
@@ -96,21 +98,21 @@ spur and power come from them.
 
 ![lock transient at tt](doc/loop_lock_tt.png)
 
-**Loop dynamics after trim (model bench, CI run; N = 8..16 with the RTL's trim codes, swept over
+**Loop dynamics after trim (model bench, CI run of 76568da; N = 8..16 with the RTL's trim codes, swept over
 ΔC ±2 and trim ±1 LSB)**
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|
 | 1x bandwidth, least / greatest (MHz) | 1.152 / 1.843 | 0.921 / 1.887 | 1.430 / 1.928 | 1.0 to 1.6 (missed) |
 | phase margin, least (°) | 59.8 | 60.6 | 58.7 | ≥ 50 |
-| 3x bandwidth, greatest (MHz) | 2.91 | 2.97 | 2.87 | ≤ 5 |
-| cold start to LOCK, worst N (µs) | 13.68 | 13.94 | 14.08 | ≤ 20 |
+| 3x bandwidth, greatest (MHz) | 2.86 | 2.97 | 2.86 | ≤ 5 |
+| cold start to LOCK, worst N (µs) | 13.66 | 13.94 | 14.08 | ≤ 20 |
 | relock after a 1 % step, worst N (µs) | 1.39 | 1.86 | 1.05 | ≤ 4 |
-| acquisition from ±10 %, gears / 1x alone (µs) | 2.20 / 3.00 | 2.42 / 3.60 | 2.14 / 2.68 | |
-| gear speed-up | 1.24 | 1.27 | 1.23 | ≥ 1.2 (F11) |
+| acquisition from ±10 %, gears / 1x alone (µs) | 2.32 / 3.00 | 2.42 / 3.60 | 2.14 / 2.68 | |
+| gear speed-up | 1.27 | 1.27 | 1.22 | ≥ 1.2 (F11) |
 | worst lock-point slope against the counted secant (%) | 22.6 | 31.4 | 18.0 | plan ±8 |
 | I1x at code 35 (µA) / τw (ps) / W (ns) | 44.06 / 195 / 5.54 | 35.03 / 280 / 5.94 | 55.33 / 150 / 4.92 | |
-| CPU (min) | 21.7 | 20.6 | 26.8 | |
+| CPU (min) | 23.0 | 21.4 | 27.5 | |
 
 The trim counts the 0.5 to 1.3 V secant, while the loop sees the local slope at its lock point, up
 to 31 % away from it with the present ring; that, and the detector's small-signal gain of 1.10 to
@@ -122,12 +124,12 @@ The jitter estimate is not built.
 61 cases a fit: every N from 8 to 16 at D = 1 and each D; rates 1, 2 and 5 % beyond both ends of the
 range; rates across every band boundary; 1 % reference steps at N = 8 and 16; a -15 % tuning shift
 after lock; a loss of lock not regained in 8 µs; reset and writes of N and D mid-sequence; refused
-register values; OE checked against LOCK every half cycle. On the fits of the CI run: locked_n 9,
+register values; OE checked against LOCK every half cycle. On the fits of the CI run of 76568da: locked_n 9,
 band_fail_flagged 1, gear_1x_held 1, failures 1: on the ss fit the watchdog case at N = 16 moves to
 the neighbour band on the slow side, which cannot hold 800 MHz, and ends in BAND_FAIL where the case
-expects LOCK (a known miss, pending). 2.4 CPU minutes. Cold start 13.7 to 14.1 µs (model bench).
+expects LOCK (a known miss, pending). 1.9 CPU minutes. Cold start 13.7 to 14.1 µs (model bench).
 
-**Ring (ring bench, CI run)**
+**Ring (ring bench, CI run of 76568da)**
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|
@@ -142,7 +144,7 @@ expects LOCK (a known miss, pending). 2.4 CPU minutes. Cold start 13.7 to 14.1 �
 | band 0 at 1.4 V / ring at VCTRL = VDD (MHz) | 1461 / 1475 | 1001 / 1010 | 2213 / 2248 | |
 | 800 MHz: band, VCTRL (V), Kvco (%/V) | 5, 0.840, 24.4 | 1, 0.590, 29.6 | 9, 1.012, 24.9 | |
 | power at 800 MHz (mW) | 1.75 | 1.18 | 2.56 | plan ≤ 5 |
-| CPU (min) | 23.6 | 20.6 | 28.3 | |
+| CPU (min) | 22.7 | 20.2 | 27.4 | |
 
 **Pump (pump bench, block benches; 30 mismatch samples at tt)**
 

@@ -20,7 +20,7 @@ otherwise.
 | R8 40-cycle match would compare static offset | pytest of the comparison on the model against itself (+10 % gain, +20 ps offset) and of the loop bench's comparison (`tests/test_model.py`, `tests/test_loopmeas.py`) | built, pass |
 | S1 a PFD dead zone removes loop gain at lock | `pfd` bench (`pfd_pre_dead_zone`, `pfd_pre_slope`); the model takes the pfd_pre + pump charge curve with its slope at zero | bandwidth half built; jitter half not built (pending `review_S1_model`) |
 | S2 drift after lock, no new search after a loss | ring bench `ring_drift` (a fixed band from -40 °C at 1.89 V to 125 °C at 1.71 V against the control range left); logic bench `lostlock` case: a new search 8 µs after a loss not regained | built; the logic half met, the drift missed (416 % of the range left at ss, pending `ring_drift`) |
-| F1 loop run starts in lock and does not fit CI | loop bench: the settling run (behavioural ring and dividers, RTL gear through d_cosim) and the ten-cycle runs on transistors alone; rows `loop_locks`, `loop_locks_tt`, `loop_transistor_count`, `loop_transistor_correction`; CI's time printed | built; locks at tt, ss and ff; the ten-cycle runs hold the code that the RTL's trim sets (0.46 of the start at ss); CI's time over its aim (pending `ci_time`) |
+| F1 loop run starts in lock and does not fit CI | loop bench: the settling run (behavioural ring and dividers, RTL gear through d_cosim) and the ten-cycle runs on transistors alone; rows `loop_locks`, `loop_locks_tt`, `loop_transistor_count`, `loop_transistor_correction`; CI's time printed | built; locks at tt, ss and ff; the ten-cycle runs hold the code that the RTL's trim sets (0.46 of the start at ss); CI 67.7 minutes against its 45 aimed at, every bench under half its minutes (CI run of 76568da; pending `ci_time`) |
 | F2 the trim measures a secant the loop never sees | ring bench `ring_slope_linearity`; the model bench prints the slope error at every N and corner and judges bandwidth after the RTL's trim | built; missed (pending `ring_slope_linearity`, `bandwidth_max`) |
 | F3 no junction areas, no internal wire loads | ad, as, pd, ps on every device and an estimated wire load on every internal net of every block; ring coverage at ss with margin (band 0 at 1.4 V: 1001 MHz at ss) | built |
 | F4 CI depends on the machine's Python | .ci/run and the Makefile install into a virtual environment of their own (build/venv); CI run with an empty HOME | built |
