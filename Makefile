@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/dangearclock.toml
 LOOPDIR := build/signoff/dangearclock.sim.loop/spec/loop/tt
 
-.PHONY: setup loop logic crossings test pytest signoff behavioural pending FORCE
+.PHONY: setup layout loop logic crossings test pytest signoff behavioural pending FORCE
 
 setup: $(VENV)/installed
 
@@ -57,7 +57,19 @@ pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-signoff: setup
+# The drawn blocks, one klayout.db script each, run by the machine's Python with klayout
+# ($PYTHON_EXE); the GDS stays under build/.
+GDS := build/gds/pfd_pre.gds build/gds/pump.gds
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is required"; exit 1; }
+	$(PYTHON_EXE) layout/$*.py
+
+signoff: setup layout
+	signoff run -v signoff/pfd_pre.toml
+	signoff run -v signoff/pump.toml
 	signoff run -v $(CONFIG)
 
 test: pytest pending signoff

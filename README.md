@@ -41,8 +41,9 @@ One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet
 
 ## Results
 
-Each figure names the run that made it. All blocks are simulated from their schematics, with junction
-areas and wire estimates (no layout is extracted yet). Runs:
+Each figure names the run that made it. The runs listed here simulated every block from its
+schematic, with junction areas and wire estimates; since the layouts below, the sign-off simulates
+pfd_pre and the pump from their extraction (a figure from an extraction says so). Runs:
 
 - **CI run of 76568da**: `.ci/run` on a clean clone (2026-12-23, from 10:45 UTC, 8 cores, no other
   simulation running), `signoff run` at tt, ss_125C_1v71 and ff_m40C_1v89: **SIGNOFF OPEN**, 67.7
@@ -186,6 +187,29 @@ the pump's 1x mismatch 5.9 % and leg ratio 2.15 % at ff-hot; fbdiv gives no FB a
 ss-cold; the bias's ring current 11.1 µA (ss-cold) and 31.5 µA (ff-hot) against 18 to 23 µA, with
 start-up 7.0 and 1.6 µs against 1 µs.
 
+## Layout
+
+Two blocks are drawn, each by a short klayout.db script (`layout/pfd_pre.py`, `layout/pump.py`;
+`make layout` writes build/gds/). Each has a configuration of its own, kind analog, at the three
+corners: DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen) and capacitance extraction,
+and one row on the block alone. The models configuration simulates both extractions. Figures from
+`signoff run signoff/pfd_pre.toml` and `signoff run signoff/pump.toml` (2026-12-23, 12:27 UTC):
+
+| block | area (µm², reported, not binding) | wiring (fF) | DRC | LVS | row on the extraction, tt / ss / ff |
+|---|---|---|---|---|---|
+| pfd_pre | 286 | 46.3 | 0 errors | 29 devices, 7 ports match | dead zone 0 / 0 / 0 ps |
+| pump | 42 269 | 4180 | 0 errors | 514 devices, 17 ports match | 1x mismatch 0.014 / 0.193 / 0.024 % (≤ 3) |
+
+The pump's devices stand in rows between met1 rails, each net on its own met2 track in the channel
+between two rows, the three MIM capacitors in a column at the right; its wiring is about 16 times
+the schematic's old estimates (4.2 pF against about 0.27 pF), most of it on the long tracks. pfd_pre's two halves are mirror images about its centre line. On the
+extraction the pfd bench gives pfd_pre's slope error 1.33 / 1.37 / 0.86 % and its minimum pulse
+227 / 305 / 167 ps (tt / ss / ff). A missing gate contact in the 1x DN switch
+(tests/faults/pump_dn_gate_contact.patch) is caught by LVS.
+
+![pfd_pre](doc/pfd_pre_layout.png)
+![pump](doc/pump_layout.png)
+
 ## Sign-off
 
 The project's sign-off is the machine's `signoff` command, a required tool: `signoff run
@@ -199,6 +223,7 @@ that failed is on the pending list `signoff/pending`, which CI prints.
 Each does its own set-up (Python packages from `requirements.txt` into `build/venv`; ngspice, Icarus,
 signoff and the SKY130 kit under `$PDK_ROOT` are on the machine):
 
+    make layout  # the two drawn blocks' GDS (build/gds/)
     make loop    # the loop bench at tt, and the lock plot doc/loop_lock_tt.png
     make logic   # the logic bench (cocotb on Icarus around the model, every committed fit)
     make -j4 crossings  # every block bench at the crossing corners, once (doc/crossings.md)
