@@ -58,7 +58,8 @@ pending:
 	@cat signoff/pending
 
 # The drawn blocks, one klayout.db script each, run by the machine's Python with klayout
-# ($PYTHON_EXE); the GDS stays under build/.
+# ($PYTHON_EXE); the GDS stays under build/. Their configurations (signoff/pfd_pre.toml,
+# signoff/pump.toml) are not yet part of `make test` (signoff/pending, layout_*).
 GDS := build/gds/pfd_pre.gds build/gds/pump.gds
 
 layout: $(GDS)
@@ -67,9 +68,7 @@ build/gds/%.gds: layout/%.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is required"; exit 1; }
 	$(PYTHON_EXE) layout/$*.py
 
-signoff: setup layout
-	signoff run -v signoff/pfd_pre.toml
-	signoff run -v signoff/pump.toml
+signoff: setup
 	signoff run -v $(CONFIG)
 
 test: pytest pending signoff

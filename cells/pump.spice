@@ -1,6 +1,6 @@
 .subckt pump UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD VSS
-* Junctions: single finger, ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um.
-* Wiring: from the layout's extraction (layout/pump.py); the schematic carries none.
+* Junctions: single finger until drawn, ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um.
+* Wire loads: estimated at 0.1 fF per um of met1 or met2 (both fringes), the route length in each comment.
 
 * NESTED GATES (flattened by signoff)
 .subckt pump_inv A Y VDD VSS
@@ -13,6 +13,7 @@ XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNA Y A NS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2-stack: twice the inverter's nfet
 XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWNS NS VSS 0.1f $ wire, 1 um of li1 inside the stack
 .ends pump_nand2
 
 .subckt pump_tg A Y VDD VSS
@@ -40,6 +41,11 @@ XKA A2 B1 VDD VSS pump_winv
 XKB B1 A2 VDD VSS pump_winv
 XKC L H VDD VSS pump_winv
 XKD H L VDD VSS pump_winv
+CWC C VSS 0.3f $ wire, 3 um of li1 between neighbouring gates
+CWA1 A1 VSS 0.3f
+CWA2 A2 VSS 0.3f
+CWB0 B0 VSS 0.3f
+CWB1 B1 VSS 0.3f
 .ends pump_drv
 
 * Single-stage OTA with complementary input pairs, both summed into OUT by 1:1 mirrors, so its gain
@@ -61,6 +67,12 @@ XNO1 OUT B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 
 XNC1 D2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPD2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPO2 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+CWA1 A1 VSS 1f $ wire, 10 um of met1 across the OTA
+CWA2 A2 VSS 1f
+CWC2 C2 VSS 1f
+CWD2 D2 VSS 1f
+CWB1 B1 VSS 1f
+CWB2 B2 VSS 1f
 .ends pump_ota
 
 * BIAS: 1.25 uA units mirrored from IBN_PUMP (10 uA from the bias cell)
@@ -277,4 +289,76 @@ XS3Nc N3 VNB S3N VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 p
 XG3Nc S3N GEAR2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * WIRE LOADS
+CW_VCTRL VCTRL VSS 20f $ wire, 150 um along the six units and both loops, 50 um to the filter
+CW_IBN_PUMP IBN_PUMP VSS 20f $ wire, 200 um of gate line along 83 DAC and bias units
+CW_VBP VBP VSS 3f $ wire, 30 um to the four PMOS tails
+CW_TNR TNR VSS 1f $ wire, 10 um, tail to pair
+CW_TPR TPR VSS 1f
+CW_TNP TNP VSS 1f
+CW_TPP TPP VSS 1f
+CW_TNB TNB VSS 2f $ wire, 20 um, four tail units to pair
+CW_TPB TPB VSS 2f
+CW_D0 D0 VSS 0.3f $ wire, 3 um plus 2.5 um per unit of the bit
+CW_D1 D1 VSS 0.8f
+CW_D2 D2 VSS 1.3f
+CW_D3 D3 VSS 2.3f
+CW_D4 D4 VSS 4.3f
+CW_D5 D5 VSS 8.3f
+CW_RP RP VSS 5f $ wire, 50 um: six bit switches, replica and AP
+CW_SAP SAP VSS 0.5f $ wire, 5 um inside a unit
+CW_PAP PAP VSS 0.5f
+CW_SPR SPR VSS 0.5f
+CW_PR PR VSS 0.5f
+CW_NR NR VSS 0.5f
+CW_SNR SNR VSS 0.5f
+CW_PB PB VSS 17f $ wire, 170 um of gate line over eight source units and AP
+CW_VNB VNB VSS 15f $ wire, 150 um of gate line over eight sink units and AR
+CW_RN RN VSS 5f $ wire, 50 um: replica and AR
+CW_DUM DUM VSS 12f $ wire, 120 um along the six units' idle switches, AB and CDUM
+CW_G0B G0B VSS 2f $ wire, 20 um per unit of the leg
+CW_G1B G1B VSS 4f
+CW_G2B G2B VSS 6f
+CW_GEAR0 GEAR0 VSS 4f $ wire, 40 um from the port, NAND pair, inverter and gear switches
+CW_GEAR1 GEAR1 VSS 6f
+CW_GEAR2 GEAR2 VSS 8f
+CW_UP1 UP1 VSS 2f $ wire, 20 um from the port to its NAND
+CW_DN1 DN1 VSS 2f
+CW_UP UP VSS 4f $ wire, 40 um to two NANDs
+CW_DN DN VSS 4f
+CW_TRIM0 TRIM0 VSS 2f $ wire, 20 um from the port to the bit switch
+CW_TRIM1 TRIM1 VSS 2f
+CW_TRIM2 TRIM2 VSS 2f
+CW_TRIM3 TRIM3 VSS 2f
+CW_TRIM4 TRIM4 VSS 2f
+CW_TRIM5 TRIM5 VSS 2f
+CW_U1B U1B VSS 0.3f $ wire, 3 um per driver from the NAND
+CW_D1B D1B VSS 0.3f
+CW_U1L U1L VSS 1f $ wire, 10 um per unit to the switch gates
+CW_U1H U1H VSS 1f
+CW_D1L D1L VSS 1f
+CW_D1H D1H VSS 1f
+CW_S1P S1P VSS 0.5f $ wire, 5 um in a unit, 10 um per unit between units
+CW_P1 P1 VSS 0.5f
+CW_N1 N1 VSS 0.5f
+CW_S1N S1N VSS 0.5f
+CW_U2B U2B VSS 0.6f
+CW_D2B D2B VSS 0.6f
+CW_U2L U2L VSS 2f
+CW_U2H U2H VSS 2f
+CW_D2L D2L VSS 2f
+CW_D2H D2H VSS 2f
+CW_S2P S2P VSS 2f
+CW_P2 P2 VSS 2f
+CW_N2 N2 VSS 2f
+CW_S2N S2N VSS 2f
+CW_U3B U3B VSS 0.9f
+CW_D3B D3B VSS 0.9f
+CW_U3L U3L VSS 3f
+CW_U3H U3H VSS 3f
+CW_D3L D3L VSS 3f
+CW_D3H D3H VSS 3f
+CW_S3P S3P VSS 3f
+CW_P3 P3 VSS 3f
+CW_N3 N3 VSS 3f
+CW_S3N S3N VSS 3f
 .ends pump

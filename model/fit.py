@@ -261,7 +261,6 @@ def deck_pfd(hdr, net):
         inst(net, "B", "bias"), "VC VCTRL 0 0.9",
         f"VREF REF 0 PWL({' '.join(refp)})", f"VFB FB 0 PWL({' '.join(fbp)})",
         inst(net, "E", "edgeshape"), inst(net, "PP", "pfd_pre"),
-        "CWUP1 UP1 0 10f", "CWDN1 DN1 0 10f", "CWREFP REFP 0 2f", "CWFBP FBP 0 2f",  # top-level routes (cells/pll.spice)
         "VUP UP 0 0", "VDN DN 0 0", "VG0 GEAR0 0 {vdd}", "VG1 GEAR1 0 0", "VG2 GEAR2 0 0"]
     for k in range(6):
         lines.append(f"VT{k} TRIM{k} 0 {'{vdd}' if (CODE_REF >> k) & 1 else 0}")

@@ -41,9 +41,9 @@ One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet
 
 ## Results
 
-Each figure names the run that made it. The runs listed here simulated every block from its
-schematic, with junction areas and wire estimates; since the layouts below, the sign-off simulates
-pfd_pre and the pump from their extraction (a figure from an extraction says so). Runs:
+Each figure names the run that made it. All blocks are simulated from their schematics, with junction
+areas and wire estimates; the two drawn blocks' extractions are not yet in the loop (Layout, below).
+Runs:
 
 - **CI run of 76568da**: `.ci/run` on a clean clone (2026-12-23, from 10:45 UTC, 8 cores, no other
   simulation running), `signoff run` at tt, ss_125C_1v71 and ff_m40C_1v89: **SIGNOFF OPEN**, 67.7
@@ -192,20 +192,28 @@ start-up 7.0 and 1.6 µs against 1 µs.
 Two blocks are drawn, each by a short klayout.db script (`layout/pfd_pre.py`, `layout/pump.py`;
 `make layout` writes build/gds/). Each has a configuration of its own, kind analog, at the three
 corners: DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen) and capacitance extraction,
-and one row on the block alone. The models configuration simulates both extractions. Figures from
-`signoff run signoff/pfd_pre.toml` and `signoff run signoff/pump.toml` (2026-12-23, 12:27 UTC):
+and one row on the block alone. Figures from `signoff run signoff/pfd_pre.toml` and `signoff run
+signoff/pump.toml` (2026-12-23, 12:27 to 12:40 UTC, on the schematics of commit f9ccfba, which
+carried no wire estimates: signoff's LVS refuses the estimates as ideal elements):
 
 | block | area (µm², reported, not binding) | wiring (fF) | DRC | LVS | row on the extraction, tt / ss / ff |
 |---|---|---|---|---|---|
 | pfd_pre | 286 | 46.3 | 0 errors | 29 devices, 7 ports match | dead zone 0 / 0 / 0 ps |
 | pump | 42 269 | 4180 | 0 errors | 514 devices, 17 ports match | 1x mismatch 0.014 / 0.193 / 0.024 % (≤ 3) |
 
-The pump's devices stand in rows between met1 rails, each net on its own met2 track in the channel
-between two rows, the three MIM capacitors in a column at the right; its wiring is about 16 times
-the schematic's old estimates (4.2 pF against about 0.27 pF), most of it on the long tracks. pfd_pre's two halves are mirror images about its centre line. On the
-extraction the pfd bench gives pfd_pre's slope error 1.33 / 1.37 / 0.86 % and its minimum pulse
-227 / 305 / 167 ps (tt / ss / ff). A missing gate contact in the 1x DN switch
-(tests/faults/pump_dn_gate_contact.patch) is caught by LVS.
+A missing gate contact in the 1x DN switch (tests/faults/pump_dn_gate_contact.patch) was caught by
+LVS in that pump run. The pump's devices stand in rows between met1 rails, each net on its own met2
+track in the channel between two rows, the MIM capacitors in a column at the right; its wiring is
+about 16 times the schematic's estimates (4.2 pF against about 0.27 pF). pfd_pre's two halves are
+mirror images about its centre line.
+
+The loop does not yet simulate the extractions. With both in the models configuration (CI run of
+f9ccfba, stopped once the model bench had run) the model's phase margin fell to 49.2° at ss (limit
+50) and the trimmed 1x bandwidth rose to 2.3 to 5.4 MHz: on the pump's extraction the net charge of
+pfd_pre and the 1x leg grows 2.8 to 3.3 times faster with the error than I·e, with 17 to 32 ps of
+offset. pfd_pre's extraction beside the schematic pump gives the schematic's charge (±7.0 fC at
+±200 ps at ss). The schematics keep their wire estimates, the sign-off simulates them, and both
+analog configurations wait outside `make test` (pending `layout_pump`, `layout_pfd_pre`).
 
 ![pfd_pre](doc/pfd_pre_layout.png)
 ![pump](doc/pump_layout.png)

@@ -662,3 +662,20 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   than eight copies, so the doubled CPU times of the CI run of 24459a5 (a pump sample 394 CPU s
   there, 83 alone) did not come from signoff's own load; their cause was not found.
 - Kept: the 30 ns start and eight periods. CI's time stays pending (ci_time).
+
+## Pump extraction in the loop: the 1x charge grows three times too fast (layout/pump.py; not mended)
+- Symptom: with both drawn blocks' extractions in the models configuration (CI run of f9ccfba,
+  stopped after the model bench), the model bench's pfd_pre + 1x charge slope was 3.12 / 2.85 /
+  3.34 times I (tt / ss / ff; 1.13 on the schematics) with 27 / 32 / 17 ps of offset (−3.4 fC a
+  cycle at zero error at ss); the trimmed 1x bandwidth rose to 2.3 to 5.4 MHz and the phase margin
+  fell to 49.2° at ss (limit 50).
+- Cause, so far: the pump's extraction. The fit deck at ss with pfd_pre's extraction beside the
+  schematic pump gives the schematic's curve (±7.0 fC at ±200 ps, 0.04 fC at zero); with the pump's
+  extraction it does not. The pump's DC figures hold on the extraction (1x mismatch 0.193 % at ss,
+  as on the schematic), so the fault is in its switching: 4.18 pF of extracted wiring against the
+  estimates' 0.27 pF, on long met2 tracks beside the steering drives, the DUM and VCTRL lines and
+  the PB/VNB bias lines, is the first suspect (coupling from the 1.8 V drive edges, charge sharing
+  on P1 and N1).
+- Fix still to make: not found. The extractions left the models configuration, the schematics kept
+  their wire estimates, and both blocks' configurations wait outside `make test` (pending
+  layout_pump, layout_pfd_pre). No attempt is recorded yet.
