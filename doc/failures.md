@@ -670,8 +670,9 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   cycle at zero error at ss); the trimmed 1x bandwidth rose to 2.3 to 5.4 MHz and the phase margin
   fell to 49.2° at ss (limit 50).
 - Cause, so far: the pump's extraction. The fit deck at ss with pfd_pre's extraction beside the
-  schematic pump gives the schematic's curve (±7.0 fC at ±200 ps, 0.04 fC at zero); with the pump's
-  extraction it does not. The pump's DC figures hold on the extraction (1x mismatch 0.193 % at ss,
+  schematic pump gives the schematic's curve (±7.0 fC at ±200 ps, 0.04 fC at zero); with both
+  extractions (the CI run above) it does not. The deck with the pump's extraction alone was not run
+  to its end. The pump's DC figures hold on the extraction (1x mismatch 0.193 % at ss,
   as on the schematic), so the fault is in its switching: 4.18 pF of extracted wiring against the
   estimates' 0.27 pF, on long met2 tracks beside the steering drives, the DUM and VCTRL lines and
   the PB/VNB bias lines, is the first suspect (coupling from the 1.8 V drive edges, charge sharing
