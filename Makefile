@@ -1,6 +1,7 @@
 # dangearclock: the two entry points of the README, and their set-up.
 #   make loop   the loop bench at tt (signoff's loop bench), and the lock transient's plot
-#   make test   the project's pytest cases, then the whole sign-off (signoff run)
+#   make test   the project's pytest cases, then the whole sign-off (signoff run of the models
+#               configuration and of the two drawn blocks' configurations)
 # Python packages go into a virtual environment of the project's own (build/venv), never into the
 # machine's Python; its bin/ leads PATH, so signoff's command benches run the same python3.
 PYTHON ?= python3
@@ -58,8 +59,7 @@ pending:
 	@cat signoff/pending
 
 # The drawn blocks, one klayout.db script each, run by the machine's Python with klayout
-# ($PYTHON_EXE); the GDS stays under build/. Their configurations (signoff/pfd_pre.toml,
-# signoff/pump.toml) are not yet part of `make test` (signoff/pending, layout_*).
+# ($PYTHON_EXE); the GDS stays under build/.
 GDS := build/gds/pfd_pre.gds build/gds/pump.gds
 
 layout: $(GDS)
@@ -68,7 +68,29 @@ build/gds/%.gds: layout/%.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is required"; exit 1; }
 	$(PYTHON_EXE) layout/$*.py
 
-signoff: setup
-	signoff run -v $(CONFIG)
+# The two drawn blocks' own configurations (DRC, LVS, extraction and their rows) run beside the
+# models configuration, each with its log under build/; all three verdicts are printed, and any
+# that fails fails the target.
+signoff: setup layout
+	@mkdir -p build
+	signoff run -v signoff/pfd_pre.toml > build/signoff_pfd_pre.log 2>&1 & a=$$!; \
+	signoff run -v signoff/pump.toml > build/signoff_pump.log 2>&1 & b=$$!; \
+	signoff run -v $(CONFIG); m=$$?; wait $$a; pa=$$?; wait $$b; pb=$$?; \
+	echo "---- signoff/pfd_pre.toml ----"; cat build/signoff_pfd_pre.log; \
+	echo "---- signoff/pump.toml ----"; cat build/signoff_pump.log; \
+	echo "---- verdicts: dangearclock exit $$m, pfd_pre exit $$pa, pump exit $$pb ----"; \
+	test $$m -eq 0 -a $$pa -eq 0 -a $$pb -eq 0
 
 test: pytest pending signoff
+
+# Once, outside CI (design review, G5): the whole transistor loop at tt, started in lock, 16
+# reference cycles before and 41 after a 200 ps step of REF, against the model started the same
+# way (bench/stepcheck.py); about 40 CPU minutes at tt. The log stays at build/stepcheck.log.
+# `STEPCHECK_TEST=1 make stepcheck` tests the bench on 2 cycles before the step and 3 after.
+.PHONY: stepcheck
+
+stepcheck: setup layout
+	mkdir -p build
+	{ signoff sim signoff/stepcheck.toml stepcheck --corner tt --out build/stepcheck; \
+	  echo "signoff sim exit $$?"; } 2>&1 | tee build/stepcheck.log
+	@grep -qx "signoff sim exit 0" build/stepcheck.log

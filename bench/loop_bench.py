@@ -254,6 +254,7 @@ def core_lines(header, netlist, vdd, band, vstart, t_close, ref_src, gear_src, f
         " $ the ring's reference diode: the bias's load",
         "Xes REF FB REFP FBP VDD 0 edgeshape",
         "Xpre REFP FBP EN UP1 DN1 VDD 0 pfd_pre",
+        "CWUP1 UP1 0 10f", "CWDN1 DN1 0 10f", "CWREFP REFP 0 2f", "CWFBP FBP 0 2f",  # cells/pll.spice's top-level routes
         "Xtri REF FB RST UP DN VDD 0 pfd_tri",
         "Xsd REFP FBP RST LARGE SMALL LOCK VDD 0 seqdet",
         "Xcp UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump",
@@ -350,6 +351,19 @@ def full_deck(path, header, netlist, vdd, band, trim, vstart, t_close, t_ref0, t
               "CADC CLK_ADC 0 150f $ the ADC's clock input",
               ".save v(REF) v(xpll.fb) v(xpll.ckr) v(CLK_ADC) v(xpll.vctrl) i(VDD)"]
     write_deck(path, "whole transistor loop", lines, f"10p {t_stop:.6g} 0 {MAX_STEP}", raw)
+
+
+def align_run(header, netlist, folder, vdd, band, trim, vlock, t_close):
+    """The start in lock of the whole-loop runs (the ten-cycle runs, bench/stepcheck.py): the loop
+    from RST at t_close to its first FB edge. Returns the start t_ref0 of a reference whose edge
+    N_ALIGN meets that FB edge, and the run's CPU minutes."""
+    deck = os.path.join(folder, "align.sp")
+    full_deck(deck, header, netlist, vdd, band, trim, vlock, t_close, T_REF0, T_ALIGN + 3e-9, "align.raw")
+    d, cpu = run_ngspice(deck, folder, "align")
+    fbe = edges(d, "v(xpll.fb)", vdd, t_close)
+    if len(fbe) == 0:
+        raise RuntimeError("no FB edge after RST")
+    return T_REF0 + (fbe[0] - T_ALIGN) - RAMP / 2, cpu
 
 
 # ------------------------------------------------------------------ measurements
@@ -518,11 +532,7 @@ def main():
     aligned = threading.Event()
 
     def job(name, fn):
-        try:
-            res[name] = fn()
-        except Exception as exc:   # reported below; the bench then exits non-zero
-            errs.append(f"{name}: {exc}")
-            res[name] = None
+        run_job(res, errs, name, fn)
 
     def chain_a():
         deck = os.path.join(work, "settle.sp")
@@ -545,17 +555,9 @@ def main():
         return run_ngspice(deck, work, name)
 
     def chain_b():
-        deck = os.path.join(work, "align.sp")
-        full_deck(deck, header, netlist, vdd, band, trim, vlock, t_close, T_REF0, T_ALIGN + 3e-9,
-                  "align.raw")
-        job("align", lambda: run_ngspice(deck, work, "align"))
+        job("align", lambda: align_run(header, netlist, work, vdd, band, trim, vlock, t_close))
         if res["align"] is not None:
-            fbe = edges(res["align"][0], "v(xpll.fb)", vdd, t_close)
-            if len(fbe) == 0:
-                errs.append("align: no FB edge after RST")
-                res["align"] = None
-            else:
-                res["t_ref0"] = T_REF0 + (fbe[0] - T_ALIGN) - RAMP / 2
+            res["t_ref0"] = res["align"][0]
         aligned.set()
         deck = os.path.join(work, "step.sp")
         step_deck(deck, header, netlist, vdd, band, fit)
@@ -641,6 +643,22 @@ def main():
     part("ten-cycle runs", ["lead", "lag"], ten_part)
     part("step deck", ["step"], step_part)
     part("model deviation", ["lead", "lag", "step"], deviation_part)
+    return finish(fig, errs, t_start)
+
+
+def run_job(res, errs, name, fn):
+    """res[name] = fn(), or None with the failure kept in errs (reported at the end; the bench
+    then exits non-zero)."""
+    try:
+        res[name] = fn()
+    except Exception as exc:
+        errs.append(f"{name}: {exc}")
+        res[name] = None
+
+
+def finish(fig, errs, t_start):
+    """Prints the figures with the bench's CPU and wall minutes, logs what failed or was not
+    measured, and returns the exit code: non-zero when anything failed or is missing."""
     ru = [resource.getrusage(w) for w in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
     fig["cpu_min"] = sum(r.ru_utime + r.ru_stime for r in ru) / 60
     fig["wall_min"] = (time.time() - t_start) / 60

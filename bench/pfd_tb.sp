@@ -68,6 +68,11 @@ XTRI REF FB RSTL UP DN VDD VSS pfd_tri
 * 10 fF: the pump leg's switch gates
 CL_UP1 UP1 0 10f
 CL_DN1 DN1 0 10f
+* 10 fF: the top level's route to the pump (cells/pll.spice); the drawn pfd_pre's own wiring is extracted
+CW_UP1 UP1 0 10f
+CW_DN1 DN1 0 10f
+CW_REFP REFP 0 2f
+CW_FBP FBP 0 2f
 CL_UP UP 0 10f
 CL_DN DN 0 10f
 * held off: EN low (pfd_pre), RST high (pfd_tri), on the swept inputs
@@ -75,6 +80,8 @@ XPREOFF REFP FBP ENL UP1_off DN1_off VDD VSS pfd_pre
 XTRIOFF REF FB RSTH UP_off DN_off VDD VSS pfd_tri
 CL_UP1_off UP1_off 0 10f
 CL_DN1_off DN1_off 0 10f
+CW_UP1_off UP1_off 0 10f
+CW_DN1_off DN1_off 0 10f
 CL_UP_off UP_off 0 10f
 CL_DN_off DN_off 0 10f
 * frequency error: FB at 45 MHz (slow) and 55 MHz (fast), 40 % high, first edge with REF's

@@ -1,7 +1,7 @@
 .subckt pfd_pre REFP FBP EN UP1 DN1 VDD VSS
 * Junction areas, single finger: ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um.
-* Wire loads at 0.1 fF per um of met1 until the layout is extracted; nodes inside series stacks are shared
-* diffusion and carry none.
+* Wiring: from the layout's extraction (layout/pfd_pre.py); the schematic carries none. The routes to the
+* pump and from edgeshape are the top level's (cells/pll.spice).
 
 .subckt pfd_pre_inv A Y VDD VSS
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet width: pfet mobility about half
@@ -16,7 +16,6 @@ XN3 NB RB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5
 XPK B OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper: holds B high up to 20 ns at 125 C; long L so the evaluate wins at once
 XON OUT B VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ output pull-down: 10 fF pump gate + 3 fF wire + RB stack
 XOP OUT B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output pull-up, skewed strong: fast rise, so a late output still reaches the rail
-CWB B VSS 1f $ 10 um, keeper and output gates
 .ends pfd_pre_half
 
 * ---- the detector: each half's B falls on its input's rise while RB2 is high; RB, precharged while both
@@ -30,7 +29,7 @@ XQ1 Q1 REFP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XQ2 Q2 FBP Q1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge path, off while FBP is high
 XQ3 RB ENB Q2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge path, off while EN is low
 * RB discharge: both outputs high (two pairs in opposite order for symmetry), or EN low
-XD1 RB UP1 DS VSS sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ UP1 on top; w sets the RB fall: minimum pulse ~145 ps at tt (110-195 over corners), and a small kick into UP1
+XD1 RB UP1 DS VSS sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ UP1 on top; w sets the RB fall: minimum pulse 227 ps at tt, 167 to 305 over corners (pfd bench on the extraction), and a small kick into UP1
 XD2 DS DN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ DN1 at the bottom
 XD4 RB DN1 DT VSS sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ mirror pair: DN1 on top
 XD5 DT UP1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ mirror pair: UP1 at the bottom
@@ -43,14 +42,4 @@ XB1P RBN RB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XB2N RB2 RBN VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ buffer stage 2, skewed: RB2 falls fast into ~15 um of gate (both B pull-ups and evaluate cut-offs)
 XB2P RB2 RBN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ buffer stage 2 re-arm pull-up: not timed (15 ns to re-arm)
 XKP RB RK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper holds RB high while an input is high; long L so the discharge wins
-* ---- wire loads ----
-CWU UP1 VSS 10f $ 100 um to the pump
-CWD DN1 VSS 10f $ 100 um
-CWR REFP VSS 2f $ 20 um branch from edgeshape
-CWF FBP VSS 2f $ 20 um
-CWEN ENB VSS 1f $ 10 um, local
-CWRB RB VSS 1.5f $ 15 um, kept light: its kick reaches the outputs
-CWRN RBN VSS 1f $ 10 um
-CWR2 RB2 VSS 3f $ 30 um to both halves
-CWRK RK VSS 0.5f $ 5 um, keeper
 .ends pfd_pre

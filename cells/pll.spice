@@ -7,6 +7,10 @@ Xbias EN IBN_PUMP IBN_RING VP_LO VP_MID VP_HI VDD VSS bias
 Xes REF FB REFP FBP VDD VSS edgeshape
 * 1x leg: precharge PFD on the shaped pair
 Xpre REFP FBP EN UP1 DN1 VDD VSS pfd_pre
+CWUP1 UP1 VSS 10f $ wire, 100 um of met2 from pfd_pre to the pump (undrawn top level)
+CWDN1 DN1 VSS 10f
+CWREFP REFP VSS 2f $ wire, 20 um branch from edgeshape
+CWFBP FBP VSS 2f
 * 2x and 3x legs: tri-state PFD on the raw pair
 Xtri REF FB RST UP DN VDD VSS pfd_tri
 * state-sequence detector with its REF/2 toggle

@@ -1,52 +1,74 @@
 .subckt pump UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD VSS
-* Junctions: single finger until drawn, ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um.
-* Wire loads: estimated at 0.1 fF per um of met1 or met2 (both fringes), the route length in each comment.
+* Junctions: single finger, ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um.
+* Wiring: from the layout's extraction (layout/pump.py); the schematic carries none.
 
 * NESTED GATES (flattened by signoff)
 .subckt pump_inv A Y VDD VSS
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet: drives switch gates of tens of fF with even edges
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet: the gear bit's inverter, static
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pump_inv
 
 .subckt pump_nand2 A B Y VDD VSS
-XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNA Y A NS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2-stack: twice the inverter's nfet
-XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWNS NS VSS 0.1f $ wire, 1 um of li1 inside the stack
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/3: drives the 3/1.5 first stage; its 6 um input is the 10 fF that pfd_pre's bench loads UP1 with
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNA Y A NS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2-stack
+XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends pump_nand2
 
-.subckt pump_tg A Y VDD VSS
-XMN A VDD Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on pass gate: one inverter's delay with no inversion
-XMP A VSS Y VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends pump_tg
-
 .subckt pump_winv A Y VDD VSS
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.4 of the driver: aligns two crossings, cannot hold a state
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as weak as the smallest stage's keeper allows: aligns two crossings, cannot hold a state
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pump_winv
 
 * Complementary switch drive from B (active low): inverter, then INV-INV-INV (L) against TG-INV-INV (H),
 * every switch gate from an inverter fed by an inverter, so its edges do not depend on VCTRL;
-* weak cross-coupled pairs make both gates of a switch pair cross together.
-.subckt pump_drv B L H VDD VSS
-XI0 B C VDD VSS pump_inv
-XA1 C A1 VDD VSS pump_inv
-XA2 A1 A2 VDD VSS pump_inv
-XIL A2 L VDD VSS pump_inv
-XTB C B0 VDD VSS pump_tg
-XB1 B0 B1 VDD VSS pump_inv
-XIH B1 H VDD VSS pump_inv
+* weak cross-coupled pairs make both gates of a switch pair cross together. Each stage about three
+* times the last into its drawn load, so every switch gate swings rail to rail within 250 ps at ss
+* (pfd_pre's shortest pulse there is 305 ps): a 2/1 um chain swallowed UP pulses under 250 ps on the
+* drawn pump (doc/failures.md).
+* pump_drvu drives the UP switches (an lvt pfet 8/0.35 each), pump_drvd the DN switches (an nfet 4/0.15):
+* the UP gate load is about 3.5 times the DN one, and so is its driver.
+.subckt pump_drvu B L H VDD VSS
+XPI0 C B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/1.5: its B is the NAND output, its C also carries B0 through the TG
+XNI0 C B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPA1 A1 C VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNA1 A1 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPA2 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/3 into the 12/6 output stage and about 9 fF of wire
+XNA2 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPIL L A2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12/6: an 8/0.35 lvt switch gate, a 2/0.15 nfet gate and about 24 fF of wire, about 60 fF
+XNIL L A2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNTB C VDD B0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate sized with I0, so B0 follows C within one inverter delay
+XPTB C VSS B0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPB1 B1 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNB1 B1 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPIH H B1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNIH H B1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XKA A2 B1 VDD VSS pump_winv
 XKB B1 A2 VDD VSS pump_winv
 XKC L H VDD VSS pump_winv
 XKD H L VDD VSS pump_winv
-CWC C VSS 0.3f $ wire, 3 um of li1 between neighbouring gates
-CWA1 A1 VSS 0.3f
-CWA2 A2 VSS 0.3f
-CWB0 B0 VSS 0.3f
-CWB1 B1 VSS 0.3f
-.ends pump_drv
+.ends pump_drvu
+
+.subckt pump_drvd B L H VDD VSS
+XPI0 C B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNI0 C B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA1 A1 C VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA1 A1 C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA2 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNA2 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPIL L A2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2: a 4/0.15 nfet switch gate and about 11 fF of wire, about 18 fF: the UP driver scaled to its load, so both edges match
+XNIL L A2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNTB C VDD B0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPTB C VSS B0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB1 B1 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNB1 B1 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPIH H B1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNIH H B1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKA A2 B1 VDD VSS pump_winv
+XKB B1 A2 VDD VSS pump_winv
+XKC L H VDD VSS pump_winv
+XKD H L VDD VSS pump_winv
+.ends pump_drvd
 
 * Single-stage OTA with complementary input pairs, both summed into OUT by 1:1 mirrors, so its gain
 * holds over 0.4 to 1.4 V of common mode; TN and TP are its tail nodes, fed from outside.
@@ -67,12 +89,6 @@ XNO1 OUT B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 
 XNC1 D2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPD2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPO2 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-CWA1 A1 VSS 1f $ wire, 10 um of met1 across the OTA
-CWA2 A2 VSS 1f
-CWC2 C2 VSS 1f
-CWD2 D2 VSS 1f
-CWB1 B1 VSS 1f
-CWB2 B2 VSS 1f
 .ends pump_ota
 
 * BIAS: 1.25 uA units mirrored from IBN_PUMP (10 uA from the bias cell)
@@ -201,28 +217,28 @@ XCC RN VNB sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ Miller cap across the replica 
 XAB VCTRL DUM DUM TNB TPB VDD VSS pump_ota
 XCDUM DUM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF: DUM moves about 5 mV in a 200 ps 1x pulse
 
-* GEAR AND STEERING DRIVE: pulse AND gear bit, then one pump_drv per unit of the leg
+* GEAR AND STEERING DRIVE: pulse AND gear bit, then one driver pair per unit of the leg
 XIG0 GEAR0 G0B VDD VSS pump_inv $ gear bit inverted for the PMOS gear switches
 XIG1 GEAR1 G1B VDD VSS pump_inv
 XIG2 GEAR2 G2B VDD VSS pump_inv
 XNU1 UP1 GEAR0 U1B VDD VSS pump_nand2
-XDU1a U1B U1L U1H VDD VSS pump_drv
+XDU1a U1B U1L U1H VDD VSS pump_drvu
 XND1 DN1 GEAR0 D1B VDD VSS pump_nand2
-XDD1a D1B D1L D1H VDD VSS pump_drv
+XDD1a D1B D1L D1H VDD VSS pump_drvd
 XNU2 UP GEAR1 U2B VDD VSS pump_nand2
-XDU2a U2B U2L U2H VDD VSS pump_drv
-XDU2b U2B U2L U2H VDD VSS pump_drv
+XDU2a U2B U2L U2H VDD VSS pump_drvu
+XDU2b U2B U2L U2H VDD VSS pump_drvu
 XND2 DN GEAR1 D2B VDD VSS pump_nand2
-XDD2a D2B D2L D2H VDD VSS pump_drv
-XDD2b D2B D2L D2H VDD VSS pump_drv
+XDD2a D2B D2L D2H VDD VSS pump_drvd
+XDD2b D2B D2L D2H VDD VSS pump_drvd
 XNU3 UP GEAR2 U3B VDD VSS pump_nand2
-XDU3a U3B U3L U3H VDD VSS pump_drv
-XDU3b U3B U3L U3H VDD VSS pump_drv
-XDU3c U3B U3L U3H VDD VSS pump_drv
+XDU3a U3B U3L U3H VDD VSS pump_drvu
+XDU3b U3B U3L U3H VDD VSS pump_drvu
+XDU3c U3B U3L U3H VDD VSS pump_drvu
 XND3 DN GEAR2 D3B VDD VSS pump_nand2
-XDD3a D3B D3L D3H VDD VSS pump_drv
-XDD3b D3B D3L D3H VDD VSS pump_drv
-XDD3c D3B D3L D3H VDD VSS pump_drv
+XDD3a D3B D3L D3H VDD VSS pump_drvd
+XDD3b D3B D3L D3H VDD VSS pump_drvd
+XDD3c D3B D3L D3H VDD VSS pump_drvd
 
 * LEG 1x (GEAR0): 1 unit
 XG1Pa S1P G0B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gear switch: about 20 mV at 44 uA; a wider one bought little and cost edge matching
@@ -289,76 +305,4 @@ XS3Nc N3 VNB S3N VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 p
 XG3Nc S3N GEAR2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * WIRE LOADS
-CW_VCTRL VCTRL VSS 20f $ wire, 150 um along the six units and both loops, 50 um to the filter
-CW_IBN_PUMP IBN_PUMP VSS 20f $ wire, 200 um of gate line along 83 DAC and bias units
-CW_VBP VBP VSS 3f $ wire, 30 um to the four PMOS tails
-CW_TNR TNR VSS 1f $ wire, 10 um, tail to pair
-CW_TPR TPR VSS 1f
-CW_TNP TNP VSS 1f
-CW_TPP TPP VSS 1f
-CW_TNB TNB VSS 2f $ wire, 20 um, four tail units to pair
-CW_TPB TPB VSS 2f
-CW_D0 D0 VSS 0.3f $ wire, 3 um plus 2.5 um per unit of the bit
-CW_D1 D1 VSS 0.8f
-CW_D2 D2 VSS 1.3f
-CW_D3 D3 VSS 2.3f
-CW_D4 D4 VSS 4.3f
-CW_D5 D5 VSS 8.3f
-CW_RP RP VSS 5f $ wire, 50 um: six bit switches, replica and AP
-CW_SAP SAP VSS 0.5f $ wire, 5 um inside a unit
-CW_PAP PAP VSS 0.5f
-CW_SPR SPR VSS 0.5f
-CW_PR PR VSS 0.5f
-CW_NR NR VSS 0.5f
-CW_SNR SNR VSS 0.5f
-CW_PB PB VSS 17f $ wire, 170 um of gate line over eight source units and AP
-CW_VNB VNB VSS 15f $ wire, 150 um of gate line over eight sink units and AR
-CW_RN RN VSS 5f $ wire, 50 um: replica and AR
-CW_DUM DUM VSS 12f $ wire, 120 um along the six units' idle switches, AB and CDUM
-CW_G0B G0B VSS 2f $ wire, 20 um per unit of the leg
-CW_G1B G1B VSS 4f
-CW_G2B G2B VSS 6f
-CW_GEAR0 GEAR0 VSS 4f $ wire, 40 um from the port, NAND pair, inverter and gear switches
-CW_GEAR1 GEAR1 VSS 6f
-CW_GEAR2 GEAR2 VSS 8f
-CW_UP1 UP1 VSS 2f $ wire, 20 um from the port to its NAND
-CW_DN1 DN1 VSS 2f
-CW_UP UP VSS 4f $ wire, 40 um to two NANDs
-CW_DN DN VSS 4f
-CW_TRIM0 TRIM0 VSS 2f $ wire, 20 um from the port to the bit switch
-CW_TRIM1 TRIM1 VSS 2f
-CW_TRIM2 TRIM2 VSS 2f
-CW_TRIM3 TRIM3 VSS 2f
-CW_TRIM4 TRIM4 VSS 2f
-CW_TRIM5 TRIM5 VSS 2f
-CW_U1B U1B VSS 0.3f $ wire, 3 um per driver from the NAND
-CW_D1B D1B VSS 0.3f
-CW_U1L U1L VSS 1f $ wire, 10 um per unit to the switch gates
-CW_U1H U1H VSS 1f
-CW_D1L D1L VSS 1f
-CW_D1H D1H VSS 1f
-CW_S1P S1P VSS 0.5f $ wire, 5 um in a unit, 10 um per unit between units
-CW_P1 P1 VSS 0.5f
-CW_N1 N1 VSS 0.5f
-CW_S1N S1N VSS 0.5f
-CW_U2B U2B VSS 0.6f
-CW_D2B D2B VSS 0.6f
-CW_U2L U2L VSS 2f
-CW_U2H U2H VSS 2f
-CW_D2L D2L VSS 2f
-CW_D2H D2H VSS 2f
-CW_S2P S2P VSS 2f
-CW_P2 P2 VSS 2f
-CW_N2 N2 VSS 2f
-CW_S2N S2N VSS 2f
-CW_U3B U3B VSS 0.9f
-CW_D3B D3B VSS 0.9f
-CW_U3L U3L VSS 3f
-CW_U3H U3H VSS 3f
-CW_D3L D3L VSS 3f
-CW_D3H D3H VSS 3f
-CW_S3P S3P VSS 3f
-CW_P3 P3 VSS 3f
-CW_N3 N3 VSS 3f
-CW_S3N S3N VSS 3f
 .ends pump

@@ -2,20 +2,25 @@
 #   $PYTHON_EXE layout/pump.py                            writes build/gds/pump.gds
 #   $PYTHON_EXE layout/pump.py --png doc/pump_layout.png  and a picture of it
 #
-# Seven slabs stacked between full-width met1 rails, each rail over its tap strip: VSS at the
+# Nine slabs stacked between full-width met1 rails, each rail over its tap strip: VSS at the
 # bottom, VDD at the top, the two alternating in between. A slab is two rows of single-finger
 # devices facing one routing channel; the lower row stands on its rail, the upper one hangs from
 # its own. Every gate is horizontal poly contacted beside its diffusion, so a device offers three
 # pins on a 0.46 um column grid: its rail-side diffusion (a met1 strip onto the rail, or a
 # vertical beside the device), its channel-side diffusion and its gate. Each pin rises in met1 to
-# its net's met2 track in the channel (TRACKS); the lower row uses even columns and the upper row
-# odd ones, so verticals of the two rows never meet. A net in more than one channel drops to its
-# tracks from a met3 spine (SPINES). VDD and VSS reach the channels from the rails at the slab's
-# left end, and the rails meet on two met3 spines at the cell's left edge. The MIM capacitors
-# stand in a column right of the rows and reach their spines over met4.
+# its net's met2 track in the channel; the lower row uses even columns and the upper row odd
+# ones, so verticals of the two rows never meet. A net in more than one channel drops to its
+# tracks from a met3 spine. VDD and VSS reach the channels from the rails at the slab's left end,
+# and the rails meet on two met3 spines at the cell's left edge. The MIM capacitors stand in a
+# column right of the rows and reach their spines over met4.
 #
-# The devices, their nets, W and L are read from cells/pump.spice (subcircuits flattened, wire
-# loads left out); the tables below only place and connect them.
+# From the bottom: the bias and DAC mirrors, the OTAs, then the legs' three slabs, each between
+# two slabs of drivers. A unit's UP switches face the slab below, where their drivers stand, and
+# its DN switches the slab above, where theirs do; each driver's output stages sit under or over
+# the switches they drive, so a steering net spans two channels and the spine between them.
+#
+# The devices are those of cells/pump.spice, with their nets, W and L, in the table below (LVS
+# holds the two equal); the rows place them, and the tables TRACKS and SPINES connect them.
 import os
 import sys
 import klayout.db as db
@@ -41,52 +46,117 @@ RAIL = 600          # rail height; the rail's centre lies 0.6 um from the rows' 
 SPW = 400           # met3 spine width
 
 
-# ---- the schematic, flattened ----
-def read_schematic(path):
-    subs, stack = {}, []                              # subcircuits may nest
-    for raw in open(path):
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        tok = line.split()
-        if tok[0].lower() == ".subckt":
-            stack.append(subs.setdefault(tok[1], {"ports": tok[2:], "lines": []}))
-        elif tok[0].lower() == ".ends":
-            stack.pop()
-        elif stack:
-            stack[-1]["lines"].append(tok)
-    devs, caps = {}, {}
-
-    def flat(sub, prefix, nets):
-        def net(n):
-            return nets.get(n, prefix + n if prefix else n)
-        for tok in subs[sub]["lines"]:
-            name = prefix + tok[0]
-            if tok[0][0] in "Cc":
-                continue                              # estimated wire loads: the layout has its own
-            p = dict(t.split("=") for t in tok if "=" in t)
-            args = [t for t in tok[1:] if "=" not in t]
-            model = args[-1]
-            if model in subs:
-                ports = subs[model]["ports"]
-                flat(model, name + "_", {pp: net(a) for pp, a in zip(ports, args[:-1])})
-            elif "cap_mim" in model:
-                caps[name] = (net(args[0]), net(args[1]), um(p["w"]), um(p["l"]))
-            else:
-                d, g, s, b = (net(a) for a in args[:4])
-                kind = "p" if "pfet" in model else "n"
-                assert b == ("VDD" if kind == "p" else "VSS"), name
-                devs[name] = dict(name=name, kind=kind, lvt=model.endswith("_lvt"),
-                                  d=d, g=g, s=s, w=um(p["w"]), l=um(p["l"]))
-    flat("pump", "", {})
-    return devs, caps
+# ---- the devices: name -> kind, nets, W and L, as in cells/pump.spice (LVS holds the two equal);
+# the gates' instances flattened to "instance_device", their inner nets to "instance_net" ----
+DEV, CAPS = {}, {}
 
 
 def um(v):
     return int(round(float(v) * 1000))
 
 
-DEV, CAPS = read_schematic(os.path.join(ROOT, "cells", "pump.spice"))
+def fet(name, kind, d, g, s, w, l=0.15, lvt=False):
+    DEV[name] = dict(name=name, kind=kind, lvt=lvt, d=d, g=g, s=s, w=um(w), l=um(l))
+
+
+def inv(x, a, y, wp=2, wn=1):
+    fet(x + "_XMP", "p", y, a, "VDD", wp)
+    fet(x + "_XMN", "n", y, a, "VSS", wn)
+
+
+def nand2(x, a, b, y):
+    fet(x + "_XMPA", "p", y, a, "VDD", 3)
+    fet(x + "_XMPB", "p", y, b, "VDD", 3)
+    fet(x + "_XMNA", "n", y, a, x + "_NS", 3)
+    fet(x + "_XMNB", "n", x + "_NS", b, "VSS", 3)
+
+
+# steering drivers: each stage's pfet W (its nfet has half), UP (pump_drvu) and DN (pump_drvd)
+DRV_W = {"u": dict(I0=3, A1=3, A2=6, IL=12, TB=3, B1=6, IH=12),
+         "d": dict(I0=2, A1=2, A2=3, IL=4, TB=2, B1=3, IH=4)}
+DRV = ["I0", "A1", "TB", "A2", "B1", "KA", "KB", "IL", "KC", "KD", "IH"]    # order in a row
+
+
+def drv(x, kind, b, lo, hi):
+    def n(s):
+        return f"{x}_{s}"
+    w = DRV_W[kind]
+    for st, a, y in (("I0", b, n("C")), ("A1", n("C"), n("A1")), ("A2", n("A1"), n("A2")),
+                     ("IL", n("A2"), lo), ("B1", n("B0"), n("B1")), ("IH", n("B1"), hi)):
+        fet(f"{x}_XP{st}", "p", y, a, "VDD", w[st])
+        fet(f"{x}_XN{st}", "n", y, a, "VSS", w[st] / 2)
+    fet(f"{x}_XNTB", "n", n("C"), "VDD", n("B0"), w["TB"] / 2)    # the pass gate
+    fet(f"{x}_XPTB", "p", n("C"), "VSS", n("B0"), w["TB"])
+    for k, a, y in (("KA", n("A2"), n("B1")), ("KB", n("B1"), n("A2")),
+                    ("KC", lo, hi), ("KD", hi, lo)):
+        inv(f"{x}_X{k}", a, y, 0.84, 0.42)
+
+
+def ota(x, inp, inn, out, tn, tp):
+    def n(s):
+        return f"{x}_{s}"
+    for name, kind, d, g, s, w, l in (
+            ("N1", "n", n("A1"), inp, tn, 16, 2), ("N2", "n", n("A2"), inn, tn, 16, 2),
+            ("PA1", "p", n("A1"), n("A1"), "VDD", 6, 3),
+            ("PA2", "p", n("A2"), n("A2"), "VDD", 6, 3),
+            ("PO1", "p", out, n("A1"), "VDD", 6, 3), ("PC2", "p", n("C2"), n("A2"), "VDD", 6, 3),
+            ("NC2", "n", n("C2"), n("C2"), "VSS", 3, 3), ("NO2", "n", out, n("C2"), "VSS", 3, 3),
+            ("P1", "p", n("B1"), inp, tp, 24, 2), ("P2", "p", n("B2"), inn, tp, 24, 2),
+            ("NB1", "n", n("B1"), n("B1"), "VSS", 3, 3),
+            ("NB2", "n", n("B2"), n("B2"), "VSS", 3, 3),
+            ("NO1", "n", out, n("B1"), "VSS", 3, 3), ("NC1", "n", n("D2"), n("B2"), "VSS", 3, 3),
+            ("PD2", "p", n("D2"), n("D2"), "VDD", 6, 3), ("PO2", "p", out, n("D2"), "VDD", 6, 3)):
+        fet(f"{x}_X{name}", kind, d, g, s, w, l, lvt=True)
+
+
+# bias and DAC: 2/4 nfet units on IBN_PUMP, 4/2 pfet units on VBP
+for name, drain, count in (("XMB0", "IBN_PUMP", 8), ("XMBP", "VBP", 2), ("XTNR", "TNR", 2),
+                           ("XTNP", "TNP", 2), ("XTNB", "TNB", 8)) + \
+        tuple((f"XMD{b}", f"D{b}", 2 ** b) for b in range(6)):
+    for i in range(count):
+        fet(f"{name}_{i}", "n", drain, "IBN_PUMP", "VSS", 2, 4)
+for name, drain in (("XMBPD", "VBP"), ("XTPR_0", "TPR"), ("XTPP_0", "TPP"), ("XTPB_0", "TPB"),
+                    ("XTPB_1", "TPB"), ("XTPB_2", "TPB"), ("XTPB_3", "TPB")):
+    fet(name, "p", drain, "VBP", "VDD", 4, 2)
+for b in range(6):
+    fet(f"XSD{b}", "n", "RP", f"TRIM{b}", f"D{b}", 2 ** b)
+# source and sink loops, idle node
+fet("XAPG", "p", "SAP", "VSS", "VDD", 10, 0.35, True)
+fet("XAPS", "p", "PAP", "PB", "SAP", 60, 4, True)
+fet("XAPW", "p", "RP", "VSS", "PAP", 8, 0.35, True)
+fet("XAPWN", "n", "RP", "VDD", "PAP", 2)
+fet("XRPG", "p", "SPR", "VSS", "VDD", 10, 0.35, True)
+fet("XRPS", "p", "PR", "PB", "SPR", 60, 4, True)
+fet("XRPW", "p", "RN", "VSS", "PR", 8, 0.35, True)
+fet("XRPWN", "n", "RN", "VDD", "PR", 2)
+fet("XRNW", "n", "RN", "VDD", "NR", 4)
+fet("XRNS", "n", "NR", "VNB", "SNR", 40, 4)
+fet("XRNG", "n", "SNR", "VDD", "VSS", 5)
+ota("XAP", "RP", "VCTRL", "PB", "TNP", "TPP")
+ota("XAR", "RN", "VCTRL", "VNB", "TNR", "TPR")
+ota("XAB", "VCTRL", "DUM", "DUM", "TNB", "TPB")
+CAPS.update(XCCP=("RP", "PB", 30000, 30000), XCC=("RN", "VNB", 40000, 40000),
+            XCDUM=("DUM", "VSS", 30000, 30000))
+# gear, steering drive and the legs' units
+for k in (1, 2, 3):
+    gear, up, dn = f"GEAR{k - 1}", ("UP1", "UP", "UP")[k - 1], ("DN1", "DN", "DN")[k - 1]
+    inv(f"XIG{k - 1}", gear, f"G{k - 1}B")
+    nand2(f"XNU{k}", up, gear, f"U{k}B")
+    nand2(f"XND{k}", dn, gear, f"D{k}B")
+    for u in "abc"[:k]:
+        drv(f"XDU{k}{u}", "u", f"U{k}B", f"U{k}L", f"U{k}H")
+        drv(f"XDD{k}{u}", "d", f"D{k}B", f"D{k}L", f"D{k}H")
+        P, N = f"P{k}", f"N{k}"
+        fet(f"XG{k}P{u}", "p", f"S{k}P", f"G{k - 1}B", "VDD", 10, 0.35, True)
+        fet(f"XS{k}P{u}", "p", P, "PB", f"S{k}P", 60, 4, True)
+        fet(f"XU{k}{u}", "p", "VCTRL", f"U{k}L", P, 8, 0.35, True)
+        fet(f"XU{k}D{u}", "p", "DUM", f"U{k}H", P, 8, 0.35, True)
+        fet(f"XU{k}N{u}", "n", "VCTRL", f"U{k}H", P, 2)
+        fet(f"XU{k}DN{u}", "n", "DUM", f"U{k}L", P, 2)
+        fet(f"XD{k}{u}", "n", "VCTRL", f"D{k}H", N, 4)
+        fet(f"XD{k}D{u}", "n", "DUM", f"D{k}L", N, 4)
+        fet(f"XS{k}N{u}", "n", N, "VNB", f"S{k}N", 40, 4)
+        fet(f"XG{k}N{u}", "n", f"S{k}N", gear, "VSS", 5)
 
 
 # ---- rows: the devices of each slab in order, from the left; a number moves to x (um) ----
@@ -105,30 +175,43 @@ def leg_p(k, u):
 
 
 def leg_n(k, u, x0):
-    """The nfets of a unit whose pfets start at x0 (um): sink centred under the source, DN
-    switches under the UP switches."""
+    """The nfets of a unit whose pfets start at x0 (um): the sink in line with the source, the DN
+    switches with the UP switches."""
     return [x0 + 14.0, f"XG{k}N{u}", x0 + 22.5, f"XS{k}N{u}", x0 + 74.5,
             f"XD{k}{u}", f"XD{k}D{u}", f"XU{k}N{u}", f"XU{k}DN{u}"]
 
 
-DRV = ["XI0", "XA1", "XTB", "XA2", "XB1", "XKA", "XKB", "XIL", "XIH", "XKC", "XKD"]
+def pitch(w):
+    """x advance (um) of a device of width w (um) in either row, with the columns' rounding."""
+    return (max(w * 1000 + 740, 4 * COL) + 3 * COL) / 1000
 
 
-def gates(names, pol, x0=0.0):
-    """Devices of drivers (pump_drv), NANDs and inverters, pfets (pol "P") or nfets ("N"); each
-    gate starts at the same x in both rows, its pfets' width and a column pair apart."""
-    out, x = [], x0
-    for g in names:
-        out.append(x)
-        if g.startswith("XD"):
-            out += [f"{g}_{i}_XM{pol}" for i in DRV]
-            x += 7 * 3.68 + 4 * 2.76 + 0.92
-        elif g.startswith("XN"):
-            out += [f"{g}_XM{pol}A", f"{g}_XM{pol}B"]
-            x += 2 * 3.68 + 0.92
-        else:
-            out += [f"{g}_XM{pol}"]
-            x += 3.68 + 0.92
+def pairs(g):
+    """(pfet, nfet) of each stage of a driver, NAND or inverter, in row order."""
+    if g.startswith("XD"):
+        return [(f"{g}_X{s}_XMP", f"{g}_X{s}_XMN") if s.startswith("K") else
+                (f"{g}_XP{s}", f"{g}_XN{s}") for s in DRV]
+    if g.startswith("XN"):
+        return [(f"{g}_XMPA", f"{g}_XMNA"), (f"{g}_XMPB", f"{g}_XMNB")]
+    return [(f"{g}_XMP", f"{g}_XMN")]
+
+
+def g_widths(g):
+    """x advance (um) of each of a gate's stages."""
+    return [pitch(max(DEV[p]["w"], DEV[n]["w"]) / 1000) for p, n in pairs(g)]
+
+
+def gates(items, pol):
+    """The pfets (pol "P") or nfets ("N") of gates, each gate after its x (um): a stage's two
+    devices start at the same x in both rows, so its input drops straight to both gates."""
+    out, x = [], 0.0
+    for it in items:
+        if isinstance(it, float):
+            x = max(x, it)
+            continue
+        for (p, n), w in zip(pairs(it), g_widths(it)):
+            out += [x, p if pol == "P" else n]
+            x += w
     return out
 
 
@@ -148,34 +231,6 @@ def dac_units():
         return f"{g}_{used[g]}"
     return [take(g) for g in left] + ["XMD0_0"] + [take(g) for g in right]
 
-
-D1X = ["XIG0", "XNU1", "XDU1a", "XND1", "XDD1a"]
-D2X = ["XIG1", "XNU2", "XDU2a", "XDU2b", "XND2", "XDD2a", "XDD2b"]
-D3X = ["XIG2", "XNU3", "XDU3a", "XDU3b", "XDU3c", "XND3", "XDD3a", "XDD3b", "XDD3c"]
-SLABS = [
-    # bias and DAC mirrors; the PMOS bias diode among its tails
-    ("n", dac_units(),
-     "p", [60.0, "XTPB_0", "XTPB_1", "XTPR_0", "XMBPD", "XTPP_0", "XTPB_2", "XTPB_3"]),
-    # the three OTAs (AR, AP, AB, each under its loop's replica) and the DAC's bit switches
-    ("p", ota_p("XAR") + ota_p("XAP") + ota_p("XAB"),
-     "n", [f"XSD{i}" for i in range(6)] + ota_n("XAR") + ota_n("XAP") + ota_n("XAB")),
-    # the 1x leg between its replicas: source over sink, UP switches over DN switches
-    ("n", ["XRNG", 24.0, "XRNS", "XRNW", "XRPWN", "XU1DNa", "XU1Na", 86.9, "XD1Da", 97.0, "XD1a",
-           117.0, "XS1Na", "XG1Na", 181.7, "XAPWN"],
-     "p", ["XRPG", "XRPS", "XRPW"] + list(reversed(leg_p(1, "a"))) + ["XAPW", "XAPS", "XAPG"]),
-    # drivers of the 1x leg (over its switches) and of the 2x leg (under it)
-    ("p", gates(D1X + D2X, "P"),
-     "n", gates(D1X + D2X, "N")),
-    # the first unit of the 3x leg and the 2x leg
-    ("n", leg_n(3, "a", 2.3) + leg_n(2, "a", 97.0) + leg_n(2, "b", 191.8),
-     "p", leg_p(3, "a") + [97.0] + leg_p(2, "a") + [191.8] + leg_p(2, "b")),
-    # drivers of the 3x leg, between its units
-    ("p", gates(D3X, "P"),
-     "n", gates(D3X, "N")),
-    # the other two units of the 3x leg
-    ("n", leg_n(3, "b", 2.3) + leg_n(3, "c", 97.0),
-     "p", leg_p(3, "b") + [97.0] + leg_p(3, "c")),
-]
 
 X_START = 4 * COL          # first pin column of every row; the rail ties use columns 1 and 2
 TIE_X = {"lo": 1 * COL, "hi": 2 * COL}
@@ -216,6 +271,102 @@ def place_row(kind, items, parity):
     return out
 
 
+# The legs: one unit a column, source beside its gear switch, the switches at the unit's end; each
+# unit's UP switches on the rail below, its DN switches on the rail above.
+L1 = ("p", ["XRPG", "XRPS", "XRPW"] + list(reversed(leg_p(1, "a"))) + ["XAPW", "XAPS", "XAPG"],
+      "n", ["XRNG", 24.0, "XRNS", "XRNW", "XRPWN", "XU1DNa", "XU1Na", 86.9, "XD1Da", 97.0, "XD1a",
+            117.0, "XS1Na", "XG1Na", 181.7, "XAPWN"])
+L2 = ("p", leg_p(3, "a") + [97.0] + leg_p(2, "a") + [191.8] + leg_p(2, "b"),
+      "n", leg_n(3, "a", 2.3) + leg_n(2, "a", 97.0) + leg_n(2, "b", 191.8))
+L3 = ("p", leg_p(3, "b") + [97.0] + leg_p(3, "c"),
+      "n", leg_n(3, "b", 2.3) + leg_n(3, "c", 97.0))
+AT = {d["name"]: d["xd"] + d["w"] / 2 for L in (L1, L2, L3)      # x (nm) of each leg device
+      for d in place_row(L[0], L[1], 0) + place_row(L[2], L[3], 1)}
+
+
+def row_of(groups, right=315.0, pin=True):
+    """Gates in x order, each after its x (um). A group (a driver with the NAND or inverter that
+    feeds it, placed left of it) wants its driver's output stages centred on the switches they
+    drive. With pin, the first group (the 1x leg's) gets its place and the others pack left and
+    right of it; all pack as near their places as they can, within the row's right end (the DAC
+    row's width) if they fit."""
+    blocks = []
+    for gs, want in groups:
+        ws = [sum(g_widths(g)) for g in gs]
+        off = sum(ws[:-1])
+        if gs[-1].startswith("XD"):                  # the output stages IL, KC, KD, IH
+            pre = sum(g_widths(gs[-1])[:DRV.index("IL")])
+            off += pre + (ws[-1] - pre) / 2
+        blocks.append([max(0.0, want - off), sum(ws), gs])
+    if not pin:
+        blocks.insert(0, [0.0, 0.0, []])           # an empty group at the left end
+    first, rest = blocks[0], sorted(blocks[1:])
+    left, right_, room = [], [], first[0]
+    for b in sorted(rest, key=lambda b: -b[0]):      # a group that does not fit left goes right
+        if b[0] < first[0] and b[1] <= room:
+            left.insert(0, b)
+            room -= b[1]
+        else:
+            right_.append(b)
+    right_.sort()
+    end = first[0]
+    for b in reversed(left):
+        b[0] = end = min(b[0], end - b[1])
+    x = 0.0
+    for b in left + [first] + right_:                # nothing left of 0: push right
+        b[0] = x = max(b[0], x)
+        x += b[1]
+    end = max(right, x)
+    for b in reversed(right_):                       # nothing right of the row's end: pull back
+        b[0] = end = min(b[0], end - b[1])
+    out = []
+    for x, _, gs in sorted(left + [first] + right_):
+        for g in gs:
+            out += [x, g]
+            x += sum(g_widths(g))
+    return out
+
+
+def sw(k, u, up):
+    """x (um) of a unit's UP or DN switch pair."""
+    n = (f"XU{k}{u}", f"XU{k}D{u}") if up else (f"XD{k}{u}", f"XD{k}D{u}")
+    return (AT[n[0]] + AT[n[1]]) / 2000
+
+
+DRVA = row_of([(["XNU1", "XDU1a"], sw(1, "a", 1)), (["XIG0"], AT["XG1Pa"] / 1000)])
+DRVB = row_of([(["XND1", "XDD1a"], sw(1, "a", 0)), (["XNU3", "XDU3a"], sw(3, "a", 1)),
+               (["XNU2", "XDU2a"], sw(2, "a", 1)), (["XDU2b"], sw(2, "b", 1)),
+               (["XIG1"], AT["XG2Pa"] / 1000)])
+DRVC = row_of([(["XND3", "XDD3a"], sw(3, "a", 0)), (["XND2", "XDD2a"], sw(2, "a", 0)),
+               (["XDD2b"], sw(2, "b", 0)), (["XDU3b"], sw(3, "b", 1)), (["XDU3c"], sw(3, "c", 1))],
+              pin=False)
+DRVD = row_of([(["XDD3b"], sw(3, "b", 0)), (["XDD3c"], sw(3, "c", 0)),
+               (["XIG2"], AT["XG3Pb"] / 1000)])
+SLABS = [
+    # bias and DAC mirrors; the PMOS bias diode among its tails
+    ("n", dac_units(),
+     "p", [60.0, "XTPB_0", "XTPB_1", "XTPR_0", "XMBPD", "XTPP_0", "XTPB_2", "XTPB_3"]),
+    # the three OTAs (AR, AP, AB, each under its loop's replica) and the DAC's bit switches
+    ("p", ota_p("XAR") + ota_p("XAP") + ota_p("XAB"),
+     "n", [f"XSD{i}" for i in range(6)] + ota_n("XAR") + ota_n("XAP") + ota_n("XAB")),
+    # UP drivers of the 1x leg, under its UP switches
+    ("n", gates(DRVA, "N"), "p", gates(DRVA, "P")),
+    # the 1x leg between its replicas: UP switches under DN switches
+    L1,
+    # DN drivers of the 1x leg, UP drivers of the units above
+    ("n", gates(DRVB, "N"), "p", gates(DRVB, "P")),
+    # the first unit of the 3x leg and the 2x leg
+    L2,
+    # their DN drivers, and the UP drivers of the other two 3x units
+    ("n", gates(DRVC, "N"), "p", gates(DRVC, "P")),
+    # the other two units of the 3x leg
+    L3,
+    # their DN drivers
+    ("n", gates(DRVD, "N"), "p", gates(DRVD, "P")),
+]
+RAIL_NET = ["VSS" if s == "n" else "VDD" for s in [SLABS[0][0]] + [s[2] for s in SLABS]]
+
+
 def plan():
     """x placement of every slab and, per channel, each net's pin columns."""
     slabs = []
@@ -242,63 +393,108 @@ def plan():
 
 
 # ---- routing tables: the met2 tracks of each channel, from the bottom (nets on one track share
-# it, side by side), and the x (um) of each met3 spine ----
+# it, side by side), and the x (um) of each met3 spine, written near the middle of the net's pins
+# and checked below: intervals that share a track keep GAP, spines that pass each other 0.8 um ----
+GAP = 700           # x between two intervals on one track: 0.3 um of met2 past their 0.2 um ends
 TRACKS = [
-    [  # channel 1: bias and DAC mirrors
-        ['TNB'], ['IBN_PUMP'], ['TNR'], ['TNP'], ['VBP'], ['D5'], ['D4'], ['D3'],
-        ['TPR', 'TPP', 'D0'], ['D2'], ['TPB'], ['D1'],
+    [  # channel 1
+        ['TNB'], ['IBN_PUMP'], ['TNR'], ['TNP'], ['VBP'], ['D5'], ['D4'], ['D0', 'TPP', 'TPR'],
+        ['D3'], ['D2'], ['TPB'], ['D1'],
     ],
-    [  # channel 2: OTAs and bit switches
-        ['D0', 'TNP', 'DUM'], ['RP', 'XAP_A2', 'XAP_D2', 'XAB_B1', 'TNB', 'XAB_A2'],
-        ['TRIM0', 'D1', 'XAR_D2', 'XAP_B2', 'XAB_C2', 'XAB_D2'],
-        ['TRIM1', 'D2', 'XAR_B2', 'XAP_C2', 'XAB_A1', 'XAB_B2'], ['XAR_A1', 'TPB'],
-        ['TRIM2', 'D3', 'VCTRL'], ['VNB', 'XAP_B1'], ['TPR', 'XAR_A2', 'XAP_A1'],
-        ['TRIM3', 'D4', 'XAR_B1', 'TNR', 'PB'], ['TRIM4', 'TRIM5', 'XAR_C2'], ['D5', 'TPP'],
-        ['RN'],
+    [  # channel 2
+        ['D0', 'TNP', 'XAB_A1', 'XAB_A2', 'XAP_C2'],
+        ['RP', 'TNB', 'XAB_B1', 'XAB_C2', 'XAB_D2', 'XAP_A2', 'XAP_D2'],
+        ['D1', 'TRIM0', 'XAB_B2', 'XAP_B2', 'XAR_D2'], ['D2', 'DUM', 'TRIM1', 'XAP_B1'],
+        ['TPB', 'XAR_A1'], ['VNB'], ['D3', 'TRIM2'], ['TPR', 'XAR_B2'], ['D4', 'TRIM3'],
+        ['TNR', 'XAP_A1', 'XAR_B1'], ['D5', 'TRIM4'], ['PB', 'RN'], ['VCTRL'], ['TPP', 'XAR_A2'],
+        ['TRIM5', 'XAR_C2'],
     ],
-    [  # channel 3: 1x leg and its replicas
-        ['VDD', 'SAP'], ['VSS'], ['G0B', 'PAP'], ['SNR', 'U1L', 'S1P', 'RP'],
-        ['SPR', 'U1H', 'S1N'], ['GEAR0'], ['NR', 'RN', 'VCTRL'], ['VNB'], ['PR', 'DUM'], ['PB'],
-        ['P1'], ['N1'], ['D1L', 'D1H'],
+    [  # channel 3
+        ['G0B', 'VSS', 'XDU1a_A2'], ['VDD', 'XDU1a_B1'], ['GEAR0', 'XNU1_NS'],
+        ['U1B', 'U1L', 'XDU1a_A1'], ['U1H', 'UP1', 'XDU1a_C'], ['XDU1a_B0'],
     ],
-    [  # channel 4: drivers of the 2x and 1x legs
-        ['VDD', 'XDD2b_A2'], ['VSS', 'XDD2b_B1'],
-        ['G0B', 'XNU1_NS', 'XDU1a_C', 'XDU1a_A2', 'XND1_NS', 'XDD1a_C', 'XDD1a_A2', 'G1B', 'XDU2a_C', 'XDU2a_A2', 'XDU2b_C', 'XDU2b_A2', 'XND2_NS', 'XDD2a_C', 'XDD2a_A2', 'XDD2b_C'],
-        ['GEAR0', 'XDD1a_A1', 'D1L', 'GEAR1', 'XDD2a_A1', 'D2L'],
-        ['U1B', 'XDU1a_A1', 'U1L', 'D1B', 'XDD1a_B0', 'D1H', 'XNU2_NS', 'XDU2a_A1', 'U2L', 'D2B', 'XDD2b_A1'],
-        ['UP1', 'XDU1a_B0', 'U1H', 'DN1', 'XDD1a_B1', 'U2B', 'XDU2b_A1', 'DN', 'XDD2a_B0', 'D2H'],
-        ['XDU1a_B1', 'UP', 'XDU2a_B0', 'U2H', 'XDD2a_B1', 'XDD2b_B0'], ['XDU2a_B1', 'XDU2b_B0'],
-        ['XDU2b_B1'],
+    [  # channel 4
+        ['SAP', 'VDD'], ['VSS'], ['G0B', 'GEAR0', 'PAP', 'SNR'], ['NR', 'RN', 'SPR', 'VCTRL'],
+        ['VNB'], ['DUM', 'PR'], ['PB'], ['RP'], ['P1', 'S1N'], ['S1P', 'U1L'], ['U1H'], ['N1'],
+        ['D1H', 'D1L'],
     ],
-    [  # channel 5: 2x leg and the first 3x unit
-        ['S3P', 'S3N', 'N3', 'U3L', 'S2P'], ['G2B', 'GEAR2', 'VNB'], ['P3', 'G1B'], ['PB'],
-        ['VCTRL'], ['D3H', 'N2'], ['DUM'], ['D3L', 'P2'], ['U3H', 'S2N'], ['GEAR1'], ['D2H'],
-        ['U2L'], ['U2H'], ['D2L'],
+    [  # channel 5
+        ['VSS', 'XDU2b_A2'], ['VDD', 'XDU2b_B1'],
+        ['D1H', 'G1B', 'GEAR0', 'GEAR2', 'U2H', 'XDD1a_A2', 'XDD1a_C', 'XDU2a_A2', 'XDU2a_C', 'XDU3a_A2', 'XDU3a_C', 'XND1_NS', 'XNU2_NS', 'XNU3_NS'],
+        ['D1B', 'GEAR1', 'U3B', 'XDD1a_A1', 'XDD1a_B1', 'XDU2a_A1', 'XDU2a_B1', 'XDU2b_C', 'XDU3a_A1', 'XDU3a_B1'],
+        ['D1L', 'DN1', 'U2L', 'UP', 'XDD1a_B0', 'XDU2a_B0'],
+        ['U2B', 'U3L', 'XDU2b_A1', 'XDU3a_B0'], ['U3H', 'XDU2b_B0'],
     ],
-    [  # channel 6: drivers of the 3x leg
-        ['VDD', 'XDD3c_A2'], ['VSS', 'XDD3c_B1'],
-        ['G2B', 'XDU3a_C', 'XDU3a_A2', 'XDU3b_C', 'XDU3b_A2', 'XDU3c_C', 'XDU3c_A2', 'XND3_NS', 'XDD3a_C', 'XDD3a_A2', 'XDD3b_C', 'XDD3b_A2', 'XDD3c_C'],
-        ['GEAR2', 'XDD3a_A1', 'D3L'], ['XNU3_NS', 'XDU3a_A1', 'U3L', 'D3B', 'XDD3c_A1'],
-        ['U3B', 'XDU3c_A1', 'DN', 'XDD3c_B0'], ['UP', 'XDD3a_B0', 'D3H'],
-        ['XDU3a_B0', 'U3H', 'XDD3a_B1', 'XDD3b_A1'],
-        ['XDU3a_B1', 'XDU3b_A1', 'XDU3c_B0', 'XDD3b_B0'], ['XDU3b_B0', 'XDU3c_B1', 'XDD3b_B1'],
-        ['XDU3b_B1'],
+    [  # channel 6
+        ['N3', 'P2', 'S3N', 'S3P', 'U3L'], ['G2B', 'GEAR2', 'S2N'], ['VNB'], ['P3', 'S2P'], ['PB'],
+        ['VCTRL'], ['D3H', 'N2'], ['DUM'], ['D2H', 'D3L'], ['U2L', 'U3H'], ['G1B'], ['GEAR1'],
+        ['D2L'], ['U2H'],
     ],
-    [  # channel 7: the other 3x units
+    [  # channel 7
+        ['VSS', 'XDD2b_A2'], ['VDD', 'XDD2b_B1'],
+        ['D2H', 'U3H', 'XDD2a_A2', 'XDD2a_C', 'XDU3b_A2', 'XDU3b_C', 'XND2_NS'],
+        ['D2B', 'U3B', 'XDD2b_A1', 'XDU3c_A1', 'XDU3c_B1'],
+        ['D3H', 'GEAR2', 'XDD2a_A1', 'XDD2a_B1', 'XDD2b_C', 'XDD3a_A2', 'XDD3a_C', 'XDU3b_A1', 'XDU3b_B1', 'XDU3c_A2', 'XDU3c_C', 'XND3_NS'],
+        ['D2L', 'U3L', 'XDD2a_B0', 'XDU3b_B0'],
+        ['D3B', 'GEAR1', 'XDD2b_B0', 'XDD3a_A1', 'XDD3a_B1', 'XDU3c_B0'], ['DN'],
+        ['D3L', 'XDD3a_B0'],
+    ],
+    [  # channel 8
         ['S3P'], ['G2B'], ['S3N'], ['GEAR2'], ['N3'], ['VNB'], ['P3'], ['PB'], ['VCTRL'], ['D3H'],
         ['U3L'], ['DUM'], ['D3L'], ['U3H'],
     ],
+    [  # channel 9
+        ['VSS', 'XDD3c_A2'], ['VDD', 'XDD3c_B1'], ['D3H', 'G2B', 'XDD3b_A2', 'XDD3b_C'],
+        ['GEAR2', 'XDD3c_C'], ['D3B', 'XDD3c_A1'], ['XDD3b_A1', 'XDD3b_B1', 'XDD3c_B0'],
+        ['D3L', 'XDD3b_B0'],
+    ],
 ]
 SPINES = {
-    'D0': 157.6, 'D1': 92.0, 'D1H': 94.4, 'D1L': 92.8, 'D2': 58.4, 'D2H': 253.6, 'D2L': 251.2,
-    'D3': 44.0, 'D3H': 157.6, 'D3L': 154.4, 'D4': 32.8, 'D5': 43.2, 'DN': 187.2, 'DN1': 53.6,
-    'DUM': 185.6, 'G0B': 3.2, 'G1B': 108.0, 'G2B': 12.8, 'GEAR0': 56.8, 'GEAR1': 117.6,
-    'GEAR2': 22.4, 'IBN_PUMP': 158.4, 'N3': 83.2, 'P3': 89.6, 'PB': 170.4, 'RN': 75.2, 'RP': 176.0,
-    'S3N': 24.8, 'S3P': 13.6, 'TNB': 246.4, 'TNP': 176.8, 'TNR': 106.4, 'TPB': 102.4, 'TPP': 119.2,
-    'TPR': 44.8, 'TRIM0': 4.0, 'TRIM1': 7.2, 'TRIM2': 13.6, 'TRIM3': 24.0, 'TRIM4': 42.4,
-    'TRIM5': 76.8, 'U1H': 48.0, 'U1L': 47.2, 'U2H': 182.4, 'U2L': 180.0, 'U3H': 92.8, 'U3L': 85.6,
-    'UP': 103.2, 'UP1': 8.0, 'VCTRL': 101.6, 'VNB': 98.4,
+    'D0': 158.0, 'D1': 92.0, 'D1H': 96.8, 'D1L': 93.2, 'D2': 124.8, 'D2H': 290.0, 'D2L': 283.6,
+    'D3': 143.2, 'D3B': 112.4, 'D3H': 153.6, 'D3L': 150.8, 'D4': 150.8, 'D5': 154.4, 'DN': 238.4,
+    'DN1': 50.8, 'DUM': 186.4, 'G0B': 176.8, 'G1B': 188.8, 'G2B': 12.8, 'GEAR0': 56.4,
+    'GEAR1': 201.2, 'GEAR2': 113.6, 'IBN_PUMP': 158.8, 'N3': 83.2, 'P3': 89.6, 'PB': 170.8,
+    'RN': 74.8, 'RP': 75.6, 'S3N': 25.2, 'S3P': 13.6, 'TNB': 246.8, 'TNP': 176.8, 'TNR': 106.8,
+    'TPB': 101.6, 'TPP': 119.6, 'TPR': 44.0, 'TRIM0': 4.0, 'TRIM1': 7.6, 'TRIM2': 14.0,
+    'TRIM3': 24.0, 'TRIM4': 42.4, 'TRIM5': 76.8, 'U1H': 99.2, 'U1L': 96.0, 'U2H': 281.6,
+    'U2L': 276.0, 'U3B': 114.4, 'U3H': 172.0, 'U3L': 168.0, 'UP': 195.2, 'UP1': 35.2,
+    'VCTRL': 174.0, 'VNB': 98.4,
 }
+
+
+def track_spans(slabs, spine_x):
+    """Per channel: net -> (x0, x1) of its met2 track, pins, spine and rail tie included."""
+    out = []
+    for k, s in enumerate(slabs):
+        iv = {}
+        for net, xs in s["pins"].items():
+            xs = list(xs)
+            if net in ("VDD", "VSS"):
+                xs.append(TIE_X["lo"] if RAIL_NET[k] == net else TIE_X["hi"])
+            elif net in spine_x:
+                xs.append(spine_x[net])
+            iv[net] = (min(xs), max(xs))
+        out.append(iv)
+    return out
+
+
+def track_index(slabs, spine_x):
+    """Each channel's net -> track index from TRACKS, checked against the pins: every net with
+    pins has a track, and nets that share a track keep GAP between their intervals."""
+    assert len(TRACKS) == len(slabs), "TRACKS has a table for every channel"
+    out = []
+    for k, iv in enumerate(track_spans(slabs, spine_x)):
+        where = {n: i for i, nets in enumerate(TRACKS[k]) for n in nets}
+        missing = set(iv) - set(where)
+        assert not missing, (k, sorted(missing))
+        for i in range(len(TRACKS[k])):
+            segs = sorted(iv[n] + (n,) for n in TRACKS[k][i] if n in iv)
+            for (_, x1, n1), (x2, _, n2) in zip(segs, segs[1:]):
+                assert x2 - x1 >= GAP, ("track overlap", k, n1, n2)
+        out.append({n: where[n] for n in iv})
+    return out
+
+
 MIM_AT = {"XCCP": 5.0, "XCC": 40.0, "XCDUM": 85.0}
 
 
@@ -317,16 +513,16 @@ def label(layer, text, x, y):
     top.shapes(ly.layer(*LAYERS[layer])).insert(db.Text(text, db.Trans(db.Vector(x, y))))
 
 
-def cut_array(layer, x0, y0, x1, y1, size, pitch):
+def cut_array(layer, x0, y0, x1, y1, size, step):
     """Cuts of one size, centred in the box, as many as fit at the pitch."""
-    nx = max(1, (x1 - x0 - size) // pitch + 1)
-    ny = max(1, (y1 - y0 - size) // pitch + 1)
-    ox = x0 + (x1 - x0 - size - (nx - 1) * pitch) // 2
-    oy = y0 + (y1 - y0 - size - (ny - 1) * pitch) // 2
+    nx = max(1, (x1 - x0 - size) // step + 1)
+    ny = max(1, (y1 - y0 - size) // step + 1)
+    ox = x0 + (x1 - x0 - size - (nx - 1) * step) // 2
+    oy = y0 + (y1 - y0 - size - (ny - 1) * step) // 2
     ox, oy = ox - ox % 5, oy - oy % 5
     for i in range(nx):
         for j in range(ny):
-            box(layer, ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
+            box(layer, ox + i * step, oy + j * step, ox + i * step + size, oy + j * step + size)
 
 
 def device(d, Y, track_of):
@@ -377,32 +573,29 @@ def device(d, Y, track_of):
         b("m1", xg - 130, gc, xg + 130, track_of(d["g"]) + 160)
 
 
-def build():
-    slabs = plan()
-    assert TRACKS is not None and len(TRACKS) == len(slabs), "TRACKS table missing"
+def stack(slabs, tracks):
+    """y of the rows, the channels' tracks and the rails, bottom up, for each channel's
+    net -> track index."""
     rails = [0]
-    chans = []
-    x_right = 0
     for k, s in enumerate(slabs):
         hlo = max(d["l"] for d in s["lo"]) + 580
         hhi = max(d["l"] for d in s["hi"]) + 580
         ylo = rails[-1] + RAIL                       # lower row's diffusion edge at its rail
         t0 = ylo + hlo + 400
-        ty = {}
-        for i, nets in enumerate(TRACKS[k]):
-            for n in nets:
-                assert n not in ty, (k, n)
-                ty[n] = t0 + i * TRK
-        missing = set(s["pins"]) - set(ty)
-        assert not missing, (k, sorted(missing))
-        tlast = t0 + (len(TRACKS[k]) - 1) * TRK
-        yhi = tlast + 400 + hhi                      # upper row's diffusion edge at its rail
+        ty = {n: t0 + i * TRK for n, i in tracks[k].items()}
+        yhi = t0 + (max(tracks[k].values()) * TRK) + 400 + hhi   # upper row's edge at its rail
         rails.append(yhi + RAIL)
         s.update(ylo=ylo, yhi=yhi, hlo=hlo, hhi=hhi, ty=ty)
-        chans.append(ty)
-        for d in s["lo"] + s["hi"]:
-            x_right = max(x_right, d["xg"] + 600)
-    x_right = max(x_right, max(um(x) for x in SPINES.values()) + 1000)
+    return rails
+
+
+def build():
+    slabs = plan()
+    spines = {n: um(x) for n, x in SPINES.items()}
+    rails = stack(slabs, track_index(slabs, spines))
+    chans = [s["ty"] for s in slabs]
+    x_right = max(d["xg"] + 600 for s in slabs for d in s["lo"] + s["hi"])
+    x_right = max(x_right, max(spines.values()) + 1000)
     x_right += (-x_right) % 5
     xm = x_right + 4000                              # the MIM column's left edge
     x_far = xm + 3500 + max(w for _, _, w, _ in CAPS.values())   # the cell's right edge
@@ -492,7 +685,7 @@ def build():
         m4_lines.setdefault(tp, []).append((yt, cx + 500))
         m4_lines.setdefault(bt, []).append((yb, cx - 1500))
     for net, lines in m4_lines.items():
-        sx = {"VSS": VSS_SPINE}.get(net, um(SPINES[net]) if net in SPINES else None)
+        sx = {"VSS": VSS_SPINE}.get(net, spines[net] if net in spines else None)
         for y, x1 in lines:
             box("m4", sx - 300, y - 300, x1, y + 300)
             box("via3", sx - 100, y - 100, sx + 100, y + 100)
@@ -501,8 +694,8 @@ def build():
     spine_y, on_track = {}, {}
     for (k, net), xs in spans.items():
         y = chans[k][net]
-        if net in SPINES:
-            sx = um(SPINES[net])
+        if net in spines:
+            sx = spines[net]
             xs = xs + [sx]
             box("via2", sx - 100, y - 100, sx + 100, y + 100)
             spine_y.setdefault(net, []).append(y)
@@ -513,17 +706,17 @@ def build():
         for (_, x1, n1), (x2, _, n2) in zip(segs, segs[1:]):
             assert x2 - x1 >= 300, ("track overlap", n1, n2)
     for net, ys in m4_lines.items():
-        if net in SPINES:
+        if net in spines:
             spine_y.setdefault(net, []).extend(y for y, _ in ys)
     edge = {"bottom": rails[0] - RAIL // 2 + 200, "top": rails[-1] + RAIL // 2 - 200}
     for net, side in PORT_EDGE.items():
         spine_y.setdefault(net, []).append(edge[side])
-        label("m3_label", net, um(SPINES[net]), edge[side])
+        label("m3_label", net, spines[net], edge[side])
     placed = []
-    for net, x in SPINES.items():
+    for net, x in spines.items():
         ys = spine_y.get(net, [])
         assert len(ys) >= 2, ("spine with one end", net)
-        sx, y0, y1 = um(x), min(ys) - 200, max(ys) + 200
+        sx, y0, y1 = x, min(ys) - 200, max(ys) + 200
         for n2, x2, a, b in placed:                 # spines that pass each other keep 0.4 um
             assert abs(sx - x2) >= SPW + 400 or y1 < a or y0 > b, ("spine overlap", net, n2)
         placed.append((net, sx, y0, y1))

@@ -23,6 +23,8 @@ VRING = [round(0.4 + 0.1 * k, 3) for k in range(11)]
 CODES = [8, 16, 24, 27, 32, 35, 40, 48, 56, 63]
 CODE_REF = 35
 PFD_E_PS = [10, -10, 20, -20, 50, -50, 100, -100, 150, -150, 200, -200]
+PFD_VCTRL = [0.5, 0.9, 1.3]   # the charge curve at the taps: every N locks between 0.55 and 1.25 V,
+                              # and the model interpolates the curve at its VCTRL (review G1)
 JOBS = 2
 
 
@@ -243,7 +245,7 @@ def fit_rc(f, z, rdc=1e9):
 
 
 # ---------------------------------------------------------------- pfd_pre + 1x pump charge
-def deck_pfd(hdr, net):
+def deck_pfd(hdr, net, vctrl=0.9):
     t0, tp = 5e-9, 20e-9
     errs = [0, 0, 0] + PFD_E_PS + [0, 0]
     refp, fbp = ["0 0"], ["0 0"]
@@ -258,9 +260,10 @@ def deck_pfd(hdr, net):
     t_end = t_idle + tp + 1e-9
     lines = head(hdr, net, "net charge of edgeshape + pfd_pre + the 1x leg against the error") + [
         "VDD VDD 0 {vdd}", "VEN EN 0 {vdd}", "VIR IBN_RING 0 0.6",
-        inst(net, "B", "bias"), "VC VCTRL 0 0.9",
+        inst(net, "B", "bias"), f"VC VCTRL 0 {vctrl}",
         f"VREF REF 0 PWL({' '.join(refp)})", f"VFB FB 0 PWL({' '.join(fbp)})",
         inst(net, "E", "edgeshape"), inst(net, "PP", "pfd_pre"),
+        "CWUP1 UP1 0 10f", "CWDN1 DN1 0 10f", "CWREFP REFP 0 2f", "CWFBP FBP 0 2f",  # top-level routes (cells/pll.spice)
         "VUP UP 0 0", "VDN DN 0 0", "VG0 GEAR0 0 {vdd}", "VG1 GEAR1 0 0", "VG2 GEAR2 0 0"]
     for k in range(6):
         lines.append(f"VT{k} TRIM{k} 0 {'{vdd}' if (CODE_REF >> k) & 1 else 0}")
@@ -273,6 +276,12 @@ def deck_pfd(hdr, net):
     lines += [f"meas tran qidle integ i(vc) from={t_idle:.6g} to={t_idle + tp:.6g}",
               "echo qidle_c = $&qidle", "rusage time", ".endc", ".end", ""]
     return "\n".join(lines), errs
+
+
+def i_shape(pump, v):
+    """The 1x current at VCTRL v over its value at 0.9 V (mean of UP and DN), from the pump deck."""
+    sv = pump["shape_vctrl_v"]
+    return 0.5 * (float(np.interp(v, sv, pump["up_shape"])) + float(np.interp(v, sv, pump["dn_shape"])))
 
 
 def parse_pfd(out, errs, i_ref):
@@ -374,6 +383,8 @@ def fit_corner(hdr, net, workdir, corner, vdd):
     decks = {
         "fit_tau_w": deck_tau_w(hdr, net),
         "fit_pfd": pfd_text,
+        "fit_pfd_0v5": deck_pfd(hdr, net, 0.5)[0],
+        "fit_pfd_1v3": deck_pfd(hdr, net, 1.3)[0],
         "fit_fbdiv": deck_fbdiv(hdr, net),
         "fit_edgeshape": wrap(hdr, net, "bench/edgeshape_tb.sp"),
         "fit_pump": deck_pump(hdr, net),
@@ -408,6 +419,8 @@ def fit_corner(hdr, net, workdir, corner, vdd):
     c2 = float(np.mean([x[2] for x in lpf]))
     cal = figures(out["fit_cal"], "cal")
     pfd = parse_pfd(out["fit_pfd"], errs, pump["i_ref_a"])
+    pfd_v = [parse_pfd(out[key], errs, pump["i_ref_a"] * i_shape(pump, v))
+             for key, v in (("fit_pfd_0v5", 0.5), ("fit_pfd", 0.9), ("fit_pfd_1v3", 1.3))]
     tau_w, tau_sides = parse_tau_w(out["fit_tau_w"], vdd)
     es = figures(out["fit_edgeshape"], "edgeshape")
     fb = figures(out["fit_fbdiv"], "fbdiv")
@@ -417,7 +430,8 @@ def fit_corner(hdr, net, workdir, corner, vdd):
         pump={k: pump[k] for k in ("codes", "i1x_up_a", "i1x_dn_a", "leg_ratio", "shape_vctrl_v",
                                    "up_shape", "dn_shape", "leak_a")},
         pfd=dict(e_s=pfd["e_s"], q_c=pfd["q_c"], code=pfd["code"], i_a=pfd["i_a"],
-                 q_zero_spread_c=pfd["q_zero_spread_c"]),
+                 q_zero_spread_c=pfd["q_zero_spread_c"], vctrl_v=PFD_VCTRL,
+                 q_v_c=[x["q_c"] for x in pfd_v], i_v_a=[x["i_a"] for x in pfd_v]),
         lpf=dict(r_ohm=r, c1_f=c1, c2_f=c2, taps_v=pump["taps_v"],
                  cal_tau_s=need(cal, "cal_tau_s", "cal"), note=note_r),
         detector=dict(tau_w_s=tau_w, tau_w_late_s=tau_sides[0], tau_w_early_s=tau_sides[1],

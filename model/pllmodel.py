@@ -11,7 +11,8 @@ The ring's phase is the integral of f_band(VCTRL) from the fitted tuning curve; 
 edge comes fb_delay after the phase crosses a multiple of N, its falling edge fb_high ring cycles
 later. The pump follows the phase-frequency detector's state (UP from a REF edge to the next FB
 edge, DN the other way round); the 1x leg's charge for a pulse of length e is the fitted
-pfd_pre + pump curve, Q = I (w(e)), applied as I e during the pulse and I (w(e) - e) at its end.
+pfd_pre + pump curve at the present VCTRL, Q = I (w(e, v)), applied as I e during the pulse and
+I (w(e, v) - e) at its end; w is fitted at the three taps and interpolated linearly between them.
 The detector's verdict: LOCK for |e| < tau_w, SMALL for tau_w <= |e| < W, LARGE for |e| >= W or a
 cycle slip (a second REF edge while UP is on, or a second FB edge while DN is on).
 
@@ -61,19 +62,28 @@ class Fit:
     fb_delay: float            # ring phase crossing to FB edge, s
     fb_high: int = 6           # FB high for this many ring cycles
     source: str = ""
+    pfd_v: np.ndarray = None   # VCTRL of further charge curves (the taps), V; None: pfd_q alone
+    pfd_qv: np.ndarray = None  # [VCTRL][error] net charge, C, on the errors pfd_e
+    pfd_iv: np.ndarray = None  # DC 1x current at pfd_code at each VCTRL, A
     _splines: list = field(default_factory=list, repr=False)
 
     def __post_init__(self):
         self._splines = [CubicSpline(self.vctrl, fb) for fb in self.f_ring]
         k = np.argsort(self.pfd_e)
         self.pfd_e, self.pfd_q = self.pfd_e[k], self.pfd_q[k]
+        # the charge curve as an effective width w = Q / I at each VCTRL (one curve: every VCTRL)
+        if self.pfd_v is None:
+            self._pv, self._pw = np.array([0.0]), (self.pfd_q / self.pfd_i)[None, :]
+        else:
+            self._pv = np.asarray(self.pfd_v, float)
+            self._pw = np.asarray(self.pfd_qv, float)[:, k] / np.asarray(self.pfd_iv, float)[:, None]
         # near zero the charge curve is a least-squares cubic over |e| <= 50 ps: the single points
         # repeat only within about 0.07 fC (1.6 ps), too coarse for a slope from +-10 ps alone
         near = np.abs(self.pfd_e) <= PFD_NEAR + 1e-15
         self._pfd_cubic = None
         if np.count_nonzero(near) >= 5:
-            self._pfd_cubic = np.polyfit(self.pfd_e[near] / PFD_NEAR,
-                                         self.pfd_q[near] / self.pfd_i, 3)
+            self._pfd_cubic = np.array([np.polyfit(self.pfd_e[near] / PFD_NEAR, w[near], 3)
+                                        for w in self._pw])
 
     @property
     def nbands(self):
@@ -117,32 +127,43 @@ class Fit:
         shape = np.interp(v, self.shape_v, self.up_shape if up else self.dn_shape)
         return float(i * self.leg_ratio[gear - 1] * shape)
 
-    def w_pre(self, e):
-        """Effective width of the 1x charge for a pulse of length e (Q / I), s."""
+    def _at(self, rows, v):
+        """Rows given at the curves' VCTRLs, interpolated linearly at v (held beyond the ends)."""
+        if len(self._pv) == 1 or v is None:
+            return rows[len(rows) // 2]
+        v = min(max(v, self._pv[0]), self._pv[-1])
+        k = min(int(np.searchsorted(self._pv, v, side="right")) - 1, len(self._pv) - 2)
+        a = (v - self._pv[k]) / (self._pv[k + 1] - self._pv[k])
+        return (1 - a) * rows[k] + a * rows[k + 1]
+
+    def w_pre(self, e, v=None):
+        """Effective width of the 1x charge for a pulse of length e (Q / I) at VCTRL v, s."""
         if self._pfd_cubic is not None and abs(e) <= PFD_NEAR:
-            return float(np.polyval(self._pfd_cubic, e / PFD_NEAR))
+            return float(np.polyval(self._at(self._pfd_cubic, v), e / PFD_NEAR))
         e0, e1 = self.pfd_e[0], self.pfd_e[-1]
-        w = self.pfd_q / self.pfd_i
+        w = self._at(self._pw, v)
         if e <= e0:
             return e + (w[0] - e0)
         if e >= e1:
             return e + (w[-1] - e1)
         return float(np.interp(e, self.pfd_e, w))
 
-    def pfd_offset(self):
-        """The error at which the 1x charge is zero (the lock point of the pump and detector), s."""
+    def pfd_offset(self, v=None):
+        """The error at which the 1x charge is zero (the lock point of the pump and detector) at
+        VCTRL v, s."""
         if self._pfd_cubic is None:
-            return float(np.interp(0.0, self.pfd_q, self.pfd_e))
-        r = np.roots(self._pfd_cubic)
+            return float(np.interp(0.0, self._at(self._pw, v), self.pfd_e))
+        r = np.roots(self._at(self._pfd_cubic, v))
         r = r[np.abs(r.imag) < 1e-9].real
         return float(r[np.argmin(np.abs(r))] * PFD_NEAR)
 
-    def pfd_slope(self):
-        """Small-signal slope of the 1x charge against the error at its lock point, in units of I."""
+    def pfd_slope(self, v=None):
+        """Small-signal slope of the 1x charge against the error at its lock point at VCTRL v, in
+        units of I."""
         if self._pfd_cubic is None:
-            return (self.w_pre(10e-12) - self.w_pre(-10e-12)) / 20e-12
-        x = self.pfd_offset() / PFD_NEAR
-        return float(np.polyval(np.polyder(self._pfd_cubic), x)) / PFD_NEAR
+            return (self.w_pre(10e-12, v) - self.w_pre(-10e-12, v)) / 20e-12
+        x = self.pfd_offset(v) / PFD_NEAR
+        return float(np.polyval(np.polyder(self._at(self._pfd_cubic, v)), x)) / PFD_NEAR
 
     def tap(self, psel):
         return float(self.taps[(0, 1, 2, 1)[psel & 3]])
@@ -167,7 +188,10 @@ def load_fit(path):
                taps=_arr(lp["taps_v"]), cal_tau=float(lp["cal_tau_s"]),
                tau_w=float(dt["tau_w_s"]), w=float(dt["w_s"]),
                fb_delay=float(d["fbdiv"]["delay_s"]), fb_high=int(d["fbdiv"]["high_cycles"]),
-               source=d.get("source", ""))
+               source=d.get("source", ""),
+               pfd_v=_arr(q["vctrl_v"]) if "vctrl_v" in q else None,
+               pfd_qv=_arr(q["q_v_c"]) if "q_v_c" in q else None,
+               pfd_iv=_arr(q["i_v_a"]) if "i_v_a" in q else None)
 
 
 # ---------------------------------------------------------------- the sampled loop
@@ -298,7 +322,7 @@ class Loop:
         c = self.ctl
         if c["gear"] == 1 and not c["cal"]:
             i = self.fit.i_leg(c["trim"], 1, self.v2, up=e > 0)
-            q = i * (self.fit.w_pre(e) - e)
+            q = i * (self.fit.w_pre(e, self.v2) - e)
             self.v2 = float(np.clip(self.v2 + q / self.fit.c2, 0.0, self.fit.vdd))
 
     def _run_until(self, t_stop, edges, t_ref):
@@ -368,7 +392,7 @@ def loop_params(fit, band, code, n, gear=1, fref=FREF, tuning_scale=1.0):
         raise ValueError(f"N = {n} is outside band {band}")
     i = 0.5 * (fit.i_leg(code, gear, v, True) + fit.i_leg(code, gear, v, False))
     if gear == 1:
-        i *= fit.pfd_slope()
+        i *= fit.pfd_slope(v)
     return dict(i=i, kvco_n=fit.kvco(band, v) * tuning_scale / n, r=float(fit.r[gear - 1]),
                 c1=fit.c1, c2=fit.c2, t=1.0 / fref, vlock=v)
 

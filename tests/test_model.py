@@ -264,3 +264,20 @@ def test_pfd_slope_at_its_lock_point():
     assert fit.pfd_offset() == pytest.approx(5e-12, abs=1.5e-12)
     assert fit.pfd_slope() == pytest.approx(1.1, abs=0.03)
     assert fit.w_pre(150e-12) == pytest.approx(w[11] + noise[11], rel=1e-9)
+
+
+def test_pfd_curve_follows_vctrl():
+    # three charge curves at the taps with slopes 1.0, 1.1 and 1.2 times I: the model takes the
+    # slope at its own VCTRL, linearly between the taps and held beyond them
+    e = np.array([-200, -150, -100, -50, -20, -10, 0, 10, 20, 50, 100, 150, 200]) * 1e-12
+    fit = plan_fit()
+    fit.pfd_e, fit.pfd_i = e, 44e-6
+    fit.pfd_q = 1.1 * e * 44e-6
+    fit.pfd_v = np.array([0.5, 0.9, 1.3])
+    fit.pfd_iv = np.array([40e-6, 44e-6, 46e-6])
+    fit.pfd_qv = np.array([g * e * i for g, i in zip((1.0, 1.1, 1.2), fit.pfd_iv)])
+    fit.__post_init__()
+    assert fit.pfd_slope() == pytest.approx(1.1, abs=1e-6)
+    assert fit.pfd_slope(1.1) == pytest.approx(1.15, abs=1e-6)
+    assert fit.pfd_slope(0.3) == pytest.approx(1.0, abs=1e-6)
+    assert fit.w_pre(150e-12, 1.3) == pytest.approx(1.2 * 150e-12, rel=1e-6)

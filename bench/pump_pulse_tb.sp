@@ -1,0 +1,107 @@
+pump testbench: 1x pulse charge against pulse width, and the steering gates' swing
+
+* The pump alone, 1x at code 35, VCTRL held by VC at 0.5, 0.9 and 1.3 V. UP1 and DN1 pulse together
+* and end together, as pfd_pre's outputs do: one is held at pfd_pre's shortest pulse at the corner
+* (the corner's parameter pfd_min_ps), the other runs 1, 1.5, 2 and 3 times it. The charge per pulse
+* pair against the varied width has slope I (the leg's DC current at that VCTRL); bench/pump_pulse.py
+* takes the worst secant between neighbouring widths, UP and DN, as |slope / I - 1|, and the gates'
+* shortfall from their rails in the shortest pulse.
+
+* SUPPLY, BIAS AND OUTPUT (VC holds VCTRL; its current is the pump's, positive into the filter)
+VDD VDD 0 {vdd}
+IB VDD IBN_PUMP 10u
+VC VCTRL 0 DC 0.9
+VWM WMIN 0 {pfd_min_ps}
+
+* LOGIC INPUTS: the pulse pairs come from PULSE sources re-timed in the control block
+VUP1 UP1 0 DC 0 PULSE(0 {vdd} 2n 20p 20p 100p 1)
+VDN1 DN1 0 DC 0 PULSE(0 {vdd} 2n 20p 20p 100p 1)
+VUP UP 0 DC 0
+VDN DN 0 DC 0
+VG0 GEAR0 0 DC {vdd}
+VG1 GEAR1 0 DC 0
+VG2 GEAR2 0 DC 0
+VT0 TRIM0 0 DC {vdd}
+VT1 TRIM1 0 DC {vdd}
+VT2 TRIM2 0 DC 0
+VT3 TRIM3 0 DC 0
+VT4 TRIM4 0 DC 0
+VT5 TRIM5 0 DC {vdd}
+
+* DEVICE UNDER TEST
+XDUT UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump
+
+.options method=trap klu
+.control
+set num_threads=1
+op
+let hiv = v(vdd)
+set hi = "$&hiv"
+let wmv = v(wmin)
+set wm = "$&wmv"
+echo "pulse_min_ps = $wm"
+foreach vc 0.5 0.9 1.3
+  alter VC dc = $vc
+  if $vc eq 0.5
+    set vl = "0v5"
+  end
+  if $vc eq 0.9
+    set vl = "0v9"
+  end
+  if $vc eq 1.3
+    set vl = "1v3"
+  end
+  * DC currents of the 1x leg at this VCTRL, UP on and DN on
+  alter VUP1 dc = $hi
+  op
+  echo "i_up_{$vl}_a = $&i(vc)"
+  alter VUP1 dc = 0
+  alter VDN1 dc = $hi
+  op
+  echo "i_dn_{$vl}_a = $&i(vc)"
+  alter VDN1 dc = 0
+  * no pulse: the baseline charge over the window
+  alter @VUP1[pulse] = [ 0 0 2n 20p 20p 100p 1 ]
+  alter @VDN1[pulse] = [ 0 0 2n 20p 20p 100p 1 ]
+  tran 2p 12n
+  meas tran q0 integ i(vc) from=1.5n to=12n
+  echo "q_base_{$vl}_c = $&q0"
+  * UP varied (DN1 at the shortest pulse), then DN varied; both end at 2.9 ns; m counts half shortest pulses
+  foreach side 1 2
+    if $side eq 1
+      set sd = "up"
+    else
+      set sd = "dn"
+    end
+    foreach m 2 3 4 6
+      let wv = $m * $wm / 2
+      let td = 2.9e-9 - wv * 1e-12
+      let tf = 2.9e-9 - $wm * 1e-12
+      set tdv = "$&td"
+      set tfv = "$&tf"
+      set w = "$&wv"
+      if $side eq 1
+        alter @VUP1[pulse] = [ 0 $hi $tdv 20p 20p {$w}p 1 ]
+        alter @VDN1[pulse] = [ 0 $hi $tfv 20p 20p {$wm}p 1 ]
+      else
+        alter @VDN1[pulse] = [ 0 $hi $tdv 20p 20p {$w}p 1 ]
+        alter @VUP1[pulse] = [ 0 $hi $tfv 20p 20p {$wm}p 1 ]
+      end
+      tran 2p 12n
+      meas tran qq integ i(vc) from=1.5n to=12n
+      echo "q_{$sd}_{$vl}_x{$m}_c = $&qq"
+      * both switch gates of each side, in the varied pulse
+      meas tran ul_min min v(xdut.u1l) from=1.5n to=4n
+      meas tran uh_max max v(xdut.u1h) from=1.5n to=4n
+      meas tran dl_min min v(xdut.d1l) from=1.5n to=4n
+      meas tran dh_max max v(xdut.d1h) from=1.5n to=4n
+      echo "u1l_min_{$sd}_{$vl}_x{$m}_v = $&ul_min"
+      echo "u1h_max_{$sd}_{$vl}_x{$m}_v = $&uh_max"
+      echo "d1l_min_{$sd}_{$vl}_x{$m}_v = $&dl_min"
+      echo "d1h_max_{$sd}_{$vl}_x{$m}_v = $&dh_max"
+    end
+  end
+end
+rusage time
+.endc
+.end

@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""Step check (signoff command bench `stepcheck`, signoff/stepcheck.toml; `make stepcheck`, run once
+outside CI): the model against the whole transistor loop after a 200 ps phase step.
+
+In the loop bench's step deck the loop and the model take the ring and fbdiv from the same fitted
+curve and delay, so the ring's own answer to VCTRL and fbdiv's edge are in neither side (design
+review, G5). Here the loop is cells/pll.spice with every block on transistors, the drawn blocks
+from their extraction (through $SIGNOFF_NETLIST), at N = 16, D = 1, the gear held at 1x and the
+pump at the code that the RTL's trim sets, started in lock as the loop bench's ten-cycle runs are:
+STEP_BEFORE reference cycles, then REF delayed by 200 ps (as in the step deck), then STEP_AFTER
+cycles. The sampled model is fitted as in the loop bench and started the same way.
+
+The figures are the step deck's (design review, F10): the undershoot past zero after the step and
+the error 40 cycles after it, each taken on e(n) minus its mean over the cycles before the step.
+That mean is over the 16 cycles before the step that this run holds (design review, G5), not over
+the specification's 64 ("How the check reads the rows"). The match is |model - transistors| /
+|transistors| in %.
+
+STEPCHECK_TEST=1 is a test of the bench itself: the same fits and runs with 2 cycles before the
+step and 3 after. It prints the first and last cycles' responses as test_* figures, and no match
+figures.
+"""
+import os
+import sys
+import threading
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_bench as lb  # noqa: E402
+import loopmeas as lm  # noqa: E402
+
+STEP_BEFORE = 16          # cycles before the step: the 16 of design review G5
+STEP_AFTER = 41           # cycles from the step on: the 40-cycle figure is the last
+TEST_BEFORE = 2           # STEPCHECK_TEST=1
+TEST_AFTER = 3
+EDGES_T0 = 1e-9           # REF's first edge in its list of edges, before the list's delay
+
+
+def step_deck(path, header, netlist, vdd, band, trim, vlock, t_close, t_ref0, before, after):
+    """The whole transistor loop started in lock (the ten-cycle runs' deck, lb.full_deck) for
+    before + after reference cycles, with REF's pulse train given as the step deck's edges
+    (lb.ref_edges_pwl): those from cycle `before` on are delayed by lb.STEP_S. The edges are
+    listed from the round time EDGES_T0 and delayed as a whole (td), since the list's six-digit
+    times would put the aligned edges past 1 us up to 5 ps off."""
+    n = before + after
+    t_first = t_ref0 + lb.N_ALIGN * lb.T
+    lb.full_deck(path, header, netlist, vdd, band, trim, vlock, t_close, t_ref0,
+                 t_first + (n - 1) * lb.T + lb.STEP_S + 3e-9, "step.raw")
+    pulse = "VREF REF 0 " + lb.ref_pulse(vdd, t_first) + "\n"
+    stepped = (f"VREF REF 0 {lb.ref_edges_pwl(vdd, EDGES_T0, n + 1, before, lb.STEP_S)}"
+               f" td={t_first - EDGES_T0:.12g}\n")
+    with open(path) as f:
+        text = f.read()
+    if text.count(pulse) != 1:
+        raise RuntimeError(f"{path}: REF's pulse train not found once in the loop deck")
+    with open(path, "w") as f:
+        f.write(text.replace(pulse, stepped))
+
+
+def loop_error(d, vdd, t_close, cycles):
+    """REF edges and e(n) of the first `cycles` REF edges after RST."""
+    ref = lb.edges(d, "v(ref)", vdd, t_close)
+    fb = lb.edges(d, "v(xpll.fb)", vdd, t_close)
+    if len(ref) < cycles:
+        raise RuntimeError(f"the step run holds {len(ref)} REF edges, not {cycles}")
+    ref = ref[:cycles]
+    return ref, lm.phase_error(ref, fb)
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    work = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    test = os.environ.get("STEPCHECK_TEST", "") == "1"
+    before, after = (TEST_BEFORE, TEST_AFTER) if test else (STEP_BEFORE, STEP_AFTER)
+    if test:
+        lb.log(f"test of the bench: {before} cycles before the step, {after} after; no match figures")
+    t_start = time.time()
+    fig, errs, res = {}, [], {}
+
+    def job(name, fn):
+        lb.run_job(res, errs, name, fn)
+
+    # the loop bench's fits at this corner: band, the RTL's trim code, the lock voltage and the
+    # tuning curve in the whole deck, RST-to-FB and CKR-to-FB delays
+    fit = None
+    try:
+        band, v_ring = lb.choose_band(header, netlist, os.path.join(work, "ringfit"), vdd)
+        trim, dcount = lb.rtl_trim(header, netlist, os.path.join(work, "ringfit"), vdd, band)
+        vlock, pts, dfb, dcf, fit_cpu = lb.fit_lock(header, netlist, work, vdd, band, trim, v_ring)
+        curve = lb.tuning_curve(pts, vlock)
+        fit = {"vlock": vlock, "curve": curve, "ckr_fb_s": dcf}
+        lb.log(f"band {band}, trim code {trim} (dC {dcount}): lock voltage {vlock:.4f} V, slope "
+               f"{curve[1]/1e6:.1f} MHz/V, CKR to FB {dcf*1e12:.0f} ps, RST to first FB {dfb*1e9:.2f} ns; "
+               f"lock-voltage fit {fit_cpu:.2f} CPU min")
+    except Exception as exc:
+        errs.append(f"fits: {exc}")
+
+    if fit is not None:
+        t_close = lb.T_ALIGN - dfb
+        bdecks, pfd_errs = lb.block_decks(header, netlist)
+
+        def whole_loop():
+            """The in-lock start, then the step run (one ngspice at a time)."""
+            job("align", lambda: lb.align_run(header, netlist, work, vdd, band, trim, vlock, t_close))
+            if res["align"] is None:
+                return
+
+            def step_run():
+                deck = os.path.join(work, "step.sp")
+                step_deck(deck, header, netlist, vdd, band, trim, vlock, t_close, res["align"][0], before, after)
+                return lb.run_ngspice(deck, work, "step")
+            job("step", step_run)
+
+        def model_blocks():
+            """The model's block decks (one at a time) beside the whole loop."""
+            folder = os.path.join(work, "blocks")
+            job("blocks", lambda: lb.parse_blocks({k: lb.run_block(folder, k, t) for k, t in bdecks.items()},
+                                                   pfd_errs, netlist))
+
+        threads = [threading.Thread(target=whole_loop), threading.Thread(target=model_blocks)]
+        for th in threads:
+            th.start()
+        for th in threads:
+            th.join()
+        for name in ("align", "step"):
+            if res.get(name) is not None:
+                lb.log(f"CPU {name}: {res[name][1]:.2f} min")
+
+    r = {}
+
+    def part(name, fn):
+        """One group of figures; a failure is reported and the other groups still print."""
+        try:
+            fn()
+        except Exception as exc:
+            errs.append(f"{name}: {exc}")
+
+    def loop_part():
+        if res.get("step") is None:
+            raise RuntimeError("the step run failed")
+        ref, e = loop_error(res["step"][0], vdd, t_close, before + after)
+        r["ref"], r["e_loop"] = ref, e
+        r["loop"] = lm.step_response(e, before, before)
+        lb.log(f"start error {e[0]*1e12:.2f} ps, mean before the step {np.mean(e[:before])*1e12:.2f} ps")
+
+    def model_part():
+        if "e_loop" not in r:
+            raise RuntimeError("needs the loop's start error")
+        mfit = lb.model_fit(fit, res.get("blocks"), vdd)
+        r["e_model"] = lb.model_run(mfit, trim, r["e_loop"][0], before + after, before)
+        r["model"] = lm.step_response(r["e_model"], before, before)
+        np.savetxt(os.path.join(work, "step_error.csv"), np.column_stack([r["ref"], r["e_loop"], r["e_model"]]),
+                   delimiter=",", header="ref_edge_s,loop_error_s,model_error_s")
+
+    def test_figures():
+        for side in ("loop", "model"):
+            fig[f"test_step_{side}_ps"] = float(r[side][0]) * 1e12
+            fig[f"test_last_{side}_ps"] = float(r[side][-1]) * 1e12
+
+    def loop_figures():
+        fig["undershoot_loop_ps"] = lm.undershoot(r["loop"]) * 1e12
+        fig["e40_loop_ps"] = float(r["loop"][lb.K40]) * 1e12
+
+    def model_figures():
+        fig["undershoot_model_ps"] = lm.undershoot(r["model"]) * 1e12
+        fig["e40_model_ps"] = float(r["model"][lb.K40]) * 1e12
+        fig["match_peak_pct"] = lm.match_pct(lm.undershoot(r["model"]), lm.undershoot(r["loop"]))
+        fig["match_40_pct"] = lm.match_pct(r["model"][lb.K40], r["loop"][lb.K40])
+
+    if fit is not None:
+        part("step run", loop_part)
+        part("model", model_part)
+        if test:
+            part("test figures", test_figures)
+        else:
+            if "loop" in r:
+                part("loop figures", loop_figures)
+            if "model" in r:
+                part("model figures", model_figures)
+    return lb.finish(fig, errs, t_start)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,12 +8,14 @@ error, small error and lock apart. The ring is a three-stage current-starved osc
 4-bit MIM band bank; a TSPC divider (N = 8..16) closes the loop at 400 to 800 MHz and an output
 divider (1, 2, 4, 8) gives 50 to 800 MHz.
 
-Status: every analog block is a transistor subcircuit on the kit's devices with junction areas and
+Status: every analog block is a transistor subcircuit on the kit's devices with junction areas;
+pfd_pre and the pump are drawn and every bench simulates their extractions, the other blocks carry
 estimated wire loads; the logic (`rtl/`: start-up, band search, trim, gear, counters, registers)
 closes around a sampled model fitted at each corner (`model/`); the loop settles from a 1 ns error
 with the RTL's gear in the loop. The sign-off ends SIGNOFF OPEN: the locked bandwidth after trim is
-over 1.6 MHz (the ring's tuning slope is far from straight), the jitter estimate, the logic's flow
-and the layouts are not built, and `signoff/pending` lists each open row with its reason.
+over 1.6 MHz (the ring's tuning slope is far from straight), the drawn pump's pulse charge bends
+for its shortest pulses, the jitter estimate and the logic's flow are not built, and
+`signoff/pending` lists each open row with its reason.
 
 ## Block diagram
 
@@ -41,8 +43,10 @@ One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet
 
 ## Results
 
-Each figure names the run that made it. All blocks are simulated from their schematics, with junction
-areas and wire estimates; the two drawn blocks' extractions are not yet in the loop (Layout, below).
+Each figure names the run that made it. The two drawn blocks, pfd_pre and the pump, are simulated
+from their extractions (Layout, below) in every bench of the models configuration since commit
+CIRUN; every other block from its schematic, with junction areas and wire estimates. Tables of
+earlier runs say so.
 Runs:
 
 - **CI run of 76568da**: `.ci/run` on a clean clone (2026-12-23, from 10:45 UTC, 8 cores, no other
@@ -189,31 +193,38 @@ start-up 7.0 and 1.6 µs against 1 µs.
 
 ## Layout
 
-Two blocks are drawn, each by a short klayout.db script (`layout/pfd_pre.py`, `layout/pump.py`;
-`make layout` writes build/gds/). Each has a configuration of its own, kind analog, at the three
-corners: DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen) and capacitance extraction,
-and one row on the block alone. Figures from `signoff run signoff/pfd_pre.toml` and `signoff run
-signoff/pump.toml` (2026-12-23, 12:27 to 12:40 UTC, on the schematics of commit f9ccfba, which
-carried no wire estimates: signoff's LVS refuses the estimates as ideal elements):
+Two blocks are drawn, each by a short klayout.db script that holds its own table of devices
+(`layout/pfd_pre.py`, `layout/pump.py`; `make layout` writes build/gds/). Each has a configuration
+of its own, kind analog, at the three corners: DRC (the kit's KLayout deck and Magic), LVS (Magic
+and netgen) and capacitance extraction, and its rows on the block alone. Both run in `make test`,
+beside the models configuration, which simulates both extractions in every bench (their layout
+keys, capacitance only; the schematics carry no wire estimates). Figures from `signoff run
+signoff/pump.toml` (2026-12-23, 20:15 UTC) and `signoff run signoff/pfd_pre.toml` (20:36 UTC):
 
-| block | area (µm², reported, not binding) | wiring (fF) | DRC | LVS | row on the extraction, tt / ss / ff |
+| block | area (µm², reported, not binding) | wiring (fF) | DRC | LVS | rows on the extraction, tt / ss / ff |
 |---|---|---|---|---|---|
-| pfd_pre | 286 | 46.3 | 0 errors | 29 devices, 7 ports match | dead zone 0 / 0 / 0 ps |
-| pump | 42 269 | 4180 | 0 errors | 514 devices, 17 ports match | 1x mismatch 0.014 / 0.193 / 0.024 % (≤ 3) |
+| pfd_pre | 286 | 46.3 | 0 errors | 29 devices, 7 ports match | dead zone 0 / 0 / 0 ps (0) |
+| pump | 48 706 | 4 759 | 0 errors | 514 devices, 17 ports match | 1x mismatch 0.014 / 0.193 / 0.024 % (≤ 3); pulse-charge slope 23.4 / 15.5 / 33.7 % (≤ 5, missed) |
 
-A missing gate contact in the 1x DN switch (tests/faults/pump_dn_gate_contact.patch) was caught by
-LVS in that pump run. The pump's devices stand in rows between met1 rails, each net on its own met2
-track in the channel between two rows, the MIM capacitors in a column at the right; its wiring is
-about 16 times the schematic's estimates (4.2 pF against about 0.27 pF). pfd_pre's two halves are
-mirror images about its centre line.
+The pump's devices stand in nine slabs between met1 rails, each net on a met2 track in the channel
+between two rows and met3 spines between channels, the MIM capacitors in a column at the right.
+Each leg slab stands between two driver slabs: a unit's UP switches face their drivers below, its
+DN switches theirs above, each driver's output stages under or over the switches it drives. Its
+largest switching nets are the 3x leg's gate lines, U3L and U3H, 98 fF each (three units 95 µm
+apart); the 1x leg's carry U1L / U1H 19.3 / 17.3 fF, D1L / D1H 7.9 / 8.8 fF and P1 / N1 31.7 /
+15.1 fF of wiring (the first drawing's 2/1 µm drivers had 21 to 24 fF on U1L and U1H). The leg
+units and replicas are not yet one matched array beside VCTRL (pending `layout_pump_compact`).
+Two faults are planted on the layout: a missing gate contact in the 1x DN switch
+(tests/faults/pump_dn_gate_contact.patch, caught by LVS) and the 2x leg at half width in both the
+schematic and the script's table (tests/faults/pump_leg2x_half.patch, caught by `pump_leg_ratio`).
 
-The loop does not yet simulate the extractions. With both in the models configuration (CI run of
-f9ccfba, stopped once the model bench had run) the model's phase margin fell to 49.2° at ss (limit
-50) and the trimmed 1x bandwidth rose to 2.3 to 5.4 MHz: on the pump's extraction the net charge of
-pfd_pre and the 1x leg grows 2.8 to 3.3 times faster with the error than I·e, with 17 to 32 ps of
-offset. pfd_pre's extraction beside the schematic pump gives the schematic's charge (±7.0 fC at
-±200 ps at ss). The schematics keep their wire estimates, the sign-off simulates them, and both
-analog configurations wait outside `make test` (pending `layout_pump`, `layout_pfd_pre`).
+The drawn pump's steering drivers were sized for their drawn loads (doc/failures.md): with the first
+drawing's 2/1 µm chain, UP pulses under about 250 ps never turned the UP switch on at ss, and the
+pfd_pre + 1x charge grew 2.8 to 3.3 times faster than I·e. Now every steering gate swings rail to
+rail at every corner within pfd_pre's shortest pulse (pump_pulse bench, gate shortfall 0 %), but
+the charge still bends between the shortest pulse and 1.5 times it: the switch pairs break before
+they make, and the share of the pulse stored on P1 and N1 depends on its width (pending
+`pump:spec:pump_pulse_slope`).
 
 ![pfd_pre](doc/pfd_pre_layout.png)
 ![pump](doc/pump_layout.png)
@@ -235,7 +246,9 @@ signoff and the SKY130 kit under `$PDK_ROOT` are on the machine):
     make loop    # the loop bench at tt, and the lock plot doc/loop_lock_tt.png
     make logic   # the logic bench (cocotb on Icarus around the model, every committed fit)
     make -j4 crossings  # every block bench at the crossing corners, once (doc/crossings.md)
-    make test    # the tests: pytest, the pending list, then the whole sign-off (signoff run)
+    make test    # the tests: pytest, the pending list, then the whole sign-off (signoff run of
+                 # signoff/dangearclock.toml, signoff/pfd_pre.toml and signoff/pump.toml)
+    make stepcheck  # once, outside CI: the whole transistor loop's 200 ps step against the model (G5)
 
 `.ci/run` runs `make test`. While designing, one bench at one corner:
 `signoff sim signoff/dangearclock.toml BENCH --corner tt` (benches: ring, pump, pfd, edgeshape,

@@ -663,7 +663,7 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   there, 83 alone) did not come from signoff's own load; their cause was not found.
 - Kept: the 30 ns start and eight periods. CI's time stays pending (ci_time).
 
-## Pump extraction in the loop: the 1x charge grows three times too fast (layout/pump.py; not mended)
+## Pump extraction in the loop: the 1x charge grows three times too fast (cells/pump.spice, layout/pump.py)
 - Symptom: with both drawn blocks' extractions in the models configuration (CI run of f9ccfba,
   stopped after the model bench), the model bench's pfd_pre + 1x charge slope was 3.12 / 2.85 /
   3.34 times I (tt / ss / ff; 1.13 on the schematics) with 27 / 32 / 17 ps of offset (−3.4 fC a
@@ -677,6 +677,50 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   estimates' 0.27 pF, on long met2 tracks beside the steering drives, the DUM and VCTRL lines and
   the PB/VNB bias lines, is the first suspect (coupling from the 1.8 V drive edges, charge sharing
   on P1 and N1).
-- Fix still to make: not found. The extractions left the models configuration, the schematics kept
-  their wire estimates, and both blocks' configurations wait outside `make test` (pending
-  layout_pump, layout_pfd_pre). No attempt is recorded yet.
+- Fix, at first: none. The extractions left the models configuration, the schematics kept their
+  wire estimates, and both blocks' configurations waited outside `make test`.
+- Cause, measured (pump_pulse bench on f9ccfba's drawn pump, the pump alone at ss with ideal
+  pulses, code 35, 1x; UP1 and DN1 ending together, one at 150 ps, the other 150, 250, 450 and
+  900 ps; VCTRL 0.5, 0.9 and 1.3 V): at 150 ps no steering gate moves; at 250 ps the DN gates swing
+  rail to rail (D1H to 1.64 to 1.65 V) while the UP gates do not (U1L falls only to 0.59 to 0.69 V,
+  U1H rises only to 0.75 to 1.01 V). The charge curve has a kink on the UP side, not a symmetric
+  rise: from 250 to 450 ps the UP charge grows 2.08 to 2.25 times I and the DN charge 1.17 to 1.72
+  times I; from 450 to 900 ps both grow at 0.98 to 1.05 times I. On the schematic the same deck
+  gives full swing at 150 ps. So the UP drive chain swallows short pulses on its drawn load:
+  every stage is a 2/1 um inverter, its inner nodes carry 5 to 9 fF of drawn wiring, the pass gate
+  hangs the H branch's load on the first stage, and U1L and U1H carry about 28 fF of switch gates
+  plus 21 to 24 fF of wiring (D1L and D1H: 6 fF and 10 to 11 fF). Coupling and charge sharing on
+  P1 and N1 are not needed to explain it. Copies of the schematic with the drawn wiring added as
+  capacitors at ss confirm it: the 2/1 chain misses at 250 ps (U1L to 0.36 V, U1H to 1.25 V).
+- Fix: the drivers sized for their drawn loads, each stage about three times the last, the UP
+  driver (pump_drvu: 3/1.5, 3/1.5, 6/3, 12/6) about 3.5 times the DN one (pump_drvd: 2/1, 2/1,
+  3/1.5, 4/2) as its gate load is, and the gating NAND at 3 um. With the old drawing's wiring as
+  capacitors, every gate swings rail to rail within 250 ps at ss (pfd_pre's shortest pulse there is
+  305 ps); a 150 ps pulse at ss would have needed drivers twice as large again, so the row takes
+  pfd_pre's own shortest pulse at each corner. The pump_pulse bench's row (slope within I ± 5 %
+  from that pulse to three times it, 0.5, 0.9 and 1.3 V) guards it on the extraction, in
+  signoff/pump.toml. On the schematic it reads 4.58 % (ss) and 4.88 % (ff): the pulsed charge
+  grows about 4 % slower than the DC current at every width, which leaves little margin.
+
+## Pump: the pulse charge still bends on the redrawn pump's extraction (cells/pump.spice, layout/pump.py; attempt 1 of the pulse-charge row, not met)
+- Symptom: with the drivers of the entry above, redrawn (each driver's output stages over or under
+  the switches it drives; U1L/U1H 19.3/17.3 fF and D1L/D1H 7.9/8.8 fF of wiring, 4.76 pF in all),
+  every steering gate swings rail to rail at every corner (gate shortfall 0 %), but the pump_pulse
+  row reads 23.4 % (tt), 15.5 % (ss) and 33.7 % (ff) against 5 (`signoff run signoff/pump.toml`,
+  2026-12-23 20:15 UTC). The first secant, from pfd_pre's shortest pulse to 1.5 times it, is 0.66
+  to 0.87 times I with UP varied and 1.06 to 1.23 times I with DN varied; from 2 to 3 times it,
+  both lie at 0.94 to 0.97. Two pulses of the shortest width, ending together, give −0.9 to −2.9 fC
+  (DN wins): the pump and pfd_pre then lock 20 to 65 ps off zero.
+- Cause, measured at tt on that extraction (UP or DN alone, 227 to 1362 ps): each side alone is
+  linear (UP 0.945 to 0.963 I, DN 0.967 to 1.03 I), but the UP side delivers I times 157 ps for a
+  227 ps pulse and the DN side I times 208 ps, although U1L's pulse at its half swing is 23 ps wider
+  than the input and D1H's 1 ps narrower. The switch pairs break before they make: an lvt pfet
+  turns on only when its gate falls below about 0.5 V and an nfet only above about 1.3 V, so on both
+  edges the source (or sink) is cut from both VCTRL and DUM for a while and charges P1 (N1); what it
+  stores at the leading edge reaches VCTRL, what it stores at the trailing edge goes to DUM. P1 is
+  the larger node (31.7 fF of wiring and the 60 um source's drain) and its pfets switch further from
+  their rail, so UP loses about 50 ps more than DN. With both pulses on together the two losses
+  interact by about 1 fC, which bends the first secant.
+- Fix still to make: make-before-break steering (the idle switch's gate crossing held back until the
+  steered switch conducts, on both edges), and a P1 of a multi-finger source with its drain shared.
+  The row stays pending (pump:spec:pump_pulse_slope) with these figures; one attempt is recorded.
