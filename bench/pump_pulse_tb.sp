@@ -63,8 +63,8 @@ foreach vc 0.5 0.9 1.3
   * no pulse: the baseline charge over the window
   alter @VUP1[pulse] = [ 0 0 2n 20p 20p 100p 1 ]
   alter @VDN1[pulse] = [ 0 0 2n 20p 20p 100p 1 ]
-  tran 2p 12n
-  meas tran q0 integ i(vc) from=1.5n to=12n
+  tran 5p 8n 0 5p
+  meas tran q0 integ i(vc) from=1.5n to=8n
   echo "q_base_{$vl}_c = $&q0"
   * UP varied (DN1 at the shortest pulse), then DN varied; both end at 2.9 ns; m counts half shortest pulses
   foreach side 1 2
@@ -87,8 +87,8 @@ foreach vc 0.5 0.9 1.3
         alter @VDN1[pulse] = [ 0 $hi $tdv 20p 20p {$w}p 1 ]
         alter @VUP1[pulse] = [ 0 $hi $tfv 20p 20p {$wm}p 1 ]
       end
-      tran 2p 12n
-      meas tran qq integ i(vc) from=1.5n to=12n
+      tran 5p 8n 0 5p
+      meas tran qq integ i(vc) from=1.5n to=8n
       echo "q_{$sd}_{$vl}_x{$m}_c = $&qq"
       * both switch gates of each side, in the varied pulse
       meas tran ul_min min v(xdut.u1l) from=1.5n to=4n

@@ -103,6 +103,21 @@ spur and power come from them.
 
 ![lock transient at tt](doc/loop_lock_tt.png)
 
+**Step check (`make stepcheck`, once, outside CI; 2026-12-23, 20:36 to 21:15 UTC, beside a CI run)**
+
+The whole transistor loop at tt (every block transistors, pfd_pre and the pump from their
+extractions), started in lock at the trim's code 39 in band 5, gear held at 1x: 16 reference
+cycles, REF delayed 200 ps, 41 cycles, against the sampled model started the same way
+(bench/stepcheck.py; the mean is taken over the 16 cycles before the step). The ring and fbdiv are
+the transistors' here, so this run sees what the step deck's shared fitted ring cannot (G5).
+
+| figure | loop | model | match | limit of the step deck's rows |
+|---|---|---|---|---|
+| undershoot past zero (ps) | 64.1 | 60.5 | 5.67 % | ≤ 20 % |
+| error after 40 cycles (ps) | 57.6 | 52.9 | 8.25 % | ≤ 20 % |
+
+It took 52.2 CPU minutes and 38.6 minutes of wall time.
+
 **Loop dynamics after trim (model bench, CI run of 76568da; N = 8..16 with the RTL's trim codes, swept over
 ΔC ±2 and trim ±1 LSB)**
 

@@ -36,4 +36,4 @@ otherwise.
 | G2 rows judged on schematics that the specification judges on extractions | layout keys of pfd_pre and the pump in signoff/dangearclock.toml (capacitance), schematics without wire estimates; signoff/pfd_pre.toml and signoff/pump.toml (DRC, LVS, extraction, rows) and the layout fault in `make test` | built; every row of the models configuration is read on both extractions (CI run in README) |
 | G3 no single trim constant holds the bandwidth while the trim counts the secant | model bench `bandwidth_min`, `bandwidth_max` after the RTL's trim, every N and corner | guard built, fix not built (pending `review_G3_trim`, `bandwidth_*`) |
 | G4 a fixed band cannot hold lock over temperature | ring bench `ring_drift`; logic bench's lost-lock case | guard built, fix not built (pending `review_G4_drift`, `ring_drift`) |
-| G5 the step match compares two loops that share the fitted ring | `make stepcheck`, outside CI: the whole transistor loop at tt with both extractions, in lock, 16 cycles, a 200 ps step, 41 cycles, against the model (bench/stepcheck.py) | built; figures in README (STEPCHECK) |
+| G5 the step match compares two loops that share the fitted ring | `make stepcheck`, outside CI: the whole transistor loop at tt with both extractions, in lock, 16 cycles, a 200 ps step, 41 cycles, against the model (bench/stepcheck.py) | built; `make stepcheck` (2026-12-23, 20:36 to 21:15 UTC, beside a CI run): match peak 5.67 %, match at 40 cycles 8.25 % (undershoot 64.1 ps loop, 60.5 ps model; error after 40 cycles 57.6 and 52.9 ps), 52.2 CPU minutes |
