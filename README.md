@@ -45,10 +45,17 @@ One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet
 
 Each figure names the run that made it. The two drawn blocks, pfd_pre and the pump, are simulated
 from their extractions (Layout, below) in every bench of the models configuration since commit
-CIRUN; every other block from its schematic, with junction areas and wire estimates. Tables of
+8f09783; every other block from its schematic, with junction areas and wire estimates. Tables of
 earlier runs say so.
 Runs:
 
+- **CI run of 40f21a0**: `.ci/run` on a clean clone (2026-12-23, from 21:21 UTC, 8 cores), the
+  first with both drawn blocks extracted in every bench: 91 minutes 52 s and 622.0 CPU minutes.
+  signoff/pfd_pre.toml SIGNOFF PASS, signoff/pump.toml SIGNOFF OPEN (the pulse-charge row),
+  signoff/dangearclock.toml SIGNOFF FAIL on one item only: the leg fault's patched layout script
+  did not draw (its narrower sources broke the fixed track table; the fault now lengthens them,
+  and its patched layout draws and matches, but no CI has run it). Every failing row is on the
+  pending list. Its loop, model, pump and layout figures are below.
 - **CI run of 76568da**: `.ci/run` on a clean clone (2026-12-23, from 10:45 UTC, 8 cores, no other
   simulation running), `signoff run` at tt, ss_125C_1v71 and ff_m40C_1v89: **SIGNOFF OPEN**, 67.7
   minutes of wall time and 455.0 CPU minutes. Every bench took under half its minutes: loop 54.8,
@@ -66,24 +73,29 @@ Runs:
 - **logic run**: `signoff sim signoff/dangearclock.toml logic` on the committed fits (the CI run
   gives the same).
 
-**Closed loop at 800 MHz (N = 16, D = 1), loop bench, CI run of 76568da**
+**Closed loop at 800 MHz (N = 16, D = 1), loop bench, CI run of 40f21a0 (pfd_pre and the pump extracted)**
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|
-| band; trim code of the ten-cycle runs; lock voltage (V) | 5; 39; 0.834 | 2; 48; 1.039 | 9; 36; 0.977 |  |
-| ring gain over N at lock (MHz/V) | 12.09 | 6.49 | 12.46 |  |
+| band; trim code of the ten-cycle runs; lock voltage (V) | 5; 39; 0.834 | 2; 48; 1.039 | 9; 36; 0.976 |  |
+| ring gain over N at lock (MHz/V) | 12.07 | 6.49 | 12.53 |  |
 | settling run: locked | 1 | 1 | 1 | 1 |
-| settling run: start error (ps) | 1049.8 | 1056.3 | 1046.6 | ≥ 1000 (1 ns) |
-| settling run: LOCK held from / error within 10 ps from (µs) | 1.66 / 1.60 | 2.24 / 2.48 | 1.46 / 1.68 |  |
-| static phase, last 32 cycles, reset code (ps) | +8.17 | +11.50 | -0.03 | ±150 |
-| output frequency error, last 32 cycles (ppm) | +3.5 | -47.8 | -1.1 | ±100 |
-| step: undershoot loop / model (ps) | 40.6 / 38.9 | 46.8 / 44.6 | 47.5 / 41.8 |  |
-| model match: peak / 40 cycles (%) | 4.21 / 1.24 | 4.69 / 2.41 | 11.92 / 16.77 | ≤ 20 / ≤ 20 |
-| ten cycles on transistors: counts right; correction (of start) | 1; 0.19 | 1; 0.46 | 1; 0.14 | 1; < 0.5 |
-| ten cycles: deviation from the model (%) | 2.28 | 1.27 | 3.33 | ≤ 10 (F10) |
-| reference spur (dBc) | -64.3 | -67.5 | -54.5 | ≤ -32 (stretch -40) |
-| power (mW) | 4.99 | 4.13 | 6.48 | ≤ 20 at tt |
-| CPU / wall in CI (min) | 58.9 / 54.8 | 55.7 / 53.0 | 60.8 / 45.5 | wall ≤ 60 (half its 120) |
+| settling run: start error (ps) | 1049.0 | 1055.5 | 1045.6 | ≥ 1000 (1 ns) |
+| settling run: LOCK held from / error within 10 ps from (µs) | 1.56 / 1.66 | 2.08 / 2.42 | 1.54 / 1.78 |  |
+| static phase, last 32 cycles, reset code (ps) | +31.2 | +48.4 | +13.0 | ±150 |
+| output frequency error, last 32 cycles (ppm) | +3.0 | -27.2 | -0.9 | ±100 |
+| step: undershoot loop / model (ps) | 57.3 / 51.7 | 55.1 / 54.7 | 62.7 / 58.4 |  |
+| model match: peak / 40 cycles (%) | 9.84 / 12.19 | 0.74 / 2.31 | 6.85 / 8.44 | ≤ 20 / ≤ 20 |
+| ten cycles on transistors: counts right; correction (of start) | 1; 0.24 | 1; 0.48 | 1; 0.17 | 1; < 0.5 |
+| ten cycles: deviation from the model (%) | 0.74 | 1.19 | 3.97 | ≤ 10 (F10) |
+| reference spur (dBc) | -64.8 | -67.3 | -56.7 | ≤ -32 (stretch -40) |
+| power (mW) | 5.06 | 4.19 | 6.55 | ≤ 20 at tt |
+| CPU / wall in CI (min) | 73.4 / 70.7 | 67.0 / 66.0 | 83.2 / 65.5 | wall ≤ 60 (half its 120: missed; now 150) |
+
+On the extractions the static phase moved from +8.2 / +11.5 / -0.0 ps (schematics, CI run of
+76568da) to +31.2 / +48.4 / +13.0 ps: the drawn pump's UP side loses about 50 ps more of each pulse
+than its DN side (doc/failures.md), which pfd_pre's and the pump's lock point offsets by about
+20 ps (model bench). The correction at ss, 0.48 of the start, is close to its 0.5.
 
 In the CI run of 011e62f the settling run started 0.1 and 3.3 ps short of its 1 ns at tt and ff,
 and the ten-cycle runs, then at the pump's reset code, corrected to only 0.59 of their start at ss.
@@ -118,26 +130,29 @@ the transistors' here, so this run sees what the step deck's shared fitted ring 
 
 It took 52.2 CPU minutes and 38.6 minutes of wall time.
 
-**Loop dynamics after trim (model bench, CI run of 76568da; N = 8..16 with the RTL's trim codes, swept over
-ΔC ±2 and trim ±1 LSB)**
+**Loop dynamics after trim (model bench, CI run of 40f21a0, pfd_pre and the pump extracted; N = 8..16
+with the RTL's trim codes, swept over ΔC ±2 and trim ±1 LSB)**
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|
-| 1x bandwidth, least / greatest (MHz) | 1.152 / 1.843 | 0.921 / 1.887 | 1.430 / 1.928 | 1.0 to 1.6 (missed) |
-| phase margin, least (°) | 59.8 | 60.6 | 58.7 | ≥ 50 |
+| 1x bandwidth, least / greatest (MHz) | 1.031 / 1.391 | 0.867 / 1.293 | 1.023 / 1.764 | 1.0 to 1.6 (missed at ss and ff) |
+| phase margin, least (°) | 58.5 | 60.0 | 53.4 | ≥ 50 |
 | 3x bandwidth, greatest (MHz) | 2.86 | 2.97 | 2.86 | ≤ 5 |
-| cold start to LOCK, worst N (µs) | 13.66 | 13.94 | 14.08 | ≤ 20 |
-| relock after a 1 % step, worst N (µs) | 1.39 | 1.86 | 1.05 | ≤ 4 |
-| acquisition from ±10 %, gears / 1x alone (µs) | 2.32 / 3.00 | 2.42 / 3.60 | 2.14 / 2.68 | |
-| gear speed-up | 1.27 | 1.27 | 1.22 | ≥ 1.2 (F11) |
+| cold start to LOCK, worst N (µs) | 13.66 | 13.94 | 13.98 | ≤ 20 |
+| relock after a 1 % step, worst N (µs) | 1.49 | 2.16 | 1.09 | ≤ 4 |
+| acquisition from ±10 %, gears / 1x alone (µs) | 2.18 / 3.06 | 2.42 / 3.52 | 2.24 / 2.72 | |
+| gear speed-up | 1.27 | 1.25 | 1.21 | ≥ 1.2 (F11) |
 | worst lock-point slope against the counted secant (%) | 22.6 | 31.4 | 18.0 | plan ±8 |
+| pfd_pre + 1x charge: slope at its lock point (of I) / offset (ps), 0.9 V | 0.986 / 21.6 | 1.045 / 20.0 | 1.116 / 21.9 | |
 | I1x at code 35 (µA) / τw (ps) / W (ns) | 44.06 / 195 / 5.54 | 35.03 / 280 / 5.94 | 55.33 / 150 / 4.92 | |
-| CPU (min) | 23.0 | 21.4 | 27.5 | |
+| CPU (min) | 40.6 | 40.5 | 47.5 | |
 
+The model takes the pfd_pre + 1x charge curve fitted at 0.5, 0.9 and 1.3 V, at its own VCTRL. On
+the schematics (CI run of 76568da) the detector's small-signal gain was 1.10 to 1.20 times I and
+the trimmed loop reached 1.84 to 1.93 MHz; on the extractions it is 0.99 to 1.12 times I, and the
+bandwidth stays inside 1.0 to 1.6 MHz at tt, but not at ss (0.87 MHz for one N) or ff (1.76 MHz).
 The trim counts the 0.5 to 1.3 V secant, while the loop sees the local slope at its lock point, up
-to 31 % away from it with the present ring; that, and the detector's small-signal gain of 1.10 to
-1.20 times I, put the trimmed loop over 1.6 MHz at every corner and under 1.0 MHz at ss for one N.
-The jitter estimate is not built.
+to 31 % away from it with the present ring (G3). The jitter estimate is not built.
 
 **Logic (logic bench, logic run; cocotb on Icarus around the model at each committed fit)**
 
@@ -219,7 +234,7 @@ signoff/pump.toml` (2026-12-23, 20:15 UTC) and `signoff run signoff/pfd_pre.toml
 | block | area (µm², reported, not binding) | wiring (fF) | DRC | LVS | rows on the extraction, tt / ss / ff |
 |---|---|---|---|---|---|
 | pfd_pre | 286 | 46.3 | 0 errors | 29 devices, 7 ports match | dead zone 0 / 0 / 0 ps (0) |
-| pump | 48 706 | 4 759 | 0 errors | 514 devices, 17 ports match | 1x mismatch 0.014 / 0.193 / 0.024 % (≤ 3); pulse-charge slope 23.4 / 15.5 / 33.7 % (≤ 5, missed) |
+| pump | 48 706 | 4 759 | 0 errors | 514 devices, 17 ports match | 1x mismatch 0.014 / 0.193 / 0.024 % (≤ 3); pulse-charge slope 23.4 / 15.5 / 33.7 % (≤ 5, missed; 23.3 / 15.6 / 37.7 % in the CI run of 40f21a0, 5 ps steps) |
 
 The pump's devices stand in nine slabs between met1 rails, each net on a met2 track in the channel
 between two rows and met3 spines between channels, the MIM capacitors in a column at the right.

@@ -724,3 +724,23 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Fix still to make: make-before-break steering (the idle switch's gate crossing held back until the
   steered switch conducts, on both edges), and a P1 of a multi-finger source with its drain shared.
   The row stays pending (pump:spec:pump_pulse_slope) with these figures; one attempt is recorded.
+
+## Fault: the 2x leg at half width no longer drew (tests/faults/pump_leg2x_half.patch)
+- Symptom: in the CI run of 40f21a0 the fault's build failed ("track overlap" in layout/pump.py),
+  which signoff counts as no catch: SIGNOFF FAIL.
+- Cause: the script's track and spine tables are fixed for the drawn placement; sources of half the
+  width move every device right of them, and two nets met on one track.
+- Fix: the fault doubles the 2x sources' length instead (L 4 to 8, in the schematic and in the
+  script's table), which leaves every x in place and also halves the leg's current; its patched
+  copy draws and matches (signoff extract), and the pump bench at tt on it reads a leg ratio error
+  of 50.8 % against 2 (signoff sim on the patched copy); no full signoff run has applied it yet.
+
+## CI stopped: the drawn pump's benches ran past 15 minutes beside the models configuration (signoff/pump.toml)
+- Symptom: in the clean-clone CI of 8f09783, signoff/pump.toml ended SIGNOFF ERROR: at every corner
+  ngspice had not finished the pump and pump_pulse benches after their 15 minutes, while the models
+  configuration ran beside them (load 15 to 24 on 8 cores); the run was stopped by hand after 38
+  minutes, since the target would have failed.
+- Cause: on the extraction the pump bench takes 3.7 to 4.6 minutes a corner alone and pump_pulse
+  9.4 to 11.2 (2 ps steps to 12 ns, 27 transients), three to four times more beside CI.
+- Fix: pump_pulse at a 5 ps step to 8 ns (pulse-pair charges move by 0.05 fC and the first secant
+  by 0.3 % at tt, 2.7 times faster), and 30 minutes for both pump benches in both configurations.
