@@ -16,7 +16,7 @@ XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 .ends pump_nand2
 
 .subckt pump_winv A Y VDD VSS
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as weak as the smallest stage's keeper allows: aligns two crossings, cannot hold a state
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84/0.42, under half the smallest stage (2/1): aligns the two crossings of a pair, cannot hold a state
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pump_winv
 
@@ -27,7 +27,7 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 * (pfd_pre's shortest pulse there is 305 ps): a 2/1 um chain swallowed UP pulses under 250 ps on the
 * drawn pump (doc/failures.md).
 * pump_drvu drives the UP switches (an lvt pfet 8/0.35 each), pump_drvd the DN switches (an nfet 4/0.15):
-* the UP gate load is about 3.5 times the DN one, and so is its driver.
+* the UP gate load is about 3.5 times the DN one, and its output stage three times (12/6 against 4/2).
 .subckt pump_drvu B L H VDD VSS
 XPI0 C B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/1.5: its B is the NAND output, its C also carries B0 through the TG
 XNI0 C B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
