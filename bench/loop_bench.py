@@ -418,14 +418,19 @@ def ten_cycle_error(d, vdd, t_close):
 
 # ------------------------------------------------------------------ model
 def block_decks(header, netlist):
-    """The model's block decks (model/fit.py) at this corner: the pump's legs and DAC, the filter's
-    R, C1 and C2, and the pfd_pre + 1x charge curve. Returns ({name: deck text}, the pfd deck's
-    errors)."""
+    """The model's block decks (model/fit.py) at this corner: the pump's legs and DAC, and the
+    filter's R, C1 and C2. Returns {name: deck text}."""
     sys.path.insert(0, ROOT)
     from model import fit as mf
-    pfd_text, errs = mf.deck_pfd(header, netlist)
-    return {"fit_pump": mf.deck_pump(header, netlist), "fit_lpf": mf.deck_lpf(header, netlist),
-            "fit_pfd": pfd_text}, errs
+    return {"fit_pump": mf.deck_pump(header, netlist), "fit_lpf": mf.deck_lpf(header, netlist)}
+
+
+def pfd_deck(header, netlist, vlock):
+    """The model's pfd_pre + 1x charge deck with VCTRL held at the loop's lock voltage vlock.
+    Returns (deck text, its errors)."""
+    sys.path.insert(0, ROOT)
+    from model import fit as mf
+    return mf.deck_pfd(header, netlist, vctrl=round(vlock, 4))
 
 
 def run_block(folder, name, text):
@@ -498,9 +503,10 @@ def main():
     if rc != 0 or not os.path.exists(vvp):
         raise RuntimeError("rtl/gear.sv did not compile for d_cosim")
 
-    # the band pick (one ngspice) beside the model's block decks (one at a time): while they run the
-    # bench keeps one ngspice at work, which leaves the other benches of the sign-off their share
-    bdecks, pfd_errs = block_decks(header, netlist)
+    # the band pick (one ngspice) beside the model's pump and filter decks (one at a time): while
+    # they run the bench keeps one ngspice at work, which leaves the other benches of the sign-off
+    # their share; the pfd_pre + 1x charge deck waits for the lock voltage (chain_b below)
+    bdecks = block_decks(header, netlist)
 
     def band_and_trim():
         b, v = choose_band(header, netlist, os.path.join(work, "ringfit"), vdd)
@@ -514,10 +520,10 @@ def main():
         f_band = pool.submit(band_and_trim)
         f_blocks = pool.submit(blocks_in_turn)
         band, v_ring, trim, dcount = f_band.result()
-        blocks = None
         try:
-            blocks = parse_blocks(f_blocks.result(), pfd_errs, netlist)
+            block_out = f_blocks.result()
         except Exception as exc:     # the model's figures fail below; the loop's still print
+            block_out = None
             log(f"model block decks failed: {exc}")
     vlock, pts, dfb, dcf, cpu["fit"] = fit_lock(header, netlist, work, vdd, band, trim, v_ring)
     curve = tuning_curve(pts, vlock)
@@ -548,6 +554,14 @@ def main():
         if res.get("align") is not None:
             job("lead", lambda: ten_run("lead", -LEADLAG_S))
 
+    def model_blocks():
+        """The pfd_pre + 1x charge deck at the lock voltage, then the model's blocks parsed."""
+        if block_out is None:
+            raise RuntimeError("the model's pump and filter decks failed")
+        text, pfd_errs = pfd_deck(header, netlist, vlock)
+        out = dict(block_out, fit_pfd=run_block(os.path.join(work, "blocks"), "fit_pfd", text))
+        return parse_blocks(out, pfd_errs, netlist)
+
     def ten_run(name, shift):
         deck = os.path.join(work, f"{name}.sp")
         full_deck(deck, header, netlist, vdd, band, trim, vlock, t_close, res["t_ref0"] + shift,
@@ -564,6 +578,8 @@ def main():
         job("step", lambda: run_ngspice(deck, work, "step"))
         if res.get("align") is not None:
             job("lag", lambda: ten_run("lag", LEADLAG_S))
+        # the settling run is the longest: the charge deck goes after the shorter chain's runs
+        job("blocks", model_blocks)
 
     ta = threading.Thread(target=chain_a)
     tb = threading.Thread(target=chain_b)
@@ -619,7 +635,7 @@ def main():
         r_loop = lm.step_response(e_step, STEP_BEFORE, STEP_BEFORE)
         fig["step_undershoot_ps"] = lm.undershoot(r_loop) * 1e12
         fig["step_e40_ps"] = float(r_loop[K40]) * 1e12
-        mfit = model_fit(fit, blocks, vdd)
+        mfit = model_fit(fit, res.get("blocks"), vdd)
         m_step = model_run(mfit, TRIM_RESET, e_step[0], STEP_BEFORE + STEP_AFTER, STEP_BEFORE)
         r_model = lm.step_response(m_step, STEP_BEFORE, STEP_BEFORE)
         fig["model_undershoot_ps"] = lm.undershoot(r_model) * 1e12

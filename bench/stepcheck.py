@@ -101,7 +101,8 @@ def main():
 
     if fit is not None:
         t_close = lb.T_ALIGN - dfb
-        bdecks, pfd_errs = lb.block_decks(header, netlist)
+        bdecks = lb.block_decks(header, netlist)
+        bdecks["fit_pfd"], pfd_errs = lb.pfd_deck(header, netlist, vlock)
 
         def whole_loop():
             """The in-lock start, then the step run (one ngspice at a time)."""

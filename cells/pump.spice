@@ -16,18 +16,19 @@ XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 .ends pump_nand2
 
 .subckt pump_winv A Y VDD VSS
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84/0.42, under half the smallest stage (2/1): aligns the two crossings of a pair, cannot hold a state
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84/0.42, under a third of the smallest stage (3/1.5): aligns the two crossings of a pair, cannot hold a state
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends pump_winv
 
 * Complementary switch drive from B (active low): inverter, then INV-INV-INV (L) against TG-INV-INV (H),
 * every switch gate from an inverter fed by an inverter, so its edges do not depend on VCTRL;
-* weak cross-coupled pairs make both gates of a switch pair cross together. Each stage about three
+* weak cross-coupled pairs make both gates of a switch pair cross together. Each stage up to three
 * times the last into its drawn load, so every switch gate swings rail to rail within 250 ps at ss
 * (pfd_pre's shortest pulse there is 305 ps): a 2/1 um chain swallowed UP pulses under 250 ps on the
-* drawn pump (doc/failures.md).
+* drawn pump, and a 2/1 front shortened the shortest DN pulses (doc/failures.md).
 * pump_drvu drives the UP switches (an lvt pfet 8/0.35 each), pump_drvd the DN switches (an nfet 4/0.15):
-* the UP gate load is about 3.5 times the DN one, and its output stage three times (12/6 against 4/2).
+* the UP gate load is about 3.5 times the DN one; both drivers start with 3/1.5 stages, and the UP
+* output stage is twice the DN one (12/6 against 6/3).
 .subckt pump_drvu B L H VDD VSS
 XPI0 C B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/1.5: its B is the NAND output, its C also carries B0 through the TG
 XNI0 C B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -50,20 +51,20 @@ XKD H L VDD VSS pump_winv
 .ends pump_drvu
 
 .subckt pump_drvd B L H VDD VSS
-XPI0 C B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNI0 C B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPA1 A1 C VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNA1 A1 C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPA2 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNA2 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPIL L A2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2: a 4/0.15 nfet switch gate and about 11 fF of wire, about 18 fF: the UP driver scaled to its load, so both edges match
-XNIL L A2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNTB C VDD B0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPTB C VSS B0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB1 B1 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNB1 B1 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPIH H B1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNIH H B1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPI0 C B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/1.5 as in pump_drvu: at 2/1 on their drawn wiring the first stages were slow enough that a pulse's two edges met in the chain, and the shortest DN pulses came out 15 ps shorter than the rest
+XNI0 C B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPA1 A1 C VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNA1 A1 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPA2 A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 into the 6/3 output stage and about 9 fF of wire
+XNA2 A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPIL L A2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6/3: a 4/0.15 nfet switch gate and about 9 fF of wire
+XNIL L A2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNTB C VDD B0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPTB C VSS B0 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPB1 B1 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNB1 B1 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPIH H B1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNIH H B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XKA A2 B1 VDD VSS pump_winv
 XKB B1 A2 VDD VSS pump_winv
 XKC L H VDD VSS pump_winv
@@ -215,7 +216,8 @@ XCC RN VNB sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ Miller cap across the replica 
 
 * IDLE NODE: DUM follows VCTRL, so a leg's source and sink see the same voltage steered or idle
 XAB VCTRL DUM DUM TNB TPB VDD VSS pump_ota
-XCDUM DUM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF: DUM moves about 5 mV in a 200 ps 1x pulse
+XCDUM DUM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ with XCDUMB 10.6 pF: DUM droops 4 mV/ns while a 1x pulse takes its source or sink away
+XCDUMB DUM VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=110 $ the AB pair's input charge follows DUM's droop into VCTRL: 1.8 pF alone cost the pulsed charge 5 % of I (doc/failures.md)
 
 * GEAR AND STEERING DRIVE: pulse AND gear bit, then one driver pair per unit of the leg
 XIG0 GEAR0 G0B VDD VSS pump_inv $ gear bit inverted for the PMOS gear switches

@@ -11,8 +11,8 @@
 # its net's met2 track in the channel; the lower row uses even columns and the upper row odd
 # ones, so verticals of the two rows never meet. A net in more than one channel drops to its
 # tracks from a met3 spine. VDD and VSS reach the channels from the rails at the slab's left end,
-# and the rails meet on two met3 spines at the cell's left edge. The MIM capacitors stand in a
-# column right of the rows and reach their spines over met4.
+# and the rails meet on two met3 spines at the cell's left edge. The MIM capacitors stand in two
+# columns right of the rows and reach their spines over met4.
 #
 # From the bottom: the bias and DAC mirrors, the OTAs, then the legs' three slabs, each between
 # two slabs of drivers. A unit's UP switches face the slab below, where their drivers stand, and
@@ -73,7 +73,7 @@ def nand2(x, a, b, y):
 
 # steering drivers: each stage's pfet W (its nfet has half), UP (pump_drvu) and DN (pump_drvd)
 DRV_W = {"u": dict(I0=3, A1=3, A2=6, IL=12, TB=3, B1=6, IH=12),
-         "d": dict(I0=2, A1=2, A2=3, IL=4, TB=2, B1=3, IH=4)}
+         "d": dict(I0=3, A1=3, A2=4, IL=6, TB=3, B1=4, IH=6)}
 DRV = ["I0", "A1", "TB", "A2", "B1", "KA", "KB", "IL", "KC", "KD", "IH"]    # order in a row
 
 
@@ -136,7 +136,7 @@ ota("XAP", "RP", "VCTRL", "PB", "TNP", "TPP")
 ota("XAR", "RN", "VCTRL", "VNB", "TNR", "TPR")
 ota("XAB", "VCTRL", "DUM", "DUM", "TNB", "TPB")
 CAPS.update(XCCP=("RP", "PB", 30000, 30000), XCC=("RN", "VNB", 40000, 40000),
-            XCDUM=("DUM", "VSS", 30000, 30000))
+            XCDUM=("DUM", "VSS", 30000, 30000), XCDUMB=("DUM", "VSS", 40000, 110000))
 # gear, steering drive and the legs' units
 for k in (1, 2, 3):
     gear, up, dn = f"GEAR{k - 1}", ("UP1", "UP", "UP")[k - 1], ("DN1", "DN", "DN")[k - 1]
@@ -414,50 +414,50 @@ TRACKS = [
         ['U1B', 'U1L', 'XDU1a_A1'], ['U1H', 'UP1', 'XDU1a_C'], ['XDU1a_B0'],
     ],
     [  # channel 4
-        ['SAP', 'VDD'], ['VSS'], ['G0B', 'GEAR0', 'PAP', 'SNR'], ['NR', 'RN', 'SPR', 'VCTRL'],
-        ['VNB'], ['DUM', 'PR'], ['PB'], ['RP'], ['P1', 'S1N'], ['S1P', 'U1L'], ['U1H'], ['N1'],
-        ['D1H', 'D1L'],
+        ['SAP', 'VDD'], ['G0B', 'GEAR0', 'PAP', 'SNR'], ['NR', 'RN', 'SPR', 'VCTRL'],
+        ['VNB'], ['DUM', 'PR'], ['PB'], ['RP'], ['P1', 'S1N'], ['S1P', 'U1L'], ['U1H'],
+        ['VSS'],    # shields N1 from the UP gates: 1.1 fF between them bent the pulsed charge
+        ['N1'], ['D1H', 'D1L'],
     ],
     [  # channel 5
         ['VSS', 'XDU2b_A2'], ['VDD', 'XDU2b_B1'],
-        ['D1H', 'G1B', 'GEAR0', 'GEAR2', 'U2H', 'XDD1a_A2', 'XDD1a_C', 'XDU2a_A2', 'XDU2a_C', 'XDU3a_A2', 'XDU3a_C', 'XND1_NS', 'XNU2_NS', 'XNU3_NS'],
-        ['D1B', 'GEAR1', 'U3B', 'XDD1a_A1', 'XDD1a_B1', 'XDU2a_A1', 'XDU2a_B1', 'XDU2b_C', 'XDU3a_A1', 'XDU3a_B1'],
-        ['D1L', 'DN1', 'U2L', 'UP', 'XDD1a_B0', 'XDU2a_B0'],
-        ['U2B', 'U3L', 'XDU2b_A1', 'XDU3a_B0'], ['U3H', 'XDU2b_B0'],
+        ['G1B', 'GEAR2', 'XDU2a_A2', 'XDU2a_C', 'XDU2b_C', 'XDU3a_A2', 'XDU3a_C', 'XNU2_NS'],
+        ['GEAR0', 'GEAR1', 'XDD1a_A2', 'XDD1a_C', 'XDU2a_A1', 'XDU2a_B1', 'XDU2b_A1', 'XDU3a_A1', 'XDU3a_B1', 'XND1_NS', 'XNU3_NS'],
+        ['D1B', 'D1L', 'U2B', 'U3B', 'U3L', 'XDD1a_A1', 'XDU2b_B0', 'XDU3a_B0'],
+        ['D1H', 'DN1', 'U2L', 'UP', 'XDD1a_B0', 'XDU2a_B0'], ['U2H', 'U3H', 'XDD1a_B1'],
     ],
     [  # channel 6
-        ['N3', 'P2', 'S3N', 'S3P', 'U3L'], ['G2B', 'GEAR2', 'S2N'], ['VNB'], ['P3', 'S2P'], ['PB'],
-        ['VCTRL'], ['D3H', 'N2'], ['DUM'], ['D2H', 'D3L'], ['U2L', 'U3H'], ['G1B'], ['GEAR1'],
+        ['D2H', 'D3L', 'N3', 'S3N', 'S3P', 'U3H'], ['G2B', 'GEAR2', 'VNB'], ['P3', 'S2P'], ['PB'],
+        ['VCTRL'], ['D3H', 'G1B'], ['U2L', 'U3L'], ['DUM'], ['S2N'], ['GEAR1'], ['N2'], ['P2'],
         ['D2L'], ['U2H'],
     ],
     [  # channel 7
         ['VSS', 'XDD2b_A2'], ['VDD', 'XDD2b_B1'],
-        ['D2H', 'U3H', 'XDD2a_A2', 'XDD2a_C', 'XDU3b_A2', 'XDU3b_C', 'XND2_NS'],
-        ['D2B', 'U3B', 'XDD2b_A1', 'XDU3c_A1', 'XDU3c_B1'],
-        ['D3H', 'GEAR2', 'XDD2a_A1', 'XDD2a_B1', 'XDD2b_C', 'XDD3a_A2', 'XDD3a_C', 'XDU3b_A1', 'XDU3b_B1', 'XDU3c_A2', 'XDU3c_C', 'XND3_NS'],
-        ['D2L', 'U3L', 'XDD2a_B0', 'XDU3b_B0'],
-        ['D3B', 'GEAR1', 'XDD2b_B0', 'XDD3a_A1', 'XDD3a_B1', 'XDU3c_B0'], ['DN'],
-        ['D3L', 'XDD3a_B0'],
+        ['GEAR1', 'GEAR2', 'XDD2a_A2', 'XDD2b_C', 'XDD3a_A2', 'XDD3a_C', 'XDU3b_A2', 'XDU3b_C', 'XDU3c_A2', 'XDU3c_C', 'XND2_NS', 'XND3_NS'],
+        ['D3B', 'D3L', 'U3B', 'XDD2b_A1', 'XDD3a_A1', 'XDU3c_A1', 'XDU3c_B1'],
+        ['DN', 'XDD2a_B1', 'XDD2a_C', 'XDD2b_B0', 'XDU3c_B0'],
+        ['D2B', 'D3H', 'XDD3a_B0', 'XDU3b_A1', 'XDU3b_B1'], ['U3L', 'XDD3a_B1', 'XDU3b_B0'],
+        ['U3H'], ['D2L', 'XDD2a_A1'], ['D2H', 'XDD2a_B0'],
     ],
     [  # channel 8
         ['S3P'], ['G2B'], ['S3N'], ['GEAR2'], ['N3'], ['VNB'], ['P3'], ['PB'], ['VCTRL'], ['D3H'],
-        ['U3L'], ['DUM'], ['D3L'], ['U3H'],
+        ['D3L'], ['U3L'], ['DUM'], ['U3H'],
     ],
     [  # channel 9
         ['VSS', 'XDD3c_A2'], ['VDD', 'XDD3c_B1'], ['D3H', 'G2B', 'XDD3b_A2', 'XDD3b_C'],
-        ['GEAR2', 'XDD3c_C'], ['D3B', 'XDD3c_A1'], ['XDD3b_A1', 'XDD3b_B1', 'XDD3c_B0'],
-        ['D3L', 'XDD3b_B0'],
+        ['D3B', 'GEAR2', 'XDD3c_A1'], ['XDD3b_A1', 'XDD3b_B1', 'XDD3c_C'], ['D3L', 'XDD3b_B0'],
+        ['XDD3c_B0'],
     ],
 ]
 SPINES = {
-    'D0': 158.0, 'D1': 92.0, 'D1H': 96.8, 'D1L': 93.2, 'D2': 124.8, 'D2H': 290.0, 'D2L': 283.6,
-    'D3': 143.2, 'D3B': 112.4, 'D3H': 153.6, 'D3L': 150.8, 'D4': 150.8, 'D5': 154.4, 'DN': 238.4,
-    'DN1': 50.8, 'DUM': 186.4, 'G0B': 176.8, 'G1B': 188.8, 'G2B': 12.8, 'GEAR0': 56.4,
-    'GEAR1': 201.2, 'GEAR2': 113.6, 'IBN_PUMP': 158.8, 'N3': 83.2, 'P3': 89.6, 'PB': 170.8,
+    'D0': 158.0, 'D1': 92.0, 'D1H': 97.6, 'D1L': 93.6, 'D2': 124.8, 'D2H': 271.6, 'D2L': 278.0,
+    'D3': 143.2, 'D3B': 41.2, 'D3H': 87.2, 'D3L': 84.0, 'D4': 150.8, 'D5': 154.4, 'DN': 171.6,
+    'DN1': 44.0, 'DUM': 186.4, 'G0B': 176.8, 'G1B': 191.6, 'G2B': 12.8, 'GEAR0': 49.6,
+    'GEAR1': 192.4, 'GEAR2': 37.2, 'IBN_PUMP': 158.8, 'N3': 83.2, 'P3': 89.6, 'PB': 170.8,
     'RN': 74.8, 'RP': 75.6, 'S3N': 25.2, 'S3P': 13.6, 'TNB': 246.8, 'TNP': 176.8, 'TNR': 106.8,
     'TPB': 101.6, 'TPP': 119.6, 'TPR': 44.0, 'TRIM0': 4.0, 'TRIM1': 7.6, 'TRIM2': 14.0,
     'TRIM3': 24.0, 'TRIM4': 42.4, 'TRIM5': 76.8, 'U1H': 99.2, 'U1L': 96.0, 'U2H': 281.6,
-    'U2L': 276.0, 'U3B': 114.4, 'U3H': 172.0, 'U3L': 168.0, 'UP': 195.2, 'UP1': 35.2,
+    'U2L': 276.0, 'U3B': 116.0, 'U3H': 173.2, 'U3L': 170.0, 'UP': 197.6, 'UP1': 35.2,
     'VCTRL': 174.0, 'VNB': 98.4,
 }
 
@@ -495,7 +495,11 @@ def track_index(slabs, spine_x):
     return out
 
 
-MIM_AT = {"XCCP": 5.0, "XCC": 40.0, "XCDUM": 85.0}
+# MIM capacitors: (column, y of the lower edge in um); the column right of the first holds the
+# idle node's second capacitor, whose bottom plate joins the first's over a met3 bridge (BRIDGE)
+MIM_AT = {"XCCP": (0, 5.0), "XCC": (0, 40.0), "XCDUM": (0, 85.0), "XCDUMB": (1, 5.0)}
+MIM_COL = 45000     # x from one MIM column to the next: the widest capacitor, its met3 and 1.5 um
+BRIDGE = {"XCDUMB": "XCDUM"}
 
 
 # ---- drawing ----
@@ -598,7 +602,7 @@ def build():
     x_right = max(x_right, max(spines.values()) + 1000)
     x_right += (-x_right) % 5
     xm = x_right + 4000                              # the MIM column's left edge
-    x_far = xm + 3500 + max(w for _, _, w, _ in CAPS.values())   # the cell's right edge
+    x_far = xm + 3500 + max(MIM_COL * MIM_AT[n][0] + w for n, (_, _, w, _) in CAPS.items())  # right edge
 
     # devices, with pins up to their tracks
     spans = {}                                       # (channel, net) -> [x, ...] on that track
@@ -671,8 +675,9 @@ def build():
     # MIM capacitors, right of the rows, and their met4 lines to the spines
     m4_lines = {}                                   # net -> [y]
     for name, (tp, bt, w, l) in CAPS.items():
-        cy = um(MIM_AT[name])
-        cx = xm + 3000
+        col, y = MIM_AT[name]
+        cy = um(y)
+        cx = xm + 3000 + col * MIM_COL
         box("m3", cx - 3000, cy - 500, cx + w + 500, cy + l + 500)
         box("capm", cx, cy, cx + w, cy + l)
         # met4 only on a strip of the top plate: over all of it, extraction adds some 80 fF of
@@ -680,9 +685,17 @@ def build():
         yt, yb = cy + l - 2000, cy + 2000
         box("m4", cx + 200, yt - 600, cx + w - 200, yt + 600)
         cut_array("via3", cx + 400, yt - 400, cx + w - 400, yt + 400, 200, 600)
+        m4_lines.setdefault(tp, []).append((yt, cx + 500))
+        if name in BRIDGE:                          # bottom plate onto its neighbour's, in met3
+            _, _, w0, _ = CAPS[BRIDGE[name]]
+            c0, y0 = MIM_AT[BRIDGE[name]]
+            assert CAPS[BRIDGE[name]][1] == bt and c0 == col - 1
+            y0 = um(y0)
+            assert cy <= y0 and y0 + CAPS[BRIDGE[name]][3] <= cy + l
+            box("m3", cx - MIM_COL + w0, y0 - 500, cx - 2900, y0 + CAPS[BRIDGE[name]][3] + 500)
+            continue
         box("m4", cx - 2700, yb - 1000, cx - 900, yb + 1000)
         cut_array("via3", cx - 2500, yb - 800, cx - 1100, yb + 800, 200, 600)
-        m4_lines.setdefault(tp, []).append((yt, cx + 500))
         m4_lines.setdefault(bt, []).append((yb, cx - 1500))
     for net, lines in m4_lines.items():
         sx = {"VSS": VSS_SPINE}.get(net, spines[net] if net in spines else None)

@@ -49,6 +49,16 @@ from their extractions (Layout, below) in every bench of the models configuratio
 earlier runs say so.
 Runs:
 
+- **pump run of 2026-12-24**: `signoff run signoff/pump.toml` (01:45 UTC) on the pump with N1
+  shielded, DUM's second capacitor and the DN driver's 3/1.5 front: SIGNOFF OPEN (the pulse-charge
+  row). The models configuration has not yet simulated this drawing: the loop and model figures
+  below are the CI run of 40f21a0's, on the earlier drawing.
+- **loop run of 2026-12-24**: `signoff sim signoff/dangearclock.toml loop --corner tt` (01:03 to
+  01:47 UTC, 44.2 minutes, on the drawing of 40f21a0), the first with the charge curve fitted at the bench's lock
+  voltage (0.834 V): model match peak 4.98 % and at 40 cycles 4.88 % (9.84 and 12.19 % with the
+  0.9 V curve in the CI run of 40f21a0), deviation 1.04 %; static phase, spur and power as below.
+- **CI run of 18d3e69**: `.ci/run` on a clean clone: passed, 85.6 minutes; its figures were not
+  kept.
 - **CI run of 40f21a0**: `.ci/run` on a clean clone (2026-12-23, from 21:21 UTC, 8 cores), the
   first with both drawn blocks extracted in every bench: 91 minutes 52 s and 622.0 CPU minutes.
   signoff/pfd_pre.toml SIGNOFF PASS, signoff/pump.toml SIGNOFF OPEN (the pulse-charge row),
@@ -111,7 +121,9 @@ code 35 (static phase is taken before any trim). The step deck is the same loop 
 gear held at 1x, 64 cycles, a 200 ps step, 48 cycles, against the sampled model from the same
 start. The ten-cycle runs are the whole transistor loop (`cells/pll.spice`), started in lock at
 the pump code that the RTL's trim sets in the chosen band, with REF leading and lagging 150 ps;
-spur and power come from them.
+spur and power come from them. The sampled model that the step deck and the ten-cycle runs are
+compared with takes the pfd_pre + 1x charge curve that the bench fits with VCTRL at its own lock
+voltage (the table's CI run fitted it at 0.9 V).
 
 ![lock transient at tt](doc/loop_lock_tt.png)
 
@@ -229,32 +241,40 @@ of its own, kind analog, at the three corners: DRC (the kit's KLayout deck and M
 and netgen) and capacitance extraction, and its rows on the block alone. Both run in `make test`,
 beside the models configuration, which simulates both extractions in every bench (their layout
 keys, capacitance only; the schematics carry no wire estimates). Figures from `signoff run
-signoff/pump.toml` (2026-12-23, 20:15 UTC) and `signoff run signoff/pfd_pre.toml` (20:36 UTC):
+signoff/pump.toml` (2026-12-24, 01:45 UTC) and `signoff run signoff/pfd_pre.toml` (2026-12-23,
+20:36 UTC):
 
 | block | area (µm², reported, not binding) | wiring (fF) | DRC | LVS | rows on the extraction, tt / ss / ff |
 |---|---|---|---|---|---|
 | pfd_pre | 286 | 46.3 | 0 errors | 29 devices, 7 ports match | dead zone 0 / 0 / 0 ps (0) |
-| pump | 48 706 | 4 759 | 0 errors | 514 devices, 17 ports match | 1x mismatch 0.014 / 0.193 / 0.024 % (≤ 3); pulse-charge slope 23.4 / 15.5 / 33.7 % (≤ 5, missed; 23.3 / 15.6 / 37.7 % in the CI run of 40f21a0, 5 ps steps) |
+| pump | 56 670 | 5 104 | 0 errors | 515 devices, 17 ports match | 1x mismatch 0.014 / 0.193 / 0.024 % (≤ 3); pulse-charge slope 8.12 / 6.63 / 16.48 % (≤ 5, missed; 23.3 / 15.6 / 37.7 % on the first redrawing, CI run of 40f21a0) |
 
 The pump's devices stand in nine slabs between met1 rails, each net on a met2 track in the channel
-between two rows and met3 spines between channels, the MIM capacitors in a column at the right.
-Each leg slab stands between two driver slabs: a unit's UP switches face their drivers below, its
-DN switches theirs above, each driver's output stages under or over the switches it drives. Its
-largest switching nets are the 3x leg's gate lines, U3L and U3H, 98 fF each (three units 95 µm
-apart); the 1x leg's carry U1L / U1H 19.3 / 17.3 fF, D1L / D1H 7.9 / 8.8 fF and P1 / N1 31.7 /
-15.1 fF of wiring (the first drawing's 2/1 µm drivers had 21 to 24 fF on U1L and U1H). The leg
-units and replicas are not yet one matched array beside VCTRL (pending `layout_pump_compact`).
+between two rows and met3 spines between channels, the MIM capacitors in two columns at the right
+(the second holds DUM's 40 x 110 µm capacitor). Each leg slab stands between two driver slabs: a
+unit's UP switches face their drivers below, its DN switches theirs above, each driver's output
+stages under or over the switches it drives; in the 1x leg's channel a VSS track runs between
+U1H and N1. Total wiring 5 104 fF. Its largest switching nets are the 3x leg's, U3L 108.7 fF,
+P3 100.3 fF and U3H 97.9 fF (three units 95 µm apart); the 1x leg's carry U1L / U1H 19.3 / 17.3
+fF, D1L / D1H 9.5 / 10.6 fF and P1 / N1 31.7 / 15.7 fF of wiring (the first drawing's 2/1 µm
+drivers had 21 to 24 fF on U1L and U1H). The leg units and replicas are not yet one matched array
+beside VCTRL (pending `layout_pump_compact`).
 Two faults are planted on the layout: a missing gate contact in the 1x DN switch
 (tests/faults/pump_dn_gate_contact.patch, caught by LVS) and the 2x leg at half width in both the
 schematic and the script's table (tests/faults/pump_leg2x_half.patch, caught by `pump_leg_ratio`).
 
 The drawn pump's steering drivers were sized for their drawn loads (doc/failures.md): with the first
 drawing's 2/1 µm chain, UP pulses under about 250 ps never turned the UP switch on at ss, and the
-pfd_pre + 1x charge grew 2.8 to 3.3 times faster than I·e. Now every steering gate swings rail to
-rail at every corner within pfd_pre's shortest pulse (pump_pulse bench, gate shortfall 0 %), but
-the charge still bends between the shortest pulse and 1.5 times it: the switch pairs break before
-they make, and the share of the pulse stored on P1 and N1 depends on its width (pending
-`pump:spec:pump_pulse_slope`).
+pfd_pre + 1x charge grew 2.8 to 3.3 times faster than I·e. Every steering gate now swings rail to
+rail at every corner within pfd_pre's shortest pulse (pump_pulse bench, gate shortfall 0 %). Copies
+of the extraction, each changed in one way, showed what still bent the charge (doc/failures.md):
+U1H's coupling into N1, DUM's droop while a pulse takes a source or sink away (the AB pair's input
+charge follows it into VCTRL, about 5 % of I), and the DN driver's 2/1 front, which shortened the
+shortest DN pulses by 15 ps more than the rest. The shield, DUM's second capacitor and a 3/1.5 DN
+front took the row from 23.3 / 15.6 / 37.7 % to 8.12 / 6.63 / 16.48 %; make-before-break steering
+was tried and not taken. The row stays pending (`pump:spec:pump_pulse_slope`, three attempts): a
+pulse still in flight in its driver when its trailing edge enters bends the first secant, most at
+ff, where pfd_pre's shortest pulse is 167 ps.
 
 ![pfd_pre](doc/pfd_pre_layout.png)
 ![pump](doc/pump_layout.png)

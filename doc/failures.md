@@ -744,3 +744,64 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   9.4 to 11.2 (2 ps steps to 12 ns, 27 transients), three to four times more beside CI.
 - Fix: pump_pulse at a 5 ps step to 8 ns (pulse-pair charges move by 0.05 fC and the first secant
   by 0.3 % at tt, 2.7 times faster), and 30 minutes for both pump benches in both configurations.
+
+## Pump: what bends the pulse charge, measured on copies of the extraction (pump_pulse deck, tt)
+- Symptom: the entry above; its cause was a reading of waveforms, not a measurement of each part.
+- Cause, measured by the pump_pulse deck at tt on copies of the extraction of 2026-12-23 20:00 UTC
+  (the drawing of 8f09783; 23.4 % as drawn), each copy changed in one way:
+  - the coupling capacitors between the 1x UP gates (U1L, U1H) and the DN side (N1, S1N, D1L, D1H),
+    and between the DN gates and the UP side, moved to ground: 11.7 %; the UP first secant goes
+    from 0.77–0.82 to 0.96–0.99 I, the DN one stays at 1.10–1.12. U1H ran on the met2 track next
+    to N1 (1.07 fF): its edge pushes charge into N1, which goes to VCTRL when the DN switch is
+    turning on at that moment and to DUM otherwise, so the charge depends on the two pulses' timing.
+  - DUM held at VCTRL by an ideal source: the secants from 2 to 3 times the shortest pulse go from
+    0.94–0.95 to 0.98–1.01 I. While a pulse takes the leg's source or sink away from DUM, DUM
+    droops or rises at 44 uA into its 1.8 pF (the idle buffer gives about 10 uA), and the AB pair's
+    input charge follows DUM into VCTRL, about 5 % of I at every width. DUM's capacitor at 3.8 times
+    (100 x 34 um) halves it (0.96–0.99).
+  - both of the above: 15.7 %, with the DN first secant at 1.14–1.16. The UP and DN charges taken
+    apart (a probe in each switch's VCTRL lead) show it is the DN charge alone: 1.135 I from the
+    shortest pulse to 1.5 times it, 1.00 I after. With DN alone, D1H comes out 22 ps shorter than
+    DN1 for a 227 ps pulse and 7 ps shorter for 454 ps (at the gates' half swing), 0.66 fC at 44 uA:
+    the DN driver's 2/1 first stages, on their 5 to 10 fF of drawn wiring each, take about 300 ps
+    from DN1 to D1H, and the shortest pulse's trailing edge enters the chain before its leading
+    edge has settled. DN switches twice as wide (4 to 8 um, their output stage doubled) changed
+    nothing (14.7 % against 14.2 %).
+- Fix: attempts 2 and 3 below.
+
+## Pump: make-before-break steering (attempt 2 of the pulse-charge row; not taken)
+- Symptom: the pulse-charge row missed (entries above).
+- Tried: each 1x driver rebuilt so that every switch turns on at the pulse's edge and the switch it
+  replaces turns off one delay later (UP: the L and H stages as NANDs of the pulse and its copy
+  through two inverters of width DW; DN: NORs), the cross-coupled keepers removed, on a copy of
+  the extraction with both 1x drivers replaced (estimated 4 to 8 fF per inner node), DUM ideal and
+  the cross-side coupling grounded, at tt. DW 1 and 2 um: the idle switches never turn off within
+  the shortest pulse (shortfall 90 to 99 %). DW 3, 5 and 8 um: 35.3, 24.3 and 32.7 %; the secants
+  from 2 to 3 times the shortest pulse lie at 0.99–1.01 I, but the first ones at 1.12–1.35 I: the
+  overlap, during which the current splits between VCTRL and DUM, is a large and uneven share of
+  the shortest pulses. With the original drivers the same copy read 15.7 %.
+- Fix: not taken; the break-before-make loss is a fixed charge per edge (the offset of the next
+  entry's pulse pairs), and the bends come from the timing effects of the entry above.
+
+## Pump: N1 shielded, DUM's capacitor 5.9 times, DN driver front at 3/1.5 (attempt 3 of the pulse-charge row, drawn; not met)
+- Symptom: the pulse-charge row missed (entries above).
+- Fix made (cells/pump.spice, layout/pump.py): a VSS track between U1H and N1 in the 1x leg's
+  channel (U1H to N1 from 1.07 to 0.07 fF); a second MIM capacitor on DUM (40 x 110 um, 10.6 pF in
+  all) in a column of its own, its bottom plate bridged to the first one's in met3; pump_drvd's
+  stages at 3/1.5, 3/1.5, 4/2 and 6/3 (from 2/1, 2/1, 3/1.5, 4/2). The track and spine tables of
+  the driver channels were packed anew for the wider drivers (the 1x leg's channel kept its order).
+  Area 56 670 um2 (from 48 706), wiring 5 104 fF.
+- Result (`signoff run signoff/pump.toml`, 2026-12-24 01:45 UTC): DRC 0, LVS match, 1x mismatch
+  0.014 / 0.193 / 0.024 %, pulse-charge slope 8.12 % (tt), 6.63 % (ss), 16.48 % (ff) against 5,
+  from 23.4 / 15.5 / 33.7 %. At tt and ss the worst secant is the DN first one (1.05–1.08 I); at
+  ff the shortest pulse is 167 ps, the DN first secant 1.10–1.15 I, and the UP secants at 0.9 and
+  1.3 V swing between 0.84 and 1.15 I with the two pulses' relative timing. Upsizing the UP
+  driver's front in a copy of the extraction (4/2 or 6/3 instead of 3/1.5) moved those UP secants
+  around (15.9 and 23.2 % at ff) without settling them; at ff neither DUM held ideal (16.1 %), nor
+  the bias lines' coupling to the 1x switching nets moved to ground (14.0 %), nor the DN driver's
+  keepers removed (16.4 %), nor its front at 4/2 (17.3 %) does. The shortest pulse pairs now give −2.2 to
+  −3.8 fC (DN wins; −1.2 to −2.4 before), 50 to 86 ps of I, by which the lock point of pfd_pre and
+  the pump moves.
+- Still to do: the row stays pending with these figures (three attempts recorded). The next step is
+  a steering driver whose delay from pulse to switch gate is well under pfd_pre's shortest pulse
+  (fewer, larger stages), so no pulse is in flight twice in one chain, and a faster idle buffer.
