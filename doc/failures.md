@@ -799,7 +799,11 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   driver's front in a copy of the extraction (4/2 or 6/3 instead of 3/1.5) moved those UP secants
   around (15.9 and 23.2 % at ff) without settling them; at ff neither DUM held ideal (16.1 %), nor
   the bias lines' coupling to the 1x switching nets moved to ground (14.0 %), nor the DN driver's
-  keepers removed (16.4 %), nor its front at 4/2 (17.3 %) does. The shortest pulse pairs now give −2.2 to
+  keepers removed (16.4 %), nor its front at 4/2 (17.3 %) does. With a probe in each switch's VCTRL
+  lead at ff: UP alone at 1.3 V gives I times 73.6, 165, 245 and 408 ps for pulses of 167, 250,
+  334 and 501 ps, a loss of 85 to 93 ps a pulse that ripples by ±4 ps with width; over the row's
+  83.5 ps steps at ff that ripple alone is ±5 % (secants 1.09, 0.96, 0.98 I), and with DN's pulse
+  beside it 1.16, 0.88, 0.99 I. The shortest pulse pairs now give −2.2 to
   −3.8 fC (DN wins; −1.2 to −2.4 before), 50 to 86 ps of I, by which the lock point of pfd_pre and
   the pump moves.
 - Still to do: the row stays pending with these figures (three attempts recorded). The next step is
