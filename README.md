@@ -12,8 +12,8 @@ Status: every analog block is a transistor subcircuit on the kit's devices with 
 pfd_pre and the pump are drawn and every bench simulates their extractions, the other blocks carry
 estimated wire loads; the logic (`rtl/`: start-up, band search, trim, gear, counters, registers)
 closes around a sampled model fitted at each corner (`model/`); the loop settles from a 1 ns error
-with the RTL's gear in the loop. The sign-off ends SIGNOFF OPEN: the locked bandwidth after trim is
-over 1.6 MHz (the ring's tuning slope is far from straight), the drawn pump's pulse charge bends
+with the RTL's gear in the loop. The sign-off ends SIGNOFF OPEN: the locked bandwidth after trim
+leaves 1.0 to 1.6 MHz (the ring's tuning slope is far from straight), the drawn pump's pulse charge bends
 for its shortest pulses, the jitter estimate and the logic's flow are not built, and
 `signoff/pending` lists each open row with its reason.
 
@@ -49,14 +49,20 @@ from their extractions (Layout, below) in every bench of the models configuratio
 earlier runs say so.
 Runs:
 
-- **pump run of 2026-12-24**: `signoff run signoff/pump.toml` (01:45 UTC) on the pump with N1
-  shielded, DUM's second capacitor and the DN driver's 3/1.5 front: SIGNOFF OPEN (the pulse-charge
-  row). The models configuration has not yet simulated this drawing: the loop and model figures
-  below are the CI run of 40f21a0's, on the earlier drawing.
+- **CI run of 4838875**: `.ci/run` on a clean clone (2026-12-24, from 01:56 UTC, 8 cores), on the
+  pump with N1 shielded, DUM's second capacitor and the DN driver's 3/1.5 front: **exit 0**, 84
+  minutes 28 s and 602.2 CPU minutes. signoff/pfd_pre.toml SIGNOFF PASS, signoff/pump.toml SIGNOFF
+  OPEN (the pulse-charge row, 8.12 / 6.63 / 16.48 %), signoff/dangearclock.toml SIGNOFF OPEN (every
+  failing row on the pending list; both faults caught). Its loop and model figures are below.
+  Bench wall times: loop 64, 62 and 55 of 150 minutes (tt, ss, ff), model 43, 42 and 46 of 90, ring
+  28, 25 and 33 of 60: the model bench at ff and the ring bench at ff ran over half their minutes.
+- **pump run of 2026-12-24**: `signoff run signoff/pump.toml` (01:45 UTC) on the same drawing:
+  the same figures as the CI run.
 - **loop run of 2026-12-24**: `signoff sim signoff/dangearclock.toml loop --corner tt` (01:03 to
-  01:47 UTC, 44.2 minutes, on the drawing of 40f21a0), the first with the charge curve fitted at the bench's lock
-  voltage (0.834 V): model match peak 4.98 % and at 40 cycles 4.88 % (9.84 and 12.19 % with the
-  0.9 V curve in the CI run of 40f21a0), deviation 1.04 %; static phase, spur and power as below.
+  01:47 UTC, 44.2 minutes, on the drawing of 40f21a0), the first with the charge curve fitted at
+  the bench's lock voltage (0.834 V): model match peak 4.98 % and at 40 cycles 4.88 % (9.84 and
+  12.19 % with the 0.9 V curve in the CI run of 40f21a0), deviation 1.04 %, static phase +31.2 ps,
+  spur -64.8 dBc, power 5.06 mW.
 - **CI run of 18d3e69**: `.ci/run` on a clean clone: passed, 85.6 minutes; its figures were not
   kept.
 - **CI run of 40f21a0**: `.ci/run` on a clean clone (2026-12-23, from 21:21 UTC, 8 cores), the
@@ -64,8 +70,8 @@ Runs:
   signoff/pfd_pre.toml SIGNOFF PASS, signoff/pump.toml SIGNOFF OPEN (the pulse-charge row),
   signoff/dangearclock.toml SIGNOFF FAIL on one item only: the leg fault's patched layout script
   did not draw (its narrower sources broke the fixed track table; the fault now lengthens them,
-  and its patched layout draws and matches, but no CI has run it). Every failing row is on the
-  pending list. Its loop, model, pump and layout figures are below.
+  and its patched layout draws and matches; the CI run of 4838875 catches it). Every failing row is on the
+  pending list.
 - **CI run of 76568da**: `.ci/run` on a clean clone (2026-12-23, from 10:45 UTC, 8 cores, no other
   simulation running), `signoff run` at tt, ss_125C_1v71 and ff_m40C_1v89: **SIGNOFF OPEN**, 67.7
   minutes of wall time and 455.0 CPU minutes. Every bench took under half its minutes: loop 54.8,
@@ -83,29 +89,32 @@ Runs:
 - **logic run**: `signoff sim signoff/dangearclock.toml logic` on the committed fits (the CI run
   gives the same).
 
-**Closed loop at 800 MHz (N = 16, D = 1), loop bench, CI run of 40f21a0 (pfd_pre and the pump extracted)**
+**Closed loop at 800 MHz (N = 16, D = 1), loop bench, CI run of 4838875 (pfd_pre and the pump extracted)**
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|
-| band; trim code of the ten-cycle runs; lock voltage (V) | 5; 39; 0.834 | 2; 48; 1.039 | 9; 36; 0.976 |  |
-| ring gain over N at lock (MHz/V) | 12.07 | 6.49 | 12.53 |  |
+| band; trim code of the ten-cycle runs; lock voltage (V) | 5; 39; 0.834 | 2; 48; 1.039 | 9; 36; 0.977 |  |
+| ring gain over N at lock (MHz/V) | 12.09 | 6.49 | 12.48 |  |
 | settling run: locked | 1 | 1 | 1 | 1 |
-| settling run: start error (ps) | 1049.0 | 1055.5 | 1045.6 | ≥ 1000 (1 ns) |
-| settling run: LOCK held from / error within 10 ps from (µs) | 1.56 / 1.66 | 2.08 / 2.42 | 1.54 / 1.78 |  |
-| static phase, last 32 cycles, reset code (ps) | +31.2 | +48.4 | +13.0 | ±150 |
-| output frequency error, last 32 cycles (ppm) | +3.0 | -27.2 | -0.9 | ±100 |
-| step: undershoot loop / model (ps) | 57.3 / 51.7 | 55.1 / 54.7 | 62.7 / 58.4 |  |
-| model match: peak / 40 cycles (%) | 9.84 / 12.19 | 0.74 / 2.31 | 6.85 / 8.44 | ≤ 20 / ≤ 20 |
-| ten cycles on transistors: counts right; correction (of start) | 1; 0.24 | 1; 0.48 | 1; 0.17 | 1; < 0.5 |
-| ten cycles: deviation from the model (%) | 0.74 | 1.19 | 3.97 | ≤ 10 (F10) |
-| reference spur (dBc) | -64.8 | -67.3 | -56.7 | ≤ -32 (stretch -40) |
-| power (mW) | 5.06 | 4.19 | 6.55 | ≤ 20 at tt |
-| CPU / wall in CI (min) | 73.4 / 70.7 | 67.0 / 66.0 | 83.2 / 65.5 | wall ≤ 60 (half its 120: missed; now 150) |
+| settling run: start error (ps) | 1052.8 | 1055.5 | 1052.0 | ≥ 1000 (1 ns) |
+| settling run: LOCK held from / error within 10 ps from (µs) | 1.50 / 1.60 | 2.00 / 2.46 | 1.52 / 1.84 |  |
+| static phase, last 32 cycles, reset code (ps) | +64.3 | +78.7 | +47.4 | ±150 |
+| output frequency error, last 32 cycles (ppm) | +4.7 | -39.5 | -1.0 | ±100 |
+| step: undershoot loop / model (ps) | 47.1 / 42.9 | 56.7 / 55.3 | 52.8 / 48.2 |  |
+| model match: peak / 40 cycles (%) | 8.89 / 11.01 | 2.54 / 1.03 | 8.74 / 17.14 | ≤ 20 / ≤ 20 |
+| ten cycles on transistors: counts right; correction (of start) | 1; 0.22 | 1; 0.47 | 1; 0.16 | 1; < 0.5 |
+| ten cycles: deviation from the model (%) | 2.28 | 1.39 | 4.77 | ≤ 10 (F10) |
+| reference spur (dBc) | -64.1 | -67.4 | -57.4 | ≤ -32 (stretch -40) |
+| power (mW) | 5.06 | 4.20 | 6.56 | ≤ 20 at tt |
+| CPU / wall in CI (min) | 71.6 / 64.5 | 67.0 / 62.4 | 75.8 / 55.5 | wall ≤ 75 (half its 150) |
 
 On the extractions the static phase moved from +8.2 / +11.5 / -0.0 ps (schematics, CI run of
-76568da) to +31.2 / +48.4 / +13.0 ps: the drawn pump's UP side loses about 50 ps more of each pulse
-than its DN side (doc/failures.md), which pfd_pre's and the pump's lock point offsets by about
-20 ps (model bench). The correction at ss, 0.48 of the start, is close to its 0.5.
+76568da) to +31.2 / +48.4 / +13.0 ps (first redrawing, CI run of 40f21a0) and now +64.3 / +78.7 /
++47.4 ps: the drawn pump's UP side loses more of each pulse than its DN side, and with U1H no
+longer coupling into N1 the shortest pulse pairs give −2.2 to −3.8 fC (doc/failures.md); the model
+bench puts the lock point of pfd_pre and the pump at 53 to 56 ps (20 to 22 before). The match at
+40 cycles at ff, 17.1 %, and the correction at ss, 0.47 of the start, are close to their limits
+(20 % and 0.5).
 
 In the CI run of 011e62f the settling run started 0.1 and 3.3 ps short of its 1 ns at tt and ff,
 and the ten-cycle runs, then at the pump's reset code, corrected to only 0.59 of their start at ss.
@@ -142,27 +151,28 @@ the transistors' here, so this run sees what the step deck's shared fitted ring 
 
 It took 52.2 CPU minutes and 38.6 minutes of wall time.
 
-**Loop dynamics after trim (model bench, CI run of 40f21a0, pfd_pre and the pump extracted; N = 8..16
+**Loop dynamics after trim (model bench, CI run of 4838875, pfd_pre and the pump extracted; N = 8..16
 with the RTL's trim codes, swept over ΔC ±2 and trim ±1 LSB)**
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit |
 |---|---|---|---|---|
-| 1x bandwidth, least / greatest (MHz) | 1.031 / 1.391 | 0.867 / 1.293 | 1.023 / 1.764 | 1.0 to 1.6 (missed at ss and ff) |
-| phase margin, least (°) | 58.5 | 60.0 | 53.4 | ≥ 50 |
+| 1x bandwidth, least / greatest (MHz) | 0.973 / 1.446 | 0.847 / 1.668 | 1.069 / 1.318 | 1.0 to 1.6 (missed at tt and ss) |
+| phase margin, least (°) | 57.8 | 59.8 | 54.3 | ≥ 50 |
 | 3x bandwidth, greatest (MHz) | 2.86 | 2.97 | 2.86 | ≤ 5 |
-| cold start to LOCK, worst N (µs) | 13.66 | 13.94 | 13.98 | ≤ 20 |
-| relock after a 1 % step, worst N (µs) | 1.49 | 2.16 | 1.09 | ≤ 4 |
-| acquisition from ±10 %, gears / 1x alone (µs) | 2.18 / 3.06 | 2.42 / 3.52 | 2.24 / 2.72 | |
-| gear speed-up | 1.27 | 1.25 | 1.21 | ≥ 1.2 (F11) |
+| cold start to LOCK, worst N (µs) | 13.66 | 13.94 | 14.06 | ≤ 20 |
+| relock after a 1 % step, worst N (µs) | 1.52 | 2.30 | 1.11 | ≤ 4 |
+| acquisition from ±10 %, gears / 1x alone (µs) | 2.06 / 3.06 | 2.42 / 3.48 | 2.26 / 2.74 | |
+| gear speed-up | 1.26 | 1.24 | 1.20 | ≥ 1.2 (F11) |
 | worst lock-point slope against the counted secant (%) | 22.6 | 31.4 | 18.0 | plan ±8 |
-| pfd_pre + 1x charge: slope at its lock point (of I) / offset (ps), 0.9 V | 0.986 / 21.6 | 1.045 / 20.0 | 1.116 / 21.9 | |
+| pfd_pre + 1x charge: slope at its lock point (of I) / offset (ps), 0.9 V | 0.922 / 56.4 | 1.024 / 54.2 | 0.690 / 53.3 | |
 | I1x at code 35 (µA) / τw (ps) / W (ns) | 44.06 / 195 / 5.54 | 35.03 / 280 / 5.94 | 55.33 / 150 / 4.92 | |
-| CPU (min) | 40.6 | 40.5 | 47.5 | |
+| CPU (min) | 41.7 | 41.2 | 47.0 | |
 
 The model takes the pfd_pre + 1x charge curve fitted at 0.5, 0.9 and 1.3 V, at its own VCTRL. On
 the schematics (CI run of 76568da) the detector's small-signal gain was 1.10 to 1.20 times I and
-the trimmed loop reached 1.84 to 1.93 MHz; on the extractions it is 0.99 to 1.12 times I, and the
-bandwidth stays inside 1.0 to 1.6 MHz at tt, but not at ss (0.87 MHz for one N) or ff (1.76 MHz).
+the trimmed loop reached 1.84 to 1.93 MHz; on the first redrawing's extraction it was 0.99 to
+1.12 times I (CI run of 40f21a0), on the present one 0.69 to 1.02, and the bandwidth leaves 1.0 to
+1.6 MHz at tt (0.97 MHz for one N) and ss (0.85 and 1.67 MHz), not at ff.
 The trim counts the 0.5 to 1.3 V secant, while the loop sees the local slope at its lock point, up
 to 31 % away from it with the present ring (G3). The jitter estimate is not built.
 

@@ -809,3 +809,24 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Still to do: the row stays pending with these figures (three attempts recorded). The next step is
   a steering driver whose delay from pulse to switch gate is well under pfd_pre's shortest pulse
   (fewer, larger stages), so no pulse is in flight twice in one chain, and a faster idle buffer.
+
+## Loop: the shielded pump moved the lock point and lowered the detector's gain at ff (CI run of 4838875)
+- Symptom: with the pump of attempt 3 above in the models configuration, the static phase rose
+  from +31.2 / +48.4 / +13.0 ps to +64.3 / +78.7 / +47.4 ps (tt / ss / ff; limit ±150), the model
+  bench's pfd_pre + 1x charge offset from 20 to 22 ps to 53 to 56 ps and its slope at ff from 1.12
+  to 0.69 I; the trimmed 1x bandwidth now misses at tt (0.97 MHz for one N) and ss (0.85 and
+  1.67 MHz) instead of ss and ff, and the step match at 40 cycles at ff rose from 8.4 to 17.1 %
+  (limit 20).
+- Cause: U1H's coupling into N1 had pushed charge toward VCTRL whenever both pulses started
+  together, which offset part of the DN side's larger share of the shortest pulse pairs; with the
+  shield the pairs give −2.2 to −3.8 fC, and at ff the UP charge's ripple against width (failures
+  entry above) flattens the curve near its new lock point.
+- Fix: none yet; the rows that miss are pending under their own keys (bandwidth_min,
+  bandwidth_max), and the lock-point offset waits for the pulse-charge row's next step.
+
+## CI: the model and ring benches at ff ran over half their minutes (CI run of 4838875)
+- Symptom: beside the rest of CI the model bench took 46 of its 90 minutes and the ring bench 33
+  of its 60 at ff; every bench still finished, and CI took 84.5 minutes.
+- Cause: CI's load (the three configurations side by side; load 14 to 20 on 8 cores for the first
+  50 minutes); the same benches took 42 to 43 and 25 to 28 minutes at tt and ss in the same run.
+- Fix: not made; pending `ci_time`.
