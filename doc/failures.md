@@ -819,14 +819,16 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   (limit 20).
 - Cause: U1H's coupling into N1 had pushed charge toward VCTRL whenever both pulses started
   together, which offset part of the DN side's larger share of the shortest pulse pairs; with the
-  shield the pairs give −2.2 to −3.8 fC, and at ff the UP charge's ripple against width (failures
-  entry above) flattens the curve near its new lock point.
+  shield the pairs give −2.2 to −3.8 fC (pump_pulse deck, attempt 3 above). The lower slope at ff
+  was not measured apart; the UP charge's ripple against width at ff (entry above) lies in the same
+  range of pulse widths.
 - Fix: none yet; the rows that miss are pending under their own keys (bandwidth_min,
   bandwidth_max), and the lock-point offset waits for the pulse-charge row's next step.
 
 ## CI: the model and ring benches at ff ran over half their minutes (CI run of 4838875)
 - Symptom: beside the rest of CI the model bench took 46 of its 90 minutes and the ring bench 33
   of its 60 at ff; every bench still finished, and CI took 84.5 minutes.
-- Cause: CI's load (the three configurations side by side; load 14 to 20 on 8 cores for the first
-  50 minutes); the same benches took 42 to 43 and 25 to 28 minutes at tt and ss in the same run.
+- Cause: CI's load (the three configurations side by side; a load of 14 to 20 on 8 cores in the
+  samples taken in its first 35 minutes); the same benches took 42 to 43 and 25 to 28 minutes at
+  tt and ss in the same run.
 - Fix: not made; pending `ci_time`.
