@@ -832,3 +832,17 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   samples taken in its first 35 minutes); the same benches took 42 to 43 and 25 to 28 minutes at
   tt and ss in the same run.
 - Fix: not made; pending `ci_time`.
+
+## Pump: DUM follows VCTRL five times more slowly with its second capacitor (found in review; not mended)
+- Symptom: on the pump's extraction alone at tt, with VCTRL ramped from 0.4 to 1.4 V in 1 us and
+  back in 0.5 us and no pulses, DUM lags VCTRL by up to 81 mV on the rise and 196 mV on the fall;
+  with XCDUMB removed from the same netlist the lags are 12 and 46 mV (a transient deck run by
+  hand on build/extracted/pump.spice, 2026-12-24 03:25 UTC).
+- Cause: the idle buffer (AB) drives about 10 uA either way; into 10.6 pF that is about 0.9 V/us,
+  against 5.5 V/us into 1.8 pF. In lock VCTRL stands still, so the rows read in lock do not see it;
+  during acquisition each steering edge moves P1 and N1 between two voltages that differ by the
+  lag, which the model does not carry.
+- Fix: none yet (pending pump_dum_slew). A stronger idle buffer (more tail current, output mirrors
+  sized for it) would hold DUM in both cases; a smaller second capacitor gives back pulse-charge
+  slope. The transistor loop's acquisition is not simulated by any row (make coldstart, not
+  built).
