@@ -49,6 +49,10 @@ from their extractions (Layout, below) in every bench of the models configuratio
 earlier runs say so.
 Runs:
 
+- **CI run of 713b967**: the same on a clean clone (2026-12-24, from 03:25 UTC), after the review's
+  comment and pending changes: exit 0, 99 minutes 18 s and 706.0 CPU minutes, the same verdicts and
+  figures as the run below; bench wall times ring 31 to 40 of 60, model 49 to 55 of 90, loop 63 to
+  75 of 150 minutes (every ring and model bench over half its minutes).
 - **CI run of 4838875**: `.ci/run` on a clean clone (2026-12-24, from 01:56 UTC, 8 cores), on the
   pump with N1 shielded, DUM's second capacitor and the DN driver's 3/1.5 front: **exit 0**, 84
   minutes 28 s and 602.2 CPU minutes. signoff/pfd_pre.toml SIGNOFF PASS, signoff/pump.toml SIGNOFF

@@ -831,6 +831,8 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Cause: CI's load (the three configurations side by side; a load of 14 to 20 on 8 cores in the
   samples taken in its first 35 minutes); the same benches took 42 to 43 and 25 to 28 minutes at
   tt and ss in the same run.
+- The CI run of 713b967, with the same decks, took 99.3 minutes, and every ring and model bench ran
+  over half its minutes (ring 31 to 40 of 60, model 49 to 55 of 90).
 - Fix: not made; pending `ci_time`.
 
 ## Pump: DUM follows VCTRL five times more slowly with its second capacitor (found in review; not mended)
