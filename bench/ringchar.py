@@ -19,9 +19,14 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-T_SETTLE = 30e-9  # edges before EN + T_SETTLE are left out: the ring's bias nodes settle with ~8 ns
+T_SETTLE = 15e-9  # edges before EN + T_SETTLE are left out: the ring's bias nodes settle with ~8 ns;
+                  # against 30 ns, band 0 at tt moved by 0.06 % at 0.4 V and 0.02 % over 0.55 to
+                  # 1.25 V, band 15 by 0.03 % (within its averaging's scatter), for 23 to 44 % less CPU
 SKIP = 1          # and then the first rising edge after that
 NPER = 8          # periods averaged
+RUN_LEN = 1.3     # a run after the first lasts (SKIP + NPER + 2) of the period just measured times this:
+                  # room for a period 1.3 times longer; from one point to the next the ring bench
+                  # measured 1.05 at most, and 1.12 from band to band in the drift decks
 IBN_RING = 20e-6  # bias current the bias block sources into IBN_RING
 C_LOAD = 20e-15   # fbdiv + outdiv inputs on CKR
 T_EN = 0.2e-9     # EN rises here
@@ -89,9 +94,9 @@ def points_deck(header, netlist, points, vdd, power=True, title="ring tuning cur
         if power:
             lines.append(f"meas tran ia{i} AVG i(vdd) FROM=$&ta{i} TO=$&tb{i}")
         lines += [f"echo RESULT {i} $&per{i} $&ta{i} $&tf{i}" + (f" $&ia{i}" if power else ""),
-                  # next run (slower): step from this period, length 1.6x
+                  # next run (slower): step from this period, length RUN_LEN times
                   f"let tmxv = per{i} / 50",
-                  f"let tstv = {T_EN + T_SETTLE:.4g} + {SKIP + NPER + 2} * 1.6 * per{i}",
+                  f"let tstv = {T_EN + T_SETTLE:.4g} + {SKIP + NPER + 2} * {RUN_LEN:g} * per{i}",
                   'set tmx = "$&tmxv"',
                   'set tst = "$&tstv"',
                   "destroy all"]

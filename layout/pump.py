@@ -15,12 +15,19 @@
 # columns right of the rows and reach their spines over met4.
 #
 # From the bottom: the bias and DAC mirrors, the OTAs, then the legs' three slabs, each between
-# two slabs of drivers. A unit's UP switches face the slab below, where their drivers stand, and
-# its DN switches the slab above, where theirs do; each driver's output stages sit under or over
-# the switches they drive, so a steering net spans two channels and the spine between them.
+# two slabs of drivers. The first and last leg slabs hold the array: every source and sink in two
+# fingers, one in each slab, the upper row the lower one mirrored about the array's centre XC. A
+# unit's switches stand beside the array in its slab: the 1x leg's just left of XC in the middle
+# slab, the replicas' at its left end, the 2x units' at the array's left end and the 3x units' at
+# its right end, one above the other. A unit's UP switches face the slab below, where their
+# drivers stand, and its DN switches the slab above, where theirs do; each driver's output stages
+# sit under or over the switches they drive, so a steering net spans two channels and the spine
+# between them. The spines of the 1x leg's nodes P1 and N1, and the bias and idle lines, run
+# up a corridor right of the 1x drivers, so that no other spine passes over those drivers.
 #
 # The devices are those of cells/pump.spice, with their nets, W and L, in the table below (LVS
-# holds the two equal); the rows place them, and the tables TRACKS and SPINES connect them.
+# merges the fingers and holds the two equal); the rows place them, and the tables TRACKS and
+# SPINES connect them.
 import os
 import sys
 import klayout.db as db
@@ -109,6 +116,24 @@ def ota(x, inp, inn, out, tn, tp):
         fet(f"{x}_X{name}", kind, d, g, s, w, l, lvt=True)
 
 
+# The legs' and replicas' sources (60/4 lvt pfets) and sinks (40/4 nfets) are drawn as two fingers
+# each, 30/4 and 20/4, named DEVICE_0 and DEVICE_1; LVS merges the parallel fingers into the
+# schematic's device, and drops the array's dummies (10/4), whose terminals are all on their rail.
+def source(x, d, s, l=4):
+    for i in range(2):
+        fet(f"{x}_{i}", "p", d, "PB", s, 30, l, True)
+
+
+def sink(x, d, s, l=4):
+    for i in range(2):
+        fet(f"{x}_{i}", "n", d, "VNB", s, 20, l)
+
+
+def dummy(x, kind):
+    rail = "VSS" if kind == "n" else "VDD"
+    fet(x, kind, rail, rail, rail, 10, 4, kind == "p")
+
+
 # bias and DAC: 2/4 nfet units on IBN_PUMP, 4/2 pfet units on VBP
 for name, drain, count in (("XMB0", "IBN_PUMP", 8), ("XMBP", "VBP", 2), ("XTNR", "TNR", 2),
                            ("XTNP", "TNP", 2), ("XTNB", "TNB", 8)) + \
@@ -122,15 +147,15 @@ for b in range(6):
     fet(f"XSD{b}", "n", "RP", f"TRIM{b}", f"D{b}", 2 ** b)
 # source and sink loops, idle node
 fet("XAPG", "p", "SAP", "VSS", "VDD", 10, 0.35, True)
-fet("XAPS", "p", "PAP", "PB", "SAP", 60, 4, True)
+source("XAPS", "PAP", "SAP")
 fet("XAPW", "p", "RP", "VSS", "PAP", 8, 0.35, True)
 fet("XAPWN", "n", "RP", "VDD", "PAP", 2)
 fet("XRPG", "p", "SPR", "VSS", "VDD", 10, 0.35, True)
-fet("XRPS", "p", "PR", "PB", "SPR", 60, 4, True)
+source("XRPS", "PR", "SPR")
 fet("XRPW", "p", "RN", "VSS", "PR", 8, 0.35, True)
 fet("XRPWN", "n", "RN", "VDD", "PR", 2)
 fet("XRNW", "n", "RN", "VDD", "NR", 4)
-fet("XRNS", "n", "NR", "VNB", "SNR", 40, 4)
+sink("XRNS", "NR", "SNR")
 fet("XRNG", "n", "SNR", "VDD", "VSS", 5)
 ota("XAP", "RP", "VCTRL", "PB", "TNP", "TPP")
 ota("XAR", "RN", "VCTRL", "VNB", "TNR", "TPR")
@@ -148,14 +173,14 @@ for k in (1, 2, 3):
         drv(f"XDD{k}{u}", "d", f"D{k}B", f"D{k}L", f"D{k}H")
         P, N = f"P{k}", f"N{k}"
         fet(f"XG{k}P{u}", "p", f"S{k}P", f"G{k - 1}B", "VDD", 10, 0.35, True)
-        fet(f"XS{k}P{u}", "p", P, "PB", f"S{k}P", 60, 4, True)
+        source(f"XS{k}P{u}", P, f"S{k}P", 4)
         fet(f"XU{k}{u}", "p", "VCTRL", f"U{k}L", P, 8, 0.35, True)
         fet(f"XU{k}D{u}", "p", "DUM", f"U{k}H", P, 8, 0.35, True)
         fet(f"XU{k}N{u}", "n", "VCTRL", f"U{k}H", P, 2)
         fet(f"XU{k}DN{u}", "n", "DUM", f"U{k}L", P, 2)
         fet(f"XD{k}{u}", "n", "VCTRL", f"D{k}H", N, 4)
         fet(f"XD{k}D{u}", "n", "DUM", f"D{k}L", N, 4)
-        fet(f"XS{k}N{u}", "n", N, "VNB", f"S{k}N", 40, 4)
+        sink(f"XS{k}N{u}", N, f"S{k}N")
         fet(f"XG{k}N{u}", "n", f"S{k}N", gear, "VSS", 5)
 
 
@@ -168,17 +193,6 @@ def ota_p(x):
 def ota_n(x):
     return [f"{x}_XN{n}" for n in ("B1", "O1")] + [f"{x}_XN1", f"{x}_XN2"] + \
            [f"{x}_XN{n}" for n in ("C2", "O2", "B2", "C1")]
-
-
-def leg_p(k, u):
-    return [f"XG{k}P{u}", f"XS{k}P{u}", f"XU{k}{u}", f"XU{k}D{u}"]
-
-
-def leg_n(k, u, x0):
-    """The nfets of a unit whose pfets start at x0 (um): the sink in line with the source, the DN
-    switches with the UP switches."""
-    return [x0 + 14.0, f"XG{k}N{u}", x0 + 22.5, f"XS{k}N{u}", x0 + 74.5,
-            f"XD{k}{u}", f"XD{k}D{u}", f"XU{k}N{u}", f"XU{k}DN{u}"]
 
 
 def pitch(w):
@@ -271,15 +285,80 @@ def place_row(kind, items, parity):
     return out
 
 
-# The legs: one unit a column, source beside its gear switch, the switches at the unit's end; each
-# unit's UP switches on the rail below, its DN switches on the rail above.
-L1 = ("p", ["XRPG", "XRPS", "XRPW"] + list(reversed(leg_p(1, "a"))) + ["XAPW", "XAPS", "XAPG"],
-      "n", ["XRNG", 24.0, "XRNS", "XRNW", "XRPWN", "XU1DNa", "XU1Na", 86.9, "XD1Da", 97.0, "XD1a",
-            117.0, "XS1Na", "XG1Na", 181.7, "XAPWN"])
-L2 = ("p", leg_p(3, "a") + [97.0] + leg_p(2, "a") + [191.8] + leg_p(2, "b"),
-      "n", leg_n(3, "a", 2.3) + leg_n(2, "a", 97.0) + leg_n(2, "b", 191.8))
-L3 = ("p", leg_p(3, "b") + [97.0] + leg_p(3, "c"),
-      "n", leg_n(3, "b", 2.3) + leg_n(3, "c", 97.0))
+# The legs' array: a row of sources and a row of sinks in the first leg slab, and the same rows
+# in the last one mirrored about XC (the first rows' orders, reversed), so the six units and the
+# replicas share one centroid and a gradient across the array moves them alike. The 1x fingers
+# lie innermost beside the replicas', the 2x fingers towards the 2x units' switches at the left
+# end and the 3x fingers towards the 3x units' at the right end (in the first slab; the mirror
+# takes them across in the last), and a dummy closes each row at both ends.
+XC = 177500         # the array's centre (nm)
+ROW_P = ["XS2Pa", "XS2Pb", "XRPS", "XS1Pa", "XAPS", "XS3Pa", "XS3Pc", "XS3Pb"]
+ROW_N = ["XS2Na", "XS2Nb", "XRNS", "XS1Na", "XS3Na", "XS3Nc", "XS3Nb"]
+
+
+def adv(name):
+    """x advance (nm) of a device in its row, from a column of the row's parity."""
+    w = DEV[name]["w"]
+    return max(-(-(740 + w) // (2 * COL)) * 2 * COL, 4 * COL) + 2 * COL
+
+
+def unit(k, u, kind):
+    """A unit's switches, the UP ones left of the gear switch, the DN ones right of it. A switch's
+    leg-node column stands beside the gate column of the switch before it: P beside an L gate, N
+    beside the H gate of the DN switch, the gates whose edges turn the switches to VCTRL on and
+    off; the other gates meet no leg-node column (see channel 6 of TRACKS)."""
+    if kind == "p":
+        return [f"XU{k}{u}", f"XU{k}D{u}", f"XG{k}P{u}"]
+    return [f"XU{k}DN{u}", f"XU{k}N{u}", f"XG{k}N{u}", f"XD{k}{u}", f"XD{k}D{u}"]
+
+
+def array_row(kind, line, left, right, tag, at=XC):
+    """A row as place_row's items: the left unit's switches, the fingers of line centred on XC
+    between two dummies, the right unit's switches; or, with no line, the devices of left
+    centred on at."""
+    par = 0 if kind == "p" else COL                   # the row's columns: pfets even, nfets odd
+
+    def col(x):                                       # the nearest column of the row's parity
+        return x - (x - par + COL) % (2 * COL) + COL
+    items = []
+    if not line:
+        x = col(at - sum(adv(n) for n in left) // 2)
+        for n in left:
+            items += [x / 1000, n]
+            x += adv(n)
+        return items
+    dl, dr = f"XDM{kind.upper()}{tag}L", f"XDM{kind.upper()}{tag}R"
+    dummy(dl, kind)
+    dummy(dr, kind)
+    fa = adv(line[0])
+    w = DEV[line[0]]["w"]
+    x0 = col(XC - len(line) * fa // 2 + fa // 2 - w // 2 - 370)   # the first finger's xs
+    xs = [x0 + i * fa for i in range(len(line))]
+    x = x0 - adv(dl) - sum(adv(n) for n in left)
+    for n in left + [dl]:
+        items += [x / 1000, n]
+        x += adv(n)
+    for x, n in zip(xs, line):
+        items += [x / 1000, n]
+    x = xs[-1] + fa
+    for n in [dr] + right:
+        items += [x / 1000, n]
+        x += adv(n)
+    return items
+
+
+L1 = ("p", array_row("p", [f"{n}_0" for n in ROW_P], unit(2, "a", "p"), unit(3, "a", "p"), 1),
+      "n", array_row("n", [f"{n}_0" for n in ROW_N], unit(2, "a", "n"), unit(3, "a", "n"), 1))
+L2 = ("p", [XC / 1000 - 150.0] + ["XRPG", "XRPW", "XAPW", "XAPG"] +
+      array_row("p", [], unit(1, "a", "p"), [], 2, XC - 19000) + [XC / 1000 + 140.0] +
+      unit(3, "c", "p"),
+      "n", [XC / 1000 - 150.0] + ["XRNG", "XRNW", "XRPWN", "XAPWN"] +
+      array_row("n", [], unit(1, "a", "n"), [], 2, XC - 22000) + [XC / 1000 + 140.0] +
+      unit(3, "c", "n"))
+L3 = ("p", array_row("p", [f"{n}_1" for n in reversed(ROW_P)], unit(2, "b", "p"),
+                     unit(3, "b", "p"), 3),
+      "n", array_row("n", [f"{n}_1" for n in reversed(ROW_N)], unit(2, "b", "n"),
+                     unit(3, "b", "n"), 3))
 AT = {d["name"]: d["xd"] + d["w"] / 2 for L in (L1, L2, L3)      # x (nm) of each leg device
       for d in place_row(L[0], L[1], 0) + place_row(L[2], L[3], 1)}
 
@@ -316,9 +395,13 @@ def row_of(groups, right=315.0, pin=True):
     for b in left + [first] + right_:                # nothing left of 0: push right
         b[0] = x = max(b[0], x)
         x += b[1]
-    end = max(right, x)
+    end = right
     for b in reversed(right_):                       # nothing right of the row's end: pull back
         b[0] = end = min(b[0], end - b[1])
+    x = 0.0
+    for b in sorted(left + [first] + right_):       # and where the row is full, push right again
+        b[0] = x = max(b[0], x)
+        x += b[1]
     out = []
     for x, _, gs in sorted(left + [first] + right_):
         for g in gs:
@@ -333,15 +416,16 @@ def sw(k, u, up):
     return (AT[n[0]] + AT[n[1]]) / 2000
 
 
-DRVA = row_of([(["XNU1", "XDU1a"], sw(1, "a", 1)), (["XIG0"], AT["XG1Pa"] / 1000)])
-DRVB = row_of([(["XND1", "XDD1a"], sw(1, "a", 0)), (["XNU3", "XDU3a"], sw(3, "a", 1)),
-               (["XNU2", "XDU2a"], sw(2, "a", 1)), (["XDU2b"], sw(2, "b", 1)),
-               (["XIG1"], AT["XG2Pa"] / 1000)])
-DRVC = row_of([(["XND3", "XDD3a"], sw(3, "a", 0)), (["XND2", "XDD2a"], sw(2, "a", 0)),
-               (["XDD2b"], sw(2, "b", 0)), (["XDU3b"], sw(3, "b", 1)), (["XDU3c"], sw(3, "c", 1))],
-              pin=False)
-DRVD = row_of([(["XDD3b"], sw(3, "b", 0)), (["XDD3c"], sw(3, "c", 0)),
-               (["XIG2"], AT["XG3Pb"] / 1000)])
+DRVA = row_of([(["XNU2", "XDU2a"], sw(2, "a", 1)), (["XNU3", "XDU3a"], sw(3, "a", 1)),
+               (["XIG1"], AT["XG2Pa"] / 1000), (["XIG2"], AT["XG3Pa"] / 1000)],
+              right=350.0, pin=False)
+DRVB = row_of([(["XNU1", "XDU1a"], sw(1, "a", 1)), (["XDD2a"], sw(2, "a", 0)),
+               (["XND3", "XDD3a"], sw(3, "a", 0)), (["XDU3c"], sw(3, "c", 1)),
+               (["XIG0"], AT["XG1Pa"] / 1000)], right=350.0)
+DRVC = row_of([(["XND1", "XDD1a"], sw(1, "a", 0)), (["XDU2b"], sw(2, "b", 1)),
+               (["XDD3c"], sw(3, "c", 0)), (["XDU3b"], sw(3, "b", 1))], right=350.0)
+DRVD = row_of([(["XND2", "XDD2b"], sw(2, "b", 0)), (["XDD3b"], sw(3, "b", 0))],
+              right=350.0, pin=False)
 SLABS = [
     # bias and DAC mirrors; the PMOS bias diode among its tails
     ("n", dac_units(),
@@ -349,17 +433,18 @@ SLABS = [
     # the three OTAs (AR, AP, AB, each under its loop's replica) and the DAC's bit switches
     ("p", ota_p("XAR") + ota_p("XAP") + ota_p("XAB"),
      "n", [f"XSD{i}" for i in range(6)] + ota_n("XAR") + ota_n("XAP") + ota_n("XAB")),
-    # UP drivers of the 1x leg, under its UP switches
+    # UP drivers of the units a of the 2x and 3x legs, under their UP switches
     ("n", gates(DRVA, "N"), "p", gates(DRVA, "P")),
-    # the 1x leg between its replicas: UP switches under DN switches
+    # the array's first slab: 2x unit a at its left end, 3x unit a at its right end
     L1,
-    # DN drivers of the 1x leg, UP drivers of the units above
+    # their DN drivers; the UP drivers of the 1x leg and of the 3x unit c
     ("n", gates(DRVB, "N"), "p", gates(DRVB, "P")),
-    # the first unit of the 3x leg and the 2x leg
+    # the middle slab: the 1x leg's switches just left of XC, the replicas' at the left end, the
+    # 3x unit c's at the right end
     L2,
-    # their DN drivers, and the UP drivers of the other two 3x units
+    # their DN drivers; the UP drivers of the units b of the 2x and 3x legs
     ("n", gates(DRVC, "N"), "p", gates(DRVC, "P")),
-    # the other two units of the 3x leg
+    # the array's last slab: 2x unit b at its left end, 3x unit b at its right end
     L3,
     # their DN drivers
     ("n", gates(DRVD, "N"), "p", gates(DRVD, "P")),
@@ -398,69 +483,81 @@ def plan():
 GAP = 700           # x between two intervals on one track: 0.3 um of met2 past their 0.2 um ends
 TRACKS = [
     [  # channel 1
-        ['TNB'], ['IBN_PUMP'], ['TNR'], ['TNP'], ['VBP'], ['D5'], ['D4'], ['D0', 'TPP', 'TPR'],
-        ['D3'], ['D2'], ['TPB'], ['D1'],
+        ['TNB'], ['IBN_PUMP'], ['TNR'], ['TNP'], ['VBP'], ['D5'], ['D4'], ['D3'], ['D0', 'TPR'],
+        ['D2'], ['TPB'], ['TPP'], ['D1'],
     ],
     [  # channel 2
-        ['D0', 'TNP', 'XAB_A1', 'XAB_A2', 'XAP_C2'],
-        ['RP', 'TNB', 'XAB_B1', 'XAB_C2', 'XAB_D2', 'XAP_A2', 'XAP_D2'],
-        ['D1', 'TRIM0', 'XAB_B2', 'XAP_B2', 'XAR_D2'], ['D2', 'DUM', 'TRIM1', 'XAP_B1'],
-        ['TPB', 'XAR_A1'], ['VNB'], ['D3', 'TRIM2'], ['TPR', 'XAR_B2'], ['D4', 'TRIM3'],
-        ['TNR', 'XAP_A1', 'XAR_B1'], ['D5', 'TRIM4'], ['PB', 'RN'], ['VCTRL'], ['TPP', 'XAR_A2'],
-        ['TRIM5', 'XAR_C2'],
+        ['D0', 'TNP', 'XAB_A1', 'XAB_A2', 'XAP_B1', 'XAP_C2', 'XAR_C2'],
+        ['DUM', 'RP', 'XAP_A2', 'XAP_D2'],
+        ['D1', 'TNB', 'TRIM0', 'XAB_B1', 'XAB_C2', 'XAB_D2', 'XAP_B2', 'XAR_D2'],
+        ['D2', 'TRIM1', 'XAB_B2'], ['TPB', 'XAR_A1'], ['VNB'], ['D3', 'TRIM2'], ['TPR', 'XAR_B2'],
+        ['D4', 'TRIM3'], ['TNR', 'XAP_A1', 'XAR_B1'], ['D5', 'TRIM4'], ['PB', 'RN'], ['VCTRL'],
+        ['TPP', 'XAR_A2'], ['TRIM5'],
     ],
     [  # channel 3
-        ['G0B', 'VSS', 'XDU1a_A2'], ['VDD', 'XDU1a_B1'], ['GEAR0', 'XNU1_NS'],
-        ['U1B', 'U1L', 'XDU1a_A1'], ['U1H', 'UP1', 'XDU1a_C'], ['XDU1a_B0'],
+        ['G2B', 'VSS', 'XDU3a_A2'], ['VDD', 'XDU3a_B1'], ['GEAR1', 'GEAR2', 'XNU2_NS', 'XNU3_NS'],
+        ['U2B', 'U2L', 'U3B', 'U3L', 'XDU2a_B0', 'XDU3a_A1'], ['U3H', 'UP', 'XDU3a_C'],
+        ['XDU2a_A2', 'XDU2a_C', 'XDU3a_B0'], ['G1B', 'XDU2a_A1'], ['XDU2a_B1'], ['U2H'],
     ],
     [  # channel 4
-        ['SAP', 'VDD'], ['G0B', 'GEAR0', 'PAP', 'SNR'], ['NR', 'RN', 'SPR', 'VCTRL'],
-        ['VNB'], ['DUM', 'PR'], ['PB'], ['RP'], ['P1', 'S1N'], ['S1P', 'U1L'], ['U1H'],
-        ['VSS'],    # shields N1 from the UP gates: 1.1 fF between them bent the pulsed charge
-        ['N1'], ['D1H', 'D1L'],
+        ['G1B', 'U3H'], ['PAP', 'S2P', 'U3L'], ['PB', 'U2L'], ['P1', 'P3', 'SAP', 'SPR', 'U2H'],
+        ['G2B', 'P2', 'PR', 'S1P', 'S3P'], ['VCTRL'], ['DUM'], ['VNB'], ['N3', 'NR', 'S2N'],
+        ['D3H', 'GEAR1', 'GEAR2', 'N2', 'S3N', 'SNR'], ['D2L', 'D3L', 'S1N'], ['D2H', 'N1'],
     ],
     [  # channel 5
-        ['VSS', 'XDU2b_A2'], ['VDD', 'XDU2b_B1'],
-        ['G1B', 'GEAR2', 'XDU2a_A2', 'XDU2a_C', 'XDU2b_C', 'XDU3a_A2', 'XDU3a_C', 'XNU2_NS'],
-        ['GEAR0', 'GEAR1', 'XDD1a_A2', 'XDD1a_C', 'XDU2a_A1', 'XDU2a_B1', 'XDU2b_A1', 'XDU3a_A1', 'XDU3a_B1', 'XND1_NS', 'XNU3_NS'],
-        ['D1B', 'D1L', 'U2B', 'U3B', 'U3L', 'XDD1a_A1', 'XDU2b_B0', 'XDU3a_B0'],
-        ['D1H', 'DN1', 'U2L', 'UP', 'XDD1a_B0', 'XDU2a_B0'], ['U2H', 'U3H', 'XDD1a_B1'],
+        ['VSS', 'XDU3c_A2'], ['VDD', 'XDU3c_B1'],
+        ['D2H', 'DN', 'GEAR2', 'U3L', 'XDD2a_A2', 'XDD2a_C', 'XDU3c_A1'],
+        ['D2B', 'G0B', 'U1B', 'U3B', 'U3H', 'XDD2a_A1', 'XDD2a_B1', 'XDD3a_A2', 'XDD3a_C',
+         'XDU1a_A1', 'XDU1a_B1', 'XDU3c_B0', 'XND3_NS'],
+        ['D2L', 'D3B', 'D3L', 'GEAR0', 'XDD2a_B0', 'XDD3a_A1', 'XNU1_NS'],
+        ['D3H', 'UP1', 'XDD3a_B0', 'XDU1a_A2', 'XDU1a_C'],
+        ['U1L', 'XDD3a_B1', 'XDU1a_B0', 'XDU3c_C'], ['U1H'],
     ],
     [  # channel 6
-        ['D2H', 'D3L', 'N3', 'S3N', 'S3P', 'U3H'], ['G2B', 'GEAR2', 'VNB'], ['P3', 'S2P'], ['PB'],
-        ['VCTRL'], ['D3H', 'G1B'], ['U2L', 'U3L'], ['DUM'], ['S2N'], ['GEAR1'], ['N2'], ['P2'],
-        ['D2L'], ['U2H'],
+        ['SAP', 'U3H'], ['PAP', 'U3L'], ['G2B', 'S1P', 'S3P', 'SPR'], ['G0B', 'P3', 'PR'], ['RP'],
+        ['DUM', 'VDD'], ['VSS'], ['RN'], ['S3N', 'SNR'], ['N3', 'NR'], ['D3L', 'S1N'],
+        ['GEAR0', 'GEAR2'], ['D3H'],
+        # the 1x leg's: P1 beside U1L and N1 beside D1H (their spines placed so that the two run
+        # together for about 20 um), VCTRL between the UP side and N1. The coupling from the gate
+        # that turns the VCTRL switch on into the leg node (3.1 fF to P1, 1.8 fF to N1) holds the
+        # first pulse-charge secant near I; with U1H beside P1 instead it read 1.11 I at tt.
+        ['U1H'], ['U1L'], ['P1'], ['VCTRL'], ['N1'], ['D1H'], ['D1L'],
     ],
     [  # channel 7
-        ['VSS', 'XDD2b_A2'], ['VDD', 'XDD2b_B1'],
-        ['GEAR1', 'GEAR2', 'XDD2a_A2', 'XDD2b_C', 'XDD3a_A2', 'XDD3a_C', 'XDU3b_A2', 'XDU3b_C', 'XDU3c_A2', 'XDU3c_C', 'XND2_NS', 'XND3_NS'],
-        ['D3B', 'D3L', 'U3B', 'XDD2b_A1', 'XDD3a_A1', 'XDU3c_A1', 'XDU3c_B1'],
-        ['DN', 'XDD2a_B1', 'XDD2a_C', 'XDD2b_B0', 'XDU3c_B0'],
-        ['D2B', 'D3H', 'XDD3a_B0', 'XDU3b_A1', 'XDU3b_B1'], ['U3L', 'XDD3a_B1', 'XDU3b_B0'],
-        ['U3H'], ['D2L', 'XDD2a_A1'], ['D2H', 'XDD2a_B0'],
+        ['VSS', 'XDD3c_A2'], ['VDD', 'XDD3c_B1'],
+        ['GEAR0', 'U3H', 'XDD1a_A2', 'XDD1a_C', 'XDU2b_A2', 'XDU2b_C', 'XDU3b_A2', 'XDU3b_C',
+         'XND1_NS'],
+        ['D1B', 'D1L', 'D3L', 'U2B', 'U2L', 'U3B', 'XDD1a_A1', 'XDU2b_B0'],
+        ['D1H', 'D3B', 'DN1', 'XDD1a_B0', 'XDD3c_A1', 'XDU2b_A1', 'XDU2b_B1'],
+        ['U2H', 'XDD1a_B1', 'XDD3c_C', 'XDU3b_A1', 'XDU3b_B1'], ['U3L', 'XDU3b_B0'], ['D3H'],
+        ['XDD3c_B0'],
     ],
     [  # channel 8
-        ['S3P'], ['G2B'], ['S3N'], ['GEAR2'], ['N3'], ['VNB'], ['P3'], ['PB'], ['VCTRL'], ['D3H'],
-        ['D3L'], ['U3L'], ['DUM'], ['U3H'],
+        ['G1B', 'SPR', 'U3L'], ['P3', 'U2L'], ['PR', 'U3H'], ['G2B', 'P2'], ['PB', 'U2H'], ['S2P'],
+        ['S3P'], ['SAP'], ['S1P'], ['P1', 'PAP'], ['VCTRL'], ['DUM'], ['VNB'], ['S1N', 'SNR'],
+        ['N1', 'NR'], ['D3L', 'S2N'], ['D2L', 'S3N'], ['D3H', 'GEAR1', 'GEAR2', 'N2'],
+        ['D2H', 'N3'],
     ],
     [  # channel 9
-        ['VSS', 'XDD3c_A2'], ['VDD', 'XDD3c_B1'], ['D3H', 'G2B', 'XDD3b_A2', 'XDD3b_C'],
-        ['D3B', 'GEAR2', 'XDD3c_A1'], ['XDD3b_A1', 'XDD3b_B1', 'XDD3c_C'], ['D3L', 'XDD3b_B0'],
-        ['XDD3c_B0'],
+        ['D3H', 'VSS', 'XDD3b_A2'], ['VDD', 'XDD3b_B1'],
+        ['D3B', 'D3L', 'GEAR1', 'XDD2b_B1', 'XDD3b_A1', 'XND2_NS'],
+        ['D2B', 'D2L', 'XDD2b_A1', 'XDD3b_C'], ['DN', 'XDD3b_B0'], ['XDD2b_A2', 'XDD2b_C'],
+        ['D2H', 'XDD2b_B0'],
     ],
 ]
 SPINES = {
-    'D0': 158.0, 'D1': 92.0, 'D1H': 97.6, 'D1L': 93.6, 'D2': 124.8, 'D2H': 271.6, 'D2L': 278.0,
-    'D3': 143.2, 'D3B': 41.2, 'D3H': 87.2, 'D3L': 84.0, 'D4': 150.8, 'D5': 154.4, 'DN': 171.6,
-    'DN1': 44.0, 'DUM': 186.4, 'G0B': 176.8, 'G1B': 191.6, 'G2B': 12.8, 'GEAR0': 49.6,
-    'GEAR1': 192.4, 'GEAR2': 37.2, 'IBN_PUMP': 158.8, 'N3': 83.2, 'P3': 89.6, 'PB': 170.8,
-    'RN': 74.8, 'RP': 75.6, 'S3N': 25.2, 'S3P': 13.6, 'TNB': 246.8, 'TNP': 176.8, 'TNR': 106.8,
-    'TPB': 101.6, 'TPP': 119.6, 'TPR': 44.0, 'TRIM0': 4.0, 'TRIM1': 7.6, 'TRIM2': 14.0,
-    'TRIM3': 24.0, 'TRIM4': 42.4, 'TRIM5': 76.8, 'U1H': 99.2, 'U1L': 96.0, 'U2H': 281.6,
-    'U2L': 276.0, 'U3B': 116.0, 'U3H': 173.2, 'U3L': 170.0, 'UP': 197.6, 'UP1': 35.2,
-    'VCTRL': 174.0, 'VNB': 98.4,
+    'D0': 80.4, 'D1': 92.0, 'D1H': 187.2, 'D1L': 163.2, 'D2': 125.2, 'D2B': 34.4, 'D2H': 80.8,
+    'D2L': 77.6, 'D3': 143.6, 'D3B': 226.8, 'D3H': 289.6, 'D3L': 288.8, 'D4': 150.8, 'D5': 154.4,
+    'DN': 81.6, 'DN1': 112.0, 'DUM': 266.8, 'G0B': 171.6, 'G1B': 60.8, 'G2B': 349.6,
+    'GEAR0': 117.6, 'GEAR1': 56.0, 'GEAR2': 281.2, 'IBN_PUMP': 159.2, 'N1': 180.4, 'N2': 85.6,
+    'N3': 267.6, 'NR': 183.2, 'P1': 175.6, 'P2': 61.6, 'P3': 284.8, 'PAP': 84.8, 'PB': 188.8,
+    'PR': 84.0, 'RN': 43.6, 'RP': 44.8, 'S1N': 184.0, 'S1P': 184.8, 'S2N': 83.2, 'S2P': 65.6,
+    'S3N': 211.2, 'S3P': 242.8, 'SAP': 185.6, 'SNR': 186.4, 'SPR': 82.4, 'TNB': 238.0,
+    'TNP': 168.0, 'TNR': 98.0, 'TPB': 98.8, 'TPP': 119.6, 'TPR': 45.6, 'TRIM0': 4.0, 'TRIM1': 8.0,
+    'TRIM2': 14.4, 'TRIM3': 24.4, 'TRIM4': 42.8, 'TRIM5': 76.8, 'U1H': 154.8, 'U1L': 169.6,
+    'U2B': 6.8, 'U2H': 62.4, 'U2L': 57.6, 'U3B': 272.8, 'U3H': 331.2, 'U3L': 326.4, 'UP': 178.4,
+    'UP1': 91.2, 'VCTRL': 182.4, 'VNB': 177.6,
 }
-
 
 def track_spans(slabs, spine_x):
     """Per channel: net -> (x0, x1) of its met2 track, pins, spine and rail tie included."""
@@ -567,9 +664,13 @@ def device(d, Y, track_of):
     else:
         b("m1", xs - 130, 35, m1, 265)
         b("m1", xs - 130, 35, xs + 130, track_of(d["b"]) + 160)
-    # channel side
-    b("m1", min(m0, xt - 130), l + 315, max(m1, xt + 130), l + 545)
-    b("m1", xt - 130, l + 315, xt + 130, track_of(d["t"]) + 160)
+    # channel side; a dummy's goes down to the rail beside it
+    if d["t"] == d["rail"]:
+        b("m1", xs - 130, -RAIL // 2 - 10, xs + 130, l + 545)
+        b("m1", xs - 130, l + 315, m1, l + 545)
+    else:
+        b("m1", min(m0, xt - 130), l + 315, max(m1, xt + 130), l + 545)
+        b("m1", xt - 130, l + 315, xt + 130, track_of(d["t"]) + 160)
     # gate
     if d["g"] == d["rail"]:
         b("m1", xg - 130, -RAIL // 2 - 10, xg + 130, gc)

@@ -316,7 +316,7 @@ def deck_tau_w(hdr, net):
         inst(net, "EE", "edgeshape", dict(REF="R", FB="FE", REFP="RPE", FBP="FPE")),
         inst(net, "DE", "seqdet", dict(REFP="RPE", FBP="FPE", LARGE="LGE", SMALL="SME", LOCK="LKE")),
         "CPL1 RPL 0 8f", "CPL2 FPL 0 8f", "CPE1 RPE 0 8f", "CPE2 FPE 0 8f",
-        ".options method=trap", ".save v(lkl) v(sml) v(lgl) v(lke) v(sme) v(lge)",
+        ".options method=trap klu", ".save v(lkl) v(sml) v(lgl) v(lke) v(sme) v(lge)",
         ".control", "set num_threads=1", f"tran 50p {2e-9 + 20e-9 * (TW_N + 1) + 5e-9:.6g}"]
     for n in range(TW_N):
         ts = 2e-9 + 20e-9 * (n + 1) + 4e-9       # the verdict of cycle n, registered at REF n + 1

@@ -848,3 +848,35 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   sized for it) would hold DUM in both cases; a smaller second capacitor gives back pulse-charge
   slope. The transistor loop's acquisition is not simulated by any row (make coldstart, not
   built).
+
+## CI time: about 25 ngspice at once, and decks dearer than they need be (Makefile, bench/ringchar.py, bench/pump_tb.sp, model/fit.py)
+- Symptom: in the CI run of 713b967 every ring and model bench ran over half its minutes and the
+  loop bench at tt took 75.9 of its 150; its decks took far longer there than alone: the loop
+  bench's pump deck 795 s against 45 s, the model bench's pfd_pre + 1x charge deck 1447 s against
+  250 s, its seqdet window deck 799 s against 123 s (each run alone from the CI run's folder).
+- Cause: the three configurations ran side by side with eight cores each: the models
+  configuration's eight benches with two ngspice each, pump.toml's six and pfd_pre's three, about
+  25 ngspice at once on 8 cores. A deck that loads the pump's extraction holds 1.1 GB (16 copies of
+  the charge deck held 17 of the machine's 24 GB; there is no swap), so 25 leave little for the
+  page cache, and CPU time itself grows with the crowd: copies of the charge deck at 10 ns cycles
+  (130 CPU s alone) took 136 to 148 CPU s each with 8 at once and 168 to 180 with 16.
+- Fix (Makefile): signoff runs the models configuration on five cores, pump on two and pfd_pre on
+  one, at most 13 ngspice at once.
+- Fix (less simulation, each measured against the decks it replaces):
+  - ring decks (bench/ringchar.py): 15 ns from EN instead of 30, and each run 1.3 times the last
+    period's length instead of 1.6. Band 0 at tt took 50 CPU s instead of 89, band 15 34 instead
+    of 44; frequencies moved by at most 0.06 % (band 0 at 0.4 V) and 0.03 % (band 15). The ring
+    bench at ff took 16.6 CPU minutes and 8.5 minutes beside one pump bench (35.6 and 40.0 in that
+    CI run), every figure within 0.3 % of that run's (kvco 199.5 to 200.0 MHz/V, band step 11.499
+    to 11.506 %, drift 723.9 to 724.5 %).
+  - pump bench (bench/pump_tb.sp): the 200 ps pulse pairs over 6 ns at a 5 ps step instead of
+    10 ns at 2 ps, 11 CPU s a pulse pair instead of 30 (UP charge 0.7 % more, DN 0.1 %); no row
+    reads them. 90 s of analysis at tt, in each of 30 samples and three corners.
+  - model bench (model/fit.py): the seqdet window deck with KLU, as every transient deck (123 to
+    107 CPU s alone, the same verdicts).
+- Measured and not taken: the charge deck at 10 ns cycles (130 CPU s against 250): its
+  zero-error cycles' charge drifts twice as fast from cycle to cycle, the idle node recovering less
+  between pulses, and the offset moved by 1.2 ps; the charge deck at a 10 ps step limit: time step
+  too small at 45 ns; the loop's settling run at a 200 ps step limit: 746 CPU s alone against more
+  than 793 s at 100 ps (that run was stopped), static phase 64.29 against 64.27 ps and lock one
+  cycle later, too little gained for a deck proven at 100 ps.
