@@ -6,11 +6,16 @@ pump testbench: 1x pulse charge against pulse width, and the steering gates' swi
 * pair against the varied width has slope I (the leg's DC current at that VCTRL); bench/pump_pulse.py
 * takes the worst secant between neighbouring widths, UP and DN, as |slope / I - 1|, and the gates'
 * shortfall from their rails in the shortest pulse.
+* Last, with no pulses, VR under VC ramps VCTRL from 0.4 to 1.4 V in 1 us and back in 0.5 us;
+* dum_lag_mv is the worst |V(VCTRL) - V(DUM)| after the first 100 ns, rising or falling: how
+* closely the idle node's buffer makes DUM follow VCTRL while it moves.
 
-* SUPPLY, BIAS AND OUTPUT (VC holds VCTRL; its current is the pump's, positive into the filter)
+* SUPPLY, BIAS AND OUTPUT (VC holds VCTRL; its current is the pump's, positive into the filter;
+* VR, in series under it, is 0 V but in the last run's ramp)
 VDD VDD 0 {vdd}
 IB VDD IBN_PUMP 10u
-VC VCTRL 0 DC 0.9
+VC VCTRL VCR DC 0.9
+VR VCR 0 DC 0 PWL(0 0 1 0)
 VWM WMIN 0 {pfd_min_ps}
 
 * LOGIC INPUTS: the pulse pairs come from PULSE sources re-timed in the control block
@@ -102,6 +107,20 @@ foreach vc 0.5 0.9 1.3
     end
   end
 end
+* DUM against a VCTRL ramp, no pulses: 0.4 V to 1.4 V over 0.1 to 1.1 us, back to 0.4 V by 1.6 us
+alter @VUP1[pulse] = [ 0 0 2n 20p 20p 100p 1 ]
+alter @VDN1[pulse] = [ 0 0 2n 20p 20p 100p 1 ]
+alter VC dc = 0.4
+alter @VR[pwl] = [ 0 0 100n 0 1.1u 1 1.6u 0 2.2u 0 ]
+tran 1n 2.2u
+let dlag = v(vctrl) - v(xdut.dum)
+meas tran lag_rise max dlag from=100n to=1.1u
+meas tran lag_fall min dlag from=1.1u to=2.2u
+let dlmv = 1000 * abs(lag_rise)
+if abs(lag_fall) > abs(lag_rise)
+  let dlmv = 1000 * abs(lag_fall)
+end
+echo "dum_lag_mv = $&dlmv"
 rusage time
 .endc
 .end

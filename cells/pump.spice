@@ -92,6 +92,41 @@ XPD2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 
 XPO2 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends pump_ota
 
+* The idle node's buffer: pump_ota with each output device repeated four times, so its output mirrors
+* are 1:4 and a pair's whole tail gives 40 uA into DUM's 10.6 pF (3.8 V/us, where pump_ota's 1:1 gave
+* 0.9). Alone with ideal 10 uA tails into 10.9 pF, its unity-gain loop crosses at 6.1 to 9.2 MHz with
+* 54 to 65 degrees of phase margin (ss, tt and ff corners, 0.4 to 1.4 V; pump_ota 2.3 MHz, 84 degrees).
+.subckt pump_otab INP INN OUT TN TP VDD VSS
+XN1 A1 INP TN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pairs and diodes as in pump_ota, so its offset: systematic +2.5 to -4.2 mV over 0.4 to 1.4 V at tt, random 2.1 mV sigma (30 samples; pump_ota 2.2)
+XN2 A2 INN TN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPA1 A1 A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPA2 A2 A2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPO1_0 OUT A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:4 as four copies of the diode: a single 24/3 gave 6 mV more offset, its current not four times the 6/3's
+XPO1_1 OUT A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPO1_2 OUT A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPO1_3 OUT A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPC2 C2 A2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 into the N mirror: the ratio is taken once, at the output
+XNC2 C2 C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNO2_0 OUT C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:4, four copies of NC2
+XNO2_1 OUT C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNO2_2 OUT C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNO2_3 OUT C2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP1 B1 INP TP VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XP2 B2 INN TP VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XNB1 B1 B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNB2 B2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNO1_0 OUT B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:4, four copies of NB1
+XNO1_1 OUT B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNO1_2 OUT B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNO1_3 OUT B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNC1 D2 B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPD2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPO2_0 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:4, four copies of PD2
+XPO2_1 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPO2_2 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPO2_3 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends pump_otab
+
 * BIAS: 1.25 uA units mirrored from IBN_PUMP (10 uA from the bias cell)
 XMB0_0 IBN_PUMP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input diode of 8 units; L = 4 for DAC matching
 XMB0_1 IBN_PUMP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -215,7 +250,7 @@ XAR RN VCTRL VNB TNR TPR VDD VSS pump_ota
 XCC RN VNB sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ Miller cap across the replica sink: a 0.1 V VCTRL step settles in 200 to 300 ns
 
 * IDLE NODE: DUM follows VCTRL, so a leg's source and sink see the same voltage steered or idle
-XAB VCTRL DUM DUM TNB TPB VDD VSS pump_ota
+XAB VCTRL DUM DUM TNB TPB VDD VSS pump_otab $ 1:4 mirrors: on the extraction at tt DUM lags a 1 V/us VCTRL rise by up to 33 mV and a 2 V/us fall by 66 mV (81 and 193 with pump_ota)
 XCDUM DUM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ with XCDUMB 10.6 pF: DUM droops 4 mV/ns while a 1x pulse takes its source or sink away
 XCDUMB DUM VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=110 $ the AB pair's input charge follows DUM's droop into VCTRL: 1.8 pF alone cost the pulsed charge 5 % of I (doc/failures.md)
 

@@ -99,7 +99,12 @@ def drv(x, kind, b, lo, hi):
         inv(f"{x}_X{k}", a, y, 0.84, 0.42)
 
 
-def ota(x, inp, inn, out, tn, tp):
+OTA_OUT = ("PO1", "NO2", "NO1", "PO2")     # an OTA's output devices, one of each mirror
+
+
+def ota(x, inp, inn, out, tn, tp, k=1):
+    """pump_ota, or with k = 4 pump_otab: each output device (PO1, NO2, NO1, PO2) repeated k
+    times as DEVICE_0 .. DEVICE_k-1, copies of its mirror's diode."""
     def n(s):
         return f"{x}_{s}"
     for name, kind, d, g, s, w, l in (
@@ -113,7 +118,11 @@ def ota(x, inp, inn, out, tn, tp):
             ("NB2", "n", n("B2"), n("B2"), "VSS", 3, 3),
             ("NO1", "n", out, n("B1"), "VSS", 3, 3), ("NC1", "n", n("D2"), n("B2"), "VSS", 3, 3),
             ("PD2", "p", n("D2"), n("D2"), "VDD", 6, 3), ("PO2", "p", out, n("D2"), "VDD", 6, 3)):
-        fet(f"{x}_X{name}", kind, d, g, s, w, l, lvt=True)
+        if k > 1 and name in OTA_OUT:
+            for i in range(k):
+                fet(f"{x}_X{name}_{i}", kind, d, g, s, w, l, lvt=True)
+        else:
+            fet(f"{x}_X{name}", kind, d, g, s, w, l, lvt=True)
 
 
 # The legs' and replicas' sources (60/4 lvt pfets) and sinks (40/4 nfets) are drawn as two fingers
@@ -159,7 +168,7 @@ sink("XRNS", "NR", "SNR")
 fet("XRNG", "n", "SNR", "VDD", "VSS", 5)
 ota("XAP", "RP", "VCTRL", "PB", "TNP", "TPP")
 ota("XAR", "RN", "VCTRL", "VNB", "TNR", "TPR")
-ota("XAB", "VCTRL", "DUM", "DUM", "TNB", "TPB")
+ota("XAB", "VCTRL", "DUM", "DUM", "TNB", "TPB", 4)
 CAPS.update(XCCP=("RP", "PB", 30000, 30000), XCC=("RN", "VNB", 40000, 40000),
             XCDUM=("DUM", "VSS", 30000, 30000), XCDUMB=("DUM", "VSS", 40000, 110000))
 # gear, steering drive and the legs' units
@@ -185,14 +194,18 @@ for k in (1, 2, 3):
 
 
 # ---- rows: the devices of each slab in order, from the left; a number moves to x (um) ----
-def ota_p(x):
-    return [f"{x}_XP{n}" for n in ("A1", "O1")] + [f"{x}_XP1", f"{x}_XP2"] + \
-           [f"{x}_XP{n}" for n in ("A2", "C2", "D2", "O2")]
+def ota_p(x, k=1):
+    def o(n):
+        return [f"{x}_X{n}"] if k == 1 else [f"{x}_X{n}_{i}" for i in range(k)]
+    return [f"{x}_XPA1"] + o("PO1") + [f"{x}_XP1", f"{x}_XP2"] + \
+           [f"{x}_XP{n}" for n in ("A2", "C2", "D2")] + o("PO2")
 
 
-def ota_n(x):
-    return [f"{x}_XN{n}" for n in ("B1", "O1")] + [f"{x}_XN1", f"{x}_XN2"] + \
-           [f"{x}_XN{n}" for n in ("C2", "O2", "B2", "C1")]
+def ota_n(x, k=1):
+    def o(n):
+        return [f"{x}_X{n}"] if k == 1 else [f"{x}_X{n}_{i}" for i in range(k)]
+    return [f"{x}_XNB1"] + o("NO1") + [f"{x}_XN1", f"{x}_XN2", f"{x}_XNC2"] + o("NO2") + \
+           [f"{x}_XN{n}" for n in ("B2", "C1")]
 
 
 def pitch(w):
@@ -431,8 +444,8 @@ SLABS = [
     ("n", dac_units(),
      "p", [60.0, "XTPB_0", "XTPB_1", "XTPR_0", "XMBPD", "XTPP_0", "XTPB_2", "XTPB_3"]),
     # the three OTAs (AR, AP, AB, each under its loop's replica) and the DAC's bit switches
-    ("p", ota_p("XAR") + ota_p("XAP") + ota_p("XAB"),
-     "n", [f"XSD{i}" for i in range(6)] + ota_n("XAR") + ota_n("XAP") + ota_n("XAB")),
+    ("p", ota_p("XAR") + ota_p("XAP") + ota_p("XAB", 4),
+     "n", [f"XSD{i}" for i in range(6)] + ota_n("XAR") + ota_n("XAP") + ota_n("XAB", 4)),
     # UP drivers of the units a of the 2x and 3x legs, under their UP switches
     ("n", gates(DRVA, "N"), "p", gates(DRVA, "P")),
     # the array's first slab: 2x unit a at its left end, 3x unit a at its right end
@@ -489,10 +502,10 @@ TRACKS = [
     [  # channel 2
         ['D0', 'TNP', 'XAB_A1', 'XAB_A2', 'XAP_B1', 'XAP_C2', 'XAR_C2'],
         ['DUM', 'RP', 'XAP_A2', 'XAP_D2'],
-        ['D1', 'TNB', 'TRIM0', 'XAB_B1', 'XAB_C2', 'XAB_D2', 'XAP_B2', 'XAR_D2'],
-        ['D2', 'TRIM1', 'XAB_B2'], ['TPB', 'XAR_A1'], ['VNB'], ['D3', 'TRIM2'], ['TPR', 'XAR_B2'],
-        ['D4', 'TRIM3'], ['TNR', 'XAP_A1', 'XAR_B1'], ['D5', 'TRIM4'], ['PB', 'RN'], ['VCTRL'],
-        ['TPP', 'XAR_A2'], ['TRIM5'],
+        ['D1', 'TNB', 'TRIM0', 'XAB_C2', 'XAB_D2', 'XAP_B2', 'XAR_D2'],
+        ['D2', 'TRIM1', 'XAB_B1', 'XAB_B2'], ['TPB', 'XAR_A1'], ['VNB'], ['D3', 'TRIM2'],
+        ['TPR', 'XAR_B2'], ['D4', 'TRIM3'], ['TNR', 'XAP_A1', 'XAR_B1'], ['D5', 'TRIM4'],
+        ['PB', 'RN'], ['VCTRL'], ['TPP', 'XAR_A2'], ['TRIM5'],
     ],
     [  # channel 3
         ['G2B', 'VSS', 'XDU3a_A2'], ['VDD', 'XDU3a_B1'], ['GEAR1', 'GEAR2', 'XNU2_NS', 'XNU3_NS'],

@@ -255,27 +255,34 @@ of its own, kind analog, at the three corners: DRC (the kit's KLayout deck and M
 and netgen) and capacitance extraction, and its rows on the block alone. Both run in `make test`,
 beside the models configuration, which simulates both extractions in every bench (their layout
 keys, capacitance only; the schematics carry no wire estimates). Figures from `signoff run
-signoff/pump.toml` (2026-12-24, 01:45 UTC) and `signoff run signoff/pfd_pre.toml` (2026-12-23,
-20:36 UTC):
+signoff/pump.toml` (2026-12-24, 07:39 to 07:49 UTC, on the compact drawing) and `signoff run
+signoff/pfd_pre.toml` (2026-12-23, 20:36 UTC):
 
 | block | area (µm², reported, not binding) | wiring (fF) | DRC | LVS | rows on the extraction, tt / ss / ff |
 |---|---|---|---|---|---|
 | pfd_pre | 286 | 46.3 | 0 errors | 29 devices, 7 ports match | dead zone 0 / 0 / 0 ps (0) |
-| pump | 56 670 | 5 104 | 0 errors | 515 devices, 17 ports match | 1x mismatch 0.014 / 0.193 / 0.024 % (≤ 3); pulse-charge slope 8.12 / 6.63 / 16.48 % (≤ 5, missed; 23.3 / 15.6 / 37.7 % on the first redrawing, CI run of 40f21a0) |
+| pump | 55 790 | 5 204 | 0 errors | 515 devices, 17 ports match | 1x mismatch 0.014 / 0.194 / 0.024 % (≤ 3); pulse-charge slope 7.97 / 7.13 / 12.43 % (≤ 5, missed; 8.12 / 6.63 / 16.48 % on the drawing before, 23.3 / 15.6 / 37.7 % on the first redrawing) |
 
 The pump's devices stand in nine slabs between met1 rails, each net on a met2 track in the channel
 between two rows and met3 spines between channels, the MIM capacitors in two columns at the right
-(the second holds DUM's 40 x 110 µm capacitor). Each leg slab stands between two driver slabs: a
-unit's UP switches face their drivers below, its DN switches theirs above, each driver's output
-stages under or over the switches it drives; in the 1x leg's channel a VSS track runs between
-U1H and N1. Total wiring 5 104 fF. Its largest switching nets are the 3x leg's, U3L 108.7 fF,
-P3 100.3 fF and U3H 97.9 fF (three units 95 µm apart); the 1x leg's carry U1L / U1H 19.3 / 17.3
-fF, D1L / D1H 9.5 / 10.6 fF and P1 / N1 31.7 / 15.7 fF of wiring (the first drawing's 2/1 µm
-drivers had 21 to 24 fF on U1L and U1H). The leg units and replicas are not yet one matched array
-beside VCTRL (pending `layout_pump_compact`).
+(the second holds DUM's 40 x 110 µm capacitor). Its current sources and sinks are one
+common-centroid array beside VCTRL: every source (the six leg units and both replicas' pfets) two
+30/4 fingers, every sink two 20/4 fingers, one row of each in the first leg slab (2a 2b R 1 A 3a
+3c 3b) and the same rows mirrored about the array's centre in the last, so every device shares one
+centroid within 0.25 µm; the 1x fingers stand innermost beside the replicas, with a dummy at each
+row end (LVS merges the fingers into the schematic's single devices). The middle leg slab holds
+the switches: the 1x leg's beside the centre, the 2x units' at the array's left end, the 3x
+units' at its right. A unit's UP drivers stand in the slab below its switches and its DN drivers
+in the slab above, each driver's output stages under or over the switches it drives. Total
+wiring 5 204 fF. The 3x steering nets fell to U3L / U3H 75.3 / 72.6 fF (108.7 / 97.9 before),
+but the mirror puts each 2x and 3x unit's second finger across the array from its switches, so
+the leg nodes are now the largest switching nets, P3 142.5, P2 115.5 and N3 93.4 fF (pending
+`layout_pump_compact`: both fingers side by side in one slab is the next step). The 1x leg
+carries U1L / U1H 20.7 / 15.9 fF, D1L / D1H 9.7 / 15.5 fF and P1 / N1 43.4 / 24.8 fF of wiring.
 Two faults are planted on the layout: a missing gate contact in the 1x DN switch
-(tests/faults/pump_dn_gate_contact.patch, caught by LVS) and the 2x leg at half width in both the
-schematic and the script's table (tests/faults/pump_leg2x_half.patch, caught by `pump_leg_ratio`).
+(tests/faults/pump_dn_gate_contact.patch, caught by LVS) and the 2x leg's source units at twice
+their length in both the schematic and the script's table (tests/faults/pump_leg2x_half.patch,
+caught by `pump_leg_ratio`).
 
 The drawn pump's steering drivers were sized for their drawn loads (doc/failures.md): with the first
 drawing's 2/1 µm chain, UP pulses under about 250 ps never turned the UP switch on at ss, and the
@@ -285,10 +292,11 @@ of the extraction, each changed in one way, showed what still bent the charge (d
 U1H's coupling into N1, DUM's droop while a pulse takes a source or sink away (the AB pair's input
 charge follows it into VCTRL, about 5 % of I), and the DN driver's 2/1 front, which shortened the
 shortest DN pulses by 15 ps more than the rest. The shield, DUM's second capacitor and a 3/1.5 DN
-front took the row from 23.3 / 15.6 / 37.7 % to 8.12 / 6.63 / 16.48 %; make-before-break steering
-was tried and not taken. The row stays pending (`pump:spec:pump_pulse_slope`, three attempts): a
-pulse still in flight in its driver when its trailing edge enters bends the first secant, most at
-ff, where pfd_pre's shortest pulse is 167 ps.
+front took the row from 23.3 / 15.6 / 37.7 % to 8.12 / 6.63 / 16.48 %, the compact drawing to
+7.97 / 7.13 / 12.43 %; make-before-break steering was tried and not taken. The row stays pending
+(`pump:spec:pump_pulse_slope`, four attempts): a pulse still in flight in its driver when its
+trailing edge enters bends the first secant, most at ff, where pfd_pre's shortest pulse is 167
+ps; on copies of the compact drawing's extraction the 1x driver's front wiring moved it most.
 
 ![pfd_pre](doc/pfd_pre_layout.png)
 ![pump](doc/pump_layout.png)

@@ -835,7 +835,7 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   over half its minutes (ring 31 to 40 of 60, model 49 to 55 of 90).
 - Fix: not made; pending `ci_time`.
 
-## Pump: DUM follows VCTRL five times more slowly with its second capacitor (found in review; not mended)
+## Pump: DUM follows VCTRL five times more slowly with its second capacitor (found in review; mended in part)
 - Symptom: on the pump's extraction alone at tt, with VCTRL ramped from 0.4 to 1.4 V in 1 us and
   back in 0.5 us and no pulses, DUM lags VCTRL by up to 81 mV on the rise and 196 mV on the fall;
   with XCDUMB removed from the same netlist the lags are 12 and 46 mV (a transient deck run by
@@ -844,10 +844,19 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   against 5.5 V/us into 1.8 pF. In lock VCTRL stands still, so the rows read in lock do not see it;
   during acquisition each steering edge moves P1 and N1 between two voltages that differ by the
   lag, which the model does not carry.
-- Fix: none yet (pending pump_dum_slew). A stronger idle buffer (more tail current, output mirrors
-  sized for it) would hold DUM in both cases; a smaller second capacitor gives back pulse-charge
-  slope. The transistor loop's acquisition is not simulated by any row (make coldstart, not
-  built).
+- Fix (cells/pump.spice, layout/pump.py): the idle buffer is its own subckt, pump_otab, whose
+  output mirrors are 1:4 (each output device four copies of its mirror's diode; one 24/3 device
+  gave 6 mV more systematic offset), so a pair's whole 10 uA tail gives 40 uA, about 3.8 V/us into
+  10.6 pF. Alone with ideal tails into 10.9 pF its loop crosses at 6.1 to 9.2 MHz with 54 to 65
+  degrees (pump_ota: 2.3 MHz, 84); offset +2.5 to -4.2 mV systematic, 2.1 mV sigma over 30 samples
+  at tt, as before. On the extraction at tt the lag peaks fell to 33 mV rising and 66 mV falling
+  (81 and 193 mV with the same deck before; 13 to 21 mV along the 1 V/us rise, 30 to 37 along the
+  2 V/us fall, the peaks where the ramp turns). The pump_pulse bench now runs the ramp and prints
+  dum_lag_mv: 66.0 / 87.9 / 51.5 mV (tt / ss / ff; signoff run of signoff/pump.toml on the
+  drawing, 2026-12-24 08:20 UTC), pulse-charge slope 8.00 / 7.03 / 12.37 % (7.97 / 7.13 / 12.43
+  before), 1x mismatch 0.016 / 0.025 / 0.024 %; the pump's power at tt 0.421 mW (0.368 before).
+  Area 56 249 um2, wiring 5 268 fF. Still open (pump_dum_slew): the transistor loop's
+  acquisition is not simulated by any row (make coldstart, not built).
 
 ## CI time: about 25 ngspice at once, and decks dearer than they need be (Makefile, bench/ringchar.py, bench/pump_tb.sp, model/fit.py)
 - Symptom: in the CI run of 713b967 every ring and model bench ran over half its minutes and the
@@ -880,3 +889,31 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   too small at 45 ns; the loop's settling run at a 200 ps step limit: 746 CPU s alone against more
   than 793 s at 100 ps (that run was stopped), static phase 64.29 against 64.27 ps and lock one
   cycle later, too little gained for a deck proven at 100 ps.
+
+## Pump: the compact drawing, sources and sinks one common-centroid array (attempt 4 of the pulse-charge row, drawn; not met)
+- Symptom: the leg units and replicas stood at slab positions as single 60/4 and 40/4 fingers,
+  the 3x units 95 um apart (U3L 108.7, P3 100.3, U3H 97.9 fF of wiring), and the pulse-charge
+  slope read 8.12 / 6.63 / 16.48 % (tt / ss / ff) against 5.
+- Change (layout/pump.py; cells/pump.spice unchanged, LVS merges parallel fingers): every source
+  (six units, XAPS, XRPS) two 30/4 fingers and every sink (six units, XRNS) two 20/4 fingers, one
+  row of each in the first leg slab in the order 2a 2b R 1 A 3a 3c 3b and the same rows mirrored
+  about the array's centre in the last leg slab, so every device shares one centroid (within
+  0.25 um); the 1x fingers innermost beside the replicas, a 10/4 dummy at each row end. The 1x
+  switches stand beside the centre in the middle slab, the 2x units' at the array's left end and
+  the 3x units' at its right, each driver's output stages under or over its switches. The DN
+  port's spine no longer runs over the 1x UP driver (6.7 fF on its inner nets before).
+- Result (signoff run of signoff/pump.toml on the drawing, 2026-12-24 07:39 to 07:49 UTC): DRC 0,
+  LVS 515 devices and 17 ports; area 55 790 um2, wiring 5 204 fF; pulse-charge slope 7.97 / 7.13
+  / 12.43 % (tt better, ss 0.50 points worse, ff 4.05 points better); 1x mismatch 0.014 / 0.194 /
+  0.024 %. U3L / U3H fell to 75.3 / 72.6 fF and D2L / D2H from 57 / 55 to 28 / 27 fF, but the
+  mirrored fingers put each 2x and 3x unit's second finger across the array from its switches:
+  P3 142.5, P2 115.5 and N3 93.4 fF are now the largest switching nets; P1 43.4, N1 24.8 fF.
+- What sets the first secant now, measured at tt and 0.9 V on copies of this extraction, each
+  changed in one way: cutting 40 % of the 1x driver's front nets (NAND output, C, A1, B0) moved
+  each side's first secant by -0.05 I (UP 1.109 to 1.058, DN 1.097 to 1.042); the coupling from
+  U1H to P1 (2.2 fF) raised UP from 1.053 to 1.108, and 2.7 fF added from U1L to P1 lowered it to
+  0.975; D1H to N1 at 1.8 fF moved DN at 1.3 V from 1.083 to 1.051; halving N1's wiring moved DN by
+  -0.018. At ff the UP side swings: P1 to U1L trimmed to 2.2 fF gave a first secant of 0.94 and a
+  second of 1.07.
+- Next: the 1x driver's front drawn tighter (its nets are the strongest lever), and the 2x and 3x
+  units' two fingers side by side in one slab (ABBA within the row) so their leg nodes stay short.
