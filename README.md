@@ -255,13 +255,14 @@ of its own, kind analog, at the three corners: DRC (the kit's KLayout deck and M
 and netgen) and capacitance extraction, and its rows on the block alone. Both run in `make test`,
 beside the models configuration, which simulates both extractions in every bench (their layout
 keys, capacitance only; the schematics carry no wire estimates). Figures from `signoff run
-signoff/pump.toml` (2026-12-24, 07:39 to 07:49 UTC, on the compact drawing) and `signoff run
+signoff/pump.toml` (2026-12-24, 08:27 to 08:45 UTC, on the compact drawing with the idle buffer's
+1:4 mirrors) and `signoff run
 signoff/pfd_pre.toml` (2026-12-23, 20:36 UTC):
 
 | block | area (µm², reported, not binding) | wiring (fF) | DRC | LVS | rows on the extraction, tt / ss / ff |
 |---|---|---|---|---|---|
 | pfd_pre | 286 | 46.3 | 0 errors | 29 devices, 7 ports match | dead zone 0 / 0 / 0 ps (0) |
-| pump | 55 790 | 5 204 | 0 errors | 515 devices, 17 ports match | 1x mismatch 0.014 / 0.194 / 0.024 % (≤ 3); pulse-charge slope 7.97 / 7.13 / 12.43 % (≤ 5, missed; 8.12 / 6.63 / 16.48 % on the drawing before, 23.3 / 15.6 / 37.7 % on the first redrawing) |
+| pump | 56 249 | 5 268 | 0 errors | 527 devices, 17 ports match | 1x mismatch 0.016 / 0.025 / 0.024 % (≤ 3); pulse-charge slope 8.00 / 7.03 / 12.37 % (≤ 5, missed; 8.12 / 6.63 / 16.48 % before the array, 23.3 / 15.6 / 37.7 % on the first redrawing); DUM's lag behind a VCTRL ramp 66.0 / 87.9 / 51.5 mV (no row) |
 
 The pump's devices stand in nine slabs between met1 rails, each net on a met2 track in the channel
 between two rows and met3 spines between channels, the MIM capacitors in two columns at the right
@@ -274,11 +275,14 @@ row end (LVS merges the fingers into the schematic's single devices). The middle
 the switches: the 1x leg's beside the centre, the 2x units' at the array's left end, the 3x
 units' at its right. A unit's UP drivers stand in the slab below its switches and its DN drivers
 in the slab above, each driver's output stages under or over the switches it drives. Total
-wiring 5 204 fF. The 3x steering nets fell to U3L / U3H 75.3 / 72.6 fF (108.7 / 97.9 before),
+wiring 5 268 fF. The 3x steering nets fell to U3L / U3H 75.3 / 72.6 fF (108.7 / 97.9 before),
 but the mirror puts each 2x and 3x unit's second finger across the array from its switches, so
 the leg nodes are now the largest switching nets, P3 142.5, P2 115.5 and N3 93.4 fF (pending
 `layout_pump_compact`: both fingers side by side in one slab is the next step). The 1x leg
 carries U1L / U1H 20.7 / 15.9 fF, D1L / D1H 9.7 / 15.5 fF and P1 / N1 43.4 / 24.8 fF of wiring.
+The idle node's buffer (pump_otab) has 1:4 output mirrors, so DUM, with its 10.6 pF, follows a
+1 V/µs VCTRL ramp within 33 mV and a 2 V/µs return within 66 mV at tt (81 and 193 mV with 1:1;
+pending `pump_dum_slew` until the transistor loop's acquisition is simulated).
 Two faults are planted on the layout: a missing gate contact in the 1x DN switch
 (tests/faults/pump_dn_gate_contact.patch, caught by LVS) and the 2x leg's source units at twice
 their length in both the schematic and the script's table (tests/faults/pump_leg2x_half.patch,
@@ -293,7 +297,7 @@ U1H's coupling into N1, DUM's droop while a pulse takes a source or sink away (t
 charge follows it into VCTRL, about 5 % of I), and the DN driver's 2/1 front, which shortened the
 shortest DN pulses by 15 ps more than the rest. The shield, DUM's second capacitor and a 3/1.5 DN
 front took the row from 23.3 / 15.6 / 37.7 % to 8.12 / 6.63 / 16.48 %, the compact drawing to
-7.97 / 7.13 / 12.43 %; make-before-break steering was tried and not taken. The row stays pending
+7.97 / 7.13 / 12.43 % and, with the idle buffer's 1:4 mirrors, 8.00 / 7.03 / 12.37 %; make-before-break steering was tried and not taken. The row stays pending
 (`pump:spec:pump_pulse_slope`, four attempts): a pulse still in flight in its driver when its
 trailing edge enters bends the first secant, most at ff, where pfd_pre's shortest pulse is 167
 ps; on copies of the compact drawing's extraction the 1x driver's front wiring moved it most.

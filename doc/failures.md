@@ -853,7 +853,7 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   (81 and 193 mV with the same deck before; 13 to 21 mV along the 1 V/us rise, 30 to 37 along the
   2 V/us fall, the peaks where the ramp turns). The pump_pulse bench now runs the ramp and prints
   dum_lag_mv: 66.0 / 87.9 / 51.5 mV (tt / ss / ff; signoff run of signoff/pump.toml on the
-  drawing, 2026-12-24 08:20 UTC), pulse-charge slope 8.00 / 7.03 / 12.37 % (7.97 / 7.13 / 12.43
+  drawing, 2026-12-24 08:27 UTC), pulse-charge slope 8.00 / 7.03 / 12.37 % (7.97 / 7.13 / 12.43
   before), 1x mismatch 0.016 / 0.025 / 0.024 %; the pump's power at tt 0.421 mW (0.368 before).
   Area 56 249 um2, wiring 5 268 fF. Still open (pump_dum_slew): the transistor loop's
   acquisition is not simulated by any row (make coldstart, not built).
@@ -917,3 +917,18 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   second of 1.07.
 - Next: the 1x driver's front drawn tighter (its nets are the strongest lever), and the 2x and 3x
   units' two fingers side by side in one slab (ABBA within the row) so their leg nodes stay short.
+
+## Model: the compact pump raised the detector's gain, and the 1x bandwidth rose over 1.6 MHz at every corner (model bench)
+- Symptom: on the fits of the compact drawing with the idle buffer's 1:4 mirrors (signoff sim
+  signoff/dangearclock.toml model at three corners, 2026-12-24 08:27 to 08:50 UTC) the 1x
+  bandwidth after trim reads 1.074-1.701 / 0.891-1.797 / 1.243-1.819 MHz (tt / ss / ff):
+  bandwidth_max now misses at every corner and bandwidth_min only at ss (0.973-1.446 /
+  0.847-1.668 / 1.069-1.318 MHz on the drawing before, CI run of 713b967).
+- Cause: the pfd_pre + 1x charge slope fitted at 0.9 V rose to 1.04 / 1.08 / 1.17 I (0.92 / 1.02 /
+  0.69 before) and its offset fell to 22 / 20 / 25 ps (56 / 54 / 53): the compact drawing's
+  steering nets pass the charge of a short pulse more nearly whole (the pump bench's ideal 200 ps
+  pulse pair: charge mismatch 13.9 % at tt, 39.8 % on the drawing before). The trim sets the pump
+  current from the 0.5-1.3 V secant of the tuning curve and N, without the detector's gain or the
+  local slope at the lock point (G3), so a gain nearer 1 lifts every bandwidth with it.
+- Fix: none in this drawing; the trim counting the local slope (review_G3_trim) is the mend for
+  both rows. The phase margin holds (at least 59.0 / 60.3 / 56.8 degrees).
