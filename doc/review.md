@@ -33,7 +33,7 @@ otherwise.
 | F10 empty peak match; ten cycles cannot see the gain | `model_match_peak` on the undershoot; project row `loop_model_deviation` (ten-cycle response against the model, ≤ 10 % of the start) | built |
 | F11 gears slower than 1x alone | lpf R follows the gear (`lpf_gear_ratio_2x`, `_3x`); 2x → 1x after 4 LOCK verdicts in rtl/gear.sv; model bench `gear_speedup` ≥ 1.2 | built |
 | G1 the drawn pump's 1x charge slope triples on its extraction | `pump_pulse` bench in signoff/pump.toml on the extraction at every corner: pulse-charge slope within I ± 5 % from pfd_pre's shortest pulse to three times it, at 0.5, 0.9 and 1.3 V (`pump_pulse_slope`), with the steering gates' swing; the model fits pfd_pre + 1x charge at 0.5, 0.9 and 1.3 V and takes it at its VCTRL; the loop bench fits it at its own lock voltage | built; the gates swing fully at every corner; the slope row missed: 8.00 / 7.03 / 12.37 % on the compact drawing with the idle buffer's 1:4 mirrors (tt / ss / ff; `signoff run signoff/pump.toml`, 2026-12-24 08:27 UTC; 7.97 / 7.13 / 12.43 % before the buffer, 8.12 / 6.63 / 16.48 % on the drawing before, 15.6 to 37.7 % on the first redrawing); pulses still in flight in their steering drivers bend the first secant; pending `pump:spec:pump_pulse_slope`, four attempts |
-| G2 rows judged on schematics that the specification judges on extractions | layout keys of pfd_pre and the pump in signoff/dangearclock.toml (capacitance), schematics without wire estimates; signoff/pfd_pre.toml and signoff/pump.toml (DRC, LVS, extraction, rows) and the layout fault in `make test` | built; every row of the models configuration is read on both extractions (CI runs of 40f21a0 and 4838875); pfd_pre SIGNOFF PASS, pump SIGNOFF OPEN; the rows that miss on them are pending under their own keys (bandwidth_min at tt and ss, bandwidth_max at ss) |
+| G2 rows judged on schematics that the specification judges on extractions | layout keys of pfd_pre and the pump in signoff/dangearclock.toml (capacitance), schematics without wire estimates; signoff/pfd_pre.toml and signoff/pump.toml (DRC, LVS, extraction, rows) and the layout fault in `make test` | built; every row of the models configuration is read on both extractions (CI runs of 40f21a0 and 4838875); pfd_pre SIGNOFF PASS, pump SIGNOFF OPEN; the rows that miss on them are pending under their own keys (on the compact pump with the 1:4 idle buffer: bandwidth_min at ss, bandwidth_max at every corner; model bench, 2026-12-24 08:27 UTC) |
 | G3 no single trim constant holds the bandwidth while the trim counts the secant | model bench `bandwidth_min`, `bandwidth_max` after the RTL's trim, every N and corner | guard built, fix not built (pending `review_G3_trim`, `bandwidth_*`) |
 | G4 a fixed band cannot hold lock over temperature | ring bench `ring_drift`; logic bench's lost-lock case | guard built, fix not built (pending `review_G4_drift`, `ring_drift`) |
 | G5 the step match compares two loops that share the fitted ring | `make stepcheck`, outside CI: the whole transistor loop at tt with both extractions, in lock, 16 cycles, a 200 ps step, 41 cycles, against the model (bench/stepcheck.py) | built; `make stepcheck` (2026-12-23, 20:36 to 21:15 UTC, beside a CI run): match peak 5.67 %, match at 40 cycles 8.25 % (undershoot 64.1 ps loop, 60.5 ps model; error after 40 cycles 57.6 and 52.9 ps), 52.2 CPU minutes |
