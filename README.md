@@ -153,7 +153,14 @@ the transistors' here, so this run sees what the step deck's shared fitted ring 
 | undershoot past zero (ps) | 64.1 | 60.5 | 5.67 % | ≤ 20 % |
 | error after 40 cycles (ps) | 57.6 | 52.9 | 8.25 % | ≤ 20 % |
 
-It took 52.2 CPU minutes and 38.6 minutes of wall time.
+It took 52.2 CPU minutes and 38.6 minutes of wall time. On the compact pump with the 1:4 idle
+buffer (`make stepcheck`, 2026-12-24, 08:36 to 09:14 UTC, beside the model fits) the loop reads an
+undershoot of 102.1 ps and 83.3 ps after 40 cycles against the model's 53.4 and 42.0 ps (match
+47.7 and 49.6 %): started at 2 ps, the transistor loop climbs towards its own lock point through
+the 16 cycles before the step (mean 47.3 ps), while the model, whose fitted detector offset is 22
+ps, climbs less. The loop bench puts the loop's static phase at +130 ps on this pump (+64 ps
+before; the compact drawing without the new buffer also +131 ps), so 16 cycles from a 2 ps start
+are not in lock; doc/failures.md.
 
 **Loop dynamics after trim (model bench, CI run of 4838875, pfd_pre and the pump extracted; N = 8..16
 with the RTL's trim codes, swept over ΔC ±2 and trim ±1 LSB)**

@@ -932,3 +932,19 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   local slope at the lock point (G3), so a gain nearer 1 lifts every bandwidth with it.
 - Fix: none in this drawing; the trim counting the local slope (review_G3_trim) is the mend for
   both rows. The phase margin holds (at least 59.0 / 60.3 / 56.8 degrees).
+
+## Step check: the compact pump's loop settles to +130 ps, and 16 cycles from the aligned start are not in lock (make stepcheck)
+- Symptom: `make stepcheck` on the compact pump with the 1:4 idle buffer (2026-12-24, 08:36 to
+  09:14 UTC): match 47.7 % at the undershoot and 49.6 % at 40 cycles (5.67 and 8.25 % on the
+  drawing of 40f21a0); the loop's error climbs from 2 ps to about 90 ps over the 16 cycles
+  before the step, the model's to 29 ps.
+- Cause, measured: the loop bench at tt (signoff sim, 2026-12-24, 09:18 to 10:03 UTC) puts the
+  settled static phase at +130.0 ps on this pump and +130.6 ps on the compact drawing before the
+  buffer grew (+64.3 ps on the drawing before the array), while the pfd_pre + 1x charge deck, with
+  VCTRL held by a source, fits an offset of 22 ps: about 108 ps of offset come from the loop
+  itself (VCTRL's ripple and the filter on the drawn pump), which the charge deck does not see.
+  The loop bench's own step deck starts from 0 ps too but averages 64 cycles and matches (8.97 and
+  11.85 %).
+- Fix: none yet. The step check should start from the loop's own settled phase (the settling
+  run's static phase) rather than from REF aligned to FB, and the charge deck should see the
+  filter's ripple; both are open.
