@@ -255,7 +255,7 @@ def core_lines(header, netlist, vdd, band, vstart, t_close, ref_src, gear_src, f
         "Xes REF FB REFP FBP VDD 0 edgeshape",
         "Xpre REFP FBP EN UP1 DN1 VDD 0 pfd_pre",
         "CWUP1 UP1 0 10f", "CWDN1 DN1 0 10f", "CWREFP REFP 0 2f", "CWFBP FBP 0 2f",  # cells/pll.spice's top-level routes
-        "Xtri REF FB RST UP DN VDD 0 pfd_tri",
+        "Xtri REF FB RST GEAR0 UP DN VDD 0 pfd_tri",
         "Xsd REFP FBP RST LARGE SMALL LOCK VDD 0 seqdet",
         "Xcp UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump",
         "Xlpf VCTRL CAL PSEL0 PSEL1 GEAR0 GEAR1 GEAR2 VP_LO VP_MID VP_HI VDD 0 lpf",

@@ -11,7 +11,7 @@ VRH RSTH 0 {vdd}
 * enough because both detectors end every cycle reset. pfd_pre gets 5 ns pulses (REFP, FBP), pfd_tri
 * 50 % square waves (REF, FB), all with 50 ps edges. The net charge of a cycle is the integral of
 * v(UP) - v(DN) over its window, divided by vdd: the UP - DN width difference d(e) in ps.
-* Held-off instances (EN low, RST high) and a 45 / 55 MHz FB (40 % high) for the cycle slips.
+* Held-off instances (EN low; RST high; HOLD high) and a 45 / 55 MHz FB (40 % high) for the cycle slips.
 * Figures (pre_ for pfd_pre, tri_ for pfd_tri):
 *   *_dead_zone_ps   span of errors whose response (d(e)-d(0))/e is under half the +-200 ps secant; 0 if none
 *   *_slope_err_pct  worst |local slope / secant - 1| over adjacent sweep points within +-50 ps
@@ -21,6 +21,7 @@ VRH RSTH 0 {vdd}
 *   pre_min_pulse_ps UP1 and DN1 widths at zero error (50 % of vdd), printed once each
 *   tri_reset_ps     UP and DN widths at zero error (the reset pulse), printed once each
 *   pre_en_off_ok / tri_rst_off_ok  1 when EN low / RST high keeps both outputs under 10 % of vdd
+*   tri_hold_off_ok  1 when HOLD high (RST low) keeps pfd_tri's outputs under 10 % of vdd
 *   tri_freq_ok      1 when UP's charge exceeds DN's 3x with FB 10 % slow, and DN's exceeds UP's 3x with FB 10 % fast
 * A failed measure prints an ERROR line and no figure.
 VREFP REFP 0 PULSE(0 {vdd} 5.0n 50p 50p 4.95n 20.0n)
@@ -64,7 +65,7 @@ VFB FB 0 PWL(0 0
 + 325200p 0 325250p {vdd} 335150p {vdd} 335200p 0 
 + 345300p 0 345350p {vdd} 355250p {vdd} 355300p 0)
 XPRE REFP FBP EN UP1 DN1 VDD VSS pfd_pre
-XTRI REF FB RSTL UP DN VDD VSS pfd_tri
+XTRI REF FB RSTL RSTL UP DN VDD VSS pfd_tri
 * 10 fF: the pump leg's switch gates
 CL_UP1 UP1 0 10f
 CL_DN1 DN1 0 10f
@@ -77,7 +78,11 @@ CL_UP UP 0 10f
 CL_DN DN 0 10f
 * held off: EN low (pfd_pre), RST high (pfd_tri), on the swept inputs
 XPREOFF REFP FBP ENL UP1_off DN1_off VDD VSS pfd_pre
-XTRIOFF REF FB RSTH UP_off DN_off VDD VSS pfd_tri
+XTRIOFF REF FB RSTH RSTL UP_off DN_off VDD VSS pfd_tri
+* held by HOLD (GEAR0 in the loop), RST low
+XTRIHOLD REF FB RSTL RSTH UP_hold DN_hold VDD VSS pfd_tri
+CL_UP_hold UP_hold 0 10f
+CL_DN_hold DN_hold 0 10f
 CL_UP1_off UP1_off 0 10f
 CL_DN1_off DN1_off 0 10f
 CW_UP1_off UP1_off 0 10f
@@ -87,8 +92,8 @@ CL_DN_off DN_off 0 10f
 * frequency error: FB at 45 MHz (slow) and 55 MHz (fast), 40 % high, first edge with REF's
 VFBS FB_slow 0 PULSE(0 {vdd} 5.0n 50p 50p 8.84n 22.222n)
 VFBF FB_fast 0 PULSE(0 {vdd} 5.0n 50p 50p 7.22n 18.182n)
-XTRIS REF FB_slow RSTL UP_slow DN_slow VDD VSS pfd_tri
-XTRIF REF FB_fast RSTL UP_fast DN_fast VDD VSS pfd_tri
+XTRIS REF FB_slow RSTL RSTL UP_slow DN_slow VDD VSS pfd_tri
+XTRIF REF FB_fast RSTL RSTL UP_fast DN_fast VDD VSS pfd_tri
 CL_UP_slow UP_slow 0 10f
 CL_DN_slow DN_slow 0 10f
 CL_UP_fast UP_fast 0 10f
@@ -594,6 +599,14 @@ let pre_en_ok = 0
 if (mx_UP1_off < 0.1*v(VDD)[0]) & (mx_DN1_off < 0.1*v(VDD)[0]) & (mx_UP1_off > -0.5)
 let pre_en_ok = 1
 end
+let mx_UP_hold = -1
+meas tran mx_UP_hold max v(UP_hold) from=2n to=366n
+let mx_DN_hold = -1
+meas tran mx_DN_hold max v(DN_hold) from=2n to=366n
+let tri_hold_ok = 0
+if (mx_UP_hold < 0.1*v(VDD)[0]) & (mx_DN_hold < 0.1*v(VDD)[0]) & (mx_UP_hold > -0.5)
+let tri_hold_ok = 1
+end
 let tri_rst_ok = 0
 if (mx_UP_off < 0.1*v(VDD)[0]) & (mx_DN_off < 0.1*v(VDD)[0]) & (mx_UP_off > -0.5)
 let tri_rst_ok = 1
@@ -672,6 +685,7 @@ echo "tri_gain = $&tri_secx"
 echo "pre_tri_offset_ps = $&pre_tri_off"
 echo "pre_en_off_ok = $&pre_en_ok"
 echo "tri_rst_off_ok = $&tri_rst_ok"
+echo "tri_hold_off_ok = $&tri_hold_ok"
 echo "tri_freq_ok = $&tri_freq_ok"
 echo "tri_slow_up_pct = $&slow_up_pct"
 echo "tri_fast_dn_pct = $&fast_dn_pct"

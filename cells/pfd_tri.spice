@@ -1,4 +1,4 @@
-.subckt pfd_tri REF FB RST UP DN VDD VSS
+.subckt pfd_tri REF FB RST HOLD UP DN VDD VSS
 * Junction areas, single finger: ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um.
 * Wire loads at 0.1 fF per um of met1; nodes inside series stacks are shared diffusion and carry none.
 
@@ -89,10 +89,12 @@ XFU REF RSI RSIB QBU VDD VSS pfd_tri_dff $ UP flip-flop on REF rising edges
 XFD FB RSI RSIB QBD VDD VSS pfd_tri_dff $ DN flip-flop on FB rising edges
 XOU QBU UP VDD VSS pfd_tri_invo $ UP driver into the 2x/3x pump legs
 XOD QBD DN VDD VSS pfd_tri_invo $ DN driver, the same as UP's for symmetry
-* reset: AND(UP, DN), ORed with the external RST; the gates' own delay makes the reset pulse
+* reset: AND(UP, DN), ORed with the external RST and with HOLD (GEAR0: the 1x gear takes pfd_pre,
+* and UP/DN toggling past the idle 2x/3x drivers moved the loop's lock point by about 100 ps,
+* doc/failures.md); the gates' own delay makes the reset pulse
 XRA UP DN NA VDD VSS pfd_tri_nand2s $ AND of the outputs (low when both are high), symmetric in UP and DN
-XRX RST RSTB VDD VSS pfd_tri_inv $ external reset complement
-XRS NA RSTB RSI VDD VSS pfd_tri_nand2x2 $ RSI = AND(UP, DN) OR RST; the loop's gates set the 150-300 ps overlap
+XRX RST HOLD RSTB VDD VSS pfd_tri_nor2 $ external reset or hold, complemented; a static level outside the reset loop
+XRS NA RSTB RSI VDD VSS pfd_tri_nand2x2 $ RSI = AND(UP, DN) OR RST OR HOLD; the loop's gates set the 150-300 ps overlap
 XRB RSI RSIB VDD VSS pfd_tri_inv $ complement for the masters' NAND gates
 * ---- wire loads ----
 CWU UP VSS 10f $ 100 um to the pump

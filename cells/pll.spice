@@ -12,7 +12,7 @@ CWDN1 DN1 VSS 10f
 CWREFP REFP VSS 2f $ wire, 20 um branch from edgeshape
 CWFBP FBP VSS 2f
 * 2x and 3x legs: tri-state PFD on the raw pair
-Xtri REF FB RST UP DN VDD VSS pfd_tri
+Xtri REF FB RST GEAR0 UP DN VDD VSS pfd_tri $ held in reset in the 1x gear, where pfd_pre drives the pump
 * state-sequence detector with its REF/2 toggle
 Xsd REFP FBP RST LARGE SMALL LOCK VDD VSS seqdet
 * three-leg current-steering pump, 6-bit trim

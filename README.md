@@ -3,10 +3,10 @@
 dangearclock is a sampling-clock PLL for a multi-rate ADC on SKY130 at 1.8 V (±5 %, -40 to 125 °C).
 It takes a 50 MHz reference and delivers 50 to 800 MHz into the ADC's 150 fF clock pin. A precharge
 PFD drives a 1x charge-pump leg once locked; a tri-state PFD drives the 2x leg (small error) and the
-3x leg (large error) during acquisition; a state-sequence detector with a REF/2 toggle tells large
-error, small error and lock apart. The ring is a three-stage current-starved oscillator with a
-4-bit MIM band bank; a TSPC divider (N = 8..16) closes the loop at 400 to 800 MHz and an output
-divider (1, 2, 4, 8) gives 50 to 800 MHz.
+3x leg (large error) during acquisition and rests in reset in the 1x gear; a state-sequence detector
+with a REF/2 toggle tells large error, small error and lock apart. The ring is a three-stage
+current-starved oscillator with a 4-bit MIM band bank; a TSPC divider (N = 8..16) closes the loop
+at 400 to 800 MHz and an output divider (1, 2, 4, 8) gives 50 to 800 MHz.
 
 Status: every analog block is a transistor subcircuit on the kit's devices with junction areas;
 pfd_pre and the pump are drawn and every bench simulates their extractions, the other blocks carry
@@ -120,6 +120,14 @@ bench puts the lock point of pfd_pre and the pump at 53 to 56 ps (20 to 22 befor
 40 cycles at ff, 17.1 %, and the correction at ss, 0.47 of the start, are close to their limits
 (20 % and 0.5).
 
+On the compact pump (CI run of bb2a0da) the static phase read +130.0 ps at tt and +92.4 ps at ff,
+and at ss the settling run never came within 10 ps of its lock point in its 150 cycles (its last 32
+read +156.6 ps): pfd_tri, toggling past the idle 2x and 3x drivers in the 1x gear, moved the lock
+point by about 100 ps (doc/failures.md). pfd_tri now rests in reset in the 1x gear (its HOLD input
+on GEAR0). The loop bench at ss on it (signoff sim, 2026-12-24, 16:33 to 17:11 UTC): locked,
+static phase +39.9 ps, within 10 ps from 2.46 µs, model match 2.81 / 2.15 %, correction 0.446 of
+the start, spur -67.9 dBc, 4.20 mW, 70.6 CPU and 37.7 wall minutes.
+
 In the CI run of 011e62f the settling run started 0.1 and 3.3 ps short of its 1 ns at tt and ff,
 and the ten-cycle runs, then at the pump's reset code, corrected to only 0.59 of their start at ss.
 The bench now aims the start at 1.05 ns and runs the ten-cycle runs at the code that the RTL's
@@ -154,13 +162,12 @@ the transistors' here, so this run sees what the step deck's shared fitted ring 
 | error after 40 cycles (ps) | 57.6 | 52.9 | 8.25 % | ≤ 20 % |
 
 It took 52.2 CPU minutes and 38.6 minutes of wall time. On the compact pump with the 1:4 idle
-buffer (`make stepcheck`, 2026-12-24, 08:36 to 09:14 UTC, beside the model fits) the loop reads an
-undershoot of 102.1 ps and 83.3 ps after 40 cycles against the model's 53.4 and 42.0 ps (match
-47.7 and 49.6 %): started at 2 ps, the transistor loop climbs towards its own lock point through
-the 16 cycles before the step (mean 47.3 ps), while the model, whose fitted detector offset is 22
-ps, climbs less. The loop bench puts the loop's static phase at +130 ps on this pump (+64 ps
-before; the compact drawing without the new buffer also +131 ps), so 16 cycles from a 2 ps start
-are not in lock; doc/failures.md.
+buffer (`make stepcheck`, 2026-12-24, 08:36 to 09:14 UTC) the match was 47.7 and 49.6 %: started
+at 2 ps, the loop climbed towards its lock point of +130 ps, which pfd_tri's toggling in the 1x
+gear had set (doc/failures.md). With pfd_tri held in reset in that gear (`make stepcheck`,
+2026-12-24, 17:14 to 17:55 UTC, 54.5 CPU and 41.1 wall minutes): start 1.26 ps, mean before the
+step -8.11 ps, undershoot 48.2 ps loop and 53.8 ps model (match 11.6 %), error after 40 cycles
+36.4 and 42.3 ps (match 16.3 %).
 
 **Loop dynamics after trim (model bench, CI run of 4838875, pfd_pre and the pump extracted; N = 8..16
 with the RTL's trim codes, swept over ΔC ±2 and trim ±1 LSB)**

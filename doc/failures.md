@@ -941,10 +941,34 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Cause, measured: the loop bench at tt (signoff sim, 2026-12-24, 09:18 to 10:03 UTC) puts the
   settled static phase at +130.0 ps on this pump and +130.6 ps on the compact drawing before the
   buffer grew (+64.3 ps on the drawing before the array), while the pfd_pre + 1x charge deck, with
-  VCTRL held by a source, fits an offset of 22 ps: about 108 ps of offset come from the loop
-  itself (VCTRL's ripple and the filter on the drawn pump), which the charge deck does not see.
-  The loop bench's own step deck starts from 0 ps too but averages 64 cycles and matches (8.97 and
-  11.85 %).
-- Fix: none yet. The step check should start from the loop's own settled phase (the settling
-  run's static phase) rather than from REF aligned to FB, and the charge deck should see the
-  filter's ripple; both are open.
+  VCTRL held by a source, fits an offset of 22 ps. The 108 ps between them were first put down to
+  VCTRL's ripple; the charge deck with pfd_tri added (entry below) shows they come from pfd_tri's
+  UP toggling in the 1x gear. The loop bench's own step deck starts from 0 ps too but averages 64
+  cycles and matches (8.97 and 11.85 %).
+- Fix: pfd_tri held in reset in the 1x gear (entry below). `make stepcheck` on it (2026-12-24,
+  17:14 to 17:55 UTC): start 1.26 ps, mean before the step -8.11 ps, match 11.6 % at the
+  undershoot (48.2 ps loop, 53.8 ps model) and 16.3 % at 40 cycles (36.4 and 42.3 ps).
+
+## Loop: pfd_tri toggling in the 1x gear moved the lock point by about 100 ps, and at ss the settling run never came within 10 ps (cells/pfd_tri.spice, cells/pll.spice)
+- Symptom: in the CI run of bb2a0da (a clean clone, 2026-12-24 10:20 to 11:42 UTC) the loop bench
+  at ss exited with "not measured: settle_10ps_us": the settling run's error was still rising
+  0.2 ps a cycle at its end (171.3 ps), its last 32 cycles read +156.6 ps against ±150, and
+  loop_locks, static_phase_error, the ten-cycle rows and the spur at ss had no value (SIGNOFF
+  FAIL). tt and ff settled at +130.0 and +92.4 ps (+64.3 and +47.4 ps on the drawing of 40f21a0).
+- Cause, measured: the loop bench's pfd_pre + 1x charge deck at tt (VCTRL held at 0.834 V, both
+  extractions) with pfd_tri added on REF and FB, as in cells/pll.spice: the net charge at zero
+  error is -5.36 fC against -1.27 fC with pfd_tri's UP and DN held low, and the charge's zero
+  moves from about 28 to about 126 ps, the loop's +130. With only pfd_tri's UP toggling it is
+  -5.34 fC, with only DN -1.44 fC. UP rises at every REF edge and falls with pfd_tri's reset just
+  as the 1x pulse begins; on the compact drawing its wire runs past the 3x UP drivers, the gear
+  lines and the sink's bias (VNB rose 4 mV while UP was high), and during the 1x pulse about
+  40 µA more left VCTRL for some 150 ps. In the 1x gear the pump's NAND gates keep pfd_tri from
+  the 2x and 3x drivers, so its toggling there did nothing but this. The slow tail at ss is the
+  same as before (2.46 µs to within 10 ps on 40f21a0); with the lock point 100 ps further from
+  the start's aim, 150 cycles no longer reached it.
+- Fix: pfd_tri has a HOLD input ORed into its reset (XRX a NOR of RST and HOLD, outside the reset
+  loop), and cells/pll.spice ties it to GEAR0: in the 1x gear pfd_tri rests reset and UP and DN
+  stay low. The loop bench at ss (signoff sim signoff/dangearclock.toml loop, 2026-12-24, 16:33
+  to 17:11 UTC): locked, static phase +39.9 ps, within 10 ps from 2.46 µs, model match 2.81 %
+  at the undershoot and 2.15 % at 40 cycles (26.1 and 26.0 % before), correction 0.446 of the
+  start (0.497), spur -67.9 dBc, 4.20 mW; 70.6 CPU minutes, 37.7 minutes of wall time.

@@ -28,7 +28,7 @@ otherwise.
 | F5 pump UP source leaves saturation at the top | pump rows `pump_up_headroom` (codes 22, 35, 63 at 0.9 and 1.4 V) at every corner | built, met (0.49 % at ss) |
 | F6 ring noise and control range set by small devices | ring bias diodes 4 and 8 µm² with a mirror ratio of 18; the V-to-I's headroom at ss; the jitter row | headroom and diodes built; the jitter guard not built (pending `review_F6_noise`) |
 | F7 a narrower tap pair does not rescue the trim | the trim keeps the 0.5/1.3 V pair; ring slope row at every corner | built; slope missed (as F2) |
-| F8 a settling run that stops at LOCK + 32 fails a correct loop | settling run of a fixed 150 REF cycles from a 1 ns error; `loop_locks` and `static_phase_error` at every corner | built, met at tt, ss and ff |
+| F8 a settling run that stops at LOCK + 32 fails a correct loop | settling run of a fixed 150 REF cycles from a 1 ns error; `loop_locks` and `static_phase_error` at every corner | built, met at tt, ss and ff (CI run of 4838875); missed at ss in the CI run of bb2a0da, where pfd_tri toggling in the 1x gear moved the lock point (doc/failures.md); met at ss with pfd_tri held in that gear (loop bench, signoff sim, 2026-12-24 16:33 UTC: +39.9 ps, within 10 ps from 2.46 µs) |
 | F9 correction row failed loops with a static offset | `loop_transistor_correction` on half the difference of the lead and lag runs; pytest of the difference in both orders, a sign error and a dead path | built |
 | F10 empty peak match; ten cycles cannot see the gain | `model_match_peak` on the undershoot; project row `loop_model_deviation` (ten-cycle response against the model, ≤ 10 % of the start) | built |
 | F11 gears slower than 1x alone | lpf R follows the gear (`lpf_gear_ratio_2x`, `_3x`); 2x → 1x after 4 LOCK verdicts in rtl/gear.sv; model bench `gear_speedup` ≥ 1.2 | built |
@@ -36,4 +36,4 @@ otherwise.
 | G2 rows judged on schematics that the specification judges on extractions | layout keys of pfd_pre and the pump in signoff/dangearclock.toml (capacitance), schematics without wire estimates; signoff/pfd_pre.toml and signoff/pump.toml (DRC, LVS, extraction, rows) and the layout fault in `make test` | built; every row of the models configuration is read on both extractions (CI runs of 40f21a0 and 4838875); pfd_pre SIGNOFF PASS, pump SIGNOFF OPEN; the rows that miss on them are pending under their own keys (on the compact pump with the 1:4 idle buffer: bandwidth_min at ss, bandwidth_max at every corner; model bench, 2026-12-24 08:27 UTC) |
 | G3 no single trim constant holds the bandwidth while the trim counts the secant | model bench `bandwidth_min`, `bandwidth_max` after the RTL's trim, every N and corner | guard built, fix not built (pending `review_G3_trim`, `bandwidth_*`) |
 | G4 a fixed band cannot hold lock over temperature | ring bench `ring_drift`; logic bench's lost-lock case | guard built, fix not built (pending `review_G4_drift`, `ring_drift`) |
-| G5 the step match compares two loops that share the fitted ring | `make stepcheck`, outside CI: the whole transistor loop at tt with both extractions, in lock, 16 cycles, a 200 ps step, 41 cycles, against the model (bench/stepcheck.py) | built; `make stepcheck` (2026-12-23, 20:36 to 21:15 UTC, beside a CI run): match peak 5.67 %, match at 40 cycles 8.25 % (undershoot 64.1 ps loop, 60.5 ps model; error after 40 cycles 57.6 and 52.9 ps), 52.2 CPU minutes |
+| G5 the step match compares two loops that share the fitted ring | `make stepcheck`, outside CI: the whole transistor loop at tt with both extractions, in lock, 16 cycles, a 200 ps step, 41 cycles, against the model (bench/stepcheck.py) | built; `make stepcheck` (2026-12-23, 20:36 to 21:15 UTC, beside a CI run): match peak 5.67 %, match at 40 cycles 8.25 % (undershoot 64.1 ps loop, 60.5 ps model; error after 40 cycles 57.6 and 52.9 ps); on the compact pump 47.7 and 49.6 % (2026-12-24, 08:36 UTC; pfd_tri toggling in the 1x gear, doc/failures.md), and with pfd_tri held in that gear 11.6 and 16.3 % (2026-12-24, 17:14 to 17:55 UTC: undershoot 48.2 ps loop, 53.8 ps model; after 40 cycles 36.4 and 42.3 ps), 54.5 CPU minutes |
