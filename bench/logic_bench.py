@@ -49,6 +49,7 @@ def main():
     locked = {n: True for n in range(8, 17)}
     band_fail_ok = True
     gear_held = True
+    cal_gear = 0          # REF cycles with a gear bit set while CAL is high, every case of every fit
     for name, cases, _ in runs:
         if cases is None:
             band_fail_ok = gear_held = False
@@ -62,6 +63,11 @@ def main():
         band_fail_ok = band_fail_ok and bool(beyond) and all(
             c["band_fail"] and not c["failures"] for c in beyond)
         gear_held = gear_held and all(c["gear_1x_held"] for c in cases)
+        missing = [c["case"] for c in cases if "cal_gear_cycles" not in c]
+        if missing:
+            broken.append((name, f"no cal_gear_cycles in cases {missing}"))
+            print(f"logic_bench: fit {name}: no cal_gear_cycles in cases {missing}", file=sys.stderr)
+        cal_gear += sum(c.get("cal_gear_cycles", 0) for c in cases)
         for c in cases:
             if c["failures"]:
                 failures += 1
@@ -83,6 +89,7 @@ def main():
     print(f"locked_n = {sum(locked.values())}")
     print(f"band_fail_flagged = {int(band_fail_ok)}")
     print(f"gear_1x_held = {int(gear_held)}")
+    print(f"cal_gear_cycles = {cal_gear}")
     print(f"wall_min = {(time.time() - t0) / 60:.2f}")
     print(f"cpu_min = {cpu:.2f}")
     return 1 if broken else 0

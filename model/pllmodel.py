@@ -264,7 +264,7 @@ class Loop:
             tap = fit.tap(self.ctl["psel"])
             k = np.exp(-tau_t / fit.cal_tau)
             return tap + (self.v2 - tap) * k, tap + (self.v1 - tap) * k
-        r = fit.r[self.ctl["gear"] - 1]
+        r = fit.r[max(self.ctl["gear"], 1) - 1]    # no gear bit: the filter's 1x resistor
         ct = fit.c1 + fit.c2
         tau_p = r * fit.c1 * fit.c2 / ct
         vm = (fit.c1 * self.v1 + fit.c2 * self.v2) / ct + ip * tau_t / ct
@@ -277,7 +277,7 @@ class Loop:
     def _pump_current(self):
         fit, c = self.fit, self.ctl
         ip = fit.leak
-        if self.pfd and not c["cal"]:
+        if self.pfd and not c["cal"] and c["gear"]:
             ip += self.pfd * fit.i_leg(c["trim"], c["gear"], self.v2, up=self.pfd > 0)
         return ip
 
@@ -351,8 +351,8 @@ class Loop:
 
     def step(self, band, trim, gear, cal=0, psel=1, n=None):
         """One reference cycle, from this REF rising edge to the next; returns a Cycle."""
-        if gear not in (1, 2, 3):
-            raise ValueError(f"gear {gear}: 1, 2 or 3")
+        if gear not in (0, 1, 2, 3):
+            raise ValueError(f"gear {gear}: 0 (no leg, the loop open), 1, 2 or 3")
         if n is not None:
             self.n = int(n)
         self.ctl.update(band=int(band), trim=int(trim), gear=int(gear), cal=int(cal), psel=int(psel))

@@ -6,9 +6,11 @@ module gear (
   input  logic       large_v,  // seqdet's LARGE SMALL LOCK, as registered there on REF's rising
   input  logic       small_v,  // edge (large and small are Verilog keywords)
   input  logic       lock_v,
-  input  logic       run,      // 1: loop closed, the policy acts; 0: 3x idle, LOCK and LOL clear
-  output logic [2:0] gear_oh,  // GEAR0..2 one-hot: [0] 1x, [1] 2x, [2] 3x; moves on REF's falling
-                               // edge (named apart from the module, which Verilator requires)
+  input  logic       run,      // 1: loop closed, the policy acts; 0: no leg, 3x armed, LOCK and
+                               // LOL clear
+  output logic [2:0] gear_oh,  // GEAR0..2 one-hot: [0] 1x, [1] 2x, [2] 3x, or 000 (no leg) while
+                               // run is low; moves on REF's falling edge (named apart from the
+                               // module, which Verilator requires)
   output logic       lock,
   output logic       lol       // 1 from a loss of lock until LOCK returns or run falls
 );
@@ -107,9 +109,13 @@ module gear (
       end
     end
 
-  // the pump is idle at REF's falling edge: the gear register moves there
+  // the pump is idle at REF's falling edge: the gear register moves there. While the loop is open
+  // (run low: bias, park, band search, trim, re-park, fail) no leg is enabled, so no pump current
+  // meets the calibration clamp (review H1); the loop closes in 3x, on the falling edge at which
+  // CAL falls (rtl/pll_ctrl.sv).
   always_ff @(negedge clk_ref or negedge rst_n)
-    if (!rst_n) gear_oh <= 3'b100;
+    if (!rst_n) gear_oh <= 3'b000;
+    else if (!run) gear_oh <= 3'b000;
     else begin
       case (g)
         G1:      gear_oh <= 3'b001;

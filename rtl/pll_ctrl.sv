@@ -13,7 +13,7 @@ module pll_ctrl (
   output logic [15:0] rdata,
   output logic        en,         // EN: bias and ring
   output logic        rst_loop,   // RST: fbdiv, pfd_tri, seqdet
-  output logic        cal,        // CAL
+  output logic        cal,        // CAL, on REF's falling edge with the gear
   output logic [1:0]  psel,       // PSEL: 0 = 0.5 V, 1 = 0.9 V, 2 = 1.3 V
   output logic [3:0]  band,       // BAND
   output logic [5:0]  trim,       // TRIM
@@ -37,7 +37,7 @@ module pll_ctrl (
       rst_s2 <= rst_s1;
     end
 
-  logic        enable, manual, restart, load_nd, run;
+  logic        enable, manual, restart, load_nd, run, cal_p;
   logic [4:0]  n_set;
   logic [1:0]  d_set;
   logic [11:0] bw_k, edges, bs_count, bt_count, dc;
@@ -70,7 +70,7 @@ module pll_ctrl (
     .clk_ref, .rst_n(rst_s2), .enable, .manual, .restart, .lock, .lost_large(lol & gear_oh[2]),
     .bs_start, .bs_nb_start, .bs_done, .bs_nb_fail,
     .bt_start, .bt_tap_hi, .bt_meas_done, .bt_done, .bt_fail,
-    .en, .rst_loop, .cal, .psel, .run, .oe, .band_fail, .load_nd, .state(seq_state)
+    .en, .rst_loop, .cal(cal_p), .psel, .run, .oe, .band_fail, .load_nd, .state(seq_state)
   );
 
   // N and D reach the dividers only while OE is low (the sequencer's load pulse)
@@ -83,16 +83,21 @@ module pll_ctrl (
       d <= d_set;
     end
 
-  // the manual gear, too, moves only on REF's falling edge, when the pump is idle (R3)
+  // the manual gear, too, moves only on REF's falling edge, when the pump is idle (R3), and is no
+  // leg while the loop is open. CAL moves on the same falling edge as the gear: it rises as the last
+  // leg is switched off and falls as the 3x leg is switched on, so no leg pumps against the clamp
+  // (review H1) and the loop is never left open with no leg for half a cycle.
   logic       manual_n;
   logic [2:0] gear_man_n;
   always_ff @(negedge clk_ref or negedge rst_s2)
     if (!rst_s2) begin
       manual_n   <= 1'b0;
-      gear_man_n <= 3'b001;
+      gear_man_n <= 3'b000;
+      cal        <= 1'b1;
     end else begin
       manual_n   <= manual;
-      gear_man_n <= gear_man;
+      gear_man_n <= run ? gear_man : 3'b000;
+      cal        <= cal_p;
     end
 
   assign band = manual ? band_man : bs_band;

@@ -40,7 +40,7 @@ module regs (
     A_BW_K   = 4'd3,  // [11:0] the trim's K: code = K / dC
     A_BAND   = 4'd4,  // [3:0] band in use; a write sets the manual band
     A_TRIM   = 4'd5,  // [5:0] pump code in use; a write sets the manual code
-    A_GEAR   = 4'd6,  // [2:0] gear in use, one-hot; a write sets the manual gear (1, 2 or 4)
+    A_GEAR   = 4'd6,  // [2:0] gear in use, one-hot, 0 while the loop is open; a write sets the manual gear (1, 2 or 4)
     A_STATUS = 4'd7,  // [0] LOCK [1] LOL, sticky [2] BAND_FAIL [3] OE [6:4] GEAR [7] REFUSED,
                       // sticky [11:8] sequencer state
     A_COUNT  = 4'd8,  // [11:0] the last FB count window

@@ -10,7 +10,7 @@ from cocotb.triggers import Timer
 from model.pllmodel import Loop, load_fit
 
 FLAGS = {"LARGE": (1, 0, 0), "SMALL": (0, 1, 0), "LOCK": (0, 0, 1)}
-GEAR_OF = {1: 1, 2: 2, 4: 3}
+GEAR_OF = {0: 0, 1: 1, 2: 2, 4: 3}   # 0: no leg (the loop open)
 A_N, A_D, A_GEAR, A_STATUS = 1, 2, 6, 7
 ST_PARK, ST_SEARCH, ST_REPARK, ST_RUN, ST_WDCOUNT = 2, 3, 5, 6, 7   # seq's states
 E_RELOCK = 100e-12          # the relock row's phase error
@@ -46,6 +46,8 @@ class Harness:
         self.t_release = 0.0
         self.seen_lock = False
         self.gear_held = True
+        self.cal_gear_cycles = 0  # REF cycles with a gear bit set while CAL is high (review H1)
+        self._cal_gear = False
         self.force = None         # a verdict that overrides the model's (a detector held)
 
     def fail(self, text):
@@ -56,7 +58,7 @@ class Harness:
         d = self.dut
         g = val(d.gear, "gear")
         if g not in GEAR_OF:
-            raise Unresolved(f"gear not one-hot: {g:03b}")
+            raise Unresolved(f"gear neither one-hot nor 0: {g:03b}")
         return dict(band=val(d.band, "band"), trim=val(d.trim, "trim"), gear=GEAR_OF[g],
                     cal=val(d.cal, "cal"), psel=val(d.psel, "psel"), n=val(d.n, "n"),
                     d=val(d.d, "d"), rst=val(d.rst_loop, "rst_loop"), oe=val(d.oe, "oe"),
@@ -65,7 +67,10 @@ class Harness:
                     state=int(d.u_seq.st.value), dc=val(d.u_trim.dc, "dc"))
 
     def watch(self, o):
-        """The guards that hold at every sample: 1x whenever LOCK (R3), OE only with LOCK (R5)."""
+        """The guards that hold at every sample: 1x whenever LOCK (R3), OE only with LOCK (R5), no
+        leg while CAL clamps the filter (H1: counted, a cycle once)."""
+        if o["cal"] and o["gear"]:
+            self._cal_gear = True
         if o["lock"]:
             self.seen_lock = True
             if o["gear"] != 1:
@@ -81,6 +86,7 @@ class Harness:
         d, lp = self.dut, self.loop
         period_ps = round(1e12 / lp.fref)
         d.clk_ref.value = 1
+        self._cal_gear = False
         await Timer(1, unit="ps")
         o = self.outputs()
         self.watch(o)
@@ -113,6 +119,7 @@ class Harness:
                 d.large_v.value, d.small_v.value, d.lock_v.value = flags
                 d.addr.value, d.wdata.value, d.we.value = self.bus
         self.verdict = None if held else cyc.verdict
+        self.cal_gear_cycles += int(self._cal_gear)
         if period_ps > now:
             await Timer(period_ps - now, unit="ps")
         o.update(t_us=(cyc.t_ref - self.t_release) * 1e6, e_s=cyc.e_s, verdict=cyc.verdict,
@@ -200,6 +207,7 @@ def summary(h, case, n, d, **extra):
     out = dict(case=case, n=n, d=d, locked=int(bool(last.get("lock"))),
                lock_us=rise_time(h.rec, "lock"), relock_us=None, band=last.get("band"),
                trim=last.get("trim"), delta_c=last.get("dc"), gear_1x_held=int(h.gear_held),
+               cal_gear_cycles=h.cal_gear_cycles,
                band_fail=int(bool(last.get("band_fail"))), failures=h.failures,
                fref_hz=h.loop.fref, cycles=len(h.rec))
     out.update(extra)

@@ -4,7 +4,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 FLAGS = {"L": (1, 0, 0), "S": (0, 1, 0), "K": (0, 0, 1), "-": (0, 0, 0)}
-ONEHOT = {1: 1, 2: 2, 4: 3}
+ONEHOT = {0: 0, 1: 1, 2: 2, 4: 3}   # 0: no leg, the loop open
 
 
 async def start(dut):
@@ -86,10 +86,16 @@ async def two_large_go_3x(dut):
 
 
 @cocotb.test()
-async def run_low_holds_3x(dut):
+async def run_low_no_leg_then_3x(dut):
+    """The loop opened (calibration): no leg and LOCK clear from the next falling edge (review H1);
+    closed again, it starts in 3x, the gear moving on a falling edge."""
     await start(dut)
     out, _ = await feed(dut, "K" * 50)
     assert out[-1][1] == 1
     dut.run.value = 0
     out, _ = await feed(dut, "KK")
-    assert out[-1] == (3, 0, 0)
+    assert out[0][0] == 0 and out[-1] == (0, 0, 0), out
+    dut.run.value = 1
+    out, moves = await feed(dut, "--")
+    assert out[0][0] == 3, out
+    assert moves == ["fall"], moves

@@ -1,7 +1,7 @@
 """pll_ctrl out of reset: every output 0 or 1, never X or Z."""
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
 OUTPUTS = ["rdata", "en", "rst_loop", "cal", "psel", "band", "trim", "gear", "n", "d", "oe",
            "lock", "lol", "band_fail"]
@@ -34,7 +34,8 @@ async def no_x_after_reset(dut):
         assert not bad, f"after reset: {bad}"
     assert int(dut.oe.value) == 0 and int(dut.lock.value) == 0
     assert int(dut.trim.value) == 35 and int(dut.n.value) == 16
-    assert int(dut.gear.value) == 0b100
+    # the loop is still open (bias, park): CAL high and no leg enabled (review H1)
+    assert int(dut.cal.value) == 1 and int(dut.gear.value) == 0b000
 
 
 @cocotb.test()
@@ -92,7 +93,19 @@ async def manual_codes_and_gear_on_falling_edge(dut):
     dut.we.value = 0
     await Timer(1, unit="ns")
     assert int(dut.band.value) == 5 and int(dut.trim.value) == 20
-    assert int(dut.gear.value) == 0b100, "manual gear before REF's falling edge"
     await FallingEdge(dut.clk_ref)
     await Timer(1, unit="ns")
-    assert int(dut.gear.value) == 0b010
+    assert int(dut.gear.value) == 0b000, "a leg enabled while the loop is open (CAL high)"
+    # bias, park and re-park: the loop closes about 80 REF cycles after reset
+    for _ in range(200):
+        await RisingEdge(dut.clk_ref)
+        await Timer(1, unit="ns")
+        if int(dut.u_seq.run.value):
+            break
+    assert int(dut.u_seq.run.value), "the manual start-up never closed the loop"
+    assert int(dut.gear.value) == 0b000 and int(dut.cal.value) == 1, \
+        "gear or CAL moved on REF's rising edge"
+    await FallingEdge(dut.clk_ref)
+    await Timer(1, unit="ns")
+    assert int(dut.gear.value) == 0b010 and int(dut.cal.value) == 0, \
+        "the manual gear and CAL's fall not on the same falling edge"
