@@ -1,5 +1,6 @@
-# dangearclock: the two entry points of the README, and their set-up.
+# dangearclock: the entry points of the README, and their set-up.
 #   make loop   the loop bench at tt (signoff's loop bench), and the lock transient's plot
+#   make flow   the logic through the ORFS flow (signoff's flow bench), and its routed picture
 #   make test   the project's pytest cases, then the whole sign-off (signoff run of the models
 #               configuration and of the two drawn blocks' configurations)
 # Python packages go into a virtual environment of the project's own (build/venv), never into the
@@ -10,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/dangearclock.toml
 LOOPDIR := build/signoff/dangearclock.sim.loop/spec/loop/tt
 
-.PHONY: setup layout loop logic crossings test pytest signoff behavioural pending FORCE
+.PHONY: setup layout loop logic flow crossings test pytest signoff behavioural pending FORCE
 
 setup: $(VENV)/installed
 
@@ -28,6 +29,15 @@ loop: setup
 
 logic: setup
 	signoff sim $(CONFIG) logic
+
+# The logic through the stock ORFS flow (the flow bench, as CI runs it), and the routed block's
+# picture for doc/ (flow/plot.py).
+FLOWDIR := build/signoff/dangearclock.sim.flow/spec/flow
+
+flow: setup
+	signoff sim $(CONFIG) flow
+	python3 flow/plot.py $$(dirname $$(find $(FLOWDIR) -name flow_run.log | head -1))/orfs \
+	  doc/flow_pll_ctrl.png "signoff sim flow"
 
 # Once, outside CI: every block bench at the crossing corners, nominal devices (no mismatch
 # samples); `make -j4 crossings` runs four benches at a time (each runs at most two ngspice).

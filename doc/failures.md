@@ -972,3 +972,25 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   to 17:11 UTC): locked, static phase +39.9 ps, within 10 ps from 2.46 µs, model match 2.81 %
   at the undershoot and 2.15 % at 40 cycles (26.1 and 26.0 % before), correction 0.446 of the
   start (0.497), spur -67.9 dBc, 4.20 mW; 70.6 CPU minutes, 37.7 minutes of wall time.
+
+## Calibration: the 3x leg pumped against the filter's clamp while the logic counted (rtl/gear.sv, rtl/pll_ctrl.sv; review H1)
+- Symptom: the design review's run of the calibration path at tt, FB 10 % off REF: VCTRL averaged
+  0.565 V (peak 0.640) at the 0.5 V tap and 1.193 V (lowest 1.086) at the 1.3 V tap, the taps
+  themselves read 0.531 and 1.267 V, so the trim counted the ring over 0.63 V, not 0.80 (at tt,
+  N = 16 its code rose from 38 to 47; at ss it reached the DAC's top). The cal bench, given the
+  old drive (GEAR2 high, pfd_tri free; 32-cycle windows, 2026-12-25 02:05 to 02:18 UTC), read the
+  same: VCTRL 0.568 V at the 0.5 V tap and 1.192 V at the 1.3 V tap, taps 0.532 and 1.267 V,
+  largest |VCTRL - tap| 160.9 mV, |X - tap| 8.0 mV.
+- Cause: while the loop was open the logic held the 3x gear (run low gave G3, and reset gave
+  100), and pfd_tri's HOLD is GEAR0, low in 3x: through park, band search, trim and re-park
+  pfd_tri ran free on REF and FB and the 3x leg pushed VCTRL through the clamp's 1.2 kOhm. The
+  model sets the pump to zero under CAL, so no bench could see it.
+- Fix: the gear register drives 000 (no leg, pfd_tri still free but gated from every leg) while
+  run is low and out of reset, and CAL is registered on REF's falling edge with the gear, so it
+  rises as the last leg switches off and falls as the 3x leg switches on; acquisition still starts
+  in 3x. The logic bench counts REF cycles with a gear bit set under CAL (0 on every case of
+  every fit), and the trim codes and bands of the cold starts at N = 8..16 came out the same on
+  the three fits as before. The cal bench on the new drive (signoff sim ... cal --corner tt,
+  2026-12-25 02:26 to 02:36 UTC): largest |VCTRL - tap| 0.54 mV, |X - tap| 0.08 mV, taps within
+  0.004 mV of the model's; at ss and ff (signoff sim ... cal, 02:36 to 03:10 UTC) 0.46 and
+  0.58 mV, 0.34 and 0.04 mV, taps within 0.093 and 0.002 mV.
