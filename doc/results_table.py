@@ -6,7 +6,8 @@
 OUT_ROOT is the build folder of a `make test` run (build/signoff, holding dangearclock/, pump/ and
 pfd_pre/, each with spec/values.csv as `signoff run` leaves it). Every [[spec]] row of the three
 configurations (the locked limits file's and the project's own) gets one line: its figure at tt,
-ss and ff, its limit, its state (met, missed, not built) and the run that made it. A row with no
+ss and ff, its limit, its state (met, missed, not built) and the run that made it; a row over
+mismatch samples is judged at the corners where the run drew them. A row with no
 figure at a corner it is judged at reads "none"; a row with no figure anywhere reads "not built"
 when signoff/pending says so, else "no figure" (a failed bench). The table replaces the lines
 between the README's two `results-table` markers; nothing else of the README is touched.
@@ -108,6 +109,9 @@ def table(label, out_root):
                    if "not built" in pend.get(f"{config}:spec:{s['name']}", "")}
         for s in specs(config):
             corners = s.get("corners", CORNERS)
+            if s.get("samples") and "corners" not in s:
+                # mismatch samples are drawn at the corners where the run drew them (tt)
+                corners = [c for c in CORNERS if (s["name"], c) in vals] or CORNERS
             cells, judged = [], []
             for c in CORNERS:
                 got = vals.get((s["name"], c))
