@@ -22,8 +22,9 @@ for the trim's settle (15) and its window; then the high tap for 15 and its wind
 start at the middle tap (initial condition, the model's value).
 
 Over each count window (never its park or settle) the bench measures the largest |V(VCTRL) - V(tap)|
-and |V(X) - V(tap)| (X is the filter's C1 plate), and the tap node's mean against the value the
-model assumes for that tap at this corner (taps_v of the committed fit, model/fits/CORNER.toml).
+and |V(X) - V(tap)| (X is the filter's C1 plate), and the largest |V(tap) - tap of the model|
+against the value the model assumes for that tap at this corner (taps_v of the committed fit,
+model/fits/CORNER.toml); the tap's mean is logged beside it.
 It prints, in mV, the worst of each over the taps and both FB runs (vctrl_dev_mv, x_dev_mv,
 tap_dev_mv), each tap and FB case apart (vctrl_dev_lo_fast_mv, ...), and the bench's
 CPU and wall minutes. A failed measure, an ngspice error or a missing figure fails the bench.
@@ -39,7 +40,6 @@ ss, 22.5 at ff, where Newton takes about 10 iterations a time point against 6 at
 """
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -47,6 +47,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from loop_bench import finish  # noqa: E402  (prints the figures with CPU and wall minutes)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 50e6
@@ -127,9 +130,11 @@ def psel_sources(vdd):
     return lines
 
 
-def deck(header, netlist, vdd, case, v_start, raw):
-    """The calibration path's transient deck for one FB case, its measures in the control block.
+def deck(header, netlist, vdd, case, taps, raw):
+    """The calibration path's transient deck for one FB case, its measures in the control block;
+    taps: the model's tap voltages {lo, mid, hi}, the plates start at the middle one.
     Returns (deck text, [measure names])."""
+    v_start = taps["mid"]
     wins, t_end = windows()
     tfb = T / FB_CASES[case]
     lines = [f"* calibration path under CAL, FB {case}, written by bench/cal_bench.py",
@@ -174,10 +179,12 @@ def deck(header, netlist, vdd, case, v_start, raw):
                   f"let svc_{tap} = v(vctrl) - {node}",
                   f"meas tran vcdev_{tap} max dvc_{tap} {span}",
                   f"meas tran xdev_{tap} max dvx_{tap} {span}",
+                  f"let dvt_{tap} = abs({node} - {taps[tap]:.6f})",
+                  f"meas tran tapdev_{tap} max dvt_{tap} {span}",
                   f"meas tran tapavg_{tap} avg {node} {span}",
                   f"meas tran vcavg_{tap} avg v(vctrl) {span}",
                   f"meas tran vcoff_{tap} avg svc_{tap} {span}"]
-        names += [f"vcdev_{tap}", f"xdev_{tap}", f"tapavg_{tap}", f"vcavg_{tap}", f"vcoff_{tap}"]
+        names += [f"vcdev_{tap}", f"xdev_{tap}", f"tapdev_{tap}", f"tapavg_{tap}", f"vcavg_{tap}", f"vcoff_{tap}"]
     lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines), names
 
@@ -251,7 +258,7 @@ def main():
         log("model taps: " + ", ".join(f"{k} {v:.5f} V" for k, v in taps.items()))
 
         def one(case):
-            text, names = deck(header, netlist, vdd, case, taps["mid"], f"cal_{case}.raw")
+            text, names = deck(header, netlist, vdd, case, taps, f"cal_{case}.raw")
             out, cpu = run_ngspice(work, f"cal_{case}", text)
             return measures(out, names, f"cal_{case}"), cpu
 
@@ -261,37 +268,22 @@ def main():
         errs.append(str(exc))
         return finish(fig, errs, t_start)
 
-    worst = {"vctrl": 0.0, "x": 0.0, "tap": 0.0}
+    worst = {"vctrl": [], "x": [], "tap": []}
     for case, (m, cpu) in res.items():
         log(f"FB {case}: {cpu / 60:.2f} CPU min")
         for tap, _, _, _ in windows()[0]:
             d = {"vctrl": m[f"vcdev_{tap}"] * 1e3, "x": m[f"xdev_{tap}"] * 1e3,
-                 "tap": abs(m[f"tapavg_{tap}"] - taps[tap]) * 1e3}
+                 "tap": m[f"tapdev_{tap}"] * 1e3}
             for k, v in d.items():
                 fig[f"{k}_dev_{tap}_{case}_mv"] = v
-                worst[k] = max(worst[k], v)
+                worst[k].append(v)
             log(f"  {tap}: tap mean {m[f'tapavg_{tap}']:.5f} V (model {taps[tap]:.5f}), VCTRL mean "
                 f"{m[f'vcavg_{tap}']:.5f} V ({m[f'vcoff_{tap}'] * 1e3:+.3f} mV from the tap), "
-                f"largest |VCTRL - tap| {d['vctrl']:.3f} mV, |X - tap| {d['x']:.3f} mV")
+                f"largest |VCTRL - tap| {d['vctrl']:.3f} mV, |X - tap| {d['x']:.3f} mV, "
+                f"|tap - model| {d['tap']:.3f} mV")
     for k, v in worst.items():
-        fig[f"{k}_dev_mv"] = v
+        fig[f"{k}_dev_mv"] = max(v)
     return finish(fig, errs, t_start)
-
-
-def finish(fig, errs, t_start):
-    """Prints the figures with the bench's CPU and wall minutes; non-zero when anything failed."""
-    ru = [resource.getrusage(w) for w in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
-    fig["cpu_min"] = sum(r.ru_utime + r.ru_stime for r in ru) / 60
-    fig["wall_min"] = (time.time() - t_start) / 60
-    bad = [k for k, v in fig.items() if not np.isfinite(v)]
-    for k, v in fig.items():
-        if np.isfinite(v):
-            print(f"{k} = {v:.6g}")
-    for e in errs:
-        log("failed: " + e)
-    if bad:
-        log("not measured: " + ", ".join(bad))
-    return 1 if errs or bad else 0
 
 
 if __name__ == "__main__":

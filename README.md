@@ -139,6 +139,12 @@ logic's area and power from the same run's flow bench: a 56 266 µm² die holdin
 (3 737, fill and tap cells included), 1.89 mW (slow) and 2.74 mW (fast) in lock with FB at 50 MHz,
 not counted in the `power` row, which is the transistor loop's.
 
+After that run the cal bench's `cal_tap_model` figure became what its row defines, the largest
+|tap - the model's tap| over each count window, in place of the tap's mean against it (0.004 /
+0.093 / 0.002 mV in the table): 0.236 / 1.679 / 0.099 mV at tt / ss / ff, met (`signoff sim -j 3
+signoff/dangearclock.toml cal --corner tt,ss_125C_1v71,ff_m40C_1v89`, 2026-12-25 05:05 to 05:30
+UTC; the clamp rows read as in the table). No clean-clone CI has run on that change.
+
 Runs outside CI, recorded where they are: `make stepcheck` (the whole transistor loop's 200 ps
 step against the model, G5; doc/review.md) and `make -j4 crossings` (every block bench at the
 crossing corners; doc/crossings.md).

@@ -991,6 +991,8 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   in 3x. The logic bench counts REF cycles with a gear bit set under CAL (0 on every case of
   every fit), and the trim codes and bands of the cold starts at N = 8..16 came out the same on
   the three fits as before. The cal bench on the new drive (signoff sim ... cal --corner tt,
-  2026-12-25 02:26 to 02:36 UTC): largest |VCTRL - tap| 0.54 mV, |X - tap| 0.08 mV, taps within
-  0.004 mV of the model's; at ss and ff (signoff sim ... cal, 02:36 to 03:10 UTC) 0.46 and
-  0.58 mV, 0.34 and 0.04 mV, taps within 0.093 and 0.002 mV.
+  2026-12-25 02:26 to 02:36 UTC): largest |VCTRL - tap| 0.54 mV, |X - tap| 0.08 mV, the tap's
+  mean within 0.004 mV of the model's; at ss and ff (signoff sim ... cal, 02:36 to 03:10 UTC)
+  0.46 and 0.58 mV, 0.34 and 0.04 mV, means within 0.093 and 0.002 mV. The tap's largest
+  deviation from the model's over each window (the row's figure since; signoff sim ... cal at the
+  three corners, 05:05 to 05:30 UTC): 0.236 / 1.679 / 0.099 mV at tt / ss / ff.
