@@ -9,6 +9,20 @@ whole transistor loop (cells/pll.spice), started in lock, at the pump code that 
 sets, with REF leading and lagging 150 ps.
 Benches share no results, so the bench fits the band, the trim's code, the tuning curve around
 the lock point, the ring's control input and fbdiv's delay for itself, and builds the model's fit from the same runs.
+
+The lock-voltage fit runs on the ring's side of cells/pll.spice (ring_side_subckt: the bias, the
+ring, fbdiv, outdiv, obuf, and edgeshape and pfd_tri on FB), VCTRL forced and REF low. Against the
+whole deck at tt (band 5, 0.8391 V, the CI run's netlist of 8102a22): 800.992242 against
+800.992275 MHz, RST-to-FB and CKR-to-FB delays equal to 0.01 ps, 0.70 against 2.55 CPU minutes.
+
+The step deck (review H3) starts at the lock point of the bench's own model fit at the reset code
+(FB's error after REF, VCTRL and the filter's C1 plate from the model run M_PRE cycles from its
+charge's zero) and runs STEP_PRE cycles before the 64 of the step's mean; the model steps from its
+own settled loop. Both print their drift over those 64 cycles, and over DRIFT_MAX a cycle on
+either side the match figures are not given. The lock window (review H2): seqdet's LOCK window on
+each side from the model's ramp deck (edgeshape + seqdet), the settled loop's margin to its edge
+on the side where the loop sits (|static phase| plus the peak-to-peak of the last 32 cycles), and
+the lock points of pfd_pre + the 1x leg and of pfd_tri + the 2x leg at the lock voltage.
 """
 import os
 import re
@@ -52,7 +66,17 @@ SETTLE_START_S = 1.05e-9  # REF-to-FB error aimed at (FB late): F8's 1 ns and a 
                           # behavioural FB path, whose first edge lands within 7 ps of the aim
 SETTLE_CYCLES = 150       # fixed length: F8 measured 2.46 us to settle at ss from 1 ns
 STEP_BEFORE = 64          # cycles before the 200 ps step (R8's mean)
-STEP_AFTER = 48
+STEP_AFTER = 41           # cycles from the step on: the 40-cycle figure is the last
+STEP_PRE = 32             # cycles of the step deck before those 64: it starts at the lock point
+                          # of the bench's own model fit (review H3), and what is left of the walk
+                          # to the loop's own lock point is spent here
+DRIFT_MAX = 0.2e-12       # s a cycle: the walk over the 64 cycles before the step that fails the
+                          # match figures (review H3)
+FB_PATH_S = 7.4e-12       # the behavioural FB's first edge lands this much after its aim: dac_bridge's
+                          # 50 ps edge through RFB into CFB (the step decks' first errors, 7.4 ps at
+                          # tt and ss in the CI run of 8102a22, aimed at 0); the step deck aims less
+M_PRE = 400               # the model's cycles before its 64: from its zero-charge point to its
+                          # own lock point, by the same walk
 STEP_S = 200e-12          # REF delayed: e(n) falls by 200 ps at the step
 K40 = 40
 
@@ -231,10 +255,12 @@ def vctrl_cap(header, netlist, folder, vdd, band, vlock):
 
 
 # ------------------------------------------------------------------ decks
-def core_lines(header, netlist, vdd, band, vstart, t_close, ref_src, gear_src, fit):
+def core_lines(header, netlist, vdd, band, vstart, t_close, ref_src, gear_src, fit, xstart=None):
     """Every block transistors but the ring and the two dividers, which are one behavioural
     oscillator at f(VCTRL)/N from the fitted curve (d_osc; FB high FB_DUTY of its period), delayed
-    by fbdiv's CKR-to-FB delay; the ring's VCTRL input capacitance; outdiv and obuf off the path."""
+    by fbdiv's CKR-to-FB delay; the ring's VCTRL input capacitance; outdiv and obuf off the path.
+    VCTRL starts at vstart and the filter's C1 plate (X) at xstart (vstart when None)."""
+    xstart = vstart if xstart is None else xstart
     dc = control_bits(band, fit["trim"])
     dc["PSEL0"], dc["PSEL1"] = TAPS["mid"][1]
     dc["EN"], dc["CAL"] = 1, 0
@@ -270,7 +296,7 @@ def core_lines(header, netlist, vdd, band, vstart, t_close, ref_src, gear_src, f
         f".model fb_dac dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=50p t_fall=50p)",
         "RFB fbo FB 300 $ fbdiv's output stage",
         "CFB FB 0 20f $ the two detector inputs and the FB route",
-        f".ic v(VCTRL)={vstart:.6f} v(xlpf.x)={vstart:.6f}",
+        f".ic v(VCTRL)={vstart:.6f} v(xlpf.x)={xstart:.6f}",
     ]
     return lines + gear_src
 
@@ -316,26 +342,64 @@ def settle_deck(path, header, netlist, vdd, band, fit, vvp):
     write_deck(path, "settling run", lines, f"10p {t_stop:.6g} 0 {B_MAX_STEP}", "settle.raw")
 
 
-def step_deck(path, header, netlist, vdd, band, fit):
-    fit = dict(fit, start_s=0.0)
-    n = STEP_BEFORE + STEP_AFTER
-    ref = ref_edges_pwl(vdd, B_REF0, n + 1, STEP_BEFORE, STEP_S)
-    lines = core_lines(header, netlist, vdd, band, fit["vlock"], B_CLOSE, ref, gear_1x_lines(vdd), fit)
+def step_deck(path, header, netlist, vdd, band, fit, start):
+    """The step deck started at a lock point start = (FB's error after REF, VCTRL, X): STEP_PRE
+    cycles, the STEP_BEFORE cycles of the step's mean, then REF delayed by STEP_S."""
+    e0, v0, x0 = start
+    fit = dict(fit, start_s=e0 - FB_PATH_S)
+    n = STEP_PRE + STEP_BEFORE + STEP_AFTER
+    ref = ref_edges_pwl(vdd, B_REF0, n + 1, STEP_PRE + STEP_BEFORE, STEP_S)
+    lines = core_lines(header, netlist, vdd, band, v0, B_CLOSE, ref, gear_1x_lines(vdd), fit, x0)
     lines.append(".save v(REF) v(FB) v(VCTRL) v(xlpf.x)")
     t_stop = B_REF0 + n * T + STEP_S + 2e-9
     write_deck(path, "step deck", lines, f"10p {t_stop:.6g} 0 {B_MAX_STEP}", "step.raw")
 
 
-def full_deck(path, header, netlist, vdd, band, trim, vstart, t_close, t_ref0, t_stop, raw):
+RING_SIDE = ("Xbias", "Xes", "Xtri", "Xring", "Xfb", "Xod", "Xob")
+
+
+def ring_side_subckt():
+    """cells/pll.spice with only the blocks on the ring's side of VCTRL: the bias, the ring, fbdiv,
+    outdiv and obuf, and edgeshape and pfd_tri as FB's loads, with every wire load on their nets;
+    pfd_pre, seqdet, the pump and the filter go, the pump's input diode stays on IBN_PUMP. The same
+    ports and instance names as pll, so the fit's nets are the loop's (xpll.ckr, xpll.fb). The fit
+    holds REF low and forces VCTRL: the dropped blocks carry no signal there, and the pump's
+    extraction and the 50 MHz side cost most of a whole-deck step (tool notes, simulation cost)."""
+    text = open(os.path.join(ROOT, "cells", "pll.spice")).read().replace("\n+", " ")
+    keep, nets, caps = [], set(), []
+    for ln in text.splitlines():
+        w = ln.split("$")[0].split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower().startswith(".subckt") or w[0].lower().startswith(".ends"):
+            keep.append(ln)
+        elif w[0] in RING_SIDE:
+            keep.append(ln)
+            nets.update(w[1:-1])
+        elif w[0][0] in "Cc":
+            caps.append(ln)
+    found = {ln.split()[0] for ln in keep if ln.split()[0] in RING_SIDE}
+    if found != set(RING_SIDE):
+        raise RuntimeError(f"cells/pll.spice lacks {sorted(set(RING_SIDE) - found)}")
+    keep[-1:-1] = [c for c in caps if c.split()[1] in nets] + [
+        "XMPD IBN_PUMP IBN_PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58"
+        " ps=32.58 $ the pump's input diode (cells/pump.spice: 8 units of w=2 l=4)"]
+    return keep
+
+
+def full_deck(path, header, netlist, vdd, band, trim, vstart, t_close, t_ref0, t_stop, raw, xstart=None):
     """The whole transistor loop (cells/pll.spice) with the gear held at 1x. REF's first edge is
     edge N_ALIGN of a reference starting at t_ref0: an earlier one would hold the 1x leg's UP on
     until the first FB edge. With t_ref0 None the loop is open: REF stays low and VCTRL is forced
-    to vstart (the fit of the ring in the loop's own context)."""
+    to vstart (the fit of the ring with its loads, on the ring's side of cells/pll.spice). The
+    filter's C1 plate starts at xstart (vstart when None)."""
+    xstart = vstart if xstart is None else xstart
     dc = control_bits(band, trim)
     dc["PSEL0"], dc["PSEL1"] = TAPS["mid"][1]
     dc["EN"], dc["CAL"] = 1, 0
-    lines = [f".include {header}", f".include {netlist}",
-             f".include {os.path.join(ROOT, 'cells', 'pll.spice')}", "VDD VDD 0 {vdd}",
+    top = (ring_side_subckt() if t_ref0 is None else
+           [f".include {os.path.join(ROOT, 'cells', 'pll.spice')}"])
+    lines = [f".include {header}", f".include {netlist}"] + top + ["VDD VDD 0 {vdd}",
              "VREF REF 0 " + ("0" if t_ref0 is None else ref_pulse(vdd, t_ref0 + N_ALIGN * T))]
     lines += [f"V{k} {k} 0 {v * vdd:.6g}" for k, v in dc.items()]
     lines += [f"VRST RST 0 {pwl([(0, 1), (t_close, 1), (t_close + RAMP, 0)], vdd)}",
@@ -344,7 +408,7 @@ def full_deck(path, header, netlist, vdd, band, trim, vstart, t_close, t_ref0, t
     # both filter plates at the fitted lock voltage; the ring from one set state (stage 1 low,
     # 2 high, 3 low), so its phase does not follow the first steps' sizes
     lines += [f"VCTF xpll.vctrl 0 {vstart:.6f}" if t_ref0 is None else
-              f".ic v(xpll.vctrl)={vstart:.6f} v(xpll.xlpf.x)={vstart:.6f}",
+              f".ic v(xpll.vctrl)={vstart:.6f} v(xpll.xlpf.x)={xstart:.6f}",
               f".ic v(xpll.xring.n1)=0 v(xpll.xring.n2)={vdd:.6g} v(xpll.xring.n3)=0",
               "Xpll REF EN RST CAL PSEL0 PSEL1 BAND0 BAND1 BAND2 BAND3 N0 N1 N2 N3 N4 D0 D1 OE",
               "+ GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK_ADC LARGE SMALL LOCK VDD 0 pll",
@@ -399,9 +463,10 @@ def settle_figures(d, vdd):
 
 
 def step_run_error(d, vdd):
+    """e(n) of the step deck from its first cycle, the STEP_PRE settling cycles included."""
     ref = edges(d, "v(ref)", vdd, B_CLOSE)
     fb = edges(d, "v(fb)", vdd, B_CLOSE)
-    n = STEP_BEFORE + STEP_AFTER
+    n = STEP_PRE + STEP_BEFORE + STEP_AFTER
     if len(ref) < n:
         raise RuntimeError(f"the step deck holds {len(ref)} REF edges, not {n}")
     return lm.phase_error(ref[:n], fb)
@@ -418,11 +483,19 @@ def ten_cycle_error(d, vdd, t_close):
 
 # ------------------------------------------------------------------ model
 def block_decks(header, netlist):
-    """The model's block decks (model/fit.py) at this corner: the pump's legs and DAC, and the
-    filter's R, C1 and C2. Returns {name: deck text}."""
+    """The model's block decks (model/fit.py) at this corner that need no code or voltage of the
+    loop: the filter's R, C1 and C2, and seqdet's lock window. Returns {name: deck text}."""
     sys.path.insert(0, ROOT)
     from model import fit as mf
-    return {"fit_pump": mf.deck_pump(header, netlist), "fit_lpf": mf.deck_lpf(header, netlist)}
+    return {"fit_lpf": mf.deck_lpf(header, netlist), "fit_tau_w": mf.deck_tau_w(header, netlist)}
+
+
+def pump_deck(header, netlist, codes):
+    """The model's pump deck at the codes the bench's runs use (the reset code and the RTL's
+    trim code): the legs, the DAC at those codes, the leakage and the taps."""
+    sys.path.insert(0, ROOT)
+    from model import fit as mf
+    return mf.deck_pump(header, netlist, codes)
 
 
 def pfd_deck(header, netlist, vlock):
@@ -433,6 +506,39 @@ def pfd_deck(header, netlist, vlock):
     return mf.deck_pfd(header, netlist, vctrl=round(vlock, 4))
 
 
+def pfd_tri_deck(header, netlist, vlock):
+    """pfd_tri + 2x charge deck (model/fit.py) with VCTRL at the loop's lock voltage."""
+    sys.path.insert(0, ROOT)
+    from model import fit as mf
+    return mf.deck_pfd_tri(header, netlist, vctrl=round(vlock, 4))
+
+
+def lock_points(out_pre, errs_pre, out_tri, errs_tri):
+    """H2: the lock point (zero net charge, s) of pfd_pre + the 1x leg and of pfd_tri + the 2x
+    leg, at the lock voltage, and the detector's LOCK window on its late and early sides (s)."""
+    sys.path.insert(0, ROOT)
+    from model import fit as mf
+    pre = mf.parse_pfd(out_pre, errs_pre, 1.0)
+    tri = mf.parse_pfd(out_tri, errs_tri, 1.0)
+    return dict(e1x=mf.charge_zero(pre["e_s"], pre["q_c"]), e2x=mf.charge_zero(tri["e_s"], tri["q_c"]))
+
+
+def lock_window(out_tau, vdd):
+    sys.path.insert(0, ROOT)
+    from model import fit as mf
+    _, (late, early) = mf.parse_tau_w(out_tau, vdd)
+    return late, early
+
+
+def lock_margin_pct(e_last, tau_late, tau_early):
+    """H2: the margin from the settled loop's phase error to the edge of the LOCK window on the
+    side the loop sits, as % of that side's window: (tau - |static| - peak-to-peak) / tau, the
+    static phase and the peak-to-peak over the last cycles e_last."""
+    st = float(np.mean(e_last))
+    tau = tau_late if st >= 0 else tau_early
+    return 100 * (tau - abs(st) - float(np.ptp(e_last))) / tau
+
+
 def run_block(folder, name, text):
     sys.path.insert(0, ROOT)
     from model import fit as mf
@@ -440,10 +546,10 @@ def run_block(folder, name, text):
     return mf.run_deck(folder, name, text)
 
 
-def parse_blocks(out, errs, netlist):
+def parse_blocks(out, errs, netlist, codes=None):
     sys.path.insert(0, ROOT)
     from model import fit as mf
-    pump = mf.parse_pump(out["fit_pump"])
+    pump = mf.parse_pump(out["fit_pump"], codes)
     lpf = mf.parse_lpf(out["fit_lpf"], len(mf.lpf_gear_ports(netlist)))
     pfd = mf.parse_pfd(out["fit_pfd"], errs, pump["i_ref_a"])
     return pump, lpf, pfd
@@ -470,6 +576,33 @@ def model_fit(fit, blocks, vdd):
         c1=float(np.mean([x[1] for x in lpf])), c2=float(np.mean([x[2] for x in lpf])),
         taps=np.asarray(pump["taps_v"]), cal_tau=float("nan"), tau_w=float("nan"), w=float("nan"),
         fb_delay=fit["ckr_fb_s"], fb_high=6, source="bench/loop_bench.py")
+
+
+def model_lock_point(mfit, trim, vlock):
+    """The model's lock point in the 1x gear at the pump code trim: started at its charge's zero
+    (both plates at the lock voltage) and run M_PRE cycles. Returns (error, VCTRL, X) at its last
+    REF edge, the error the mean of its last 32 cycles, and its drift over its last 64 (s a cycle)."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import pllmodel
+    loop = pllmodel.Loop(mfit, n=NFB, fref=FREF)
+    loop.start_locked(0, trim=trim, gear=1, e0=mfit.pfd_offset(vlock))
+    e = np.array([loop.step(0, trim, 1).e_s for _ in range(M_PRE)])
+    return (lm.static_phase(e, LOCK_CYCLES), loop.v2, loop.v1), lm.drift_per_cycle(e, M_PRE, STEP_BEFORE)
+
+
+def model_step_run(mfit, trim, vlock):
+    """The model's step from its own settled loop: M_PRE cycles from its charge's zero, then
+    STEP_BEFORE cycles and REF delayed by STEP_S, then STEP_AFTER; e(n) from the STEP_BEFORE on."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import pllmodel
+    loop = pllmodel.Loop(mfit, n=NFB, fref=FREF)
+    loop.start_locked(0, trim=trim, gear=1, e0=mfit.pfd_offset(vlock))
+    e = []
+    for k in range(M_PRE + STEP_BEFORE + STEP_AFTER):
+        if k == M_PRE + STEP_BEFORE - 1:
+            loop.phase_step(STEP_S)
+        e.append(loop.step(0, trim, 1).e_s)
+    return np.array(e[M_PRE:])
 
 
 def model_run(mfit, trim, e0, cycles, step_at=None):
@@ -503,9 +636,10 @@ def main():
     if rc != 0 or not os.path.exists(vvp):
         raise RuntimeError("rtl/gear.sv did not compile for d_cosim")
 
-    # the band pick (one ngspice) beside the model's pump and filter decks (one at a time): while
-    # they run the bench keeps one ngspice at work, which leaves the other benches of the sign-off
-    # their share; the pfd_pre + 1x charge deck waits for the lock voltage (chain_b below)
+    # the band pick (one ngspice) beside the model's filter and lock-window decks (one at a time):
+    # while they run the bench keeps one ngspice at work, which leaves the other benches of the
+    # sign-off their share; the pump deck waits for the trim code and the pfd_pre + 1x charge deck
+    # for the lock voltage (chain_b below)
     bdecks = block_decks(header, netlist)
 
     def band_and_trim():
@@ -533,6 +667,8 @@ def main():
         f"{curve[2]/1e6:.1f} MHz/V^2, VCTRL input {cin*1e15:.1f} fF, CKR to FB {dcf*1e12:.0f} ps, "
         f"RST to first FB {dfb*1e9:.2f} ns")
 
+    # the ten-cycle runs' start in lock: the align run finds the whole loop's first FB edge after
+    # RST (the fit's RST-to-FB delay moves with the ring's phase at RST, by up to a CKR period)
     t_close = T_ALIGN - dfb
     res, errs = {}, []
     aligned = threading.Event()
@@ -540,7 +676,40 @@ def main():
     def job(name, fn):
         run_job(res, errs, name, fn)
 
+    def ten_run(name, shift):
+        aligned.wait()
+        if res.get("align") is None:
+            raise RuntimeError("the align run failed")
+        deck = os.path.join(work, f"{name}.sp")
+        full_deck(deck, header, netlist, vdd, band, trim, vlock, t_close, res["align"][0] + shift,
+                  T_ALIGN + TEN * T + 3e-9, f"{name}.raw")
+        return run_ngspice(deck, work, name)
+
+    def model_setup():
+        """The pump deck at the codes in use, the pfd_pre + 1x charge deck at the lock voltage, the
+        model's fit from them and the block decks, and the model's lock point at the reset code
+        (the step deck's start)."""
+        if block_out is None:
+            raise RuntimeError("the model's filter and lock-window decks failed")
+        codes = [TRIM_RESET, trim]
+        folder = os.path.join(work, "blocks")
+        text, pfd_errs = pfd_deck(header, netlist, vlock)
+        out = dict(block_out, fit_pump=run_block(folder, "fit_pump", pump_deck(header, netlist, codes)),
+                   fit_pfd=run_block(folder, "fit_pfd", text))
+        mfit = model_fit(fit, parse_blocks(out, pfd_errs, netlist, codes), vdd)
+        start, mdrift = model_lock_point(mfit, TRIM_RESET, vlock)
+        log(f"model lock point at code {TRIM_RESET}: {start[0]*1e12:.2f} ps, VCTRL {start[1]:.5f} V, "
+            f"X {start[2]:.5f} V, drift {mdrift*1e12:.4f} ps a cycle")
+        return dict(mfit=mfit, start=start, out_pfd=out["fit_pfd"], pfd_errs=pfd_errs)
+
+    def tri_charge():
+        """H2: pfd_tri + the 2x leg's charge against the error at the lock voltage."""
+        text, errs_tri = pfd_tri_deck(header, netlist, vlock)
+        return run_block(os.path.join(work, "blocks"), "fit_pfd_tri", text), errs_tri
+
     def chain_a():
+        job("align", lambda: align_run(header, netlist, work, vdd, band, trim, vlock, t_close))
+        aligned.set()
         deck = os.path.join(work, "settle.sp")
         # ngspice lowercases a .model line, quoted paths too, and the corner folders carry
         # capitals: the deck runs in `work` and names the RTL's vvp relative to it
@@ -550,36 +719,17 @@ def main():
         if "mismatched XSPICE/co-simulator" in slog or "Unable to open input file" in slog:
             errs.append("settle: d_cosim did not see gear_cosim's ports (the RTL is not in the loop)")
             res["settle"] = None
-        aligned.wait()
-        if res.get("align") is not None:
-            job("lead", lambda: ten_run("lead", -LEADLAG_S))
-
-    def model_blocks():
-        """The pfd_pre + 1x charge deck at the lock voltage, then the model's blocks parsed."""
-        if block_out is None:
-            raise RuntimeError("the model's pump and filter decks failed")
-        text, pfd_errs = pfd_deck(header, netlist, vlock)
-        out = dict(block_out, fit_pfd=run_block(os.path.join(work, "blocks"), "fit_pfd", text))
-        return parse_blocks(out, pfd_errs, netlist)
-
-    def ten_run(name, shift):
-        deck = os.path.join(work, f"{name}.sp")
-        full_deck(deck, header, netlist, vdd, band, trim, vlock, t_close, res["t_ref0"] + shift,
-                  T_ALIGN + TEN * T + 3e-9, f"{name}.raw")
-        return run_ngspice(deck, work, name)
+        job("lead", lambda: ten_run("lead", -LEADLAG_S))
+        job("tri", tri_charge)
 
     def chain_b():
-        job("align", lambda: align_run(header, netlist, work, vdd, band, trim, vlock, t_close))
-        if res["align"] is not None:
-            res["t_ref0"] = res["align"][0]
-        aligned.set()
-        deck = os.path.join(work, "step.sp")
-        step_deck(deck, header, netlist, vdd, band, fit)
-        job("step", lambda: run_ngspice(deck, work, "step"))
-        if res.get("align") is not None:
-            job("lag", lambda: ten_run("lag", LEADLAG_S))
-        # the settling run is the longest: the charge deck goes after the shorter chain's runs
-        job("blocks", model_blocks)
+        # the step deck waits for the model's lock point (H3): the charge deck goes first
+        job("model", model_setup)
+        if res["model"] is not None:
+            deck = os.path.join(work, "step.sp")
+            step_deck(deck, header, netlist, vdd, band, fit, res["model"]["start"])
+            job("step", lambda: run_ngspice(deck, work, "step"))
+        job("lag", lambda: ten_run("lag", LEADLAG_S))
 
     ta = threading.Thread(target=chain_a)
     tb = threading.Thread(target=chain_b)
@@ -608,10 +758,30 @@ def main():
         fig.update(sfig)
         np.savetxt(os.path.join(work, "settle_error.csv"), np.column_stack([ref_s, e_s]), delimiter=",",
                    header="ref_edge_s,error_s")
+        keep["e_settled"] = e_s[-LOCK_CYCLES:]
+
+    def window_part():
+        """H2: the settled loop's phase error against seqdet's LOCK window (edgeshape + seqdet, the
+        model's ramp deck), on the side where the loop sits."""
+        if "e_settled" not in keep or block_out is None:
+            raise RuntimeError("needs the settling run and the lock-window deck")
+        late, early = lock_window(block_out["fit_tau_w"], vdd)
+        e = keep["e_settled"]
+        fig["tau_w_late_ps"], fig["tau_w_early_ps"] = late * 1e12, early * 1e12
+        fig["settled_pp_ps"] = float(np.ptp(e)) * 1e12
+        fig["lock_margin_pct"] = lock_margin_pct(e, late, early)
+
+    def jump_part():
+        """H2: the lock point's jump at 2x to 1x, each detector-plus-pump charge's zero."""
+        pts = lock_points(res["model"]["out_pfd"], res["model"]["pfd_errs"], *res["tri"])
+        fig["lock_point_1x_ps"] = pts["e1x"] * 1e12
+        fig["lock_point_2x_ps"] = pts["e2x"] * 1e12
+        fig["gear_jump_ps"] = (pts["e1x"] - pts["e2x"]) * 1e12
 
     def ten_part():
         _, e_lead = ten_cycle_error(res["lead"][0], vdd, t_close)
         _, e_lag = ten_cycle_error(res["lag"][0], vdd, t_close)
+        fig["ten_start_lead_ps"], fig["ten_start_lag_ps"] = e_lead[0] * 1e12, e_lag[0] * 1e12
         d = lm.lead_lag(e_lead, e_lag)
         keep.update(e_lead=e_lead, e_lag=e_lag, d=d)
         fig["correction_ok"] = lm.correction_ok(d, TEN)
@@ -623,7 +793,7 @@ def main():
         fig["count_ok"] = lm.count_ok(counts, NFB)
         # spur: the two runs' output edges averaged (their opposite corrections cancel), whole
         # reference periods from the first after the aligned edge
-        t_win = res["t_ref0"] + N_ALIGN * T + T
+        t_win = res["align"][0] + N_ALIGN * T + T
         outs = [lm.whole_periods(edges(res[r][0], "v(clk_adc)", vdd, 0), t_win, TEN - 1, NFB, T)
                 for r in ("lead", "lag")]
         fig["spur_dbc"] = lm.spur_dbc((outs[0] + outs[1]) / 2, NFB)
@@ -631,34 +801,53 @@ def main():
                                                        t_win + (TEN - 1) * T) for r in ("lead", "lag")])
 
     def step_part():
-        e_step = step_run_error(res["step"][0], vdd)
+        """H3: the step from a settled loop on both sides; the match figures fail when either
+        still walks more than DRIFT_MAX a cycle over the 64 cycles before the step."""
+        e_all = step_run_error(res["step"][0], vdd)
+        n0 = STEP_PRE + STEP_BEFORE
+        drift = lm.drift_per_cycle(e_all, n0, STEP_BEFORE)
+        e_step = e_all[STEP_PRE:]
         r_loop = lm.step_response(e_step, STEP_BEFORE, STEP_BEFORE)
+        fig["step_start_ps"] = float(e_all[0]) * 1e12
+        fig["step_drift_ps"] = drift * 1e12
+        fig["step_walk_ps"] = abs(drift) * 1e12
         fig["step_undershoot_ps"] = lm.undershoot(r_loop) * 1e12
         fig["step_e40_ps"] = float(r_loop[K40]) * 1e12
-        mfit = model_fit(fit, res.get("blocks"), vdd)
-        m_step = model_run(mfit, TRIM_RESET, e_step[0], STEP_BEFORE + STEP_AFTER, STEP_BEFORE)
+        mfit = res["model"]["mfit"]
+        m_step = model_step_run(mfit, TRIM_RESET, vlock)
+        mdrift = lm.drift_per_cycle(m_step, STEP_BEFORE, STEP_BEFORE)
         r_model = lm.step_response(m_step, STEP_BEFORE, STEP_BEFORE)
+        fig["model_drift_ps"] = mdrift * 1e12
         fig["model_undershoot_ps"] = lm.undershoot(r_model) * 1e12
         fig["model_e40_ps"] = float(r_model[K40]) * 1e12
-        fig["match_peak_pct"] = lm.match_pct(lm.undershoot(r_model), lm.undershoot(r_loop))
-        fig["match_40_pct"] = lm.match_pct(r_model[K40], r_loop[K40])
         np.savetxt(os.path.join(work, "step_error.csv"), np.column_stack([e_step, m_step]), delimiter=",",
                    header="loop_error_s,model_error_s")
-        keep["mfit"] = mfit
+        log(f"step deck: start {e_all[0]*1e12:.2f} ps, mean before the step {np.mean(e_step[:STEP_BEFORE])*1e12:.2f} ps, "
+            f"drift {drift*1e12:.4f} ps a cycle; model {np.mean(m_step[:STEP_BEFORE])*1e12:.2f} ps, "
+            f"drift {mdrift*1e12:.4f} ps a cycle")
+        walk = [f"{side} {x*1e12:.3f} ps a cycle" for side, x in (("loop", drift), ("model", mdrift))
+                if abs(x) > DRIFT_MAX]
+        if walk:
+            raise RuntimeError("not settled before the step: " + ", ".join(walk) +
+                               f" (at most {DRIFT_MAX*1e12:.1f}); no match figures")
+        fig["match_peak_pct"] = lm.match_pct(lm.undershoot(r_model), lm.undershoot(r_loop))
+        fig["match_40_pct"] = lm.match_pct(r_model[K40], r_loop[K40])
 
     def deviation_part():
-        if "mfit" not in keep or "d" not in keep:
-            raise RuntimeError("needs the step deck's model and the ten-cycle runs")
-        mfit, e_lead, e_lag, d = keep["mfit"], keep["e_lead"], keep["e_lag"], keep["d"]
+        if "d" not in keep:
+            raise RuntimeError("needs the ten-cycle runs")
+        mfit, e_lead, e_lag, d = res["model"]["mfit"], keep["e_lead"], keep["e_lag"], keep["d"]
         d_model = lm.lead_lag(model_run(mfit, trim, e_lead[0], TEN + 1), model_run(mfit, trim, e_lag[0], TEN + 1))
         fig["model_dev_pct"] = lm.model_deviation_pct(d, d_model, 1, TEN)
         np.savetxt(os.path.join(work, "ten_cycle.csv"), np.column_stack([e_lead, e_lag, d, d_model]),
                    delimiter=",", header="lead_error_s,lag_error_s,half_difference_s,model_half_difference_s")
 
     part("settling run", ["settle"], settle_part)
-    part("ten-cycle runs", ["lead", "lag"], ten_part)
-    part("step deck", ["step"], step_part)
-    part("model deviation", ["lead", "lag", "step"], deviation_part)
+    part("lock window", ["settle"], window_part)
+    part("lock points", ["model", "tri"], jump_part)
+    part("ten-cycle runs", ["align", "lead", "lag"], ten_part)
+    part("step deck", ["step", "model"], step_part)
+    part("model deviation", ["lead", "lag", "model"], deviation_part)
     return finish(fig, errs, t_start)
 
 

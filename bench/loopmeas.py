@@ -208,6 +208,18 @@ def step_response(e, n_step, before=64):
     return e[n_step:] - np.mean(pre)
 
 
+def drift_per_cycle(e, n_step, before=64):
+    """Slope of e(n) over the `before` cycles before the step (least squares), s a cycle: how far
+    the loop still walks while the step's reference mean is taken (review H3)."""
+    e = np.asarray(e, dtype=float)
+    if n_step < before or len(e) < n_step:
+        raise ValueError("not enough cycles before the step")
+    pre = e[n_step - before:n_step]
+    if not np.all(np.isfinite(pre)):
+        raise ValueError("cycles before the step not measured")
+    return float(np.polyfit(np.arange(before, dtype=float), pre, 1)[0])
+
+
 def undershoot(r):
     """Peak of a step response past zero (F10): the largest value of the sign opposite to its
     start, after it first crosses zero; 0 when it never crosses."""

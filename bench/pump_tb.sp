@@ -1,13 +1,13 @@
-pump testbench: leg currents against VCTRL, trim, leakage, power and 200 ps pulse charge
+pump testbench: leg currents against VCTRL, trim, leakage and power, at DC
 
 * SUPPLY, BIAS AND OUTPUT (VC holds VCTRL; its current is the pump's, positive into the filter)
 VDD VDD 0 {vdd}
 IB VDD IBN_PUMP 10u
 VC VCTRL 0 DC 0.9
 
-* LOGIC INPUTS (levels set in .control; UP1 and DN1 carry the 200 ps pulses of .tran)
-VUP1 UP1 0 DC 0 PULSE(0 {vdd} 2n 20p 20p 180p 1)
-VDN1 DN1 0 DC 0 PULSE(0 {vdd} 8n 20p 20p 180p 1)
+* LOGIC INPUTS (levels set in .control)
+VUP1 UP1 0 DC 0
+VDN1 DN1 0 DC 0
 VUP UP 0 DC 0
 VDN DN 0 DC 0
 VG0 GEAR0 0 DC 0
@@ -174,47 +174,9 @@ op
 let power_max_mw = -i(vdd) * $hi * 1e3
 echo "power_max_mw = $&power_max_mw"
 
-* 200 PS PULSES of UP1 (at 2 ns) and DN1 (at 8 ns): 1x, code 35, at VCTRL 0.9, 0.5 and 1.3 V, each
-* charge over 6 ns at a 5 ps step (against 10 ns at 2 ps: 0.7 % more UP charge, 0.1 % more DN, on the
-* pump's extraction at tt, for 2.7 times less CPU in each of the 30 samples); no row reads them: the
-* pulse charge against width is the pump_pulse bench's (signoff/pump.toml)
-alter VG2 dc = 0
-alter VG0 dc = $hi
-alter VT2 dc = 0
-alter VT3 dc = 0
-alter VT4 dc = 0
-tran 5p 14n
-meas tran ibase avg i(vc) from=0.5n to=1.8n
-meas tran qupraw integ i(vc) from=1.8n to=7.8n
-meas tran qdnraw integ i(vc) from=7.8n to=13.8n
-let qup = qupraw - ibase * 6e-9
-let qdn = -(qdnraw - ibase * 6e-9)
-let q_up_200ps_fc = qup * 1e15
-let q_dn_200ps_fc = qdn * 1e15
-let q_ideal_200ps_fc = $i1x * 1e-6 * 200e-12 * 1e15
-let charge_mismatch_200ps_pct = abs(qup - qdn) / ((qup + qdn) / 2) * 100
-echo "q_up_200ps_fc = $&q_up_200ps_fc"
-echo "q_dn_200ps_fc = $&q_dn_200ps_fc"
-echo "q_ideal_200ps_fc = $&q_ideal_200ps_fc"
-echo "charge_mismatch_200ps_pct = $&charge_mismatch_200ps_pct"
-alter VC dc = 0.5
-tran 5p 14n
-meas tran ib_0v5 avg i(vc) from=0.5n to=1.8n
-meas tran qu_0v5 integ i(vc) from=1.8n to=7.8n
-meas tran qd_0v5 integ i(vc) from=7.8n to=13.8n
-let qa = qu_0v5 - ib_0v5 * 6e-9
-let qb = -(qd_0v5 - ib_0v5 * 6e-9)
-let charge_mismatch_200ps_0v5_pct = (qa - qb) / ((qa + qb) / 2) * 100
-echo "charge_mismatch_200ps_0v5_pct = $&charge_mismatch_200ps_0v5_pct"
-alter VC dc = 1.3
-tran 5p 14n
-meas tran ib_1v3 avg i(vc) from=0.5n to=1.8n
-meas tran qu_1v3 integ i(vc) from=1.8n to=7.8n
-meas tran qd_1v3 integ i(vc) from=7.8n to=13.8n
-let qa = qu_1v3 - ib_1v3 * 6e-9
-let qb = -(qd_1v3 - ib_1v3 * 6e-9)
-let charge_mismatch_200ps_1v3_pct = (qa - qb) / ((qa + qb) / 2) * 100
-echo "charge_mismatch_200ps_1v3_pct = $&charge_mismatch_200ps_1v3_pct"
+* No pulse is run here: the 1x leg's charge against pulse width is the pump_pulse bench's
+* (signoff/pump.toml), and the 200 ps pulses this deck once ran (no row read them) took half of
+* each of its 30 mismatch samples' CPU (26.5 of 52.7 s beside a CI run, 2026-12-25)
 rusage time
 .endc
 .end

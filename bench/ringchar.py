@@ -116,8 +116,10 @@ def run_points(header, netlist, workdir, name, points, vdd, power=True, temp=Non
         fh.write(points_deck(header, netlist, points, vdd, power, title=f"ring points, {name}",
                              temp=temp, vsup=vsup))
     with open(logf, "w") as lf:
-        rc = subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT,
-                            cwd=workdir).returncode
+        pr = subprocess.Popen(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT, cwd=workdir)
+        _, status, ru = os.wait4(pr.pid, 0)
+    rc = os.waitstatus_to_exitcode(status)
+    _log(f"  {name}: {ru.ru_utime + ru.ru_stime:.1f} s CPU")
     text = open(logf).read()
     if rc != 0:
         raise MeasureError(f"ngspice failed on {name} (rc {rc}), see {logf}")

@@ -9,8 +9,9 @@ configurations (the locked limits file's and the project's own) gets one line: i
 ss and ff, its limit, its state (met, missed, not built) and the run that made it; a row over
 mismatch samples is judged at the corners where the run drew them. A row with no
 figure at a corner it is judged at reads "none"; a row with no figure anywhere reads "not built"
-when signoff/pending says so, else "no figure" (a failed bench). The table replaces the lines
-between the README's two `results-table` markers; nothing else of the README is touched.
+when signoff/pending says so, else "no figure" (a failed bench). A second table gives the figures
+that no row judges (FIGURES) as the loop bench printed them. The tables replace the lines between
+the README's two `results-table` markers; nothing else of the README is touched.
 """
 import csv
 import math
@@ -139,6 +140,45 @@ def table(label, out_root):
     return lines
 
 
+# Figures given beside the rows but judged by none, read from the bench's own printout
+# (spec/BENCH/CORNER/command.log): (bench, figure, what, unit).
+FIGURES = [
+    ("loop", "lock_point_1x_ps", "H2: REF-to-FB error at which pfd_pre + the 1x leg's charge is zero", "ps"),
+    ("loop", "lock_point_2x_ps", "H2: REF-to-FB error at which pfd_tri + the 2x leg's charge is zero", "ps"),
+    ("loop", "tau_w_late_ps", "H2: seqdet's LOCK window, FB late (the margin row's edge when the loop sits late)", "ps"),
+    ("loop", "tau_w_early_ps", "H2: seqdet's LOCK window, FB early", "ps"),
+    ("loop", "settled_pp_ps", "H2: peak-to-peak of the settling run's error over its last 32 cycles", "ps"),
+    ("loop", "step_start_ps", "H3: the step deck's first error (the model fit's lock point)", "ps"),
+    ("loop", "step_drift_ps", "H3: slope of the step deck's error over the 64 cycles before the step", "ps/cycle"),
+    ("loop", "model_drift_ps", "H3: the same for the model's step, from its own settled loop", "ps/cycle"),
+    ("loop", "ten_start_lead_ps", "the ten-cycle run's first error, REF leading 150 ps", "ps"),
+    ("loop", "ten_start_lag_ps", "the ten-cycle run's first error, REF lagging 150 ps", "ps"),
+]
+
+
+def printed(out_root, bench, figure):
+    """corner -> the figure as the bench printed it at that corner (dangearclock's runs)."""
+    got = {}
+    for c in CORNERS:
+        log = out_root / "dangearclock" / "spec" / bench / c / "command.log"
+        if log.exists():
+            m = re.search(rf"^{re.escape(figure)} = (\S+)\s*$", log.read_text(errors="replace"), re.M)
+            if m:
+                got[c] = float(m.group(1))
+    return got
+
+
+def figures_table(label, out_root):
+    lines = ["", "Figures that no row judges, as the bench printed them:", "",
+             "| figure | what | tt | ss_125C_1v71 | ff_m40C_1v89 | unit | run |",
+             "|---|---|---|---|---|---|---|"]
+    for bench, fig, what, unit in FIGURES:
+        got = printed(out_root, bench, fig)
+        cells = [fmt(got.get(c)) for c in CORNERS]
+        lines.append(f"| {bench}.{fig} | {what} | {' | '.join(cells)} | {unit} | {label} |")
+    return lines
+
+
 def main():
     if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
@@ -148,7 +188,8 @@ def main():
     if BEGIN not in text or END not in text:
         raise SystemExit(f"results_table: {readme} has no {BEGIN} ... {END} markers")
     a, b = text.index(BEGIN), text.index(END)
-    readme.write_text("\n".join(text[:a + 1] + table(label, out_root) + text[b:]) + "\n")
+    readme.write_text("\n".join(text[:a + 1] + table(label, out_root) + figures_table(label, out_root) +
+                                 text[b:]) + "\n")
 
 
 if __name__ == "__main__":

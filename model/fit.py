@@ -62,11 +62,13 @@ def run_deck(workdir, name, text):
     t0 = time.time()
     errf = os.path.join(workdir, f"{name}.err")
     with open(logf, "w") as lf, open(errf, "w") as ef:    # apart: stderr notes cut echo lines
-        r = subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=ef, cwd=workdir)
+        p = subprocess.Popen(["ngspice", "-b", deck], stdout=lf, stderr=ef, cwd=workdir)
+        _, status, ru = os.wait4(p.pid, 0)
+    rc = os.waitstatus_to_exitcode(status)
     out = open(logf).read()
     both = out + open(errf).read()
-    log(f"  {name}: {time.time() - t0:.1f} s")
-    if r.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Transient solution failed",
+    log(f"  {name}: {time.time() - t0:.1f} s wall, {ru.ru_utime + ru.ru_stime:.1f} s CPU")
+    if rc != 0 or re.search(r"^Error|simulation\(s\) aborted|Transient solution failed",
                                       both, re.M):
         raise FitError(f"ngspice failed on {name}, see {logf}")
     return out
@@ -94,7 +96,12 @@ def head(hdr, net, title):
 
 
 # ---------------------------------------------------------------- pump, leakage, taps (DC)
-def deck_pump(hdr, net):
+def deck_pump(hdr, net, codes=None):
+    """The pump's 1x currents at the trim codes (CODES, or the codes given, which must hold
+    CODE_REF) over VCTRL 0.4 to 1.4 V, the 2x and 3x legs, the leakage and the taps, at DC."""
+    codes = CODES if codes is None else sorted(set(codes))
+    if CODE_REF not in codes:
+        raise FitError(f"pump deck: the codes must hold the reference code {CODE_REF}")
     gear_nets = {}
     lpf_ports = [p.upper() for p in ports(net, "lpf")]
     lines = head(hdr, net, "pump legs and DAC codes, leakage and taps at DC") + [
@@ -117,7 +124,7 @@ def deck_pump(hdr, net):
                                     "let tl = v(vp_lo)", "let tm = v(vp_mid)", "let th = v(vp_hi)",
                                     "let lk = i(vc)", "echo tap_lo = $&tl", "echo tap_mid = $&tm",
                                     "echo tap_hi = $&th", "echo leak_a = $&lk"]
-    for code in CODES:
+    for code in codes:
         lines += code_bits(code)
         for sw, tag in (("VUP1", "up"), ("VDN1", "dn")):
             lines += [f"alter {sw} dc = $hi", "dc VC 0.4 1.4 0.1",
@@ -134,24 +141,25 @@ def deck_pump(hdr, net):
     return "\n".join(lines)
 
 
-def parse_pump(out):
+def parse_pump(out, codes=None):
+    codes = CODES if codes is None else sorted(set(codes))
     vals = figures(out, "pump")
     cur = {}
     for m in re.finditer(r"^I(UP|DN) (\d+) (.*)$", out, re.M):
         cur[(m.group(1), int(m.group(2)))] = np.array([float(x) for x in m.group(3).split()])
     v = np.round(np.arange(0.4, 1.4001, 0.1), 3)
-    for code in CODES:
+    for code in codes:
         for t in ("UP", "DN"):
             if (t, code) not in cur or len(cur[(t, code)]) != len(v):
                 raise FitError(f"pump deck: {t} current at code {code} missing")
     k9 = int(np.argmin(abs(v - 0.9)))
-    up = np.array([cur[("UP", c)][k9] for c in CODES])
-    dn = np.array([cur[("DN", c)][k9] for c in CODES])
-    kr = CODES.index(CODE_REF)
+    up = np.array([cur[("UP", c)][k9] for c in codes])
+    dn = np.array([cur[("DN", c)][k9] for c in codes])
+    kr = codes.index(CODE_REF)
     i1 = 0.5 * (up[kr] + dn[kr])
     ratio = [1.0] + [0.5 * (need(vals, f"i{g}x_up_a", "pump") + need(vals, f"i{g}x_dn_a", "pump")) / i1
                      for g in (2, 3)]
-    return dict(codes=CODES, i1x_up_a=up.tolist(), i1x_dn_a=dn.tolist(), leg_ratio=ratio,
+    return dict(codes=codes, i1x_up_a=up.tolist(), i1x_dn_a=dn.tolist(), leg_ratio=ratio,
                 shape_vctrl_v=v.tolist(), up_shape=(cur[("UP", CODE_REF)] / up[kr]).tolist(),
                 dn_shape=(cur[("DN", CODE_REF)] / dn[kr]).tolist(),
                 leak_a=need(vals, "leak_a", "pump"), i_ref_a=i1,
@@ -245,9 +253,9 @@ def fit_rc(f, z, rdc=1e9):
 
 
 # ---------------------------------------------------------------- pfd_pre + 1x pump charge
-def deck_pfd(hdr, net, vctrl=0.9):
+def deck_pfd(hdr, net, vctrl=0.9, errors_ps=None):
     t0, tp = 5e-9, 20e-9
-    errs = [0, 0, 0] + PFD_E_PS + [0, 0]
+    errs = [0, 0, 0] + (PFD_E_PS if errors_ps is None else list(errors_ps)) + [0, 0]
     refp, fbp = ["0 0"], ["0 0"]
     for k, e in enumerate(errs):
         tr = t0 + k * tp
@@ -278,6 +286,45 @@ def deck_pfd(hdr, net, vctrl=0.9):
     return "\n".join(lines), errs
 
 
+PFD_TRI_E_PS = [10, -10, 20, -20, 50, -50, 100, -100]   # the lock point's neighbourhood only
+
+
+def deck_pfd_tri(hdr, net, vctrl=0.9):
+    """Net charge of pfd_tri and the 2x leg against the REF-to-FB error (the loop's lock point in
+    2x), the same REF and FB edges, windows and code as deck_pfd over PFD_TRI_E_PS; pfd_tri reads
+    the raw pair, as in cells/pll.spice, with RST low and HOLD (GEAR0) low. Returns (deck text,
+    its errors)."""
+    text, errs = deck_pfd(hdr, net, vctrl, PFD_TRI_E_PS)
+    lines = text.split("\n")
+    lines[0] = "* net charge of pfd_tri + the 2x leg against the error"
+    swap = {"VUP UP 0 0": None, "VDN DN 0 0": None, "VG0 GEAR0 0 {vdd}": "VG0 GEAR0 0 0",
+            "VG1 GEAR1 0 0": "VG1 GEAR1 0 {vdd}"}
+    out = []
+    for ln in lines:
+        if ln in swap:
+            if swap[ln] is not None:
+                out.append(swap[ln])
+            continue
+        out.append(ln)
+    if len(out) != len(lines) - 2:
+        raise FitError("pfd_tri deck: the 1x deck's pulse and gear sources were not found")
+    k = out.index(inst(net, "P", "pump"))
+    out[k:k] = ["VRST RST 0 0", inst(net, "T", "pfd_tri", dict(HOLD="GEAR0"))]
+    return "\n".join(out), errs
+
+
+def charge_zero(e, q):
+    """The error at which a detector-plus-pump charge curve (sorted errors e, charges q) crosses
+    zero, by linear interpolation between the two points that bracket it, s. Raises when the
+    curve does not cross zero once within its errors."""
+    e, q = np.asarray(e, float), np.asarray(q, float)
+    k = np.nonzero(np.sign(q[:-1]) != np.sign(q[1:]))[0]
+    if len(k) != 1:
+        raise FitError(f"charge curve crosses zero {len(k)} times over its errors")
+    k = int(k[0])
+    return float(e[k] - q[k] * (e[k + 1] - e[k]) / (q[k + 1] - q[k]))
+
+
 def i_shape(pump, v):
     """The 1x current at VCTRL v over its value at 0.9 V (mean of UP and DN), from the pump deck."""
     sv = pump["shape_vctrl_v"]
@@ -293,7 +340,7 @@ def parse_pfd(out, errs, i_ref):
         raise FitError("pfd deck: a cycle's charge is missing")
     zero = [q[k][1] for k in (2, len(errs) - 2, len(errs) - 1)]
     pts = sorted([(0.0, float(np.mean(zero)) - qidle)] +
-                 [(q[k][0], q[k][1] - qidle) for k in range(3, 3 + len(PFD_E_PS))])
+                 [(q[k][0], q[k][1] - qidle) for k in range(3, len(errs) - 2)])
     e = [p[0] for p in pts]
     qq = [p[1] for p in pts]
     return dict(e_s=e, q_c=qq, code=CODE_REF, i_a=i_ref, q_zero_spread_c=float(np.ptp(zero)))

@@ -221,3 +221,16 @@ def test_mean_power():
     t = np.linspace(0, 20e-9, 201)
     i = -np.full(201, 2e-3)
     assert lm.mean_power(t, i, 1.8, 0, 20e-9) == pytest.approx(3.6e-3)
+
+
+def test_drift_reads_a_walk_and_ignores_an_offset():
+    n = np.arange(100, dtype=float)
+    walk = 40e-12 + 0.3e-12 * n                     # 0.3 ps a cycle
+    assert lm.drift_per_cycle(walk, 80, 64) == pytest.approx(0.3e-12)
+    assert lm.drift_per_cycle(np.full(100, 25e-12), 80, 64) == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(ValueError):
+        lm.drift_per_cycle(walk, 40, 64)
+    gap = walk.copy()
+    gap[70] = np.nan
+    with pytest.raises(ValueError):
+        lm.drift_per_cycle(gap, 80, 64)

@@ -996,3 +996,74 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   0.46 and 0.58 mV, 0.34 and 0.04 mV, means within 0.093 and 0.002 mV. The tap's largest
   deviation from the model's over each window (the row's figure since; signoff sim ... cal at the
   three corners, 05:05 to 05:30 UTC): 0.236 / 1.679 / 0.099 mV at tt / ss / ff.
+
+## Step match: the step deck started at zero error while the loop sits 15 to 39 ps away (bench/loop_bench.py; review H3)
+- Symptom: in the CI run of 8102a22 the step deck's error walked from 7.4 ps (its first FB edge,
+  aimed at 0) to the 1x loop's lock point over the 64 cycles before the step: 0.171 / 0.218 ps a
+  cycle at tt / ss (least squares over those 64 cycles), means 25.0 and 17.3 ps against the
+  settled 25.8 and about 21 ps; both match figures carried the walk. The model started from the
+  same error walked to its own lock point (28 ps at ss).
+- Cause: the deck starts at a guess, not at a lock point, and R·C1 is about 26 reference cycles.
+  The behavioural FB path (dac_bridge's 50 ps edge through 300 Ohm into 20 fF) also puts the
+  first FB edge 7.4 ps after its aim.
+- Fix: the step deck starts at the lock point of the bench's own model fit at the reset code
+  (the model run 400 cycles from its charge's zero: FB's error, VCTRL and the C1 plate), aimed
+  7.4 ps early for the FB path, and runs 32 cycles before the 64 of the step's mean; the model
+  steps from its own settled loop; the drift over the 64 cycles is printed for both and over
+  0.2 ps a cycle the match figures are not given (row `model_match_settled`). At tt (signoff sim
+  ... loop --corner tt, 2026-12-25 07:43 to 08:25 UTC, before the 7.4 ps aim): start 35.3 ps,
+  mean before the step 24.1 ps, drift 0.034 ps a cycle, model 27.9 ps and 0.000; match 10.1 %
+  at the undershoot (46.0 ps loop, 41.4 ps model) and 8.3 % at 40 cycles (37.9 and 34.8 ps),
+  against 7.35 and 5.4 % from the unsettled start. With the aim (the same, 08:36 to 09:13 UTC):
+  start 27.89 ps, mean before the step 24.59 ps, drift 0.002 ps a cycle; match 9.14 % (45.5 ps
+  loop) and 6.82 % (37.3 ps loop).
+- Tried first: the step inside the settling run, once settled. At ss the settling run is still
+  walking at its 150th cycle (2.78 ps a cycle over cycles 86 to 150, peak-to-peak 24.9 ps over
+  its last 32; CI run of 8102a22), after its 2x to 1x change: a step there would fail the drift
+  bound, and a longer settling run costs what the separate deck does.
+
+## The lock point jumps 49 ps at the 2x to 1x change (cells/pfd_tri.spice, cells/pump.spice; review H2)
+- Symptom: the loop bench's two charge decks at the lock voltage and the reset code, on both
+  extractions (signoff sim ... loop --corner tt, 2026-12-25 07:43 to 08:25 UTC): pfd_pre + the
+  1x leg cross zero at +28.1 ps, pfd_tri + the 2x leg at -20.9 ps; the loop walks 49 ps after
+  the change, more than the 20 ps that makes it a row (`gear_jump_2x_1x`, missed).
+- Cause, measured in part: at zero error pfd_tri + the 2x leg leave +2.7 fC a cycle on VCTRL
+  (UP's share), where pfd_pre + the 1x leg leave -1.0 fC; the 2x charge slope is about 0.13 fC
+  a ps. Whether pfd_tri's reset releases UP after DN or the 2x UP driver holds longer was not
+  measured apart.
+- Fix: not made. At tt the margin row holds meanwhile (85.7 % of tau_w): the walk stays inside
+  the LOCK window, where the gear logic holds 1x.
+
+## CI over its budget: 90 minutes and 554 CPU minutes against 60 and 400 (.ci/run; every bench)
+- Symptom: the clean-clone CI run of 8102a22 (2026-12-25, 07:02 to 08:32 UTC): 90 min 9 s of
+  wall time and 553.7 CPU minutes on 8 cores (doc/ci_time_8102a22.md). The loop bench takes 61 to
+  73 CPU minutes a corner (settling run 18 to 21, step deck 13 to 16, the lock-voltage fit 7 to
+  9, the ten-cycle runs 12 to 14), the model bench 33 (its three pfd_pre + 1x charge decks about
+  half), the cal bench 16 to 35, the ring bench 15 to 19; the pump bench's 30 mismatch samples
+  filled one slot for 35 minutes.
+- Attempts, measured:
+  1. The lock-voltage fit on the ring's side of cells/pll.spice (bias, ring, dividers, obuf, and
+     edgeshape and pfd_tri on FB): at tt the same frequency to 0.04 ppm and the same delays, 0.70
+     against 2.55 CPU minutes a run; the fit fell from 7.3 to 2.3 CPU minutes (taken).
+  2. The ten-cycle runs aligned from the fit's RST-to-FB delay without the align run: their first
+     errors came out -747 and -1047 ps where +-150 were aimed (the first FB edge follows the
+     ring's phase at RST, by up to a CKR period); the align run stays.
+  3. The charge decks (5 ps step limit, 6.75 CPU minutes at tt on the pump's extraction) at 20
+     and 50 ps: charges moved by up to 1.3 fC a cycle; at 50 ps with breakpoints every 5 ps
+     around each edge, 45 % of the CPU but every charge up to 0.09 fC off (a breakpoint drops
+     the integration to first order); not taken.
+  4. The behavioural decks at a 500 ps step limit (a 36-cycle step deck at tt): 10 % less CPU,
+     errors moved by up to 0.55 ps; not taken (the d_osc samples VCTRL once a half period, so the
+     time points come from the edges, not the limit).
+  5. The pump bench's 200 ps pulses, which no row reads, out of its deck: half of each of its 30
+     samples' CPU (26.5 of 52.7 s; taken). The loop bench's pump deck at the two codes it uses
+     (39 against about 150 CPU s; taken). The step deck's 48 cycles after the step cut to the 41
+     that the 40-cycle figure needs (taken).
+- Cause: the rows that guard the reviews need runs that add back what the cuts take: the lock
+  window's deck and the pfd_tri + 2x charge deck (H2, about 2 and 4 CPU minutes a corner) and 32
+  settling cycles in the step deck (H3, about 4). What is left is simulation that the rows read:
+  two behavioural runs of 150 and 137 cycles on both extractions at about 7.5 CPU s a cycle, two
+  whole-loop runs of ten cycles, the charge decks at 5 ps, the calibration path, the pump's 30
+  samples. In the CI run the ring and model benches started first and the ff loop bench, the
+  longest, 25 minutes in (signoff picks the order); five benches at a time, two ngspice each at
+  most, left cores idle once the two drawn blocks' sign-offs ended 15 minutes in.
