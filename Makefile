@@ -81,17 +81,18 @@ build/gds/%.gds: layout/%.py
 # The two drawn blocks' own configurations (DRC, LVS, extraction and their rows) run beside the
 # models configuration, each with its log under build/; all three verdicts are printed, and any
 # that fails fails the target. signoff runs one bench a core, and a command bench runs two ngspice:
-# the models configuration gets six cores, pump and pfd_pre one each, so that at most 14 ngspice
-# run at once (with five and two, the drawn blocks' sign-offs ended 15 minutes into the CI run of
-# 8102a22, and five benches at a time ran the 75 minutes after). Copies of the pfd_pre + 1x charge deck (1.1 GB each) side by side took 10 % more
-# CPU each than one alone when 8 ran, 35 % more when 16 ran; with eight cores each, the CI run of
+# the models configuration gets five cores, pump two and pfd_pre one, so that at most 13 ngspice
+# run at once (with six, one and one, the three model benches and the three ring benches started
+# together and the model bench was still in its fit after 30 minutes, over half its time: a
+# clean-clone CI of 81a3298, stopped). Copies of the pfd_pre + 1x charge deck (1.1 GB each) side
+# by side took 10 % more CPU each than one alone when 8 ran, 35 % more when 16 ran; with eight cores each, the CI run of
 # 713b967 could run about 25 at once on 24 GB, and in it the model bench's charge deck took 5.8
 # times and the loop bench's pump deck 17 times their time alone.
 signoff: setup layout
 	@mkdir -p build
 	signoff run -v -j 1 signoff/pfd_pre.toml > build/signoff_pfd_pre.log 2>&1 & a=$$!; \
-	signoff run -v -j 1 signoff/pump.toml > build/signoff_pump.log 2>&1 & b=$$!; \
-	signoff run -v -j 6 $(CONFIG); m=$$?; wait $$a; pa=$$?; wait $$b; pb=$$?; \
+	signoff run -v -j 2 signoff/pump.toml > build/signoff_pump.log 2>&1 & b=$$!; \
+	signoff run -v -j 5 $(CONFIG); m=$$?; wait $$a; pa=$$?; wait $$b; pb=$$?; \
 	echo "---- signoff/pfd_pre.toml ----"; cat build/signoff_pfd_pre.log; \
 	echo "---- signoff/pump.toml ----"; cat build/signoff_pump.log; \
 	echo "---- verdicts: dangearclock exit $$m, pfd_pre exit $$pa, pump exit $$pb ----"; \

@@ -1059,6 +1059,11 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
      samples' CPU (26.5 of 52.7 s; taken). The loop bench's pump deck at the two codes it uses
      (39 against about 150 CPU s; taken). The step deck's 48 cycles after the step cut to the 41
      that the 40-cycle figure needs (taken).
+  6. The models configuration on six cores and pump on one (make signoff), to use the cores the
+     drawn blocks' sign-offs leave after 15 minutes: in a clean-clone CI of 81a3298 the three
+     model and three ring benches started together, the ring benches took 17.3 to 22.7 CPU
+     minutes (15.1 to 19.1 before) and the model benches were still in their fits after 30
+     minutes, over half their 60; stopped, and back to five, two and one.
 - Cause: the rows that guard the reviews need runs that add back what the cuts take: the lock
   window's deck and the pfd_tri + 2x charge deck (H2, about 2 and 4 CPU minutes a corner) and 32
   settling cycles in the step deck (H3, about 4). What is left is simulation that the rows read:
