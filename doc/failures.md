@@ -1064,6 +1064,13 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
      model and three ring benches started together, the ring benches took 17.3 to 22.7 CPU
      minutes (15.1 to 19.1 before) and the model benches were still in their fits after 30
      minutes, over half their 60; stopped, and back to five, two and one.
+  7. The clean-clone CI of cc6a1a1 with cuts 1 and 5 and the H2 and H3 decks: 832.4 CPU
+     minutes and 121 min 30 s (doc/ci_time.md), more than before. The loop bench took 107 to 122
+     CPU minutes a corner (66.1 alone at tt) and 61 to 68 minutes, the model bench 44 to 54 CPU
+     minutes and 30 to 32: the loop's charge decks now run at its chains' start, beside the
+     model benches' (each about 1.1 GB), and its pfd_pre + 1x deck took 282 CPU s alone and 609
+     to 665 s there (the model benches' own, 521 to 565 s). The loop and model benches' `minutes` stay 150 and 90, so that each runs
+     under half of its own.
 - Cause: the rows that guard the reviews need runs that add back what the cuts take: the lock
   window's deck and the pfd_tri + 2x charge deck (H2, about 2 and 4 CPU minutes a corner) and 32
   settling cycles in the step deck (H3, about 4). What is left is simulation that the rows read:
