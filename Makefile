@@ -58,6 +58,19 @@ build/crossings/%.log: FORCE
 
 FORCE:
 
+# Once, outside CI (design review, H4): the free-running ring at tt, band 5, VCTRL 0.80 V with seeded
+# white noise currents on its stage nodes' pull-up and pull-down sides, sized from the stage-local
+# .noise, against the ISF's prediction (bench/jittercheck.py). Decks, figures and the log stay under
+# build/jittercheck; the summary goes to doc/jittercheck.md, its CPU time with it.
+.PHONY: jittercheck
+
+jittercheck: setup
+	rm -rf build/jittercheck
+	mkdir -p build/jittercheck
+	{ python3 bench/jittercheck.py build/jittercheck doc/jittercheck.md; echo "jittercheck exit $$?"; } \
+	  2>&1 | tee build/jittercheck/jittercheck.log
+	@grep -qx "jittercheck exit 0" build/jittercheck/jittercheck.log
+
 behavioural: setup
 	mkdir -p build/behavioural && cd build/behavioural && ngspice -b ../../bench/loop_behavioural.sp
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Model bench (signoff command bench `model`): the loop model fitted to the blocks at this corner,
-closed around the RTL (bench/logic_run.py) and swept over N, dC and trim (R6) and the gears (F11).
+closed around the RTL (bench/logic_run.py) and swept over N, dC and trim (R6) and the gears (F11);
+the jitter estimate at 800 MHz on the band and pump code the RTL set at N = 16 (review H4:
+bench/jitter.py, bench/edgenoise.py, model/noise.py).
 Prints `name = number` on stdout; logs go to stderr and SIGNOFF_DIR. Exits non-zero when a
 simulation fails or a figure cannot be made."""
 import json
@@ -20,6 +22,9 @@ from model import fit as fitter  # noqa: E402
 from model import pllmodel as pm  # noqa: E402
 from model import sweep  # noqa: E402
 import ringchar  # noqa: E402  (bench/ is on the path through model.fit)
+import edgenoise  # noqa: E402
+import jitter  # noqa: E402
+from model import noise as nz  # noqa: E402
 
 NS = list(range(8, 17))
 START_PCT = (-10, 10)
@@ -63,6 +68,41 @@ def run_logic(fit_path, workdir):
     if rc != 0 or not out.exists():
         return None, f"bench/logic_run.py exit {rc}, see {workdir}/logic_run.log"
     return json.loads(out.read_text())["cases"], None
+
+
+def jitter_figures(header, netlist, workdir, vdd, fit, row):
+    """The jitter estimate at 800 MHz (N = 16) on the band and pump code the RTL set (review H4):
+    prints jitter_ps, each source's rms alone and its share of the total power; writes
+    jitter.json (the spectra, for doc/phase_noise_plot.py). Raises on a failed deck."""
+    band, code = int(row["band"]), int(row["trim"])
+    v = fit.vlock(band, 16 * pm.FREF)
+    if v is None:
+        raise jitter.JitterError(f"band {band} does not reach 800 MHz on the fit")
+    temp = jitter.header_temp(header)
+    jd = os.path.join(workdir, "jitter")
+    m = jitter.measure(header, netlist, jd, vdd, band, v, code, float(fit.f(band, v)))
+    edges = edgenoise.edge_jitter(header, netlist, os.path.join(jd, "edges"), vdd, temp)
+    r = jitter.estimate(m, edges, fit, band, code, temp)
+    log(f"jitter: band {band}, code {code}, VCTRL {v:.4f} V, ring {r['info']['f_ring'] / 1e6:.2f} "
+        f"MHz, loop {pm.closed_loop_bw(r['info']['loop']) / 1e6:.3f} MHz, pump duty "
+        f"{r['info']['pump_duty']:.4f}, ISF +- kick difference {r['info']['isf_lin_pct']:.2f} %")
+    say("jitter_ps", r["rms"] * 1e12)
+    tot2 = r["rms"] ** 2
+    for name, x in sorted(r["each"].items(), key=lambda kv: -kv[1]):
+        say(f"jitter_{name}_ps", x * 1e12)
+        say(f"jitter_share_{name}_pct", 100 * x ** 2 / tot2)
+    say("jitter_isf_kick_diff_pct", r["info"]["isf_lin_pct"])
+    out = dict(corner=fit.corner, band=band, code=code, vctrl=v, f_ring=r["info"]["f_ring"],
+               bw_hz=pm.closed_loop_bw(r["info"]["loop"]), jitter_ps=r["rms"] * 1e12,
+               f_hz=r["f"].tolist(), total_dbc=nz.dbc(r["total"]).tolist(),
+               sources={k: nz.dbc(np.maximum(x, 1e-40)).tolist() for k, x in r["sources"].items()},
+               each_ps={k: x * 1e12 for k, x in r["each"].items()},
+               edges_fs={k: e["sigma_s"] * 1e15 for k, e in edges.items()},
+               isf={k: x for k, x in r["info"].items() if k.startswith("isf_")},
+               lines_hz_per_v=dict(nbn=m["lines"]["k_nbn"], dsum=m["lines"]["k_dsum"]),
+               pump_duty=r["info"]["pump_duty"])
+    with open(os.path.join(workdir, "jitter.json"), "w") as fh:
+        json.dump(out, fh, indent=1)
 
 
 def main():
@@ -182,6 +222,16 @@ def main():
             say("acq_gears_us", max(t_g_all) * 1e6)
             say("acq_1x_us", max(t_1_all) * 1e6)
             say("gear_speedup", min(speed))
+
+    # H4: the jitter estimate on the trimmed loop at N = 16
+    row16 = next((r for r in rows if r["n"] == 16), None)
+    if row16 is None:
+        failed.append("jitter: no band and trim at N = 16")
+    else:
+        try:
+            jitter_figures(header, netlist, workdir, vdd, fit, row16)
+        except (jitter.JitterError, fitter.FitError, ValueError) as ex:
+            failed.append(f"jitter: {ex}")
 
     ru_c = resource.getrusage(resource.RUSAGE_CHILDREN)
     ru_s = resource.getrusage(resource.RUSAGE_SELF)

@@ -42,14 +42,20 @@ REF --+-------->| edgeshape |--+-------->| pfd_pre |----------+
 One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet`, `pump`, `lpf`,
 `ring`, `fbdiv`, `outdiv`, `obuf`); `cells/pll.spice` connects them.
 
+## Datasheet
+
+[doc/datasheet.md](doc/datasheet.md): what the IP is, its ports and registers, range by band and
+corner (doc/tuning_curves.png), lock and relock, the jitter budget by source and corner
+(doc/phase_noise.png), spur, static phase error, power and area, each figure with its run.
+
 ## Results
 
 One row for every row of the specification (`signoff/dangearclock.limits.toml`) and of the
 project's own sign-off configurations (`signoff/dangearclock.toml`, `signoff/pump.toml`,
 `signoff/pfd_pre.toml`), with its figure at tt, ss_125C_1v71 and ff_m40C_1v89 (the worst over the
 mismatch samples where a row has them; one figure where a row is judged once), its limit, and
-whether it is met, missed or not built. The table is written by `doc/results_table.py` from the
-run it names; the reason for every miss is on the pending list, and the design failures behind
+whether it is met, missed or not built; the datasheet (doc/datasheet.md) gives the same figures by
+topic. The table is written by `doc/results_table.py` from the run it names; the reason for every miss is on the pending list, and the design failures behind
 them are in `doc/failures.md`.
 
 <!-- results-table: begin -->
@@ -159,8 +165,9 @@ the bench's own model fit and the settled loop's margin to the lock window is a 
 H3; the second table above gives the lock points, windows and drifts).
 
 Runs outside CI, recorded where they are: `make stepcheck` (the whole transistor loop's 200 ps
-step against the model, G5; doc/review.md) and `make -j4 crossings` (every block bench at the
-crossing corners; doc/crossings.md).
+step against the model, G5; doc/review.md), `make -j4 crossings` (every block bench at the
+crossing corners; doc/crossings.md) and `make jittercheck` (the free-running ring with seeded
+noise sources against the jitter estimate's ISF; doc/jittercheck.md).
 
 ![lock transient at tt](doc/loop_lock_tt.png)
 

@@ -1079,3 +1079,41 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   samples. In the CI run the ring and model benches started first and the ff loop bench, the
   longest, 25 minutes in (signoff picks the order); five benches at a time, two ngspice each at
   most, left cores idle once the two drawn blocks' sign-offs ended 15 minutes in.
+
+## Jitter: the ring's bias chain sets most of it, over 12 ps (cells/ring.spice; review H4, F6)
+- Symptom: the first run of the jitter estimate (bench/jitter.py, trial runs at tt on the
+  schematic netlist of cells/*.spice, 2026-12-25: band 5 at VCTRL 0.839 V, pump code 35, shaped
+  by the loop of the committed tt fit, each driven block's edge set to 100 fs while its own bench
+  was written) gave 25.2 ps against 12: the common-mode sources 20.2 ps (the ring's bias lines
+  and V-to-I chain) and 14.2 ps (IBN_RING from the bias cell), the stage-local ones 4.5 ps
+  (flicker) and 2.4 ps (white); the rest under 0.7 ps.
+- Cause: per device at 1 MHz (the common-mode .noise deck with its per-device summary), the
+  stages' current follows the nbn diode XMND (27 % of the power, 4 um^2), its copy XMNP (13 %),
+  the pre-bias XMPRE (13 %, 6.4 um^2), the bias cell's triode resistor and mirror (22 %), the
+  V-to-I diode XMDV (7 %) and the reference diode XMD (7 %): a diode's noise is shared by all
+  three stages, and the ISF's cancellation that stage-local sources see does not act on it (H4).
+  The mirror ratio does not enter: for a given diode area and overdrive the stages' relative
+  current noise is the same. Near the loop's 1.3 MHz the lines' frequency noise flattens (the
+  chain's thermal noise, white FM), so more of it lies above the loop than a 1/f^3 slope gives.
+- Attempts (each the same trial at tt unless said):
+  1. XMND and XMNP 16/4, XMPD 16/2, XMPRE 25.6/4, XMDV, XMPN and XMPN2 40/1 (W/L kept, area 4 to
+     16 times), and XMPRE's and XMFB's gates behind 250 kOhm and 2 pF (a 320 kHz pole; IBN_RING
+     and XMD reach the stages 4 times smaller at 1.3 MHz): 12.6 ps (lines 10.2, bias 4.8,
+     stage-local flicker 4.7 and white 3.0); the ring 2.3 % faster at the same VCTRL.
+  2. Further, XMPRE 51.2/8, XMND and XMNP 24/6, XMPD 24/3, XMDV, XMPN and XMPN2 56/1.4: 11.2 ps
+     at tt (lines 9.2, stage-local flicker 4.8, bias 3.3, white 2.8), 17.9 ps at ss (band 2 at
+     0.844 V, 790 MHz; lines 13.9, flicker 8.3, bias 6.0, white 4.5). The tuning path's pole
+     went from about 31 to 14 MHz (an ac run, VCTRL to the lines: 3.7 degrees at 1 MHz against
+     1.8), and the ring bench at ss (signoff sim signoff/dangearclock.toml ring, 2026-12-25
+     14:08 UTC) failed band_coverage (1 N in no band) and band_overlap (-113.7 %): the longer
+     devices' thresholds moved the pre-bias current and the V-to-I's headroom, band 2 tuned 714
+     to 841 MHz against 677 to 826. Not taken.
+  3. XMPRE's gm lowered (XMD 32/8, XMPRE 12.8/8, XMFB 3.2/8, W/L a quarter): XMPRE then runs in
+     triode (its Vdsat about 0.19 V against sv's 0.1 V floor), VCTRL's gain to the lines fell to
+     48 MHz/V and the nbn line's step moved the ring the wrong way; not taken.
+- Fix: none yet; the ring stays as it was and the jitter row stays pending with the figures of
+  the estimate. The levers, in order: the chain's devices grown in area at their own length
+  (series-parallel arrays of the present devices, so that thresholds and the tuning range
+  stay), the pre-bias with less gm per current where sv's floor allows it, XMPRE's and XMFB's
+  gates filtered from IBN_RING once the start-up sequence waits for the filter, and then the
+  stages' own flicker (a ring of twice the minimum length, lighter starving).

@@ -1,0 +1,377 @@
+# dangearclock: datasheet
+
+dangearclock is a sampling-clock PLL for a multi-rate ADC on SKY130 at 1.8 V. It takes a 50 MHz
+reference and delivers 50 to 800 MHz into the ADC's 150 fF clock pin: a three-stage
+current-starved ring with a 4-bit MIM band bank runs at 400 to 800 MHz, a TSPC divider
+(N = 8..16) closes the loop, and an output divider (D = 1, 2, 4, 8) and an inverter-chain buffer
+drive the pin. The loop's technique is multi-phase frequency detection with gear shifting, after
+*A Study on the Optimum Design of Charge Pump PLL for High Speed and Fast Acquisition* (Woo and
+Sung, in Korean): in lock a precharge PFD drives the pump's 1x leg; during acquisition a
+tri-state PFD drives the 2x leg (small error) or the 3x leg (large error), and a state-sequence
+detector with a REF/2 toggle tells large error, small error and lock apart. A second-order passive filter (zero 0.3 MHz, pole
+5 MHz) whose R follows the gear holds the loop's damping in each. The logic, in the reference
+domain, brings the loop up (bias, band search by counting, bandwidth trim), picks the gear from
+the detector, raises the lock and loss-of-lock flags and holds a small register block.
+
+The IP is two parts: an analog macro, `pll` in `cells/pll.spice` (hand-written SPICE on the kit's
+devices; pfd_pre and the pump drawn, the other blocks schematics with estimated wire loads), and
+the logic, `pll_ctrl` in `rtl/` (SystemVerilog, routed on sky130hd by the flow bench).
+
+Every figure below names the run that made it and what it was taken on:
+
+- **model**: the sampled model (`model/`) fitted in that run from the block benches, with the
+  RTL's codes; pfd_pre and the pump from their extraction, the other blocks from their schematics.
+- **schematic**: a block bench on the block's schematic with its estimated wire loads.
+- **extraction**: a bench on the Magic extraction of a drawn block (pfd_pre, pump).
+- **transistor loop**: the loop bench on `cells/pll.spice` with both extractions; its settling
+  and step runs replace the ring and the two dividers with one behavioural oscillator from the
+  fitted tuning curve, its ten-cycle runs are transistors alone.
+
+The sign-off ends SIGNOFF OPEN (CI run of cc6a1a1): what is not met is listed at the end, with
+its reason on `signoff/pending`.
+
+## Ports
+
+### Analog macro: `pll` (cells/pll.spice)
+
+| name | direction | width | meaning |
+|---|---|---|---|
+| REF | in | 1 | 50 MHz reference; rising edges are used |
+| EN | in | 1 | enables the bias, pfd_pre and the ring |
+| RST | in | 1 | resets fbdiv, pfd_tri and seqdet, active high |
+| CAL | in | 1 | calibration: shorts the filter's R and drives both plates from the PSEL tap |
+| PSEL0, PSEL1 | in | 2 | calibration tap: 0 = 0.5 V, 1 = 0.9 V, 2 = 1.3 V (from the bias cell's ladder) |
+| BAND0..BAND3 | in | 4 | ring band, 0 fastest, 15 slowest |
+| N0..N4 | in | 5 | fbdiv's N, 8 to 16 |
+| D0, D1 | in | 2 | outdiv's log2 D (divide by 1, 2, 4, 8); taken only while the output is stopped |
+| OE | in | 1 | output enable, synchronised to the ring; CLK_ADC starts and stops low |
+| GEAR0..GEAR2 | in | 3 | one-hot gear: 1x (pfd_pre, and pfd_tri held in reset), 2x, 3x (pfd_tri); also sets the filter's R |
+| TRIM0..TRIM5 | in | 6 | pump DAC code; I1x = 44.1 µA at code 35 at tt, 35.0 at ss, 55.3 at ff (committed fits, model/fits/*.toml) |
+| CLK_ADC | out | 1 | the sampling clock into the ADC's 150 fF pin |
+| LARGE, SMALL, LOCK | out | 3 | seqdet's verdict of each REF cycle, raw (the logic samples them through two flops) |
+| VDD, VSS | supply | 2 | 1.8 V ±5 %, ground |
+
+FB, fbdiv's output, is a net inside `pll`: cells/pll.spice gives it no port, while the logic's
+`fb` input counts it (the benches reach it inside the subckt, as `xpll.fb`).
+
+### Logic: `pll_ctrl` (rtl/pll_ctrl.sv), on REF
+
+| name | direction | width | meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | REF, 50 MHz |
+| rst_n | in | 1 | reset, active low; asserted at once, released on REF through two flops |
+| fb | in | 1 | fbdiv's FB; both edges counted by free-running Gray counters |
+| large_v, small_v, lock_v | in | 3 | the macro's LARGE, SMALL, LOCK |
+| addr | in | 4 | register address |
+| wdata | in | 16 | register write data |
+| we | in | 1 | write enable, sampled at REF's rising edge |
+| rdata | out | 16 | the addressed register, one REF cycle later |
+| en | out | 1 | to EN |
+| rst_loop | out | 1 | to RST |
+| cal | out | 1 | to CAL; moves on REF's falling edge with the gear, so no leg pumps against the clamp |
+| psel | out | 2 | to PSEL |
+| band | out | 4 | to BAND: the search's band, or the register's in manual |
+| trim | out | 6 | to TRIM: the trim's code, or the register's in manual |
+| gear | out | 3 | to GEAR; changes on REF's falling edge; 000 while the loop is open |
+| n | out | 5 | to N; loaded only while OE is low |
+| d | out | 2 | to D (log2 D); loaded only while OE is low |
+| oe | out | 1 | to OE; rises only after lock, falls first on any restart, loss of lock or band failure |
+| lock | out | 1 | lock flag: set after 32 LOCK verdicts in 1x |
+| lol | out | 1 | lock lost and not yet regained (STATUS holds a sticky copy) |
+| band_fail | out | 1 | no band holds the rate: the trim's counts put it outside 0.4 to 1.4 V, or after the watchdog there is no neighbour band or no lock in it; the loop is parked |
+
+The IP's own pins are REF, CLK_ADC, VDD and VSS of the macro and rst_n, addr, wdata, we, rdata,
+lock, lol and band_fail of the logic; every other port joins the two.
+
+## Registers
+
+Synchronous to REF (rtl/regs.sv). A write takes effect at the REF edge that samples WE; RDATA
+shows the addressed register one cycle later; addresses 10 to 15 read 0. A write of N or D that is
+accepted, or CTRL.restart, restarts the start-up sequence; a value outside its set is refused,
+leaves the register as it was and sets STATUS.REFUSED.
+
+| address | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] restart, [2] manual | enable 1, manual 0 | enable: the sequencer runs; restart: write 1 to restart (reads 0); manual: BAND, TRIM and GEAR come from their registers, with no search, trim or watchdog |
+| 1 | N | [4:0] | 16 | feedback divider, 8 to 16 |
+| 2 | D | [3:0] | 1 | output divider, 1, 2, 4 or 8 (reads back the ratio) |
+| 3 | BW_K | [11:0] | 1792 | the trim's constant: code = K / ΔC |
+| 4 | BAND | [3:0] | 8 | reads the band in use; a write sets the manual band (reset 8) |
+| 5 | TRIM | [5:0] | 35 | reads the pump code in use; a write sets the manual code (reset 35) |
+| 6 | GEAR | [2:0] | 0 | reads the gear in use, one-hot, 0 while the loop is open; a write sets the manual gear, 1, 2 or 4 (reset 1) |
+| 7 | STATUS | [0] LOCK, [1] LOL, [2] BAND_FAIL, [3] OE, [6:4] GEAR, [7] REFUSED, [11:8] sequencer state | 0 | read only; LOL and REFUSED are sticky and cleared by a read of STATUS (an event in that cycle sets them again); state 0 off, 1 bias, 2 park, 3 search, 4 trim, 5 re-park, 6 run, 7 neighbour band after the watchdog, 8 fail, 9 quiet |
+| 8 | COUNT | [11:0] | 0 | read only: the last FB count window (search or trim) |
+| 9 | DC | [11:0] | 0 | read only: the trim's ΔC, FB edges counted at 1.3 V less those at 0.5 V |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.71 to 1.89 V (1.8 V ±5 %), one supply |
+| temperature | -40 to 125 °C |
+| reference | 50 MHz; REF duty 45 to 55 % covered by the seqdet bench |
+| output | 50 · N / D MHz: N = 8..16, D = 1, 2, 4, 8, so 400 to 800, 200 to 400, 100 to 200 and 50 to 100 MHz in steps of 50 / D MHz |
+| load | 150 fF, the ADC's clock pin |
+| control range | VCTRL 0.4 to 1.4 V |
+| corners judged | tt (27 °C, 1.8 V); ss_125C_1v71 (ss, 125 °C, 1.71 V, R and C high); ff_m40C_1v89 (ff, -40 °C, 1.89 V, R and C low) |
+| logic's corners | sky130hd ss 100 °C 1.60 V and ff -40 °C 1.95 V (flow bench) |
+
+The two crossing corners (ss at -40 °C, 1.71 V, R and C low; ff at 125 °C, 1.71 V, R and C
+high) were run once outside CI (`make crossings`, 2026-12-22, doc/crossings.md); the blocks that
+miss there are on `signoff/pending` under `crossing_*`.
+
+## Output clock
+
+| figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit | from, run |
+|---|---|---|---|---|---|
+| CLK_ADC 10-90 % rise into 150 fF | 66.7 ps | | | ≤ 80 ps | obuf bench, schematic, CI run of cc6a1a1 |
+| CLK_ADC 90-10 % fall | 61.5 ps | | | ≤ 80 ps | obuf bench, schematic, CI run of cc6a1a1 |
+| CLK_ADC duty at 800 MHz, D = 1 | 50.5 % | 50 % | 51.3 % | 45 to 55 % | obuf bench, schematic, CI run of cc6a1a1 |
+| shortest CKO pulse with OE and D toggled, share of its period | 49.1 % | 47.9 % | 49.4 % | ≥ 45 % | outdiv bench, schematic, CI run of cc6a1a1 |
+
+## Range by band and corner
+
+The ring's tuning curves are those of the committed fits, `model/fits/tt.toml`,
+`model/fits/ss_125C_1v71.toml` and `model/fits/ff_m40C_1v89.toml`, copied from the model bench's
+run at each corner (signoff sim signoff/dangearclock.toml model, 2026-12-24, 08:27 to 08:50 UTC,
+commit 3f39666). The model bench measured them on the ring's schematic (the ring is not drawn).
+Each band's frequency at the ends of the control range, in MHz rounded inward, and the N whose
+50 N MHz lies between them (the tables as `doc/tuning_plot.py` prints them):
+
+| band | tt: MHz at 0.4 to 1.4 V | N | ss_125C_1v71: MHz at 0.4 to 1.4 V | N | ff_m40C_1v89: MHz at 0.4 to 1.4 V | N |
+|---|---|---|---|---|---|---|
+| 0 | 1145 to 1460 | none | 818 to 1001 | none | 1669 to 2213 | none |
+| 1 | 1039 to 1322 | none | 747 to 911 | 15, 16 | 1531 to 1996 | none |
+| 2 | 942 to 1194 | none | 679 to 826 | 14, 15, 16 | 1402 to 1794 | none |
+| 3 | 853 to 1077 | none | 616 to 749 | 13, 14 | 1282 to 1613 | none |
+| 4 | 773 to 972 | 16 | 559 to 677 | 12, 13 | 1167 to 1449 | none |
+| 5 | 701 to 878 | 15, 16 | 507 to 613 | 11, 12 | 1058 to 1304 | none |
+| 6 | 635 to 793 | 13, 14, 15 | 460 to 555 | 10, 11 | 955 to 1175 | none |
+| 7 | 575 to 717 | 12, 13, 14 | 417 to 503 | 9, 10 | 859 to 1059 | none |
+| 8 | 521 to 649 | 11, 12 | 378 to 455 | 8, 9 | 771 to 956 | 16 |
+| 9 | 471 to 588 | 10, 11 | 343 to 413 | 8 | 692 to 864 | 14, 15, 16 |
+| 10 | 427 to 533 | 9, 10 | 311 to 374 | none | 621 to 782 | 13, 14, 15 |
+| 11 | 386 to 484 | 8, 9 | 281 to 339 | none | 557 to 708 | 12, 13, 14 |
+| 12 | 349 to 439 | 8 | 255 to 308 | none | 500 to 642 | 10, 11, 12 |
+| 13 | 316 to 399 | none | 231 to 280 | none | 450 to 582 | 9, 10, 11 |
+| 14 | 286 to 363 | none | 209 to 254 | none | 404 to 529 | 9, 10 |
+| 15 | 258 to 330 | none | 189 to 231 | none | 363 to 480 | 8, 9 |
+
+| N | 50 N MHz | bands at tt | bands at ss_125C_1v71 | bands at ff_m40C_1v89 |
+|---|---|---|---|---|
+| 8 | 400 | 11, 12 | 8, 9 | 15 |
+| 9 | 450 | 10, 11 | 7, 8 | 13, 14, 15 |
+| 10 | 500 | 9, 10 | 6, 7 | 12, 13, 14 |
+| 11 | 550 | 8, 9 | 5, 6 | 12, 13 |
+| 12 | 600 | 7, 8 | 4, 5 | 11, 12 |
+| 13 | 650 | 6, 7 | 3, 4 | 10, 11 |
+| 14 | 700 | 6, 7 | 2, 3 | 9, 10, 11 |
+| 15 | 750 | 5, 6 | 1, 2 | 9, 10 |
+| 16 | 800 | 4, 5 | 1, 2 | 8, 9 |
+
+Every N lies in some band at every corner; at ff, N = 8 lies in band 15 alone. The ring bench's
+rows on the same schematic (CI run of cc6a1a1):
+
+| row | tt | ss_125C_1v71 | ff_m40C_1v89 | limit | state |
+|---|---|---|---|---|---|
+| band_coverage: N in no band over 0.4 to 1.4 V | 0 | 0 | 0 | ≤ 0 | met |
+| band_overlap: least overlap of adjacent bands, share of the narrower | 57.8 % | 49.9 % | 52.2 % | ≥ 10 % | met |
+| band_edge_margin: worst N's distance to its best band's nearer edge | 6.66 % | 5.24 % | 7.3 % | ≥ 5 % (stretch) | met |
+| ring_inner_coverage: N not within f(0.55 V)..f(1.25 V) of some band | 0 | 0 | 0 | ≤ 0 | met |
+| ring_inner_tuning: least band tuning over 0.55 to 1.25 V | 7.92 % | 6.35 % | 8.58 % | ≥ 12 % | missed, below |
+| ring_band_step: largest step between adjacent bands | 11.1 % | 10.7 % | 11.5 % | ≤ 11 % | missed at tt and ff, below |
+| ring_slope_linearity: local slope against the 0.5 to 1.3 V secant | 62.1 % | 66 % | 39.4 % | ≤ 8 % | missed, below |
+| ring_drift: a fixed band from -40 °C, 1.89 V to 125 °C, 1.71 V, share of the control range left | 332.2 % | 416.4 % | 724.5 % | ≤ 100 % | missed, below |
+
+![tuning curves](tuning_curves.png)
+
+## Lock and relock
+
+Start-up (rtl/seq.sv): bias 1 µs; park at 0.9 V 0.3 µs; band search by successive approximation,
+each step a 0.2 µs settle and a 32-cycle count, then the neighbour band once; the trim's two
+128-cycle counts at 0.5 and 1.3 V (each after 0.3 µs of settling); re-park 0.3 µs; the loop
+closes in 3x and shifts down to 2x after 4 cycles without LARGE and to 1x after 4 LOCK verdicts;
+LOCK after 32 LOCK verdicts in 1x, and only then OE. In lock the gear stays at 1x: four SMALL
+verdicts in a row drop LOCK and set LOL, two LARGE within four cycles also return the loop to 3x
+(and, once it had locked, to a new search). With no LOCK 8 µs after the loop closes the neighbour
+band is tried once, then BAND_FAIL; LOCK not regained within 8 µs of a loss restarts the search.
+
+| figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit | from, run |
+|---|---|---|---|---|---|
+| cold start to the lock flag, worst N (cold_lock) | 13.7 µs | 13.9 µs | 14 µs | ≤ 20 µs | model, CI run of cc6a1a1 |
+| relock after a 1 % reference step to under 100 ps, worst N (relock) | 1.43 µs | 1.98 µs | 1.09 µs | ≤ 4 µs | model, CI run of cc6a1a1 |
+| locked bandwidth, least over N = 8..16, after trim (bandwidth_min) | 1.07 MHz | 0.891 MHz | 1.24 MHz | ≥ 1 MHz | model, CI run of cc6a1a1; missed at ss, below |
+| locked bandwidth, greatest (bandwidth_max) | 1.7 MHz | 1.8 MHz | 1.82 MHz | ≤ 1.6 MHz | model, CI run of cc6a1a1; missed, below |
+| phase margin, least, 1x (phase_margin) | 59° | 60.3° | 56.8° | ≥ 50° | model, CI run of cc6a1a1 |
+| 3x gear bandwidth, greatest (bandwidth_3x) | 2.86 MHz | 2.98 MHz | 2.86 MHz | ≤ 5 MHz | model, CI run of cc6a1a1 |
+| time to lock with 1x alone over time with the gears, least (gear_speedup) | 1.27 | 1.25 | 1.21 | ≥ 1.2 | model, CI run of cc6a1a1 |
+| filter R in 1x over R in 2x, 3x (lpf_gear_ratio_2x, _3x) | 1.43, 1.76 | 1.42, 1.74 | 1.43, 1.77 | √2, √3 within 3 % | lpf bench, schematic, CI run of cc6a1a1 |
+| settling run from a 1 ns error ends locked, RTL gear in the loop (loop_locks) | 1 | 1 | 1 | 1 | transistor loop, CI run of cc6a1a1 |
+| lock point jump at the 2x to 1x change (gear_jump_2x_1x) | 49 ps | 56.2 ps | 32.3 ps | -20 to 20 ps | transistor loop (charge decks), CI run of cc6a1a1; missed, below |
+| model against the transistor loop, 200 ps step: peak (model_match_peak) | 9.14 % | 5.94 % | 13.4 % | ≤ 20 % | transistor loop and model, CI run of cc6a1a1 |
+| the same, 40 cycles after the step (model_match_40) | 6.82 % | 5.94 % | 19.9 % | ≤ 20 % | transistor loop and model, CI run of cc6a1a1 |
+
+The logic bench (cocotb on Icarus, the RTL around the model on every committed fit, CI run of
+cc6a1a1) locks every N from 8 to 16 (logic_locks_every_n 9), raises BAND_FAIL and no LOCK for a
+rate outside every band (logic_band_fail_flag 1), holds the gear at 1x through every locked
+stretch (logic_gear_held 1) and sets no gear bit while CAL is high (logic_cal_no_leg 0); one case
+fails (logic_failures 1, missed, below).
+
+The cold start is the model's figure, as the specification asks. A cold start of the whole
+transistor loop over its 20 µs would cost about 19 CPU hours at the measured 3.4 CPU s a
+simulated ns, so it is not run, and it is not on `signoff/pending`: this is the reason, not a
+figure met.
+
+![lock transient at tt](loop_lock_tt.png)
+
+## Jitter budget
+
+Integrated jitter from 10 kHz to 25 MHz at 800 MHz (N = 16, D = 1), at each corner: an
+estimate by the model bench (`bench/model_bench.py` with `bench/jitter.py`,
+`bench/edgenoise.py` and `model/noise.py`) from simulated sensitivities and device noise, not a
+measurement of a noisy transistor loop. It is taken on the loop that the RTL's trim sets at N = 16
+at that corner (its band and pump code in the model bench's run), not on the design point. Each
+source's output spectrum is:
+
+- the ring's stage-local devices: the impulse sensitivity function of each stage node from 48
+  charge kicks of ±1 fC in one transient (trap, 200 steps a cycle; the ± halves agree within
+  about 1.2 %), and the noise current of each stage's pull-up path, pull-down path and the rest
+  of its node from .noise at 16 bias points of the cycle (every node forced there), split into
+  white and flicker parts; the white part through the ISF's rms, the flicker part through the
+  mean of the ISF times the noise's modulation (Hajimiri and Lee, *A General Theory of Phase
+  Noise in Electrical Oscillators*, the sections on cyclostationary noise and on the
+  up-conversion of 1/f noise);
+- the ring's common-mode sources (review H4): .noise of K_nbn v(nbn) + K_dsum v(dsum) at the
+  operating point, the lines' df/dV from stepped runs of the ring with each line moved at the
+  stages' gates; once with an ideal IBN_RING (the V-to-I chain and the lines' own devices) and
+  once with the bias cell (the difference is IBN_RING's source);
+- the filter resistor, 4kTR on VCTRL through C1 / (C1 + C2 + jωRC1C2), times the ring's local
+  tuning slope;
+- the pump, its trim DAC and their bias: .noise of the net current into VCTRL at the lock
+  voltage with the 1x leg's up and down switches on, weighted by the share of each cycle in
+  which they conduct (pfd_pre's pulse width at zero error over 20 ns): the spectrum times d² plus
+  its far-out white level times d − d², as a charge over the loop's gain;
+- edgeshape's REF and FB edges, pfd_pre's UP1 and DN1 edges and fbdiv's FB edge: kT/C of each
+  switching node over its slew, C measured by the slew's change with a known added capacitance;
+  white, as timing at the detector;
+- the reference: a stated profile typical of a 50 MHz crystal oscillator, −130 dBc/Hz at 1 kHz,
+  −140 at 10 kHz and −150 from 100 kHz on (such oscillators quote −125 to −135 dBc/Hz at 1 kHz
+  and −145 to −155 far out);
+- outdiv and obuf into 150 fF, outside the loop, as fbdiv's edges.
+
+The ring's sources and the filter's reach the output through 1 / (1 + L), the timing sources at
+the detector through L / (1 + L), with L(z) the sampled model's loop at the trimmed code (the
+pump's gain I times pfd_pre's charge slope at the lock point). Flicker of the edge paths and the
+supply's noise are not included. The table between these markers is written by
+doc/jitter_table.py from the run it names; `doc/phase_noise.png` shows the worst corner.
+
+<!-- jitter-table: begin -->
+<!-- jitter-table: end -->
+
+## Spur
+
+| figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit | from, run |
+|---|---|---|---|---|---|
+| largest reference spur at 800 MHz (reference_spur) | -65.2 dBc | -67.9 dBc | -56.6 dBc | ≤ -32 dBc (stretch -40) | transistor loop, ten-cycle runs, CI run of cc6a1a1 |
+| leakage into VCTRL with CAL low, 0.4 to 1.4 V (lpf_leakage) | 0.0106 nA | 1.74 nA | 0.0125 nA | ≤ 10 nA | lpf bench, schematic, CI run of cc6a1a1 |
+
+The spur is taken from CLK_ADC's edge times over nine whole reference periods of the two
+ten-cycle runs (REF leading and lagging 150 ps, averaged), on transistors alone at N = 16, D = 1;
+both limits, binding and stretch, are met.
+
+## Static phase error and the lock detector's window
+
+| figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit | from, run |
+|---|---|---|---|---|---|
+| static phase error, trim at its reset code (static_phase_error) | 25.9 ps | 39.1 ps | 15.2 ps | -150 to 150 ps | transistor loop, settling run, CI run of cc6a1a1 |
+| peak-to-peak over the settling run's last 32 cycles (loop.settled_pp_ps) | 2.01 ps | 24.9 ps | 1.59 ps | | transistor loop, CI run of cc6a1a1 |
+| zero of pfd_pre + 1x charge (loop.lock_point_1x_ps) | 28.1 ps | 22.9 ps | 18.7 ps | | transistor loop (charge deck), CI run of cc6a1a1 |
+| 1x up/down mismatch over 0.4 to 1.4 V, 30 mismatch samples (pump_mismatch) | 0.99 % | | | ≤ 3 % | pump bench, extraction, CI run of cc6a1a1 |
+| the same without mismatch (pump_mismatch_corners) | 0.0164 % | 0.0245 % | 0.0238 % | ≤ 3 % | pump bench, extraction, CI run of cc6a1a1 |
+| lock window τw, the error at which LOCK turns to SMALL (seqdet_tau_w) | 197.5 ps | 287.5 ps | 152.5 ps | 120 to 300 ps | seqdet bench, schematic, CI run of cc6a1a1 |
+| τw in the loop, FB late / early (loop.tau_w_late_ps, loop.tau_w_early_ps) | 195 / 195 ps | 285 / 275 ps | 145 / 155 ps | | transistor loop (edgeshape + seqdet), CI run of cc6a1a1 |
+| margin of the settled error to the window's edge (loop_lock_window_margin) | 85.7 % | 77.5 % | 88.5 % | ≥ 40 % | transistor loop, CI run of cc6a1a1 |
+| one-shot width W, the SMALL to LARGE boundary (edgeshape_width) | 5.54 ns | 5.94 ns | 4.92 ns | 4 to 7 ns | edgeshape bench, schematic, CI run of cc6a1a1 |
+
+## Power at 800 MHz
+
+| part | power | from, run |
+|---|---|---|
+| the analog macro, every block, locked at 800 MHz, D = 1, 150 fF (power) | 5.08 mW at tt (limit 20 mW) | transistor loop, ten-cycle runs, CI run of cc6a1a1 |
+| the same at ss | 4.20 mW | transistor loop, signoff sim signoff/dangearclock.toml loop at ss, 2026-12-24, 16:33 to 17:11 UTC (the row is judged at tt alone) |
+| the routed logic in lock, FB at 50 MHz | 1.89 mW (sky130hd slow), 2.74 mW (fast) | flow bench, signoff sim signoff/dangearclock.toml flow, 2026-12-25 02:37 UTC |
+| pump, 1x leg at code 35, idle at 0.9 V (DC) | 0.421 mW at tt | pump bench, extraction, signoff run signoff/pump.toml, 2026-12-24 08:27 UTC |
+| bias | 1.41 mW at tt (plan 0.4 mW) | bias bench, schematic, as `signoff/pending` gives it (bias_power); that line names no run |
+
+The macro and the logic together draw about 7.0 to 7.8 mW, the macro at tt and the logic at its
+own slow and fast corners. The ring, fbdiv, outdiv, obuf, edgeshape, both PFDs, seqdet and the
+filter are not given by block: the ring, fbdiv, outdiv, obuf, edgeshape and seqdet benches print
+a power figure, but no row judges it and no named run's figure is recorded; the pfd and lpf
+benches measure none. The plan's budgets for them (ring 5 mW, fbdiv 1.5 mW, outdiv 1 mW, obuf
+1.5 mW) are budgets, not measurements.
+
+## Area
+
+| block | area | from |
+|---|---|---|
+| pfd_pre, drawn | 286 µm² (16.8 × 17.0 µm) | the cell's box in layout/pfd_pre.py (x = -8.4 to 8.4 µm, y = 0 to 17.025 µm) |
+| pump, drawn | 56 249 µm² (450.5 × 124.9 µm) | layout/pump.py; the signoff run of signoff/pump.toml, 2026-12-24 08:27 UTC |
+| pll_ctrl, routed | 56 266 µm² die, 30 110 µm² of standard cells (3 737 cells) | flow bench, signoff sim signoff/dangearclock.toml flow, 2026-12-25 02:37 UTC |
+| lpf | about 37 000 µm² | estimated; 27 908 µm² of MIM plates (C1 and C2) |
+| bias | about 14 000 µm² | estimated; 5 178 µm² of res_high_po |
+| ring | about 6 500 µm² | estimated |
+| seqdet | about 1 700 µm² | estimated |
+| outdiv | about 1 100 µm² | estimated |
+| fbdiv | about 910 µm² | estimated |
+| edgeshape | about 470 µm² | estimated |
+| pfd_tri | about 410 µm² | estimated |
+| obuf | about 370 µm² | estimated |
+| total | about 0.18 mm² | the drawn and routed blocks, the estimates, no top-level wiring |
+
+The undrawn blocks are estimated from their device areas in cells/*.spice, with no run behind
+them: each device's MIM plate times 1.2, res_high_po body times 2, and MOS gate plus junction area
+(ad + as) times 7. The factor 7 is the one the two drawn blocks show: pfd_pre draws 286 µm² on
+42 µm² of MOS area, the pump 56 249 µm² on 6 622 µm² of MOS area and 7 800 µm² of MIM plate
+(56 249 less 1.2 × 7 800, over 6 622, is 7.1). The factors 1.2 and 2 are allowances for plate
+and resistor spacing, not measured. The estimates sum to about 63 000 µm². Area is reported but
+not binding.
+
+## Plots
+
+- `tuning_curves.png`: the ring's tuning curves of every band at the three corners, from the
+  committed fits (`doc/tuning_plot.py`).
+- `loop_lock_tt.png`: the settling run from 1 ns and the 200 ps step against the model at tt
+  (`bench/loop_plot.py`, from the loop bench in the CI run of cc6a1a1).
+- `pfd_pre_layout.png`, `pump_layout.png`: the two drawn blocks (`layout/pfd_pre.py --png`,
+  `layout/pump.py --png`).
+- `flow_pll_ctrl.png`: the routed logic (`flow/plot.py`, from the flow bench's signoff sim of
+  2026-12-25 02:37 UTC).
+- `phase_noise.png`: phase noise by source.
+
+![pfd_pre](pfd_pre_layout.png)
+![pump](pump_layout.png)
+![pll_ctrl routed](flow_pll_ctrl.png)
+![phase noise by source](phase_noise.png)
+
+## What is not met
+
+Every row missed or not built in the CI run of cc6a1a1, with its reason in one line; each is on
+`signoff/pending` under its name (jitter_stretch with jitter), with the runs that measured it and
+the attempts made.
+
+| row | tt | ss_125C_1v71 | ff_m40C_1v89 | limit | reason |
+|---|---|---|---|---|---|
+| bandwidth_max (specification) | 1.7 MHz | 1.8 MHz | 1.82 MHz | ≤ 1.6 MHz | the trim counts the 0.5 to 1.3 V secant of the tuning curve while the loop sees the local slope at its lock point (review F2, G3) |
+| bandwidth_min (specification) | 1.07 MHz | 0.891 MHz | 1.24 MHz | ≥ 1 MHz | the same, at lock points where the curve bends over |
+| jitter, jitter_stretch (specification) | not built | | | ≤ 12 ps (stretch 8) | the model bench has no .noise sources and no impulse sensitivity function of the ring yet |
+| logic_failures (specification) | 1 | | | ≤ 0 | at ss, N = 16 after the watchdog moves to the neighbour band on the slow side, which cannot hold 800 MHz, and ends in BAND_FAIL where the case expects lock |
+| pump_pulse_slope (signoff/pump.toml, extraction) | 8 % | 7.03 % | 12.4 % | ≤ 5 % | a pulse is still in flight in its steering driver when its trailing edge enters, which bends the first secant |
+| gear_jump_2x_1x | 49 ps | 56.2 ps | 32.3 ps | -20 to 20 ps | at zero error pfd_tri and the 2x leg leave about +2.7 fC a cycle at tt; pfd_tri's reset and the 2x drivers were not measured apart |
+| ring_slope_linearity | 62.1 % | 66 % | 39.4 % | ≤ 8 % | the starved stack stops answering to current near its own speed limit, and the curves fold below 0.55 V |
+| ring_inner_tuning | 7.92 % | 6.35 % | 8.58 % | ≥ 12 % | the same cause as the slope |
+| ring_band_step | 11.1 % | 10.7 % | 11.5 % | ≤ 11 % | the bank is graded on the band frequencies at tt and 0.9 V (cells/ring.spice); over 0.4 to 1.4 V the largest step exceeds 11 % at tt and ff |
+| ring_drift | 332.2 % | 416.4 % | 724.5 % | ≤ 100 % | a fixed band cannot hold lock from -40 to 125 °C; no temperature-compensated ring bias is built, and the logic's new search after a loss serves meanwhile (review G4) |
+| fbdiv_counts | 0 | 4 | 0 | ≤ 0 | at ss, with junction and wire capacitance, fbdiv miscounts at 1.6 GHz; it counts right at 1.2 GHz, above the ring's 1.01 GHz at ss |
+
+`signoff/pending` also lists the blocks missed at the crossing corners (`crossing_*`), the
+plan's budgets missed (among them `bias_power`, `fbdiv_ring_ff_max`) and CI's time (`ci_time`).
