@@ -61,10 +61,12 @@ FORCE:
 # Once, outside CI (design review, H4): the free-running ring at tt, band 5, VCTRL 0.80 V with seeded
 # white noise currents on its stage nodes' pull-up and pull-down sides, sized from the stage-local
 # .noise, against the ISF's prediction (bench/jittercheck.py). Decks, figures and the log stay under
-# build/jittercheck; the summary goes to doc/jittercheck.md, its CPU time with it.
+# build/jittercheck; the summary goes to doc/jittercheck.md. Its run of 2026-12-25 took 17.6 CPU
+# minutes in the three noise transients and 20.6 in all, the machine's load average near 10 on 8 cores.
 .PHONY: jittercheck
 
 jittercheck: setup
+	python3 -m pytest -q bench/test_jittercheck.py
 	rm -rf build/jittercheck
 	mkdir -p build/jittercheck
 	{ python3 bench/jittercheck.py build/jittercheck doc/jittercheck.md; echo "jittercheck exit $$?"; } \

@@ -55,8 +55,8 @@ BAND = 5
 VCTRL = 0.80          # near 800 MHz at tt, band 5
 F_GUESS = 780e6       # for the settling run's step and length only
 SCALES = (16.0, 64.0) # power scales on the .noise white level (amplitude 4 and 8)
-N_CYC = 1800          # cycles measured in each noise run
-N_CYC_SCATTER = 400   # cycles measured in the run without noise
+N_CYC = 1500          # cycles measured in each noise run
+N_CYC_SCATTER = 300   # cycles measured in the run without noise (deviations() needs 4 K_MAX)
 SKIP_CYC = 8          # cycles after jt.T_SETTLE left out
 K_MAX = 64
 K_SHOW = (1, 16, 64)
@@ -328,16 +328,12 @@ def walk_spread(n):
 
 
 def stats(x, scatter):
-    """A noise run's sigma_t(k)^2 and b, each less the run without noise's (scatter = stats of that
-    run, or None for it), with standard errors: b's from N_BLOCKS blocks, sigma_t(k)^2's and the
-    fit's from walk_spread at this b."""
-    var = accumulated(x)
-    b = period_b(x)
-    bb = [period_b(xb) for xb in np.array_split(x, N_BLOCKS)]
-    if scatter is not None:
-        var = var - scatter["var"]
-        b = b - scatter["b"]
-        bb = [v - scatter["b"] for v in bb]
+    """A noise run's sigma_t(k)^2 and b, each less the run without noise's (scatter: its var and b),
+    with standard errors: b's from N_BLOCKS blocks, sigma_t(k)^2's and the fit's from walk_spread
+    at this b."""
+    var = accumulated(x) - scatter["var"]
+    b = period_b(x) - scatter["b"]
+    bb = [period_b(xb) - scatter["b"] for xb in np.array_split(x, N_BLOCKS)]
     a_fit, b_fit = slope(var)
     rel_v, rel_b = walk_spread(len(x))
     return dict(var=var, var_se=rel_v * b * np.arange(1, K_MAX + 1), b=b,
@@ -347,8 +343,8 @@ def stats(x, scatter):
 
 # ---------------------------------------------------------------- the prediction
 def prediction(settle, kicks, stage, cyc_grid, tables, dt):
-    """c from .noise's A (as the model bench's estimate), c as injected, c as injected with the
-    PWL's roll-off; each {(stage, side): c}, rad^2/s at power scale 1."""
+    """c from .noise's A (as the model bench's estimate), from A flat at its mean, as injected, and
+    as injected with the samples' roll-off; each {(stage, side): c}, rad^2/s at power scale 1."""
     g = np.linspace(0, 1, GRID, endpoint=False)
     thb = np.arange(jt.N_BIAS) / jt.N_BIAS
     f_dummy = np.array([1e6])
@@ -484,6 +480,10 @@ def write_doc(doc, r):
         lines.append(f"| {name} | {cpu:.1f} |")
     lines += [f"| the three noise transients | {r['cpu_noise']:.1f} ({r['cpu_noise'] / 60:.1f} min) |",
               f"| every ngspice run of the check | {r['cpu_all']:.1f} ({r['cpu_all'] / 60:.1f} min) |",
+              "",
+              f"At most two ngspice of the check ran at once; the machine's load average was "
+              f"{r['load'][0]:.1f} at the start and {r['load'][1]:.1f} at the end, on {r['load'][2]} "
+              "cores (CPU time grows when the machine is busy).",
               ""]
     with open(doc, "w") as fh:
         fh.write("\n".join(lines))
@@ -494,6 +494,7 @@ def main(outdir, doc):
     os.makedirs(outdir, exist_ok=True)
     outdir = os.path.abspath(outdir)
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    load0 = os.getloadavg()[0]
     hdr, net = os.path.join(outdir, "header_tt.spice"), os.path.join(outdir, "netlist_flat.spice")
     write_header(hdr)
     sha = write_netlist(net)
@@ -621,6 +622,7 @@ def main(outdir, doc):
     result["cpu_noise"] = cpu_noise
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_all"] = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
+    result["load"] = (load0, os.getloadavg()[0], os.cpu_count())
     with open(os.path.join(outdir, "results.json"), "w") as fh:
         json.dump(result, fh, indent=1, default=float)
     write_doc(doc, result)

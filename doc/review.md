@@ -26,7 +26,7 @@ otherwise.
 | F3 no junction areas, no internal wire loads | ad, as, pd, ps on every device and an estimated wire load on every internal net of every block; ring coverage at ss with margin (band 0 at 1.4 V: 1001 MHz at ss) | built |
 | F4 CI depends on the machine's Python | .ci/run and the Makefile install into a virtual environment of their own (build/venv); CI run with an empty HOME | built |
 | F5 pump UP source leaves saturation at the top | pump rows `pump_up_headroom` (codes 22, 35, 63 at 0.9 and 1.4 V) at every corner | built, met (0.49 % at ss) |
-| F6 ring noise and control range set by small devices | the V-to-I's headroom at ss; the jitter row's common-mode sources (the bias lines' and V-to-I chain's .noise through the ring's df/dV of each line, model bench) | built; the chain's devices regrown for area against flicker (doc/failures.md); judged by the jitter row |
+| F6 ring noise and control range set by small devices | the V-to-I's headroom at ss; the jitter row's common-mode sources (the bias lines' and V-to-I chain's .noise through the ring's df/dV of each line, model bench) | built; the bias lines and V-to-I chain give 18.8 / 15.1 / 17.2 ps of the jitter row's 23.6 / 20.1 / 21.1 (CI run of e089fbf); three attempts on the chain in doc/failures.md, none taken; pending with the jitter row |
 | F7 a narrower tap pair does not rescue the trim | the trim keeps the 0.5/1.3 V pair; ring slope row at every corner | built; slope missed (as F2) |
 | F8 a settling run that stops at LOCK + 32 fails a correct loop | settling run of a fixed 150 REF cycles from a 1 ns error; `loop_locks` and `static_phase_error` at every corner | built, met at tt, ss and ff (CI run of 4838875); missed at ss in the CI run of bb2a0da, where pfd_tri toggling in the 1x gear moved the lock point (doc/failures.md); met at ss with pfd_tri held in that gear (loop bench, signoff sim, 2026-12-24 16:33 UTC: +39.9 ps, within 10 ps from 2.46 µs) |
 | F9 correction row failed loops with a static offset | `loop_transistor_correction` on half the difference of the lead and lag runs; pytest of the difference in both orders, a sign error and a dead path | built |
@@ -40,4 +40,4 @@ otherwise.
 | H1 the 3x leg pumps against the calibration clamp | rtl/gear.sv: no gear bit while the loop is open (run low), and rtl/pll_ctrl.sv moves CAL on REF's falling edge with the gear, so CAL and a leg never overlap; logic bench `logic_cal_no_leg` (REF cycles with a gear bit set while CAL is high, every case of every fit); fault `gear_3x_under_cal`; `cal` bench on transistors (bias taps, edgeshape, both detectors, seqdet, the pump's extraction, the filter; FB 10 % fast and slow; each tap for its park and count window): `cal_vctrl_clamp`, `cal_x_clamp`, `cal_tap_model` (≤ 5 mV) | built; figures in README.md's table |
 | H2 the lock window and the pump's lock point are designed apart | loop bench: seqdet's LOCK window on each side (edgeshape + seqdet, the model's ramp deck) and row `loop_lock_window_margin`: the settled loop's |static phase| plus its peak-to-peak over the settling run's last 32 cycles, from the window's edge on its side, at least 40 % of that side's τw; the lock points of pfd_pre + 1x and of pfd_tri + 2x at the lock voltage, and row `gear_jump_2x_1x` (their difference, at most 20 ps) | built; CI run of cc6a1a1, tt / ss / ff: static phase 25.9 / 39.1 / 15.2 ps, peak-to-peak 2.0 / 24.9 / 1.6 ps, τw on the loop's (late) side 195 / 285 / 145 ps, margin 85.7 / 77.5 / 88.5 % (met); lock points +28.1 / +22.9 / +18.7 ps (1x) and -20.9 / -33.3 / -13.6 ps (2x), jump 49.0 / 56.2 / 32.3 ps, missed (pending) |
 | H3 the step match is taken on a loop that has not settled | loop bench: the step deck starts at the lock point of its own model fit (error, VCTRL, X) and runs 32 cycles before the 64 of the step's mean, the model steps from its own settled loop; row `model_match_settled` (the drift over the 64 cycles, at most 0.2 ps a cycle; over it the match figures are not given); `make stepcheck` starts the same way | built; CI run of cc6a1a1, tt / ss / ff: start 27.9 / 24.1 / 19.4 ps, drift 0.002 / 0.011 / 0.014 ps a cycle (met; the model's 0.000), match 9.14 / 5.94 / 13.4 % at the undershoot and 6.82 / 5.94 / 19.9 % at 40 cycles (7.35 / 2.81 / 10.8 and 5.4 / 2.15 / 16.3 % from the unsettled start, CI run of 585c6ab); `make stepcheck` ran only in its test mode on the new start (STEPCHECK_TEST=1 at tt, 2026-12-25 08:36 to 08:48 UTC: the whole loop's first error 28.98 ps), not in full |
-| H4 charge kicks on the stage nodes cannot see the ring's common-mode noise | the jitter row with each source's share (model bench, `jitter_ps`, `jitter_<source>_ps`, `jitter_share_<source>_pct`): the stage-local sources through the ISF of 48 kicks a node and .noise at 16 bias points, the lines and IBN_RING through df/dV from stepped runs and .noise at the operating point, the pump weighted by its conduction share, each through the trimmed loop at N = 16; `make jittercheck`, the free-running ring with seeded noise against the ISF's prediction (outside CI, doc/jittercheck.md) | built |
+| H4 charge kicks on the stage nodes cannot see the ring's common-mode noise | the jitter row with each source's share (model bench, `jitter_ps`, `jitter_<source>_ps`, `jitter_share_<source>_pct`): the stage-local sources through the ISF of 48 kicks a node and .noise at 16 bias points, the lines and IBN_RING through df/dV from stepped runs and .noise at the operating point, the pump weighted by its conduction share, each through the trimmed loop at N = 16; `make jittercheck`, the free-running ring with seeded noise against the ISF's prediction (outside CI, doc/jittercheck.md) | built; the jitter row missed at every corner, 23.6 / 20.1 / 21.1 ps at tt / ss / ff (CI run of e089fbf), 90 % of it the ring's common-mode sources; the cross-check agrees with the ISF within 9 % (doc/jittercheck.md); pending `dangearclock:spec:jitter` |
