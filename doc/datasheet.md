@@ -237,7 +237,7 @@ source's output spectrum is:
 
 - the ring's stage-local devices: the impulse sensitivity function of each stage node from 48
   charge kicks of ±1 fC in one transient (trap, 200 steps a cycle; the ± halves agree within
-  about 1.2 %), and the noise current of each stage's pull-up path, pull-down path and the rest
+  1.4, 1.2 and 2.6 % at tt, ss and ff in the CI run of e089fbf), and the noise current of each stage's pull-up path, pull-down path and the rest
   of its node from .noise at 16 bias points of the cycle (every node forced there), split into
   white and flicker parts; the white part through the ISF's rms, the flicker part through the
   mean of the ISF times the noise's modulation (Hajimiri and Lee, *A General Theory of Phase
