@@ -361,8 +361,8 @@ benches measure none. The plan's budgets for them (ring 5 mW, fbdiv 1.5 mW, outd
 | obuf | about 370 µm² | estimated |
 | total | about 0.18 mm² | the drawn and routed blocks, the estimates, no top-level wiring |
 
-The undrawn blocks are estimated from their device areas in cells/*.spice, with no run behind
-them: each device's MIM plate times 1.2, res_high_po body times 2, and MOS gate plus junction area
+The undrawn blocks are estimated from their device areas in cells/*.spice by
+`doc/area_estimate.py`, which prints the rows above; no layout stands behind them: each device's MIM plate times 1.2, res_high_po body times 2, and MOS gate plus junction area
 (ad + as) times 7. The factor 7 is the one the two drawn blocks show: pfd_pre draws 286 µm² on
 42 µm² of MOS area, the pump 56 249 µm² on 6 622 µm² of MOS area and 7 800 µm² of MIM plate
 (56 249 less 1.2 × 7 800, over 6 622, is 7.1). The factors 1.2 and 2 are allowances for plate
