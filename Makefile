@@ -1,4 +1,7 @@
-# dangearclock: the entry points of the README, and their set-up.
+# dangearclock: the entry points of the README, and their set-up. Every target that runs a bench
+# on a drawn block's extraction (the loop, cal, model, pump and pfd benches and stepcheck: pfd_pre
+# and pump have a layout key in signoff/dangearclock.toml) depends on `layout`, so a fresh clone
+# draws the GDS first.
 #   make loop   the loop bench at tt (signoff's loop bench), and the lock transient's plot
 #   make flow   the logic through the ORFS flow (signoff's flow bench), and its routed picture
 #   make test   the project's pytest cases, then the whole sign-off (signoff run of the models
@@ -9,6 +12,8 @@ PYTHON ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/dangearclock.toml
+# the drawn blocks' GDS (`make layout`), here so that the prerequisite lists below can name it
+GDS := build/gds/pfd_pre.gds build/gds/pump.gds
 LOOPDIR := build/signoff/dangearclock.sim.loop/spec/loop/tt
 
 .PHONY: setup layout loop logic flow crossings test pytest signoff behavioural pending FORCE
@@ -23,7 +28,7 @@ $(VENV)/installed: requirements.txt
 	@command -v signoff >/dev/null || { echo "signoff (the sign-off command) is required"; exit 1; }
 	touch $@
 
-loop: setup
+loop: setup layout
 	signoff sim $(CONFIG) loop --corner tt
 	python3 bench/loop_plot.py $(LOOPDIR) doc/loop_lock_tt.png "signoff sim loop --corner tt"
 
@@ -41,7 +46,9 @@ flow: setup
 
 # Once, outside CI: every block bench at the crossing corners, nominal devices (no mismatch
 # samples); `make -j4 crossings` runs four benches at a time (each runs at most two ngspice).
-# The table goes to doc/crossings.md.
+# The table goes to doc/crossings.md. The pump and pfd benches simulate the drawn blocks'
+# extraction, and the command benches run the venv's python3: each log waits for both, so that
+# under -j4 no bench starts before the GDS and the venv are there.
 CROSSINGS := ss_m40C_1v71_rclow ff_125C_1v71_rchigh
 CROSS_BENCHES := ring pump pfd edgeshape seqdet fbdiv outdiv obuf bias lpf
 CROSS_LOGS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)@$(c).log))
@@ -50,7 +57,7 @@ crossings: setup $(CROSS_LOGS)
 	python3 bench/crossings_table.py build/crossings "$(CROSS_BENCHES)" "$(CROSSINGS)" doc/crossings.md
 
 # FORCE: a log of an earlier netlist is never taken for this one's
-build/crossings/%.log: FORCE
+build/crossings/%.log: FORCE $(VENV)/installed $(GDS)
 	mkdir -p build/crossings
 	rm -rf build/crossings/$*
 	signoff sim signoff/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --samples 0 \
@@ -84,9 +91,7 @@ pending:
 	@cat signoff/pending
 
 # The drawn blocks, one klayout.db script each, run by the machine's Python with klayout
-# ($PYTHON_EXE); the GDS stays under build/.
-GDS := build/gds/pfd_pre.gds build/gds/pump.gds
-
+# ($PYTHON_EXE); the GDS ($(GDS), above) stays under build/.
 layout: $(GDS)
 
 build/gds/%.gds: layout/%.py

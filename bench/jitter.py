@@ -85,7 +85,7 @@ def ring_lines(vdd, band, vctrl, en_pwl=True):
             + band_bits(band, vdd)
             + [f"VEN EN 0 PWL(0 0 {T_EN:.4g} 0 {T_EN + 50e-12:.4g} {vdd:.6g})" if en_pwl
                else f"VEN EN 0 {vdd:.6g}",
-               "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD 0 ring",
+               "VBF BFAST 0 0", "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN BFAST IBN_RING CKR VDD 0 ring",
                f"CL CKR 0 {C_LOAD:g}"])
 
 
@@ -270,7 +270,8 @@ def deck_lines(hdr, net, vdd, band, vctrl, period, path):
             f".include {net}", ring_cm_subckt(net), "VDD VDD 0 {vdd}",
             f"IBN VDD IBN_RING {IBN_RING:g}", f"VC VCTRL 0 {vctrl:.6g}"] + band_bits(band, vdd) + [
         f"VEN EN 0 PWL(0 0 {T_EN:.4g} 0 {T_EN + 50e-12:.4g} {vdd:.6g})",
-        "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD 0 NBN DSUM NBS DSS ring_cm",
+        "VBF BFAST 0 0",
+        "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN BFAST IBN_RING CKR VDD 0 NBN DSUM NBS DSS ring_cm",
         f"CL CKR 0 {C_LOAD:g}", "VLN NBS NBN dc 0", "VLP DSS DSUM dc 0",
         ".options method=trap klu", ".control", "set num_threads=1", "save xr.n1"]
     runs = [(0, 0), (DV_LINE, 0), (-DV_LINE, 0), (0, DV_LINE), (0, -DV_LINE)]
@@ -301,10 +302,11 @@ def deck_cm_noise(hdr, net, vdd, band, vctrl, s, k):
     mean: XA with an ideal IBN_RING, XB with the bias cell's."""
     vm = [float(np.mean(s["bias"][i])) for i in range(3)]
     lines = [f"* the ring's common-mode noise at band {band}", f".include {hdr}", f".include {net}",
-             ring_cm_subckt(net), "VDD VDD 0 {vdd}", "VEN EN 0 {vdd}", f"VC VCTRL 0 {vctrl:.6g}"
+             ring_cm_subckt(net), "VDD VDD 0 {vdd}", "VEN EN 0 {vdd}", "VBF BFAST 0 0",
+             f"VC VCTRL 0 {vctrl:.6g}"
              ] + band_bits(band, vdd)
     for x in ("a", "b"):
-        lines += [f"XR{x} VCTRL BAND0 BAND1 BAND2 BAND3 EN ibn{x} ckr{x} VDD 0 nbn{x} dsum{x} "
+        lines += [f"XR{x} VCTRL BAND0 BAND1 BAND2 BAND3 EN BFAST ibn{x} ckr{x} VDD 0 nbn{x} dsum{x} "
                   f"nbs{x} dss{x} ring_cm",
                   f"VLN{x} nbs{x} nbn{x} dc 0", f"VLP{x} dss{x} dsum{x} dc 0",
                   f"CL{x} ckr{x} 0 {C_LOAD:g}",
@@ -556,3 +558,228 @@ def estimate(m, edges, fit, band, code, temp_c, f_out=nz.F_OUT, n=16):
     tot, each, rms = nz.budget(f, src)
     info.update(loop=p, kvco=kv, f_ring=f_ring)
     return dict(f=f, sources=src, total=tot, each=each, rms=rms, info=info)
+
+
+# ---------------------------------------------------------------- the supply (review J4)
+# VDD reaches the ring's frequency by two paths: the ring's own devices (the stages' swing, the
+# mirrors' and the follower's drains), seen alone with an ideal IBN_RING (K_ideal), and the bias
+# cell's IBN_RING, which moves with VDD and reaches the stages only through the 28 kHz line nbf.
+# Stepped runs give both at DC (K_bias with the bias cell); an .ac of nbf against VDD gives the
+# second path's shape H(f), so that
+#
+#     K(f) = K_ideal + (K_bias - K_ideal) H(f) / H(0),    S_f(f) = |K(f)|^2 S_vdd(f)  (Hz^2/Hz)
+#
+# and the ring's phase noise S_f / f^2 reaches the output through 1 / (1 + L), as the ring's other
+# common-mode sources. The supply's path through the pump, the dividers and the buffers is not in
+# it.
+DV_SUPPLY = 5e-3          # VDD step for df/dVDD, V (both signs)
+SUPPLY_PERIODS = 22       # ring periods a run after T_SETTLE: about 20 edges for the frequency
+SUPPLY_RMS = 1e-3         # the stated supply noise: 1 mV rms, white from 10 kHz to 25 MHz
+SUPPLY_BAND = (10e3, 25e6)
+SUPPLY_SETTLED = 0.1      # a run's frequency drift (second half of its edges less the first) at
+                          # most this share of the shift that DV_SUPPLY makes
+SUPPLY_AC = (1.0, 1e8, 10)  # the .ac of nbf against VDD: from, to (Hz), points a decade
+SUPPLY_AC_AGREE = (0.1, 1e-3)  # the .ac's d(nbf)/dVDD at its lowest frequency against the stepped
+                               # runs': within this share of the stepped value plus this many V/V
+
+
+def deck_supply(hdr, net, vdd, band, vctrl, period, path):
+    """The ring's supply pushing: two rings at this band and VCTRL (held against ground), XA with an
+    ideal IBN_RING, XB fed by the bias cell on the same VDD, as on the chip; runs at VDD, VDD +
+    DV_SUPPLY and VDD - DV_SUPPLY (each from its own operating point, so the 5.6 us filter on the
+    ring's reference line starts settled), one wrdata each. The band bits and both EN follow VDD."""
+    tstop = T_SETTLE + SUPPLY_PERIODS * period
+    step = period / 100
+    bits = [f"VB{k} BAND{k} {'VDD' if (band >> k) & 1 else '0'} 0" for k in range(4)]
+    lines = [f"* the ring's supply pushing at band {band}, VCTRL {vctrl:.4f} V", f".include {hdr}",
+             f".include {net}", f"VDD VDD 0 {vdd:.6g}", f"VC VCTRL 0 {vctrl:.6g}"] + bits + [
+        f"VENR enr 0 PWL(0 0 {T_EN:.4g} 0 {T_EN + 50e-12:.4g} 1)", "BEN EN 0 V = v(VDD) * v(enr)",
+        "VBF BFAST 0 0",
+        "XRA VCTRL BAND0 BAND1 BAND2 BAND3 EN BFAST ibna ckra VDD 0 ring",
+        f"CLA ckra 0 {C_LOAD:g}", f"IBNA VDD ibna {IBN_RING:g}",
+        "XRB VCTRL BAND0 BAND1 BAND2 BAND3 EN BFAST ibnb ckrb VDD 0 ring",
+        f"CLB ckrb 0 {C_LOAD:g}",
+        "VBE ben VDD 0", "VIP ibnp 0 0.6",
+        fitter.inst(net, "BI", "bias", {"EN": "ben", "IBN_RING": "ibnb", "IBN_PUMP": "ibnp"}),
+        ".options method=trap klu", ".control", "set num_threads=1",
+        "save xra.n1 xrb.n1 xrb.nbf"]
+    runs = [vdd, vdd + DV_SUPPLY, vdd - DV_SUPPLY]
+    for i, v in enumerate(runs):
+        lines += [f"alter VDD dc = {v:.6g}", f"tran {step:.5g} {tstop:.6g} 0 {step:.5g}",
+                  f"wrdata {path}.{i} v(xra.n1) v(xrb.n1) v(xrb.nbf)", "destroy all"]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines), runs
+
+
+def deck_supply_ac(hdr, net, vdd, band, vctrl):
+    """.ac of the bias cell's path: v(nbf) of ring XB (fed by the bias cell, as in deck_supply) for
+    1 V of VDD, SUPPLY_AC's frequencies; the ring stopped (EN low: nbf carries nothing from the
+    stages, only the gates of XMPRE and XMFB), the default solver."""
+    f1, f2, per_dec = SUPPLY_AC
+    bits = [f"VB{k} BAND{k} {'VDD' if (band >> k) & 1 else '0'} 0" for k in range(4)]
+    return "\n".join([
+        f"* the supply's path through the bias cell to the ring's line nbf, band {band}",
+        f".include {hdr}", f".include {net}", f"VDD VDD 0 dc {vdd:.6g} ac 1",
+        f"VC VCTRL 0 {vctrl:.6g}"] + bits + [
+        "VEN EN 0 0", "VBF BFAST 0 0",
+        "XRB VCTRL BAND0 BAND1 BAND2 BAND3 EN BFAST ibnb ckrb VDD 0 ring",
+        f"CLB ckrb 0 {C_LOAD:g}", "VBE ben VDD 0", "VIP ibnp 0 0.6",
+        fitter.inst(net, "BI", "bias", {"EN": "ben", "IBN_RING": "ibnb", "IBN_PUMP": "ibnp"}),
+        ".control", "set num_threads=1",
+        "op", "let nbf0 = v(xrb.nbf)", "echo SOP $&nbf0", "destroy all",
+        f"ac dec {per_dec:d} {f1:g} {f2:g}",
+        "let fq = real(frequency)", "let hr = real(v(xrb.nbf))", "let hi = imag(v(xrb.nbf))",
+        "echo SACF $&fq", "echo SACR $&hr", "echo SACI $&hi",
+        "rusage time", ".endc", ".end", ""])
+
+
+def edge_frequency(e):
+    """The frequency of a run of edges (least squares over all of them), Hz."""
+    return 1.0 / np.polyfit(np.arange(len(e)), e, 1)[0]
+
+
+def parse_supply(path, runs):
+    """df/dVDD with the bias cell (k_bias) and with an ideal IBN_RING (k_ideal), Hz/V; each run's
+    frequency, its drift (the second half of its edges less the first), the filtered reference
+    line nbf's mean and its drift over the read window, and d(nbf)/dVDD (V/V). Raises when a run
+    has not settled."""
+    f = {"a": [], "b": []}
+    drift = {"a": [], "b": []}
+    nbf, nbf_drift = [], []
+    for i, v in enumerate(runs):
+        t, (va, vb, vn) = read_wrdata(f"{path}.{i}", 3)
+        for key, x in (("a", va), ("b", vb)):
+            e = nz.edge_times(t, x, v / 2)
+            e = e[e > T_SETTLE]
+            if len(e) < 16:
+                raise JitterError(f"{path}.{i}: ring {key} gave {len(e)} edges after the settling")
+            h = len(e) // 2
+            f[key].append(edge_frequency(e))
+            drift[key].append(edge_frequency(e[h:]) - edge_frequency(e[:h]))
+        sel = t > T_SETTLE
+        nbf.append(float(np.mean(vn[sel])))
+        nbf_drift.append(float(vn[sel][-1] - vn[sel][0]))
+    k = {key: (f[key][1] - f[key][2]) / (2 * DV_SUPPLY) for key in f}
+    for key in f:
+        shift = abs(k[key]) * DV_SUPPLY
+        worst = max(abs(d) for d in drift[key])
+        if not shift > 0 or not worst <= SUPPLY_SETTLED * shift:
+            raise JitterError(f"supply: ring {key} drifts {worst / 1e3:.1f} kHz within a run "
+                              f"against {shift / 1e3:.1f} kHz for {DV_SUPPLY * 1e3:g} mV: "
+                              "not settled")
+    return dict(k_bias=k["b"], k_ideal=k["a"], f_bias=f["b"], f_ideal=f["a"],
+                drift_bias=drift["b"], drift_ideal=drift["a"], nbf=nbf, nbf_drift=nbf_drift,
+                dnbf_dvdd=(nbf[1] - nbf[2]) / (2 * DV_SUPPLY),
+                curvature=(f["b"][1] + f["b"][2] - 2 * f["b"][0]) / DV_SUPPLY ** 2)
+
+
+def parse_supply_ac(out):
+    """The .ac's frequencies (Hz), v(nbf) per volt of VDD (complex), nbf's operating point (V)."""
+    got = {}
+    for tag in ("SOP", "SACF", "SACR", "SACI"):
+        m = re.findall(rf"^{tag} (.*)$", out, re.M)
+        try:
+            got[tag] = np.array([float(x) for x in m[-1].split()]) if m else np.array([])
+        except ValueError:
+            got[tag] = np.array([])
+    f, hr, hi = got["SACF"], got["SACR"], got["SACI"]
+    if len(got["SOP"]) != 1 or len(f) < 10 or len(hr) != len(f) or len(hi) != len(f):
+        raise JitterError("supply ac: nbf's operating point or its transfer was not read")
+    h = hr + 1j * hi
+    if np.any(np.diff(f) <= 0) or not np.all(np.isfinite(h)) or not abs(h[0]) > 0:
+        raise JitterError("supply ac: the transfer is not finite, or nothing reaches nbf at DC")
+    return dict(f=f, h=h, nbf_op=float(got["SOP"][0]))
+
+
+def corner_3db(f, h):
+    """The first frequency (Hz) where |h| falls below |h(f[0])| / sqrt(2), log-interpolated; None
+    when it stays above."""
+    a = np.abs(np.asarray(h)) / abs(h[0])
+    k = np.nonzero(a < 1 / math.sqrt(2))[0]
+    if len(k) == 0 or k[0] == 0:
+        return None
+    i = k[0]
+    x = np.interp(1 / math.sqrt(2), [a[i], a[i - 1]], [math.log(f[i]), math.log(f[i - 1])])
+    return float(math.exp(x))
+
+
+def supply_k(f, k_ideal, k_bias, f_ac, h_ac):
+    """K(f) = K_ideal + (K_bias - K_ideal) H(f) / H(0), Hz/V, complex, on f: H interpolated in log
+    f (real and imaginary parts) from the .ac's points, H(0) its lowest frequency's value."""
+    x = np.log(np.asarray(f, float))
+    xa = np.log(np.asarray(f_ac, float))
+    h = np.asarray(h_ac, complex)
+    if x[0] < xa[0] or x[-1] > xa[-1]:
+        raise JitterError("supply: the .ac does not span the integration band")
+    hn = (np.interp(x, xa, h.real) + 1j * np.interp(x, xa, h.imag)) / h[0]
+    return k_ideal + (k_bias - k_ideal) * hn
+
+
+def measure_supply(hdr, net, workdir, vdd, band, vctrl, period):
+    """The supply decks at this corner: parse_supply's figures, the .ac (f_ac, h_ac, nbf_op), the
+    bias path's -3 dB frequency and the decks' CPU time (s)."""
+    import resource
+    workdir = os.path.abspath(workdir)
+    os.makedirs(workdir, exist_ok=True)
+    path = os.path.join(workdir, "supply.txt")
+    text, runs = deck_supply(hdr, net, vdd, band, vctrl, period, path)
+
+    def cpu():
+        r = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return r.ru_utime + r.ru_stime
+
+    c0 = cpu()
+    run(workdir, "jit_supply", text)
+    c1 = cpu()
+    out = run(workdir, "jit_supply_ac", deck_supply_ac(hdr, net, vdd, band, vctrl))
+    c2 = cpu()
+    s = parse_supply(path, runs)
+    ac = parse_supply_ac(out)
+    rel, floor = SUPPLY_AC_AGREE
+    if not abs(ac["h"][0].real - s["dnbf_dvdd"]) <= rel * abs(s["dnbf_dvdd"]) + floor:
+        raise JitterError(f"supply: d(nbf)/dVDD {ac['h'][0].real:.4g} V/V in the .ac against "
+                          f"{s['dnbf_dvdd']:.4g} V/V from the stepped runs: the bias path's split "
+                          "does not hold")
+    s.update(f_ac=ac["f"], h_ac=ac["h"], nbf_op=ac["nbf_op"],
+             f3db_bias=corner_3db(ac["f"], ac["h"]),
+             cpu_s=c2 - c0, cpu_tran_s=c1 - c0, cpu_ac_s=c2 - c1)
+    f3 = "none below {:g} Hz".format(SUPPLY_AC[1]) if s["f3db_bias"] is None else \
+        f"{s['f3db_bias'] / 1e3:.1f} kHz"
+    log(f"  supply: df/dVDD {s['k_bias'] / 1e6:.1f} MHz/V with the bias cell, "
+        f"{s['k_ideal'] / 1e6:.1f} MHz/V with an ideal IBN_RING (+-{DV_SUPPLY * 1e3:g} mV about "
+        f"{vdd:g} V; at {vdd:g} V {s['f_bias'][0] / 1e6:.3f} and {s['f_ideal'][0] / 1e6:.3f} MHz); "
+        f"largest drift within a run {max(map(abs, s['drift_bias'] + s['drift_ideal'])) / 1e3:.1f} "
+        f"kHz; d(nbf)/dVDD {s['dnbf_dvdd'] * 1e3:.2f} mV/V stepped, "
+        f"{ac['h'][0].real * 1e3:.2f} mV/V in the .ac at {ac['f'][0]:g} Hz, its -3 dB {f3}; "
+        f"decks {s['cpu_tran_s']:.1f} + {s['cpu_ac_s']:.1f} s CPU")
+    return s
+
+
+def s_vdd_white(v_rms=SUPPLY_RMS, band=SUPPLY_BAND):
+    """One-sided density of white supply noise of v_rms over band, V^2/Hz."""
+    return v_rms ** 2 / (band[1] - band[0])
+
+
+def supply_jitter(f, e2, k_vdd, f_ring, s_vdd):
+    """Supply noise s_vdd (V^2/Hz) as frequency noise |K_vdd|^2 s_vdd at the ring (K_vdd in Hz/V, a
+    number or a complex K(f) on f), its phase S_f / f^2 through the ring's error transfer
+    e2 = |1 / (1 + L)|^2 as the ring's other common-mode sources: its rms over f (s) and its output
+    timing spectrum (s^2/Hz)."""
+    f = np.asarray(f, float)
+    s_f = np.abs(np.asarray(k_vdd)) ** 2 * np.asarray(s_vdd, float)
+    s_t = nz.timing(s_f / f ** 2, f_ring) * np.asarray(e2, float)
+    return nz.rms_jitter(f, s_t), s_t
+
+
+def supply_estimate(s, f, e2, v_rms=SUPPLY_RMS, band=SUPPLY_BAND):
+    """The jitter of v_rms of white supply noise over band through the loop's e2 on f, from
+    measure_supply's figures s: with K(f) (the bias path through nbf's filter; the figure), with
+    K_bias at every frequency (no credit for the filter: an upper bound) and with K_ideal alone
+    (the bias path filtered away: a lower bound). rms in s; the figure's timing spectrum."""
+    sv = s_vdd_white(v_rms, band)
+    f_ring = s["f_bias"][0]
+    k = supply_k(f, s["k_ideal"], s["k_bias"], s["f_ac"], s["h_ac"])
+    rms, s_t = supply_jitter(f, e2, k, f_ring, sv)
+    hi, _ = supply_jitter(f, e2, s["k_bias"], f_ring, sv)
+    lo, _ = supply_jitter(f, e2, s["k_ideal"], f_ring, sv)
+    return dict(rms=rms, s_t=s_t, rms_no_filter=hi, rms_ideal_ibn=lo)

@@ -21,8 +21,15 @@ charge's zero) and runs STEP_PRE cycles before the 64 of the step's mean; the mo
 own settled loop. Both print their drift over those 64 cycles, and over DRIFT_MAX a cycle on
 either side the match figures are not given. The lock window (review H2): seqdet's LOCK window on
 each side from the model's ramp deck (edgeshape + seqdet), the settled loop's margin to its edge
-on the side where the loop sits (|static phase| plus the peak-to-peak of the last 32 cycles), and
-the lock points of pfd_pre + the 1x leg and of pfd_tri + the 2x leg at the lock voltage.
+on the side where the loop sits (|static phase| plus the peak-to-peak of the last 32 cycles, and k
+times the rms of the error's random part, review J1), and the lock points of pfd_pre + the 1x leg
+and of pfd_tri + the 2x leg at the lock voltage.
+
+The random part (review J1): the jitter estimate's decks (bench/jitter.py, bench/edgenoise.py) at
+N = 16 on the band, lock voltage and RTL trim code of this run, each source through the same
+sampled L as the estimate's, as the REF-to-FB error at the detector (model/noise.py,
+detector_error); k for one false loss of lock a day (model/noise.py, lol_k). They run after the
+loop's decks, so the bench never has more than two ngspice at once.
 """
 import os
 import re
@@ -92,6 +99,15 @@ MAX_STEP = "25p"          # the full deck's proven step limit (tool notes: a loo
 B_MAX_STEP = "100p"       # the behavioural decks': their ring is a d_osc, whose edges are breakpoints.
                           # At tt against 25p: every edge within 0.65 ps, lock time and static phase
                           # (0.01 ps) unchanged, undershoot 0.26 ps less, for 36 to 42 % less CPU
+
+# the lock window's random margin (review J1): where each source of the jitter estimate
+# (bench/jitter.py, estimate) enters the REF-to-FB error at the detector (model/noise.py,
+# detector_error). outdiv and obuf act after the loop and never reach the detector.
+SIGMA_RING = ("ring_white", "ring_flicker", "ring_lines", "bias_ibn_ring", "filter_r")
+SIGMA_SEEN = ("reference", "edgeshape_ref", "edgeshape_fb", "fbdiv")
+SIGMA_INSIDE = ("pfd_pre", "pump")
+SIGMA_AFTER = ("outdiv_obuf",)
+LOL_PER_DAY = 1.0         # false losses of lock a day of continuous lock that k allows
 
 
 def log(*a):
@@ -235,7 +251,7 @@ def vctrl_cap(header, netlist, folder, vdd, band, vlock):
              f"IBN VDD IBN_RING {ringchar.IBN_RING:g}", f"VC VCTRL 0 DC {vlock:.6f} AC 1",
              f"VEN EN 0 {vdd:.6g}"]
     lines += [f"VB{k} BAND{k} 0 {b * vdd:.6g}" for k, b in enumerate(bits(band, 4))]
-    lines += ["XR VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD 0 ring",
+    lines += ["VBF BFAST 0 0", "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN BFAST IBN_RING CKR VDD 0 ring",
               f"CL CKR 0 {ringchar.C_LOAD:g}",
               ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
               "let cin = -imag(i(vc)) / (2 * pi * 1e6)", "print cin", ".endc", ".end"]
@@ -263,7 +279,7 @@ def core_lines(header, netlist, vdd, band, vstart, t_close, ref_src, gear_src, f
     xstart = vstart if xstart is None else xstart
     dc = control_bits(band, fit["trim"])
     dc["PSEL0"], dc["PSEL1"] = TAPS["mid"][1]
-    dc["EN"], dc["CAL"] = 1, 0
+    dc["EN"], dc["CAL"], dc["BFAST"] = 1, 0, 0
     vt, ft = curve_table(fit["curve"], fit["vlock"])
     f0 = fit["curve"][0] / NFB
     # FB's first edge SETTLE_START (or 0) after REF's: d_osc rises when its phase reaches 1 - duty
@@ -396,7 +412,8 @@ def full_deck(path, header, netlist, vdd, band, trim, vstart, t_close, t_ref0, t
     xstart = vstart if xstart is None else xstart
     dc = control_bits(band, trim)
     dc["PSEL0"], dc["PSEL1"] = TAPS["mid"][1]
-    dc["EN"], dc["CAL"] = 1, 0
+    # BFAST low, as after the start-up: the operating point settles the ring's filtered line
+    dc["EN"], dc["CAL"], dc["BFAST"] = 1, 0, 0
     top = (ring_side_subckt() if t_ref0 is None else
            [f".include {os.path.join(ROOT, 'cells', 'pll.spice')}"])
     lines = [f".include {header}", f".include {netlist}"] + top + ["VDD VDD 0 {vdd}",
@@ -410,7 +427,7 @@ def full_deck(path, header, netlist, vdd, band, trim, vstart, t_close, t_ref0, t
     lines += [f"VCTF xpll.vctrl 0 {vstart:.6f}" if t_ref0 is None else
               f".ic v(xpll.vctrl)={vstart:.6f} v(xpll.xlpf.x)={xstart:.6f}",
               f".ic v(xpll.xring.n1)=0 v(xpll.xring.n2)={vdd:.6g} v(xpll.xring.n3)=0",
-              "Xpll REF EN RST CAL PSEL0 PSEL1 BAND0 BAND1 BAND2 BAND3 N0 N1 N2 N3 N4 D0 D1 OE",
+              "Xpll REF EN BFAST RST CAL PSEL0 PSEL1 BAND0 BAND1 BAND2 BAND3 N0 N1 N2 N3 N4 D0 D1 OE",
               "+ GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK_ADC LARGE SMALL LOCK VDD 0 pll",
               "CADC CLK_ADC 0 150f $ the ADC's clock input",
               ".save v(REF) v(xpll.fb) v(xpll.ckr) v(CLK_ADC) v(xpll.vctrl) i(VDD)"]
@@ -530,13 +547,105 @@ def lock_window(out_tau, vdd):
     return late, early
 
 
-def lock_margin_pct(e_last, tau_late, tau_early):
-    """H2: the margin from the settled loop's phase error to the edge of the LOCK window on the
-    side the loop sits, as % of that side's window: (tau - |static| - peak-to-peak) / tau, the
-    static phase and the peak-to-peak over the last cycles e_last."""
+def lock_margin_pct(e_last, tau_late, tau_early, k_sigma=0.0):
+    """H2 and J1: the margin from the settled loop's phase error to the edge of the LOCK window on
+    the side the loop sits, as % of that side's window: (tau - |static| - peak-to-peak - k sigma)
+    / tau, the static phase and the peak-to-peak over the last cycles e_last (the noiseless
+    settling run), k_sigma (s) the error's random part that the window must also hold (k times
+    its rms; 0 gives the margin without it)."""
     st = float(np.mean(e_last))
     tau = tau_late if st >= 0 else tau_early
-    return 100 * (tau - abs(st) - float(np.ptp(e_last))) / tau
+    if not k_sigma >= 0:
+        raise ValueError(f"k sigma {k_sigma!r} is not a length of the error")
+    return 100 * (tau - abs(st) - float(np.ptp(e_last)) - k_sigma) / tau
+
+
+def rtl_smalls_lost():
+    """SMALL verdicts in a row that raise LOL in the RTL (rtl/gear.sv, SMALLS_LOST)."""
+    text = open(os.path.join(ROOT, "rtl", "gear.sv")).read()
+    m = re.search(r"localparam\s+int\s+unsigned\s+SMALLS_LOST\s*=\s*(\d+)\s*;", text)
+    if not m:
+        raise RuntimeError("rtl/gear.sv: SMALLS_LOST not found")
+    return int(m.group(1))
+
+
+def detector_sigma(est):
+    """J1: the rms REF-to-FB error at the detector's inputs from a jitter estimate (bench/jitter.py,
+    estimate). The estimate gives each source's output spectrum through its loop transfer (the
+    ring's through |1 / (1 + L)|^2, the rest through |L / (1 + L)|^2, outdiv and obuf through
+    none); each is taken back to its open-loop spectrum through the same transfer (nz.shaping on
+    the estimate's own sampled L), sorted as SIGMA_RING (folded at FB's edges), SIGMA_SEEN and
+    SIGMA_INSIDE into model/noise.py's detector_error on that L, and integrated over the
+    estimate's grid, which must end at f_ref / 2: above it the ring's part is folded onto it (white
+    FM), and the edges' and the pump's spectra are those of samples at f_ref, flat to f_ref / 2.
+    Under the grid's bottom f0 (10 kHz) 1 / (1 + L) has taken the ring and the inputs away and
+    L / (1 + L) passes the sources inside: "under_grid" is the rms that the error's spectrum at f0
+    held flat down to 0 Hz would add, for the log. Returns (sigma s, the loop's closed-loop
+    bandwidth Hz, {"ring", "seen", "inside": rms s of each alone, "under_grid"}, the error's
+    spectrum s^2/Hz)."""
+    sys.path.insert(0, ROOT)
+    from model import noise as nz
+    from model import pllmodel as pm
+    src, p = est["sources"], est["info"]["loop"]
+    f = np.asarray(est["f"], float)
+    fr = 1.0 / p["t"]
+    known = SIGMA_RING + SIGMA_SEEN + SIGMA_INSIDE + SIGMA_AFTER
+    if set(src) != set(known):
+        raise RuntimeError("the estimate's sources are not those the detector's error sorts: "
+                           f"{sorted(set(src) ^ set(known))}")
+    if abs(f[-1] / (fr / 2) - 1) > 1e-9:
+        raise RuntimeError(f"the estimate's grid ends at {f[-1] / 1e6:.3f} MHz, not at f_ref / 2 = "
+                           f"{fr / 2e6:.3f} MHz")
+    h2, e2 = nz.shaping(p, f)
+    if not (np.all(h2 > 0) and np.all(e2 > 0)):
+        raise RuntimeError("a loop transfer is zero on the grid: the sources cannot be taken back")
+    l_ = pm.lz(p, f)
+    ring = sum(np.asarray(src[k], float) for k in SIGMA_RING) / e2
+    seen = sum(np.asarray(src[k], float) for k in SIGMA_SEEN) / h2
+    inside = sum(np.asarray(src[k], float) for k in SIGMA_INSIDE) / h2
+    zero = np.zeros_like(f)
+    s_e = nz.detector_error(f, l_, ring, seen, inside, fr)
+    parts = {"ring": nz.detector_error(f, l_, ring, zero, zero, fr),
+             "seen": nz.detector_error(f, l_, zero, seen, zero, fr),
+             "inside": nz.detector_error(f, l_, zero, zero, inside, fr)}
+    rms = {k: nz.rms_jitter(f, x) for k, x in parts.items()}
+    rms["under_grid"] = float(np.sqrt(f[0] * s_e[0]))
+    return nz.rms_jitter(f, s_e), pm.closed_loop_bw(p), rms, s_e
+
+
+def lock_sigma(header, netlist, workdir, vdd, band, code, vctrl, mfit, fit_band):
+    """J1: the rms REF-to-FB error at the detector and k for LOL_PER_DAY false losses of lock a day,
+    at N = 16: the jitter estimate's decks (bench/jitter.py measure, bench/edgenoise.py
+    edge_jitter, each at most two ngspice at once) on the ring at `band` and `vctrl` and the pump
+    at `code`, the estimate through the sampled loop of mfit (a pllmodel.Fit; fit_band is the
+    band's index in it), then detector_sigma and model/noise.py's lol_k at that loop's closed-loop
+    bandwidth with rtl/gear.sv's SMALL verdicts in a row. Raises on a failed deck. Returns
+    dict(sigma_s, k, f_bw_hz, parts, f_ring_hz, jitter_s, cpu_min, wall_min)."""
+    sys.path.insert(0, ROOT)
+    sys.path.insert(0, os.path.join(ROOT, "bench"))
+    import edgenoise
+    import jitter
+    from model import noise as nz
+    t0, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    temp = jitter.header_temp(header)
+    m = jitter.measure(header, netlist, workdir, vdd, band, vctrl, code, NFB * FREF)
+    edges = edgenoise.edge_jitter(header, netlist, os.path.join(workdir, "edges"), vdd, temp)
+    est = jitter.estimate(m, edges, mfit, fit_band, code, temp, n=NFB)
+    sigma, f_bw, parts, s_e = detector_sigma(est)
+    k = nz.lol_k(f_bw, FREF, LOL_PER_DAY, rtl_smalls_lost())
+    np.savetxt(os.path.join(workdir, "detector_error.csv"), np.column_stack([est["f"], s_e]),
+               delimiter=",", header="f_hz,error_s2_per_hz")
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime) / 60
+    out = dict(sigma_s=sigma, k=k, f_bw_hz=f_bw, parts=parts, f_ring_hz=est["info"]["f_ring"],
+               jitter_s=est["rms"], cpu_min=cpu, wall_min=(time.time() - t0) / 60)
+    log(f"lock sigma: band {band}, code {code}, VCTRL {vctrl:.4f} V (ring alone "
+        f"{out['f_ring_hz'] / 1e6:.2f} MHz): error at the detector {sigma * 1e12:.2f} ps rms (ring "
+        f"{parts['ring'] * 1e12:.2f}, inputs {parts['seen'] * 1e12:.2f}, detector and pump "
+        f"{parts['inside'] * 1e12:.2f}; under the grid's 10 kHz, flat, "
+        f"{parts['under_grid'] * 1e12:.3f}), loop {f_bw / 1e6:.3f} MHz, k {k:.3f}; output jitter "
+        f"{est['rms'] * 1e12:.2f} ps; {cpu:.2f} CPU min, {out['wall_min']:.2f} min wall")
+    return out
 
 
 def run_block(folder, name, text):
@@ -737,6 +846,22 @@ def main():
     for name in ("settle", "align", "step", "lead", "lag"):
         if res.get(name) is not None:
             cpu[name] = res[name][1]
+
+    def sigma_job():
+        """J1: the jitter decks after the loop's two chains (each deck set runs two ngspice at once),
+        through the loop bench's own model fit: it is the pllmodel.Fit that jitter.estimate takes
+        (loop_params reads its tuning curve, the pump at the RTL's trim code, the charge curve at
+        the lock voltage and the filter; the estimate reads the filter and Kvco) from this run's
+        decks at this corner, on the loop's own tuning curve, where the committed fit is another
+        run's, of the ring alone. It holds one band, the lock point's: index 0."""
+        if res.get("model") is None:
+            raise RuntimeError("needs the model's fit (the loop transfer), whose decks failed")
+        return lock_sigma(header, netlist, os.path.join(work, "jitter"), vdd, band, trim, vlock,
+                          res["model"]["mfit"], 0)
+
+    job("sigma", sigma_job)
+    if res["sigma"] is not None:
+        cpu["sigma"] = res["sigma"]["cpu_min"]
     for k, v in cpu.items():
         log(f"CPU {k}: {v:.2f} min")
     fig = {"band": band, "trim_code": trim, "vlock_v": vlock, "kvco_n_mhz_per_v": curve[1] / NFB / 1e6,
@@ -762,14 +887,31 @@ def main():
 
     def window_part():
         """H2: the settled loop's phase error against seqdet's LOCK window (edgeshape + seqdet, the
-        model's ramp deck), on the side where the loop sits."""
+        model's ramp deck), on the side where the loop sits; J1: less k times the error's rms at
+        the detector (lock_sigma), without which the margin is not given."""
         if "e_settled" not in keep or block_out is None:
             raise RuntimeError("needs the settling run and the lock-window deck")
         late, early = lock_window(block_out["fit_tau_w"], vdd)
         e = keep["e_settled"]
         fig["tau_w_late_ps"], fig["tau_w_early_ps"] = late * 1e12, early * 1e12
         fig["settled_pp_ps"] = float(np.ptp(e)) * 1e12
-        fig["lock_margin_pct"] = lock_margin_pct(e, late, early)
+        log(f"lock window: margin without k sigma {lock_margin_pct(e, late, early):.2f} %")
+        sg = res.get("sigma")
+        if sg is None:     # J1: never the margin without its random part
+            raise RuntimeError("no rms error from the jitter decks: the margin is not given")
+        fig["lock_margin_pct"] = lock_margin_pct(e, late, early, sg["k"] * sg["sigma_s"])
+        log(f"lock window: k sigma {sg['k'] * sg['sigma_s'] * 1e12:.2f} ps, margin "
+            f"{fig['lock_margin_pct']:.2f} %")
+
+    def sigma_part():
+        """J1: the error's rms at the detector and k, printed beside the margin."""
+        sg = res["sigma"]
+        print(f"note: lock_sigma_ps is the rms REF-to-FB error at the detector from the jitter "
+              f"decks at band {band}, code {trim}, {vlock:.4f} V, through the loop bench's own "
+              f"model fit at this corner (loop {sg['f_bw_hz'] / 1e6:.3f} MHz); lock_k for "
+              f"{LOL_PER_DAY:g} false loss of lock a day", flush=True)
+        fig["lock_sigma_ps"] = sg["sigma_s"] * 1e12
+        fig["lock_k"] = sg["k"]
 
     def jump_part():
         """H2: the lock point's jump at 2x to 1x, each detector-plus-pump charge's zero."""
@@ -844,6 +986,7 @@ def main():
 
     part("settling run", ["settle"], settle_part)
     part("lock window", ["settle"], window_part)
+    part("lock sigma", ["sigma"], sigma_part)
     part("lock points", ["model", "tri"], jump_part)
     part("ten-cycle runs", ["align", "lead", "lag"], ten_part)
     part("step deck", ["step", "model"], step_part)

@@ -2,7 +2,8 @@
 """Model bench (signoff command bench `model`): the loop model fitted to the blocks at this corner,
 closed around the RTL (bench/logic_run.py) and swept over N, dC and trim (R6) and the gears (F11);
 the jitter estimate at 800 MHz on the band and pump code the RTL set at N = 16 (review H4:
-bench/jitter.py, bench/edgenoise.py, model/noise.py).
+bench/jitter.py, bench/edgenoise.py, model/noise.py), and there the ring's supply pushing and the
+jitter of 1 mV rms of white supply noise through the same loop (review J4).
 Prints `name = number` on stdout; logs go to stderr and SIGNOFF_DIR. Exits non-zero when a
 simulation fails or a figure cannot be made."""
 import json
@@ -72,8 +73,12 @@ def run_logic(fit_path, workdir):
 
 def jitter_figures(header, netlist, workdir, vdd, fit, row):
     """The jitter estimate at 800 MHz (N = 16) on the band and pump code the RTL set (review H4):
-    prints jitter_ps, each source's rms alone and its share of the total power; writes
-    jitter.json (the spectra, for doc/phase_noise_plot.py). Raises on a failed deck."""
+    prints jitter_ps, each source's rms alone and its share of the total power; then the ring's
+    supply pushing at that band and VCTRL, with the bias cell and with an ideal 20 uA, and the
+    jitter of 1 mV rms of white supply noise (10 kHz to 25 MHz) through the estimate's 1 / (1 + L)
+    (review J4; figures, not rows). Writes jitter.json (the spectra, for doc/phase_noise_plot.py,
+    and the supply's figures). Raises on a failed deck; when the supply's fails, after writing
+    jitter.json."""
     band, code = int(row["band"]), int(row["trim"])
     v = fit.vlock(band, 16 * pm.FREF)
     if v is None:
@@ -92,6 +97,37 @@ def jitter_figures(header, netlist, workdir, vdd, fit, row):
         say(f"jitter_{name}_ps", x * 1e12)
         say(f"jitter_share_{name}_pct", 100 * x ** 2 / tot2)
     say("jitter_isf_kick_diff_pct", r["info"]["isf_lin_pct"])
+
+    # J4: the supply, at the same band and VCTRL, through the same loop
+    sup, sup_err = None, None
+    try:
+        s = jitter.measure_supply(header, netlist, os.path.join(jd, "supply"), vdd, band, v,
+                                  m["settle"]["period"])
+        _, e2 = nz.shaping(r["info"]["loop"], r["f"])
+        sj = jitter.supply_estimate(s, r["f"], e2)
+    except (jitter.JitterError, ValueError) as ex:
+        sup_err = ex
+        log(f"supply: {ex}")
+    else:
+        log(f"supply: {jitter.SUPPLY_RMS * 1e3:g} mV rms white over "
+            f"{jitter.SUPPLY_BAND[0] / 1e3:g} kHz to {jitter.SUPPLY_BAND[1] / 1e6:g} MHz: "
+            f"{sj['rms'] * 1e12:.2f} ps with the bias path through nbf's filter; "
+            f"{sj['rms_no_filter'] * 1e12:.2f} ps with the DC pushing at every frequency, "
+            f"{sj['rms_ideal_ibn'] * 1e12:.2f} ps with the ideal IBN_RING's; "
+            f"supply decks {s['cpu_s']:.1f} s CPU")
+        say("supply_pushing_mhz_per_v", s["k_bias"] / 1e6)
+        say("supply_pushing_ideal_ibn_mhz_per_v", s["k_ideal"] / 1e6)
+        say("jitter_supply_1mv_ps", sj["rms"] * 1e12)
+        sup = dict(pushing_mhz_per_v=s["k_bias"] / 1e6,
+                   pushing_ideal_ibn_mhz_per_v=s["k_ideal"] / 1e6,
+                   jitter_1mv_ps=sj["rms"] * 1e12,
+                   jitter_1mv_no_filter_ps=sj["rms_no_filter"] * 1e12,
+                   jitter_1mv_ideal_ibn_ps=sj["rms_ideal_ibn"] * 1e12,
+                   v_rms=jitter.SUPPLY_RMS, band_hz=list(jitter.SUPPLY_BAND),
+                   dv_step=jitter.DV_SUPPLY, f_bias_hz=list(s["f_bias"]),
+                   f_ideal_hz=list(s["f_ideal"]), curvature_hz_per_v2=s["curvature"],
+                   dnbf_dvdd=s["dnbf_dvdd"], bias_path_f3db_hz=s["f3db_bias"],
+                   cpu_s=s["cpu_s"], total_dbc=nz.dbc(np.maximum(sj["s_t"], 1e-40)).tolist())
     out = dict(corner=fit.corner, band=band, code=code, vctrl=v, f_ring=r["info"]["f_ring"],
                bw_hz=pm.closed_loop_bw(r["info"]["loop"]), jitter_ps=r["rms"] * 1e12,
                f_hz=r["f"].tolist(), total_dbc=nz.dbc(r["total"]).tolist(),
@@ -100,9 +136,12 @@ def jitter_figures(header, netlist, workdir, vdd, fit, row):
                edges_fs={k: e["sigma_s"] * 1e15 for k, e in edges.items()},
                isf={k: x for k, x in r["info"].items() if k.startswith("isf_")},
                lines_hz_per_v=dict(nbn=m["lines"]["k_nbn"], dsum=m["lines"]["k_dsum"]),
-               pump_duty=r["info"]["pump_duty"])
+               pump_duty=r["info"]["pump_duty"],
+               supply=sup if sup is not None else dict(error=str(sup_err)))
     with open(os.path.join(workdir, "jitter.json"), "w") as fh:
         json.dump(out, fh, indent=1)
+    if sup_err is not None:
+        raise sup_err
 
 
 def main():

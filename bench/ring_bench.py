@@ -5,7 +5,7 @@ signoff sets SIGNOFF_HEADER (model includes, .temp, .param vdd), SIGNOFF_NETLIST
 SIGNOFF_DIR (this run's folder: every file goes there), SIGNOFF_VDD and SIGNOFF_CORNER.
 Bench: ideal 20 uA from VDD into IBN_RING, 20 fF on CKR, BAND as DC levels, EN rising at 0.2 ns.
 Sweep: VCTRL 0.4, 0.5 to 1.3 V in 50 mV steps (the slope's central differences), 1.4 V, and VDD
-for band 0. The drift decks rerun the same process at -40 C, 1.89 V and at 125 C, 1.71 V
+for band 0. The start-up deck puts the bias cell before the ring and times BFAST as rtl/seq.sv does. The drift decks rerun the same process at -40 C, 1.89 V and at 125 C, 1.71 V
 (bench/ringchar.py, measure_drift). At most two ngspice run at once.
 Prints only `name = number` lines on stdout; logs go to stderr and SIGNOFF_DIR.
 Exits non-zero when a ngspice run fails, a frequency cannot be measured or a figure is missing.
@@ -35,8 +35,8 @@ def stopped_swing(header, netlist, workdir, vdd):
             "* ring stopped with EN low",
             f".include {header}", f".include {netlist}",
             "VDD VDD 0 {vdd}", f"IBN VDD IBN_RING {ringchar.IBN_RING:g}", "VC VCTRL 0 1.4",
-            "VB0 BAND0 0 0", "VB1 BAND1 0 0", "VB2 BAND2 0 0", "VB3 BAND3 0 0", "VEN EN 0 0",
-            "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD 0 ring",
+            "VB0 BAND0 0 0", "VB1 BAND1 0 0", "VB2 BAND2 0 0", "VB3 BAND3 0 0", "VEN EN 0 0", "VBF BFAST 0 0",
+            "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN BFAST IBN_RING CKR VDD 0 ring",
             f"CL CKR 0 {ringchar.C_LOAD:g}", ".options method=trap", ".options klu", ".control",
             "set num_threads=1",
             "tran 10p 20n", "meas tran ckmax MAX v(ckr)", "meas tran ckmin MIN v(ckr)",
@@ -54,6 +54,94 @@ def stopped_swing(header, netlist, workdir, vdd):
             except ValueError:
                 break
     raise ringchar.MeasureError(f"stopped run not measured, see {logf}")
+
+
+# The start-up sequence (rtl/seq.sv, rtl/band_search.sv), in REF cycles of 20 ns from enable:
+# BFAST falls after 60, the band search's first count takes FB's edges from 74 to 106 (its count
+# state starts 76 cycles from enable: bias 50, park 15, the search's settling 10, and the step into
+# the count; FB reaches the counter through its two synchroniser flops, two cycles earlier).
+T_REF = 20e-9
+T_EN_START = 20e-9            # EN (the bias) rises here
+BFAST_OPEN = 60 * T_REF
+FIRST_COUNT = (74 * T_REF, 106 * T_REF)
+RING_ON = 50 * T_REF          # the ring's own EN rises here, 0.2 us before BFAST falls: the line's
+                              # settling does not depend on the ring, whose edges are only read
+                              # around the switch and over the first count
+F_WIN = 90e-9                 # ring frequency windows just before and just after BFAST falls
+COUNT_RES_PCT = 100 / 64      # the band search's count resolution: 64 FB edges a window
+
+
+def startup_deck(header, netlist, workdir, vdd, band, vctrl):
+    """The bias cell into the ring's IBN_RING from EN, BFAST high for its 60 REF cycles, the ring
+    at `band` and VCTRL parked at `vctrl`: wrdata of CKR, the filtered line and its diode."""
+    out = os.path.join(workdir, "startup.txt")
+    t0 = T_EN_START
+    tstop = t0 + FIRST_COUNT[1]
+    per_guess = 1 / 1.2e9
+    lines = ["* the ring's filtered IBN_RING line from the bias cell's start, BFAST as the sequencer",
+             f".include {header}", f".include {netlist}", "VDD VDD 0 {vdd}",
+             f"VEN EN 0 PWL(0 0 {t0:.4g} 0 {t0 + 1e-9:.4g} {vdd:.6g})",
+             f"VENR ENR 0 PWL(0 0 {t0 + RING_ON:.4g} 0 {t0 + RING_ON + 50e-12:.4g} {vdd:.6g})",
+             f"VBF BFAST 0 PWL(0 0 {t0:.4g} 0 {t0 + 1e-9:.4g} {vdd:.6g} "
+             f"{t0 + BFAST_OPEN:.6g} {vdd:.6g} {t0 + BFAST_OPEN + 1e-9:.6g} 0)",
+             "XB EN IBN_PUMP IBN_RING VP_LO VP_MID VP_HI VDD 0 bias",
+             "XMPI IBN_PUMP IBN_PUMP 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 "
+             "ps=32.58 $ the pump's input diode (cells/pump.spice: 8 units of w=2 l=4)",
+             f"VC VCTRL 0 {vctrl:.6g}"]
+    lines += [f"VB{k} BAND{k} 0 {((band >> k) & 1) * vdd:.6g}" for k in range(4)]
+    lines += ["XR VCTRL BAND0 BAND1 BAND2 BAND3 ENR BFAST IBN_RING CKR VDD 0 ring",
+              f"CL CKR 0 {ringchar.C_LOAD:g}",
+              ".options method=trap klu", ".control", "set num_threads=1",
+              "save ckr xr.nbf ibn_ring",
+              f"tran {per_guess / 50:.4g} {tstop:.6g} 0 {per_guess / 50:.4g}",
+              f"wrdata {out} v(ckr) v(xr.nbf) v(ibn_ring)", "rusage time", ".endc", ".end", ""]
+    deck = os.path.join(workdir, "startup.sp")
+    logf = os.path.join(workdir, "startup.log")
+    with open(deck, "w") as fh:
+        fh.write("\n".join(lines))
+    with open(logf, "w") as lf:
+        pr = subprocess.Popen(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT, cwd=workdir)
+        _, status, ru = os.wait4(pr.pid, 0)
+    log(f"  startup: {ru.ru_utime + ru.ru_stime:.1f} s CPU")
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise ringchar.MeasureError(f"ngspice failed on the start-up deck, see {logf}")
+    try:
+        d = np.loadtxt(out)
+    except (OSError, ValueError) as ex:
+        raise ringchar.MeasureError(f"start-up deck: cannot read {out}: {ex}") from ex
+    if d.ndim != 2 or d.shape[1] != 6:
+        raise ringchar.MeasureError(f"start-up deck: {out} is not three vectors")
+    return d[:, 0] - t0, d[:, 1], d[:, 3], d[:, 5]
+
+
+def startup_figures(t, ckr, line, diode, vdd):
+    """The filtered line's largest deviation from its final value (the diode's voltage: the resistor
+    carries no DC current) over the first count window, %, and the ring's frequency step when BFAST
+    falls (the switch's charge), % and as a share of the band search's count resolution."""
+    sel = (t >= FIRST_COUNT[0]) & (t <= FIRST_COUNT[1])
+    if np.count_nonzero(sel) < 10:
+        raise ringchar.MeasureError("start-up deck: no samples over the first count")
+    dev = float(np.max(np.abs(line[sel] / diode[sel] - 1)) * 100)
+    x = ckr - vdd / 2
+    k = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    e = t[k] - x[k] * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
+
+    def freq(a, b):
+        w = e[(e >= a) & (e <= b)]
+        if len(w) < 20:
+            raise ringchar.MeasureError(f"start-up deck: {len(w)} ring edges in {a * 1e9:.0f} to "
+                                        f"{b * 1e9:.0f} ns")
+        return 1.0 / np.polyfit(np.arange(len(w)), w, 1)[0]
+
+    f_before = freq(BFAST_OPEN - F_WIN - 5e-9, BFAST_OPEN - 5e-9)
+    f_after = freq(BFAST_OPEN + 5e-9, BFAST_OPEN + F_WIN + 5e-9)
+    step = abs(f_after / f_before - 1) * 100
+    f_count = freq(*FIRST_COUNT)
+    log(f"  start-up: line {line[sel][0]:.5f} V against its diode {diode[sel][0]:.5f} V at the first "
+        f"count; ring {f_before / 1e6:.3f} MHz before BFAST falls, {f_after / 1e6:.3f} after, "
+        f"{f_count / 1e6:.3f} over the first count")
+    return dict(startup_line_dev_pct=dev, startup_bfast_step_pct=step,
+                startup_bfast_step_to_res=step / COUNT_RES_PCT)
 
 
 def cpu_minutes():
@@ -91,6 +179,11 @@ def main():
     swing, high = stopped_swing(header, netlist, workdir, vdd)
     fig["stopped_ckr_swing_mv"] = swing * 1e3
     best = fig.pop("_best_band")
+    # the start-up switch at the band the search keeps for N = 16 (800 MHz), parked at 0.9 V
+    if best.get(16) is None:
+        raise ringchar.MeasureError("no band holds 800 MHz: no start-up deck")
+    tsu, ckr, line, diode = startup_deck(header, netlist, workdir, vdd, best[16], 0.9)
+    fig.update(startup_figures(tsu, ckr, line, diode, vdd))
     log("best band per N: " + ", ".join(f"N={n}: {b}" for n, b in best.items()))
     log("tuning table (MHz), rows band 0..15, columns VCTRL " + " ".join(f"{v:g}" for v in vlist))
     for b in bands:
@@ -109,7 +202,8 @@ def main():
     fig["drift_to_range_pct"] = max(c["share"] for c in cases)
     need = ["uncovered_n", "min_overlap_pct", "edge_margin_pct", "f_max_mhz",
             "kvco_800_mhz_per_v", "power_800_mw", "min_band_tune_pct", "max_step_pct",
-            "uncovered_inner_n", "slope_dev_pct", "drift_to_range_pct"]
+            "uncovered_inner_n", "slope_dev_pct", "drift_to_range_pct", "startup_line_dev_pct",
+            "startup_bfast_step_pct", "startup_bfast_step_to_res"]
     missing = [k for k in need if k not in fig or not np.isfinite(fig[k])]
     fig["cpu_min"] = cpu_minutes()
     for k, v in fig.items():

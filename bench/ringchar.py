@@ -69,7 +69,8 @@ def points_deck(header, netlist, points, vdd, power=True, title="ring tuning cur
         lines.append(f"VB{k} BAND{k} 0 {((band0 >> k) & 1) * vdd:.6g}")
     lines += [
         f"VEN EN 0 PWL(0 0 {T_EN:.4g} 0 {T_EN + 50e-12:.4g} {vdd:.6g})",
-        "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD 0 ring",
+        "VBF BFAST 0 0 $ the filtered IBN_RING line settles in the operating point",
+        "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN BFAST IBN_RING CKR VDD 0 ring",
         f"CL CKR 0 {C_LOAD:g}",
         ".options method=trap",
         ".options klu",

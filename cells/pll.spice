@@ -1,4 +1,4 @@
-.subckt pll REF EN RST CAL PSEL0 PSEL1 BAND0 BAND1 BAND2 BAND3 N0 N1 N2 N3 N4 D0 D1 OE
+.subckt pll REF EN BFAST RST CAL PSEL0 PSEL1 BAND0 BAND1 BAND2 BAND3 N0 N1 N2 N3 N4 D0 D1 OE
 + GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK_ADC LARGE SMALL LOCK VDD VSS
 * the leaf blocks connected; the logic (rtl/pll_ctrl.sv) drives the codes, the loop bench drives them here
 * bias: pump current tracks the filter's res_high_po; ring current does not
@@ -20,7 +20,7 @@ Xcp UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP
 * second-order passive filter with calibration switches
 Xlpf VCTRL CAL PSEL0 PSEL1 GEAR0 GEAR1 GEAR2 VP_LO VP_MID VP_HI VDD VSS lpf
 * band-switched current-starved ring
-Xring VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD VSS ring
+Xring VCTRL BAND0 BAND1 BAND2 BAND3 EN BFAST IBN_RING CKR VDD VSS ring
 * TSPC feedback divider, N = 8..16
 Xfb CKR N0 N1 N2 N3 N4 RST FB VDD VSS fbdiv
 * output divider (1, 2, 4, 8) with synchronised OE, and the buffer into the ADC's clock pin

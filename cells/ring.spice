@@ -1,5 +1,6 @@
-.subckt ring VCTRL BAND0 BAND1 BAND2 BAND3 EN IBN_RING CKR VDD VSS
-* Junction areas, every device one finger: ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um.
+.subckt ring VCTRL BAND0 BAND1 BAND2 BAND3 EN BFAST IBN_RING CKR VDD VSS
+* Junction areas, every device one finger: ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um; m = 8 is eight
+* such fingers, each with its own areas (ngspice multiplies them with the device).
 * Wire loads are estimates for an undrawn block, at about 0.1 fF per um of met1 or met2.
 
 .subckt ring_inv A Y VDD VSS
@@ -40,12 +41,12 @@ Cp p VSS 0.3f $ wire, 3 um of met2 and vias to the met3 plate, about 0.3 fF
 .ends ring_seg
 
 .subckt ring_stage IN OUT EN PB NB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VDD VSS
-XPS a PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ pull-up starve, 18 times dsum's diode
+XPS a PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ pull-up starve, 2.25 times dsum's diode (18 in the first design)
 XP OUT IN a VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt switch at its minimum L
 XN OUT IN e VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ switch, in triode behind the starve device: minimum L
 XNE e EN b VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ EN series device, in every stage so the stages match; twice wide, little speed lost
 XPE OUT EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ EN low holds OUT high; minimum size
-XNS b NB VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ pull-down starve, 18 times nbn's diode
+XNS b NB VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ pull-down starve, 2.25 times nbn's diode
 XCF OUT VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ fixed 19.8 fF: keeps band 0 starved enough to tune
 Ca a VSS 0.5f $ wire, 5 um of met1 from the starve device to the switch
 Ce e VSS 0.3f $ wire, 3 um of li1
@@ -69,25 +70,62 @@ XB14 OUT T14 VDD VSS ring_seg wc=5.15 ws=3.52
 XB15 OUT T15 VDD VSS ring_seg wc=5.36 ws=3.79
 .ends ring_stage
 
-* bias: the starve current is 36 x (Ipre + sv/R), Ipre = 8 uA, R about 33 kOhm
+* bias: the starve current is 36 x (Ipre + sv/R) = 4.5 x M x (Ipre + sv/R) at M = 8: the tuning
+* chain is 8 copies of the first design's in parallel (m = 8 of each device as it was, the R as 8
+* stripes), so its relative current noise falls 8 times in power; the devices keep their own
+* geometry, so their thresholds, and with them the tuning range, stay (one device 8 times as wide
+* moved band 8's bottom 1.7 % up at ss: doc/failures.md, the quiet tuning path)
 XMD IBN_RING IBN_RING VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA reference diode; L = 1 for flicker and matching
-XMPRE sv IBN_RING VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 8 uA pre-bias: keeps the V-to-I device on and the ring running at 0.4 V, 125 C
-XMFB pfb IBN_RING VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 2 uA for the level-shift follower
-XMFD pfb pfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFS vx pfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower source with low Vdsat: vx reaches 1.57 V at VCTRL 1.4 V at ss
-XMLS VSS VCTRL vx vx sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS follower lifts VCTRL by |Vgs|: sv stays above 0.1 V at 0.4 V
-XMVI dvi vx sv VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ V-to-I device: sv follows VCTRL 0.2 to 0.3 V below it, drain in saturation to 1.4 V at ss
-XRVI sv VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35.5 $ degeneration R, about 33 kOhm: Ipre*R sets the tuning range
-XMDV dvi dvi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide lvt diode: low |Vgs| is the V-to-I's drain headroom
-XMPN nbn dvi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copies the V-to-I current twice to the NMOS diode
-XMPN2 nbn dvi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMND nbn nbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS bias diode, 4 um^2 and mirror ratio 18 (was 0.5 um^2 and 30): its flicker is shared by all stages
-XMNP dsum nbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies nbn's current to the PMOS diode
-XMPD dsum dsum VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS bias diode, 8 um^2, mirror ratio 18
-Cvx vx VSS 1f $ wire, 10 um of met1
-Cpfb pfb VSS 1f $ wire, 10 um of met1
-Csv sv VSS 1f $ wire, 10 um of met1
-Cdvi dvi VSS 1f $ wire, 10 um of met1
+* IBN_RING's line to the mirrors is low-passed at 28 kHz (264 kOhm, 21.2 pF): IBN_RING and XMD
+* carry no tuning signal, so their noise and the bias cell's supply ripple stop here; BFAST shorts
+* the resistor while the bias starts, so the line settles with C / gm(XMD), about 60 ns
+XRF1 IBN_RING rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=35.5 $ 8 units of XRVI's stripe in series, 264 kOhm
+XRF2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XRF3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XRF4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XRF5 rf4 rf5 VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XRF6 rf5 rf6 VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XRF7 rf6 rf7 VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XRF8 rf7 nbf VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XCF1 nbf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 $ 12 plates of 1.77 pF, 21.2 pF in all; MIM: no bias dependence, above the devices
+XCF2 nbf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15
+XCF3 nbf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15
+XCF4 nbf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15
+XCF5 nbf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15
+XCF6 nbf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15
+XCF7 nbf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15
+XCF8 nbf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15
+XCF9 nbf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15
+XCF10 nbf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15
+XCF11 nbf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15
+XCF12 nbf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15
+XSWF IBN_RING BFAST nbf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kOhm at 1.71 V; small, so it leaves little charge on 21 pF when it opens
+XMPRE sv nbf VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 m=8 $ 64 uA pre-bias: keeps the V-to-I device on and the ring running at 0.4 V, 125 C
+XMFB pfb nbf VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=8 $ 16 uA for the level-shift follower
+XMFD pfb pfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+XMFS vx pfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 $ follower source with low Vdsat: vx reaches 1.57 V at VCTRL 1.4 V at ss
+XMLS VSS VCTRL vx vx sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 $ PMOS follower lifts VCTRL by |Vgs|: sv stays above 0.1 V at 0.4 V
+XMVI dvi vx sv VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 $ V-to-I device: sv follows VCTRL 0.2 to 0.3 V below it, drain in saturation to 1.4 V at ss
+XRVI1 sv VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35.5 $ degeneration R, 8 stripes of about 33 kOhm in parallel: Ipre*R sets the tuning range
+XRVI2 sv VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XRVI3 sv VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XRVI4 sv VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XRVI5 sv VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XRVI6 sv VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XRVI7 sv VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XRVI8 sv VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35.5
+XMDV dvi dvi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 $ wide lvt diode: low |Vgs| is the V-to-I's drain headroom
+XMPN nbn dvi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 $ copies the V-to-I current twice to the NMOS diode
+XMPN2 nbn dvi VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8
+XMND nbn nbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ NMOS bias diode, 8 x 4 um^2 and mirror ratio 2.25: its flicker is shared by all stages
+XMNP dsum nbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ copies nbn's current to the PMOS diode
+XMPD dsum dsum VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 $ PMOS bias diode, 8 x 8 um^2, mirror ratio 2.25
+Cnbf nbf VSS 2f $ wire, the filtered line to XMPRE and XMFB, 20 um of met1
+Crf rf4 VSS 1f $ wire, the resistor's joints, about 1 fF in all (lumped at its middle)
+Cvx vx VSS 3f $ wire, 30 um of met1 along the wider follower
+Cpfb pfb VSS 2f $ wire, 20 um of met1
+Csv sv VSS 3f $ wire, 30 um of met1 along the eight stripes
+Cdvi dvi VSS 3f $ wire, 30 um of met1 along the wider diode and mirrors
 Cnbn nbn VSS 6f $ wire, bias line along the three stages, 60 um of met1
 Cdsum dsum VSS 6f $ wire, bias line along the three stages, 60 um of met1
 

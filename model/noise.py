@@ -226,3 +226,68 @@ def budget(f, sources):
         each[name] = rms_jitter(f, s)
         tot = tot + s
     return tot, each, rms_jitter(f, tot)
+
+
+# ---------------------------------------------------------------- the error at the detector
+SECONDS_A_DAY = 86400.0
+
+
+def fold_white_fm(f, s, f_ref):
+    """A ring-side timing spectrum s over f (its top f2 at most f_ref / 2) as the spectrum of its
+    samples at FB's edges, f_ref apart: every image m f_ref -+ f (m >= 1) folds onto f. Above f2
+    the source is taken as white FM, s(f2) (f2 / f)^2, whose images sum in closed form:
+
+        S_fold(f) = s(f) + s(f2) f2^2 [pi^2 / (f_ref^2 sin^2(pi f / f_ref)) - 1 / f^2]
+
+    from sum over m of 1 / (m f_ref - f)^2 + 1 / (m f_ref + f)^2 = pi^2 / (f_ref^2 sin^2) - 1 / f^2.
+    White FM, s = A / f^2, becomes the random walk of the sampled edges, A pi^2 / (f_ref^2 sin^2)."""
+    f, s = np.asarray(f, float), np.asarray(s, float)
+    if f.shape != s.shape or f[-1] > f_ref / 2 * (1 + 1e-9):
+        raise ValueError("fold_white_fm: s must match f, and f end at f_ref / 2 or below")
+    a = s[-1] * f[-1] ** 2
+    return s + a * (np.pi ** 2 / (f_ref ** 2 * np.sin(np.pi * f / f_ref) ** 2) - 1 / f ** 2)
+
+
+def detector_error(f, l, ring, seen, inside, f_ref):
+    """One-sided spectrum (s^2/Hz) of the REF-to-FB error that the detector sees at its inputs
+    (REFP less FBP, sampled at REF's edges), from open-loop timing spectra on f up to f_ref / 2:
+
+        S_e(f) = |1 / (1 + L)|^2 (S_ring,fold(f) + S_seen(f)) + |L / (1 + L)|^2 S_inside(f)
+
+    l: the sampled loop's L(e^{j 2 pi f / f_ref}); ring: the ring's own sources (its phase noise,
+    its bias lines, the filter resistor on VCTRL), folded at FB's edges (fold_white_fm); seen:
+    timing on the detector's inputs (the reference, edgeshape on REF and FB, fbdiv); inside: the
+    detector's own sources behind its inputs (pfd_pre's edges, the pump's charge over its gain).
+    With x the FB side's timing (ring, fbdiv, edgeshape_fb), r the REF side's and n the inner
+    sources, the loop acts on u = r - x + n with x = x_free + L u, so u = (r - x_free + n) / (1 + L)
+    and the detector's inputs differ by u - n = (r - x_free) / (1 + L) - n L / (1 + L)."""
+    l = np.asarray(l, complex)
+    e2 = np.abs(1 / (1 + l)) ** 2
+    h2 = np.abs(l / (1 + l)) ** 2
+    return e2 * (fold_white_fm(f, ring, f_ref) + np.asarray(seen, float)) + h2 * np.asarray(inside, float)
+
+
+def lol_k(f_bw, f_ref=pm.FREF, per_day=1.0, verdicts=4):
+    """Gaussian multiple k of the error's rms that the lock window must hold past |static| and the
+    peak-to-peak for at most per_day false losses of lock a day of continuous lock.
+
+    The error at the detector is the loop's response to broadband noise: it stays correlated over
+    about 1 / (2 pi f_bw), n_c = f_ref / (2 pi f_bw) cycles (6.1 at 1.3 MHz), so a day of
+    SECONDS_A_DAY f_ref cycles (4.3e12 at 50 MHz) holds trials = SECONDS_A_DAY f_ref / n_c
+    independent looks. LOL needs `verdicts` SMALL verdicts in a row: with n_c >= verdicts one
+    excursion past the window's edge lasting a correlation time gives them, with fewer cycles
+    m = verdicts / n_c independent excursions in a row are needed. Each has the one-sided tail
+    Q(k) of a Gaussian, so per_day = trials Q(k)^m, and
+
+        k = Q^-1((per_day / trials)^(1 / m)),   m = max(1, verdicts / n_c)
+
+    (Q^-1 is scipy.stats.norm.isf). At 1.3 MHz and one a day: trials 7.1e11, k = 6.99."""
+    from scipy.stats import norm
+    if not f_bw > 0 or not per_day > 0:
+        raise ValueError("lol_k: the bandwidth and the rate must be positive")
+    n_c = f_ref / (2 * math.pi * f_bw)
+    trials = SECONDS_A_DAY * f_ref / n_c
+    m = max(1.0, verdicts / n_c)
+    if per_day >= trials:
+        raise ValueError("lol_k: the rate asked for is no fewer than the day's trials")
+    return float(norm.isf((per_day / trials) ** (1 / m)))

@@ -12,6 +12,7 @@ module pll_ctrl (
   input  logic        we,
   output logic [15:0] rdata,
   output logic        en,         // EN: bias and ring
+  output logic        bfast,      // BFAST, the ring's reference-filter bypass during the bias's start
   output logic        rst_loop,   // RST: fbdiv, pfd_tri, seqdet
   output logic        cal,        // CAL, on REF's falling edge with the gear
   output logic [1:0]  psel,       // PSEL: 0 = 0.5 V, 1 = 0.9 V, 2 = 1.3 V
@@ -70,7 +71,7 @@ module pll_ctrl (
     .clk_ref, .rst_n(rst_s2), .enable, .manual, .restart, .lock, .lost_large(lol & gear_oh[2]),
     .bs_start, .bs_nb_start, .bs_done, .bs_nb_fail,
     .bt_start, .bt_tap_hi, .bt_meas_done, .bt_done, .bt_fail,
-    .en, .rst_loop, .cal(cal_p), .psel, .run, .oe, .band_fail, .load_nd, .state(seq_state)
+    .en, .bfast, .rst_loop, .cal(cal_p), .psel, .run, .oe, .band_fail, .load_nd, .state(seq_state)
   );
 
   // N and D reach the dividers only while OE is low (the sequencer's load pulse)

@@ -21,6 +21,7 @@ module seq (
   input  logic       bt_fail,
   // to the analog blocks and the gear policy
   output logic       en,           // bias and ring enable
+  output logic       bfast,        // the ring's reference-filter bypass while the bias starts
   output logic       rst_loop,     // fbdiv, pfd_tri and seqdet reset, active high
   output logic       cal,          // both filter plates driven from the PSEL tap
   output logic [1:0] psel,         // 0: 0.5 V, 1: 0.9 V, 2: 1.3 V
@@ -33,6 +34,15 @@ module seq (
 
   localparam int unsigned T_BIAS = 50;     // REF cycles: 1 us
   localparam int unsigned T_PARK = 15;     // 0.3 us, the filter's calibration settling
+  localparam int unsigned T_BFAST = 10;    // BFAST falls this far into the park after the bias,
+                                           // 60 cycles (1.2 us) from EN: the bypassed line has
+                                           // long settled with the bias (60 ns); the 5 park
+                                           // cycles left, the search's start and its 10-cycle
+                                           // settle, less fcount's two synchroniser flops, put
+                                           // the first count's FB window 14 cycles after BFAST
+                                           // falls (74 from EN): the mirrors take the switch's
+                                           // charge before it, and what is left on the line
+                                           // decays on the filter's 5.6 us
   localparam int unsigned T_QUIET = 2;     // OE low this long before a restart moves anything:
                                            // outdiv stops CKO low within one CKO period
   localparam int unsigned T_WATCH = 400;   // 8 us
@@ -64,6 +74,7 @@ module seq (
       locked_once <= 1'b0;
       oe_q        <= 1'b0;
       en          <= 1'b0;
+      bfast       <= 1'b0;
       rst_loop    <= 1'b1;
       cal         <= 1'b1;
       psel        <= TAP_MID;
@@ -82,14 +93,17 @@ module seq (
       if (bt_done) trim_busy <= 1'b0;
 
       if (st != S_QUIET && st != S_OFF && (restart || !enable)) begin
-        // OE first; everything else holds for T_QUIET cycles
+        // OE first; everything else holds for T_QUIET cycles, BFAST too while the bias starts
+        // (it is high only then, or in the park's first cycles after it, when it falls at once)
         oe_q  <= 1'b0;
         st    <= S_QUIET;
         timer <= '0;
+        if (biased) bfast <= 1'b0;
       end else begin
         case (st)
           S_OFF: begin
             en       <= 1'b0;
+            bfast    <= 1'b0;
             rst_loop <= 1'b1;
             cal      <= 1'b1;
             psel     <= TAP_MID;
@@ -99,6 +113,7 @@ module seq (
               st        <= S_BIAS;
               timer     <= '0;
               en        <= 1'b1;
+              bfast     <= 1'b1;
               band_fail <= 1'b0;
               load_nd   <= 1'b1;
             end
@@ -115,7 +130,11 @@ module seq (
               locked_once <= 1'b0;
               if (!enable)     st <= S_OFF;
               else if (biased) st <= S_PARK;
-              else             st <= S_BIAS;
+              else begin
+                // the bias never had its microsecond: it starts again, bypassed
+                st    <= S_BIAS;
+                bfast <= 1'b1;
+              end
             end
           S_BIAS:
             if (timer == 9'(T_BIAS - 1)) begin
@@ -124,7 +143,10 @@ module seq (
               biased   <= 1'b1;
               rst_loop <= 1'b0;
             end
-          S_PARK:
+          S_PARK: begin
+            // only the park after the bias finds BFAST high; a later one never raises it: the line
+            // is settled, and the switch's charge would disturb it
+            if (timer == 9'(T_BFAST - 1)) bfast <= 1'b0;
             if (timer == 9'(T_PARK - 1)) begin
               timer <= '0;
               if (manual) st <= S_REPARK;
@@ -133,6 +155,7 @@ module seq (
                 bs_start <= 1'b1;
               end
             end
+          end
           S_SEARCH:
             if (bs_done) begin
               st        <= S_TRIM;

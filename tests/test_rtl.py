@@ -1,5 +1,6 @@
 """The RTL's static checks and short simulations: Verilator lint, Yosys synthesis without latches,
-Icarus runs of the reset, the registers and the gear policy (cocotb). A missing tool fails."""
+Icarus runs of the reset, the registers, the gear policy and BFAST, the ring's start-up switch
+(cocotb). A missing tool fails."""
 import os
 import re
 import shutil
@@ -69,3 +70,7 @@ def test_reset_and_registers(tmp_path, monkeypatch):
 
 def test_gear_policy_timing(tmp_path, monkeypatch):
     run_cocotb(tmp_path, "gear", [str(ROOT / "rtl/gear.sv")], "test_gear", monkeypatch)
+
+
+def test_bfast_start_up_switch(tmp_path, monkeypatch):
+    run_cocotb(tmp_path, "pll_ctrl", RTL, "test_bfast", monkeypatch)

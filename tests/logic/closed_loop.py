@@ -1,4 +1,13 @@
-"""pll_ctrl closed around the sampled loop model (model/pllmodel.py), for bench/logic_run.py."""
+"""pll_ctrl closed around the sampled loop model (model/pllmodel.py), for bench/logic_run.py.
+
+The ring's filtered IBN_RING line (cells/ring.spice: 264 kOhm and 21.2 pF, 5.6 us) follows EN and
+BFAST: with EN low the bias is off and the line is taken as wholly unsettled; with BFAST high it is
+bypassed and settles at once (about 60 ns, three REF cycles, well inside the bias's 50); with BFAST
+open it relaxes towards its settled value on the filter's 5.6 us. When BFAST opens on a settled
+line the model keeps the ring's frequency as it is: the switch's own step is judged by the ring
+bench's row ring_startup_bfast_step. Any REF cycle in which the ring is counted or the loop is
+closed with the line further than LINE_TOL from settled is a failure, as is BFAST high there or
+rising again after its fall without a new enable."""
 import json
 import math
 import os
@@ -13,6 +22,11 @@ FLAGS = {"LARGE": (1, 0, 0), "SMALL": (0, 1, 0), "LOCK": (0, 0, 1)}
 GEAR_OF = {0: 0, 1: 1, 2: 2, 4: 3}   # 0: no leg (the loop open)
 A_N, A_D, A_GEAR, A_STATUS = 1, 2, 6, 7
 ST_PARK, ST_SEARCH, ST_REPARK, ST_RUN, ST_WDCOUNT = 2, 3, 5, 6, 7   # seq's states
+ST_TRIM, ST_FAIL = 4, 8
+ST_RING_USED = (ST_SEARCH, ST_TRIM, ST_REPARK, ST_RUN, ST_WDCOUNT)   # the ring counted or closed
+LINE_TAU_S = 264e3 * 21.2e-12   # the ring's IBN_RING filter with BFAST open, 5.6 us
+LINE_TOL = 1e-3             # the line's largest relative error where the ring is counted or the
+                            # loop closed: the ring bench's row ring_startup_line (0.1 %)
 E_RELOCK = 100e-12          # the relock row's phase error
 COLD_LIMIT_US = 20.0        # cold start to LOCK (specification)
 FLAG_LIMIT_CYCLES = 1250    # LOCK or BAND_FAIL within 25 us of a 50 MHz reference (review R4);
@@ -49,6 +63,11 @@ class Harness:
         self.cal_gear_cycles = 0  # REF cycles with a gear bit set while CAL is high (review H1)
         self._cal_gear = False
         self.force = None         # a verdict that overrides the model's (a detector held)
+        self.line_err = 1.0       # the ring's filtered IBN_RING line: relative error from settled
+        self.line_err_used = 0.0  # its largest value in a cycle where the ring is counted or closed
+        self.bfast_runs = []      # the length of each BFAST pulse, REF cycles
+        self._bfast_run = 0
+        self._bfast_spent = False # BFAST has fallen since EN rose: it must not rise again
 
     def fail(self, text):
         if text not in self.failures:
@@ -64,6 +83,7 @@ class Harness:
                     d=val(d.d, "d"), rst=val(d.rst_loop, "rst_loop"), oe=val(d.oe, "oe"),
                     lock=val(d.lock, "lock"), lol=val(d.lol, "lol"),
                     band_fail=val(d.band_fail, "band_fail"), rdata=val(d.rdata, "rdata"),
+                    en=val(d.en, "en"), bfast=val(d.bfast, "bfast"),
                     state=int(d.u_seq.st.value), dc=val(d.u_trim.dc, "dc"))
 
     def watch(self, o):
@@ -78,6 +98,32 @@ class Harness:
                 self.fail("gear left 1x while LOCK was high")
         if o["oe"] and not o["lock"]:
             self.fail("OE high without LOCK")
+        if o["bfast"] and (not o["en"] or o["state"] in ST_RING_USED + (ST_FAIL,)):
+            self.fail("BFAST high with EN low, or after the park (the ring counted, the loop "
+                      "closed or failed)")
+
+    def ring_line(self, o):
+        """The ring's filtered reference line over this REF cycle (the codes just after REF rose)."""
+        if o["bfast"] and self._bfast_spent:
+            self.fail("BFAST rose again after its fall, with no new enable")
+        if o["bfast"]:
+            self._bfast_run += 1
+        elif self._bfast_run:
+            self.bfast_runs.append(self._bfast_run)
+            self._bfast_run = 0
+            self._bfast_spent = True
+        if not o["en"]:
+            self.line_err = 1.0
+            self._bfast_spent = False
+        elif o["bfast"]:
+            self.line_err = 0.0
+        else:
+            self.line_err *= math.exp(-1.0 / (self.loop.fref * LINE_TAU_S))
+        if o["state"] in ST_RING_USED:
+            self.line_err_used = max(self.line_err_used, self.line_err)
+            if self.line_err > LINE_TOL:   # once a case; line_err_used holds the largest
+                self.fail(f"the ring counted or closed with its reference line over "
+                          f"{LINE_TOL * 100:g} % from settled (BFAST)")
 
     async def cycle(self):
         """One REF cycle. The RTL's codes, read just after REF rises, go to Loop.step; FB toggles
@@ -90,6 +136,7 @@ class Harness:
         await Timer(1, unit="ps")
         o = self.outputs()
         self.watch(o)
+        self.ring_line(o)
         n = min(max(o["n"], 8), 16)
         cyc = lp.step(band=o["band"], trim=o["trim"], gear=o["gear"], cal=o["cal"], psel=o["psel"], n=n)
         held = o["rst"] == 1
@@ -207,7 +254,8 @@ def summary(h, case, n, d, **extra):
     out = dict(case=case, n=n, d=d, locked=int(bool(last.get("lock"))),
                lock_us=rise_time(h.rec, "lock"), relock_us=None, band=last.get("band"),
                trim=last.get("trim"), delta_c=last.get("dc"), gear_1x_held=int(h.gear_held),
-               cal_gear_cycles=h.cal_gear_cycles,
+               cal_gear_cycles=h.cal_gear_cycles, bfast_cycles=h.bfast_runs,
+               line_err_used=h.line_err_used,
                band_fail=int(bool(last.get("band_fail"))), failures=h.failures,
                fref_hz=h.loop.fref, cycles=len(h.rec))
     out.update(extra)

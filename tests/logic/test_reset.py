@@ -3,7 +3,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
-OUTPUTS = ["rdata", "en", "rst_loop", "cal", "psel", "band", "trim", "gear", "n", "d", "oe",
+OUTPUTS = ["rdata", "en", "bfast", "rst_loop", "cal", "psel", "band", "trim", "gear", "n", "d", "oe",
            "lock", "lol", "band_fail"]
 
 

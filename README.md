@@ -225,7 +225,8 @@ signoff and the SKY130 kit under `$PDK_ROOT` are on the machine):
 `.ci/run` runs `make test`. While designing, one bench at one corner:
 `signoff sim signoff/dangearclock.toml BENCH --corner tt` (benches: ring, pump, pfd, edgeshape,
 seqdet, fbdiv, outdiv, obuf, bias, lpf, cal, model, loop, and logic and flow, which take no
-corner). `.ci/run` prints its wall time and CPU minutes at its end; `python3 doc/ci_time.py RUN
+corner). Run it from `make setup` and `make layout` (the venv on PATH; pump, pfd, cal, model and
+loop simulate the drawn blocks' extraction from build/gds). `.ci/run` prints its wall time and CPU minutes at its end; `python3 doc/ci_time.py RUN
 build/signoff CI_LOG` writes `doc/ci_time.md` from a CI run's folder and output. The committed fits
 `model/fits/*.toml` are copies of the model bench's fits at each corner (their first lines name
 the run). `make behavioural` runs the behavioural loop (`bench/loop_behavioural.sp`: ideal blocks

@@ -40,6 +40,7 @@ e089fbf, which added the jitter estimate to the model bench, gave every one of t
 |---|---|---|---|
 | REF | in | 1 | 50 MHz reference; rising edges are used |
 | EN | in | 1 | enables the bias, pfd_pre and the ring |
+| BFAST | in | 1 | the ring's reference-filter bypass: shorts the 264 kΩ of IBN_RING's 28 kHz low-pass (21.2 pF) while the bias starts, so the line settles in about 60 ns in place of 5.6 µs; high 60 REF cycles (1.2 µs) from EN, then open until EN next rises |
 | RST | in | 1 | resets fbdiv, pfd_tri and seqdet, active high |
 | CAL | in | 1 | calibration: shorts the filter's R and drives both plates from the PSEL tap |
 | PSEL0, PSEL1 | in | 2 | calibration tap: 0 = 0.5 V, 1 = 0.9 V, 2 = 1.3 V (from the bias cell's ladder) |
@@ -69,6 +70,7 @@ FB, fbdiv's output, is a net inside `pll`: cells/pll.spice gives it no port, whi
 | we | in | 1 | write enable, sampled at REF's rising edge |
 | rdata | out | 16 | the addressed register, one REF cycle later |
 | en | out | 1 | to EN |
+| bfast | out | 1 | to BFAST; rises with en and falls 10 cycles into the park after the bias (60 REF cycles, 1.2 µs, from en), 14 before the band search's first count window reads FB (74 from en, through fcount's two synchroniser flops); a restart, a loss of lock or a write of N or D never raises it again, only a new enable (CTRL.enable or rst_n); a restart or disable in the park drops it at once |
 | rst_loop | out | 1 | to RST |
 | cal | out | 1 | to CAL; moves on REF's falling edge with the gear, so no leg pumps against the clamp |
 | psel | out | 2 | to PSEL |
@@ -189,7 +191,9 @@ rows on the same schematic (CI run of cc6a1a1):
 
 ## Lock and relock
 
-Start-up (rtl/seq.sv): bias 1 µs; park at 0.9 V 0.3 µs; band search by successive approximation,
+Start-up (rtl/seq.sv): bias 1 µs with BFAST high (the ring's filtered reference line bypassed);
+park at 0.9 V 0.3 µs, BFAST opening 0.2 µs into it (1.2 µs from EN) and staying open through every
+later park, search and relock until EN next rises; band search by successive approximation,
 each step a 0.2 µs settle and a 32-cycle count, then the neighbour band once; the trim's two
 128-cycle counts at 0.5 and 1.3 V (each after 0.3 µs of settling); re-park 0.3 µs; the loop
 closes in 3x and shifts down to 2x after 4 cycles without LARGE and to 1x after 4 LOCK verdicts;
@@ -263,8 +267,9 @@ source's output spectrum is:
 
 The ring's sources and the filter's reach the output through 1 / (1 + L), the timing sources at
 the detector through L / (1 + L), with L(z) the sampled model's loop at the trimmed code (the
-pump's gain I times pfd_pre's charge slope at the lock point). Flicker of the edge paths and the
-supply's noise are not included. The table between these markers is written by
+pump's gain I times pfd_pre's charge slope at the lock point). Flicker of the edge paths is not
+included, nor is the supply's noise: the supply is given apart below (its pushing and the jitter
+of a stated supply noise). The table between these markers is written by
 doc/jitter_table.py from the run it names; `doc/phase_noise.png` shows the worst corner.
 
 <!-- jitter-table: begin -->
@@ -300,6 +305,41 @@ jitter over 1 to 64 cycles grows as the number of cycles, and against the ISF's 
 transients read 1.016 ± 0.078 (×16) and 1.132 ± 0.062 (×64) of it, 1.087 ± 0.048 pooled: they
 agree within 9 %. It checks the white, stage-local part of the estimate alone (the ISF from
 kicks and its rms); the flicker part, the common-mode sources and the loop are not in it.
+
+### Supply pushing and supply noise
+
+The ring's supply pushing is df/dVDD at the 800 MHz lock point of the same band and VCTRL as the
+estimate (N = 16, the RTL's band), from stepped runs of the model bench's supply deck
+(`bench/jitter.py`, `deck_supply`): two rings in one transient, one fed by the bias cell on the
+same VDD as on the chip and one by an ideal 20 µA into IBN_RING, at VDD and VDD ± 5 mV, each run
+from its own operating point (so the 28 kHz line from IBN_RING starts settled), 22 ring cycles
+read after 40 ns. With the ideal 20 µA it is the ring's own path (its stages' swing, its mirrors'
+and its follower's drains); the bias cell adds its IBN_RING's change with VDD, which reaches the
+stages only through the ring's 28 kHz line. An .ac of that line against VDD (`deck_supply_ac`)
+gives the second path's shape, and the ring's pushing at frequency f is the ideal 20 µA's plus the
+bias cell's difference times that shape. The jitter is that of 1 mV rms of white supply noise,
+spread evenly from 10 kHz to 25 MHz, as frequency noise through this pushing, to the output
+through the trimmed loop's 1 / (1 + L) (as the ring's other sources), integrated from 10 kHz to
+25 MHz. It grows in proportion to the supply noise's rms. Only the ring's pushing is in it: the
+supply's path through the pump, the bias cell's pump current, edgeshape, pfd_pre, the dividers and
+obuf is not, and the figure is not added to the total above.
+
+| corner | band, VCTRL | pushing with the bias cell (MHz/V) | pushing with an ideal 20 µA (MHz/V) | jitter of 1 mV rms (ps) | run |
+|---|---|---|---|---|---|
+| tt | 5, 0.839 V | 795.3 | 395.1 | 22.79 | trial run of the model bench's supply deck at tt on the schematic, 2026-12-25 |
+| ss_125C_1v71 | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run (to be filled) |
+| ff_m40C_1v89 | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run (to be filled) |
+
+The tt row is a trial run of the model bench's supply deck at tt on the schematic, 2026-12-25: the
+netlist and header that `signoff sim signoff/dangearclock.toml model --corner tt` wrote, the
+committed tt fit (`model/fits/tt.toml`), band 5 and pump code 39 (those of the table above at tt),
+VCTRL 0.839 V from that fit's tuning curve; the ring ran at 799.94 MHz with the bias cell and
+798.99 MHz with the ideal 20 µA, and the loop is the sampled model's at code 39 (1.45 MHz). The
+model bench's other decks were not run in it. In that run the ring's line from the bias cell's
+IBN_RING moved 322 mV per volt of VDD at DC (the stepped runs and the .ac agree within 0.1 %), its
+.ac fell 3 dB at 25.2 kHz, so above the loop's corner nearly all of the bias cell's pushing is
+filtered off: the same noise gives 22.85 ps with the ideal 20 µA's pushing alone and 45.99 ps if
+the DC pushing with the bias cell held at every frequency. The two decks took 53.0 and 1.8 s CPU.
 
 ## Spur
 

@@ -1117,3 +1117,54 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   stay), the pre-bias with less gm per current where sv's floor allows it, XMPRE's and XMFB's
   gates filtered from IBN_RING once the start-up sequence waits for the filter, and then the
   stages' own flicker (a ring of twice the minimum length, lighter starving).
+
+## Jitter: a quiet tuning path for the ring, the chain eight times and IBN_RING filtered (cells/ring.spice; review H4, J4)
+- Symptom: the jitter row read 23.6 / 20.1 / 21.1 ps at tt / ss / ff against 12 (model bench, CI
+  run of e089fbf; the trimmed loop at N = 16: band 5 code 39 at 1.45 MHz, band 2 code 50 at 0.96
+  MHz, band 9 code 36 at 1.59 MHz). The three largest sources at tt: the ring's bias lines and
+  V-to-I chain 18.8 ps, IBN_RING from the bias cell 13.5, the stages' flicker 4.2; at ss 15.1,
+  11.2 and 6.5.
+- Cause: the chain's diodes and pre-bias move all three stages at once, and their relative noise
+  is set by their area and current alone (the entry above); IBN_RING's noise, and the bias cell's
+  supply ripple, reached the pre-bias and the follower's mirror with nothing between.
+- Attempts (each the model bench's jitter decks of bench/jitter.py and bench/edgenoise.py in a
+  trial run on the schematic, 2026-12-25, through the loop of the committed fit at the trimmed
+  band and code above; the ring bench at ss by `signoff sim signoff/dangearclock.toml ring
+  --corner ss_125C_1v71`):
+  1. Every device of the chain eight times as wide at its own length (XMPRE 51.2/1, XMFB 12.8/1,
+     XMFD and XMFS 64/1, XMLS, XMVI, XMDV, XMPN and XMPN2 160/0.5, XMND and XMNP 32/1, XMPD 64/1,
+     the degeneration R as 8 stripes; the stages' mirror ratio 18 to 2.25), and IBN_RING's line
+     to XMPRE and XMFB through 264 kOhm of res_high_po and 21.2 pF of MIM (28 kHz) with BFAST's
+     switch across the resistor: 9.16 ps at ss (the stages' flicker 6.44, the lines 5.45, the
+     stages' white noise 3.39, IBN_RING 0.91) and 8.28 ps at tt (lines 6.59, flicker 4.27, white
+     2.43, IBN_RING 0.72). The ring bench at ss (20:31 UTC): band_edge_margin 4.03 % against 5
+     (5.24 % in the CI run of e089fbf): N = 8 sat 4.0 % above band 8's bottom, which had risen
+     1.7 % (385.3 against 378.7 MHz at VCTRL 0.4 V in a side-by-side run of both rings). The
+     wider devices fall in other bins of the kit's models than the narrow ones they replace
+     (the follower's pfb 6.5 mV lower, vx 6.3 mV higher); neither the pre-bias (XMPRE 46 to
+     51.2 um) nor the follower's current (XMFB 9.6 to 12.8 um) moved band 8's bottom by 0.1 %.
+     Not taken.
+  2. The same chain as eight copies of the first design's devices in parallel (m = 8, each
+     finger as it was), the same filter and switch: 9.02 ps at ss (flicker 6.48, lines 5.22,
+     white 3.32, IBN_RING 0.85) and 8.10 ps at tt (lines 6.45, flicker 4.18, white 2.33, IBN_RING
+     0.70). The ring bench at ss (20:48 UTC) holds every row it held: coverage 0, overlap 50.4 %,
+     edge margin 5.49 %, inner coverage 0, band step 10.65 %, 2.27 mW at 800 MHz, the fastest
+     band 1000.6 MHz at 1.4 V and 1009.9 at VDD; the filtered line within 0.037 % of its final
+     value over the band search's first count (ring_startup_line) and BFAST's opening moving the
+     ring 0.0057 %, 0.0036 of the count's resolution (ring_startup_bfast_step). Taken.
+- Fix: attempt 2. The stages' flicker is now the largest source at ss; a longer stage channel
+  was not tried, because the fastest band at ss and 1.4 V is 1.0 GHz with nothing to spare for
+  the drawing to come. IBN_RING still follows VDD at DC (the filtered line moves 0.32 V a volt at
+  tt), so the ring's supply pushing with the bias cell is twice that with an ideal 20 uA
+  (the datasheet's jitter section); a supply-independent reference is the bias cell's next step.
+
+## Loop bench: the ring's lock voltage read 1.28 V at tt with BFAST left floating (bench/loop_bench.py)
+- Symptom: the loop bench at tt (signoff sim signoff/dangearclock.toml loop --corner tt,
+  2026-12-25 21:31 UTC) fitted band 5's lock voltage at 1.2758 V, where the ring bench and the
+  model's fit put 800 MHz near 0.84 V.
+- Cause: the whole-loop and ring-side decks (full_deck) set no level on the new BFAST port: the
+  switch's gate floated, the operating point failed (gmin and source stepping) and the transient's
+  own start left the ring's 21.2 pF line far from its value, with 5.6 us to settle in an 80 ns run.
+- Fix: BFAST held low in every whole-loop deck, as the sequencer leaves it after the start-up; the
+  operating point then settles the line (0.6665 V on IBN_RING's 0.6665 V, the ring at 792 MHz at
+  0.796 V in a rerun of the same fit deck). The run was stopped and not repeated before CI.

@@ -2,7 +2,7 @@
 
 One row for each finding of the design review of the plan (R1 to R8), of the review of the
 first loop (F1 to F11), of the review of the drawn blocks (G1 to G5) and of the review of the
-gear-held loop (H1 to H4), all in *dangearclock: design review of the architecture*, and for each
+gear-held loop (H1 to H4) and of the review of the built specification (J1 to J4), all in *dangearclock: design review of the architecture*, and for each
 case of the second review of the plan (S1, S2; `doc/design_review.rst`). Each names the test or run
 that guards it and its state. "Built" means the guard exists and runs in CI (`signoff run
 signoff/dangearclock.toml`, or pytest); a guard or a figure still open is also a row of
@@ -41,3 +41,7 @@ otherwise.
 | H2 the lock window and the pump's lock point are designed apart | loop bench: seqdet's LOCK window on each side (edgeshape + seqdet, the model's ramp deck) and row `loop_lock_window_margin`: the settled loop's |static phase| plus its peak-to-peak over the settling run's last 32 cycles, from the window's edge on its side, at least 40 % of that side's τw; the lock points of pfd_pre + 1x and of pfd_tri + 2x at the lock voltage, and row `gear_jump_2x_1x` (their difference, at most 20 ps) | built; CI run of cc6a1a1, tt / ss / ff: static phase 25.9 / 39.1 / 15.2 ps, peak-to-peak 2.0 / 24.9 / 1.6 ps, τw on the loop's (late) side 195 / 285 / 145 ps, margin 85.7 / 77.5 / 88.5 % (met); lock points +28.1 / +22.9 / +18.7 ps (1x) and -20.9 / -33.3 / -13.6 ps (2x), jump 49.0 / 56.2 / 32.3 ps, missed (pending) |
 | H3 the step match is taken on a loop that has not settled | loop bench: the step deck starts at the lock point of its own model fit (error, VCTRL, X) and runs 32 cycles before the 64 of the step's mean, the model steps from its own settled loop; row `model_match_settled` (the drift over the 64 cycles, at most 0.2 ps a cycle; over it the match figures are not given); `make stepcheck` starts the same way | built; CI run of cc6a1a1, tt / ss / ff: start 27.9 / 24.1 / 19.4 ps, drift 0.002 / 0.011 / 0.014 ps a cycle (met; the model's 0.000), match 9.14 / 5.94 / 13.4 % at the undershoot and 6.82 / 5.94 / 19.9 % at 40 cycles (7.35 / 2.81 / 10.8 and 5.4 / 2.15 / 16.3 % from the unsettled start, CI run of 585c6ab); `make stepcheck` ran only in its test mode on the new start (STEPCHECK_TEST=1 at tt, 2026-12-25 08:36 to 08:48 UTC: the whole loop's first error 28.98 ps), not in full |
 | H4 charge kicks on the stage nodes cannot see the ring's common-mode noise | the jitter row with each source's share (model bench, `jitter_ps`, `jitter_<source>_ps`, `jitter_share_<source>_pct`): the stage-local sources through the ISF of 48 kicks a node and .noise at 16 bias points, the lines and IBN_RING through df/dV from stepped runs and .noise at the operating point, the pump weighted by its conduction share, each through the trimmed loop at N = 16; `make jittercheck`, the free-running ring with seeded noise against the ISF's prediction (outside CI, doc/jittercheck.md) | built; the jitter row missed at every corner, 23.6 / 20.1 / 21.1 ps at tt / ss / ff (CI run of e089fbf), 90 % of it the ring's common-mode sources; the cross-check agrees with the ISF within 9 % (doc/jittercheck.md); pending `dangearclock:spec:jitter` |
+| J1 the lock-window margin leaves out the loop's random error | loop bench: row `loop_lock_window_margin` is (τw − \|static\| − peak-to-peak − kσ) / τw on the loop's side, at least 40 %; σ is the rms REF-to-FB error at the detector from the jitter decks (bench/jitter.py, bench/edgenoise.py) run in the loop bench at N = 16 on its band, lock voltage and trim code through its own model fit's sampled L: the ring, its lines, IBN_RING and the filter resistor through 1/(1+L), folded at FB's edges; the reference, edgeshape and fbdiv through 1/(1+L); pfd_pre and the pump through L/(1+L); outdiv and obuf left out; integrated from 10 kHz to f_ref/2; k from one false LOL a day with four SMALL verdicts in a row (model/noise.py `lol_k`); `lock_sigma_ps` and `lock_k` printed beside the margin; pytest tests/test_loop_sigma.py, tests/test_noise.py | built; figures per corner from the CI run named in README.md |
+| J2 the flow's DRC count checks metal only | the routed GDS through a full deck with the front-end rules on, and a row on the router's DRC count | not built (pending `review_J2_drc`) |
+| J3 the settled-step row tests the slope alone | a limit on the rms residual about the fitted line beside the slope of `model_match_settled` | not built (pending `review_J3_residual`) |
+| J4 the jitter budget has no supply term | model bench (bench/jitter.py's supply decks): df/dVDD at the 800 MHz lock point of the trimmed band at N = 16, stepped ±5 mV, one ring fed by the bias cell and one by an ideal 20 µA, each run from its own operating point; an .ac of the ring's filtered IBN_RING line against VDD for the bias path's shape; the jitter of 1 mV rms of white supply noise from 10 kHz to 25 MHz through the trimmed loop's 1/(1+L); figures `supply_pushing_mhz_per_v`, `supply_pushing_ideal_ibn_mhz_per_v`, `jitter_supply_1mv_ps`, in the datasheet's jitter section; pytest tests/test_supply.py | built; figures per corner in the datasheet from the CI run named in README.md |
