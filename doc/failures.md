@@ -1168,3 +1168,14 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Fix: BFAST held low in every whole-loop deck, as the sequencer leaves it after the start-up; the
   operating point then settles the line (0.6665 V on IBN_RING's 0.6665 V, the ring at 792 MHz at
   0.796 V in a rerun of the same fit deck). The run was stopped and not repeated before CI.
+
+## Model: the gears' speed-up at ff fell to 1.16 with the new ring's fit (model bench; review F11)
+- Symptom: gear_speedup read 1.158 at ff against 1.2 in the CI run of 7ca103b (1.21 in the CI run
+  of e089fbf; tt 1.267, ss 1.25).
+- Cause: the least ratio is N = 15 from 10 % above, a start beyond band 10 taken from the end of
+  the control range: the gears take 2.28 us, 1x alone 2.64 us. The ff fit of the new ring drifted
+  0.57 % from the one before (fit_drift_pct), enough to move a ratio that stood 1 % over its bar;
+  at ff the 1x loop is already at 1.86 MHz (bandwidth_max, pending), so the 2x and 3x gears gain
+  less there than at tt and ss.
+- Fix: none yet; the row is pending. The trim that holds the 1x bandwidth under 1.6 MHz (review G3)
+  slows 1x at ff and restores the gears' share; the gear policy was not retuned for one corner.
