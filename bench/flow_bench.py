@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 """Flow bench (signoff command bench `flow`, no corners): pll_ctrl through the stock ORFS flow.
 
-Runs flow/run.sh (ORFS on sky130hd with flow/config.mk and flow/pll_ctrl.sdc, then KLayout's DRC
-of the routed GDS) in the bench's own folder, and reads the flow's own reports:
+Runs flow/run.sh (ORFS on sky130hd with flow/config.mk and flow/pll_ctrl.sdc, then the kit's full
+KLayout DRC deck on the routed GDS) in the bench's own folder, and reads the flow's own reports:
 
     setup_slack_ns, hold_slack_ns   worst setup and hold slack over the slow and fast corners
                                     (6_report.json: finish__timing__setup__ws, __hold__ws; the
                                     flow times both corners in one session, 5 % derate in the SDC)
-    drc_violations                  KLayout's DRC of 6_final.gds (6_drc_count.rpt)
+    drc_violations                  markers in the report of the kit's KLayout deck sky130A_mr.drc
+                                    on 6_final.gds with its front-end, back-end, off-grid and
+                                    floating-metal rules on (6_drc_full.lyrdb); each failing rule
+                                    is logged with its count and first markers
     route_drc_errors                the detailed router's own count at its end (5_2_route.json)
     antenna_violations              nets and pins that break the antenna rule after the router's
                                     repair (5_2_route.json: violating nets plus violating pins)
@@ -27,10 +30,15 @@ import resource
 import subprocess
 import sys
 import time
+import xml.etree.ElementTree as ET
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CORNERS = ("slow", "fast")    # flow/config.mk CORNERS
+# Rules of each group flow/run.sh turns on, which the full deck's report must list: a report
+# without them is not the full deck (front end, back end, grid and angle, floating metal).
+DRC_RULES = ("nwell.1", "difftap.3", "poly.1a", "licon.1", "npc.1", "nsdm.1",
+             "li.1", "m1.1", "via.1a", "m5.1", "poly_OFFGRID", "m1_angle", "m1.x")
 
 
 class BenchError(RuntimeError):
@@ -62,11 +70,32 @@ def metric(path, key):
         raise BenchError(f"{path}: {key} = {data[key]!r} is not a number") from None
 
 
-def drc_count(path):
-    text = read(path).strip()
-    if not re.fullmatch(r"\d+", text):
-        raise BenchError(f"{path}: expected one count, read {text[:60]!r}")
-    return float(text)
+def drc_full(path):
+    """Markers in a KLayout report database of the full deck; failing rules are logged."""
+    text = read(path)
+    try:
+        root = ET.fromstring(text)
+    except ET.ParseError as exc:
+        raise BenchError(f"{path}: not a report database ({exc})") from None
+    top = root.findtext("top-cell")
+    if root.tag != "report-database" or top != "pll_ctrl":
+        raise BenchError(f"{path}: not the DRC report of pll_ctrl (root {root.tag}, top {top!r})")
+    rules = {c.findtext("name") for c in root.iter("category")}
+    missing = [r for r in DRC_RULES if r not in rules]
+    if missing:
+        raise BenchError(f"{path}: the deck did not run {', '.join(missing)}")
+    items = root.find("items")
+    if items is None:
+        raise BenchError(f"{path}: no items list")
+    found = {}
+    for it in items.findall("item"):
+        rule = (it.findtext("category") or "").strip("'")
+        where = " ".join(v.text or "" for v in it.iter("value"))
+        found.setdefault(rule, []).append(f"{it.findtext('cell')}: {where}")
+    log(f"full DRC: {len(rules)} rules, {sum(map(len, found.values()))} markers")
+    for rule, marks in sorted(found.items()):
+        log(f"  {rule}: {len(marks)}; " + "; ".join(marks[:3]))
+    return float(sum(map(len, found.values())))
 
 
 def power_mw(path):
@@ -111,7 +140,7 @@ def main():
         try:
             fig["setup_slack_ns"] = metric(fin, "finish__timing__setup__ws")
             fig["hold_slack_ns"] = metric(fin, "finish__timing__hold__ws")
-            fig["drc_violations"] = drc_count(os.path.join(reps, "6_drc_count.rpt"))
+            fig["drc_violations"] = drc_full(os.path.join(reps, "6_drc_full.lyrdb"))
             fig["route_drc_errors"] = metric(route, "detailedroute__route__drc_errors")
             fig["antenna_violations"] = (metric(route, "detailedroute__antenna__violating__nets")
                                          + metric(route, "detailedroute__antenna__violating__pins"))

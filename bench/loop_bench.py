@@ -19,7 +19,8 @@ The step deck (review H3) starts at the lock point of the bench's own model fit 
 (FB's error after REF, VCTRL and the filter's C1 plate from the model run M_PRE cycles from its
 charge's zero) and runs STEP_PRE cycles before the 64 of the step's mean; the model steps from its
 own settled loop. Both print their drift over those 64 cycles, and over DRIFT_MAX a cycle on
-either side the match figures are not given. The lock window (review H2): seqdet's LOCK window on
+either side the match figures are not given; the loop's rms about the fitted line over the same
+cycles prints beside its drift (review J3). The lock window (review H2): seqdet's LOCK window on
 each side from the model's ramp deck (edgeshape + seqdet), the settled loop's margin to its edge
 on the side where the loop sits (|static phase| plus the peak-to-peak of the last 32 cycles, and k
 times the rms of the error's random part, review J1), and the lock points of pfd_pre + the 1x leg
@@ -65,6 +66,10 @@ FIT_T = 80e-9             # fit run length
 FIT_FROM = 50e-9          # frequency from the CKR edges after this (the ring from its set state
                           # runs within 0.01 MHz of its final frequency from 50 ns at tt)
 CURVE_DV = [-0.10, -0.06, -0.03, -0.015, 0.0, 0.015, 0.03, 0.06, 0.10]  # behavioural curve's points
+PUMP_CAP_F = 100e6        # Hz: the pump's VCTRL port read here (pump_vctrl_cap), above its buffers'
+                          # loops (the idle buffer crosses at 6 to 9 MHz), where each pulse's charge
+                          # and the C2 bump's 30 to 55 ns decay act: 876 fF at ff, flat within 4 % from
+                          # 40 MHz to 1 GHz; below 2 MHz the buffers follow VCTRL and leave 500 fF
 
 # settling run and step deck (behavioural ring and dividers)
 B_REF0 = 8e-9             # first REF rising edge
@@ -172,15 +177,17 @@ def choose_band(header, netlist, workdir, vdd):
 
 def rtl_trim(header, netlist, workdir, vdd, band):
     """The pump code that the RTL's trim sets in this band at N = 16, mirrored as in the model
-    bench (model/sweep.py): both FB edges counted over M_COUNT cycles at the LO and HI taps (the
-    ring under the ring bench's conditions, the taps at their nominal share of VDD), code =
-    round(BW_K / dC) with BW_K at its reset. Returns (code, dC)."""
+    bench (model/sweep.py): the ring's cycles counted over M_COUNT REF cycles at the LO, MID and HI
+    taps (the ring under the ring bench's conditions, the taps at their nominal share of VDD), the
+    code from the quadratic's local slope at its lock point (pllmodel.trim_quad) with BW_K at its
+    reset. Returns (code, S2)."""
     sys.path.insert(0, ROOT)
     from model import pllmodel as pm, sweep
-    vs = [TAPS["lo"][0] * vdd, TAPS["hi"][0] * vdd]
+    vs = [TAPS[t][0] * vdd for t in ("lo", "mid", "hi")]
     f = ringchar.run_points(header, netlist, workdir, "trimtaps", [(band, v) for v in vs], vdd, power=False)[0]
-    c = [int(np.floor(2 * pm.M_COUNT * fx / (NFB * FREF))) for fx in f]
-    return sweep.trim_code(sweep.rtl_k_reset(), c[1] - c[0]), c[1] - c[0]
+    c = [int(np.floor(pm.M_COUNT * fx / FREF)) for fx in f]
+    q = pm.trim_quad(*c, n=NFB, k=sweep.rtl_k_reset())
+    return sweep.trim_code(sweep.rtl_k_reset(), c, NFB), q["s2"]
 
 
 def fit_freq(args):
@@ -243,6 +250,17 @@ def curve_table(curve, vlock):
     return vlock + dv, f0 + c1 * dv + c2 * dv ** 2
 
 
+def small_deck(folder, name, title, lines):
+    """Writes folder/name.sp (a title line, then lines) and runs it in one ngspice; returns (exit
+    code, its log's text)."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as f:
+        f.write(f"* {title}, written by bench/loop_bench.py\n" + "\n".join(lines) + "\n")
+    with open(os.path.join(folder, f"{name}.log"), "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=lf, stderr=subprocess.STDOUT).returncode
+    return rc, open(os.path.join(folder, f"{name}.log")).read()
+
+
 def vctrl_cap(header, netlist, folder, vdd, band, vlock):
     """The ring's VCTRL input capacitance (F): the imaginary part of the control input's current
     at 1 MHz about the ring's operating point at the lock voltage, 20 uA into IBN_RING."""
@@ -255,12 +273,7 @@ def vctrl_cap(header, netlist, folder, vdd, band, vlock):
               f"CL CKR 0 {ringchar.C_LOAD:g}",
               ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
               "let cin = -imag(i(vc)) / (2 * pi * 1e6)", "print cin", ".endc", ".end"]
-    deck = os.path.join(folder, "cin.sp")
-    with open(deck, "w") as f:
-        f.write("* ring control input, written by bench/loop_bench.py\n" + "\n".join(lines) + "\n")
-    with open(os.path.join(folder, "cin.log"), "w") as lf:
-        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=lf, stderr=subprocess.STDOUT).returncode
-    text = open(os.path.join(folder, "cin.log")).read()
+    rc, text = small_deck(folder, "cin", "ring control input", lines)
     m = re.search(r"^cin\s*=\s*(\S+)", text, re.M)
     if rc != 0 or not m:
         raise RuntimeError(f"ring input capacitance not measured; see {folder}/cin.log")
@@ -268,6 +281,39 @@ def vctrl_cap(header, netlist, folder, vdd, band, vlock):
     if not 1e-15 < c < 10e-12:
         raise RuntimeError(f"ring input capacitance {c:g} F is not plausible")
     return c
+
+
+def pump_vctrl_cap(header, netlist, folder, vdd, vlock, code):
+    """The pump's VCTRL port capacitance (F) between pulses in the 1x gear: the imaginary part of
+    the port's AC current at PUMP_CAP_F about its operating point at the lock voltage (the bias as in
+    the pump deck, the DAC at `code`, no pulse). The filter deck measures the filter alone, and VCTRL
+    also carries the pump's port (its wiring, switch junctions and the inputs of the replica and idle
+    buffers) and the ring's input, which the step deck and the loop charge with the filter's C2.
+    Returns (capacitance at PUMP_CAP_F, {frequency Hz: capacitance F} of the sweep, for the log)."""
+    os.makedirs(folder, exist_ok=True)
+    dc = {"EN": 1, "UP1": 0, "DN1": 0, "UP": 0, "DN": 0, "GEAR0": 1, "GEAR1": 0, "GEAR2": 0}
+    dc.update({f"TRIM{k}": b for k, b in enumerate(bits(code, 6))})
+    lines = [f".include {header}", f".include {netlist}", "VDD VDD 0 {vdd}",
+             "VIR IBN_RING 0 0.6 $ the ring's side of the bias held, as in the pump deck",
+             "Xbias EN IBN_PUMP IBN_RING VP_LO VP_MID VP_HI VDD 0 bias",
+             f"VC VCTRL 0 DC {vlock:.6f} AC 1"]
+    lines += [f"V{k} {k} 0 {v * vdd:.6g}" for k, v in dc.items()]
+    lines += ["Xcp UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump",
+              ".control", "set num_threads=1", "ac dec 5 100k 1g", "let fr = real(frequency)",
+              "let cp = -imag(i(vc)) / (2 * pi * fr)", "let gp = -real(i(vc))",
+              "echo CPF $&fr", "echo CPC $&cp", "echo CPG $&gp", "rusage time", ".endc", ".end"]
+    rc, text = small_deck(folder, "cpump", "pump's VCTRL port", lines)
+    rows = {}
+    for tag in ("CPF", "CPC", "CPG"):
+        m = re.search(rf"^{tag} (.*)$", text, re.M)
+        rows[tag] = np.array([float(x) for x in m.group(1).split()]) if m else np.array([])
+    f, c = rows["CPF"], rows["CPC"]
+    if rc != 0 or len(f) < 2 or len(c) != len(f) or not f[0] <= PUMP_CAP_F <= f[-1]:
+        raise RuntimeError(f"the pump's VCTRL port not measured; see {folder}/cpump.log")
+    cp = float(np.interp(np.log(PUMP_CAP_F), np.log(f), c))
+    if not 1e-15 < cp < 10e-12:
+        raise RuntimeError(f"the pump's VCTRL port capacitance {cp:g} F is not plausible")
+    return cp, dict(zip(f.tolist(), c.tolist()))
 
 
 # ------------------------------------------------------------------ decks
@@ -371,7 +417,7 @@ def step_deck(path, header, netlist, vdd, band, fit, start):
     write_deck(path, "step deck", lines, f"10p {t_stop:.6g} 0 {B_MAX_STEP}", "step.raw")
 
 
-RING_SIDE = ("Xbias", "Xes", "Xtri", "Xring", "Xfb", "Xod", "Xob")
+RING_SIDE = ("Xbias", "Xes", "Xtri", "Xring", "Xfb", "Xrc", "Xod", "Xob")
 
 
 def ring_side_subckt():
@@ -428,7 +474,9 @@ def full_deck(path, header, netlist, vdd, band, trim, vstart, t_close, t_ref0, t
               f".ic v(xpll.vctrl)={vstart:.6f} v(xpll.xlpf.x)={xstart:.6f}",
               f".ic v(xpll.xring.n1)=0 v(xpll.xring.n2)={vdd:.6g} v(xpll.xring.n3)=0",
               "Xpll REF EN BFAST RST CAL PSEL0 PSEL1 BAND0 BAND1 BAND2 BAND3 N0 N1 N2 N3 N4 D0 D1 OE",
-              "+ GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK_ADC LARGE SMALL LOCK VDD 0 pll",
+              "+ GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK_ADC LARGE SMALL LOCK",
+              "+ RGATE RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 RC8 RC9 RC10 RC11 VDD 0 pll",
+              "VRGATE RGATE 0 0 $ rcount's gate closed, as in lock",
               "CADC CLK_ADC 0 150f $ the ADC's clock input",
               ".save v(REF) v(xpll.fb) v(xpll.ckr) v(CLK_ADC) v(xpll.vctrl) i(VDD)"]
     write_deck(path, "whole transistor loop", lines, f"10p {t_stop:.6g} 0 {MAX_STEP}", raw)
@@ -664,10 +712,13 @@ def parse_blocks(out, errs, netlist, codes=None):
     return pump, lpf, pfd
 
 
-def model_fit(fit, blocks, vdd):
+def model_fit(fit, blocks, vdd, c_vctrl=None):
     """The model's Fit at this corner: the bench's own tuning curve around the lock point (as a
     one-band ring), fbdiv's CKR-to-FB delay, and the blocks above. The detector's window and W
-    are left unmeasured (nan): the gear is held at 1x, so the verdict never acts."""
+    are left unmeasured (nan): the gear is held at 1x, so the verdict never acts. C2 is the
+    filter's plus c_vctrl (F), the rest of VCTRL's capacitance (the pump's port, pump_vctrl_cap,
+    and the ring's input, vctrl_cap), which the filter deck does not see; None: the filter's C2
+    alone."""
     sys.path.insert(0, os.path.join(ROOT, "model"))
     import pllmodel
     if blocks is None:
@@ -682,7 +733,8 @@ def model_fit(fit, blocks, vdd):
         dn_shape=np.asarray(pump["dn_shape"]), leak=float(pump["leak_a"]),
         pfd_e=np.asarray(pfd["e_s"]), pfd_q=np.asarray(pfd["q_c"]), pfd_code=int(pfd["code"]),
         pfd_i=float(pfd["i_a"]), r=np.array([x[0] for x in lpf] if len(lpf) == 3 else [lpf[0][0]] * 3),
-        c1=float(np.mean([x[1] for x in lpf])), c2=float(np.mean([x[2] for x in lpf])),
+        c1=float(np.mean([x[1] for x in lpf])),
+        c2=float(np.mean([x[2] for x in lpf])) + (0.0 if c_vctrl is None else float(c_vctrl)),
         taps=np.asarray(pump["taps_v"]), cal_tau=float("nan"), tau_w=float("nan"), w=float("nan"),
         fb_delay=fit["ckr_fb_s"], fb_high=6, source="bench/loop_bench.py")
 
@@ -772,7 +824,7 @@ def main():
     curve = tuning_curve(pts, vlock)
     cin = vctrl_cap(header, netlist, os.path.join(work, "cin"), vdd, band, vlock)
     fit = {"vlock": vlock, "curve": curve, "cin": cin, "ckr_fb_s": dcf, "band": band, "trim": TRIM_RESET}
-    log(f"band {band}, trim code {trim} (dC {dcount}): lock voltage {vlock:.4f} V, slope {curve[1]/1e6:.1f} MHz/V, bend "
+    log(f"band {band}, trim code {trim} (S2 {dcount}): lock voltage {vlock:.4f} V, slope {curve[1]/1e6:.1f} MHz/V, bend "
         f"{curve[2]/1e6:.1f} MHz/V^2, VCTRL input {cin*1e15:.1f} fF, CKR to FB {dcf*1e12:.0f} ps, "
         f"RST to first FB {dfb*1e9:.2f} ns")
 
@@ -805,7 +857,12 @@ def main():
         text, pfd_errs = pfd_deck(header, netlist, vlock)
         out = dict(block_out, fit_pump=run_block(folder, "fit_pump", pump_deck(header, netlist, codes)),
                    fit_pfd=run_block(folder, "fit_pfd", text))
-        mfit = model_fit(fit, parse_blocks(out, pfd_errs, netlist, codes), vdd)
+        cpump, sweep = pump_vctrl_cap(header, netlist, os.path.join(work, "cpump"), vdd, vlock, TRIM_RESET)
+        log(f"pump's VCTRL port at {vlock:.4f} V, code {TRIM_RESET}: {cpump*1e15:.0f} fF at "
+            f"{PUMP_CAP_F/1e6:g} MHz (" + ", ".join(f"{c*1e15:.0f} fF at {f/1e6:g} MHz" for f, c in
+                                                   sweep.items() if np.isclose(f, [1e5, 1e6, 1e8, 1e9]).any()) +
+            f"); model C2 gets it and the ring's {fit['cin']*1e15:.1f} fF")
+        mfit = model_fit(fit, parse_blocks(out, pfd_errs, netlist, codes), vdd, cpump + fit["cin"])
         start, mdrift = model_lock_point(mfit, TRIM_RESET, vlock)
         log(f"model lock point at code {TRIM_RESET}: {start[0]*1e12:.2f} ps, VCTRL {start[1]:.5f} V, "
             f"X {start[2]:.5f} V, drift {mdrift*1e12:.4f} ps a cycle")
@@ -944,20 +1001,24 @@ def main():
 
     def step_part():
         """H3: the step from a settled loop on both sides; the match figures fail when either
-        still walks more than DRIFT_MAX a cycle over the 64 cycles before the step."""
+        still walks more than DRIFT_MAX a cycle over the 64 cycles before the step. J3: the
+        loop's rms about the fitted line over the same 64 cycles, beside its walk."""
         e_all = step_run_error(res["step"][0], vdd)
         n0 = STEP_PRE + STEP_BEFORE
         drift = lm.drift_per_cycle(e_all, n0, STEP_BEFORE)
+        resid = lm.line_residual(e_all, n0, STEP_BEFORE)
         e_step = e_all[STEP_PRE:]
         r_loop = lm.step_response(e_step, STEP_BEFORE, STEP_BEFORE)
         fig["step_start_ps"] = float(e_all[0]) * 1e12
         fig["step_drift_ps"] = drift * 1e12
         fig["step_walk_ps"] = abs(drift) * 1e12
+        fig["step_resid_ps"] = resid * 1e12   # J3: rms about the line whose slope is the walk
         fig["step_undershoot_ps"] = lm.undershoot(r_loop) * 1e12
         fig["step_e40_ps"] = float(r_loop[K40]) * 1e12
         mfit = res["model"]["mfit"]
         m_step = model_step_run(mfit, TRIM_RESET, vlock)
         mdrift = lm.drift_per_cycle(m_step, STEP_BEFORE, STEP_BEFORE)
+        mresid = lm.line_residual(m_step, STEP_BEFORE, STEP_BEFORE)
         r_model = lm.step_response(m_step, STEP_BEFORE, STEP_BEFORE)
         fig["model_drift_ps"] = mdrift * 1e12
         fig["model_undershoot_ps"] = lm.undershoot(r_model) * 1e12
@@ -965,8 +1026,9 @@ def main():
         np.savetxt(os.path.join(work, "step_error.csv"), np.column_stack([e_step, m_step]), delimiter=",",
                    header="loop_error_s,model_error_s")
         log(f"step deck: start {e_all[0]*1e12:.2f} ps, mean before the step {np.mean(e_step[:STEP_BEFORE])*1e12:.2f} ps, "
-            f"drift {drift*1e12:.4f} ps a cycle; model {np.mean(m_step[:STEP_BEFORE])*1e12:.2f} ps, "
-            f"drift {mdrift*1e12:.4f} ps a cycle")
+            f"drift {drift*1e12:.4f} ps a cycle, residual {resid*1e12:.3f} ps rms; model "
+            f"{np.mean(m_step[:STEP_BEFORE])*1e12:.2f} ps, drift {mdrift*1e12:.4f} ps a cycle, residual "
+            f"{mresid*1e12:.3f} ps rms")
         walk = [f"{side} {x*1e12:.3f} ps a cycle" for side, x in (("loop", drift), ("model", mdrift))
                 if abs(x) > DRIFT_MAX]
         if walk:

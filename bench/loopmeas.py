@@ -208,16 +208,36 @@ def step_response(e, n_step, before=64):
     return e[n_step:] - np.mean(pre)
 
 
-def drift_per_cycle(e, n_step, before=64):
-    """Slope of e(n) over the `before` cycles before the step (least squares), s a cycle: how far
-    the loop still walks while the step's reference mean is taken (review H3)."""
+def _before_step(e, n_step, before):
+    """The `before` cycles of e(n) before the step, all measured."""
     e = np.asarray(e, dtype=float)
     if n_step < before or len(e) < n_step:
         raise ValueError("not enough cycles before the step")
     pre = e[n_step - before:n_step]
     if not np.all(np.isfinite(pre)):
         raise ValueError("cycles before the step not measured")
+    return pre
+
+
+def drift_per_cycle(e, n_step, before=64):
+    """Slope of e(n) over the `before` cycles before the step (least squares), s a cycle: how far
+    the loop still walks while the step's reference mean is taken (review H3)."""
+    pre = _before_step(e, n_step, before)
     return float(np.polyfit(np.arange(before, dtype=float), pre, 1)[0])
+
+
+def line_residual(e, n_step, before=64):
+    """rms of e(n) about its least-squares line a + b n over the `before` cycles before the step,
+    s (review J3):
+
+        resid = sqrt( (1/M) sum_n (e(n) - a - b n)^2 ),   n = 0 .. M - 1,   M = before
+
+    A loop that still rings or beats about a flat mean has no slope and shows here; a settled loop
+    leaves its cycle-to-cycle scatter and what is left of its slowest decay."""
+    pre = _before_step(e, n_step, before)
+    n = np.arange(before, dtype=float)
+    a_b = np.polyfit(n, pre, 1)
+    return float(np.sqrt(np.mean((pre - np.polyval(a_b, n)) ** 2)))
 
 
 def undershoot(r):

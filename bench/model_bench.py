@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Model bench (signoff command bench `model`): the loop model fitted to the blocks at this corner,
-closed around the RTL (bench/logic_run.py) and swept over N, dC and trim (R6) and the gears (F11);
+closed around the RTL (bench/logic_run.py) and swept over N, the trim's three counts and code (R6) and the gears (F11);
 the jitter estimate at 800 MHz on the band and pump code the RTL set at N = 16 (review H4:
 bench/jitter.py, bench/edgenoise.py, model/noise.py), and there the ring's supply pushing and the
 jitter of 1 mV rms of white supply noise through the same loop (review J4).
@@ -168,11 +168,16 @@ def main():
     fit = pm.load_fit(fit_path)
     log(f"fit: {d['wall_s']:.0f} s; {d['lpf']['note']}")
     committed = ROOT / "model" / "fits" / f"{corner}.toml"
-    if committed.exists():
-        dr = drift(fit, pm.load_fit(committed))
+    try:
+        old = pm.load_fit(committed) if committed.exists() else None
+    except KeyError as ex:   # a fit written before model/fit.py gave that field
+        old = None
+        log(f"the committed fit {committed} lacks {ex}: no drift figure")
+    if old is not None:
+        dr = drift(fit, old)
         log("drift from the committed fit (%): " + ", ".join(f"{k} {v:.3g}" for k, v in dr.items()))
         say("fit_drift_pct", max(dr.values()))
-    else:
+    elif not committed.exists():
         log(f"no committed fit at {committed}: no drift figure")
     say("fit_i1x_35_ua", float(np.interp(35, fit.codes, fit.i1x_up)) * 1e6)
     say("fit_tau_w_ps", fit.tau_w * 1e12)
@@ -190,7 +195,7 @@ def main():
         failed.append(err)
         log(f"model bench: {err}")
         print("note: the RTL's run failed; bandwidth from the trim formula mirrored in Python "
-              "(band nearest the middle tap, code = round(K / dC)); lock_us and relock_us not made",
+              "(band nearest the middle tap, the three ring counts at window phase 0, code = round(K N / 2 S2)); lock_us and relock_us not made",
               flush=True)
         rows = sweep.mirrored_rows(fit, k_reg)
     else:
@@ -203,8 +208,8 @@ def main():
                 failed.append(f"cold start at N = {n} did not lock or gave no codes")
                 continue
             rows.append(dict(n=n, band=int(r["band"]), trim=int(r["trim"]),
-                             delta_c=int(r["delta_c"])))
-            log(f"N = {n}: band {r['band']}, dC {r['delta_c']}, trim {r['trim']}, "
+                             counts=[int(x) for x in r["counts"]]))
+            log(f"N = {n}: band {r['band']}, counts {r['counts']}, S2 {r['s2']}, trim {r['trim']}, "
                 f"lock {r.get('lock_us')} us, failures {r.get('failures')}")
         lock = [cold[n].get("lock_us") for n in NS if n in cold]
         relock = [step[n].get("relock_us") for n in NS if n in step]
@@ -220,7 +225,7 @@ def main():
             failed.append("1 % step: a relock time is missing")
         say("logic_case_failures", sum(1 for r in results if r.get("failures")))
 
-    # R6: bandwidth and margin after the trim, dC +-2 and trim +-1 LSB
+    # R6: bandwidth and margin after the trim, each count +-1 and the code +-1 LSB
     if rows:
         bw = sweep.bw_sweep(fit, rows, k_reg)
         for key in ("bw_min", "bw_max", "pm_min", "bw3x_max"):

@@ -37,6 +37,15 @@ VT5 TRIM5 0 DC {vdd}
 XDUT UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump
 
 .options method=trap klu
+* Each window's charge is read off the running trapezoid integral of i(vc), trap's own charge
+* balance (qc after each tran; the window's charge is qc at 8 ns less qc at 1.5 ns). After each
+* pulse VC's current rings point to point under trap, and meas integ weighs runs of equal steps by
+* Simpson's rules, which do not cancel it. On the extraction (this deck with both readouts on the
+* same runs, 2026-12-26), at 5 ps steps meas integ was off the trapezoid by up to 0.13 fC and a
+* secant by 3.2 % of I at tt (UP, 1.3 V, first secant: 0.986 against 1.018), and by 0.36 fC and
+* 12.9 % at ff (UP, 0.9 V, first secant: 0.876 against 1.006; the figure 12.37 against 10.92 %);
+* at 2.5 ps steps the trapezoid moved 0.005 fC and 0.06 % (tt), 0.016 fC and 0.31 % (ff), meas
+* integ 0.14 fC and 3.3 % (tt), 0.34 fC and 11.7 % (ff).
 .control
 set num_threads=1
 op
@@ -69,7 +78,10 @@ foreach vc 0.5 0.9 1.3
   alter @VUP1[pulse] = [ 0 0 2n 20p 20p 100p 1 ]
   alter @VDN1[pulse] = [ 0 0 2n 20p 20p 100p 1 ]
   tran 5p 8n 0 5p
-  meas tran q0 integ i(vc) from=1.5n to=8n
+  let qc = integ(i(vc))
+  meas tran q0a find qc at=1.5n
+  meas tran q0b find qc at=8n
+  let q0 = q0b - q0a
   echo "q_base_{$vl}_c = $&q0"
   * UP varied (DN1 at the shortest pulse), then DN varied; both end at 2.9 ns; m counts half shortest pulses
   foreach side 1 2
@@ -93,7 +105,10 @@ foreach vc 0.5 0.9 1.3
         alter @VUP1[pulse] = [ 0 $hi $tfv 20p 20p {$wm}p 1 ]
       end
       tran 5p 8n 0 5p
-      meas tran qq integ i(vc) from=1.5n to=8n
+      let qc = integ(i(vc))
+      meas tran qqa find qc at=1.5n
+      meas tran qqb find qc at=8n
+      let qq = qqb - qqa
       echo "q_{$sd}_{$vl}_x{$m}_c = $&qq"
       * both switch gates of each side, in the varied pulse
       meas tran ul_min min v(xdut.u1l) from=1.5n to=4n

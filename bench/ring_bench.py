@@ -3,7 +3,7 @@
 
 signoff sets SIGNOFF_HEADER (model includes, .temp, .param vdd), SIGNOFF_NETLIST (the cells),
 SIGNOFF_DIR (this run's folder: every file goes there), SIGNOFF_VDD and SIGNOFF_CORNER.
-Bench: ideal 20 uA from VDD into IBN_RING, 20 fF on CKR, BAND as DC levels, EN rising at 0.2 ns.
+Bench: ideal 20 uA from VDD into IBN_RING, 22.5 fF on CKR (fbdiv, outdiv and rcount), BAND as DC levels, EN rising at 0.2 ns.
 Sweep: VCTRL 0.4, 0.5 to 1.3 V in 50 mV steps (the slope's central differences), 1.4 V, and VDD
 for band 0. The start-up deck puts the bias cell before the ring and times BFAST as rtl/seq.sv does. The drift decks rerun the same process at -40 C, 1.89 V and at 125 C, 1.71 V
 (bench/ringchar.py, measure_drift). At most two ngspice run at once.

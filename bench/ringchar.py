@@ -28,7 +28,7 @@ RUN_LEN = 1.3     # a run after the first lasts (SKIP + NPER + 2) of the period 
                   # room for a period 1.3 times longer; from one point to the next the ring bench
                   # measured 1.05 at most, and 1.12 from band to band in the drift decks
 IBN_RING = 20e-6  # bias current the bias block sources into IBN_RING
-C_LOAD = 20e-15   # fbdiv + outdiv inputs on CKR
+C_LOAD = 22.5e-15   # fbdiv + outdiv inputs on CKR (20 fF) and rcount's inverter with its 10 um (2.5 fF)
 T_EN = 0.2e-9     # EN rises here
 
 

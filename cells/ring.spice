@@ -190,13 +190,13 @@ Cn3 n3 VSS 4f
 
 * output: buffered from n2 (low when stopped); equal dummy loads on n1 and n3
 XB1 n2 ck1 VDD VSS ring_binv wp=2 wn=1 $ small first buffer: little load on n2
-XB2 ck1 CKR VDD VSS ring_binv wp=8 wn=4 $ drives the two dividers, about 20 fF
+XB2 ck1 CKR VDD VSS ring_binv wp=8 wn=4 $ drives the two dividers and rcount, about 22.5 fF
 XD1 n1 dk1 VDD VSS ring_binv wp=2 wn=1 $ dummy: equal stage loads
 XD3 n3 dk3 VDD VSS ring_binv wp=2 wn=1
 Cck1 ck1 VSS 1f $ wire, 10 um of met1, about 1 fF
 Cdk1 dk1 VSS 1f
 Cdk3 dk3 VSS 1f
-Cckr CKR VSS 5f $ wire, CKR to fbdiv and outdiv, 50 um of met2, about 5 fF
+Cckr CKR VSS 5f $ wire, CKR to fbdiv and outdiv, 50 um of met2, about 5 fF (rcount, beside fbdiv, carries its own 10 um)
 Cvc VCTRL VSS 3f $ wire, VCTRL from the filter, 30 um of met2, about 3 fF
 Cib IBN_RING VSS 3f $ wire, IBN_RING from the bias block, 30 um of met1, about 3 fF
 .ends ring

@@ -15,7 +15,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-UNDRAWN = ["lpf", "bias", "ring", "seqdet", "outdiv", "fbdiv", "edgeshape", "pfd_tri", "obuf"]
+UNDRAWN = ["lpf", "bias", "ring", "seqdet", "outdiv", "fbdiv", "rcount", "edgeshape", "pfd_tri", "obuf"]
 K_MIM, K_RES, K_MOS = 1.2, 2.0, 7.0
 
 

@@ -50,8 +50,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Inputs: seqdet's flags, the register port and RST_N change after REF's rising edge, by the
 # outside flop's clock-to-output and up to 200 um of wire, about 1 ns at ss; 2 ns (10 % of REF) is
 # allowed. They may change at the edge itself: no hold credit is taken (min 0). RST_N's assertion is
-# asynchronous; its release is timed like any input (recovery at rst_s1 and rst_s2).
-# Outputs: the analog blocks take BAND, TRIM, GEAR, CAL, PSEL, EN, BFAST, RST, N, D and OE as
+# asynchronous; its release is timed like any input (recovery at rst_s1 and rst_s2). rcount's count
+# RC moves only while RGATE is high and is read three REF cycles after RGATE falls, through two
+# flops; the same budget on it is met with room.
+# Outputs: the analog blocks take BAND, TRIM, GEAR, CAL, PSEL, EN, BFAST, RGATE, RST, N, D and OE as
 # levels, to settle before the next rising edge; 4 ns (20 %) of the period is left to them and their
 # switches.
 # No receiver samples on REF's edge, so the hold side only keeps changes after it (min 0).

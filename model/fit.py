@@ -23,6 +23,11 @@ VRING = [round(0.4 + 0.1 * k, 3) for k in range(11)]
 CODES = [8, 16, 24, 27, 32, 35, 40, 48, 56, 63]
 CODE_REF = 35
 PFD_E_PS = [10, -10, 20, -20, 50, -50, 100, -100, 150, -150, 200, -200]
+CVCTRL_F = 100e6   # Hz: the pump's port read above its buffers' loops, where each pulse's charge and
+                   # C2's 30 to 55 ns decay act (the port alone at ff, an .ac of 100 kHz to 1 GHz on
+                   # 2026-12-26: 0.5 pF below 1 MHz, 0.85 to 0.95 pF above 6 MHz)
+CRING_F = 1e6      # Hz: the ring's control input, read about its operating point, where its stages sit
+                   # at mid-rail: higher, their gain shows in it (58 fF at 100 MHz against 13 at 1 MHz)
 PFD_VCTRL = [0.5, 0.9, 1.3]   # the charge curve at the taps: every N locks between 0.55 and 1.25 V,
                               # and the model interpolates the curve at its VCTRL (review G1)
 JOBS = 2
@@ -214,6 +219,43 @@ def deck_cal(hdr, net):
     return "\n".join(lines)
 
 
+def deck_cvctrl(hdr, net):
+    """VCTRL's capacitance apart from the filter, at CVCTRL_F about the 0.9 V operating point: the
+    pump's port in the 1x gear at CODE_REF with no pulse (its wiring, switch junctions and the
+    inputs of its replica and idle buffers) and the ring's control input (band 8, 20 uA into
+    IBN_RING; at CRING_F, as the loop bench reads it), each on its own VCTRL source. The loop
+    charges them with the filter's C2."""
+    bits = [f"TRIM{k}" for k in range(6)]
+    lines = head(hdr, net, "VCTRL's load apart from the filter: the pump's port and the ring's input") + [
+        "VDD VDD 0 {vdd}", "VEN EN 0 {vdd}", "VIR IBN_RING 0 0.6", inst(net, "B", "bias"),
+        "VCP VCP 0 DC 0.9 AC 1", "VCR VCR 0 DC 0.9 AC 1", "VBF BFAST 0 0",
+        f"IRG VDD IRB {ringchar.IBN_RING:g}", "VG0 GEAR0 0 {vdd}", "VG1 GEAR1 0 0", "VG2 GEAR2 0 0"]
+    for s in ("UP1", "DN1", "UP", "DN"):
+        lines.append(f"V{s} {s} 0 0")
+    lines += [f"V{b} {b} 0 {'{vdd}' if (CODE_REF >> k) & 1 else 0}" for k, b in enumerate(bits)]
+    lines += [f"VB{k} RB{k} 0 {'{vdd}' if k == 3 else 0}" for k in range(4)]
+    lines += [inst(net, "P", "pump", dict(VCTRL="VCP")),
+              inst(net, "R", "ring", dict(VCTRL="VCR", IBN_RING="IRB", BAND0="RB0", BAND1="RB1",
+                                          BAND2="RB2", BAND3="RB3", CKR="CKRL")),
+              f"CL CKRL 0 {ringchar.C_LOAD:g}",
+              ".control", "set num_threads=1", f"ac lin 1 {CVCTRL_F:g} {CVCTRL_F:g}",
+              f"let cp = -imag(i(vcp)) / (2 * pi * {CVCTRL_F:g})", "echo cpump_f = $&cp",
+              f"ac lin 1 {CRING_F:g} {CRING_F:g}",
+              f"let cr = -imag(i(vcr)) / (2 * pi * {CRING_F:g})", "echo cring_f = $&cr",
+              "rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_cvctrl(out):
+    """(pump's port, ring's input) capacitance, F; each must be positive and under 10 pF."""
+    v = figures(out, "cvctrl")
+    cp, cr = need(v, "cpump_f", "cvctrl"), need(v, "cring_f", "cvctrl")
+    for name, c in (("pump's port", cp), ("ring's input", cr)):
+        if not 0 < c < 10e-12:
+            raise FitError(f"cvctrl deck: the {name} capacitance {c:g} F is not plausible")
+    return cp, cr
+
+
 def parse_lpf(out, n_gear_ports):
     zs = {}
     for tag in ("ZF", "ZR", "ZI"):
@@ -275,14 +317,24 @@ def deck_pfd(hdr, net, vctrl=0.9, errors_ps=None):
         "VUP UP 0 0", "VDN DN 0 0", "VG0 GEAR0 0 {vdd}", "VG1 GEAR1 0 0", "VG2 GEAR2 0 0"]
     for k in range(6):
         lines.append(f"VT{k} TRIM{k} 0 {'{vdd}' if (CODE_REF >> k) & 1 else 0}")
+    # Each window's charge is read off the running trapezoid integral of i(vc), which is trap's own
+    # charge balance. After each pulse VC's current rings point to point under trap (tens of uA at
+    # ff), and meas integ weighs runs of equal steps by Simpson's rules, which do not cancel it: at
+    # ff (loop bench's deck, 2026-12-26) meas integ read -2.19 fC and the trapezoid -1.82 at -10 ps
+    # after +10, and the curve's slope at zero 1.30 I against 1.14 (the loop's waveforms: about
+    # 1.1). At 2.5 ps steps the trapezoid moved 0.005 fC, meas integ 0.09.
     lines += [inst(net, "P", "pump"), ".options method=trap klu", ".control",
-              "set num_threads=1", f"tran 2p {t_end:.6g} 0 5p"]
+              "set num_threads=1", f"tran 2p {t_end:.6g} 0 5p", "let qc = integ(i(vc))"]
+
+    def charge(name, t_a, t_b):
+        return [f"meas tran {name}a find qc at={t_a:.6g}", f"meas tran {name}b find qc at={t_b:.6g}",
+                f"let {name} = {name}b - {name}a"]
+
     for k, e in enumerate(errs):
         tr = t0 + k * tp
-        lines += [f"meas tran q{k} integ i(vc) from={tr - 3e-9:.6g} to={tr + 17e-9:.6g}",
-                  f"echo Q {k} {e} $&q{k}"]
-    lines += [f"meas tran qidle integ i(vc) from={t_idle:.6g} to={t_idle + tp:.6g}",
-              "echo qidle_c = $&qidle", "rusage time", ".endc", ".end", ""]
+        lines += charge(f"q{k}", tr - 3e-9, tr + 17e-9) + [f"echo Q {k} {e} $&q{k}"]
+    lines += charge("qidle", t_idle, t_idle + tp) + ["echo qidle_c = $&qidle", "rusage time", ".endc",
+                                                       ".end", ""]
     return "\n".join(lines), errs
 
 
@@ -437,6 +489,7 @@ def fit_corner(hdr, net, workdir, corner, vdd):
         "fit_pump": deck_pump(hdr, net),
         "fit_lpf": deck_lpf(hdr, net),
         "fit_cal": deck_cal(hdr, net),
+        "fit_cvctrl": deck_cvctrl(hdr, net),
     }
     tasks = [("deck", k) for k in decks] + [("ring", b) for b in range(16)]
 
@@ -464,6 +517,7 @@ def fit_corner(hdr, net, workdir, corner, vdd):
         note_r = "R measured in each gear"
     c1 = float(np.mean([x[1] for x in lpf]))
     c2 = float(np.mean([x[2] for x in lpf]))
+    c_pump, c_ring = parse_cvctrl(out["fit_cvctrl"])
     cal = figures(out["fit_cal"], "cal")
     pfd = parse_pfd(out["fit_pfd"], errs, pump["i_ref_a"])
     pfd_v = [parse_pfd(out[key], errs, pump["i_ref_a"] * i_shape(pump, v))
@@ -479,7 +533,8 @@ def fit_corner(hdr, net, workdir, corner, vdd):
         pfd=dict(e_s=pfd["e_s"], q_c=pfd["q_c"], code=pfd["code"], i_a=pfd["i_a"],
                  q_zero_spread_c=pfd["q_zero_spread_c"], vctrl_v=PFD_VCTRL,
                  q_v_c=[x["q_c"] for x in pfd_v], i_v_a=[x["i_a"] for x in pfd_v]),
-        lpf=dict(r_ohm=r, c1_f=c1, c2_f=c2, taps_v=pump["taps_v"],
+        lpf=dict(r_ohm=r, c1_f=c1, c2_f=c2, c_vctrl_f=c_pump + c_ring, c_pump_port_f=c_pump,
+                 c_ring_input_f=c_ring, taps_v=pump["taps_v"],
                  cal_tau_s=need(cal, "cal_tau_s", "cal"), note=note_r),
         detector=dict(tau_w_s=tau_w, tau_w_late_s=tau_sides[0], tau_w_early_s=tau_sides[1],
                       w_s=need(es, "w_ref_ns", "edgeshape") * 1e-9),

@@ -27,8 +27,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 FREF = 50e6
-M_COUNT = 128          # reference cycles of each trim count
-TRIM_TAPS = (0, 2)     # the trim counts at the LO (0.5 V) and HI (1.3 V) taps
+M_COUNT = 64           # reference cycles of each trim count (rtl/bw_trim.sv's WINDOW)
+TRIM_TAPS = (0, 1, 2)  # the trim counts the ring at the LO (0.5 V), MID (0.9 V) and HI (1.3 V) taps
 SUBSTEP = 0.25e-9      # phase integration step, s
 PFD_NEAR = 50e-12      # the charge curve's cubic span around zero error, s
 
@@ -184,7 +184,8 @@ def load_fit(path):
                shape_v=_arr(p["shape_vctrl_v"]), up_shape=_arr(p["up_shape"]),
                dn_shape=_arr(p["dn_shape"]), leak=float(p["leak_a"]), pfd_e=_arr(q["e_s"]),
                pfd_q=_arr(q["q_c"]), pfd_code=int(q["code"]), pfd_i=float(q["i_a"]),
-               r=_arr(lp["r_ohm"]), c1=float(lp["c1_f"]), c2=float(lp["c2_f"]),
+               r=_arr(lp["r_ohm"]), c1=float(lp["c1_f"]),
+               c2=float(lp["c2_f"]) + float(lp["c_vctrl_f"]),   # the filter's C2 and VCTRL's other load
                taps=_arr(lp["taps_v"]), cal_tau=float(lp["cal_tau_s"]),
                tau_w=float(dt["tau_w_s"]), w=float(dt["w_s"]),
                fb_delay=float(d["fbdiv"]["delay_s"]), fb_high=int(d["fbdiv"]["high_cycles"]),
@@ -204,6 +205,7 @@ class Cycle:
     v1: float                  # C1 plate at the cycle's end
     slip: bool
     t_ref: float               # absolute time of this cycle's REF rising edge, s
+    ring_cycles: float = 0.0   # the ring's cycles from this REF rising edge to the next
 
 
 class Loop:
@@ -220,6 +222,7 @@ class Loop:
         self.t = 0.0               # absolute time of the next REF rising edge
         self.tnow = 0.0            # time up to which the state is integrated
         self.ph = 0.0              # ring cycles since the last rising crossing
+        self.ring_base = 0.0       # ring cycles up to the last rising crossing (rcount's view)
         self.high = True           # FB high: the next crossing is the falling one at fb_high
         self.queue = []            # FB edges due: (absolute time, level)
         self.pfd = 0               # +1 UP on, -1 DN on, 0 idle
@@ -306,6 +309,7 @@ class Loop:
             self.high = False
         else:
             self.queue.append((self.tnow + self.fit.fb_delay, 1))
+            self.ring_base += self.n_fb
             self.ph -= self.n_fb
             self.n_fb = self.n
             self.high = True
@@ -358,6 +362,7 @@ class Loop:
         self.ctl.update(band=int(band), trim=int(trim), gear=int(gear), cal=int(cal), psel=int(psel))
         t_ref = self.t
         t_next = t_ref + 1.0 / self.fref + self.ref_offset
+        ring0 = self.ring_base + self.ph
         self.ref_offset = 0.0
         edges, slip, e = [], False, math.nan
         self._e_up, self._slip_fb = None, False
@@ -381,6 +386,7 @@ class Loop:
         else:
             verdict = "SMALL"
         return Cycle(verdict=verdict, e_s=e, fb_edges=edges, vctrl=self.v2, v1=self.v1,
+                     ring_cycles=self.ring_base + self.ph - ring0,
                      slip=slip or self._slip_fb, t_ref=t_ref)
 
 
@@ -469,18 +475,52 @@ def phase_margin(p):
 
 
 # ---------------------------------------------------------------- the trim
-def trim_counts(fit, band, n, fref=FREF, tuning_scale=1.0):
-    """The trim's count difference dC = C(HI tap) - C(LO tap), both FB edges over M_COUNT cycles."""
-    c = [2 * M_COUNT * float(fit.f(band, fit.tap(k))) * tuning_scale / (n * fref) for k in TRIM_TAPS]
-    return int(math.floor(c[1])) - int(math.floor(c[0]))
+def ring_counts(fit, band, fref=FREF, tuning_scale=1.0, phase=(0.0, 0.0, 0.0)):
+    """rcount's counts C0, C1, C2: the ring's rising edges over M_COUNT REF cycles at the LO, MID
+    and HI taps, each window starting `phase` of a ring cycle after an edge (0 to 1)."""
+    out = []
+    for k, ph in zip(TRIM_TAPS, phase):
+        cyc = float(fit.f(band, fit.tap(k))) * tuning_scale * M_COUNT / fref
+        out.append(int(math.floor(cyc + ph)) - int(math.floor(ph)))
+    return tuple(out)
+
+
+def trim_quad(c_lo, c_mid, c_hi, n, k):
+    """rtl/bw_trim.sv's arithmetic, bit for bit. The quadratic through the three counts (x = -1, 0,
+    +1 tap steps) C(x) = C1 + (B/2) x + (A/2) x^2, B = C2 - C0, A = C2 + C0 - 2 C1, meets the
+    target T = N M_COUNT at x_L = 4 E / (B + S2), E = T - C1, where its slope is S2 / 2 ring cycles a
+    tap step, S2 = isqrt(B^2 + 8 A E). code = floor((K N + S2) / (2 S2)), held to 1..63. ok is False
+    when B lies outside 1..2047 or |A| or |E| over 1023 (the RTL's bounds), when D <= 0, or when
+    the lock point lies beyond -1.2 .. +1.25 tap steps of the middle (10 |E| > 3 (B + S2) below,
+    16 E > 5 (B + S2) above)."""
+    for c in (c_lo, c_mid, c_hi):
+        if not 0 <= c <= 4095:
+            raise ValueError(f"count {c} is not a 12-bit count")
+    b = c_hi - c_lo
+    a = c_hi + c_lo - 2 * c_mid
+    e = n * M_COUNT - c_mid
+    d = b * b + 8 * a * e
+    s2 = math.isqrt(d) if d > 0 else 0
+    if not (0 < b < 2048 and abs(a) < 1024 and abs(e) < 1024):   # the RTL's bounds: D < 2^24
+        return dict(ok=False, s2=0, code=None, lock_hi=e > 0, b=b, a=a, e=e, d=d, x_lock=math.nan)
+    inside = (10 * -e <= 3 * (b + s2)) if e < 0 else (16 * e <= 5 * (b + s2))
+    ok = d > 0 and s2 > 0 and inside
+    code = None
+    if ok:
+        code = max(1, min(63, (k * n + s2) // (2 * s2)))
+    return dict(ok=ok, s2=s2, code=code, lock_hi=e > 0, b=b, a=a, e=e, d=d,
+                x_lock=(4 * e / (b + s2)) if b + s2 > 0 else math.nan)
 
 
 def slope_error(fit, band, n, fref=FREF):
-    """Local slope at the lock voltage against the counted secant (LO to HI tap), minus one."""
+    """Local slope at the lock voltage against the trim's quadratic slope at its lock point (counts
+    at window phase 0), minus one."""
     v = fit.vlock(band, n * fref)
-    a, b = fit.tap(TRIM_TAPS[0]), fit.tap(TRIM_TAPS[1])
-    sec = (float(fit.f(band, b)) - float(fit.f(band, a))) / (b - a)
-    return fit.kvco(band, v) / sec - 1
+    c = ring_counts(fit, band, fref)
+    q = trim_quad(*c, n=n, k=0)
+    h = fit.tap(2) - fit.tap(1)
+    est = q["s2"] / 2 * fref / M_COUNT / h
+    return fit.kvco(band, v) / est - 1
 
 
 def best_band(fit, n, fref=FREF, tuning_scale=1.0):

@@ -10,7 +10,7 @@ import numpy as np
 from model import pllmodel as pm
 
 ROOT = Path(__file__).resolve().parent.parent
-DC_SWEEP = (-2, -1, 0, 1, 2)     # count error of dC (R6: both FB edges, M = 128)
+COUNT_SWEEP = (-1, 0, 1)         # error of each of the trim's three ring counts (R6)
 TRIM_SWEEP = (-1, 0, 1)          # DAC LSB
 
 
@@ -23,11 +23,12 @@ def rtl_k_reset():
     return int(m.group(1))
 
 
-def trim_code(k_reg, dc):
-    """bw_trim's formula: code = round(K / dC) = floor((2K + dC) / (2 dC)), held to 1..63."""
-    if dc <= 0:
-        raise ValueError(f"count difference {dc}")
-    return max(1, min(63, (2 * k_reg + dc) // (2 * dc)))
+def trim_code(k_reg, counts, n):
+    """bw_trim's code from its three counts (pllmodel.trim_quad); raises where the trim fails."""
+    q = pm.trim_quad(*counts, n=n, k=k_reg)
+    if not q["ok"]:
+        raise ValueError(f"counts {tuple(counts)} at N = {n}: no lock point in the control range")
+    return q["code"]
 
 
 # ---------------------------------------------------------------- R6: bandwidth and margin
@@ -53,14 +54,19 @@ def worst(points, key, mode):
 
 
 def bw_sweep(fit, rows, k_reg, fref=pm.FREF):
-    """rows: [{n, band, trim, delta_c}] (the RTL's codes). Every N at its trim code, and at the codes
-    that dC +-2 would give, each +-1 LSB, in 1x (bw, pm) and 3x (bw)."""
+    """rows: [{n, band, trim, counts}] (the RTL's codes and its three counts). Every N at its trim
+    code, and at the codes that each count +-1 would give, each +-1 LSB, in 1x (bw, pm) and 3x
+    (bw)."""
     pts1, pts3 = [], []
     for r in rows:
-        n, band, dc = int(r["n"]), int(r["band"]), int(r["delta_c"])
+        n, band, c = int(r["n"]), int(r["band"]), [int(x) for x in r["counts"]]
         codes = {int(r["trim"]) + t for t in TRIM_SWEEP}
-        for d in DC_SWEEP:
-            codes |= {trim_code(k_reg, dc + d) + t for t in TRIM_SWEEP}
+        for d0 in COUNT_SWEEP:
+            for d1 in COUNT_SWEEP:
+                for d2 in COUNT_SWEEP:
+                    q = pm.trim_quad(c[0] + d0, c[1] + d1, c[2] + d2, n, k_reg)
+                    if q["ok"]:
+                        codes |= {q["code"] + t for t in TRIM_SWEEP}
         for code in sorted(c for c in codes if 1 <= c <= 63):
             p1 = pm.loop_params(fit, band, code, n, 1, fref)
             pts1.append(Point(n, band, code, 1, pm.closed_loop_bw(p1), pm.phase_margin(p1)[0]))
@@ -72,15 +78,16 @@ def bw_sweep(fit, rows, k_reg, fref=pm.FREF):
 
 
 def mirrored_rows(fit, k_reg, ns=range(8, 17), fref=pm.FREF):
-    """The RTL's band and trim mirrored in Python: the band nearest the middle tap, dC from the
-    two taps' counts, code = round(K / dC)."""
+    """The RTL's band and trim mirrored in Python: the band nearest the middle tap, the three ring
+    counts at window phase 0, the code from the quadratic's local slope (pllmodel.trim_quad)."""
     rows = []
     for n in ns:
         band = pm.best_band(fit, n, fref)
         if band is None:
             raise ValueError(f"N = {n} lies in no band")
-        dc = pm.trim_counts(fit, band, n, fref)
-        rows.append(dict(n=n, band=band, delta_c=dc, trim=trim_code(k_reg, dc)))
+        c = pm.ring_counts(fit, band, fref)
+        q = pm.trim_quad(*c, n=n, k=k_reg)
+        rows.append(dict(n=n, band=band, counts=list(c), s2=q["s2"], trim=trim_code(k_reg, c, n)))
     return rows
 
 

@@ -6,6 +6,10 @@ module band_search (
   input  logic        start,     // pulse: full search
   input  logic        nb_start,  // pulse: one count with the loop closed, then one band over
   input  logic [11:0] edges,     // fcount's running FB edge count
+  input  logic [11:0] rc,        // rcount's ring-cycle count, through two flops on REF
+  input  logic [4:0]  n,         // N of the dividers
+  input  logic        lock_hi,   // the trim's lock point in this band lies above the 0.9 V tap
+  output logic        gate,      // rcount's GATE, for the watchdog's count
   output logic [3:0]  band,
   output logic        done,      // pulse at the end of either
   output logic        nb_fail,   // with done after nb_start: no band lies towards the target
@@ -14,14 +18,22 @@ module band_search (
 
   // A higher code adds capacitance and slows the ring. Successive approximation keeps the highest
   // code c whose count reaches the target; the neighbour not yet counted is counted once, and the
-  // nearer of c and c+1 in ratio is kept. The watchdog's step counts with the loop closed and moves
-  // one band towards the target.
+  // nearer of c and c+1 in ratio is kept. The watchdog's step counts the ring's cycles with the loop
+  // closed: a ring off the target by more than a cycle in NB_WINDOW x N (its control at a rail)
+  // moves one band towards the target; a ring on the target (the loop holds the rate, but the
+  // detector never says LOCK) moves one band towards the middle of the control range, to the faster
+  // band if the trim found the lock point above the 0.9 V tap, else to the slower: the band on the
+  // other side may not reach the rate at all.
   localparam int unsigned SETTLE = 10;        // 0.2 us
   localparam int unsigned WINDOW = 32;
   localparam logic [11:0] TARGET = 12'd64;    // both FB edges of a ring at N x fref over WINDOW
   localparam logic [15:0] TARGET_SQ = 16'd4096;
+  localparam int unsigned NB_WINDOW = 32;     // 0.64 us: 256 to 512 ring cycles at the target
+  localparam int unsigned NB_READ = 3;        // rcount settles in ns; rc passes two flops
+  localparam int unsigned NB_TOL = 1;         // ring cycles: the count's own quantisation
 
-  typedef enum logic [2:0] {IDLE, SETTLE_T, COUNT_T, NEIGH_SETTLE, NEIGH_COUNT, NB_COUNT} st_t;
+  typedef enum logic [2:0] {IDLE, SETTLE_T, COUNT_T, NEIGH_SETTLE, NEIGH_COUNT, NB_COUNT, NB_READ_T}
+    st_t;
   st_t st;
 
   logic [5:0]  timer;
@@ -36,6 +48,14 @@ module band_search (
   assign win     = edges - e0;
   assign trial   = code | (4'd1 << bitpos);
   assign reached = (win >= TARGET);
+
+  // the watchdog's ring count against N x NB_WINDOW
+  logic [11:0] r0, rwin, nb_target;
+  logic        nb_fast, nb_slow;
+  assign rwin      = rc - r0;
+  assign nb_target = {2'd0, n, 5'd0};
+  assign nb_fast   = rwin > nb_target + 12'(NB_TOL);
+  assign nb_slow   = rwin + 12'(NB_TOL) < nb_target;
 
   // f(c)/ft <= ft/f(c+1) as count(c) x count(c+1) <= 64 x 64; counts saturate at 255, four times
   // the target, where the choice is already plain
@@ -58,6 +78,8 @@ module band_search (
       cnt_kept <= '0;
       cnt_rej  <= '0;
       band     <= 4'd8;
+      r0       <= '0;
+      gate     <= 1'b0;
       done     <= 1'b0;
       nb_fail  <= 1'b0;
       count    <= '0;
@@ -75,7 +97,8 @@ module band_search (
             nb_fail <= 1'b0;
           end else if (nb_start) begin
             st      <= NB_COUNT;
-            e0      <= edges;
+            r0      <= rc;
+            gate    <= 1'b1;
             timer   <= '0;
             nb_fail <= 1'b0;
           end
@@ -126,11 +149,17 @@ module band_search (
             band  <= keep_c ? code : code + 4'd1;
           end
         NB_COUNT:
-          if (timer == 6'(WINDOW - 1)) begin
-            count <= win;
+          if (timer == 6'(NB_WINDOW - 1)) begin
+            gate  <= 1'b0;
+            st    <= NB_READ_T;
+            timer <= '0;
+          end
+        NB_READ_T:
+          if (timer == 6'(NB_READ - 1)) begin
+            count <= rwin;
             st    <= IDLE;
             done  <= 1'b1;
-            if (reached) begin
+            if (nb_fast || (!nb_slow && !lock_hi)) begin
               if (band == 4'd15) nb_fail <= 1'b1;
               else               band <= band + 4'd1;
             end else begin

@@ -4,6 +4,7 @@ module pll_ctrl (
   input  logic        clk_ref,
   input  logic        rst_n,
   input  logic        fb,         // fbdiv's output
+  input  logic [11:0] rc,         // rcount's Q11..Q0: the ring's rising edges while RGATE is high
   input  logic        large_v,    // seqdet's LARGE SMALL LOCK, raw
   input  logic        small_v,
   input  logic        lock_v,
@@ -13,6 +14,7 @@ module pll_ctrl (
   output logic [15:0] rdata,
   output logic        en,         // EN: bias and ring
   output logic        bfast,      // BFAST, the ring's reference-filter bypass during the bias's start
+  output logic        rgate,      // RGATE: rcount counts while high (the trim, the watchdog's step)
   output logic        rst_loop,   // RST: fbdiv, pfd_tri, seqdet
   output logic        cal,        // CAL, on REF's falling edge with the gear
   output logic [1:0]  psel,       // PSEL: 0 = 0.5 V, 1 = 0.9 V, 2 = 1.3 V
@@ -46,7 +48,22 @@ module pll_ctrl (
   logic [5:0]  trim_man, bt_trim;
   logic [2:0]  gear_man, gear_oh;
   logic        bs_start, bs_nb_start, bs_done, bs_nb_fail;
-  logic        bt_start, bt_tap_hi, bt_meas_done, bt_done, bt_fail;
+  logic        bt_start, bt_meas_done, bt_done, bt_fail, bt_lock_hi, bs_gate, bt_gate;
+  logic [1:0]  bt_tap;
+
+  // rcount's count moves only while RGATE is high, and is read only after RGATE has been low for
+  // three REF cycles, when it has long settled: two flops keep the inputs' metastability off the
+  // logic, and no Gray code is needed
+  logic [11:0] rc_s1, rc_s2;
+  always_ff @(posedge clk_ref or negedge rst_s2)
+    if (!rst_s2) begin
+      rc_s1 <= '0;
+      rc_s2 <= '0;
+    end else begin
+      rc_s1 <= rc;
+      rc_s2 <= rc_s1;
+    end
+  assign rgate = bs_gate | bt_gate;
 
   fcount u_fcount (
     .clk_ref, .rst_n(rst_s2), .fb, .edges
@@ -54,12 +71,13 @@ module pll_ctrl (
 
   band_search u_band (
     .clk_ref, .rst_n(rst_s2), .start(bs_start), .nb_start(bs_nb_start), .edges,
+    .rc(rc_s2), .n, .lock_hi(bt_lock_hi), .gate(bs_gate),
     .band(bs_band), .done(bs_done), .nb_fail(bs_nb_fail), .count(bs_count)
   );
 
   bw_trim u_trim (
-    .clk_ref, .rst_n(rst_s2), .start(bt_start), .edges, .k(bw_k), .tap_hi(bt_tap_hi),
-    .meas_done(bt_meas_done), .done(bt_done), .fail(bt_fail),
+    .clk_ref, .rst_n(rst_s2), .start(bt_start), .rc(rc_s2), .n, .k(bw_k), .gate(bt_gate),
+    .tap(bt_tap), .meas_done(bt_meas_done), .done(bt_done), .fail(bt_fail), .lock_hi(bt_lock_hi),
     .trim(bt_trim), .dc, .count(bt_count)
   );
 
@@ -70,7 +88,7 @@ module pll_ctrl (
   seq u_seq (
     .clk_ref, .rst_n(rst_s2), .enable, .manual, .restart, .lock, .lost_large(lol & gear_oh[2]),
     .bs_start, .bs_nb_start, .bs_done, .bs_nb_fail,
-    .bt_start, .bt_tap_hi, .bt_meas_done, .bt_done, .bt_fail,
+    .bt_start, .bt_tap, .bt_meas_done, .bt_done, .bt_fail,
     .en, .bfast, .rst_loop, .cal(cal_p), .psel, .run, .oe, .band_fail, .load_nd, .state(seq_state)
   );
 

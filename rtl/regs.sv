@@ -37,14 +37,14 @@ module regs (
     A_CTRL   = 4'd0,  // [0] enable (reset 1), [1] restart (write 1, reads 0), [2] manual
     A_N      = 4'd1,  // [4:0] 8..16, reset 16; other values refused and flagged
     A_D      = 4'd2,  // [3:0] 1, 2, 4 or 8, reset 1; other values refused and flagged
-    A_BW_K   = 4'd3,  // [11:0] the trim's K: code = K / dC
+    A_BW_K   = 4'd3,  // [11:0] the trim's K: code = K N / (2 S2)
     A_BAND   = 4'd4,  // [3:0] band in use; a write sets the manual band
     A_TRIM   = 4'd5,  // [5:0] pump code in use; a write sets the manual code
     A_GEAR   = 4'd6,  // [2:0] gear in use, one-hot, 0 while the loop is open; a write sets the manual gear (1, 2 or 4)
     A_STATUS = 4'd7,  // [0] LOCK [1] LOL, sticky [2] BAND_FAIL [3] OE [6:4] GEAR [7] REFUSED,
                       // sticky [11:8] sequencer state
-    A_COUNT  = 4'd8,  // [11:0] the last FB count window
-    A_DC     = 4'd9;  // [11:0] the trim's dC
+    A_COUNT  = 4'd8,  // [11:0] the last count window (FB edges in the search, ring cycles in the trim)
+    A_DC     = 4'd9;  // [11:0] the trim's S2, twice the local slope in ring cycles a tap step
 
   logic lol_sticky, refused;
   logic n_ok, d_ok, gear_ok;
@@ -64,7 +64,7 @@ module regs (
       d_set      <= 2'd0;
       // K = code x dC at the plan's design point: 1.29 MHz with I1x = 44 uA (code 35) and
       // Kvco/N = 12.5 MHz/V, where dC = 2 x 12.5 MHz/V x 0.8 V x 2.56 us = 51.2; 35 x 51.2 = 1792
-      bw_k       <= 12'd1792;
+      bw_k       <= 12'd765;
       band_man   <= 4'd8;
       trim_man   <= 6'd35;
       gear_man   <= 3'b001;

@@ -15,7 +15,7 @@ module seq (
   input  logic       bs_nb_fail,
   // trim
   output logic       bt_start,
-  input  logic       bt_tap_hi,
+  input  logic [1:0] bt_tap,       // the tap the trim counts
   input  logic       bt_meas_done,
   input  logic       bt_done,
   input  logic       bt_fail,
@@ -46,7 +46,7 @@ module seq (
   localparam int unsigned T_QUIET = 2;     // OE low this long before a restart moves anything:
                                            // outdiv stops CKO low within one CKO period
   localparam int unsigned T_WATCH = 400;   // 8 us
-  localparam logic [1:0] TAP_LO = 2'd0, TAP_MID = 2'd1, TAP_HI = 2'd2;
+  localparam logic [1:0] TAP_MID = 2'd1;   // the park's tap, 0.9 V; the trim picks its own
 
   typedef enum logic [3:0] {
     S_OFF = 4'd0, S_BIAS = 4'd1, S_PARK = 4'd2, S_SEARCH = 4'd3, S_TRIM = 4'd4, S_REPARK = 4'd5,
@@ -56,7 +56,7 @@ module seq (
 
   logic [8:0] timer;
   logic       biased;       // the bias has had its microsecond since enable
-  logic       trim_busy;    // the division runs on during the re-park
+  logic       trim_busy;    // the trim's arithmetic runs on during the re-park
   logic       tried;        // the watchdog's neighbour band has been tried
   logic       locked_once;  // LOCK seen since the loop closed
   logic       oe_q;
@@ -163,12 +163,8 @@ module seq (
               trim_busy <= 1'b1;
             end
           S_TRIM: begin
-            psel <= bt_tap_hi ? TAP_HI : TAP_LO;
-            if (bt_done && bt_fail) begin
-              st        <= S_FAIL;
-              psel      <= TAP_MID;
-              band_fail <= 1'b1;
-            end else if (bt_meas_done) begin
+            psel <= bt_tap;
+            if (bt_meas_done) begin
               st    <= S_REPARK;
               timer <= '0;
               psel  <= TAP_MID;
@@ -178,7 +174,11 @@ module seq (
             cal  <= 1'b1;
             psel <= TAP_MID;
             run  <= 1'b0;
-            if (timer >= 9'(T_PARK - 1) && !trim_busy) begin
+            if (bt_done && bt_fail) begin
+              // the trim's arithmetic, run on during the re-park, found no lock point in the band
+              st        <= S_FAIL;
+              band_fail <= 1'b1;
+            end else if (timer >= 9'(T_PARK - 1) && !trim_busy) begin
               st    <= S_RUN;
               timer <= '0;
               cal   <= 1'b0;

@@ -234,3 +234,55 @@ def test_drift_reads_a_walk_and_ignores_an_offset():
     gap[70] = np.nan
     with pytest.raises(ValueError):
         lm.drift_per_cycle(gap, 80, 64)
+
+
+# ---------------------------------------------------------------- J3: the residual about the line
+def limit_ps(row):
+    """A row's max from the sign-off configuration, so the case tests the limit that is signed."""
+    import tomllib
+    path = os.path.join(os.path.dirname(__file__), "..", "signoff", "dangearclock.toml")
+    with open(path, "rb") as f:
+        rows = [r for r in tomllib.load(f)["spec"] if r["name"] == row]
+    assert len(rows) == 1, f"no row {row}"
+    return rows[0]["max"] * 1e-12
+
+
+def test_residual_of_a_line_plus_a_known_ring():
+    n = np.arange(100, dtype=float)
+    line = 25e-12 + 0.1e-12 * n
+    # 3 whole periods over the 64 cycles before the step at 90, even about the window's middle:
+    # orthogonal to the fitted line, so the residual is A / sqrt(2) and the slope stays 0.1 ps
+    ring = 0.5e-12 * np.cos(2 * np.pi * 3 * (n - 26 - 31.5) / 64)
+    assert lm.line_residual(line + ring, 90, 64) == pytest.approx(0.5e-12 / np.sqrt(2), rel=1e-9)
+    assert lm.drift_per_cycle(line + ring, 90, 64) == pytest.approx(0.1e-12, rel=1e-9)
+    assert lm.line_residual(line, 90, 64) == pytest.approx(0.0, abs=1e-20)
+    with pytest.raises(ValueError):
+        lm.line_residual(line, 40, 64)
+    gap = line.copy()
+    gap[70] = np.nan
+    with pytest.raises(ValueError):
+        lm.line_residual(gap, 90, 64)
+
+
+def start_transient(offset, cycles):
+    """e(n) of the 1x loop at the plan's design point (44 uA, Kvco/N 12.5 MHz/V, 10 kOhm, 53 pF,
+    3.4 pF: 1.29 MHz, 61 degrees) started `offset` off its lock point: the error transfer
+    1 / (1 + L(z)) driven by a step of that size."""
+    from scipy import signal
+    from model import pllmodel as pm
+    p = pm.design_point(44e-6, 12.5e6, 10e3, 53e-12, 3.4e-12)
+    num, den = pm.lz_coeffs(p)
+    return signal.lfilter(den, np.polyadd(den, num), np.full(cycles, offset))
+
+
+def test_a_ringing_loop_fails_the_residual_and_passes_the_walk():
+    limit = limit_ps("model_match_residual")
+    walk = limit_ps("model_match_settled")          # ps a cycle
+    e = 24.5e-12 + start_transient(3.2e-12, 200)    # the step deck's start at tt, 3.2 ps off
+    # still in the transient (the window from the start): its slope passes, its residual does not
+    assert abs(lm.drift_per_cycle(e, 64, 64)) < walk
+    assert lm.line_residual(e, 64, 64) > 2 * limit
+    # after the deck's 32 settling cycles, with a scatter of 0.02 ps (the decks' own), it passes
+    rng = np.random.default_rng(3)
+    settled = e + rng.normal(0.0, 0.02e-12, len(e))
+    assert lm.line_residual(settled, 96, 64) < limit / 2

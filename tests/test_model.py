@@ -1,4 +1,4 @@
-"""Known answers of the loop model: L(z) at the plan's design point, the trim's count error (R6),
+"""Known answers of the loop model: L(z) at the plan's design point, the trim's counts and arithmetic (R6, G3),
 the step comparison (R8), the bench's worst-case picks, and inputs that must fail."""
 import math
 from pathlib import Path
@@ -75,40 +75,78 @@ def test_garbled_design_point_fails():
         pm.closed_loop_bw(pm.design_point(0.0, 12.5e6, 10e3, 53e-12, 3.4e-12))
 
 
-# ---------------------------------------------------------------- R6: the count error
-def test_count_error_of_both_edges_is_two():
-    # dC counted over M = 128 cycles at two taps against the exact difference, over start phases
-    n, f_lo, f_hi = 16, 713.3e6, 901.7e6
-    exact = 2 * 128 * (f_hi - f_lo) / (n * 50e6)
-    rng = np.random.default_rng(1)
-    errs = []
-    for t_lo, t_hi in rng.uniform(0, n / f_lo, (400, 2)):
-        dc = sweep.fb_edge_count(f_hi, n, 128, t_hi) - sweep.fb_edge_count(f_lo, n, 128, t_lo)
-        errs.append(dc - exact)
-    assert max(abs(e) for e in errs) < 2          # each count within one edge: the plan's +-2
-    assert max(abs(e) for e in errs) > 1          # and more than one count apart
-
-
+# ---------------------------------------------------------------- R6: the trim's counts
 def test_count_single_window_known():
-    # 800 MHz, N = 16: 128 FB periods in 128 REF cycles, two edges each
+    # the search's FB count: 800 MHz, N = 16: 128 FB periods in 128 REF cycles, two edges each
     assert sweep.fb_edge_count(800e6, 16, 128, 1e-9) == 256
+
+
+def test_ring_counts_known():
+    # the plan's straight line at band 3: 800 MHz x (1 + 0.33 (v - 0.9)) over 64 REF cycles
+    fit = plan_fit()
+    c = pm.ring_counts(fit, 3)
+    assert c == (math.floor(800e6 * (1 - 0.132) * 64 / 50e6), 1024,
+                 math.floor(800e6 * (1 + 0.132) * 64 / 50e6))
+    # 888.8 cycles at the LO tap: a window that starts 0.2 of a cycle after an edge takes one more
+    assert pm.ring_counts(fit, 3, phase=(0.2, 0.0, 0.0))[0] == c[0] + 1
+
+
+def test_trim_quad_known_quadratic():
+    # C(x) = 800 + 60 x - 10 x^2 at x = -1, 0, +1: B = 120, A = -20. N = 13: T = 832, E = 32;
+    # 10 x^2 - 60 x + 32 = 0 gives x_L = 0.5917, where the slope is 60 - 20 x_L = 48.17 a step:
+    # S2 = isqrt(14400 - 5120) = 96, and code = floor((765 x 13 + 96) / 192) = 52
+    q = pm.trim_quad(730, 800, 850, 13, 765)
+    assert (q["b"], q["a"], q["e"], q["d"], q["s2"]) == (120, -20, 32, 9280, 96)
+    assert q["ok"] and q["code"] == 52 and q["lock_hi"]
+    assert q["x_lock"] == pytest.approx(0.5917, abs=0.003)
+    # a straight line: S2 is B itself, and the lock point E / (B / 2)
+    q = pm.trim_quad(700, 800, 900, 13, 765)
+    assert q["s2"] == 200 and q["x_lock"] == pytest.approx(0.32)
+    assert q["code"] == (765 * 13 + 200) // 400
+    # below the middle tap: lock_hi low
+    assert not pm.trim_quad(700, 800, 900, 12, 765)["lock_hi"]
+
+
+def test_trim_quad_containment():
+    # a straight line of 100 a step around 800, N = 13 - j: E = 32 - 64 j. x_L = -1.2 passes
+    # (10 x 120 <= 3 x 200), -1.28 fails; above, x_L = 1.25 passes, 1.28 fails
+    line = lambda c1: (c1 - 100, c1, c1 + 100)   # noqa: E731
+    assert pm.trim_quad(*line(888), 12, 765)["ok"]          # E = -120: x_L = -1.2
+    assert not pm.trim_quad(*line(896), 12, 765)["ok"]      # E = -128: x_L = -1.28
+    assert pm.trim_quad(*line(707), 13, 765)["ok"]          # E = 125: x_L = 1.25
+    assert not pm.trim_quad(*line(704), 13, 765)["ok"]      # E = 128: x_L = 1.28
+    # no rising root: a curve that peaks below the target
+    assert not pm.trim_quad(700, 800, 700, 13, 765)["ok"]
 
 
 def test_garbled_count_fails():
     with pytest.raises(ValueError):
         sweep.fb_edge_count(-800e6, 16, 128, 0.0)
     with pytest.raises(ValueError):
-        sweep.trim_code(1792, 0)
+        pm.trim_quad(-1, 800, 900, 13, 765)
+    with pytest.raises(ValueError):
+        pm.trim_quad(700, 800, 4096, 13, 765)
+    with pytest.raises(ValueError):
+        sweep.trim_code(765, (700, 800, 700), 13)   # no lock point: the trim fails
 
 
-def test_trim_rounds_like_the_rtl():
-    assert sweep.trim_code(1792, 51) == 35      # 35.14
-    assert sweep.trim_code(1792, 66) == 27      # 27.15
-    assert sweep.trim_code(1792, 52) == 34      # 34.46
-    assert sweep.trim_code(100, 1) == 63        # held to the DAC
+def test_trim_code_held_to_the_dac():
+    assert sweep.trim_code(4095, (820, 830, 840), 13) == 63
+    assert sweep.trim_code(1, (100, 800, 1500), 13) == 1
 
 
-# ---------------------------------------------------------------- R8: the step comparison
+def test_trim_slope_is_the_local_slope():
+    # a bent tuning curve (a quadratic in VCTRL): the trim's slope at its lock point is the local
+    # one, to within the counts' quantisation
+    fit = plan_fit()
+    fit.f_ring = np.array([800e6 * 1.1 ** (3 - b) * (1 + 0.33 * (V - 0.9) - 0.25 * (V - 0.9) ** 2)
+                           for b in range(16)])
+    fit.__post_init__()
+    for n in (8, 12, 16):
+        band = pm.best_band(fit, n)
+        assert abs(pm.slope_error(fit, band, n)) < 0.02
+
+
 def step_run(fit, k_step=64, after=48, e_offset=0.0):
     loop = pm.Loop(fit, n=16)
     band = pm.best_band(fit, 16)
@@ -167,10 +205,10 @@ def test_garbled_step_fails():
 # ---------------------------------------------------------------- the bench's worst picks
 def test_bw_sweep_picks_worst_in_both_orders():
     fit = plan_fit()
-    rows = [dict(n=16, band=pm.best_band(fit, 16), trim=20, delta_c=90),
-            dict(n=8, band=pm.best_band(fit, 8), trim=50, delta_c=36)]
+    rows = [dict(n=16, band=pm.best_band(fit, 16), trim=20, counts=pm.ring_counts(fit, pm.best_band(fit, 16))),
+            dict(n=8, band=pm.best_band(fit, 8), trim=50, counts=pm.ring_counts(fit, pm.best_band(fit, 8)))]
     for order in (rows, rows[::-1]):
-        r = sweep.bw_sweep(fit, order, 1792)
+        r = sweep.bw_sweep(fit, order, 765)
         assert r["bw_min"].n == 16 and r["bw_max"].n == 8
         assert r["bw_max"].bw > r["bw_min"].bw
         assert r["bw3x_max"].gear == 3 and r["bw3x_max"].n == 8
@@ -211,7 +249,7 @@ def test_loop_flags_small_and_large():
 def test_gears_acquire_faster_than_1x():
     fit = plan_fit()
     band = pm.best_band(fit, 16)
-    code = sweep.trim_code(1792, pm.trim_counts(fit, band, 16))
+    code = sweep.trim_code(765, pm.ring_counts(fit, band), 16)
     t_g = sweep.acquire(fit, 16, band, code, -10, gears=True)
     t_1 = sweep.acquire(fit, 16, band, code, -10, gears=False)
     assert math.isfinite(t_g) and math.isfinite(t_1) and t_1 > t_g
@@ -222,6 +260,10 @@ def test_garbled_fit_fails(tmp_path):
     assert pm.load_fit(ROOT / "model" / "fits" / "tt.toml").nbands == 16
     bad = tmp_path / "bad.toml"
     bad.write_text(text.replace("tau_w_s", "tau_x_s"))
+    with pytest.raises(KeyError):
+        pm.load_fit(bad)
+    # a fit without VCTRL's load apart from the filter (model/fit.py's deck_cvctrl) does not load
+    bad.write_text(text.replace("c_vctrl_f", "c_vctrl_x"))
     with pytest.raises(KeyError):
         pm.load_fit(bad)
 

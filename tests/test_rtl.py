@@ -74,3 +74,8 @@ def test_gear_policy_timing(tmp_path, monkeypatch):
 
 def test_bfast_start_up_switch(tmp_path, monkeypatch):
     run_cocotb(tmp_path, "pll_ctrl", RTL, "test_bfast", monkeypatch)
+
+
+def test_trim_arithmetic(tmp_path, monkeypatch):
+    monkeypatch.syspath_prepend(str(ROOT))   # the cases check against model/pllmodel.py
+    run_cocotb(tmp_path, "bw_trim", [str(ROOT / "rtl/bw_trim.sv")], "test_trim", monkeypatch)

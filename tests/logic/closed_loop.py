@@ -68,6 +68,8 @@ class Harness:
         self.bfast_runs = []      # the length of each BFAST pulse, REF cycles
         self._bfast_run = 0
         self._bfast_spent = False # BFAST has fallen since EN rose: it must not rise again
+        self.rc_total = 0.0       # rcount: the ring's cycles while RGATE was high since RST fell
+        self.rc_phase = 0.37      # the ring's phase at RST's fall, a cycle's fraction (fixed)
 
     def fail(self, text):
         if text not in self.failures:
@@ -83,7 +85,7 @@ class Harness:
                     d=val(d.d, "d"), rst=val(d.rst_loop, "rst_loop"), oe=val(d.oe, "oe"),
                     lock=val(d.lock, "lock"), lol=val(d.lol, "lol"),
                     band_fail=val(d.band_fail, "band_fail"), rdata=val(d.rdata, "rdata"),
-                    en=val(d.en, "en"), bfast=val(d.bfast, "bfast"),
+                    en=val(d.en, "en"), bfast=val(d.bfast, "bfast"), rgate=val(d.rgate, "rgate"),
                     state=int(d.u_seq.st.value), dc=val(d.u_trim.dc, "dc"))
 
     def watch(self, o):
@@ -166,6 +168,13 @@ class Harness:
                 d.large_v.value, d.small_v.value, d.lock_v.value = flags
                 d.addr.value, d.wdata.value, d.we.value = self.bus
         self.verdict = None if held else cyc.verdict
+        # rcount: cleared while RST is high, counts the ring's rising edges while RGATE is high;
+        # its Q reaches the logic's flops, which sample it at the next REF edge
+        if held:
+            self.rc_total = 0.0
+        elif o["rgate"]:
+            self.rc_total += cyc.ring_cycles
+        d.rc.value = (int(math.floor(self.rc_total + self.rc_phase)) - int(math.floor(self.rc_phase))) % 4096
         self.cal_gear_cycles += int(self._cal_gear)
         if period_ps > now:
             await Timer(period_ps - now, unit="ps")
@@ -178,6 +187,7 @@ class Harness:
         d = self.dut
         d.rst_n.value = 0
         d.fb.value = 0
+        d.rc.value = 0
         d.large_v.value = d.small_v.value = d.lock_v.value = 0
         self.bus = (0, 0, 0)
         d.addr.value, d.wdata.value, d.we.value = self.bus
@@ -249,11 +259,18 @@ async def cold_start(h, n, d=1, limit_us=COLD_LIMIT_US, max_cycles=1500, writes=
     return t
 
 
+def trim_counts(h):
+    """bw_trim's three ring counts (0.5, 0.9, 1.3 V taps) of its last trim."""
+    t = h.dut.u_trim
+    return [val(t.c_lo, "c_lo"), val(t.c_mid, "c_mid"), val(t.c_hi, "c_hi")]
+
+
 def summary(h, case, n, d, **extra):
     last = h.rec[-1] if h.rec else {}
     out = dict(case=case, n=n, d=d, locked=int(bool(last.get("lock"))),
                lock_us=rise_time(h.rec, "lock"), relock_us=None, band=last.get("band"),
-               trim=last.get("trim"), delta_c=last.get("dc"), gear_1x_held=int(h.gear_held),
+               trim=last.get("trim"), s2=last.get("dc"), counts=trim_counts(h),
+               gear_1x_held=int(h.gear_held),
                cal_gear_cycles=h.cal_gear_cycles, bfast_cycles=h.bfast_runs,
                line_err_used=h.line_err_used,
                band_fail=int(bool(last.get("band_fail"))), failures=h.failures,

@@ -5,7 +5,10 @@ change or the manual start never raise it again; only a new enable does (after a
 a reset of the logic).
 
 FB is driven at REF's rate on the 0.9 V tap and 10 % slower and faster on the 0.5 and 1.3 V taps,
-so the band search and the trim complete; seqdet's flags are driven as the cases ask."""
+and rcount's count grows at N times that rate while RGATE is high, so the band search and the trim
+complete; seqdet's flags are driven as the cases ask."""
+import math
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
@@ -32,6 +35,7 @@ class Bench:
         self.dut = dut
         self.rec = []
         self.flags = "-"
+        self.rc_phase = 0.0    # rcount: ring cycles counted while RGATE was high
 
     async def fb_driver(self):
         d, level = self.dut, 0
@@ -42,14 +46,28 @@ class Bench:
             d.fb.value = level
             await Timer(round(T_REF_PS / 2 / rate), unit="ps")
 
+    async def rc_driver(self):
+        """rcount: each REF cycle with RGATE high adds N ring cycles at the tap's rate."""
+        d = self.dut
+        while True:
+            await RisingEdge(d.clk_ref)
+            await Timer(1, unit="ns")
+            g, p, n = d.rgate.value, d.psel.value, d.n.value
+            if g.is_resolvable and int(g):
+                self.rc_phase += (int(n) if n.is_resolvable else 16) * (
+                    FB_RATE.get(int(p), 1.0) if p.is_resolvable else 1.0)
+            d.rc.value = int(math.floor(self.rc_phase)) % 4096
+
     async def start(self):
         d = self.dut
         d.rst_n.value = 0
         d.fb.value = 0
+        d.rc.value = 0
         d.large_v.value = d.small_v.value = d.lock_v.value = 0
         d.addr.value, d.wdata.value, d.we.value = 0, 0, 0
         Clock(d.clk_ref, T_REF_PS, unit="ps").start()
         cocotb.start_soon(self.fb_driver())
+        cocotb.start_soon(self.rc_driver())
         await self.run(3)
         d.rst_n.value = 1
 
@@ -87,6 +105,7 @@ class Bench:
     async def to_lock(self, what):
         """From wherever the sequence is, to RUN and then LOCK, the detector saying LOCK."""
         self.flags = "-"
+        self.rc_phase = 0.0    # rcount: ring cycles counted while RGATE was high
         await self.until(lambda r: r["st"] == S_RUN, 1500, f"{what}: RUN")
         self.flags = "K"
         await self.until(lambda r: r["lock"], 200, f"{what}: LOCK")

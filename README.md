@@ -6,7 +6,10 @@ PFD drives a 1x charge-pump leg once locked; a tri-state PFD drives the 2x leg (
 3x leg (large error) during acquisition and rests in reset in the 1x gear; a state-sequence detector
 with a REF/2 toggle tells large error, small error and lock apart. The ring is a three-stage
 current-starved oscillator with a 4-bit MIM band bank; a TSPC divider (N = 8..16) closes the loop
-at 400 to 800 MHz and an output divider (1, 2, 4, 8) gives 50 to 800 MHz.
+at 400 to 800 MHz and an output divider (1, 2, 4, 8) gives 50 to 800 MHz. A static ripple counter
+of the ring's own cycles (rcount) gives the bandwidth trim counts N times finer than FB's edges:
+the trim sets the pump code from the local tuning slope at the lock point of the quadratic through
+three counts (0.5, 0.9 and 1.3 V).
 
 Status: every analog block is a transistor subcircuit on the kit's devices with junction areas;
 pfd_pre and the pump are drawn and every bench simulates their extractions, the other blocks carry
@@ -36,11 +39,13 @@ REF --+-------->| edgeshape |--+-------->| pfd_pre |----------+
           | |                              | logic (REF domain) |--> BAND TRIM GEAR |
           | |                              |  rtl/pll_ctrl      |    N D CAL PSEL OE |
           | |                              +--------------------+                    |
+          | |                                 ^ RC11..0      | RGATE                 |
+          | |                                 +--- [rcount, 12-bit ripple] <---------+
           +-+------------------------ FB <------ [fbdiv  TSPC, N = 8..16] <----------+
 ```
 
 One block a file in `cells/` (`bias`, `edgeshape`, `pfd_pre`, `pfd_tri`, `seqdet`, `pump`, `lpf`,
-`ring`, `fbdiv`, `outdiv`, `obuf`); `cells/pll.spice` connects them.
+`ring`, `fbdiv`, `rcount`, `outdiv`, `obuf`); `cells/pll.spice` connects them.
 
 ## Datasheet
 
@@ -198,8 +203,12 @@ The logic, `rtl/pll_ctrl.sv`, goes through the stock ORFS flow on sky130hd (`flo
 `flow/config.mk`, `flow/pll_ctrl.sdc`): read by Yosys's built-in SystemVerilog front end as it is
 simulated, timed at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) corners with a 5 %
 derate, REF at 50 MHz on both edges and FB at 281 MHz (the ring's fastest, 2248 MHz at ff, over
-N = 8), the two clocks asynchronous; then KLayout's DRC of the routed GDS. The flow bench reads its
-slacks, DRC and antenna counts (rows `flow_*` above), its area and its power in lock.
+N = 8), the two clocks asynchronous. The routed GDS is then checked by the sky130A kit's own
+KLayout deck, sky130A_mr.drc (release 2024.2.11_01.09), with its front-end, back-end, off-grid and
+floating-metal rules on; its marker count is the row `flow_drc`, and the detailed router's own DRC
+count is the row `route_drc_errors` (the kit's chip-level density deck, met_min_ca_density.lydrc,
+is left to the chip's top level). The flow bench reads its slacks, DRC and antenna counts (rows
+`flow_*` and `route_drc_errors` above), its area and its power in lock.
 
 ![pfd_pre](doc/pfd_pre_layout.png)
 ![pump](doc/pump_layout.png)

@@ -52,6 +52,8 @@ ring and the supply figures name the CI run of 7ca103b (README.md's table).
 | TRIM0..TRIM5 | in | 6 | pump DAC code; I1x = 44.1 µA at code 35 at tt, 35.0 at ss, 55.3 at ff (committed fits, model/fits/*.toml) |
 | CLK_ADC | out | 1 | the sampling clock into the ADC's 150 fF pin |
 | LARGE, SMALL, LOCK | out | 3 | seqdet's verdict of each REF cycle, raw (the logic samples them through two flops) |
+| RGATE | in | 1 | rcount's gate: the ring's rising edges are counted while it is high (the trim's three windows and the watchdog's count) |
+| RC0..RC11 | out | 12 | rcount's count of the ring's rising edges, modulo 4096, held while RGATE is low; cleared by RST |
 | VDD, VSS | supply | 2 | 1.8 V ±5 %, ground |
 
 FB, fbdiv's output, is a net inside `pll`: cells/pll.spice gives it no port, while the logic's
@@ -64,6 +66,7 @@ FB, fbdiv's output, is a net inside `pll`: cells/pll.spice gives it no port, whi
 | clk_ref | in | 1 | REF, 50 MHz |
 | rst_n | in | 1 | reset, active low; asserted at once, released on REF through two flops |
 | fb | in | 1 | fbdiv's FB; both edges counted by free-running Gray counters |
+| rc | in | 12 | the macro's RC11..RC0; read through two flops on REF, three cycles after rgate falls |
 | large_v, small_v, lock_v | in | 3 | the macro's LARGE, SMALL, LOCK |
 | addr | in | 4 | register address |
 | wdata | in | 16 | register write data |
@@ -71,6 +74,7 @@ FB, fbdiv's output, is a net inside `pll`: cells/pll.spice gives it no port, whi
 | rdata | out | 16 | the addressed register, one REF cycle later |
 | en | out | 1 | to EN |
 | bfast | out | 1 | to BFAST; rises with en and falls 10 cycles into the park after the bias (60 REF cycles, 1.2 µs, from en), 14 before the band search's first count window reads FB (74 from en, through fcount's two synchroniser flops); a restart, a loss of lock or a write of N or D never raises it again, only a new enable (CTRL.enable or rst_n); a restart or disable in the park drops it at once |
+| rgate | out | 1 | to RGATE: high for exactly 64 REF cycles at each of the trim's three taps, and 32 for the watchdog's count |
 | rst_loop | out | 1 | to RST |
 | cal | out | 1 | to CAL; moves on REF's falling edge with the gear, so no leg pumps against the clamp |
 | psel | out | 2 | to PSEL |
@@ -82,7 +86,7 @@ FB, fbdiv's output, is a net inside `pll`: cells/pll.spice gives it no port, whi
 | oe | out | 1 | to OE; rises only after lock, falls first on any restart, loss of lock or band failure |
 | lock | out | 1 | lock flag: set after 32 LOCK verdicts in 1x |
 | lol | out | 1 | lock lost and not yet regained (STATUS holds a sticky copy) |
-| band_fail | out | 1 | no band holds the rate: the trim's counts put it outside 0.4 to 1.4 V, or after the watchdog there is no neighbour band or no lock in it; the loop is parked |
+| band_fail | out | 1 | no band holds the rate: the quadratic through the trim's three counts puts its lock point more than 1.2 tap steps below or 1.25 above the 0.9 V tap (about 0.4 to 1.4 V), or after the watchdog there is no neighbour band or no lock in it; the loop is parked |
 
 The IP's own pins are REF, CLK_ADC, VDD and VSS of the macro and rst_n, addr, wdata, we, rdata,
 lock, lol and band_fail of the logic; every other port joins the two.
@@ -99,13 +103,13 @@ leaves the register as it was and sets STATUS.REFUSED.
 | 0 | CTRL | [0] enable, [1] restart, [2] manual | enable 1, manual 0 | enable: the sequencer runs; restart: write 1 to restart (reads 0); manual: BAND, TRIM and GEAR come from their registers, with no search, trim or watchdog |
 | 1 | N | [4:0] | 16 | feedback divider, 8 to 16 |
 | 2 | D | [3:0] | 1 | output divider, 1, 2, 4 or 8 (reads back the ratio) |
-| 3 | BW_K | [11:0] | 1792 | the trim's constant: code = K / ΔC |
+| 3 | BW_K | [11:0] | 765 | the trim's constant: code = round(K N / (2 S2)), S2 twice the local slope of the ring, in ring cycles over 64 REF cycles a 0.4 V tap step, at the lock point of the quadratic through the three counts |
 | 4 | BAND | [3:0] | 8 | reads the band in use; a write sets the manual band (reset 8) |
 | 5 | TRIM | [5:0] | 35 | reads the pump code in use; a write sets the manual code (reset 35) |
 | 6 | GEAR | [2:0] | 0 | reads the gear in use, one-hot, 0 while the loop is open; a write sets the manual gear, 1, 2 or 4 (reset 1) |
 | 7 | STATUS | [0] LOCK, [1] LOL, [2] BAND_FAIL, [3] OE, [6:4] GEAR, [7] REFUSED, [11:8] sequencer state | 0 | read only; LOL and REFUSED are sticky and cleared by a read of STATUS (an event in that cycle sets them again); state 0 off, 1 bias, 2 park, 3 search, 4 trim, 5 re-park, 6 run, 7 neighbour band after the watchdog, 8 fail, 9 quiet |
-| 8 | COUNT | [11:0] | 0 | read only: the last FB count window (search or trim) |
-| 9 | DC | [11:0] | 0 | read only: the trim's ΔC, FB edges counted at 1.3 V less those at 0.5 V |
+| 8 | COUNT | [11:0] | 0 | read only: the last count window: both FB edges over 32 cycles in the search, the ring's cycles over 64 in the trim and over 32 in the watchdog's count |
+| 9 | DC | [11:0] | 0 | read only: the trim's S2 |
 
 ## Operating conditions
 
@@ -194,13 +198,19 @@ rows on the same schematic (CI run of cc6a1a1):
 Start-up (rtl/seq.sv): bias 1 µs with BFAST high (the ring's filtered reference line bypassed);
 park at 0.9 V 0.3 µs, BFAST opening 0.2 µs into it (1.2 µs from EN) and staying open through every
 later park, search and relock until EN next rises; band search by successive approximation,
-each step a 0.2 µs settle and a 32-cycle count, then the neighbour band once; the trim's two
-128-cycle counts at 0.5 and 1.3 V (each after 0.3 µs of settling); re-park 0.3 µs; the loop
+each step a 0.2 µs settle and a 32-cycle count, then the neighbour band once; the trim's three
+64-cycle counts of the ring's own cycles (rcount) at 0.9, 0.5 and 1.3 V (the last two after 0.3 µs
+of settling); re-park 0.8 µs while the trim's arithmetic (the quadratic's slope at its lock point,
+a square root and a division, 40 REF cycles) runs; the loop
 closes in 3x and shifts down to 2x after 4 cycles without LARGE and to 1x after 4 LOCK verdicts;
 LOCK after 32 LOCK verdicts in 1x, and only then OE. In lock the gear stays at 1x: four SMALL
 verdicts in a row drop LOCK and set LOL, two LARGE within four cycles also return the loop to 3x
-(and, once it had locked, to a new search). With no LOCK 8 µs after the loop closes the neighbour
-band is tried once, then BAND_FAIL; LOCK not regained within 8 µs of a loss restarts the search.
+(and, once it had locked, to a new search). With no LOCK 8 µs after the loop closes the ring's
+cycles are counted over 32 REF cycles with the loop closed: off N x 32 by more than one, the loop
+moves one band towards the rate; on it (the loop holds the rate, the detector never says LOCK), one
+band towards the middle of the control range, the faster one if the trim's lock point lay above
+0.9 V. That band is tried once, then BAND_FAIL; LOCK not regained within 8 µs of a loss restarts
+the search.
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit | from, run |
 |---|---|---|---|---|---|
@@ -371,11 +381,12 @@ both limits, binding and stretch, are met.
 |---|---|---|
 | the analog macro, every block, locked at 800 MHz, D = 1, 150 fF (power) | 5.08 mW at tt (limit 20 mW) | transistor loop, ten-cycle runs, CI run of cc6a1a1 |
 | the same at ss | 4.20 mW | transistor loop, signoff sim signoff/dangearclock.toml loop at ss, 2026-12-24, 16:33 to 17:11 UTC (the row is judged at tt alone) |
-| the routed logic in lock, FB at 50 MHz | 1.89 mW (sky130hd slow), 2.74 mW (fast) | flow bench, signoff sim signoff/dangearclock.toml flow, 2026-12-25 02:37 UTC |
+| the routed logic in lock, FB at 50 MHz | 2.50 mW (sky130hd slow), 3.64 mW (fast) | flow bench, signoff sim signoff/dangearclock.toml flow, 2026-12-26 03:00 to 03:10 UTC |
+| rcount, counting at 1 GHz / gate closed, CKR running at 1 GHz | 0.385 / 0.105 mW at tt (214 / 58 µA); it counts only in the trim's three windows and the watchdog's count | rcount bench, schematic, signoff sim signoff/dangearclock.toml rcount at tt, 2026-12-26 03:13 to 03:15 UTC |
 | pump, 1x leg at code 35, idle at 0.9 V (DC) | 0.421 mW at tt | pump bench, extraction, signoff run signoff/pump.toml, 2026-12-24 08:27 UTC |
 | bias | 1.41 mW at tt (plan 0.4 mW) | bias bench, schematic, as `signoff/pending` gives it (bias_power); that line names no run |
 
-The macro and the logic together draw about 7.0 to 7.8 mW, the macro at tt and the logic at its
+The macro and the logic together draw about 7.6 to 8.7 mW, the macro at tt and the logic at its
 own slow and fast corners. The ring, fbdiv, outdiv, obuf, edgeshape, both PFDs, seqdet and the
 filter are not given by block: the ring, fbdiv, outdiv, obuf, edgeshape and seqdet benches print
 a power figure, but no row judges it and no named run's figure is recorded; the pfd and lpf
@@ -388,24 +399,25 @@ benches measure none. The plan's budgets for them (ring 5 mW, fbdiv 1.5 mW, outd
 |---|---|---|
 | pfd_pre, drawn | 286 µm² (16.8 × 17.0 µm) | the cell's box in layout/pfd_pre.py (x = -8.4 to 8.4 µm, y = 0 to 17.025 µm) |
 | pump, drawn | 56 249 µm² (450.5 × 124.9 µm) | layout/pump.py; the signoff run of signoff/pump.toml, 2026-12-24 08:27 UTC |
-| pll_ctrl, routed | 56 266 µm² die, 30 110 µm² of standard cells (3 737 cells) | flow bench, signoff sim signoff/dangearclock.toml flow, 2026-12-25 02:37 UTC |
+| pll_ctrl, routed | 81 345 µm² die, 44 403 µm² of standard cells (5 660 cells) | flow bench, signoff sim signoff/dangearclock.toml flow, 2026-12-26 03:00 to 03:10 UTC |
 | lpf | about 37 000 µm² | estimated; 27 908 µm² of MIM plates (C1 and C2) |
 | bias | about 14 000 µm² | estimated; 5 178 µm² of res_high_po |
-| ring | about 6 500 µm² | estimated |
+| ring | about 19 400 µm² | estimated; 11 319 µm² of MIM plate (IBN_RING's filter) |
 | seqdet | about 1 700 µm² | estimated |
 | outdiv | about 1 100 µm² | estimated |
 | fbdiv | about 910 µm² | estimated |
+| rcount | about 1 400 µm² | estimated |
 | edgeshape | about 470 µm² | estimated |
 | pfd_tri | about 410 µm² | estimated |
 | obuf | about 370 µm² | estimated |
-| total | about 0.18 mm² | the drawn and routed blocks, the estimates, no top-level wiring |
+| total | about 0.21 mm² | the drawn and routed blocks, the estimates, no top-level wiring |
 
 The undrawn blocks are estimated from their device areas in cells/*.spice by
 `doc/area_estimate.py`, which prints the rows above; no layout stands behind them: each device's MIM plate times 1.2, res_high_po body times 2, and MOS gate plus junction area
 (ad + as) times 7. The factor 7 is the one the two drawn blocks show: pfd_pre draws 286 µm² on
 42 µm² of MOS area, the pump 56 249 µm² on 6 622 µm² of MOS area and 7 800 µm² of MIM plate
 (56 249 less 1.2 × 7 800, over 6 622, is 7.1). The factors 1.2 and 2 are allowances for plate
-and resistor spacing, not measured. The estimates sum to about 63 000 µm². Area is reported but
+and resistor spacing, not measured. The estimates sum to about 77 000 µm². Area is reported but
 not binding.
 
 ## Plots

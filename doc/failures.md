@@ -1179,3 +1179,92 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   less there than at tt and ss.
 - Fix: none yet; the row is pending. The trim that holds the 1x bandwidth under 1.6 MHz (review G3)
   slows 1x at ff and restores the gears' share; the gear policy was not retuned for one corner.
+
+## Trim: the quadratic's containment let a rate 1 % under the bank lock at ss (rtl/bw_trim.sv; review G3, R4)
+- Symptom: with the new trim (three ring counts, the quadratic's slope at its lock point), the
+  logic bench's case beyond_lo_1pct on the committed ss fit locked in band 15, where it must end
+  in BAND_FAIL (bench/logic_run.py --cases all, 2026-12-26 02:03 UTC; every other case passed).
+- Cause: the first containment took the lock point within 1.25 tap steps of the 0.9 V tap, which
+  is 0.4 to 1.4 V only at 1.8 V: at 1.71 V the taps are 0.475 / 0.855 / 1.235 V and 1.25 steps
+  reach 0.38 V. The tuning curve also folds below 0.55 V, so the quadratic through the taps puts
+  0.4 V's rate 1.13 to 1.19 steps below the middle on the three fits, and 1 % under it at 1.22 to
+  1.27 steps (model/pllmodel.py's trim_quad on the committed fits).
+- Fix: the lower bound is 1.2 steps (10 |E| <= 3 (B + S2)), which takes 0.5 % inside the bank's
+  bottom and refuses 1 % under it on every fit; the upper stays 1.25 steps, where the quadratic
+  lies under the bending curve (1 % over 1.4 V's rate falls at 1.38 to 2.2 steps). Every case of
+  the logic bench passes on the three committed fits.
+
+## Trim: the local slope's code constant BW_K (rtl/regs.sv; review G3)
+- Symptom: with BW_K at 780 (the secant trim's 1792 halved, less the local slopes' excess) the
+  model's 1x bandwidth after the RTL's trim read 1.06 to 1.28 MHz at ss, 1.13 to 1.32 at tt and
+  1.24 to 1.57 at ff on the committed fits, each count +-1 and the code +-1 LSB (the model
+  bench's sweep, run alone on the logic runs' codes): inside 1.0 to 1.6 MHz, 1.8 % under the top.
+- Cause: the trim now holds Kvco / N at the lock point, so what is left is the pump's gain there
+  (pfd_pre + 1x charge slope and the current's shape, 1.04 to 1.16 of I) and the quadratic's own
+  error where the curve is not quadratic (up to -11 % at ff), both highest at ff.
+- Fix: BW_K = 765 puts the range at 1.05 to 1.53 MHz over the three fits, 4.6 % inside each limit.
+
+## Step match: the model's C2 left out VCTRL's other load, 0.89 pF (bench/loop_bench.py, model/fit.py; review H3)
+- Symptom: model_match_40 read 19.94 % at ff against 20 (peak 12.9 %) in the CI run of 229cf56;
+  the model's step recovered faster than the transistor loop's at every corner (5.9 / 6.2 % at
+  cycle 40 at tt / ss).
+- Cause: the model's C2 was the filter deck's alone. VCTRL also carries the pump's port (its
+  wiring, switch junctions and the inputs of its replica and idle buffers) and the ring's input.
+  Rebuilt from that run's saved decks, the step deck's VCTRL and C1-plate waveforms give R C1
+  within 0.7 to 0.9 % of the model's and R C2 1.28 to 1.35 times it: 1.05 to 1.09 pF short. An
+  .ac of the pump's port at the lock voltage, 1x, code 35, gives 0.87 to 0.90 pF from 40 MHz to
+  1 GHz (0.5 pF below 1 MHz, where its buffers follow VCTRL); the ring's input is 13 to 15 fF.
+- Fix: the loop bench measures the pump's port at its lock voltage (pump_vctrl_cap, 100 MHz) and
+  adds it and the ring's input to the model fit's C2; the model bench's fit does the same at 0.9 V
+  (model/fit.py deck_cvctrl: 874 / 881 / 873 fF and 13.9 / 15.0 / 13.5 fF at tt / ss / ff on the
+  netlists of that run), and the fits carry it as lpf.c_vctrl_f. Offline on that run's records the
+  match at cycle 40 falls to 1.8 / 2.2 / 17.0 % at tt / ss / ff; ff's rest is the next entry. In
+  the model bench's loops the extra C2 costs about 2 degrees of phase margin and adds about 1 %
+  of bandwidth (committed fits).
+
+## Charge decks: `meas ... integ` misread the charge into an ideal VCTRL source (model/fit.py; review G1, H3)
+- Symptom: with C2 corrected, the model's step at ff still ran ahead of the loop's (match at cycle
+  40 17.0 %); the charge deck gave pfd_pre + 1x a slope of 1.30 I at ff at the lock voltage
+  (secants 1.26 to 1.52 between -10 and +20 ps), where the loop's waveforms show about 1.1 I, and
+  the same deck read 0.05 to 0.14 fC differently from run to run.
+- Cause: with VCTRL held by an ideal source the source's current flips sign from one time step to
+  the next after each pulse (trap's ringing: about 27 uA at 5 ps steps at ff), and ngspice's
+  `meas tran .. integ` weighs runs of equal steps by Simpson's rules, which do not cancel it. The
+  trapezoid (the vector function integ) is trap's own charge balance: at ff, -10 ps after +10 ps,
+  -2.19 fC by meas integ against -1.82 fC by the trapezoid; at 2.5 ps steps the trapezoid moved
+  0.005 fC and meas integ 0.09. Same-sign error sequences, the filter in place of the source, the
+  bias's diode and the error grid each moved the charge by 0.04 fC or less.
+- Fix: deck_pfd reads each window's charge as the difference of the running trapezoid integral
+  at its ends. The slope at ff is 1.14 I at the zero, 1.11 I between 10 and 20 ps; offline on the
+  CI run's records the match at cycle 40 is 2.1 / 2.1 / 3.6 % and at the undershoot 1.7 / 2.1 /
+  3.0 % at tt / ss / ff. The model bench's fits take the same deck, so their pfd_pre + 1x slope,
+  and with it the trimmed bandwidth, move at ff; BW_K is set on the new fits.
+
+## Pump pulse bench: ff's worst secant was the charge readout's (bench/pump_pulse_tb.sp; review G1)
+- Symptom: pump_pulse_slope read 12.37 % at ff (UP, 0.9 V, first secant 0.876 I), where tt and ss
+  read 8.00 and 7.03 %; halving the deck's 5 ps step moved ff's figure to 10.88 %.
+- Cause: the same readout as the charge decks' (above): each pulse pair's charge into the ideal
+  VCTRL source was `meas tran .. integ i(vc)`, whose Simpson weighting of equal steps does not
+  cancel trap's step-to-step ringing of the source's current. On the same runs, the trapezoid and
+  meas integ differed by up to 0.134 fC at tt and 0.360 fC at ff (up to 12.9 % of I on a secant);
+  from 5 to 2.5 ps steps the trapezoid moved 0.005 fC (tt) and 0.016 fC (ff), meas integ 0.14 and
+  0.34 fC.
+- Fix: the deck reads each window's charge as the difference of the running trapezoid integral at
+  its ends, circuit, pulses, windows and steps unchanged. signoff run signoff/pump.toml
+  (2026-12-26 02:56 to 03:03 UTC): 7.98 / 7.04 / 10.92 % at tt / ss / ff; the worst is now the DN leg's
+  first secant at every corner (1.080 I at tt and 1.3 V, 1.070 I at ss and 1.3 V, 1.109 I at ff
+  and 0.5 V). The row is still missed and stays pending; the pump's design was not changed.
+
+## Model: the gears' speed-up at ff after the local-slope trim, 1.144 (model bench; review F11, G3)
+- Symptom: with the new trim the 1x loop at ff is 1.20 to 1.48 MHz (1.24 to 1.86 before), yet
+  gear_speedup at ff read 1.144 against 1.2 (signoff sim at ff, 2026-12-26 03:03 to 03:21 UTC);
+  the entry above expected the slower 1x to restore the gears' share.
+- Cause: one start sets the figure: N = 15 from 10 % above, beyond band 10, started at the end of
+  the control range (1.4 V). The gears take 2.36 us, 1x alone 2.70 us; every other start at ff
+  gives 1.28 to 1.40. In the model's trace the 3x gear brings VCTRL from 1.4 to 1.16 V in eight
+  cycles and leaves; in 2x VCTRL undershoots the 1.176 V lock point to 1.085 V and 2x spends about
+  40 cycles on SMALL verdicts before 1x. The 1x loop alone reaches the lock point without the
+  undershoot.
+- Fix: none in this change; the row stays pending. Holding 3x until the error's sign turns, or 2x
+  with its own R, is the gear policy's next step (rtl/gear.sv and its model, with the logic and
+  loop benches).

@@ -34,7 +34,7 @@ otherwise.
 | F11 gears slower than 1x alone | lpf R follows the gear (`lpf_gear_ratio_2x`, `_3x`); 2x → 1x after 4 LOCK verdicts in rtl/gear.sv; model bench `gear_speedup` ≥ 1.2 | built |
 | G1 the drawn pump's 1x charge slope triples on its extraction | `pump_pulse` bench in signoff/pump.toml on the extraction at every corner: pulse-charge slope within I ± 5 % from pfd_pre's shortest pulse to three times it, at 0.5, 0.9 and 1.3 V (`pump_pulse_slope`), with the steering gates' swing; the model fits pfd_pre + 1x charge at 0.5, 0.9 and 1.3 V and takes it at its VCTRL; the loop bench fits it at its own lock voltage | built; the gates swing fully at every corner; the slope row missed: 8.00 / 7.03 / 12.37 % on the compact drawing with the idle buffer's 1:4 mirrors (tt / ss / ff; `signoff run signoff/pump.toml`, 2026-12-24 08:27 UTC; 7.97 / 7.13 / 12.43 % before the buffer, 8.12 / 6.63 / 16.48 % on the drawing before, 15.6 to 37.7 % on the first redrawing); pulses still in flight in their steering drivers bend the first secant; pending `pump:spec:pump_pulse_slope`, four attempts |
 | G2 rows judged on schematics that the specification judges on extractions | layout keys of pfd_pre and the pump in signoff/dangearclock.toml (capacitance), schematics without wire estimates; signoff/pfd_pre.toml and signoff/pump.toml (DRC, LVS, extraction, rows) and the layout fault in `make test` | built; every row of the models configuration is read on both extractions (CI runs of 40f21a0 and 4838875); pfd_pre SIGNOFF PASS, pump SIGNOFF OPEN; the rows that miss on them are pending under their own keys (on the compact pump with the 1:4 idle buffer: bandwidth_min at ss, bandwidth_max at every corner; model bench, 2026-12-24 08:27 UTC) |
-| G3 no single trim constant holds the bandwidth while the trim counts the secant | model bench `bandwidth_min`, `bandwidth_max` after the RTL's trim, every N and corner | guard built, fix not built (pending `review_G3_trim`, `bandwidth_*`) |
+| G3 no single trim constant holds the bandwidth while the trim counts the secant | rtl/bw_trim.sv counts the ring's own cycles (cells/rcount.spice, N times finer than FB's edges) over 64 REF cycles at the 0.5, 0.9 and 1.3 V taps and sets the code from the local slope of the quadratic through them at its own lock point (model/pllmodel.py's `trim_quad`, bit for bit); model bench `bandwidth_min`, `bandwidth_max` after the RTL's trim at every N and corner, each count ±1 and the code ±1 LSB; `rcount` bench at every corner; pytest tests/test_model.py and cocotb tests/logic/test_trim.py with known answers | built; figures per corner from the CI run named in README.md |
 | G4 a fixed band cannot hold lock over temperature | ring bench `ring_drift`; logic bench's lost-lock case | guard built, fix not built (pending `review_G4_drift`, `ring_drift`) |
 | G5 the step match compares two loops that share the fitted ring | `make stepcheck`, outside CI: the whole transistor loop at tt with both extractions, in lock, 16 cycles, a 200 ps step, 41 cycles, against the model (bench/stepcheck.py) | built; `make stepcheck` (2026-12-23, 20:36 to 21:15 UTC, beside a CI run): match peak 5.67 %, match at 40 cycles 8.25 % (undershoot 64.1 ps loop, 60.5 ps model; error after 40 cycles 57.6 and 52.9 ps); on the compact pump 47.7 and 49.6 % (2026-12-24, 08:36 UTC; pfd_tri toggling in the 1x gear, doc/failures.md), and with pfd_tri held in that gear 11.6 and 16.3 % (2026-12-24, 17:14 to 17:55 UTC: undershoot 48.2 ps loop, 53.8 ps model; after 40 cycles 36.4 and 42.3 ps), 54.5 CPU minutes |
 | H1 the 3x leg pumps against the calibration clamp | rtl/gear.sv: no gear bit while the loop is open (run low), and rtl/pll_ctrl.sv moves CAL on REF's falling edge with the gear, so CAL and a leg never overlap; logic bench `logic_cal_no_leg` (REF cycles with a gear bit set while CAL is high, every case of every fit); fault `gear_3x_under_cal`; `cal` bench on transistors (bias taps, edgeshape, both detectors, seqdet, the pump's extraction, the filter; FB 10 % fast and slow; each tap for its park and count window): `cal_vctrl_clamp`, `cal_x_clamp`, `cal_tap_model` (≤ 5 mV) | built; figures in README.md's table |
@@ -42,6 +42,6 @@ otherwise.
 | H3 the step match is taken on a loop that has not settled | loop bench: the step deck starts at the lock point of its own model fit (error, VCTRL, X) and runs 32 cycles before the 64 of the step's mean, the model steps from its own settled loop; row `model_match_settled` (the drift over the 64 cycles, at most 0.2 ps a cycle; over it the match figures are not given); `make stepcheck` starts the same way | built; CI run of cc6a1a1, tt / ss / ff: start 27.9 / 24.1 / 19.4 ps, drift 0.002 / 0.011 / 0.014 ps a cycle (met; the model's 0.000), match 9.14 / 5.94 / 13.4 % at the undershoot and 6.82 / 5.94 / 19.9 % at 40 cycles (7.35 / 2.81 / 10.8 and 5.4 / 2.15 / 16.3 % from the unsettled start, CI run of 585c6ab); `make stepcheck` ran only in its test mode on the new start (STEPCHECK_TEST=1 at tt, 2026-12-25 08:36 to 08:48 UTC: the whole loop's first error 28.98 ps), not in full |
 | H4 charge kicks on the stage nodes cannot see the ring's common-mode noise | the jitter row with each source's share (model bench, `jitter_ps`, `jitter_<source>_ps`, `jitter_share_<source>_pct`): the stage-local sources through the ISF of 48 kicks a node and .noise at 16 bias points, the lines and IBN_RING through df/dV from stepped runs and .noise at the operating point, the pump weighted by its conduction share, each through the trimmed loop at N = 16; `make jittercheck`, the free-running ring with seeded noise against the ISF's prediction (outside CI, doc/jittercheck.md) | built; the jitter row missed at every corner, 23.6 / 20.1 / 21.1 ps at tt / ss / ff (CI run of e089fbf), 90 % of it the ring's common-mode sources; the cross-check agrees with the ISF within 9 % (doc/jittercheck.md); pending `dangearclock:spec:jitter` |
 | J1 the lock-window margin leaves out the loop's random error | loop bench: row `loop_lock_window_margin` is (τw − \|static\| − peak-to-peak − kσ) / τw on the loop's side, at least 40 %; σ is the rms REF-to-FB error at the detector from the jitter decks (bench/jitter.py, bench/edgenoise.py) run in the loop bench at N = 16 on its band, lock voltage and trim code through its own model fit's sampled L: the ring, its lines, IBN_RING and the filter resistor through 1/(1+L), folded at FB's edges; the reference, edgeshape and fbdiv through 1/(1+L); pfd_pre and the pump through L/(1+L); outdiv and obuf left out; integrated from 10 kHz to f_ref/2; k from one false LOL a day with four SMALL verdicts in a row (model/noise.py `lol_k`); `lock_sigma_ps` and `lock_k` printed beside the margin; pytest tests/test_loop_sigma.py, tests/test_noise.py | built; figures per corner from the CI run named in README.md |
-| J2 the flow's DRC count checks metal only | the routed GDS through a full deck with the front-end rules on, and a row on the router's DRC count | not built (pending `review_J2_drc`) |
-| J3 the settled-step row tests the slope alone | a limit on the rms residual about the fitted line beside the slope of `model_match_settled` | not built (pending `review_J3_residual`) |
+| J2 the flow's DRC count checks metal only | flow bench: the routed GDS through the sky130A kit's KLayout deck sky130A_mr.drc with its front-end, back-end, off-grid and floating-metal rules on (flow/run.sh), its marker count the row `flow_drc` (the bench fails on a missing, unparsed or partial report: a rule group switched on but absent from it); the detailed router's own count, row `route_drc_errors` (at most 0) | built; figures from the CI run named in README.md |
+| J3 the settled-step row tests the slope alone | loop bench: `step_resid_ps`, the rms of the step deck's error about its least-squares line over the 64 cycles before the step (bench/loopmeas.py `line_residual`), row `model_match_residual` at most 0.3 ps, set between the settled decks' 0.07 to 0.14 ps and the same decks' 0.70 to 1.12 ps while still ringing from their start (CI run of 229cf56's records); pytest tests/test_loopmeas.py (a line plus a known ring, a pure line, a ringing model loop that passes the slope and fails the residual) | built; figures per corner from the CI run named in README.md |
 | J4 the jitter budget has no supply term | model bench (bench/jitter.py's supply decks): df/dVDD at the 800 MHz lock point of the trimmed band at N = 16, stepped ±5 mV, one ring fed by the bias cell and one by an ideal 20 µA, each run from its own operating point; an .ac of the ring's filtered IBN_RING line against VDD for the bias path's shape; the jitter of 1 mV rms of white supply noise from 10 kHz to 25 MHz through the trimmed loop's 1/(1+L); figures `supply_pushing_mhz_per_v`, `supply_pushing_ideal_ibn_mhz_per_v`, `jitter_supply_1mv_ps`, in the datasheet's jitter section; pytest tests/test_supply.py | built; figures per corner in the datasheet from the CI run named in README.md |
