@@ -1268,3 +1268,18 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Fix: none in this change; the row stays pending. Holding 3x until the error's sign turns, or 2x
   with its own R, is the gear policy's next step (rtl/gear.sv and its model, with the logic and
   loop benches).
+
+## CI: the trim's change added about 30 CPU minutes against 10 (.ci/run; review G3)
+- Symptom: the clean-clone CI run of 813a389 took 83 min 53 s and 583.1 CPU min on 8 cores
+  against 73 min 21 s and 520.1 for 229cf56 (doc/ci_time.md).
+- Cause: rcount is in cells/pll.spice, so the loop bench's whole-loop decks (align, lead, lag) and
+  its ring-side fit carry it; with RGATE low its gate's sampling flop and latch still switch on
+  every CKR edge: lead and lag 7.1 to 9.3 CPU min a corner against 4.7 to 6.5, fit 3.0 to 4.4
+  against 1.8 to 2.4 (about 20 CPU min over three corners). The rcount bench adds about 9, and the
+  routed logic, 5 660 cells against 3 737 with the trim's serial arithmetic (a shift-and-add
+  multiplier, a digit-by-digit square root and a restoring division), took the flow from 10.2 to
+  16.1 CPU min. Decks that did not change (cal, the loop's settle and step runs) read 10 to 20 %
+  more CPU in the same run, so part of the rest is the machine's.
+- Fix: not made in this change (its CI run was the only one that fit). An rcount whose sampling
+  flop's clock stops while RGATE and the flop are both low would leave the cell still in lock; the
+  logic's arithmetic could share the band search's registers. The ci_time row stays pending.

@@ -39,7 +39,7 @@ otherwise.
 | G5 the step match compares two loops that share the fitted ring | `make stepcheck`, outside CI: the whole transistor loop at tt with both extractions, in lock, 16 cycles, a 200 ps step, 41 cycles, against the model (bench/stepcheck.py) | built; `make stepcheck` (2026-12-23, 20:36 to 21:15 UTC, beside a CI run): match peak 5.67 %, match at 40 cycles 8.25 % (undershoot 64.1 ps loop, 60.5 ps model; error after 40 cycles 57.6 and 52.9 ps); on the compact pump 47.7 and 49.6 % (2026-12-24, 08:36 UTC; pfd_tri toggling in the 1x gear, doc/failures.md), and with pfd_tri held in that gear 11.6 and 16.3 % (2026-12-24, 17:14 to 17:55 UTC: undershoot 48.2 ps loop, 53.8 ps model; after 40 cycles 36.4 and 42.3 ps), 54.5 CPU minutes |
 | H1 the 3x leg pumps against the calibration clamp | rtl/gear.sv: no gear bit while the loop is open (run low), and rtl/pll_ctrl.sv moves CAL on REF's falling edge with the gear, so CAL and a leg never overlap; logic bench `logic_cal_no_leg` (REF cycles with a gear bit set while CAL is high, every case of every fit); fault `gear_3x_under_cal`; `cal` bench on transistors (bias taps, edgeshape, both detectors, seqdet, the pump's extraction, the filter; FB 10 % fast and slow; each tap for its park and count window): `cal_vctrl_clamp`, `cal_x_clamp`, `cal_tap_model` (≤ 5 mV) | built; figures in README.md's table |
 | H2 the lock window and the pump's lock point are designed apart | loop bench: seqdet's LOCK window on each side (edgeshape + seqdet, the model's ramp deck) and row `loop_lock_window_margin`: the settled loop's |static phase| plus its peak-to-peak over the settling run's last 32 cycles, from the window's edge on its side, at least 40 % of that side's τw; the lock points of pfd_pre + 1x and of pfd_tri + 2x at the lock voltage, and row `gear_jump_2x_1x` (their difference, at most 20 ps) | built; CI run of cc6a1a1, tt / ss / ff: static phase 25.9 / 39.1 / 15.2 ps, peak-to-peak 2.0 / 24.9 / 1.6 ps, τw on the loop's (late) side 195 / 285 / 145 ps, margin 85.7 / 77.5 / 88.5 % (met); lock points +28.1 / +22.9 / +18.7 ps (1x) and -20.9 / -33.3 / -13.6 ps (2x), jump 49.0 / 56.2 / 32.3 ps, missed (pending) |
-| H3 the step match is taken on a loop that has not settled | loop bench: the step deck starts at the lock point of its own model fit (error, VCTRL, X) and runs 32 cycles before the 64 of the step's mean, the model steps from its own settled loop; row `model_match_settled` (the drift over the 64 cycles, at most 0.2 ps a cycle; over it the match figures are not given); `make stepcheck` starts the same way | built; CI run of cc6a1a1, tt / ss / ff: start 27.9 / 24.1 / 19.4 ps, drift 0.002 / 0.011 / 0.014 ps a cycle (met; the model's 0.000), match 9.14 / 5.94 / 13.4 % at the undershoot and 6.82 / 5.94 / 19.9 % at 40 cycles (7.35 / 2.81 / 10.8 and 5.4 / 2.15 / 16.3 % from the unsettled start, CI run of 585c6ab); `make stepcheck` ran only in its test mode on the new start (STEPCHECK_TEST=1 at tt, 2026-12-25 08:36 to 08:48 UTC: the whole loop's first error 28.98 ps), not in full |
+| H3 the step match is taken on a loop that has not settled | loop bench: the step deck starts at the lock point of its own model fit (error, VCTRL, X) and runs 32 cycles before the 64 of the step's mean, the model steps from its own settled loop; row `model_match_settled` (the drift over the 64 cycles, at most 0.2 ps a cycle; over it the match figures are not given); `make stepcheck` starts the same way | built; CI run of 813a389, tt / ss / ff: drift 0.0005 / 0.018 / 0.009 ps a cycle (met), match 1.16 / 1.69 / 3.42 % at the undershoot and 2.38 / 1.69 / 3.54 % at 40 cycles, with VCTRL's load apart from the filter (the pump's port, 0.88 pF) in the model's C2 and the charge decks read by the trapezoid integral (doc/failures.md); CI run of cc6a1a1: start 27.9 / 24.1 / 19.4 ps, drift 0.002 / 0.011 / 0.014 ps a cycle, match 9.14 / 5.94 / 13.4 % at the undershoot and 6.82 / 5.94 / 19.9 % at 40 cycles (7.35 / 2.81 / 10.8 and 5.4 / 2.15 / 16.3 % from the unsettled start, CI run of 585c6ab); `make stepcheck` ran only in its test mode on the new start (STEPCHECK_TEST=1 at tt, 2026-12-25 08:36 to 08:48 UTC: the whole loop's first error 28.98 ps), not in full |
 | H4 charge kicks on the stage nodes cannot see the ring's common-mode noise | the jitter row with each source's share (model bench, `jitter_ps`, `jitter_<source>_ps`, `jitter_share_<source>_pct`): the stage-local sources through the ISF of 48 kicks a node and .noise at 16 bias points, the lines and IBN_RING through df/dV from stepped runs and .noise at the operating point, the pump weighted by its conduction share, each through the trimmed loop at N = 16; `make jittercheck`, the free-running ring with seeded noise against the ISF's prediction (outside CI, doc/jittercheck.md) | built; the jitter row missed at every corner, 23.6 / 20.1 / 21.1 ps at tt / ss / ff (CI run of e089fbf), 90 % of it the ring's common-mode sources; the cross-check agrees with the ISF within 9 % (doc/jittercheck.md); pending `dangearclock:spec:jitter` |
 | J1 the lock-window margin leaves out the loop's random error | loop bench: row `loop_lock_window_margin` is (τw − \|static\| − peak-to-peak − kσ) / τw on the loop's side, at least 40 %; σ is the rms REF-to-FB error at the detector from the jitter decks (bench/jitter.py, bench/edgenoise.py) run in the loop bench at N = 16 on its band, lock voltage and trim code through its own model fit's sampled L: the ring, its lines, IBN_RING and the filter resistor through 1/(1+L), folded at FB's edges; the reference, edgeshape and fbdiv through 1/(1+L); pfd_pre and the pump through L/(1+L); outdiv and obuf left out; integrated from 10 kHz to f_ref/2; k from one false LOL a day with four SMALL verdicts in a row (model/noise.py `lol_k`); `lock_sigma_ps` and `lock_k` printed beside the margin; pytest tests/test_loop_sigma.py, tests/test_noise.py | built; figures per corner from the CI run named in README.md |
 | J2 the flow's DRC count checks metal only | flow bench: the routed GDS through the sky130A kit's KLayout deck sky130A_mr.drc with its front-end, back-end, off-grid and floating-metal rules on (flow/run.sh), its marker count the row `flow_drc` (the bench fails on a missing, unparsed or partial report: a rule group switched on but absent from it); the detailed router's own count, row `route_drc_errors` (at most 0) | built; figures from the CI run named in README.md |
