@@ -172,7 +172,8 @@ while i < 56
     let vq = -1
     meas tran vq find v(q$k) at=$&tnow
     let c = c + (vq gt vh)*2^$k
-    if abs(vq - vh) lt 0.2*vv
+    * a reading that was not made (vq left at -1 V) counts as unsettled, so it fails the rows
+    if (vq lt -0.5) | (abs(vq - vh) lt 0.2*vv)
       let u = u + 1
       echo "unsettled: reading $&i bit $k at $&vq V"
     end
