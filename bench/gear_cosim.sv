@@ -7,6 +7,7 @@ module gear_cosim (
 );
   gear u_gear (
     .clk_ref(in[5]), .rst_n(in[4]), .large_v(in[3]), .small_v(in[2]), .lock_v(in[1]), .run(in[0]),
-    .gear_oh(out[4:2]), .lock(out[1]), .lol(out[0])
+    .ref_back(1'b0),
+    .gear_oh(out[4:2]), .lock(out[1]), .lol(out[0]), .slipped()
   );
 endmodule

@@ -14,7 +14,9 @@ sys.path.insert(0, str(ROOT))
 from model.pllmodel import load_fit  # noqa: E402
 
 ALL = ["coldstart", "divider", "beyond", "boundary", "step1pct", "step1pct_down", "tuneshift",
-       "midwrite", "midreset", "refused", "watchdog", "lostlock"]
+       "midwrite", "midreset", "refused", "watchdog", "lostlock", "ratechange", "stale", "oehold",
+       "refstop"]
+NAMED = ["ratepairs"]    # run when named (the model bench, on its own fit): every ordered pair of N
 FREF = 50e6
 V_PARK = 0.9
 V_RANGE = (0.4, 1.4)
@@ -73,10 +75,21 @@ def case_list(fit, names, ns, everything):
                       dict(kind="watchdog", case="watchdog_fail", n=16, release=False)]
         elif name == "lostlock":
             cases.append(dict(kind="lostlock", case="lostlock", n=16))
+        elif name == "ratechange":
+            cases += [dict(kind="ratechange", case=f"ratechange_{a}_{b}", n=b, a=a, b=b)
+                      for a, b in ((8, 16), (16, 8), (12, 13))]
+        elif name == "ratepairs":
+            cases.append(dict(kind="ratepairs", case="ratepairs", n=8))
+        elif name == "stale":
+            cases.append(dict(kind="stale", case="stale_entry", n=16, scale=0.85))
+        elif name == "oehold":
+            cases += [dict(kind="oehold", case=f"oehold_{v}", n=16, hold=v) for v in (0, 1)]
+        elif name == "refstop":
+            cases.append(dict(kind="refstop", case="refstop", n=16, stop_s=10e-6))
         elif name in ("midwrite", "midreset", "refused"):
             cases.append(dict(kind=name, case=name, n=16 if name != "midwrite" else 12))
         else:
-            raise SystemExit(f"unknown case {name}; cases: {', '.join(ALL)}, all")
+            raise SystemExit(f"unknown case {name}; cases: {', '.join(ALL + NAMED)}, all")
     return cases
 
 
@@ -106,7 +119,8 @@ def plot(r, fit, path, args):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--fit", required=True, help="a fits TOML file")
-    ap.add_argument("--cases", default="all", help=f"comma-separated, of: {', '.join(ALL)}; or all")
+    ap.add_argument("--cases", default="all", help=f"comma-separated, of: {', '.join(ALL + NAMED)}; "
+                    "or all (every case but the named-only ones)")
     ap.add_argument("--n", default="8-16", help="N values, e.g. 8-16 or 8,16")
     ap.add_argument("--out", required=True, help="results.json")
     ap.add_argument("--build", default=None, help="simulation folder (default: a temporary one)")

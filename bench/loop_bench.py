@@ -26,12 +26,31 @@ on the side where the loop sits (|static phase| plus the peak-to-peak of the las
 times the rms of the error's random part, review J1), and the lock points of pfd_pre + the 1x leg
 and of pfd_tri + the 2x leg at the lock voltage.
 
+The relock (at RELOCK_CORNER, tt, only): the settling run goes on past its SETTLE_CYCLES with
+REF's period stepped from T to T / 1.01 after REF edge SETTLE_CYCLES (RLOCK high there, held since
+about cycle 80), for RELOCK_CYCLES cycles more. REF is then an edge list, the pulse's own edges up to
+the step, and the settling figures read the run up to SETTLE_END alone, as at the other corners. The
+relock time is read as the model defines it (model/sweep.py, relock): from the step's edge to the
+REF edge after the last cycle whose REF-to-FB error is 100 ps or more, on the raw file's REF and FB
+edges, with RELOCK_HOLD cycles or more under 100 ps and the gear back at 1x closing the run. The
+model's is that function on the bench's own fit at the settling run's pump code (TRIM_RESET), with
+seqdet's window from the lock-window deck and W from the model's edgeshape deck (7 CPU seconds);
+relock_match_pct is |loop - model| / model. The bench logs the gear sequence after the step, the
+error's peak and RLOCK's return, a figure when it falls inside the run and a note when not. At tt
+`CPU settle` is the settling run with its relock: the relock's 80 cycles added 8.75 CPU minutes in
+the loop bench alone at tt (signoff sim, 2026-12-26, read at the end of the settling cycles; the
+settling run's own 17.04 there, 17.87 in the CI run of 813a389), and 7.52 with the deck alone on the
+netlists of that CI run (16.0). That run gave a relock of 0.752 us
+against the model's 0.673 (11.8 %), the error's peak 1.38 ns, the gear 3x from cycle 9 to 52 and 2x
+to 60, RLOCK not back in the 80 cycles (cycle 92 in a run of 100, the deck alone).
+
 The random part (review J1): the jitter estimate's decks (bench/jitter.py, bench/edgenoise.py) at
 N = 16 on the band, lock voltage and RTL trim code of this run, each source through the same
 sampled L as the estimate's, as the REF-to-FB error at the detector (model/noise.py,
 detector_error); k for one false loss of lock a day (model/noise.py, lol_k). They run after the
 loop's decks, so the bench never has more than two ngspice at once.
 """
+import dataclasses
 import os
 import re
 import resource
@@ -77,6 +96,28 @@ B_CLOSE = 5e-9            # RST falls (the RTL's reset with it)
 SETTLE_START_S = 1.05e-9  # REF-to-FB error aimed at (FB late): F8's 1 ns and a margin for the
                           # behavioural FB path, whose first edge lands within 7 ps of the aim
 SETTLE_CYCLES = 150       # fixed length: F8 measured 2.46 us to settle at ss from 1 ns
+SETTLE_END = B_REF0 + SETTLE_CYCLES * T + T / 2 + 1e-9   # the settling run's end: its figures read
+                          # REF edges 0 to SETTLE_CYCLES, the last half a period before it
+# one relock on transistors: the settling run goes on at RELOCK_CORNER past its own end with REF's
+# frequency stepped, the RTL's gear in the loop as before
+RELOCK_CORNER = "tt"      # the relock row is the model's, held at every corner by the model bench;
+                          # the transistor relock checks that model at one corner, the typical one:
+                          # at all three its cycles would add 8 to 9 CPU minutes to each settling run
+                          # of a bench that took 68.5 to 83.4 CPU minutes a corner in the CI run of
+                          # 813a389, against CI's 120 minutes for the whole sign-off
+RELOCK_STEP = 0.01        # REF's period goes from T to T / (1 + RELOCK_STEP) after REF edge
+                          # SETTLE_CYCLES, the last that the settling figures read (RLOCK high there)
+RELOCK_CYCLES = 80        # REF cycles after the step. The deck alone at tt on the netlists of the CI
+                          # run of 813a389, 100 cycles after the step: the error under 100 ps from
+                          # cycle 38 (the model 34), 2x from cycle 53 and 1x from 61 (the model 51
+                          # and 59), RLOCK back at cycle 92; its CPU read every 20 cycles: 2.47, 4.39,
+                          # 6.08, 7.52 and 9.29 minutes. 80 hold the relock twice over and 20 cycles
+                          # of 1x past the 2x to 1x change, for 8.75 CPU minutes in the loop bench
+                          # alone at tt (signoff sim, 2026-12-26; its settling run's own 17.04, the
+                          # CI run of 813a389's 17.87); the flag's 92 would pass the 10 allowed
+RELOCK_E = 100e-12        # s: the relock's bound on |e(n)| (the specification's relock row)
+RELOCK_HOLD = 16          # cycles under RELOCK_E, at least, that close the run (the relock is seen
+                          # to stay), the last of them in 1x
 STEP_BEFORE = 64          # cycles before the 200 ps step (R8's mean)
 STEP_AFTER = 41           # cycles from the step on: the 40-cycle figure is the last
 STEP_PRE = 32             # cycles of the step deck before those 64: it starts at the lock point
@@ -394,14 +435,42 @@ def ref_edges_pwl(vdd, t0, cycles, shift_from, shift):
     return pwl(pts, vdd)
 
 
-def settle_deck(path, header, netlist, vdd, band, fit, vvp):
+def ref_step_pwl(vdd, t0, n_old, n_new, step):
+    """REF as a list of edges, rising at t0 + k T for k = 0 .. n_old, then n_new edges more at the
+    period T / (1 + step): a frequency step after edge n_old, which keeps its T / 2 high. Times to
+    12 digits (pwl's 6 would move edges by up to 2 ps at 3 us)."""
+    tp = T / (1 + step)
+    pts = [(0.0, 0.0)]
+    for k in range(n_old + n_new + 1):
+        t = t0 + k * T if k <= n_old else t0 + n_old * T + (k - n_old) * tp
+        high = T / 2 if k <= n_old else tp / 2
+        pts += [(t, 0), (t + RAMP, 1), (t + high, 1), (t + high + RAMP, 0)]
+    return "PWL(" + " ".join(f"{t:.12g} {v * vdd:.6g}" for t, v in pts) + ")"
+
+
+def relock_end():
+    """End of the settling run with its relock: half a period and 1 ns after the last REF edge."""
+    tp = T / (1 + RELOCK_STEP)
+    return B_REF0 + SETTLE_CYCLES * T + RELOCK_CYCLES * tp + tp / 2 + 1e-9
+
+
+def settle_deck(path, header, netlist, vdd, band, fit, vvp, relock=False):
+    """The settling run: SETTLE_CYCLES REF cycles from SETTLE_START_S of error, the RTL's gear in the
+    loop. relock: the run goes on past SETTLE_END with REF's frequency stepped by RELOCK_STEP after
+    REF edge SETTLE_CYCLES, for RELOCK_CYCLES cycles; REF is then an edge list (the same edges up to
+    the step as the pulse source's)."""
     fit = dict(fit, start_s=SETTLE_START_S)
-    lines = core_lines(header, netlist, vdd, band, fit["vlock"], B_CLOSE, ref_pulse(vdd, B_REF0),
+    ref = (ref_step_pwl(vdd, B_REF0, SETTLE_CYCLES, RELOCK_CYCLES, RELOCK_STEP) if relock else
+           ref_pulse(vdd, B_REF0))
+    lines = core_lines(header, netlist, vdd, band, fit["vlock"], B_CLOSE, ref,
                        gear_rtl_lines(vdd, B_CLOSE, vvp), fit)
     lines.append(".save v(REF) v(FB) v(VCTRL) v(xlpf.x) v(LARGE) v(SMALL) v(LOCK) v(GEAR0) v(GEAR1)"
                  " v(GEAR2) v(RLOCK) v(RLOL)")
-    t_stop = B_REF0 + SETTLE_CYCLES * T + T / 2 + 1e-9
-    write_deck(path, "settling run", lines, f"10p {t_stop:.6g} 0 {B_MAX_STEP}", "settle.raw")
+    if relock:
+        write_deck(path, "settling run and its relock", lines, f"10p {relock_end():.12g} 0 {B_MAX_STEP}",
+                   "settle.raw")
+    else:
+        write_deck(path, "settling run", lines, f"10p {SETTLE_END:.6g} 0 {B_MAX_STEP}", "settle.raw")
 
 
 def step_deck(path, header, netlist, vdd, band, fit, start):
@@ -502,6 +571,9 @@ def edges(d, name, vdd, after):
 
 
 def settle_figures(d, vdd):
+    """The settling run's figures, over its own SETTLE_CYCLES + 1 REF edges: the run up to
+    SETTLE_END, also where it goes on to a relock."""
+    d = {k: v[d["time"] <= SETTLE_END + 1e-12] for k, v in d.items()}
     t = d["time"]
     ref = edges(d, "v(ref)", vdd, B_CLOSE)
     fb = edges(d, "v(fb)", vdd, B_CLOSE)
@@ -525,6 +597,52 @@ def settle_figures(d, vdd):
     k = lm.settle_index(e, 10e-12)
     fig["settle_10ps_us"] = (ref[k] - B_CLOSE) * 1e6 if k < len(ref) else float("nan")
     return fig, ref, e
+
+
+def relock_figures(d, vdd, folder):
+    """The relock after the settling run (settle_deck with relock): REF's period T up to REF edge
+    SETTLE_CYCLES (i0), T / (1 + RELOCK_STEP) after it, checked on the raw file's edges. e(n) from
+    the REF and FB edges (lm.phase_error), the relock time as the model's (lm.relock_time: from edge
+    i0 to the REF edge after the last cycle with |e| >= RELOCK_E, at least RELOCK_HOLD cycles under
+    it closing the run, the gear back at 1x in the last), the gear a quarter period after each REF
+    edge, RLOCK's return (lm.flag_return). Raises where the relock is not measured: RLOCK not held
+    over the LOCK_CYCLES cycles up to the step, the step not in the edges, no settling in the run.
+    Returns {relock_s, lock_flag_s (nan: not back), peak_s, peak_cycle, gears [(gear, first cycle,
+    cycles)], lol_cycle (None: LOL never rose)}; writes relock_error.csv in folder."""
+    t = d["time"]
+    i0, n = SETTLE_CYCLES, SETTLE_CYCLES + RELOCK_CYCLES + 1
+    ref = edges(d, "v(ref)", vdd, B_CLOSE)
+    ref = ref[ref + T / 2 <= t[-1]][:n]
+    if len(ref) < n:
+        raise RuntimeError(f"the relock run holds {len(ref)} REF edges, not {n}")
+    per = np.diff(ref)
+    if not (np.allclose(per[:i0], T, rtol=0, atol=1e-12) and
+            np.allclose(per[i0:], T / (1 + RELOCK_STEP), rtol=0, atol=1e-12)):
+        raise RuntimeError("REF's periods in the raw file are not the step's")
+    e = lm.phase_error(ref, edges(d, "v(fb)", vdd, B_CLOSE))
+    lock = lm.sample_at(t, d["v(rlock)"], ref + T / 2)
+    if not lm.lock_held(lock[:i0 + 1], vdd / 2, LOCK_CYCLES):
+        raise RuntimeError(f"RLOCK not high over the {LOCK_CYCLES} cycles up to the step")
+    g = [lm.sample_at(t, d[f"v(gear{k})"], ref[i0:] + T / 4) > vdd / 2 for k in range(3)]
+    gears = lm.gear_runs(*g)
+    after = np.abs(e[i0:])
+    k_pk = int(np.nanargmax(after))
+    lol = lm.sample_at(t, d["v(rlol)"], ref[i0:] + T / 4) > vdd / 2
+    out = dict(peak_s=float(e[i0 + k_pk]), peak_cycle=k_pk, gears=gears,
+               lol_cycle=int(np.argmax(lol)) if lol.any() else None,
+               lock_flag_s=lm.flag_return(t, d["v(rlock)"], vdd / 2, ref[i0]) - ref[i0])
+    gear_n = np.array([gr for gr, _, c in gears for _ in range(c)])
+    np.savetxt(os.path.join(folder, "relock_error.csv"),
+               np.column_stack([ref[i0:] - ref[i0], e[i0:], gear_n, lock[i0:] > vdd / 2]), delimiter=",",
+               header="time_from_step_s,error_s,gear,rlock")
+    out["relock_s"] = lm.relock_time(ref, e, i0, RELOCK_E, RELOCK_HOLD)
+    if not np.isfinite(out["relock_s"]):
+        raise RuntimeError(f"|e| not under {RELOCK_E * 1e12:.0f} ps over the run's last {RELOCK_HOLD} "
+                           f"cycles: no relock in {RELOCK_CYCLES} cycles")
+    if gears[-1][0] != 1:
+        raise RuntimeError(f"the gear is not back at 1x at the run's end (gear {gears[-1][0]}): the "
+                           "relock is not seen to stay through the 2x to 1x change")
+    return out
 
 
 def step_run_error(d, vdd):
@@ -715,7 +833,8 @@ def parse_blocks(out, errs, netlist, codes=None):
 def model_fit(fit, blocks, vdd, c_vctrl=None):
     """The model's Fit at this corner: the bench's own tuning curve around the lock point (as a
     one-band ring), fbdiv's CKR-to-FB delay, and the blocks above. The detector's window and W
-    are left unmeasured (nan): the gear is held at 1x, so the verdict never acts. C2 is the
+    are left unmeasured (nan): the decks it is held to hold the gear at 1x, so the verdict never
+    acts; the relock, where it does, sets both (model_relock). C2 is the
     filter's plus c_vctrl (F), the rest of VCTRL's capacitance (the pump's port, pump_vctrl_cap,
     and the ring's input, vctrl_cap), which the filter deck does not see; None: the filter's C2
     alone."""
@@ -781,6 +900,27 @@ def model_run(mfit, trim, e0, cycles, step_at=None):
     return np.array(e)
 
 
+def edgeshape_w(header, netlist, folder):
+    """W (s), the one-shots' width on REF, from the model's edgeshape deck (bench/edgeshape_tb.sp as
+    model/fit.py runs it): the model's relock reads LARGE at |e| >= W."""
+    sys.path.insert(0, ROOT)
+    from model import fit as mf
+    out = run_block(folder, "fit_edgeshape", mf.wrap(header, netlist, "bench/edgeshape_tb.sp"))
+    return mf.need(mf.figures(out, "edgeshape"), "w_ref_ns", "edgeshape") * 1e-9
+
+
+def model_relock(mfit, tau_w, w, code, gears=True):
+    """The model's relock time (s) after a RELOCK_STEP reference step at N = 16 (model/sweep.py,
+    relock: from the step to the REF edge after the last cycle with |e| >= 100 ps, the loop locked
+    in 1x before it) on the bench's own fit, at the pump code `code`, with seqdet's window tau_w and
+    W (s) given here: model_fit leaves them unmeasured, and the gear policy acts on the verdicts.
+    gears=False: 1x throughout."""
+    sys.path.insert(0, ROOT)
+    from model import sweep
+    return sweep.relock(dataclasses.replace(mfit, tau_w=tau_w, w=w), NFB, 0, code, RELOCK_STEP,
+                        gears=gears)
+
+
 # ------------------------------------------------------------------ the bench
 def main():
     header = os.environ["SIGNOFF_HEADER"]
@@ -789,6 +929,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     t_start = time.time()
     cpu = {}
+    relock_here = os.environ.get("SIGNOFF_CORNER", "") == RELOCK_CORNER
 
     vvp = os.path.join(work, "gear.vvp")
     rc = subprocess.run(["iverilog", "-g2012", "-s", "gear_cosim", "-o", vvp,
@@ -879,7 +1020,7 @@ def main():
         deck = os.path.join(work, "settle.sp")
         # ngspice lowercases a .model line, quoted paths too, and the corner folders carry
         # capitals: the deck runs in `work` and names the RTL's vvp relative to it
-        settle_deck(deck, header, netlist, vdd, band, fit, os.path.basename(vvp))
+        settle_deck(deck, header, netlist, vdd, band, fit, os.path.basename(vvp), relock=relock_here)
         job("settle", lambda: run_ngspice(deck, work, "settle"))
         slog = open(os.path.join(work, "settle.log")).read()
         if "mismatched XSPICE/co-simulator" in slog or "Unable to open input file" in slog:
@@ -895,6 +1036,8 @@ def main():
             deck = os.path.join(work, "step.sp")
             step_deck(deck, header, netlist, vdd, band, fit, res["model"]["start"])
             job("step", lambda: run_ngspice(deck, work, "step"))
+        if relock_here:
+            job("edgeshape_w", lambda: edgeshape_w(header, netlist, os.path.join(work, "blocks")))
         job("lag", lambda: ten_run("lag", LEADLAG_S))
 
     ta = threading.Thread(target=chain_a)
@@ -1046,7 +1189,40 @@ def main():
         np.savetxt(os.path.join(work, "ten_cycle.csv"), np.column_stack([e_lead, e_lag, d, d_model]),
                    delimiter=",", header="lead_error_s,lag_error_s,half_difference_s,model_half_difference_s")
 
+    def relock_part():
+        """One relock on transistors (relock_figures) against the model's on the bench's own fit at
+        the settling run's pump code, seqdet's window from the lock-window deck and W from the
+        edgeshape deck; |loop - model| / model. RLOCK's return is a figure when it falls inside
+        the run, else a note."""
+        if block_out is None:
+            raise RuntimeError("needs seqdet's window from the lock-window deck")
+        r = relock_figures(res["settle"][0], vdd, work)
+        tau_w = float(np.mean(lock_window(block_out["fit_tau_w"], vdd)))
+        w = res["edgeshape_w"]
+        mfit = res["model"]["mfit"]
+        m = model_relock(mfit, tau_w, w, TRIM_RESET)
+        log(f"relock: {RELOCK_STEP * 100:g} % step after REF edge {SETTLE_CYCLES}; peak error "
+            f"{r['peak_s'] * 1e12:.1f} ps at cycle {r['peak_cycle']}; LOL from cycle {r['lol_cycle']}; gear "
+            + ", ".join(f"{g}x from {k} ({n})" for g, k, n in r["gears"]) +
+            f"; {r['relock_s'] * 1e6:.3f} us to |e| < {RELOCK_E * 1e12:.0f} ps; RLOCK back "
+            + (f"after {r['lock_flag_s'] * 1e6:.3f} us" if np.isfinite(r["lock_flag_s"]) else "not in the run"))
+        log(f"model relock at code {TRIM_RESET} (tau_w {tau_w * 1e12:.0f} ps, W {w * 1e9:.2f} ns): "
+            f"{m * 1e6:.3f} us; 1x alone {model_relock(mfit, tau_w, w, TRIM_RESET, False) * 1e6:.3f} us; "
+            f"at the RTL's code {trim} {model_relock(mfit, tau_w, w, trim) * 1e6:.3f} us")
+        if not (np.isfinite(m) and m > 0):
+            raise RuntimeError(f"the model's relock time is {m} s: no match figure")
+        fig["relock_us"] = r["relock_s"] * 1e6
+        fig["relock_model_us"] = m * 1e6
+        fig["relock_match_pct"] = abs(r["relock_s"] - m) / m * 100
+        if np.isfinite(r["lock_flag_s"]):
+            fig["relock_lock_flag_us"] = r["lock_flag_s"] * 1e6
+        else:
+            print(f"note: relock_lock_flag_us not given: RLOCK is not back within the run's "
+                  f"{RELOCK_CYCLES} cycles after the step", flush=True)
+
     part("settling run", ["settle"], settle_part)
+    if relock_here:
+        part("relock", ["settle", "model", "edgeshape_w"], relock_part)
     part("lock window", ["settle"], window_part)
     part("lock sigma", ["sigma"], sigma_part)
     part("lock points", ["model", "tri"], jump_part)

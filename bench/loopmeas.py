@@ -1,7 +1,8 @@
-"""Measurements on loop waveforms: edges, frequency, REF-to-FB phase error, lock.
+"""Measurements on loop waveforms: edges, frequency, REF-to-FB phase error, lock and relock.
 
-Used by the loop benches (behavioural and transistor) and tested in tests/test_loopmeas.py
-on synthetic inputs with known answers. Nothing here runs a simulation.
+Used by the loop benches (behavioural and transistor) and tested in tests/test_loopmeas.py (the
+relock's readers in tests/test_loop_relock.py) on synthetic inputs with known answers. Nothing here
+runs a simulation.
 """
 
 import numpy as np
@@ -301,3 +302,50 @@ def mean_power(t, i_supply, vdd, t_from, t_to):
     if np.count_nonzero(sel) < 2:
         raise ValueError("no samples in the power window")
     return float(-np.trapezoid(np.asarray(i_supply)[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd)
+
+
+def relock_time(ref_edges, e, i_step, e_lock=100e-12, hold=1):
+    """Relock time after a reference step, as the model defines it (model/sweep.py, relock): from
+    REF edge i_step (the last at the old period) to the REF edge after the last cycle, i_step's own
+    included, whose |e(n)| is e_lock or more (a cycle not measured counts as one). 0 when no cycle
+    from i_step on is; nan when fewer than `hold` cycles of the run follow that last one (the error
+    is not seen to settle and stay under e_lock)."""
+    ref = np.asarray(ref_edges, dtype=float)
+    e = np.asarray(e, dtype=float)
+    if len(ref) != len(e) or not 0 <= i_step < len(e) or hold < 1:
+        raise ValueError("need an error for every REF edge, the step's edge among them, hold >= 1")
+    after = e[i_step:]
+    over = np.nonzero(~(np.abs(after) < e_lock))[0]     # nan compares false: counted as over
+    if len(over) == 0:
+        return 0.0
+    last = i_step + int(over[-1])
+    if len(e) - 1 - last < hold:
+        return float("nan")
+    return float(ref[last + 1] - ref[i_step])
+
+
+def gear_runs(g1x, g2x, g3x):
+    """The gear sequence from the one-hot gear bits sampled once a cycle (booleans): [(gear, first
+    cycle, cycles)] with gear 1, 2 or 3, or 0 where no bit or more than one is set."""
+    bits = np.column_stack([np.asarray(g, dtype=bool) for g in (g1x, g2x, g3x)])
+    gear = np.where(bits.sum(axis=1) == 1, np.argmax(bits, axis=1) + 1, 0)
+    runs = []
+    for k, g in enumerate(gear):
+        if runs and runs[-1][0] == g:
+            runs[-1][2] += 1
+        else:
+            runs.append([int(g), k, 1])
+    return [tuple(r) for r in runs]
+
+
+def flag_return(t, v, level, t_from):
+    """Time of a flag's return: the last rising crossing of level after t_from, when the flag was
+    low at some sample after t_from and is high at the end; nan when it never dropped after
+    t_from or is low at the end."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    sel = t >= t_from
+    if not np.any(sel) or not np.any(v[sel] <= level) or not v[-1] > level:
+        return float("nan")
+    up = crossings(t[sel], v[sel], level)
+    return float(up[-1]) if len(up) else float("nan")

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Model bench (signoff command bench `model`): the loop model fitted to the blocks at this corner,
-closed around the RTL (bench/logic_run.py) and swept over N, the trim's three counts and code (R6) and the gears (F11);
+closed around the RTL (bench/logic_run.py: the cold start, the 1 % steps up and down and every
+ordered pair of rate changes on the table's codes) and swept over N, the trim's three counts and
+code (R6) and the gears (F11), with the relock in the gears against 1x alone;
 the jitter estimate at 800 MHz on the band and pump code the RTL set at N = 16 (review H4:
 bench/jitter.py, bench/edgenoise.py, model/noise.py), and there the ring's supply pushing and the
 jitter of 1 mV rms of white supply noise through the same loop (review J4).
@@ -55,12 +57,13 @@ def drift(new, old):
 
 
 def run_logic(fit_path, workdir):
-    """The RTL's cold start and 1 % step at every N on this fit; (results, error text)."""
+    """The RTL's cold start and 1 % steps at every N, and every rate change, on this fit;
+    (results, error text)."""
     script = ROOT / "bench" / "logic_run.py"
     if not script.exists():
         return None, "bench/logic_run.py is missing"
     out = Path(workdir) / "logic.json"
-    cmd = [sys.executable, str(script), "--fit", str(fit_path), "--cases", "coldstart,step1pct",
+    cmd = [sys.executable, str(script), "--fit", str(fit_path), "--cases", "coldstart,step1pct,step1pct_down,ratepairs",
            "--n", "8-16", "--out", str(out), "--build", str(Path(workdir) / "logic_build")]
     t0 = time.time()
     with open(Path(workdir) / "logic_run.log", "w") as lf:
@@ -200,7 +203,7 @@ def main():
         rows = sweep.mirrored_rows(fit, k_reg)
     else:
         cold = {int(r["n"]): r for r in results if r["case"] == "coldstart"}
-        step = {int(r["n"]): r for r in results if r["case"] == "step1pct"}
+        steps = [r for r in results if r["case"] in ("step1pct", "step1pct_down")]
         rows = []
         for n in NS:
             r = cold.get(n)
@@ -212,17 +215,34 @@ def main():
             log(f"N = {n}: band {r['band']}, counts {r['counts']}, S2 {r['s2']}, trim {r['trim']}, "
                 f"lock {r.get('lock_us')} us, failures {r.get('failures')}")
         lock = [cold[n].get("lock_us") for n in NS if n in cold]
-        relock = [step[n].get("relock_us") for n in NS if n in step]
+        relock = [r.get("relock_us") for r in steps]
         if len(lock) == len(NS) and all(x is not None and math.isfinite(x) for x in lock):
             say("lock_us", max(lock))
             log(f"cold start worst at N = {NS[int(np.argmax(lock))]}")
         else:
             failed.append("cold start: a lock time is missing")
-        if len(relock) == len(NS) and all(x is not None and math.isfinite(x) for x in relock):
+        if len(relock) == 2 * len(NS) and all(x is not None and math.isfinite(x) for x in relock):
             say("relock_us", max(relock))
-            log(f"relock worst at N = {NS[int(np.argmax(relock))]}")
+            w = steps[int(np.argmax(relock))]
+            flags = [r["relock_flag_us"] for r in steps if r.get("relock_flag_us") is not None]
+            log(f"relock worst at N = {w['n']}, step {w['step'] * 100:+.0f} %; LOCK flag back "
+                f"{max(flags, default=math.nan):.2f} us at most")
         else:
-            failed.append("1 % step: a relock time is missing")
+            failed.append("1 % steps: a relock time is missing")
+        pairs = next((r for r in results if r["case"] == "ratepairs"), None)
+        if pairs is None or pairs.get("rate_us") is None or pairs.get("failures") \
+                or pairs.get("pairs") != len(NS) * (len(NS) - 1):
+            failed.append("rate changes: the pairs case did not complete every pair")
+        else:
+            say("ratechange_us", pairs["rate_us"])
+            first = [x for x in pairs["first_use_us"].values()]
+            if any(x is None for x in first):
+                failed.append("rate changes: a first use did not lock")
+            else:
+                say("ratechange_first_use_us", max(first))
+            log(f"rate change worst {pairs['rate_worst_pair']} (a -> b); first use of each N "
+                f"(a search and trim, the table's fill): "
+                + ", ".join(f"{k} {v:.2f}" for k, v in pairs["first_use_us"].items()) + " us")
         say("logic_case_failures", sum(1 for r in results if r.get("failures")))
 
     # R6: bandwidth and margin after the trim, each count +-1 and the code +-1 LSB
@@ -266,6 +286,27 @@ def main():
             say("acq_gears_us", max(t_g_all) * 1e6)
             say("acq_1x_us", max(t_1_all) * 1e6)
             say("gear_speedup", min(speed))
+
+        # the relock after a 1 % step, the gears' policy against 1x alone (model/sweep.py's mirror)
+        rg, r1, rs = [], [], []
+        for r in rows:
+            for st in (0.01, -0.01):
+                try:
+                    t_g = sweep.relock(fit, r["n"], r["band"], r["trim"], st, gears=True)
+                    t_1 = sweep.relock(fit, r["n"], r["band"], r["trim"], st, gears=False)
+                except ValueError as ex:
+                    failed.append(f"relock {st * 100:+.0f} % at N = {r['n']}: {ex}")
+                    continue
+                log(f"relock N = {r['n']} {st * 100:+.0f} %: gears {t_g * 1e6:.2f} us, 1x {t_1 * 1e6:.2f} us")
+                rg.append(t_g)
+                r1.append(t_1)
+                rs.append(t_1 / t_g if t_g > 0 else math.inf)
+        if rg and all(math.isfinite(x) for x in rg + r1):
+            say("relock_gears_model_us", max(rg) * 1e6)
+            say("relock_1x_us", max(r1) * 1e6)
+            say("relock_speedup", min(rs))
+        elif rg:
+            failed.append("relock: the mirror did not settle within its cycles")
 
     # H4: the jitter estimate on the trimmed loop at N = 16
     row16 = next((r for r in rows if r["n"] == 16), None)

@@ -8,7 +8,7 @@ export DESIGN_NAME = pll_ctrl
 export PLATFORM    = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(addprefix $(PLL_RTL)/,pll_ctrl.sv seq.sv gear.sv band_search.sv bw_trim.sv fcount.sv regs.sv)
+export VERILOG_FILES = $(addprefix $(PLL_RTL)/,pll_ctrl.sv seq.sv gear.sv band_search.sv bw_trim.sv fcount.sv ref_watch.sv ntable.sv regs.sv)
 export SDC_FILE = $(PLL_FLOW_DIR)/pll_ctrl.sdc
 # SDC_FILE is erased before clock tree synthesis; the re-read after the tree takes it from here
 export PLL_SDC = $(SDC_FILE)

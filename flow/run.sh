@@ -36,6 +36,10 @@ base=sky130hd/pll_ctrl/base
 gds="$work/results/$base/6_final.gds"
 report="$work/reports/$base/6_drc_full.lyrdb"
 [ -f "$gds" ] || { echo "failed: the routed GDS $gds is missing" >&2; exit 1; }
+# the pins as metal: the router counted them as part of each net's metal, the stock merge wrote
+# them on the pin datatype alone (flow/pin_metal.py)
+"$PYTHON_EXE" "$here/pin_metal.py" "$gds" \
+    || { echo "failed: flow/pin_metal.py on $gds" >&2; exit 1; }
 rm -f "$report"
 # one thread: 32 CPU s on 3,600 cells, 71 on 10,000 (the platform deck took 33 and 95)
 "$klayout" -b -r "$deck" -rd input="$gds" -rd top_cell=pll_ctrl -rd report="$report" \

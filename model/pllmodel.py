@@ -232,6 +232,7 @@ class Loop:
         self.ctl = dict(band=0, trim=35, gear=1, cal=0, psel=1)
         self._e_up = None
         self._slip_fb = False
+        self.ignore_ref = False    # this REF edge met the detector in reset (divider_reset)
 
     # set-up functions
     def start_locked(self, band, trim=35, gear=1, e0=0.0):
@@ -353,6 +354,32 @@ class Loop:
             else:
                 return
 
+    def divider_reset(self):
+        """fbdiv, pfd_tri and seqdet leave reset just after this REF edge (the logic releases RST
+        on it): FB is low and its first rising crossing comes N ring cycles on; no FB edge is due,
+        the detector is idle, and this REF edge, which met the reset, starts no UP pulse."""
+        self.ring_base += self.ph            # the ring's own count runs on
+        self.ph, self.high = 0.0, False
+        self.n_fb = self.n
+        self.queue, self.pfd = [], 0
+        self.ignore_ref = True
+
+    def coast(self, t_end, gear):
+        """No REF edge until t_end (absolute, s): the ring runs on and FB's edges go on; a DN pulse
+        that an FB edge starts stays on, as no REF edge ends it, pumping through `gear`'s leg (0:
+        none). Returns FB's edges [(t_s, level)] on the way. The next REF edge is then set by
+        ref_returns."""
+        if gear not in (0, 1, 2, 3):
+            raise ValueError(f"gear {gear}: 0, 1, 2 or 3")
+        self.ctl.update(gear=int(gear), cal=0)
+        edges = []
+        self._run_until(t_end, edges, 0.0)     # edge times from 0: absolute
+        return edges
+
+    def ref_returns(self, t_ref):
+        """REF's next rising edge at t_ref (absolute, s), at least the time reached."""
+        self.t = max(float(t_ref), self.tnow)
+
     def step(self, band, trim, gear, cal=0, psel=1, n=None):
         """One reference cycle, from this REF rising edge to the next; returns a Cycle."""
         if gear not in (0, 1, 2, 3):
@@ -373,8 +400,9 @@ class Loop:
             e = self.last_fb_rise - t_ref
             self.pfd = 0
             self._end_pulse(e)
-        else:
+        elif not self.ignore_ref:
             self.pfd, self.pulse_t0 = +1, t_ref
+        self.ignore_ref = False
         self._run_until(t_next, edges, t_ref)
         if math.isnan(e) and not slip and self._e_up is not None:
             e = self._e_up

@@ -106,14 +106,19 @@ def fb_edge_count(f_ring, n, m, t0, fref=pm.FREF, high=6):
 # ---------------------------------------------------------------- F11: gears against 1x alone
 class GearPolicy:
     """rtl/gear.sv mirrored: flags through seqdet's register and two flops (the verdict of cycle k
-    acts on gear at cycle k + 4, after the REF falling edge that moves GEAR)."""
+    acts on gear at cycle k + 4, after the REF falling edge that moves GEAR). A loss of lock starts
+    a relock (lol) in 3x, which leaves 3x after RELOCK_3X LOCK verdicts in a row and 2x after
+    RELOCK_2X; the first acquisition leaves 3x after QUIET_3X cycles without LARGE and 2x after
+    LOCKS_2X. gears=False: 1x throughout, as the comparison's 1x alone."""
     QUIET_3X, LOCKS_2X, LOCKS_ON, SMALLS_LOST = 4, 4, 32, 4
+    RELOCK_3X, RELOCK_2X = 16, 8
     LATENCY = 4
 
-    def __init__(self, gears=True):
+    def __init__(self, gears=True, locked=False):
         self.gears = gears
-        self.g = 3 if gears else 1
-        self.lock = False
+        self.g = 1 if (locked or not gears) else 3
+        self.lock = locked
+        self.lol = False
         self.quiet = self.locks = self.smalls = 0
         self.large_hist = [False] * 3
         self.pending = [self.g] * self.LATENCY
@@ -121,30 +126,32 @@ class GearPolicy:
     def update(self, verdict):
         """One verdict; returns the gear the pump uses in the next cycle."""
         lg, sm, lk = verdict == "LARGE", verdict == "SMALL", verdict == "LOCK"
+        top = 3 if self.gears else 1
         twice = lg and any(self.large_hist)
         self.large_hist = self.large_hist[1:] + [lg]
         locks = min(self.locks + 1, self.LOCKS_ON) if lk else 0
         smalls, quiet = 0, 0
         if self.lock:
-            if twice:
-                self.lock, locks = False, 0
-                self.g = 3 if self.gears else 1
-            elif sm and self.smalls == self.SMALLS_LOST - 1:
-                self.lock, locks = False, 0
+            if twice or (sm and self.smalls == self.SMALLS_LOST - 1):
+                self.lock, self.lol, locks = False, True, 0
+                self.g = top
             elif sm:
                 smalls = self.smalls + 1
         elif lg:
-            self.g, locks = (3 if self.gears else 1), 0
+            self.g, locks = top, 0
         elif self.g == 3:
-            if self.quiet == self.QUIET_3X - 1:
+            if self.lol:
+                if lk and self.locks == self.RELOCK_3X - 1:
+                    self.g, locks = 2, 0
+            elif self.quiet == self.QUIET_3X - 1:
                 self.g, locks = 2, 0
             else:
                 quiet, locks = self.quiet + 1, 0
         elif self.g == 2:
-            if lk and self.locks == self.LOCKS_2X - 1:
+            if lk and self.locks == (self.RELOCK_2X if self.lol else self.LOCKS_2X) - 1:
                 self.g, locks = 1, 0
         elif lk and self.locks == self.LOCKS_ON - 1:
-            self.lock = True
+            self.lock, self.lol = True, False
         self.locks, self.smalls, self.quiet = locks, smalls, quiet
         self.pending.append(self.g)
         return self.pending.pop(0)
@@ -169,6 +176,32 @@ def acquire(fit, n, band, code, start_pct, gears=True, fref=pm.FREF, max_cycles=
         if pol.lock:
             return (k + 1 + 2) / fref          # the flag leaves the two flops' delay later
     return math.inf
+
+
+def relock(fit, n, band, code, step=0.01, gears=True, fref=pm.FREF, settle=150, max_cycles=400,
+           e_lock=100e-12):
+    """Time (s) from a reference frequency step of `step` (a fraction) to the REF edge after the
+    last cycle whose REF-to-FB error is e_lock or more, the loop locked in 1x with LOCK high for
+    `settle` cycles before it; the gear policy's relock, or 1x throughout (gears=False)."""
+    loop = pm.Loop(fit, n=n, fref=fref)
+    loop.start_locked(band, code, 1, e0=0.0)
+    pol = GearPolicy(gears, locked=True)
+    g = 1
+    for _ in range(settle):
+        g = pol.update(loop.step(band, code, g).verdict)
+    if not pol.lock:
+        raise ValueError(f"N = {n}, band {band}, code {code}: LOCK not held before the step")
+    t0 = loop.t
+    loop.fref *= 1 + step
+    last = None
+    for k in range(max_cycles):
+        cyc = loop.step(band, code, g)
+        g = pol.update(cyc.verdict)
+        if not (math.isfinite(cyc.e_s) and abs(cyc.e_s) < e_lock):
+            last = loop.t - t0
+    if last is not None and last > (max_cycles - 50) / loop.fref:
+        return math.inf
+    return 0.0 if last is None else last
 
 
 # ---------------------------------------------------------------- R8: the step comparison

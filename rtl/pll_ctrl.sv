@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// The PLL's logic, on REF.
+// The PLL's logic, on REF; the reference's own watchdog (REF_LOST) on FB.
 module pll_ctrl (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -24,7 +24,9 @@ module pll_ctrl (
   output logic [4:0]  n,          // fbdiv's N
   output logic [1:0]  d,          // outdiv's log2 D
   output logic        oe,         // OE
-  output logic        lock,
+  output logic        ref_lost,   // REF_LOST: no REF edge for 16 FB cycles (FB domain); OE and the
+                                  // pump's legs are off while it is high
+  output logic        lock,       // LOCK, low while REF_LOST is high
   output logic        lol,        // lock lost and not yet regained (STATUS holds the sticky bit)
   output logic        band_fail
 );
@@ -40,7 +42,10 @@ module pll_ctrl (
       rst_s2 <= rst_s1;
     end
 
-  logic        enable, manual, restart, load_nd, run, cal_p;
+  logic        enable, manual, restart, load_nd, run, cal_p, flush, oe_hold, oe_seq, lock_g;
+  logic        tab_hit, tab_use, tab_store, tab_clear, tab_flush, ref_back, lost_ref, slipped;
+  logic [3:0]  tab_band;
+  logic [5:0]  tab_trim;
   logic [4:0]  n_set;
   logic [1:0]  d_set;
   logic [11:0] bw_k, edges, bs_count, bt_count, dc;
@@ -82,14 +87,29 @@ module pll_ctrl (
   );
 
   gear u_gear (
-    .clk_ref, .rst_n(rst_s2), .large_v, .small_v, .lock_v, .run, .gear_oh, .lock, .lol
+    .clk_ref, .rst_n(rst_s2), .large_v, .small_v, .lock_v, .run, .ref_back, .gear_oh, .lock(lock_g), .lol,
+    .slipped
   );
 
   seq u_seq (
-    .clk_ref, .rst_n(rst_s2), .enable, .manual, .restart, .lock, .lost_large(lol & gear_oh[2]),
+    .clk_ref, .rst_n(rst_s2), .enable, .manual, .restart, .lock(lock_g), .lost_large(slipped), .oe_hold,
+    .lost_ref, .tab_hit, .tab_use, .tab_store, .tab_clear, .tab_flush, .ref_back,
     .bs_start, .bs_nb_start, .bs_done, .bs_nb_fail,
     .bt_start, .bt_tap, .bt_meas_done, .bt_done, .bt_fail,
-    .en, .bfast, .rst_loop, .cal(cal_p), .psel, .run, .oe, .band_fail, .load_nd, .state(seq_state)
+    .en, .bfast, .rst_loop, .cal(cal_p), .psel, .run, .oe(oe_seq), .band_fail, .load_nd,
+    .state(seq_state)
+  );
+
+  // each N's band and code from its first lock (a write of N parks on them)
+  ntable u_tab (
+    .clk_ref, .rst_n(rst_s2), .flush(tab_flush | flush), .store(tab_store), .clear(tab_clear),
+    .n_use(n), .n_ask(n_set), .band_in(band), .trim_in(trim), .hit(tab_hit), .band(tab_band),
+    .trim(tab_trim)
+  );
+
+  // REF_LOST on FB, armed while the ring runs and fbdiv counts
+  ref_watch u_refw (
+    .clk_ref, .rst_n(rst_s2), .fb, .arm(en & ~rst_loop), .ref_lost, .lost_ref
   );
 
   // N and D reach the dividers only while OE is low (the sequencer's load pulse)
@@ -119,31 +139,38 @@ module pll_ctrl (
       cal        <= cal_p;
     end
 
-  assign band = manual ? band_man : bs_band;
-  assign trim = manual ? trim_man : bt_trim;
-  assign gear = manual_n ? gear_man_n : gear_oh;
+  assign band = manual ? band_man : tab_use ? tab_band : bs_band;
+  assign trim = manual ? trim_man : tab_use ? tab_trim : bt_trim;
+  // with REF stopped no leg pumps, so VCTRL holds but for its leakage, and OE is off: both gated
+  // by the FB domain's flag, as the REF domain is frozen
+  assign gear = (manual_n ? gear_man_n : gear_oh) & {3{~ref_lost}};
+  assign oe   = oe_seq & ~ref_lost;
+  assign lock = lock_g & ~ref_lost;
 
   // COUNT shows whichever counter closed a window last
   logic [11:0] count, bs_count_q, bt_count_q;
-  logic        lol_q;
+  logic        lol_q, lost_ref_q;
   always_ff @(posedge clk_ref or negedge rst_s2)
     if (!rst_s2) begin
       count      <= '0;
       bs_count_q <= '0;
       bt_count_q <= '0;
       lol_q      <= 1'b0;
+      lost_ref_q <= 1'b0;
     end else begin
       bs_count_q <= bs_count;
       bt_count_q <= bt_count;
       lol_q      <= lol;
+      lost_ref_q <= lost_ref;
       if (bt_count != bt_count_q)      count <= bt_count;
       else if (bs_count != bs_count_q) count <= bs_count;
     end
 
   regs u_regs (
     .clk_ref, .rst_n(rst_s2), .addr, .wdata, .we, .rdata,
-    .enable, .manual, .restart, .n_set, .d_set, .bw_k, .band_man, .trim_man, .gear_man,
-    .lock, .lol_event(lol & ~lol_q), .band_fail, .oe, .band, .trim, .gear, .seq_state,
+    .enable, .manual, .restart, .flush, .oe_hold, .n_set, .d_set, .bw_k, .band_man, .trim_man,
+    .gear_man, .lock(lock_g), .lol_event(lol & ~lol_q), .ref_event(lost_ref & ~lost_ref_q), .band_fail,
+    .oe, .band, .trim, .gear, .seq_state,
     .count, .dc
   );
 

@@ -1,5 +1,7 @@
 `timescale 1ns/1ps
-// Brings the loop up, closes it, and watches that it locks and stays locked (R4, R5).
+// Brings the loop up, closes it, and watches that it locks and stays locked (R4, R5); a write of N
+// or D parks on the table's codes for that N where it holds them, and a lost reference restarts
+// the relock when REF returns.
 module seq (
   input  logic       clk_ref,
   input  logic       rst_n,
@@ -7,7 +9,17 @@ module seq (
   input  logic       manual,       // no search, trim or watchdog: BAND, TRIM, GEAR from registers
   input  logic       restart,      // pulse
   input  logic       lock,
-  input  logic       lost_large,   // LOCK lost and the gear in 3x: a frequency jump
+  input  logic       lost_large,   // LOCK lost with LARGE since: a frequency jump (gear's slipped)
+  input  logic       oe_hold,      // CTRL.oe_hold: OE stays high through a loss of lock in S_RUN
+  input  logic       lost_ref,     // REF_LOST, through two flops on REF (ref_watch)
+  // the table of each N's codes (ntable)
+  input  logic       tab_hit,      // the table holds the asked N's band and code
+  output logic       tab_use,      // BAND and TRIM from the table's entry for N
+  output logic       tab_store,    // pulse: the codes in use become N's entry (its first LOCK)
+  output logic       tab_clear,    // pulse: N's entry is cleared (it did not lock, or failed)
+  output logic       tab_flush,    // every entry cleared (disabled)
+  output logic       ref_back,     // to the gear: REF has returned in S_RUN, a relock in 3x
+                                   // (in the cycle the sequencer takes it, so LOCK falls at once)
   // band search
   output logic       bs_start,
   output logic       bs_nb_start,
@@ -22,7 +34,11 @@ module seq (
   // to the analog blocks and the gear policy
   output logic       en,           // bias and ring enable
   output logic       bfast,        // the ring's reference-filter bypass while the bias starts
-  output logic       rst_loop,     // fbdiv, pfd_tri and seqdet reset, active high
+  output logic       rst_loop,     // fbdiv, pfd_tri and seqdet reset, active high; also held
+                                   // through every park that ends in closing the loop, and
+                                   // released with the closing's REF edge, so that FB's first
+                                   // edge comes about N ring cycles later, one REF period off
+                                   // by the ring's frequency error, not at a random phase
   output logic       cal,          // both filter plates driven from the PSEL tap
   output logic [1:0] psel,         // 0: 0.5 V, 1: 0.9 V, 2: 1.3 V
   output logic       run,          // loop closed: the gear policy acts
@@ -46,6 +62,10 @@ module seq (
   localparam int unsigned T_QUIET = 2;     // OE low this long before a restart moves anything:
                                            // outdiv stops CKO low within one CKO period
   localparam int unsigned T_WATCH = 400;   // 8 us
+  localparam int unsigned T_QUICK = 200;   // 4 us: a closing on the table's codes, or the relock
+                                           // after REF's return, that has not reached LOCK by
+                                           // then searches; around the model they reach LOCK
+                                           // within 2.4 and 2.5 us (logic bench, every fit)
   localparam logic [1:0] TAP_MID = 2'd1;   // the park's tap, 0.9 V; the trim picks its own
 
   typedef enum logic [3:0] {
@@ -60,9 +80,16 @@ module seq (
   logic       tried;        // the watchdog's neighbour band has been tried
   logic       locked_once;  // LOCK seen since the loop closed
   logic       oe_q;
+  logic       quick;        // closed on the table's codes or after REF's return: T_QUICK applies
+  logic       lost_ref_q;
+  logic       ref_event;    // REF_LOST seen by the REF domain, once a loss
 
-  assign state = st;
-  assign oe    = oe_q & lock;   // falls in the cycle LOCK falls
+  assign state     = st;
+  // falls in the cycle LOCK falls; with oe_hold it stays up through a loss of lock while the loop
+  // stays closed in its band, and falls when the logic leaves S_RUN
+  assign oe        = oe_q & (lock | oe_hold);
+  assign ref_event = lost_ref & ~lost_ref_q;
+  assign ref_back  = ref_event && st == S_RUN;
 
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
@@ -73,6 +100,12 @@ module seq (
       tried       <= 1'b0;
       locked_once <= 1'b0;
       oe_q        <= 1'b0;
+      quick       <= 1'b0;
+      lost_ref_q  <= 1'b0;
+      tab_use     <= 1'b0;
+      tab_store   <= 1'b0;
+      tab_clear   <= 1'b0;
+      tab_flush   <= 1'b1;
       en          <= 1'b0;
       bfast       <= 1'b0;
       rst_loop    <= 1'b1;
@@ -89,6 +122,9 @@ module seq (
       bs_nb_start <= 1'b0;
       bt_start    <= 1'b0;
       load_nd     <= 1'b0;
+      tab_store   <= 1'b0;
+      tab_clear   <= 1'b0;
+      lost_ref_q  <= lost_ref;
       timer       <= timer + 9'd1;
       if (bt_done) trim_busy <= 1'b0;
 
@@ -99,9 +135,25 @@ module seq (
         st    <= S_QUIET;
         timer <= '0;
         if (biased) bfast <= 1'b0;
+      end else if (ref_event && st == S_RUN) begin
+        // REF has returned after REF_LOST (the legs were off meanwhile): OE waits for LOCK again,
+        // and the gear relocks in 3x from where the ring drifted (ref_back); T_QUICK, then a search
+        oe_q        <= 1'b0;
+        quick       <= 1'b1;
+        locked_once <= 1'b0;
+        timer       <= '0;
+      end else if (ref_event && (st == S_PARK || st == S_SEARCH || st == S_TRIM ||
+                                 st == S_REPARK || st == S_WDCOUNT)) begin
+        // a count or a park spanned the stop: the sequence starts again from the park
+        oe_q  <= 1'b0;
+        st    <= S_QUIET;
+        timer <= '0;
       end else begin
         case (st)
           S_OFF: begin
+            tab_flush <= 1'b1;
+            tab_use   <= 1'b0;
+            quick     <= 1'b0;
             en       <= 1'b0;
             bfast    <= 1'b0;
             rst_loop <= 1'b1;
@@ -110,6 +162,7 @@ module seq (
             run      <= 1'b0;
             biased   <= 1'b0;
             if (enable) begin
+              tab_flush <= 1'b0;
               st        <= S_BIAS;
               timer     <= '0;
               en        <= 1'b1;
@@ -128,6 +181,9 @@ module seq (
               band_fail   <= 1'b0;
               tried       <= 1'b0;
               locked_once <= 1'b0;
+              quick       <= 1'b0;
+              // the park takes the table's codes for the N now loaded where it holds them
+              tab_use     <= enable && biased && !manual && tab_hit;
               if (!enable)     st <= S_OFF;
               else if (biased) st <= S_PARK;
               else begin
@@ -147,10 +203,18 @@ module seq (
             // only the park after the bias finds BFAST high; a later one never raises it: the line
             // is settled, and the switch's charge would disturb it
             if (timer == 9'(T_BFAST - 1)) bfast <= 1'b0;
+            rst_loop <= tab_use;   // the search counts FB; the table's park ends in closing
             if (timer == 9'(T_PARK - 1)) begin
               timer <= '0;
               if (manual) st <= S_REPARK;
-              else begin
+              else if (tab_use) begin
+                // the table's band and code: the loop closes in 3x from the park's 0.9 V
+                st       <= S_RUN;
+                cal      <= 1'b0;
+                run      <= 1'b1;
+                quick    <= 1'b1;
+                rst_loop <= 1'b0;
+              end else begin
                 st       <= S_SEARCH;
                 bs_start <= 1'b1;
               end
@@ -171,48 +235,57 @@ module seq (
             end
           end
           S_REPARK: begin
-            cal  <= 1'b1;
-            psel <= TAP_MID;
-            run  <= 1'b0;
+            cal      <= 1'b1;
+            psel     <= TAP_MID;
+            run      <= 1'b0;
+            rst_loop <= 1'b1;
             if (bt_done && bt_fail) begin
               // the trim's arithmetic, run on during the re-park, found no lock point in the band
               st        <= S_FAIL;
               band_fail <= 1'b1;
+              tab_clear <= 1'b1;
+              rst_loop  <= 1'b0;
             end else if (timer >= 9'(T_PARK - 1) && !trim_busy) begin
-              st    <= S_RUN;
-              timer <= '0;
-              cal   <= 1'b0;
-              run   <= 1'b1;
+              st       <= S_RUN;
+              timer    <= '0;
+              cal      <= 1'b0;
+              run      <= 1'b1;
+              rst_loop <= 1'b0;
             end
           end
           S_RUN: begin
-            oe_q <= lock;
+            oe_q <= lock | (oe_hold & oe_q);
             if (lock) begin
+              // the first LOCK after a search, a table park or REF's return keeps N's codes
+              if (!locked_once && !manual) tab_store <= 1'b1;
               locked_once <= 1'b1;
+              quick       <= 1'b0;
               timer       <= '0;
-            end else if (!manual && locked_once && lost_large) begin
+            end else if (!manual && quick && timer == 9'(T_QUICK - 1)) begin
+              // the table's codes, or the band after REF's return, did not lock: a new search
+              oe_q      <= 1'b0;
+              tab_clear <= 1'b1;
+              st        <= S_QUIET;
+              timer     <= '0;
+            end else if (!manual && !quick && locked_once && lost_large) begin
               // a jump that slips cycles can leave the lock point past the band's 0.4..1.4 V,
-              // where the loop would still lock: a new band search and trim instead (R4)
-              timer       <= '0;
-              st          <= S_PARK;
-              cal         <= 1'b1;
-              psel        <= TAP_MID;
-              run         <= 1'b0;
-              tried       <= 1'b0;
-              locked_once <= 1'b0;
-            end else if (!manual && timer == 9'(T_WATCH - 1)) begin
+              // where the loop would still lock: a new band search and trim instead (R4); OE
+              // falls first, as for a restart
+              oe_q      <= 1'b0;
+              tab_clear <= 1'b1;
+              st        <= S_QUIET;
+              timer     <= '0;
+            end else if (!manual && !quick && timer == 9'(T_WATCH - 1)) begin
               timer <= '0;
               if (locked_once) begin
                 // lock lost and not regained within 8 us: a new band search
-                st          <= S_PARK;
-                cal         <= 1'b1;
-                psel        <= TAP_MID;
-                run         <= 1'b0;
-                tried       <= 1'b0;
-                locked_once <= 1'b0;
+                oe_q      <= 1'b0;
+                tab_clear <= 1'b1;
+                st        <= S_QUIET;
               end else if (tried) begin
                 st        <= S_FAIL;
                 band_fail <= 1'b1;
+                tab_clear <= 1'b1;
                 cal       <= 1'b1;
                 psel      <= TAP_MID;
                 run       <= 1'b0;
@@ -231,6 +304,7 @@ module seq (
               if (bs_nb_fail) begin
                 st        <= S_FAIL;
                 band_fail <= 1'b1;
+                tab_clear <= 1'b1;
               end else begin
                 st    <= S_REPARK;
                 tried <= 1'b1;

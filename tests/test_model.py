@@ -255,6 +255,93 @@ def test_gears_acquire_faster_than_1x():
     assert math.isfinite(t_g) and math.isfinite(t_1) and t_1 > t_g
 
 
+def test_gear_policy_relock_exits():
+    """The mirror of rtl/gear.sv's relock (tests/logic/test_gear.py's relock_exits): in lock, four
+    SMALL drop LOCK and the next gear is 3x; 3x is left after 16 LOCK verdicts in a row (a SMALL
+    restarts the count), 2x after 8; LOCK after 32 in 1x; the gear seen lags by LATENCY."""
+    pol = sweep.GearPolicy(True, locked=True)
+    for v in ["SMALL"] * 3:
+        pol.update(v)
+    assert pol.lock and pol.g == 1
+    pol.update("SMALL")
+    assert not pol.lock and pol.lol and pol.g == 3
+    seen = [pol.update(v) for v in ["LOCK"] * 10]
+    assert seen[:pol.LATENCY - 1] == [1] * (pol.LATENCY - 1) and seen[pol.LATENCY - 1] == 3
+    pol2 = sweep.GearPolicy(True, locked=True)
+    for v in ["SMALL"] * 4:
+        pol2.update(v)
+    trace = []
+    for v in ["LOCK"] * 10 + ["SMALL"] + ["LOCK"] * 60:
+        pol2.update(v)
+        trace.append((pol2.g, pol2.lock))
+    i2 = next(i for i, (g, _) in enumerate(trace) if g == 2)
+    i1 = next(i for i, (g, _) in enumerate(trace) if g == 1)
+    il = next(i for i, (_, lk) in enumerate(trace) if lk)
+    assert i2 == 10 + 16, trace           # 16 LOCK in a row after the SMALL at index 10
+    assert i1 - i2 == 8 and il - i1 == 32
+    assert not pol2.lol
+
+
+def test_gear_policy_acquisition_unchanged():
+    """The first acquisition keeps its exits: 3x after 4 cycles without LARGE, 2x after 4 LOCK."""
+    pol = sweep.GearPolicy(True)
+    trace = []
+    for v in ["LARGE"] + ["LOCK"] * 50:
+        pol.update(v)
+        trace.append(pol.g)
+    i2, i1 = trace.index(2), trace.index(1)
+    assert i2 == 4 and i1 - i2 == 4
+
+
+def test_relock_gears_faster_than_1x():
+    """A 1 % step in lock: the gears' relock beats 1x alone on the plan's loop; a step of 0 is
+    relocked at once."""
+    fit = plan_fit()
+    band = pm.best_band(fit, 16)
+    code = sweep.trim_code(765, pm.ring_counts(fit, band), 16)
+    t_g = sweep.relock(fit, 16, band, code, 0.01, gears=True)
+    t_1 = sweep.relock(fit, 16, band, code, 0.01, gears=False)
+    assert 0 < t_g < t_1 < 4e-6
+    assert sweep.relock(fit, 16, band, code, 0.0, gears=True) == 0.0
+
+
+def test_divider_reset_starts_fb_from_zero():
+    """After divider_reset at a REF edge, that edge starts no UP pulse and FB's first rising edge
+    comes N ring cycles (plus fbdiv's delay) later."""
+    fit = plan_fit()
+    band = pm.best_band(fit, 16)
+    loop = pm.Loop(fit, n=16)
+    loop.start_locked(band, 35, e0=3e-9)
+    loop.step(band, 35, 0, cal=1)
+    loop.divider_reset()
+    f = float(fit.f(band, loop.v2))
+    c = loop.step(band, 35, 0, cal=1)
+    rises = [t for t, lv in c.fb_edges if lv == 1]
+    assert not rises or rises[0] > 0.9 / pm.FREF
+    c2 = loop.step(band, 35, 0, cal=1)
+    rises = [t + 1 / pm.FREF for t, lv in c2.fb_edges if lv == 1] + \
+        [t for t, lv in c.fb_edges if lv == 1]
+    assert min(rises) == pytest.approx(16 / f + fit.fb_delay, rel=1e-3)
+
+
+def test_coast_keeps_dn_on_without_ref():
+    """With REF stopped, an FB edge starts DN and nothing ends it: VCTRL falls under a leg; with
+    no leg (gear 0) the filter's charge holds (VCTRL settles back by the resistor's drop)."""
+    fit = plan_fit()
+    band = pm.best_band(fit, 16)
+    loop = pm.Loop(fit, n=16)
+    loop.start_locked(band, 35, e0=0.0)
+    for _ in range(20):
+        loop.step(band, 35, 1)
+    v0 = loop.v2
+    edges = loop.coast(loop.t + 200e-9, 1)
+    assert sum(1 for _, lv in edges if lv == 1) >= 7 and loop.pfd == -1   # FB slows as DN pumps
+    assert loop.v2 < v0 - 0.01
+    q = fit.c1 * loop.v1 + fit.c2 * loop.v2     # the filter's charge: no leg, no leakage
+    loop.coast(loop.t + 400e-9, 0)
+    assert fit.c1 * loop.v1 + fit.c2 * loop.v2 == pytest.approx(q, rel=1e-9)
+
+
 def test_garbled_fit_fails(tmp_path):
     text = (ROOT / "model" / "fits" / "tt.toml").read_text()
     assert pm.load_fit(ROOT / "model" / "fits" / "tt.toml").nbands == 16

@@ -21,7 +21,7 @@ def tool(name):
 
 def test_rtl_present():
     assert {Path(p).name for p in RTL} >= {"pll_ctrl.sv", "seq.sv", "band_search.sv", "bw_trim.sv",
-                                           "gear.sv", "fcount.sv", "regs.sv"}
+                                           "gear.sv", "fcount.sv", "regs.sv", "ref_watch.sv", "ntable.sv"}
 
 
 @pytest.mark.parametrize("top,files", [("pll_ctrl", RTL), ("gear", [str(ROOT / "rtl/gear.sv")])])

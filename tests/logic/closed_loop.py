@@ -20,7 +20,9 @@ from model.pllmodel import Loop, load_fit
 
 FLAGS = {"LARGE": (1, 0, 0), "SMALL": (0, 1, 0), "LOCK": (0, 0, 1)}
 GEAR_OF = {0: 0, 1: 1, 2: 2, 4: 3}   # 0: no leg (the loop open)
-A_N, A_D, A_GEAR, A_STATUS = 1, 2, 6, 7
+A_CTRL, A_N, A_D, A_GEAR, A_STATUS = 0, 1, 2, 6, 7
+CTRL_ENABLE, CTRL_RESTART, CTRL_OE_HOLD = 1, 2, 8
+ST_LOST_REF = 1 << 12          # STATUS's sticky REF_LOST
 ST_PARK, ST_SEARCH, ST_REPARK, ST_RUN, ST_WDCOUNT = 2, 3, 5, 6, 7   # seq's states
 ST_TRIM, ST_FAIL = 4, 8
 ST_RING_USED = (ST_SEARCH, ST_TRIM, ST_REPARK, ST_RUN, ST_WDCOUNT)   # the ring counted or closed
@@ -33,6 +35,9 @@ FLAG_LIMIT_CYCLES = 1250    # LOCK or BAND_FAIL within 25 us of a 50 MHz referen
                             # a rate beyond the bank's low end needs a slower reference, and the
                             # logic counts REF cycles, so the guard is held in cycles
 RELOCK_LIMIT_US = 4.0       # after a 1 % reference step (review R3)
+RATE_LIMIT_US = 3.0         # a write of N to LOCK on the table's codes
+REF_LOST_FB_CYCLES = 19     # REF_LOST within this many FB cycles of REF's last edge (rtl/ref_watch.sv:
+                            # 16 without a new count, two synchroniser flops and the compare's)
 V_RANGE = (0.4, 1.4)        # the control range
 
 
@@ -70,6 +75,9 @@ class Harness:
         self._bfast_spent = False # BFAST has fallen since EN rose: it must not rise again
         self.rc_total = 0.0       # rcount: the ring's cycles while RGATE was high since RST fell
         self.rc_phase = 0.37      # the ring's phase at RST's fall, a cycle's fraction (fixed)
+        self.oe_hold = 0          # CTRL.oe_hold as last written
+        self._rst_prev = 1        # RST at the last REF edge
+        self._prev = None         # the last sample's N, D and OE (D and N move only with OE low)
 
     def fail(self, text):
         if text not in self.failures:
@@ -83,7 +91,7 @@ class Harness:
         return dict(band=val(d.band, "band"), trim=val(d.trim, "trim"), gear=GEAR_OF[g],
                     cal=val(d.cal, "cal"), psel=val(d.psel, "psel"), n=val(d.n, "n"),
                     d=val(d.d, "d"), rst=val(d.rst_loop, "rst_loop"), oe=val(d.oe, "oe"),
-                    lock=val(d.lock, "lock"), lol=val(d.lol, "lol"),
+                    lock=val(d.lock, "lock"), lol=val(d.lol, "lol"), ref_lost=val(d.ref_lost, "ref_lost"),
                     band_fail=val(d.band_fail, "band_fail"), rdata=val(d.rdata, "rdata"),
                     en=val(d.en, "en"), bfast=val(d.bfast, "bfast"), rgate=val(d.rgate, "rgate"),
                     state=int(d.u_seq.st.value), dc=val(d.u_trim.dc, "dc"))
@@ -98,8 +106,15 @@ class Harness:
             if o["gear"] != 1:
                 self.gear_held = False
                 self.fail("gear left 1x while LOCK was high")
-        if o["oe"] and not o["lock"]:
-            self.fail("OE high without LOCK")
+        if o["oe"] and not o["lock"] and not (self.oe_hold and o["state"] == ST_RUN):
+            self.fail("OE high without LOCK, and not held by CTRL.oe_hold in the closed loop")
+        if o["ref_lost"] and (o["oe"] or o["gear"]):
+            self.fail("OE or a pump leg on while REF_LOST is high")
+        if self._prev is not None:
+            pn, pd, poe = self._prev
+            if (o["n"] != pn or o["d"] != pd) and (o["oe"] or poe):
+                self.fail("N or D changed while OE was high")
+        self._prev = (o["n"], o["d"], o["oe"])
         if o["bfast"] and (not o["en"] or o["state"] in ST_RING_USED + (ST_FAIL,)):
             self.fail("BFAST high with EN low, or after the park (the ring counted, the loop "
                       "closed or failed)")
@@ -140,6 +155,9 @@ class Harness:
         self.watch(o)
         self.ring_line(o)
         n = min(max(o["n"], 8), 16)
+        if self._rst_prev and not o["rst"]:
+            lp.divider_reset()        # RST fell just after this edge: FB starts from 0
+        self._rst_prev = o["rst"]
         cyc = lp.step(band=o["band"], trim=o["trim"], gear=o["gear"], cal=o["cal"], psel=o["psel"], n=n)
         held = o["rst"] == 1
         events = []
@@ -197,6 +215,8 @@ class Harness:
         self.t_release = self.loop.t
 
     async def write(self, addr, value):
+        if addr == A_CTRL:
+            self.oe_hold = int(bool(value & CTRL_OE_HOLD))
         self.bus = (addr, value, 1)
         await self.cycle()        # the bus is set in this cycle, sampled at the next REF edge
         self.bus = (0, 0, 0)
@@ -209,6 +229,37 @@ class Harness:
         o = await self.cycle()
         self.bus = (0, 0, 0)
         return o["rdata"]
+
+    async def ref_stop(self, t_s, chunk_s=4e-9):
+        """REF held low for t_s from the next REF edge on (the RTL's REF domain frozen); the ring
+        runs on with the model's FB edges driving fb, through the RTL's gear (REF_LOST gates it).
+        Returns per chunk: (time from the stop, s; ref_lost; oe; gear). REF then returns with its
+        next rising edge at the stop's end."""
+        d, lp = self.dut, self.loop
+        t0 = lp.t
+        trace = []
+        t_abs = t0
+        rises = 0
+        # up to the would-be REF edge the model has already run (Loop.step ran to it)
+        while t_abs < t0 + t_s - 1e-15:
+            o = self.outputs()
+            if o["ref_lost"] and (o["oe"] or o["gear"]):
+                self.fail("OE or a pump leg on while REF_LOST is high")
+            t_next = min(t_abs + chunk_s, t0 + t_s)
+            edges = lp.coast(t_next, o["gear"])
+            now = t_abs
+            for t_e, level in edges:
+                if t_e > now:
+                    await Timer(max(1, round((t_e - now) * 1e12)), unit="ps")
+                    now = t_e
+                d.fb.value = level
+                rises += level
+            if t_next > now:
+                await Timer(max(1, round((t_next - now) * 1e12)), unit="ps")
+            t_abs = t_next
+            trace.append((t_abs - t0, o["ref_lost"], o["oe"], o["gear"], lp.v2, rises))
+        lp.ref_returns(t_abs)
+        return trace
 
     async def run(self, cycles, until=None):
         """Up to `cycles` REF cycles, or until until(record) holds; returns the cycles run."""
@@ -544,10 +595,241 @@ async def case_lostlock(h, p):
     return summary(h, "lostlock", 16, 1, search_after_us=t_search)
 
 
+async def lock_after_write(h, addr, value, max_cycles=1500):
+    """A register write, then REF cycles until LOCK (or BAND_FAIL); (time from the REF edge that
+    took the write to LOCK's rise in us or None, the records since that edge)."""
+    k0 = len(h.rec)
+    await h.write(addr, value)
+    k_w = k0 + 1                       # the write is sampled at the edge that opens this record
+    t_w = h.rec[k_w]["t_us"]
+    fell = [not r["lock"] for r in h.rec[k_w:]]
+
+    def done(o):
+        fell.append(not o["lock"])
+        return (o["lock"] == 1 and any(fell)) or o["band_fail"] == 1
+
+    if not h.rec[-1]["band_fail"] and not (h.rec[-1]["lock"] and any(fell)):
+        await h.run(max_cycles, until=done)
+    after = h.rec[k_w:]
+    k_fall = next((k for k, r in enumerate(after) if not r["lock"]), None)
+    t = None if k_fall is None else next((r["t_us"] for r in after[k_fall:] if r["lock"]), None)
+    return (None if t is None else t - t_w), after
+
+
+def searched(records):
+    return any(r["state"] == ST_SEARCH for r in records)
+
+
+async def case_ratechange(h, p):
+    """N's codes kept in the table: with the entry of N = b filled by its own first lock, a write
+    of b parks on its band and code and reaches LOCK in 3 us without a search; a first use of N = a
+    searches. Started at b, then a (a search), then b again."""
+    a, b = p["a"], p["b"]
+    await cold_start(h, b, writes=[] if b == 16 else [(A_N, b)])
+    if not h.rec[-1]["lock"]:
+        return summary(h, p["case"], b, 1)
+    await h.run(16)
+    t_first, rec_a = await lock_after_write(h, A_N, a)
+    if t_first is None:
+        h.fail(f"no LOCK after the first write of N = {a}")
+        return summary(h, p["case"], a, 1)
+    if not searched(rec_a):
+        h.fail(f"the first use of N = {a} locked without a band search")
+    await h.run(16)
+    t_rate, rec_b = await lock_after_write(h, A_N, b)
+    o = h.rec[-1]
+    if t_rate is None:
+        h.fail(f"no LOCK after the write of N = {b} on the table's codes")
+    elif t_rate > RATE_LIMIT_US:
+        h.fail(f"rate change {a} -> {b} reached LOCK in {t_rate:.2f} us, over {RATE_LIMIT_US} us")
+    if searched(rec_b):
+        h.fail(f"the write of N = {b} searched, with its entry in the table")
+    if o["n"] != b:
+        h.fail(f"N output {o['n']}, not {b}")
+    if o["lock"] and not V_RANGE[0] <= o["vctrl"] <= V_RANGE[1]:
+        h.fail(f"LOCK at VCTRL {o['vctrl']:.3f} V, outside {V_RANGE[0]}..{V_RANGE[1]} V")
+    return summary(h, p["case"], b, 1, rate_from=a, rate_us=t_rate, first_use_us=t_first)
+
+
+def euler_pairs(ns):
+    """A walk over ns that takes every ordered pair (a, b), a != b, once (Hierholzer's circuit on
+    the complete directed graph), from ns[0]."""
+    out = {a: [b for b in ns if b != a] for a in ns}
+    stack, walk = [ns[0]], []
+    while stack:
+        v = stack[-1]
+        if out[v]:
+            stack.append(out[v].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+async def case_ratepairs(h, p):
+    """Every ordered pair of N = 8..16 as a rate change on the table's codes: a cold start at 8,
+    each other N's first use (a search) in turn, then a walk that takes each pair once. The figure
+    is the worst pair's time from the write to LOCK; a pair that searched or did not lock fails."""
+    ns = list(range(8, 17))
+    await cold_start(h, ns[0], writes=[(A_N, ns[0])])
+    if not h.rec[-1]["lock"]:
+        return summary(h, p["case"], ns[0], 1)
+    first = {}
+    for n in ns[1:]:
+        await h.run(8)
+        t, rec = await lock_after_write(h, A_N, n)
+        first[n] = t
+        if t is None:
+            h.fail(f"no LOCK on the first use of N = {n}")
+            return summary(h, p["case"], n, 1, first_use_us=first)
+    walk = euler_pairs(ns)
+    if walk[0] != h.rec[-1]["n"]:
+        await h.run(8)
+        await lock_after_write(h, A_N, walk[0])
+    times = {}
+    for a, b in zip(walk, walk[1:]):
+        await h.run(8)
+        t, rec = await lock_after_write(h, A_N, b)
+        times[f"{a}-{b}"] = t
+        if t is None:
+            h.fail(f"no LOCK on the rate change {a} -> {b}")
+            break
+        if searched(rec):
+            h.fail(f"the rate change {a} -> {b} searched, with its entry in the table")
+    good = [t for t in times.values() if t is not None]
+    worst = max(times, key=lambda k: times[k] if times[k] is not None else math.inf) if times else None
+    return summary(h, p["case"], 16, 1, pairs=len(times), rate_us=max(good) if good else None,
+                   rate_worst_pair=worst, rate_us_by_pair=times, first_use_us=first)
+
+
+async def case_stale(h, p):
+    """The table's entry no longer holds its N's rate (the tuning curve shifted after it was kept):
+    the write of N parks on it, the acquisition fails, and the logic searches and locks."""
+    b, a = 16, 12
+    await cold_start(h, b)
+    if not h.rec[-1]["lock"]:
+        return summary(h, p["case"], b, 1)
+    band_b = h.rec[-1]["band"]
+    await h.run(16)
+    t, _ = await lock_after_write(h, A_N, a)
+    if t is None:
+        h.fail(f"no LOCK on the first use of N = {a}")
+        return summary(h, p["case"], a, 1)
+    await h.run(16)
+    h.loop.tuning_scale = p["scale"]
+    # N = 12 loses lock and relocks or searches on its own; then the write of 16
+    await h.run(1500, until=lambda o: o["lock"] == 1 and o["state"] == ST_RUN and not o["lol"])
+    stale = h.fit.vlock(band_b, b * h.loop.fref / p["scale"]) is None
+    if not stale:
+        h.fail(f"the shift left band {band_b} holding N = {b}: the case tests no stale entry")
+    await h.run(16)
+    k0 = len(h.rec)
+    t_rate, after = await lock_after_write(h, A_N, b, max_cycles=2000)
+    tabled = any(r["state"] == ST_RUN for r in after[:40]) and not searched(after[:40])
+    if not tabled:
+        h.fail("the write did not first close on the table's codes")
+    if not searched(after):
+        h.fail("no band search after the stale entry failed")
+    o = h.rec[-1]
+    if t_rate is None or not o["lock"]:
+        h.fail("no LOCK after the stale entry's search")
+    elif not V_RANGE[0] <= o["vctrl"] <= V_RANGE[1]:
+        h.fail(f"LOCK at VCTRL {o['vctrl']:.3f} V, outside {V_RANGE[0]}..{V_RANGE[1]} V")
+    return summary(h, p["case"], b, 1, stale_band=band_b, rate_us=t_rate, searched=int(searched(after)))
+
+
+async def case_oehold(h, p):
+    """CTRL.oe_hold at 0 and at 1 through a 1 % reference step in lock: with 0, OE falls with LOCK
+    and returns with it (the gap in CLK_ADC); with 1 it stays high through the relock while STATUS
+    shows LOL. Then a write of D with oe_hold at 1: OE falls before D moves (R5)."""
+    hold = p["hold"]
+    await cold_start(h, 16)
+    if not h.rec[-1]["lock"]:
+        return summary(h, p["case"], 16, 1)
+    await h.write(A_CTRL, CTRL_ENABLE | (CTRL_OE_HOLD if hold else 0))
+    await h.run(64)
+    await h.read(A_STATUS)
+    k0 = len(h.rec)
+    h.loop.fref *= 1.01
+    await h.run(600, until=lambda o: o["lock"] == 1 and any(not r["lock"] for r in h.rec[k0:]))
+    after = h.rec[k0:]
+    status = await h.read(A_STATUS)
+    lost = any(not r["lock"] for r in after)
+    gap = sum(1 for r in after if not r["oe"])
+    if not lost:
+        h.fail("LOCK held through the 1 % step")
+    if not (status & 2 or any(r["lol"] for r in after)):
+        h.fail("LOL not shown by the step")
+    if not h.rec[-1]["lock"]:
+        h.fail("LOCK not regained after the step")
+    if hold and gap:
+        h.fail(f"OE fell for {gap} cycles with CTRL.oe_hold set")
+    if not hold and lost and not gap:
+        h.fail("OE stayed high through the loss with CTRL.oe_hold clear")
+    if not hold and any(r["oe"] and not r["lock"] for r in after):
+        h.fail("OE high without LOCK with CTRL.oe_hold clear")
+    await h.run(16)
+    k1 = len(h.rec)
+    await h.write(A_D, 4)
+    await h.run(1500, until=lambda o: o["lock"] == 1 and o["d"] == 2)
+    if h.rec[-1]["d"] != 2 or not h.rec[-1]["lock"]:
+        h.fail("no LOCK with D = 4 after the write of D")
+    return summary(h, p["case"], 16, 4, oe_hold=hold, oe_gap_cycles=gap,
+                   oe_gap_us=gap / h.loop.fref * 1e6,
+                   d_relock_us=next((r["t_us"] for r in h.rec[k1:] if r["lock"] and r["d"] == 2), math.nan)
+                   - h.rec[k1]["t_us"])
+
+
+async def case_refstop(h, p):
+    """REF stops for 10 us in lock and returns: REF_LOST within 19 FB cycles of REF's last edge,
+    OE and every pump leg off while it is high, STATUS's REF_LOST after the return, and LOCK again
+    (a relock in the gears, or a search where the band no longer holds the rate)."""
+    await cold_start(h, 16)
+    if not h.rec[-1]["lock"]:
+        return summary(h, p["case"], 16, 1)
+    await h.run(64)
+    await h.read(A_STATUS)
+    v_before = h.rec[-1]["vctrl"]
+    f_fb = 16 * h.loop.fref
+    trace = await h.ref_stop(p["stop_s"])
+    # the chunk whose start shows the flag: FB's rising edges from REF's last edge (one period
+    # before the stop's start, where FB rose with it in lock) to that chunk's start
+    k_flag = next((k for k, x in enumerate(trace) if x[1]), None)
+    t_flag = None if k_flag is None else (trace[k_flag - 1][0] if k_flag else 0.0)
+    fb_cycles = None if k_flag is None else 1 + (trace[k_flag - 1][5] if k_flag else 0)
+    if t_flag is None:
+        h.fail("no REF_LOST while REF was stopped")
+    elif fb_cycles > REF_LOST_FB_CYCLES:
+        h.fail(f"REF_LOST {fb_cycles} FB cycles after REF's last edge, over {REF_LOST_FB_CYCLES}")
+    if any(oe for t, lost, oe, *_ in trace if t_flag is not None and t > t_flag):
+        h.fail("OE high after REF_LOST")
+    v_after = trace[-1][4]
+    k0 = len(h.rec)
+    await h.run(1500, until=lambda o: o["lock"] == 1 and o["state"] == ST_RUN
+                and any(not r["lock"] for r in h.rec[k0:]))
+    after = h.rec[k0:]
+    if any(r["ref_lost"] for r in after[8:]):
+        h.fail("REF_LOST still high 8 REF cycles after REF returned")
+    status = await h.read(A_STATUS)
+    if not status & ST_LOST_REF:
+        h.fail("STATUS's REF_LOST not set after REF returned")
+    k_fall = next((k for k, r in enumerate(after) if not r["lock"]), None)
+    t_back = None if k_fall is None else next((r["t_us"] for r in after[k_fall:] if r["lock"]), None)
+    relocked = t_back is not None
+    if not relocked:
+        h.fail("LOCK not regained after REF returned")
+    o = h.rec[-1]
+    if relocked and not V_RANGE[0] <= o["vctrl"] <= V_RANGE[1]:
+        h.fail(f"LOCK at VCTRL {o['vctrl']:.3f} V, outside {V_RANGE[0]}..{V_RANGE[1]} V")
+    return summary(h, p["case"], 16, 1, ref_lost_fb_cycles=fb_cycles, stop_us=p["stop_s"] * 1e6,
+                   vctrl_drift_v=v_after - v_before, searched=int(searched(after)),
+                   relock_after_ref_us=None if t_back is None else t_back - after[0]["t_us"])
+
+
 CASES = dict(coldstart=case_coldstart, divider=case_divider, beyond=case_beyond,
              boundary=case_boundary, step=case_step, tuneshift=case_tuneshift,
              midwrite=case_midwrite, midreset=case_midreset, refused=case_refused,
-             watchdog=case_watchdog, lostlock=case_lostlock)
+             watchdog=case_watchdog, lostlock=case_lostlock, ratechange=case_ratechange,
+             ratepairs=case_ratepairs, stale=case_stale, oehold=case_oehold, refstop=case_refstop)
 
 
 @cocotb.test()

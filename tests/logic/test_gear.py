@@ -1,4 +1,4 @@
-"""Gear policy of rtl/gear.sv against directed verdict streams (review R3, F11)."""
+"""Gear policy of rtl/gear.sv against directed verdict streams (review R3, F11), and its relock."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
@@ -11,6 +11,7 @@ async def start(dut):
     Clock(dut.clk_ref, 20, unit="ns").start()
     dut.rst_n.value = 0
     dut.run.value = 0
+    dut.ref_back.value = 0
     dut.large_v.value = dut.small_v.value = dut.lock_v.value = 0
     await Timer(50, unit="ns")
     dut.rst_n.value = 1
@@ -59,16 +60,71 @@ async def acquire_then_lock(dut):
 
 
 @cocotb.test()
-async def small_drops_lock_gear_held(dut):
+async def small_drops_lock_then_3x(dut):
+    """Four SMALL in a row drop LOCK; the gear is 1x whenever LOCK is high, and the relock starts
+    in 3x at the falling edge of the cycle in which LOCK falls."""
     await start(dut)
     out, _ = await feed(dut, "K" * 50)
     assert out[-1][1] == 1
     out, moves = await feed(dut, "SSS" + "K" + "SSSS" + "K" * 6)
-    assert all(o[0] == 1 for o in out), out       # the gear never leaves 1x on SMALL
+    assert all(o[0] == 1 for o in out if o[1] == 1), out   # 1x whenever LOCK
     assert out[3][1] == 1                          # three SMALL keep LOCK
     lost = first(out, lambda o: o[1] == 0)
     assert out[lost][2] == 1 and lost >= 7
-    assert not moves
+    assert out[lost][0] == 3, out
+    assert moves == ["fall"], moves
+    assert int(dut.slipped.value) == 0             # SMALL alone: no cycle slipped
+
+
+@cocotb.test()
+async def relock_exits(dut):
+    """In a relock (LOL high) 3x is left after 16 LOCK verdicts in a row and 2x after 8; a SMALL
+    breaks the run; LOCK returns after 32 more in 1x and clears LOL."""
+    await start(dut)
+    out, _ = await feed(dut, "K" * 50)
+    out, _ = await feed(dut, "SSSS------")            # the flags pass two flops
+    assert out[-1][1] == 0 and out[-1][0] == 3, out
+    out, _ = await feed(dut, "K" * 10 + "S" + "K" * 70)
+    i2 = first(out, lambda o: o[0] == 2)
+    i1 = first(out, lambda o: o[0] == 1)
+    il = first(out, lambda o: o[1] == 1)
+    assert i2 > 10, (i2, out)                      # the SMALL restarted the count of 16
+    assert i1 - i2 == 8, (i2, i1)
+    assert il - i1 == 32, (i1, il)
+    assert out[il][2] == 0, out                    # LOL clears with LOCK
+
+
+@cocotb.test()
+async def large_in_relock_slips(dut):
+    """LARGE twice in lock, or LARGE during a relock, marks the loss as slipped (the sequencer's
+    new search, R4); LOCK clears it."""
+    await start(dut)
+    await feed(dut, "K" * 50)
+    await feed(dut, "SSSS" + "K")
+    assert int(dut.slipped.value) == 0
+    await feed(dut, "L" + "-" * 3)
+    assert int(dut.slipped.value) == 1
+    await feed(dut, "K" * 70)
+    assert int(dut.lock.value) == 1 and int(dut.slipped.value) == 0
+
+
+@cocotb.test()
+async def ref_back_relocks(dut):
+    """REF's return (ref_back) drops LOCK and starts a relock in 3x, with no slip."""
+    await start(dut)
+    out, _ = await feed(dut, "K" * 50)
+    assert out[-1][1] == 1
+    await RisingEdge(dut.clk_ref)
+    await Timer(1, unit="ns")
+    dut.ref_back.value = 1
+    await RisingEdge(dut.clk_ref)
+    await Timer(1, unit="ns")
+    dut.ref_back.value = 0
+    assert int(dut.lock.value) == 0 and int(dut.lol.value) == 1
+    await FallingEdge(dut.clk_ref)
+    await Timer(1, unit="ns")
+    assert ONEHOT[int(dut.gear_oh.value)] == 3
+    assert int(dut.slipped.value) == 0
 
 
 @cocotb.test()

@@ -4,7 +4,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
 OUTPUTS = ["rdata", "en", "bfast", "rst_loop", "cal", "psel", "band", "trim", "gear", "n", "d", "oe",
-           "lock", "lol", "band_fail"]
+           "lock", "lol", "band_fail", "ref_lost", "rgate"]
 
 
 def unresolved(dut):

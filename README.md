@@ -9,12 +9,15 @@ current-starved oscillator with a 4-bit MIM band bank; a TSPC divider (N = 8..16
 at 400 to 800 MHz and an output divider (1, 2, 4, 8) gives 50 to 800 MHz. A static ripple counter
 of the ring's own cycles (rcount) gives the bandwidth trim counts N times finer than FB's edges:
 the trim sets the pump code from the local tuning slope at the lock point of the quadratic through
-three counts (0.5, 0.9 and 1.3 V).
+three counts (0.5, 0.9 and 1.3 V). Reacquisition is the gears' work: a loss of lock relocks in 3x
+and 2x before 1x, each N's band and code are kept from its first lock so that a write of N parks
+on them and acquires without a new search, a register bit keeps the ADC's clock running through a
+relock, and a watchdog clocked by FB raises REF_LOST when the reference stops.
 
 Status: every analog block is a transistor subcircuit on the kit's devices with junction areas;
 pfd_pre and the pump are drawn and every bench simulates their extractions, the other blocks carry
 estimated wire loads; the logic (`rtl/`: start-up, band search, trim, gear, counters, registers)
-closes around a sampled model fitted at each corner (`model/`) and goes through the stock OpenROAD
+closes around a sampled model fitted at each corner (`model/`), with REF's watchdog on FB, and goes through the stock OpenROAD
 flow on sky130hd (`flow/`); the loop settles from a 1 ns error with the RTL's gear in the loop, sits
 well inside the lock detector's window, and takes its 200 ps step from a settled start; no pump
 leg moves the filter while it is clamped for calibration. The sign-off ends SIGNOFF OPEN:
@@ -36,8 +39,8 @@ REF --+-------->| edgeshape |--+-------->| pfd_pre |----------+
           | |                                 | LARGE SMALL LOCK         | ring   |--+--> [outdiv] -> [obuf] -> CLK_ADC
           | |             [bias] IBN_PUMP,    v                          | 4b bank|  |      (D, OE)    150 fF
           | |             IBN_RING, taps   +--------------------+        +--------+  |
-          | |                              | logic (REF domain) |--> BAND TRIM GEAR |
-          | |                              |  rtl/pll_ctrl      |    N D CAL PSEL OE |
+          | |                              | logic (REF domain, |--> BAND TRIM GEAR |
+          | |                              |  REF_LOST on FB)   |    N D CAL PSEL OE |
           | |                              +--------------------+                    |
           | |                                 ^ RC11..0      | RGATE                 |
           | |                                 +--- [rcount, 12-bit ripple] <---------+

@@ -59,13 +59,13 @@ ring and the supply figures name the CI run of 7ca103b (README.md's table).
 FB, fbdiv's output, is a net inside `pll`: cells/pll.spice gives it no port, while the logic's
 `fb` input counts it (the benches reach it inside the subckt, as `xpll.fb`).
 
-### Logic: `pll_ctrl` (rtl/pll_ctrl.sv), on REF
+### Logic: `pll_ctrl` (rtl/pll_ctrl.sv), on REF, with REF's watchdog on FB
 
 | name | direction | width | meaning |
 |---|---|---|---|
 | clk_ref | in | 1 | REF, 50 MHz |
 | rst_n | in | 1 | reset, active low; asserted at once, released on REF through two flops |
-| fb | in | 1 | fbdiv's FB; both edges counted by free-running Gray counters |
+| fb | in | 1 | fbdiv's FB; both edges counted by free-running Gray counters; it also clocks REF's watchdog (rtl/ref_watch.sv) |
 | rc | in | 12 | the macro's RC11..RC0; read through two flops on REF, three cycles after rgate falls |
 | large_v, small_v, lock_v | in | 3 | the macro's LARGE, SMALL, LOCK |
 | addr | in | 4 | register address |
@@ -75,39 +75,42 @@ FB, fbdiv's output, is a net inside `pll`: cells/pll.spice gives it no port, whi
 | en | out | 1 | to EN |
 | bfast | out | 1 | to BFAST; rises with en and falls 10 cycles into the park after the bias (60 REF cycles, 1.2 µs, from en), 14 before the band search's first count window reads FB (74 from en, through fcount's two synchroniser flops); a restart, a loss of lock or a write of N or D never raises it again, only a new enable (CTRL.enable or rst_n); a restart or disable in the park drops it at once |
 | rgate | out | 1 | to RGATE: high for exactly 64 REF cycles at each of the trim's three taps, and 32 for the watchdog's count |
-| rst_loop | out | 1 | to RST |
+| rst_loop | out | 1 | to RST; high through the bias, and through every park that ends in closing the loop (the re-park, the park on the table's codes), falling at the closing's REF edge so that FB's first edge comes N ring cycles later, one REF period off by the ring's frequency error |
 | cal | out | 1 | to CAL; moves on REF's falling edge with the gear, so no leg pumps against the clamp |
 | psel | out | 2 | to PSEL |
-| band | out | 4 | to BAND: the search's band, or the register's in manual |
-| trim | out | 6 | to TRIM: the trim's code, or the register's in manual |
-| gear | out | 3 | to GEAR; changes on REF's falling edge; 000 while the loop is open |
+| band | out | 4 | to BAND: the search's band, the table's for N after a write of N or D, or the register's in manual |
+| trim | out | 6 | to TRIM: the trim's code, the table's for N, or the register's in manual |
+| gear | out | 3 | to GEAR; changes on REF's falling edge; 000 while the loop is open or REF_LOST is high |
 | n | out | 5 | to N; loaded only while OE is low |
 | d | out | 2 | to D (log2 D); loaded only while OE is low |
-| oe | out | 1 | to OE; rises only after lock, falls first on any restart, loss of lock or band failure |
-| lock | out | 1 | lock flag: set after 32 LOCK verdicts in 1x |
+| oe | out | 1 | to OE; rises only after lock, falls first on any restart, band failure, new search or REF_LOST, and on a loss of lock unless CTRL.oe_hold is set |
+| lock | out | 1 | lock flag: set after 32 LOCK verdicts in 1x; low while REF_LOST is high |
 | lol | out | 1 | lock lost and not yet regained (STATUS holds a sticky copy) |
+| ref_lost | out | 1 | REF_LOST, from FB's domain: no REF edge for 16 FB cycles, so at most 19 FB cycles after REF's last edge (0.38 µs at 50 MHz); OE, LOCK and every pump leg are off while it is high; it clears once REF runs again and the REF domain has seen it |
 | band_fail | out | 1 | no band holds the rate: the quadratic through the trim's three counts puts its lock point more than 1.2 tap steps below or 1.25 above the 0.9 V tap (about 0.4 to 1.4 V), or after the watchdog there is no neighbour band or no lock in it; the loop is parked |
 
 The IP's own pins are REF, CLK_ADC, VDD and VSS of the macro and rst_n, addr, wdata, we, rdata,
-lock, lol and band_fail of the logic; every other port joins the two.
+lock, lol, band_fail and ref_lost of the logic; every other port joins the two.
 
 ## Registers
 
 Synchronous to REF (rtl/regs.sv). A write takes effect at the REF edge that samples WE; RDATA
 shows the addressed register one cycle later; addresses 10 to 15 read 0. A write of N or D that is
-accepted, or CTRL.restart, restarts the start-up sequence; a value outside its set is refused,
-leaves the register as it was and sets STATUS.REFUSED.
+accepted, or CTRL.restart, takes OE low and restarts the sequence from the park: on the table's
+band and code for that N where the table holds them (a rate change), else with a band search and
+trim. CTRL.restart also clears the table. A value outside its set is refused, leaves the register
+as it was and sets STATUS.REFUSED.
 
 | address | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0 | CTRL | [0] enable, [1] restart, [2] manual | enable 1, manual 0 | enable: the sequencer runs; restart: write 1 to restart (reads 0); manual: BAND, TRIM and GEAR come from their registers, with no search, trim or watchdog |
+| 0 | CTRL | [0] enable, [1] restart, [2] manual, [3] oe_hold | enable 1, manual 0, oe_hold 0 | enable: the sequencer runs (low clears the table); restart: write 1 to restart with a fresh search (reads 0); manual: BAND, TRIM and GEAR come from their registers, with no search, trim, table or watchdog; oe_hold: 1 keeps OE high through a loss of lock while the loop relocks in its band (the ADC's clock runs, up to the relock's frequency error, and STATUS.LOL tells the ADC); OE still falls for a restart, a new search, a band failure or REF_LOST. Reset 0, so out of reset the ADC is never clocked off its rate without a request: a converter that needs its clock running through a relock sets the bit |
 | 1 | N | [4:0] | 16 | feedback divider, 8 to 16 |
 | 2 | D | [3:0] | 1 | output divider, 1, 2, 4 or 8 (reads back the ratio) |
 | 3 | BW_K | [11:0] | 765 | the trim's constant: code = round(K N / (2 S2)), S2 twice the local slope of the ring, in ring cycles over 64 REF cycles a 0.4 V tap step, at the lock point of the quadratic through the three counts |
 | 4 | BAND | [3:0] | 8 | reads the band in use; a write sets the manual band (reset 8) |
 | 5 | TRIM | [5:0] | 35 | reads the pump code in use; a write sets the manual code (reset 35) |
 | 6 | GEAR | [2:0] | 0 | reads the gear in use, one-hot, 0 while the loop is open; a write sets the manual gear, 1, 2 or 4 (reset 1) |
-| 7 | STATUS | [0] LOCK, [1] LOL, [2] BAND_FAIL, [3] OE, [6:4] GEAR, [7] REFUSED, [11:8] sequencer state | 0 | read only; LOL and REFUSED are sticky and cleared by a read of STATUS (an event in that cycle sets them again); state 0 off, 1 bias, 2 park, 3 search, 4 trim, 5 re-park, 6 run, 7 neighbour band after the watchdog, 8 fail, 9 quiet |
+| 7 | STATUS | [0] LOCK, [1] LOL, [2] BAND_FAIL, [3] OE, [6:4] GEAR, [7] REFUSED, [11:8] sequencer state, [12] REF_LOST | 0 | read only; LOL, REFUSED and REF_LOST are sticky and cleared by a read of STATUS (an event in that cycle sets them again); REF_LOST is set once REF has returned after a stop (the register port runs on REF; the pin ref_lost is live); state 0 off, 1 bias, 2 park, 3 search, 4 trim, 5 re-park, 6 run, 7 neighbour band after the watchdog, 8 fail, 9 quiet |
 | 8 | COUNT | [11:0] | 0 | read only: the last count window: both FB edges over 32 cycles in the search, the ring's cycles over 64 in the trim and over 32 in the watchdog's count |
 | 9 | DC | [11:0] | 0 | read only: the trim's S2 |
 
@@ -201,16 +204,61 @@ later park, search and relock until EN next rises; band search by successive app
 each step a 0.2 µs settle and a 32-cycle count, then the neighbour band once; the trim's three
 64-cycle counts of the ring's own cycles (rcount) at 0.9, 0.5 and 1.3 V (the last two after 0.3 µs
 of settling); re-park 0.8 µs while the trim's arithmetic (the quadratic's slope at its lock point,
-a square root and a division, 40 REF cycles) runs; the loop
-closes in 3x and shifts down to 2x after 4 cycles without LARGE and to 1x after 4 LOCK verdicts;
-LOCK after 32 LOCK verdicts in 1x, and only then OE. In lock the gear stays at 1x: four SMALL
-verdicts in a row drop LOCK and set LOL, two LARGE within four cycles also return the loop to 3x
-(and, once it had locked, to a new search). With no LOCK 8 µs after the loop closes the ring's
-cycles are counted over 32 REF cycles with the loop closed: off N x 32 by more than one, the loop
-moves one band towards the rate; on it (the loop holds the rate, the detector never says LOCK), one
-band towards the middle of the control range, the faster one if the trim's lock point lay above
-0.9 V. That band is tried once, then BAND_FAIL; LOCK not regained within 8 µs of a loss restarts
-the search.
+a square root and a division, 40 REF cycles) runs, with RST held so that FB starts with the
+closing's REF edge; the loop closes in 3x and shifts down to 2x after 4 cycles without LARGE and
+to 1x after 4 LOCK verdicts; LOCK after 32 LOCK verdicts in 1x, and only then OE. The first LOCK
+keeps the band and code in the table under that N.
+
+Relock (rtl/gear.sv). In lock the gear stays at 1x. Four SMALL verdicts in a row, or two LARGE
+within four cycles, drop LOCK and set LOL, and the gear goes to 3x at the falling edge of the
+same cycle; in the relock, 3x is left after 16 LOCK verdicts in a row, 2x after 8 more, and LOCK
+returns after 32 in 1x. The filter's resistor follows the gear (R/√k), so the damping is that of
+the locked loop and only the bandwidth widens, for the relock alone. A loss with LARGE after the
+loop had locked (a jump that slips cycles) starts a new search instead, as does a relock without
+LOCK within 8 µs. With no LOCK 8 µs after a search's loop closes the ring's cycles are counted over
+32 REF cycles with the loop closed: off N x 32 by more than one, the loop moves one band towards
+the rate; on it (the loop holds the rate, the detector never says LOCK), one band towards the
+middle of the control range, the faster one if the trim's lock point lay above 0.9 V. That band is
+tried once, then BAND_FAIL.
+
+Rate change (rtl/ntable.sv). Each N's band and code are kept from its first LOCK (the table fills
+on first use: a cold start costs nothing more, and the first write of each other N searches and
+trims as a cold start does, less the bias). A write of N or D takes OE low for 2 cycles, loads N
+and D, parks 0.3 µs at 0.9 V on the table's band and code for the new N with RST held, and closes
+in 3x as a start-up does. Without LOCK 4 µs after that closing the entry is dropped and the
+logic searches (a tuning curve that has moved since, as with temperature: review G4).
+
+Lost reference (rtl/ref_watch.sv). A 3-bit Gray count of REF's edges is read on FB; 16 FB cycles
+without a new count raise REF_LOST (the pin, at most 19 FB cycles after REF's last edge): OE,
+LOCK and every pump leg go off at once, so VCTRL holds but for its leakage and for what the
+detector pumped in those cycles. When REF returns the REF domain sees the flag, sets STATUS's
+REF_LOST, and relocks in the gears as after a loss; with no LOCK within 4 µs it searches.
+
+Gear sequence of each, REF cycles: acquisition 3x (4 without LARGE), 2x (4 LOCK), 1x (32 LOCK to
+the flag); relock and the return of REF 3x (16 LOCK in a row), 2x (8), 1x (32 to the flag); a
+rate change parks 15 cycles, then the acquisition's sequence.
+
+The gap in CLK_ADC (OE low) for each value of CTRL.oe_hold: a restart, a write of N or D, a new
+search, a band failure and REF_LOST stop the clock whatever the bit; after a loss of lock that
+the gears relock, the clock stops from the loss to LOCK's return with the bit at 0, and runs
+throughout with the bit at 1 (the relock's frequency error, up to the reference's step, reaches
+the ADC, which reads LOL in STATUS).
+
+| figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit | from, run |
+|---|---|---|---|---|---|
+| relock in the gears after a 1 % step up and down, N = 8 and 16, to under 100 ps (relock_gears) | 0.71 µs | 0.91 µs | 0.89 µs | ≤ 1 µs | logic bench cases step1pct, step1pct_down (bench/logic_run.py on the committed fits, 2026-12-26 07:35 UTC) |
+| the same with 1x alone, worst N = 8..16 (model/sweep.py's relock, gears=False) | 1.41 µs | 1.94 µs | 1.74 µs | | model/sweep.py on the committed fits, 2026-12-26 07:20 UTC |
+| relock speed-up, least ratio of 1x alone to the gears over N and step | 1.83 | 1.82 | 1.23 | | the same |
+| LOCK flag back after the 1 % step, gears | 1.82 µs | 1.88 µs | 1.76 µs | | logic bench cases step1pct, step1pct_down |
+| rate change, write of N to LOCK on the table's codes, worst ordered pair of N = 8..16 (rate_change) | 2.18 µs | 2.50 µs | 2.72 µs | ≤ 3 µs | logic bench case ratepairs (72 pairs) |
+| first use of an N: write to LOCK through a search and trim (the table's fill) | 12.5 µs | 12.8 µs | 13.1 µs | | logic bench case ratepairs |
+| write of N whose entry no longer holds the rate (curve 15 % slower): to LOCK after the 4 µs watch and a search | 16.8 µs | 16.6 µs | 17.1 µs | | logic bench case stale_entry |
+| REF stopped 10 µs in lock: REF_LOST after | 19 FB cycles | 19 FB cycles | 19 FB cycles | | logic bench case refstop |
+| VCTRL moved while REF was stopped (the detector's pumping before REF_LOST) | -0.26 V | -0.39 V | -0.36 V | | logic bench case refstop |
+| REF's return to LOCK, relocked in the gears, no search | 2.46 µs | 2.30 µs | 2.34 µs | | logic bench case refstop |
+| one relock on transistors at N = 16 (the pump's extraction, the behavioural ring, the RTL's gear through d_cosim), 1 % step after the settling run, to under 100 ps; the model on the bench's own fit (loop_relock_match) | 0.752 µs; model 0.673 µs (11.8 %) | | | ≤ 20 % apart | loop bench, signoff sim signoff/dangearclock.toml loop --corner tt, 2026-12-26 08:00 to 08:47 UTC: the error peaks at 1.38 ns at cycle 11, 3x from cycle 9 to 52, 2x to 60, then 1x (the model 3x to 50, 2x to 58); RLOCK not back within the run's 80 cycles (cycle 92 in a 100-cycle run of the deck alone) |
+| CLK_ADC gap after the 1 % step, oe_hold 0 / 1 | 1.66 µs / 0 | 1.72 µs / 0 | 1.56 µs / 0 | | logic bench cases oehold_0, oehold_1 |
+| write of D to LOCK (OE low throughout, the table's codes) | 1.88 µs | 2.38 µs | 2.28 µs | | logic bench cases oehold_0, oehold_1 |
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit | from, run |
 |---|---|---|---|---|---|

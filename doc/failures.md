@@ -1283,3 +1283,50 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Fix: not made in this change (its CI run was the only one that fit). An rcount whose sampling
   flop's clock stops while RGATE and the flop are both low would leave the cell still in lock; the
   logic's arithmetic could share the band search's registers. The ci_time row stays pending.
+
+## Relock: 2x on SMALL with the acquisition's exits relocked in up to 1.54 us (rtl/gear.sv, model)
+- Symptom: with the gear leaving 1x for 2x on a loss by SMALL (3x on LARGE) and returning as in
+  acquisition (3x after 4 cycles without LARGE, 2x after 4 LOCK verdicts), the 1 % step's relock
+  to under 100 ps was 0.89 to 0.91 us at tt, 1.15 to 1.43 at ss and 0.69 to 1.54 at ff (the
+  per-cycle model on the committed fits, every N, step up and down; model/sweep.py's mirror),
+  against the 1 us aimed at; ff's down steps were slower than 1x alone (0.99 to 1.74).
+- Cause: the 1x loop runs 9 cycles after the step before the gear moves (4 SMALL, the flags' two
+  flops, the falling edge), so the error peaks at 1.36 to 1.59 ns. 2x widens the loop by only
+  √2 (R/√2, 2 I), so ss's tail from that peak takes 50 cycles; and leaving 2x after 4 LOCK
+  verdicts (the error inside tau_w, 150 ps at ff) hands 1x a filter whose C1 plate has not reached
+  the new lock voltage, so the error overshoots to 169 ps in 1x and decays on the zero's time
+  constant. Attempts, worst over the three fits: 2x held for 16 LOCK verdicts, 1.35 us (ff) and
+  1.19 (ss); 3x on SMALL too, left at the first LOCK verdict, 1.43 (ff; its overshoot 133 ps in
+  2x); the flags sampled on REF's falling edge (one cycle less latency), no gain (1.54 at ff).
+- Fix: every loss starts the relock in 3x, which is left after 16 LOCK verdicts in a row and 2x
+  after 8 (relock only): 0.71 / 0.91 / 0.89 us at tt / ss / ff, 1x alone 1.41 / 1.94 / 1.74. The
+  same exits in acquisition lowered gear_speedup to 1.09 to 1.19 (the flag needs its 32 LOCK
+  verdicts in 1x), so acquisition keeps its own exits.
+
+## Rate change: a closing at FB's free-running phase took 3.04 us (rtl/seq.sv)
+- Symptom: the first pairs run (logic bench case ratepairs, ff fit) reached LOCK in up to 3.04 us
+  from the write of N (13 -> 10), against 3; to the same N the time spread from 2.26 to 3.04 us
+  with the N it came from.
+- Cause: the park sets VCTRL and the codes but not FB's phase: fbdiv ran on through the park, so
+  the loop closed with REF and FB anywhere within a period, and some closings slipped a cycle.
+- Fix: RST is held through every park that ends in closing (the table's park and the re-park) and
+  falls with the closing's REF edge, so FB's first edge follows one period later, off by the
+  ring's frequency error. The model's divider restarts there as well (Loop.divider_reset). Worst
+  pair 2.18 / 2.50 / 2.72 us at tt / ss / ff; the cold start also gained (14.0 to 13.6 us at tt).
+
+## REF's return searched at once (rtl/seq.sv)
+- Symptom: the refstop case at tt relocked after REF's return only through a new band search
+  (12.7 us), though the band still held the rate.
+- Cause: REF_LOST reaches the REF domain when REF runs again; the sequencer marked the relock as
+  quick (no search on LARGE) and told the gear, through a register, to drop LOCK a cycle later.
+  In that cycle LOCK was still high, so the sequencer's S_RUN cleared the mark again, and the
+  LARGE verdicts of the random phase then took the slip's new search (R4).
+- Fix: ref_back to the gear is combinational from the same registers, so LOCK falls in the cycle
+  the sequencer takes REF's return. The relock then takes 2.46 / 2.30 / 2.34 us with no search.
+
+## A restart in lock left LOCK high for half a cycle with no leg (rtl/gear.sv)
+- Symptom: the new cases that write N or D in lock failed the harness's guard "1x whenever
+  LOCK": for half a REF cycle GEAR read 000 with LOCK high.
+- Cause: the sequencer drops run at a rising edge; the gear register follows at the falling edge,
+  but the gear's LOCK cleared on !run only at the next rising edge.
+- Fix: the gear's LOCK output is its register AND run, so it falls with run.
