@@ -246,30 +246,30 @@ the ADC, which reads LOL in STATUS).
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit | from, run |
 |---|---|---|---|---|---|
-| relock in the gears after a 1 % step up and down, N = 8 and 16, to under 100 ps (relock_gears) | 0.71 µs | 0.91 µs | 0.89 µs | ≤ 1 µs | logic bench cases step1pct, step1pct_down (bench/logic_run.py on the committed fits, 2026-12-26 07:35 UTC) |
-| the same with 1x alone, worst N = 8..16 (model/sweep.py's relock, gears=False) | 1.41 µs | 1.94 µs | 1.74 µs | | model/sweep.py on the committed fits, 2026-12-26 07:20 UTC |
-| relock speed-up, least ratio of 1x alone to the gears over N and step | 1.83 | 1.82 | 1.23 | | the same |
-| LOCK flag back after the 1 % step, gears | 1.82 µs | 1.88 µs | 1.76 µs | | logic bench cases step1pct, step1pct_down |
-| rate change, write of N to LOCK on the table's codes, worst ordered pair of N = 8..16 (rate_change) | 2.18 µs | 2.50 µs | 2.72 µs | ≤ 3 µs | logic bench case ratepairs (72 pairs) |
-| first use of an N: write to LOCK through a search and trim (the table's fill) | 12.5 µs | 12.8 µs | 13.1 µs | | logic bench case ratepairs |
-| write of N whose entry no longer holds the rate (curve 15 % slower): to LOCK after the 4 µs watch and a search | 16.8 µs | 16.6 µs | 17.1 µs | | logic bench case stale_entry |
-| REF stopped 10 µs in lock: REF_LOST after | 19 FB cycles | 19 FB cycles | 19 FB cycles | | logic bench case refstop |
-| VCTRL moved while REF was stopped (the detector's pumping before REF_LOST) | -0.26 V | -0.39 V | -0.36 V | | logic bench case refstop |
-| REF's return to LOCK, relocked in the gears, no search | 2.46 µs | 2.30 µs | 2.34 µs | | logic bench case refstop |
+| relock in the gears after a 1 % step up and down, worst N = 8..16, to under 100 ps (relock_gears) | 0.713 µs | 0.929 µs | 0.931 µs | ≤ 1 µs | model bench (the RTL's cases step1pct and step1pct_down), CI run of e23beae |
+| the same with 1x alone, worst N = 8..16 (model/sweep.py's relock, gears=False) | 1.41 µs | 1.94 µs | 1.74 µs | | model bench, CI run of e23beae |
+| relock speed-up, least ratio of 1x alone to the gears over N and step (relock_speedup) | 1.80 | 1.82 | 1.17 | | model bench, CI run of e23beae; at ff N = 10 and 15 up, where 1x alone relocks in 1.09 µs |
+| LOCK flag back after the 1 % step, gears, worst | 1.84 µs | 1.92 µs | 1.76 µs | | model bench, CI run of e23beae |
+| rate change, write of N to LOCK on the table's codes, worst ordered pair of N = 8..16 (rate_change) | 2.18 µs (16 → 14) | 2.50 µs (8 → 12) | 2.72 µs (16 → 11) | ≤ 3 µs | model bench (the RTL's case ratepairs, 72 pairs), CI run of e23beae |
+| first use of an N: write to LOCK through a search and trim (the table's fill), worst N; its cost on the cold start: none | 12.5 µs | 12.8 µs | 13.1 µs | | model bench (case ratepairs), CI run of e23beae |
+| write of N whose entry no longer holds the rate (curve 15 % slower): to LOCK after the 4 µs watch and a search | 16.8 µs | 16.6 µs | 17.1 µs | | logic bench case stale_entry (bench/logic_run.py --cases all on the committed fits, 2026-12-26 07:35 UTC; the logic bench runs the same cases) |
+| REF stopped 10 µs in lock: REF_LOST after | 19 FB cycles | 19 FB cycles | 19 FB cycles | | logic bench case refstop (bench/logic_run.py --cases all on the committed fits, 2026-12-26 07:35 UTC; the logic bench runs the same cases) |
+| VCTRL moved while REF was stopped (the detector's pumping before REF_LOST) | -0.26 V | -0.39 V | -0.36 V | | logic bench case refstop (bench/logic_run.py --cases all on the committed fits, 2026-12-26 07:35 UTC; the logic bench runs the same cases) |
+| REF's return to LOCK, relocked in the gears, no search | 2.46 µs | 2.30 µs | 2.34 µs | | logic bench case refstop (bench/logic_run.py --cases all on the committed fits, 2026-12-26 07:35 UTC; the logic bench runs the same cases) |
 | one relock on transistors at N = 16 (the pump's extraction, the behavioural ring, the RTL's gear through d_cosim), 1 % step after the settling run, to under 100 ps; the model on the bench's own fit (loop_relock_match) | 0.752 µs; model 0.673 µs (11.8 %) | | | ≤ 20 % apart | loop bench, signoff sim signoff/dangearclock.toml loop --corner tt, 2026-12-26 08:00 to 08:47 UTC: the error peaks at 1.38 ns at cycle 11, 3x from cycle 9 to 52, 2x to 60, then 1x (the model 3x to 50, 2x to 58); RLOCK not back within the run's 80 cycles (cycle 92 in a 100-cycle run of the deck alone) |
-| CLK_ADC gap after the 1 % step, oe_hold 0 / 1 | 1.66 µs / 0 | 1.72 µs / 0 | 1.56 µs / 0 | | logic bench cases oehold_0, oehold_1 |
-| write of D to LOCK (OE low throughout, the table's codes) | 1.88 µs | 2.38 µs | 2.28 µs | | logic bench cases oehold_0, oehold_1 |
+| CLK_ADC gap after the 1 % step, oe_hold 0 / 1 | 1.66 µs / 0 | 1.72 µs / 0 | 1.56 µs / 0 | | logic bench cases oehold_0, oehold_1 (bench/logic_run.py --cases all on the committed fits, 2026-12-26 07:35 UTC; the logic bench runs the same cases) |
+| write of D to LOCK (OE low throughout, the table's codes) | 1.88 µs | 2.38 µs | 2.28 µs | | logic bench cases oehold_0, oehold_1 (bench/logic_run.py --cases all on the committed fits, 2026-12-26 07:35 UTC; the logic bench runs the same cases) |
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit | from, run |
 |---|---|---|---|---|---|
-| cold start to the lock flag, worst N (cold_lock) | 14.0 µs | 14.1 µs | 14.4 µs | ≤ 20 µs | model, CI run of 813a389 |
-| relock after a 1 % reference step to under 100 ps, worst N (relock) | 1.41 µs | 1.94 µs | 1.09 µs | ≤ 4 µs | model, CI run of 813a389 |
-| locked bandwidth, least over N = 8..16, after trim, each count ±1 and the code ±1 LSB (bandwidth_min) | 1.14 MHz | 1.06 MHz | 1.20 MHz | ≥ 1 MHz | model, CI run of 813a389 |
-| locked bandwidth, greatest (bandwidth_max) | 1.32 MHz | 1.26 MHz | 1.48 MHz | ≤ 1.6 MHz | model, CI run of 813a389 |
-| phase margin, least, 1x (phase_margin) | 57.5° | 59.2° | 54.2° | ≥ 50° | model, CI run of 813a389 |
-| 3x gear bandwidth, greatest (bandwidth_3x) | 2.14 MHz | 2.07 MHz | 2.35 MHz | ≤ 5 MHz | model, CI run of 813a389 |
-| time to lock with 1x alone over time with the gears, least (gear_speedup) | 1.30 | 1.25 | 1.14 | ≥ 1.2 | model, CI run of 813a389 (1.16 at ff in the CI run of 7ca103b; pending) |
-| trim codes (band, S2, code) at N = 8 / 12 / 16 | 12, 101, 30 / 8, 136, 34 / 5, 200, 31 | 9, 51, 60 / 4, 149, 31 / 2, 98, 62 | 15, 148, 21 / 12, 151, 30 / 9, 199, 31 | | model, CI run of 813a389, the RTL's cold starts |
+| cold start to the lock flag, worst N (cold_lock) | 13.6 µs | 13.9 µs | 14.1 µs | ≤ 20 µs | model, CI run of e23beae |
+| relock after a 1 % reference step to under 100 ps, worst N and step up or down (relock; relock_gears ≤ 1 µs) | 0.713 µs | 0.929 µs | 0.931 µs | ≤ 4 µs | model, the RTL's relock in the gears, CI run of e23beae |
+| locked bandwidth, least over N = 8..16, after trim, each count ±1 and the code ±1 LSB (bandwidth_min) | 1.14 MHz | 1.06 MHz | 1.20 MHz | ≥ 1 MHz | model, CI run of e23beae |
+| locked bandwidth, greatest (bandwidth_max) | 1.32 MHz | 1.26 MHz | 1.48 MHz | ≤ 1.6 MHz | model, CI run of e23beae |
+| phase margin, least, 1x (phase_margin) | 57.5° | 59.2° | 54.2° | ≥ 50° | model, CI run of e23beae |
+| 3x gear bandwidth, greatest (bandwidth_3x) | 2.14 MHz | 2.07 MHz | 2.35 MHz | ≤ 5 MHz | model, CI run of e23beae |
+| time to lock with 1x alone over time with the gears, least (gear_speedup) | 1.30 | 1.25 | 1.14 | ≥ 1.2 | model, CI run of e23beae (1.16 at ff in the CI run of 7ca103b; pending) |
+| trim codes (band, S2, code) at N = 8 / 12 / 16 | 12, 101, 30 / 8, 136, 34 / 5, 200, 31 | 9, 51, 60 / 4, 149, 31 / 2, 98, 62 | 15, 148, 21 / 12, 151, 30 / 9, 199, 31 | | model, CI run of e23beae, the RTL's cold starts |
 | filter R in 1x over R in 2x, 3x (lpf_gear_ratio_2x, _3x) | 1.43, 1.76 | 1.42, 1.74 | 1.43, 1.77 | √2, √3 within 3 % | lpf bench, schematic, CI run of cc6a1a1 |
 | settling run from a 1 ns error ends locked, RTL gear in the loop (loop_locks) | 1 | 1 | 1 | 1 | transistor loop, CI run of cc6a1a1 |
 | lock point jump at the 2x to 1x change (gear_jump_2x_1x) | 49 ps | 56.2 ps | 32.3 ps | -20 to 20 ps | transistor loop (charge decks), CI run of cc6a1a1; missed, below |
@@ -277,10 +277,13 @@ the ADC, which reads LOL in STATUS).
 | the same, 40 cycles after the step (model_match_40) | 6.82 % | 5.94 % | 19.9 % | ≤ 20 % | transistor loop and model, CI run of cc6a1a1 |
 
 The logic bench (cocotb on Icarus, the RTL around the model on every committed fit, CI run of
-cc6a1a1) locks every N from 8 to 16 (logic_locks_every_n 9), raises BAND_FAIL and no LOCK for a
+e23beae) locks every N from 8 to 16 (logic_locks_every_n 9), raises BAND_FAIL and no LOCK for a
 rate outside every band (logic_band_fail_flag 1), holds the gear at 1x through every locked
-stretch (logic_gear_held 1) and sets no gear bit while CAL is high (logic_cal_no_leg 0); one case
-fails (logic_failures 1, missed, below).
+stretch (logic_gear_held 1) and sets no gear bit while CAL is high (logic_cal_no_leg 0); no case
+fails (logic_failures 0) among its 68 a fit, the rate changes 8 → 16, 16 → 8 and 12 → 13 on the
+table's codes, the stale entry, both values of oe_hold and REF's 10 µs stop among them. Its own
+guards hold in every case: OE high only with LOCK (or with oe_hold in the closed loop), N and D
+moving only with OE low, and OE, LOCK and every leg off while REF_LOST is high.
 
 The cold start is the model's figure, as the specification asks. A cold start of the whole
 transistor loop over its 20 µs would cost about 19 CPU hours at the measured 3.4 CPU s a
@@ -332,9 +335,9 @@ of a stated supply noise). The table between these markers is written by
 doc/jitter_table.py from the run it names; `doc/phase_noise.png` shows the worst corner.
 
 <!-- jitter-table: begin -->
-<!-- generated by doc/jitter_table.py from `CI run of 813a389`; do not edit by hand -->
+<!-- generated by doc/jitter_table.py from `CI run of e23beae`; do not edit by hand -->
 
-rms jitter of each source alone through the trimmed loop at N = 16 (ps), and its share of the total power (%), 10 kHz to 25 MHz at 800 MHz; model bench of CI run of 813a389: an estimate from simulated sensitivities (the ring's ISF from charge kicks, the lines' df/dV from stepped runs) and device noise (.noise), shaped by the sampled model's loop on the fit of the same run.
+rms jitter of each source alone through the trimmed loop at N = 16 (ps), and its share of the total power (%), 10 kHz to 25 MHz at 800 MHz; model bench of CI run of e23beae: an estimate from simulated sensitivities (the ring's ISF from charge kicks, the lines' df/dV from stepped runs) and device noise (.noise), shaped by the sampled model's loop on the fit of the same run.
 
 | source | tt | ss_125C_1v71 | ff_m40C_1v89 |
 |---|---|---|---|
@@ -428,13 +431,13 @@ both limits, binding and stretch, are met.
 
 | part | power | from, run |
 |---|---|---|
-| the analog macro, every block, locked at 800 MHz, D = 1, 150 fF (power) | 6.81 mW at tt (limit 20 mW); 6.01 mW at ss, 9.05 mW at ff | transistor loop, ten-cycle runs, CI run of 813a389 (the row is judged at tt alone) |
-| the routed logic in lock, FB at 50 MHz | 2.50 mW (sky130hd slow), 3.64 mW (fast) | flow bench, signoff sim signoff/dangearclock.toml flow, 2026-12-26 03:00 to 03:10 UTC |
+| the analog macro, every block, locked at 800 MHz, D = 1, 150 fF (power) | 6.81 mW at tt (limit 20 mW); 6.01 mW at ss, 9.05 mW at ff | transistor loop, ten-cycle runs, CI run of e23beae (the row is judged at tt alone) |
+| the routed logic in lock, FB at 50 MHz | 3.10 mW (sky130hd slow), 4.51 mW (fast) | flow bench, CI run of e23beae |
 | rcount, counting at 1 GHz / gate closed, CKR running at 1 GHz | 0.385 / 0.105 mW at tt (214 / 58 µA); it counts only in the trim's three windows and the watchdog's count | rcount bench, schematic, signoff sim signoff/dangearclock.toml rcount at tt, 2026-12-26 03:13 to 03:15 UTC |
 | pump, 1x leg at code 35, idle at 0.9 V (DC) | 0.421 mW at tt | pump bench, extraction, signoff run signoff/pump.toml, 2026-12-24 08:27 UTC |
 | bias | 1.41 mW at tt (plan 0.4 mW) | bias bench, schematic, as `signoff/pending` gives it (bias_power); that line names no run |
 
-The macro and the logic together draw about 9.3 to 10.5 mW, the macro at tt and the logic at its
+The macro and the logic together draw about 9.9 to 11.3 mW, the macro at tt and the logic at its
 own slow and fast corners. The ring, fbdiv, outdiv, obuf, edgeshape, both PFDs, seqdet and the
 filter are not given by block: the ring, fbdiv, outdiv, obuf, edgeshape and seqdet benches print
 a power figure, but no row judges it and no named run's figure is recorded; the pfd and lpf
@@ -447,7 +450,7 @@ benches measure none. The plan's budgets for them (ring 5 mW, fbdiv 1.5 mW, outd
 |---|---|---|
 | pfd_pre, drawn | 286 µm² (16.8 × 17.0 µm) | the cell's box in layout/pfd_pre.py (x = -8.4 to 8.4 µm, y = 0 to 17.025 µm) |
 | pump, drawn | 56 249 µm² (450.5 × 124.9 µm) | layout/pump.py; the signoff run of signoff/pump.toml, 2026-12-24 08:27 UTC |
-| pll_ctrl, routed | 81 345 µm² die, 44 403 µm² of standard cells (5 660 cells) | flow bench, signoff sim signoff/dangearclock.toml flow, 2026-12-26 03:00 to 03:10 UTC |
+| pll_ctrl, routed | 95 129 µm² die, 51 220 µm² of standard cells (6 526 cells) | flow bench, CI run of e23beae |
 | lpf | about 37 000 µm² | estimated; 27 908 µm² of MIM plates (C1 and C2) |
 | bias | about 14 000 µm² | estimated; 5 178 µm² of res_high_po |
 | ring | about 19 400 µm² | estimated; 11 319 µm² of MIM plate (IBN_RING's filter) |
@@ -476,8 +479,8 @@ not binding.
   (`bench/loop_plot.py`, from the loop bench in the CI run of cc6a1a1).
 - `pfd_pre_layout.png`, `pump_layout.png`: the two drawn blocks (`layout/pfd_pre.py --png`,
   `layout/pump.py --png`).
-- `flow_pll_ctrl.png`: the routed logic (`flow/plot.py`, from the flow bench's signoff sim of
-  2026-12-25 02:37 UTC).
+- `flow_pll_ctrl.png`: the routed logic (`flow/plot.py`, from the flow bench in the CI run of
+  e23beae).
 - `phase_noise.png`: phase noise by source.
 
 ![pfd_pre](pfd_pre_layout.png)
@@ -487,7 +490,7 @@ not binding.
 
 ## What is not met
 
-Every row missed in the CI run of 813a389, with its reason in one line; each is on
+Every row missed in the CI run of e23beae, with its reason in one line; each is on
 `signoff/pending` under its name (jitter_stretch, a stretch row, is printed as a note), with the
 runs that measured it and the attempts made.
 

@@ -1330,3 +1330,19 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Cause: the sequencer drops run at a rising edge; the gear register follows at the falling edge,
   but the gear's LOCK cleared on !run only at the next rising edge.
 - Fix: the gear's LOCK output is its register AND run, so it falls with run.
+
+## CI: the reacquisition's change added about 22 to 26 CPU minutes against 10 (.ci/run)
+- Symptom: the clean-clone CI run of e23beae took 94 min 3 s and 646.2 CPU min on 8 cores against
+  83 min 53 s and 583.1 for 813a389 (doc/ci_time.md).
+- Cause: the transistor relock at tt runs 80 REF cycles past the settling run's 150 (settle 32.1
+  CPU min at tt against 17.9; 8.75 with the loop bench alone); the table of N's codes (99 flops
+  and their multiplexers) and REF's watchdog took the routed logic from 5 660 to 6 526 cells and
+  the flow from 16.1 to 22.6 CPU min (20.6 beside two benches); the model bench's step-down and
+  rate-change cases and its relock against 1x alone add about 1.3 CPU min a corner, the logic
+  bench's new cases 1.3 in all. Decks that did not change read 10 to 20 % more CPU in the same
+  run, so part of the rest is the machine's. The rate changes' 72 pairs were kept out of the logic
+  bench (the model bench runs them on its own fit), which saved about 1.5.
+- Fix: not made in this change. The relock's run could end once its 16 cycles under 100 ps are in
+  (about 60 cycles, 2 CPU min less); the rcount gate's flop, which runs on every CKR edge with
+  RGATE low in the loop's whole-loop decks, remains the largest cut (about 20). The ci_time row
+  stays pending.
