@@ -16,7 +16,7 @@ CONFIG := signoff/dangearclock.toml
 GDS := build/gds/pfd_pre.gds build/gds/pump.gds
 LOOPDIR := build/signoff/dangearclock.sim.loop/spec/loop/tt
 
-.PHONY: setup layout loop logic flow crossings test pytest signoff behavioural pending FORCE
+.PHONY: setup layout loop logic flow crossings test pytest signoff configs behavioural pending FORCE
 
 setup: $(VENV)/installed
 
@@ -60,7 +60,7 @@ crossings: setup $(CROSS_LOGS)
 build/crossings/%.log: FORCE $(VENV)/installed $(GDS)
 	mkdir -p build/crossings
 	rm -rf build/crossings/$*
-	signoff sim signoff/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --samples 0 \
+	signoff sim once/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --samples 0 \
 	  --out build/crossings/$* > $@.tmp 2>&1; echo "signoff sim exit $$?" >> $@.tmp; mv $@.tmp $@
 
 FORCE:
@@ -108,10 +108,27 @@ build/gds/%.gds: layout/%.py
 # by side took 10 % more CPU each than one alone when 8 ran, 35 % more when 16 ran; with eight cores each, the CI run of
 # 713b967 could run about 25 at once on 24 GB, and in it the model bench's charge deck took 5.8
 # times and the loop bench's pump deck 17 times their time alone.
-signoff: setup layout
+
+# signoff/ holds exactly the configurations that CI runs (review K5): the three below, and the
+# locked limits file that the models configuration includes. Configurations run once, outside CI,
+# by their own targets live in once/ (once/crossings.toml, once/stepcheck.toml). `make configs`
+# fails on a file in signoff/ that `make signoff` neither runs nor finds included by one it runs.
+PFD_CONFIG := signoff/pfd_pre.toml
+PUMP_CONFIG := signoff/pump.toml
+RUN_CONFIGS := $(CONFIG) $(PFD_CONFIG) $(PUMP_CONFIG)
+
+configs:
+	@for f in signoff/*.toml; do \
+	  case " $(RUN_CONFIGS) " in *" $$f "*) continue ;; esac; \
+	  grep -qx "include = \"$$f\"" $(RUN_CONFIGS) && continue; \
+	  echo "$$f is in signoff/ but make signoff neither runs it nor finds it included"; exit 1; \
+	done
+	@echo "signoff/ holds the configurations that make signoff runs: $(RUN_CONFIGS) (and what they include)"
+
+signoff: setup layout configs
 	@mkdir -p build
-	signoff run -v -j 1 signoff/pfd_pre.toml > build/signoff_pfd_pre.log 2>&1 & a=$$!; \
-	signoff run -v -j 2 signoff/pump.toml > build/signoff_pump.log 2>&1 & b=$$!; \
+	signoff run -v -j 1 $(PFD_CONFIG) > build/signoff_pfd_pre.log 2>&1 & a=$$!; \
+	signoff run -v -j 2 $(PUMP_CONFIG) > build/signoff_pump.log 2>&1 & b=$$!; \
 	signoff run -v -j 5 $(CONFIG); m=$$?; wait $$a; pa=$$?; wait $$b; pb=$$?; \
 	echo "---- signoff/pfd_pre.toml ----"; cat build/signoff_pfd_pre.log; \
 	echo "---- signoff/pump.toml ----"; cat build/signoff_pump.log; \
@@ -131,6 +148,6 @@ test: pytest pending signoff
 
 stepcheck: setup layout
 	mkdir -p build
-	{ signoff sim signoff/stepcheck.toml stepcheck --corner tt --out build/stepcheck; \
+	{ signoff sim once/stepcheck.toml stepcheck --corner tt --out build/stepcheck; \
 	  echo "signoff sim exit $$?"; } 2>&1 | tee build/stepcheck.log
 	@grep -qx "signoff sim exit 0" build/stepcheck.log

@@ -17,9 +17,10 @@ edges; FB is a pulse as fbdiv gives it at N = 16 (high 6 of 16 ring cycles, thro
 output stage and the FB route), 10 % fast (55 MHz) in one run and 10 % slow (45.45 MHz) in the
 other, the two runs side by side. RST is low, TRIM at the pump's reset code 35, CAL high. PSEL
 follows the sequencer (rtl/seq.sv, rtl/band_search.sv, rtl/bw_trim.sv): the middle tap for the
-park (15 REF cycles), the band search's settle (10) and one count window (32); then the low tap
-for the trim's settle (15) and its window; then the high tap for 15 and its window. Both plates
-start at the middle tap (initial condition, the model's value).
+band search's settle (10 REF cycles) and a count window; then the low tap for the trim's settle
+(15) and its window; then the high tap for 15 and its window (each window's length: Cost). Both
+plates start at the middle tap (initial condition, the model's value), where the sequencer's park
+(15 cycles) would bring them, so the park is not run.
 
 Over each count window (never its park or settle) the bench measures the largest |V(VCTRL) - V(tap)|
 and |V(X) - V(tap)| (X is the filter's C1 plate), and the largest |V(tap) - tap of the model|
@@ -30,13 +31,40 @@ tap_dev_mv), each tap and FB case apart (vctrl_dev_lo_fast_mv, ...), and the ben
 CPU and wall minutes. A failed measure, an ngspice error or a missing figure fails the bench.
 
 Cost: the pump's extraction makes this deck dear, about 0.25 CPU s a simulated ns with a 100 ps
-step limit and 0.15 with 2 ns (the same figures to 1 uV on a 10-cycle deck at tt, 2026-12-25); the
-whole sequence with the trim's 128-cycle windows (343 REF cycles) had not ended after 20 CPU
-minutes a run. The deck therefore holds the low and high taps for the trim's settle and 32 cycles
-of its window (WINDOW_LOHI), as long as the band search's window: a 10 % offset's REF/FB phase
-pattern repeats every 10 to 11 REF cycles, so 32 cycles see every phase about three times, and the
-rest of a 128-cycle window repeats them. 151 REF cycles: about 9.5 CPU minutes a run at tt and
-ss, 22.5 at ff, where Newton takes about 10 iterations a time point against 6 at tt.
+step limit and 0.15 with 2 ns (the same figures to 1 uV on a 10-cycle deck at tt, 2026-12-25); a
+longer limit gains nothing, as the edges set the step (120 of the 20145 steps of the 151-cycle
+deck at tt met it: signoff sim signoff/dangearclock.toml cal --corner tt, 2026-12-26 17:31 UTC).
+The logic's own windows (32 REF cycles for the search, 128 for the trim on each tap; 343 REF
+cycles in all) had not ended after 20 CPU minutes a run, so the deck runs each settle as the
+logic does and each window only as long as its figures need.
+
+A window reads the tail of the step from the previous tap and, on it, the disturbance that pfd_pre,
+pfd_tri and the pump's gates give at each REF/FB phase. The tail is the tap ladder's, not the
+switches' (4 to 5 ns): the ladder's 0.5 to 0.63 kOhm at the taps charge the plates' 56 pF, and the
+tail shrinks about 1.9 times a REF cycle at tt and 1.55 at ss (30 and 45 ns). After the logic's
+15-cycle settle the high tap is still 0.21 mV off the model's at tt and 1.66 mV at ss in the
+window's first cycle (the runs below), where |tap - model| and |X - tap| are largest; a shorter
+settle would read more tail than the logic counts over. At ss the tail falls under 0.05 mV 3 cycles
+into the low tap's window and 7 to 8 into the high tap's (none at the middle tap, which the deck
+starts on), and a 10 % offset's phase pattern repeats every 11 REF cycles (10 with FB fast). Each
+window gives the tail 4 and 8 cycles, then one period and a cycle more (PATTERN, 12), so that it
+sees every phase with its whole disturbance after the tail: 12, 16 and 20 cycles at the middle, low
+and high taps. A slower swell after the step to the high tap (VCTRL up to 0.14 mV over the tap in
+the mean of a cycle, 20 to 27 cycles after the step at tt and ss) lies inside its window. Against
+windows of 32 cycles in the same run, these lengths read every tap and FB case within 0.011 mV at
+tt (the 151-cycle deck above) and 0.016 mV at ss (the deck with 32-cycle windows at the low and
+high taps, 2026-12-26 18:22 UTC). The REF/FB phase at each step moves with the lengths before it,
+and a window's figure with it, by up to 0.06 mV (|VCTRL - tap| at the high tap, FB slow, between
+the 151- and 88-cycle runs at tt); the rows moved less (below).
+
+88 REF cycles in all, 151 before (the 32-cycle windows and the park). The rows (vctrl_dev_mv,
+x_dev_mv, tap_dev_mv, in mV) and each run's CPU minutes (FB fast / slow), in brackets the
+151-cycle deck's in the CI run of e23beae; signoff sim signoff/dangearclock.toml cal --corner C,
+2026-12-26, one corner at a time:
+  tt, 18:32 UTC:           0.556 / 0.0792 / 0.219 (0.538 / 0.0764 / 0.236); 4.8 / 4.7 (9.1 / 9.1)
+  ss_125C_1v71, 18:40 UTC: 0.451 / 0.341 / 1.669 (0.464 / 0.34 / 1.68); 5.3 / 5.0 (9.3 / 8.4)
+  ff_m40C_1v89, 18:48 UTC: 0.613 / 0.0464 / 0.0982 (0.584 / 0.0432 / 0.0991); 10.3 / 9.9 (19.6 / 19.0)
+ff costs about twice tt: Newton takes about 10 iterations a time point there against 6 at tt.
 """
 import os
 import re
@@ -63,12 +91,16 @@ TRIM_RESET = 35           # the pump's code out of reset (rtl/bw_trim.sv)
 T_REF0 = 5e-9             # first REF rising edge: cycle 0 of the sequence
 T_LOGIC = 0.5e-9          # PSEL moves this long after the REF edge that clocks it (the logic's flops)
 # the sequence, in REF cycles: (tap, settle before the window, window)
-T_PARK = 15               # rtl/seq.sv T_PARK: the filter's calibration settling
-BS_SETTLE, BS_WINDOW = 10, 32    # rtl/band_search.sv: SETTLE, WINDOW (one count of the search)
+BS_SETTLE = 10            # rtl/band_search.sv SETTLE: before each count of the search; the deck
+                          # starts at the middle tap, so rtl/seq.sv's T_PARK (15) is not run (Cost)
 BT_SETTLE = 15            # rtl/bw_trim.sv: SETTLE on each tap
-WINDOW_LOHI = 32          # of rtl/bw_trim.sv's 128-cycle WINDOW on each tap (Cost, above)
-SEQUENCE = [("mid", T_PARK + BS_SETTLE, BS_WINDOW), ("lo", BT_SETTLE, WINDOW_LOHI),
-            ("hi", BT_SETTLE, WINDOW_LOHI)]
+PATTERN = 12              # one period of the REF/FB phase pattern (11 REF cycles with FB slow,
+                          # 10 fast) and one cycle more, so each phase's disturbance lies whole in it
+# each window (of the search's 32 cycles and the trim's 128): the cycles in which the step from
+# the previous tap still holds the tap more than 0.05 mV off at ss, where it is slowest (none at
+# the middle tap, 3 at the low, 7 to 8 at the high; Cost), then PATTERN
+SEQUENCE = [("mid", BS_SETTLE, PATTERN), ("lo", BT_SETTLE, 4 + PATTERN),
+            ("hi", BT_SETTLE, 8 + PATTERN)]
 PSEL = {"lo": (0, 0), "mid": (1, 0), "hi": (0, 1)}   # (PSEL0, PSEL1): lpf's decoder
 GEAR_CAL = (0, 0, 0)      # GEAR0..2 as the logic drives them under CAL: no leg enabled
 # The ring's VCTRL input, estimated: 4.3 to 5.4 fF (its 3 fF wire included) over the three corners,

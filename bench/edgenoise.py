@@ -8,6 +8,11 @@ as in cells/pll.spice; C_k = dC * s_2 / (s_1 - s_2) from the same transient reru
 on node k (s = I/C at the crossing). dC goes on every other node of a path at once, so no measured
 node has a slowed input. Nodes are named by their instance path under cells/pll.spice's instance
 names. Every deck runs in the given folder, at most two ngspice at once; nothing is cached.
+
+edge_jitter(mode="detector") gives the loop bench's rms error at the detector (review J1; the loop
+bench's lock_sigma) the edges it reads, edgeshape's, pfd_pre's and fbdiv's, with a
+step limit of DET_TMAX; outdiv and obuf act after the loop, never reach the detector, and their
+deck is left out.
 """
 import argparse
 import math
@@ -27,6 +32,10 @@ K_B = 1.380649e-23
 JOBS = 2
 TMAX = 5e-12        # step limit: every C within 2 % and sigma within 0.1 fs of 1 ps, for a third
                     # of its CPU (these decks at tt, 1 and 5 ps)
+DET_TMAX = 10e-12    # the detector mode's step limit: each edge's sigma within 0.3 % of TMAX's at
+                    # tt, ss and ff, fbdiv's deck 0.18 to 0.20 CPU minutes against 0.36 to 0.37
+                    # (the runs named in bench/jitter.py beside DET_KICKS)
+MODES = ("full", "detector")
 SLOW_MIN = 1.15     # dC must slow its node's slope by this ratio at least, or C is not resolved
 T_MARGIN = 0.3e-9   # a dC run ends this long after the base run's last crossing
 
@@ -142,7 +151,7 @@ def deck_nodes(deck):
             for j, path in enumerate(paths) for k, n in enumerate(path)]
 
 
-def runs(deck, vdd, t_base, t0_lines):
+def runs(deck, vdd, t_base, t0_lines, tmax=TMAX):
     """The deck's dC capacitors and its control lines: a base run of t_base, then one run per
     group (position in the path even, odd) with dC on that group, up to T_MARGIN after the base
     run's last crossing. t0_lines set t0_{r}, the time the edge's crossings are sought from.
@@ -154,8 +163,8 @@ def runs(deck, vdd, t_base, t0_lines):
     for r, g in enumerate([None, 0, 1]):
         on = [i for i, (_, _, k, _) in enumerate(nodes) if g is not None and k % 2 == g]
         lines += [f"alter cd{i} = {nodes[i][3].dc:g}" for i in on]
-        lines.append(f"tran {TMAX:g} {t_base:g} 0 {TMAX:g}" if r == 0 else
-                     f"tran {TMAX:g} $tend 0 {TMAX:g}")
+        lines.append(f"tran {tmax:g} {t_base:g} 0 {tmax:g}" if r == 0 else
+                     f"tran {tmax:g} $tend 0 {tmax:g}")
         lines += [ln.replace("{r}", str(r)) for ln in t0_lines] + [f"echo t0_{r} = $&t0_{r}"]
         for i, (_, _, _, n) in enumerate(nodes):
             if r and i not in on:
@@ -179,7 +188,7 @@ def runs(deck, vdd, t_base, t0_lines):
     return caps + [saves], lines
 
 
-def deck_front(hdr, net, vdd, tr_fb):
+def deck_front(hdr, net, vdd, tr_fb, tmax=TMAX):
     """edgeshape, pfd_pre, seqdet and the pump as in cells/pll.spice, REF and FB rising together
     (the locked loop) from rest; REF with deck_pfd's 50 ps edge, FB a ramp of tr_fb (0-100 %)."""
     te = 0.2e-9
@@ -194,7 +203,7 @@ def deck_front(hdr, net, vdd, tr_fb):
         "CWUP1 UP1 0 10f", "CWDN1 DN1 0 10f",     # cells/pll.spice's routes
         "CWREFP REFP 0 2f", "CWFBP FBP 0 2f",
     ]
-    caps, ctl = runs("front", vdd, te + 1.2e-9, [f"let t0_{{r}} = {te - 0.1e-9:g}"])
+    caps, ctl = runs("front", vdd, te + 1.2e-9, [f"let t0_{{r}} = {te - 0.1e-9:g}"], tmax)
     return "\n".join(lines + caps + [".options method=trap klu", ".control", "set num_threads=1"]
                      + ctl + ["rusage time", ".endc", ".end", ""])
 
@@ -207,7 +216,7 @@ def last_edge(t, t50, per):
 FB_TBASE = 21e-9    # deck_fbdiv's first FB rise after RST: its CKR edge at 18.5 ns plus the delay
 
 
-def deck_fb(hdr, net, vdd):
+def deck_fb(hdr, net, vdd, tmax=TMAX):
     """deck_fbdiv (N = 16, 800 MHz CKR) with FB loaded by edgeshape and pfd_tri (1x gear) as in
     cells/pll.spice; the CKR edge that triggers its first FB rise."""
     src = deck_fbdiv(hdr, net).split("\n")
@@ -226,7 +235,7 @@ def deck_fb(hdr, net, vdd):
                       inst(net, "tri", "pfd_tri", dict(REF="0", RST="0", HOLD="VDD"))]
     t0 = ["let tfb_{r} = -1", f"meas tran tfb_{{r}} when v(fb)={vdd / 2:.6g} rise=1",
           last_edge("tfb", d + tr / 2, per)]
-    caps, ctl = runs("fbdiv", vdd, FB_TBASE, t0)
+    caps, ctl = runs("fbdiv", vdd, FB_TBASE, t0, tmax)
     opt = lines.index(".options method=trap klu")
     lines[opt:opt] = caps
     return "\n".join(lines + [".control", "set num_threads=1"] + ctl +
@@ -301,9 +310,14 @@ def parse(out, deck, vdd, name):
     return res
 
 
-def edge_jitter(header, netlist, workdir, vdd, temp_c):
+def edge_jitter(header, netlist, workdir, vdd, temp_c, mode="full"):
     """Thermal jitter of each driven block's timing edge at one corner (noise over slew).
-    Returns {source: dict(sigma_s, nodes=[(node, C F, slew V/s, sigma s)], note, ...)}."""
+    Returns {source: dict(sigma_s, nodes=[(node, C F, slew V/s, sigma s)], note, ...)}. mode
+    "detector": the sources inside the loop alone (no outdiv_obuf), their decks at DET_TMAX."""
+    if mode not in MODES:
+        raise ValueError(f"edge_jitter: mode {mode!r} is not one of {MODES}")
+    full = mode == "full"
+    tmax = TMAX if full else DET_TMAX
     header, netlist, workdir = (os.path.abspath(p) for p in (header, netlist, workdir))
     os.makedirs(workdir, exist_ok=True)
     temps = re.findall(r"^\s*\.temp\s+(\S+)", open(header).read(), re.M | re.I)
@@ -313,25 +327,31 @@ def edge_jitter(header, netlist, workdir, vdd, temp_c):
     t0, c0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     outs, meas = {}, {}
     with ThreadPoolExecutor(max_workers=JOBS) as ex:         # each worker runs one ngspice
-        fb = ex.submit(run_deck, workdir, "edgenoise_fbdiv", deck_fb(header, netlist, vdd))
-        od = ex.submit(run_deck, workdir, "edgenoise_outdiv", deck_od(header, netlist, vdd))
+        fb = ex.submit(run_deck, workdir, "edgenoise_fbdiv", deck_fb(header, netlist, vdd, tmax))
+        if full:
+            od = ex.submit(run_deck, workdir, "edgenoise_outdiv", deck_od(header, netlist, vdd))
         outs["fbdiv"] = fb.result()
         meas["fbdiv"] = parse(outs["fbdiv"], "fbdiv", vdd, "edgenoise_fbdiv")
         s_fb = meas["fbdiv"][[n.path for *_, n in deck_nodes("fbdiv")].index("fb")][1]
         fr = ex.submit(run_deck, workdir, "edgenoise_front",
-                       deck_front(header, netlist, vdd, vdd / s_fb))
-        outs["outdiv"], outs["front"] = od.result(), fr.result()
+                       deck_front(header, netlist, vdd, vdd / s_fb, tmax))
+        if full:
+            outs["outdiv"] = od.result()
+        outs["front"] = fr.result()
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"  edge jitter decks: {time.time() - t0:.1f} s wall, "
         f"{c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime:.1f} s CPU")
-    for deck in ("front", "outdiv"):
+    for deck in ("front", "outdiv") if full else ("front",):
         meas[deck] = parse(outs[deck], deck, vdd, f"edgenoise_{deck}")
-    per = need(figures(outs["outdiv"], "outdiv"), "clk_period_0", "edgenoise_outdiv")
-    if abs(per / OD_PER - 1) > 0.02:
-        raise FitError(f"outdiv deck: CLK_ADC period {per:g} s, not CKR's at D = 1")
+    if full:
+        per = need(figures(outs["outdiv"], "outdiv"), "clk_period_0", "edgenoise_outdiv")
+        if abs(per / OD_PER - 1) > 0.02:
+            raise FitError(f"outdiv deck: CLK_ADC period {per:g} s, not CKR's at D = 1")
     kt = K_B * (temp_c + 273.15)
     res = {}
     for src, (deck, paths) in SOURCES.items():
+        if deck not in meas:
+            continue
         nodes = deck_nodes(deck)
         edges, rows = {}, []
         for path in paths:

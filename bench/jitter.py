@@ -16,6 +16,14 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST give, the ring at the band and lock voltage
   width of UP1 and DN1 (the share of each cycle in which the 1x leg conducts).
 
 At most two ngspice at once; .noise decks use the default sparse solver, transient decks KLU.
+
+measure(mode="detector") gives the loop bench's rms REF-to-FB error at the detector (review J1;
+the loop bench's lock_sigma) the same figures at less cost; the model bench keeps the full set
+(mode "full", the decks above unchanged). The three stages are equal and equally loaded
+(cells/ring.spice: the dummy buffers on n1 and n3), so each node's ISF is n1's delayed by that
+node's delay behind n1, which the settle deck measures: one kick deck, on n1, of DET_KICKS kicks
+gives all three. The lines deck's five settings run one after another in one transient
+(deck_lines_one). The figures beside DET_KICKS give what each cut moves.
 """
 import math
 import os
@@ -47,6 +55,36 @@ T_KICK = 5e-12        # half-width of the kick's triangle
 N_BIAS = 16           # bias points of the cycle for .noise
 NZ_F = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9)   # .noise points of a bias point (dec 1)
 DV_LINE = 5e-3        # line step for df/dV, V (both signs)
+LINE_PERIODS = 14     # ring periods over which each line setting's frequency is read
+MODES = ("full", "detector")
+# The detector mode against the full set, through the loop bench's lock_sigma pipeline (measure,
+# edgenoise.edge_jitter, estimate, detector_sigma) on each corner's committed fit and the header
+# and netlist of the model bench's run there (signoff sim signoff/dangearclock.toml model,
+# 2026-12-26; the loop bench itself, whose fit is its own run's, was not run), the error at the
+# detector in ps (ring / inputs / detector and pump) and the decks' CPU minutes, detector mode
+# (runs of 18:02, 18:04 and 18:00 UTC) against the full set (17:32, 17:45 and 17:52 UTC):
+#   tt, band 5, code 31, 0.8427 V:     9.540 (9.504 / 0.745 / 0.361) against 9.533 (9.497 /
+#                                      0.745 / 0.361), +0.07 %; 1.73 against 4.92
+#   ss_125C_1v71, band 2, code 62:     8.094 (8.052 / 0.757 / 0.306) against 8.093 (8.052 /
+#                                      0.757 / 0.306), +0.00 %; 1.64 against 5.31
+#   ff_m40C_1v89, band 9, code 31:     8.212 (8.174 / 0.746 / 0.251) against 8.216 (8.178 /
+#                                      0.746 / 0.251), -0.05 %; 1.91 against 5.53
+# 24 kicks (stride 5) gave -0.22, -0.28 and -1.08 % for 0.61 to 0.80 CPU minutes of kicks against
+# 0.69 to 0.78 for 32 (the machine shared; the deck is 21 % longer): at ff the ISF's points
+# scatter 2.7 % rms about a smooth curve (0.6 to 0.8 % at tt and ss) and 24 phases lose its
+# peaks. Apart, on the full decks: n2's and n3's ISFs lie within 0.6 and 1.2 % rms of n1's
+# delayed at tt (0.6 and 0.6 % at ss, 4.3 and 2.8 % at ff), and one node's ISF delayed in place
+# of the others' moves the error -0.08 to +0.04 % at tt, -0.08 to +0.11 % at ss, -0.18 to
+# +0.21 % at ff. The lines in one transient: K_nbn and K_dsum within 0.035 % of the five runs',
+# each setting's drift at most 0.5 % of its step's shift (DET_LINE_DRIFT allows 10 %).
+DET_KICKS = 32        # the detector mode's kicks on n1, phases k*DET_KICK_STRIDE/32 (each once),
+DET_KICK_STRIDE = 19  # KICK_GAP cycles apart as in the full set
+DET_DELAY_TOL = 0.005  # n2 and n3 within this share of the cycle of 2/3 and 1/3 behind n1, as
+                       # equal stages put them (0.6663 to 0.6664 and 0.3331 to 0.3332 at tt, ss,
+                       # ff), or the delayed ISF is not taken
+DET_LINE_GAP = 4      # periods after each step of the lines before its edges are read
+DET_LINE_DRIFT = 0.1  # a setting's frequency drift over its read window (second half of its edges
+                      # less the first) at most this share of the shift that DV_LINE makes
 JOBS = 2
 STAGES = ("n1", "n2", "n3")
 SIDES = ("p", "n", "o")  # pull-up path (XP, XPS), pull-down path (XN, XNE, XNS), the rest of OUT
@@ -128,26 +166,54 @@ def parse_settle(path, vdd):
     return dict(period=per, bias=bias, lines=lines, edge0=float(e[-1]))
 
 
-def kick_plan(period, node_offset=0.0):
-    """Kick times (from T_SETTLE) and charges: K_KICKS kicks KICK_GAP cycles apart at phases
-    k * KICK_STRIDE / K_KICKS, signs alternating."""
+def settle_delays(path, vdd, period):
+    """stage_delays of the settle deck's run."""
+    t, (v1, v2, v3, _, _) = read_wrdata(path, 5)
+    e = nz.edge_times(t, v1, vdd / 2)
+    return stage_delays(t, (v1, v2, v3), e[e > T_SETTLE], period, vdd)
+
+
+def stage_delays(t, waves, e1, per, vdd):
+    """Each stage node's delay behind n1 as a share of the cycle (0..1): the circular mean over the
+    settled cycles of its rising edge after each rising edge e1 of n1. A ring of equal stages has
+    node k's waveform n1's delayed by this much, so its ISF is n1's delayed by it."""
+    out = {}
+    for st, v in zip(STAGES, waves):
+        ek = nz.edge_times(t, v, vdd / 2)
+        ek = ek[ek >= e1[0]]
+        j = np.searchsorted(ek, e1[:-1])
+        ok = j < len(ek)
+        if np.sum(ok) < 3:
+            raise JitterError(f"settle: {st} gave too few rising edges after n1's")
+        ph = 2 * np.pi * (ek[j[ok]] - e1[:-1][ok]) / per
+        out[st] = float(np.mod(np.angle(np.mean(np.exp(1j * ph))) / (2 * np.pi), 1.0))
+    return out
+
+
+def kick_plan(period, node_offset=0.0, kicks=K_KICKS, stride=KICK_STRIDE, gap=KICK_GAP):
+    """Kick times (from T_SETTLE) and charges: `kicks` kicks `gap` cycles apart at phases
+    k * stride / kicks, signs alternating (stride odd and prime to kicks: each phase once, the
+    + and - kicks on alternate phases)."""
+    if math.gcd(stride, kicks) != 1 or stride % 2 == 0 or kicks % 2:
+        raise JitterError(f"kick plan: stride {stride} does not spread {kicks} kicks")
     t, q = [], []
-    for k in range(K_KICKS):
-        ph = ((k * KICK_STRIDE) % K_KICKS + 0.5) / K_KICKS
-        t.append(T_SETTLE + (KICK_GAP * k + 6 + ph + node_offset) * period)
+    for k in range(kicks):
+        ph = ((k * stride) % kicks + 0.5) / kicks
+        t.append(T_SETTLE + (gap * k + 6 + ph + node_offset) * period)
         q.append(Q_KICK * (1 if k % 2 == 0 else -1))
     return np.array(t), np.array(q)
 
 
-def deck_kicks(hdr, net, vdd, band, vctrl, period, node, path):
-    t, q = kick_plan(period)
+def deck_kicks(hdr, net, vdd, band, vctrl, period, node, path, kicks=K_KICKS, stride=KICK_STRIDE,
+               gap=KICK_GAP):
+    t, q = kick_plan(period, kicks=kicks, stride=stride, gap=gap)
     pwl = ["0 0"]
     for tk, qk in zip(t, q):
         ip = qk / T_KICK
         pwl.append(f"{tk - T_KICK:.6e} 0 {tk:.6e} {ip:.6g} {tk + T_KICK:.6e} 0")
-    tstop = t[-1] + (KICK_GAP + 1) * period
+    tstop = t[-1] + (gap + 1) * period
     step = period / STEPS
-    return "\n".join([f"* ISF of {node}: {K_KICKS} kicks of +-{Q_KICK * 1e15:g} fC",
+    return "\n".join([f"* ISF of {node}: {kicks} kicks of +-{Q_KICK * 1e15:g} fC",
                       f".include {hdr}", f".include {net}"] + ring_lines(vdd, band, vctrl) + [
         f"IK 0 xr.{node} PWL({' '.join(pwl)})",
         ".options method=trap klu", ".control", "set num_threads=1",
@@ -165,6 +231,27 @@ def parse_kicks(path, vdd, t_kicks, q):
     th = nz.kick_phases(e, t_kicks, per)
     h = nz.isf(d, q, per)
     return dict(theta=th, h=h, period=per, resid=res, shift=d)
+
+
+def check_equal_stages(delays, tol=DET_DELAY_TOL):
+    """Raises unless n2 and n3 sit 2/3 and 1/3 of the cycle behind n1 (within tol), as three equal
+    stages put them: the detector mode's delayed ISF stands on it."""
+    for st, want in (("n2", 2 / 3), ("n3", 1 / 3)):
+        d = delays[st]
+        if not abs(d - want) <= tol:
+            raise JitterError(f"settle: {st} sits {d:.4f} of the cycle behind n1, not {want:.4f}: "
+                              "the stages are not equal, and n1's ISF delayed does not stand for "
+                              "theirs")
+
+
+def isf_delayed(k, delay):
+    """A stage node's ISF as n1's (parse_kicks' k) delayed by `delay` of the cycle: the node's
+    waveform is n1's that much later, so a kick on it at phase theta + delay acts as one on n1 at
+    theta."""
+    if not 0.0 <= delay < 1.0:
+        raise JitterError(f"a stage delay of {delay!r} of the cycle")
+    return dict(k, theta=np.mod(np.asarray(k["theta"]) + delay, 1.0), delayed_from="n1",
+                delay=delay)
 
 
 # ---------------------------------------------------------------- stage-local noise
@@ -281,6 +368,71 @@ def deck_lines(hdr, net, vdd, band, vctrl, period, path):
                  f"wrdata {path}.{i} v(xr.n1)", "destroy all"]
     base += ["rusage time", ".endc", ".end", ""]
     return "\n".join(base), runs
+
+
+def lines_plan(period):
+    """deck_lines' five settings (VLN, VLP) in one transient: (start, read from, read to) of each,
+    s; the first from 0, read after T_SETTLE, each later one stepped at its start and read after
+    DET_LINE_GAP periods, each read over LINE_PERIODS periods."""
+    runs = [(0, 0), (DV_LINE, 0), (-DV_LINE, 0), (0, DV_LINE), (0, -DV_LINE)]
+    win, t = [], T_SETTLE
+    for i in range(len(runs)):
+        start = 0.0 if i == 0 else t
+        t0 = T_SETTLE if i == 0 else t + DET_LINE_GAP * period
+        win.append((start, t0, t0 + LINE_PERIODS * period))
+        t = t0 + LINE_PERIODS * period
+    return runs, win
+
+
+def deck_lines_one(hdr, net, vdd, band, vctrl, period, path):
+    """The ring with its lines stepped +-DV_LINE at the stage gates, deck_lines' five settings one
+    after another in one transient (lines_plan; steps of 20 ps), one wrdata."""
+    runs, win = lines_plan(period)
+    step = period / 100
+    src = {}
+    for key, col in (("VLN", 0), ("VLP", 1)):
+        pts = [(0.0, 0.0)]
+        for (start, _, _), r in zip(win[1:], runs[1:]):
+            pts += [(start, pts[-1][1]), (start + 20e-12, r[col])]
+        src[key] = " ".join(f"{a:.6e} {b:.6g}" for a, b in pts)
+    tstop = win[-1][2] + period
+    lines = [f"* df/dV of the ring's starve lines at band {band}, in one transient",
+             f".include {hdr}", f".include {net}", ring_cm_subckt(net), "VDD VDD 0 {vdd}",
+             f"IBN VDD IBN_RING {IBN_RING:g}", f"VC VCTRL 0 {vctrl:.6g}"] + band_bits(band, vdd) + [
+        f"VEN EN 0 PWL(0 0 {T_EN:.4g} 0 {T_EN + 50e-12:.4g} {vdd:.6g})",
+        "VBF BFAST 0 0",
+        "XR VCTRL BAND0 BAND1 BAND2 BAND3 EN BFAST IBN_RING CKR VDD 0 NBN DSUM NBS DSS ring_cm",
+        f"CL CKR 0 {C_LOAD:g}", f"VLN NBS NBN PWL({src['VLN']})",
+        f"VLP DSS DSUM PWL({src['VLP']})",
+        ".options method=trap klu", ".control", "set num_threads=1", "save xr.n1",
+        f"tran {step:.5g} {tstop:.6g} 0 {step:.5g}",
+        f"wrdata {path} v(xr.n1)", "rusage time", ".endc", ".end", ""]
+    return "\n".join(lines), runs, win
+
+
+def parse_lines_one(path, vdd, runs, win):
+    """parse_lines' figures from deck_lines_one's run; each setting's frequency from its edges in
+    its read window. Raises when a setting has not settled (DET_LINE_DRIFT)."""
+    t, (v,) = read_wrdata(path, 1)
+    e = nz.edge_times(t, v, vdd / 2)
+    f, drift = [], []
+    for i, (_, a, b) in enumerate(win):
+        x = e[(e > a) & (e <= b)]
+        if len(x) < 8:
+            raise JitterError(f"{path}: {len(x)} edges in the read window of setting {i}")
+        h = len(x) // 2
+        f.append(1.0 / np.polyfit(np.arange(len(x)), x, 1)[0])
+        drift.append(1.0 / np.polyfit(np.arange(len(x) - h), x[h:], 1)[0]
+                     - 1.0 / np.polyfit(np.arange(h), x[:h], 1)[0])
+    k_n = (f[1] - f[2]) / (2 * DV_LINE)
+    k_p = (f[3] - f[4]) / (2 * DV_LINE)
+    for i, d in enumerate(drift):
+        shift = min(abs(k_n), abs(k_p)) * DV_LINE
+        if not abs(d) <= DET_LINE_DRIFT * shift:
+            raise JitterError(f"lines: setting {i} drifts {d / 1e3:.1f} kHz over its window "
+                              f"against {shift / 1e3:.1f} kHz for {DV_LINE * 1e3:g} mV: "
+                              "not settled")
+    return dict(f0=f[0], k_nbn=k_n, k_dsum=k_p, f_runs=f, drift=drift)
 
 
 def parse_lines(path, vdd, runs):
@@ -402,8 +554,14 @@ def parse_pulse(out):
 
 
 # ---------------------------------------------------------------- all decks of a corner
-def measure(hdr, net, workdir, vdd, band, vctrl, code, f_guess):
-    """Every deck at this corner; returns the raw figures the estimate needs."""
+def measure(hdr, net, workdir, vdd, band, vctrl, code, f_guess, mode="full"):
+    """Every deck at this corner; returns the raw figures the estimate needs. mode "full": every
+    stage node kicked, the lines in five runs (the model bench's estimate); "detector": n1 alone
+    kicked (DET_KICKS), n2's and n3's ISF n1's delayed by their measured delays, and the lines in
+    one transient (the loop bench's error at the detector)."""
+    if mode not in MODES:
+        raise ValueError(f"jitter.measure: mode {mode!r} is not one of {MODES}")
+    full = mode == "full"
     os.makedirs(workdir, exist_ok=True)
     t0 = time.time()
     p_guess = 1.0 / f_guess
@@ -414,13 +572,18 @@ def measure(hdr, net, workdir, vdd, band, vctrl, code, f_guess):
     log(f"  ring at band {band}, {vctrl:.4f} V: {1e-6 / per:.3f} MHz, lines nbn "
         f"{s['lines']['nbn']:.4f} V, dsum {s['lines']['dsum']:.4f} V")
     kick_decks = {}
-    for st in STAGES:
+    kicked = STAGES if full else STAGES[:1]
+    plan = {} if full else dict(kicks=DET_KICKS, stride=DET_KICK_STRIDE)
+    for st in kicked:
         path = os.path.join(workdir, f"kick_{st}.txt")
-        text, tk, qk = deck_kicks(hdr, net, vdd, band, vctrl, per, st, path)
+        text, tk, qk = deck_kicks(hdr, net, vdd, band, vctrl, per, st, path, **plan)
         kick_decks[st] = (text, tk, qk, path)
     lp = os.path.join(workdir, "lines.txt")
-    lines_text, runs = deck_lines(hdr, net, vdd, band, vctrl, per, lp)
-    tasks = [("kick", st) for st in STAGES] + [("lines", None), ("stage", None), ("pump", None),
+    if full:
+        lines_text, runs = deck_lines(hdr, net, vdd, band, vctrl, per, lp)
+    else:
+        lines_text, runs, win = deck_lines_one(hdr, net, vdd, band, vctrl, per, lp)
+    tasks = [("kick", st) for st in kicked] + [("lines", None), ("stage", None), ("pump", None),
                                                ("pulse", None)]
 
     def work(task):
@@ -438,13 +601,20 @@ def measure(hdr, net, workdir, vdd, band, vctrl, code, f_guess):
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
         out = dict(zip(tasks, ex.map(work, tasks)))
     kicks = {}
-    for st in STAGES:
+    for st in kicked:
         _, tk, qk, path = kick_decks[st]
         kicks[st] = parse_kicks(path, vdd, tk, qk)
         log(f"  ISF {st}: period {kicks[st]['period'] * 1e12:.3f} ps, fit residual "
             f"{kicks[st]['resid'] * 1e15:.1f} fs, |h| max {np.max(np.abs(kicks[st]['h'])):.4g} rad/C")
+    if not full:
+        s["delays"] = settle_delays(sp, vdd, per)
+        check_equal_stages(s["delays"])
+    for st in STAGES:
+        if st not in kicks:
+            kicks[st] = isf_delayed(kicks[STAGES[0]], s["delays"][st])
+            log(f"  ISF {st}: n1's delayed by {s['delays'][st]:.4f} of the cycle")
     stage = parse_stage_noise(out[("stage", None)])
-    k = parse_lines(lp, vdd, runs)
+    k = parse_lines(lp, vdd, runs) if full else parse_lines_one(lp, vdd, runs, win)
     log(f"  lines: K_nbn {k['k_nbn'] / 1e6:.1f} MHz/V, K_dsum {k['k_dsum'] / 1e6:.1f} MHz/V")
     cm_out = run(workdir, "jit_cm_noise", deck_cm_noise(hdr, net, vdd, band, vctrl, s, k))
     cm = parse_spectra(cm_out, "CM")
@@ -457,7 +627,7 @@ def measure(hdr, net, workdir, vdd, band, vctrl, code, f_guess):
     log(f"  pfd_pre at zero error: UP1 {pulse['w_up'] * 1e12:.0f} ps, DN1 "
         f"{pulse['w_dn'] * 1e12:.0f} ps; jitter decks {time.time() - t0:.0f} s wall")
     return dict(settle=s, kicks=kicks, stage=stage, lines=k, cm=cm, pump=pump["pump"],
-                pulse=pulse)
+                pulse=pulse, mode=mode)
 
 
 # ---------------------------------------------------------------- the estimate
@@ -479,12 +649,14 @@ def log_interp(f_new, f, s):
 
 
 def isf_linearity(th, h):
-    """rms difference of the Fourier fits (6 harmonics) of the +kick and -kick halves over the rms
-    ISF, %: a phase shift not linear in the kick shows as their difference."""
+    """rms difference of the Fourier fits (6 harmonics, fewer where a half has fewer than 13
+    kicks) of the +kick and -kick halves over the rms ISF, %: a phase shift not linear in the kick
+    shows as their difference."""
     th, h = np.asarray(th), np.asarray(h)
     g = np.linspace(0, 1, GRID, endpoint=False)
-    a = nz.fourier_fit(th[0::2], h[0::2], 6)(g)
-    b = nz.fourier_fit(th[1::2], h[1::2], 6)(g)
+    m = min(6, (len(h) // 2 - 1) // 2)
+    a = nz.fourier_fit(th[0::2], h[0::2], m)(g)
+    b = nz.fourier_fit(th[1::2], h[1::2], m)(g)
     return float(np.sqrt(np.mean((a - b) ** 2)) / np.sqrt(np.mean(h ** 2)) * 100)
 
 
@@ -552,10 +724,17 @@ def estimate(m, edges, fit, band, code, temp_c, f_out=nz.F_OUT, n=16):
     if not pe or set(pe) != {"up1", "dn1"}:
         raise JitterError("edgenoise: pfd_pre's UP1 and DN1 edges are both needed")
     src["pfd_pre"] = nz.white_edges(math.hypot(pe["up1"], pe["dn1"]), fr, f) * h2
-    # outdiv and obuf into 150 fF, outside the loop
-    src["outdiv_obuf"] = nz.white_edges(edges["outdiv_obuf"]["sigma_s"], f_out, f)
-
-    tot, each, rms = nz.budget(f, src)
+    # outdiv and obuf into 150 fF, outside the loop; where edgenoise's detector mode left their
+    # deck out, their spectrum and the output's jitter are not given (nan)
+    if "outdiv_obuf" in edges:
+        src["outdiv_obuf"] = nz.white_edges(edges["outdiv_obuf"]["sigma_s"], f_out, f)
+        tot, each, rms = nz.budget(f, src)
+    else:
+        _, each, _ = nz.budget(f, src)
+        src["outdiv_obuf"] = np.full_like(f, np.nan)
+        each["outdiv_obuf"] = rms = float("nan")
+        tot = np.full_like(f, np.nan)
+        info["not_given"] = ["outdiv_obuf", "total", "rms"]
     info.update(loop=p, kvco=kv, f_ring=f_ring)
     return dict(f=f, sources=src, total=tot, each=each, rms=rms, info=info)
 

@@ -44,7 +44,9 @@ netlists of that CI run (16.0). That run gave a relock of 0.752 us
 against the model's 0.673 (11.8 %), the error's peak 1.38 ns, the gear 3x from cycle 9 to 52 and 2x
 to 60, RLOCK not back in the 80 cycles (cycle 92 in a run of 100, the deck alone).
 
-The random part (review J1): the jitter estimate's decks (bench/jitter.py, bench/edgenoise.py) at
+The random part (review J1): the jitter estimate's decks (bench/jitter.py, bench/edgenoise.py) in
+their detector mode, which gives the error at the detector within 0.07 % of the full set at a third
+of its CPU (bench/jitter.py, DET_KICKS), at
 N = 16 on the band, lock voltage and RTL trim code of this run, each source through the same
 sampled L as the estimate's, as the REF-to-FB error at the detector (model/noise.py,
 detector_error); k for one false loss of lock a day (model/noise.py, lol_k). They run after the
@@ -781,12 +783,15 @@ def detector_sigma(est):
 
 def lock_sigma(header, netlist, workdir, vdd, band, code, vctrl, mfit, fit_band):
     """J1: the rms REF-to-FB error at the detector and k for LOL_PER_DAY false losses of lock a day,
-    at N = 16: the jitter estimate's decks (bench/jitter.py measure, bench/edgenoise.py
-    edge_jitter, each at most two ngspice at once) on the ring at `band` and `vctrl` and the pump
-    at `code`, the estimate through the sampled loop of mfit (a pllmodel.Fit; fit_band is the
-    band's index in it), then detector_sigma and model/noise.py's lol_k at that loop's closed-loop
-    bandwidth with rtl/gear.sv's SMALL verdicts in a row. Raises on a failed deck. Returns
-    dict(sigma_s, k, f_bw_hz, parts, f_ring_hz, jitter_s, cpu_min, wall_min)."""
+    at N = 16: the jitter estimate's decks in their detector mode (bench/jitter.py measure and
+    bench/edgenoise.py edge_jitter with mode="detector", each at most two ngspice at once: n1
+    alone kicked, n2's and n3's ISF n1's shifted by their measured delays, the lines in one run,
+    no outdiv and obuf deck, whose edges never reach the detector) on the ring at `band` and
+    `vctrl` and the pump at `code`, the estimate through the sampled loop of mfit (a pllmodel.Fit;
+    fit_band is the band's index in it), then detector_sigma and model/noise.py's lol_k at that
+    loop's closed-loop bandwidth with rtl/gear.sv's SMALL verdicts in a row. The detector mode
+    gives no output jitter (that is the model bench's figure). Raises on a failed deck. Returns
+    dict(sigma_s, k, f_bw_hz, parts, f_ring_hz, cpu_min, wall_min)."""
     sys.path.insert(0, ROOT)
     sys.path.insert(0, os.path.join(ROOT, "bench"))
     import edgenoise
@@ -794,8 +799,9 @@ def lock_sigma(header, netlist, workdir, vdd, band, code, vctrl, mfit, fit_band)
     from model import noise as nz
     t0, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     temp = jitter.header_temp(header)
-    m = jitter.measure(header, netlist, workdir, vdd, band, vctrl, code, NFB * FREF)
-    edges = edgenoise.edge_jitter(header, netlist, os.path.join(workdir, "edges"), vdd, temp)
+    m = jitter.measure(header, netlist, workdir, vdd, band, vctrl, code, NFB * FREF, mode="detector")
+    edges = edgenoise.edge_jitter(header, netlist, os.path.join(workdir, "edges"), vdd, temp,
+                                  mode="detector")
     est = jitter.estimate(m, edges, mfit, fit_band, code, temp, n=NFB)
     sigma, f_bw, parts, s_e = detector_sigma(est)
     k = nz.lol_k(f_bw, FREF, LOL_PER_DAY, rtl_smalls_lost())
@@ -804,13 +810,13 @@ def lock_sigma(header, netlist, workdir, vdd, band, code, vctrl, mfit, fit_band)
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime) / 60
     out = dict(sigma_s=sigma, k=k, f_bw_hz=f_bw, parts=parts, f_ring_hz=est["info"]["f_ring"],
-               jitter_s=est["rms"], cpu_min=cpu, wall_min=(time.time() - t0) / 60)
+               cpu_min=cpu, wall_min=(time.time() - t0) / 60)
     log(f"lock sigma: band {band}, code {code}, VCTRL {vctrl:.4f} V (ring alone "
         f"{out['f_ring_hz'] / 1e6:.2f} MHz): error at the detector {sigma * 1e12:.2f} ps rms (ring "
         f"{parts['ring'] * 1e12:.2f}, inputs {parts['seen'] * 1e12:.2f}, detector and pump "
         f"{parts['inside'] * 1e12:.2f}; under the grid's 10 kHz, flat, "
-        f"{parts['under_grid'] * 1e12:.3f}), loop {f_bw / 1e6:.3f} MHz, k {k:.3f}; output jitter "
-        f"{est['rms'] * 1e12:.2f} ps; {cpu:.2f} CPU min, {out['wall_min']:.2f} min wall")
+        f"{parts['under_grid'] * 1e12:.3f}), loop {f_bw / 1e6:.3f} MHz, k {k:.3f}; "
+        f"{cpu:.2f} CPU min, {out['wall_min']:.2f} min wall")
     return out
 
 

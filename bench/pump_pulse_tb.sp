@@ -36,7 +36,9 @@ VT5 TRIM5 0 DC {vdd}
 * DEVICE UNDER TEST
 XDUT UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump
 
-.options method=trap klu
+* Each op, and each tran's own operating point, fails Newton from a cold start and is found by
+* gmin stepping, which starts from zero: noopiter skips the cold try and moves no point.
+.options method=trap klu noopiter
 * Each window's charge is read off the running trapezoid integral of i(vc), trap's own charge
 * balance (qc after each tran; the window's charge is qc at 8 ns less qc at 1.5 ns). After each
 * pulse VC's current rings point to point under trap, and meas integ weighs runs of equal steps by

@@ -23,7 +23,11 @@ VT5 TRIM5 0 DC 0
 * DEVICE UNDER TEST
 XDUT UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump
 
-.options method=trap klu
+* Every point of these sweeps fails Newton from its neighbour and from a cold start, and dynamic
+* gmin stepping, which starts from zero, finds it. noopiter skips the cold try, 100 iterations a
+* point: 65838 to 52203 iterations, every printed figure the same (ngspice on the tt nominal deck
+* that signoff sim writes, with and without it, 2026-12-26 17:34 and 18:03 UTC)
+.options method=trap klu noopiter
 .control
 set num_threads=1
 op
@@ -128,14 +132,15 @@ op
 let power_mw = -i(vdd) * $hi * 1e3
 echo "power_mw = $&power_mw"
 
-* CODE 22 (010110) and CODE 63: the 1x up current's drop from 0.9 to 1.4 V, and code 63's mismatch
+* CODE 22 (010110) and CODE 63: the 1x up current's drop from 0.9 to 1.4 V, and code 63's mismatch;
+* code 22 is read at those two points alone (index 0 is 0.9 V, 1 is 1.4 V)
 alter VT0 dc = 0
 alter VT1 dc = $hi
 alter VT2 dc = $hi
 alter VT4 dc = $hi
 alter VT5 dc = 0
 alter VUP1 dc = $hi
-dc VC 0.4 1.4 0.1
+dc VC 0.9 1.4 0.5
 let iup22 = i(vc)
 alter VT0 dc = $hi
 alter VT3 dc = $hi
@@ -150,9 +155,9 @@ alter VDN1 dc = 0
 let iu22 = dc10.iup22
 let iu63 = dc11.iup63
 let id63 = dc12.idn63
-let i1x_code22_ua = iu22[5] * 1e6
+let i1x_code22_ua = iu22[0] * 1e6
 let i1x_code63_ua = (iu63[5] + id63[5]) / 2 * 1e6
-let iup_1v4_drop_22_pct = (1 - iu22[10] / iu22[5]) * 100
+let iup_1v4_drop_22_pct = (1 - iu22[1] / iu22[0]) * 100
 let iup_1v4_drop_63_pct = (1 - iu63[10] / iu63[5]) * 100
 let mismatch_1x_code63_pct = vecmax(abs(iu63 - id63) / ((iu63 + id63) / 2) * 100)
 let dv = vector(3)

@@ -5,7 +5,9 @@ signoff sets SIGNOFF_HEADER (model includes, .temp, .param vdd), SIGNOFF_NETLIST
 SIGNOFF_DIR (this run's folder: every file goes there), SIGNOFF_VDD and SIGNOFF_CORNER.
 Bench: ideal 20 uA from VDD into IBN_RING, 22.5 fF on CKR (fbdiv, outdiv and rcount), BAND as DC levels, EN rising at 0.2 ns.
 Sweep: VCTRL 0.4, 0.5 to 1.3 V in 50 mV steps (the slope's central differences), 1.4 V, and VDD
-for band 0. The start-up deck puts the bias cell before the ring and times BFAST as rtl/seq.sv does. The drift decks rerun the same process at -40 C, 1.89 V and at 125 C, 1.71 V
+for band 0. The start-up deck puts the bias cell before the ring and times BFAST as rtl/seq.sv does,
+its time step a 50th of the ring's period there (from the band deck, with room for the bias cell's
+current). The drift decks rerun the same process at -40 C, 1.89 V and at 125 C, 1.71 V
 (bench/ringchar.py, measure_drift). At most two ngspice run at once.
 Prints only `name = number` lines on stdout; logs go to stderr and SIGNOFF_DIR.
 Exits non-zero when a ngspice run fails, a frequency cannot be measured or a figure is missing.
@@ -68,20 +70,24 @@ RING_ON = 50 * T_REF          # the ring's own EN rises here, 0.2 us before BFAS
                               # settling does not depend on the ring, whose edges are only read
                               # around the switch and over the first count
 F_WIN = 90e-9                 # ring frequency windows just before and just after BFAST falls
+STEP_ROOM = 1.15              # the deck's time step is a 50th of the period of a ring this much faster
+                              # than the band deck's at the same band and VCTRL: the bias cell's
+                              # IBN_RING runs up to 13.5 % over the bench's 20 uA (22.7 uA at ss)
 COUNT_RES_PCT = 100 / 64      # the band search's count resolution: 64 FB edges a window
 
 
-def startup_deck(header, netlist, workdir, vdd, band, vctrl):
+def startup_deck(header, netlist, workdir, vdd, band, vctrl, f_ring):
     """The bias cell into the ring's IBN_RING from EN, BFAST high for its 60 REF cycles, the ring
-    at `band` and VCTRL parked at `vctrl`: wrdata of CKR, the filtered line and its diode."""
+    at `band` and VCTRL parked at `vctrl` (f_ring: the band deck's frequency there, which sets the
+    time step): wrdata of CKR, the filtered line and its diode."""
     out = os.path.join(workdir, "startup.txt")
     t0 = T_EN_START
     tstop = t0 + FIRST_COUNT[1]
-    per_guess = 1 / 1.2e9
+    per_fast = 1 / (STEP_ROOM * f_ring)
     lines = ["* the ring's filtered IBN_RING line from the bias cell's start, BFAST as the sequencer",
              f".include {header}", f".include {netlist}", "VDD VDD 0 {vdd}",
              f"VEN EN 0 PWL(0 0 {t0:.4g} 0 {t0 + 1e-9:.4g} {vdd:.6g})",
-             f"VENR ENR 0 PWL(0 0 {t0 + RING_ON:.4g} 0 {t0 + RING_ON + 50e-12:.4g} {vdd:.6g})",
+             f"VENR ENR 0 PWL(0 0 {t0 + RING_ON:.6g} 0 {t0 + RING_ON + 50e-12:.6g} {vdd:.6g})",
              f"VBF BFAST 0 PWL(0 0 {t0:.4g} 0 {t0 + 1e-9:.4g} {vdd:.6g} "
              f"{t0 + BFAST_OPEN:.6g} {vdd:.6g} {t0 + BFAST_OPEN + 1e-9:.6g} 0)",
              "XB EN IBN_PUMP IBN_RING VP_LO VP_MID VP_HI VDD 0 bias",
@@ -93,7 +99,7 @@ def startup_deck(header, netlist, workdir, vdd, band, vctrl):
               f"CL CKR 0 {ringchar.C_LOAD:g}",
               ".options method=trap klu", ".control", "set num_threads=1",
               "save ckr xr.nbf ibn_ring",
-              f"tran {per_guess / 50:.4g} {tstop:.6g} 0 {per_guess / 50:.4g}",
+              f"tran {per_fast / 50:.4g} {tstop:.6g} 0 {per_fast / 50:.4g}",
               f"wrdata {out} v(ckr) v(xr.nbf) v(ibn_ring)", "rusage time", ".endc", ".end", ""]
     deck = os.path.join(workdir, "startup.sp")
     logf = os.path.join(workdir, "startup.log")
@@ -182,7 +188,8 @@ def main():
     # the start-up switch at the band the search keeps for N = 16 (800 MHz), parked at 0.9 V
     if best.get(16) is None:
         raise ringchar.MeasureError("no band holds 800 MHz: no start-up deck")
-    tsu, ckr, line, diode = startup_deck(header, netlist, workdir, vdd, best[16], 0.9)
+    f_park = float(ringchar._at(f[best[16]:best[16] + 1], vlist, 0.9)[0])
+    tsu, ckr, line, diode = startup_deck(header, netlist, workdir, vdd, best[16], 0.9, f_park)
     fig.update(startup_figures(tsu, ckr, line, diode, vdd))
     log("best band per N: " + ", ".join(f"N={n}: {b}" for n, b in best.items()))
     log("tuning table (MHz), rows band 0..15, columns VCTRL " + " ".join(f"{v:g}" for v in vlist))

@@ -8,6 +8,11 @@ control voltages run from the highest down; every run starts from the stopped ri
 point, EN rising at 0.2 ns), leaves out the start-up (T_SETTLE after EN, then SKIP rising edges of
 CKR) and averages NPER periods. The time step is at most a 50th of a period
 (the first run of a deck from a generous guess, each later run from the period just measured).
+A run stops just after the last edge it reads (room for a period longer than the one just measured:
+ROOM for each 0.1 V down in a band, BAND_ROOM from one band to the next, FIRST_ROOM times the guess's
+period in a deck's first run); when that edge is not there, the same run is made again at the length
+of RUN_LEN. The time steps up to the last edge do not depend on where a run stops, so every figure
+is that of the longer run, to the last digit.
 Every measure has its own name, so a failed one can never leave a stale value: a frequency
 that cannot be measured raises MeasureError. Nothing is cached or shared between runs.
 """
@@ -24,9 +29,15 @@ T_SETTLE = 15e-9  # edges before EN + T_SETTLE are left out: the ring's bias nod
                   # 1.25 V, band 15 by 0.03 % (within its averaging's scatter), for 23 to 44 % less CPU
 SKIP = 1          # and then the first rising edge after that
 NPER = 8          # periods averaged
-RUN_LEN = 1.3     # a run after the first lasts (SKIP + NPER + 2) of the period just measured times this:
-                  # room for a period 1.3 times longer; from one point to the next the ring bench
-                  # measured 1.05 at most, and 1.12 from band to band in the drift decks
+RUN_LEN = 1.3     # a run made again lasts (SKIP + NPER + 2) of the period just measured times this
+                  # (the first run of a deck 5 of the guess's periods): the decks' whole length before
+                  # the runs stopped at their last edge, kept for a run whose last edge came too late
+ROOM = 1.08       # a run lasts SKIP + NPER + 1 periods of the one just measured times this, for each
+                  # 0.1 V the control steps down in the same band: the ring bench and the model's fit
+                  # measured 1.05 at most for 0.1 V at tt, ss_125C_1v71 and ff_m40C_1v89
+BAND_ROOM = 1.15  # the same from one band to the next (1.12 at most in the drift decks)
+FIRST_ROOM = 3.2  # a deck's first run: room for a ring 3.2 times slower than f_guess (f_guess over the
+                  # committed fits' f at 1.4 V: 1.08 to 1.37 at ff, 1.64 to 1.99 at tt, 2.40 to 2.85 at ss)
 IBN_RING = 20e-6  # bias current the bias block sources into IBN_RING
 C_LOAD = 22.5e-15   # fbdiv + outdiv inputs on CKR (20 fF) and rcount's inverter with its 10 um (2.5 fF)
 T_EN = 0.2e-9     # EN rises here
@@ -43,6 +54,13 @@ def _log(*a):
 def f_guess(band):
     """Generous frequency guess for the first run of a band deck (Hz): above any corner's."""
     return 2.4e9 / 1.09 ** band
+
+
+def room(p, q):
+    """Room for the period of point q = (band, VCTRL) over that of the point p run just before it."""
+    if q[0] != p[0]:
+        return BAND_ROOM
+    return ROOM ** max(1.0, (p[1] - q[1]) / 0.1)
 
 
 def points_deck(header, netlist, points, vdd, power=True, title="ring tuning curve", temp=None,
@@ -78,29 +96,44 @@ def points_deck(header, netlist, points, vdd, power=True, title="ring tuning cur
         "set num_threads=1",
     ]
     fg = f_guess(band0)
+    td = T_EN + T_SETTLE
+    tb_meas = f"WHEN v(ckr)={vh:.6g} TD={td:.6g} RISE={SKIP + 1 + NPER}"
     lines += ["save ckr vdd#branch",
-              # first run: step for the fastest plausible ring, length for a 5x slower one
+              # first run: step for the fastest plausible ring, length for one FIRST_ROOM times
+              # slower (tsl: 5 times slower, the run made again when the last edge is missing)
               f"set tmx = {1 / (50 * fg):.6g}",
-              f"set tst = {T_EN + T_SETTLE + (SKIP + NPER + 2) * 5.0 / fg:.6g}"]
+              f"set tst = {td + (SKIP + NPER + 1) * FIRST_ROOM / fg:.6g}",
+              f"set tsl = {td + (SKIP + NPER + 2) * 5.0 / fg:.6g}"]
     for i, (band, v) in enumerate(points):
         lines += [f"alter vb{k} dc = {((band >> k) & 1) * vdd:.6g}" for k in range(4)]
         lines += [
             f"alter vc dc = {v:.6g}",
             "tran $tmx $tst 0 $tmx",
-            f"meas tran ta{i} WHEN v(ckr)={vh:.6g} TD={T_EN + T_SETTLE:.6g} RISE={SKIP + 1}",
-            f"meas tran tb{i} WHEN v(ckr)={vh:.6g} TD={T_EN + T_SETTLE:.6g} RISE={SKIP + 1 + NPER}",
-            f"meas tran tf{i} WHEN v(ckr)={vh:.6g} TD={T_EN + T_SETTLE:.6g} FALL={SKIP + 1}",
+            f"let tb{i} = 0",                     # stays 0 when the last edge is not there
+            f"meas tran tb{i} {tb_meas}",
+            f"if tb{i} <= 0",
+            f"echo RERUN {i}",
+            "tran $tmx $tsl 0 $tmx",
+            f"let tb{i} = 0",                     # 0 again fails the point (per < 0)
+            f"meas tran tb{i} {tb_meas}",
+            "end",
+            f"meas tran ta{i} WHEN v(ckr)={vh:.6g} TD={td:.6g} RISE={SKIP + 1}",
+            f"meas tran tf{i} WHEN v(ckr)={vh:.6g} TD={td:.6g} FALL={SKIP + 1}",
             f"let per{i} = (tb{i} - ta{i}) / {NPER}",
         ]
         if power:
             lines.append(f"meas tran ia{i} AVG i(vdd) FROM=$&ta{i} TO=$&tb{i}")
-        lines += [f"echo RESULT {i} $&per{i} $&ta{i} $&tf{i}" + (f" $&ia{i}" if power else ""),
-                  # next run (slower): step from this period, length RUN_LEN times
-                  f"let tmxv = per{i} / 50",
-                  f"let tstv = {T_EN + T_SETTLE:.4g} + {SKIP + NPER + 2} * {RUN_LEN:g} * per{i}",
-                  'set tmx = "$&tmxv"',
-                  'set tst = "$&tstv"',
-                  "destroy all"]
+        lines.append(f"echo RESULT {i} $&per{i} $&ta{i} $&tf{i}" + (f" $&ia{i}" if power else ""))
+        if i + 1 < len(points):
+            n_run = min((SKIP + NPER + 1) * room(points[i], points[i + 1]), (SKIP + NPER + 2) * RUN_LEN)
+            lines += [  # next run (slower): step from this period, length to its last edge
+                f"let tmxv = per{i} / 50",
+                f"let tstv = {td:.4g} + {n_run:.4g} * per{i}",
+                f"let tslv = {td:.4g} + {SKIP + NPER + 2} * {RUN_LEN:g} * per{i}",
+                'set tmx = "$&tmxv"',
+                'set tst = "$&tstv"',
+                'set tsl = "$&tslv"']
+        lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -120,8 +153,10 @@ def run_points(header, netlist, workdir, name, points, vdd, power=True, temp=Non
         pr = subprocess.Popen(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT, cwd=workdir)
         _, status, ru = os.wait4(pr.pid, 0)
     rc = os.waitstatus_to_exitcode(status)
-    _log(f"  {name}: {ru.ru_utime + ru.ru_stime:.1f} s CPU")
     text = open(logf).read()
+    rerun = len(re.findall(r"^RERUN \d+", text, re.M))
+    _log(f"  {name}: {ru.ru_utime + ru.ru_stime:.1f} s CPU"
+         + (f", {rerun} run(s) made again at full length" if rerun else ""))
     if rc != 0:
         raise MeasureError(f"ngspice failed on {name} (rc {rc}), see {logf}")
     res = {}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Step check (signoff command bench `stepcheck`, signoff/stepcheck.toml; `make stepcheck`, run once
+"""Step check (signoff command bench `stepcheck`, once/stepcheck.toml; `make stepcheck`, run once
 outside CI): the model against the whole transistor loop after a 200 ps phase step.
 
 In the loop bench's step deck the loop and the model take the ring and fbdiv from the same fitted

@@ -1,14 +1,42 @@
 .subckt rcount CKR GATE RST Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 VDD VSS
 * 12-bit ripple counter of CKR's rising edges while GATE is high; Q11..Q0 the count modulo 4096,
-* settled a few ns after the gate closes. GATE is sampled at each CKR rise and gates the next rise
-* (flop, then a latch open while CKR is low, then an AND), so the gated clock has no runt pulse.
-* Load on CKR: one inverter, pfet 0.84 um and nfet 0.42 um at L = 0.15, with 10 um of wire: about
-* 2.5 fF (charge over a rising half period at 1 GHz with the gate closed, rcount bench); the ring's
-* CKR load estimate grows by this.
+* settled a few ns after the gate closes. GATE is sampled at each rise of the gate's clock ck and
+* gates the next rise (en flop, then a latch open while ck is low, then an AND), so the gated clock
+* gck has no runt pulse.
+* Clock stop: ck is CKR through the input gate, ckb = ~(CKR & run), and one inverter, with
+* run = GATE | en | en2 (en the flop's output, en2 the latch's). With GATE low and the gate closed
+* run is low, ckb stays high and ck low, and nothing in the cell switches with CKR: CKR only charges
+* the input gate. In the loop RGATE is low nearly all the time. The en flop's master is open while
+* ck is low, so it follows GATE while the clock is stopped.
+* Start, GATE rising while CKR is low: ck's first rise is CKR's next rise, a whole edge, and the
+* flop samples GATE on it as before.
+* Start, GATE rising while CKR is high: run rises about 90 ps after GATE and ck at once, mid-phase.
+* The master's node follows GATE 70 ps after it, through gateb and the master's input gate, and ck
+* rises 100 ps or more after run, so the master closes on a settled GATE and en rises; the latch is
+* shut while ck is high and passes en only after CKR falls, so gck's first rise is CKR's next whole
+* rise (tt; three GATE edges at 2.4 GHz, 2026-12-26). Nearer CKR's fall the first ck pulse is short
+* or absent (the ck inverter swallows a short dip of ckb): the flop then takes GATE at CKR's next
+* rise, or its slave is left partly set with the master's input settled and resolves while CKR is
+* low; en2 changes only while ck is low, so either way gck first rises on a whole CKR rise, the next
+* or the one after. GATE rising at 84 phases 5 ps apart across a 2.4 GHz period read 6 or 7 edges
+* with no runt of gck or en2 (a deck of such windows at tt and at ss, 2026-12-26).
+* The split between 6 and 7 edges in the rcount bench's 46 windows moves with the forced edge:
+* GATE rising -52 to +40 ps from a CKR rise reads 6 where the free-running flop read 7 at ss,
+* +10 to +40 ps at tt, and +40 to +50 ps reads 7 where it read 6 at ff (signoff sim
+* signoff/dangearclock.toml rcount at the three corners, 2026-12-26 18:45 to 18:55 UTC); every
+* window reads 6 or 7.
+* Stop: en2 falls after a CKR fall (the latch) and run with it, so ck stops low after gck's last
+* whole pulse; a late run only adds a ck pulse that samples GATE low again, with en2 already low.
+* RST clears en and en2: gck stops at once, and ck too while GATE is low.
+* Load on CKR: the input gate's pfet 0.84 um and nfet 0.46 um at L = 0.15, with 10 um of wire:
+* 2.2 fF with the gate closed and ckb still (charge over a rising half period at 1 GHz, rcount bench
+* at tt, 2026-12-26 18:51 UTC; 2.6 fF with the input inverter, 0.84 and 0.42 um, that switched
+* before); counting, with ckb switching as the inverter's output did, an estimated 2.7 fF. The
+* ring's CKR load estimate grows by this.
 * Every flop is static (transmission-gate master-slave with clocked keepers), so the count holds
 * with the clock stopped; RST clears every bit and closes the gate at once.
-* 372 devices (186 nfet, 186 pfet); about 500 um^2 drawn at the kit's standard-cell density
-* (a bit of 26 devices near one sky130_fd_sc_hd dfrtp_1, 26 um^2).
+* 380 devices (190 nfet, 190 pfet); about 530 um^2 drawn at the kit's standard-cell density
+* (a bit of 26 devices at twice the drive near one sky130_fd_sc_hd dfrtp_4, 29 um^2).
 * Junction areas, single finger: ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um.
 * Wire loads at 0.1 fF per um of met1; nodes inside series stacks are shared diffusion and carry none.
 
@@ -49,7 +77,7 @@ XP Y ENB A VDD sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 ad={0.58*w} as={0.58*w} pd
 
 * static positive-edge flip-flop with clear: S = ~D at CK's rise, SB = ~S; RST (RSTN = ~RST) forces S = 0.
 * Master transparent while CK is low, slave while CK is high; each holds through a clocked feedback.
-* k scales the forward path: 1 for the slow bits, 2 for the two fast ones and the en flop. The keepers
+* k scales the forward path: 2 for every bit and the en flop. The keepers
 * stay minimum: a wider one holds its node through the clock's edges against the opening gate (the
 * en flop with 1.68/0.84 um master keepers never closed the gate at 2.4 GHz, 60 % CKR duty, ss).
 .subckt rcount_dff D CK RST RSTN S SB VDD VSS k=1
@@ -78,7 +106,10 @@ CWQ Q VSS 10f $ 100 um of met2 to the logic's read flops
 .ends rcount_bit
 
 * ---- input and reset buffers ----
-XCK CKR ckb VDD VSS rcount_inv $ the only load on CKR
+XCKP ckb CKR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the input inverter's pfet before
+XCKN ckb CKR ckn1 VSS sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ 0.46 um in series with 2.52 um: ck's high phase as with the inverter's 0.42 um alone, 150 ps at 40 % CKR duty, 2.4 GHz, ss; with 0.42 um it lost 18 ps and the en flop missed GATE's fall (the bench's 40 and 60 % windows alone, 2026-12-26)
+XCKS ckn1 run VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ clock stop in series: 6x minimum, a small share of the stack's resistance
+XCKH ckb run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds ckb high while stopped: minimum
 XR1 RST rstb VDD VSS rcount_inv $ RST buffer: one small load on the PLL's RST net
 XR2a rstb rsti VDD VSS rcount_inv $ drives the 13 master clear inputs, 3 in parallel
 XR2b rstb rsti VDD VSS rcount_inv
@@ -87,8 +118,16 @@ XR3a rsti rstn VDD VSS rcount_inv $ drives the 13 slave clear inputs, 3 in paral
 XR3b rsti rstn VDD VSS rcount_inv
 XR3c rsti rstn VDD VSS rcount_inv
 
-* ---- clock gate: GATE sampled at CKR's rise (en flop, on ck), passed on while CKR is low (latch on
-* ck), so en2 changes only while ck is low and each of the two has half a CKR period; gck = ck & en2 ----
+* ---- clock stop: ckb = ~(CKR & run), run = ~(gateb & enb & l) = GATE | en | en2 ----
+XRA run gateb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the start: 4x, run's rise into 3 um of gates and 5 um of wire within about 30 ps
+XRB run enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold run high while counting: minimum, little load on the en flop and the latch
+XRC run l VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRD run l rn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the stop: inputs in the order they rise, the last (l) at run; minimum on the en flop's and the latch's nodes
+XRE rn1 enb rn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRF rn2 gateb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ---- clock gate: GATE sampled at ck's rise (en flop), passed on while ck is low (latch), so en2
+* changes only while ck is low and each of the two has half a CKR period; gck = ck & en2 ----
 XCK2 ckb ck VDD VSS rcount_inv wp=2.52 wn=1.26 $ 3x: drives the clock gate, the en flop and the latch, about 13 fF
 XCK3 ck ckf VDD VSS rcount_inv $ ck's complement for the latch
 XGI GATE gateb VDD VSS rcount_inv wp=1.68 wn=0.84 $ the flop inverts: D = ~GATE gives en = GATE; 2x: a sharp edge into the en flop
@@ -102,28 +141,29 @@ XGD gckb gck VDD VSS rcount_inv wp=2.52 wn=1.26 $ 3x: drives bit 0's clock, abou
 * ---- ripple counter: bit k is clocked by bit k-1's complement, so it toggles when bit k-1 falls ----
 XB0 gck rsti rstn Q0 c1 VDD VSS rcount_bit k=2 $ 2.4 GHz at ss needs twice the drive
 XB1 c1 rsti rstn Q1 c2 VDD VSS rcount_bit k=2
-XB2 c2 rsti rstn Q2 c3 VDD VSS rcount_bit
-XB3 c3 rsti rstn Q3 c4 VDD VSS rcount_bit
-XB4 c4 rsti rstn Q4 c5 VDD VSS rcount_bit
-XB5 c5 rsti rstn Q5 c6 VDD VSS rcount_bit
-XB6 c6 rsti rstn Q6 c7 VDD VSS rcount_bit
-XB7 c7 rsti rstn Q7 c8 VDD VSS rcount_bit
-XB8 c8 rsti rstn Q8 c9 VDD VSS rcount_bit
-XB9 c9 rsti rstn Q9 c10 VDD VSS rcount_bit
-XB10 c10 rsti rstn Q10 c11 VDD VSS rcount_bit
-XB11 c11 rsti rstn Q11 c12 VDD VSS rcount_bit
+XB2 c2 rsti rstn Q2 c3 VDD VSS rcount_bit k=2 $ bits 2 to 11 at 2x too: at 1x a carry into bit 9 reached Q9 2.52 ns after its gck edge at ss (255 ps a bit), later than the rcount bench reads a gating window, 2.0 ns after its last edge; 2.02 ns at 2x, 190 ps a bit (a 512-edge burst at 2.4 GHz, ss, 2026-12-26)
+XB3 c3 rsti rstn Q3 c4 VDD VSS rcount_bit k=2
+XB4 c4 rsti rstn Q4 c5 VDD VSS rcount_bit k=2
+XB5 c5 rsti rstn Q5 c6 VDD VSS rcount_bit k=2
+XB6 c6 rsti rstn Q6 c7 VDD VSS rcount_bit k=2
+XB7 c7 rsti rstn Q7 c8 VDD VSS rcount_bit k=2
+XB8 c8 rsti rstn Q8 c9 VDD VSS rcount_bit k=2
+XB9 c9 rsti rstn Q9 c10 VDD VSS rcount_bit k=2
+XB10 c10 rsti rstn Q10 c11 VDD VSS rcount_bit k=2
+XB11 c11 rsti rstn Q11 c12 VDD VSS rcount_bit k=2
 
 * ---- wire loads ----
-CWCKR CKR VSS 1f $ 10 um from the ring's CKR line to the input inverter
+CWCKR CKR VSS 1f $ 10 um from the ring's CKR line to the input gate
 CWCKB ckb VSS 0.5f $ 5 um
+CWRUN run VSS 0.5f $ 5 um to the input gate
 CWCK ck VSS 2f $ 20 um to the clock gate, the en flop and the latch
 CWCKF ckf VSS 0.5f $ 5 um to the latch
 CWGCB gckb VSS 0.5f $ 5 um
 CWGCK gck VSS 1f $ 10 um to bit 0
-CWGB gateb VSS 0.5f $ 5 um
+CWGB gateb VSS 0.8f $ 8 um to the en flop and the run gate
 CWEN en VSS 0.3f $ 3 um: unused beyond the flop
-CWENB enb VSS 0.5f $ 5 um
-CWL l VSS 0.3f $ 3 um
+CWENB enb VSS 0.8f $ 8 um to the latch and the run gate
+CWL l VSS 0.5f $ 5 um: the latch and the run gate
 CWEN2 en2 VSS 0.5f $ 5 um
 CWG GATE VSS 1f $ 10 um inside the cell (the logic's wire is its own)
 CWR RST VSS 1f $ 10 um inside the cell

@@ -116,9 +116,15 @@ def deck_pump(hdr, net, codes=None):
     ]
     for s in ["UP1", "DN1", "UP", "DN", "GEAR0", "GEAR1", "GEAR2"] + [f"TRIM{k}" for k in range(6)]:
         lines.append(f"V{s} {s} 0 0")
+    # Every operating point here, and every point of each sweep, ends in gmin stepping: Newton from
+    # the previous point does not converge in itl2's 50 iterations, nor directly in itl1's 100
+    # (226 of 226 at tt and at ff). noopiter skips the direct try, which always failed: every figure
+    # the deck echoes is the same to its last digit, in 20 % fewer iterations at tt (88 592 against
+    # 111 418) and 12 % at ff_m40C_1v89 (168 689 against 191 515; the deck alone, 2026-12-26). A
+    # longer itl1 and itl2 (1000) ran slower still.
     lines += [inst(net, "P", "pump"),
               inst(net, "L", "lpf", dict(CAL="0", PSEL0="0", PSEL1="0", **gear_nets)),
-              ".options klu", ".control", "set num_threads=1"]
+              ".options klu noopiter", ".control", "set num_threads=1"]
     del lpf_ports
 
     def code_bits(code):
@@ -323,7 +329,19 @@ def deck_pfd(hdr, net, vctrl=0.9, errors_ps=None):
     # ff (loop bench's deck, 2026-12-26) meas integ read -2.19 fC and the trapezoid -1.82 at -10 ps
     # after +10, and the curve's slope at zero 1.30 I against 1.14 (the loop's waveforms: about
     # 1.1). At 2.5 ps steps the trapezoid moved 0.005 fC, meas integ 0.09.
-    lines += [inst(net, "P", "pump"), ".options method=trap klu", ".control",
+    # The step is 5 ps throughout. Every edge of the deck lies on that grid, so every window is
+    # integrated alike and the step's error is nearly the same in each: against 2.5 ps, 0.3 to 3.7
+    # aC at tt and 0.9 V, all but one of one sign, which moves the model's slope at the lock point
+    # 0.08 % and its offset 0.006 ps. Coarser or adaptive steps scatter it from window to window
+    # (the same deck alone, 2026-12-26, the model's slope and offset at 0.9 V against 5 ps): 20 ps,
+    # 3.2 times fewer iterations, -5.2 % and -0.20 ps; trap's error control on every charge
+    # (chgtol 1e-18, tmax 50 ps) at trtol 7, 3.4 times fewer, +0.14 % and +0.11 ps; at trtol 1,
+    # 1.4 times fewer, +0.33 % and -0.07 ps. Nor can the pairs come closer: at 2.5 ps, 12 ns after
+    # its REF edge a window still has up to 16 aC to come. The transient is 99 % of the deck's
+    # time (parse, set-up and operating point 2.7 s CPU). Only i(vc) is kept: the same charges to
+    # the last digit in 0.49 GB against 1.78 (CPU -9 % and, for pfd_tri's deck, +3 %, each pair
+    # run side by side).
+    lines += [inst(net, "P", "pump"), ".save i(vc)", ".options method=trap klu", ".control",
               "set num_threads=1", f"tran 2p {t_end:.6g} 0 5p", "let qc = integ(i(vc))"]
 
     def charge(name, t_a, t_b):

@@ -1,7 +1,11 @@
 """Known answers of the jitter estimate's math (model/noise.py): the integration of a spectrum, the
 ISF's phase shift read from edges, the split of a device's noise into white and flicker parts, and
-the loop's shaping."""
+the loop's shaping; and the jitter decks' detector mode (bench/jitter.py, bench/edgenoise.py): its
+kick plan, the stages' delays and delayed ISFs, the lines in one transient and the estimate without
+outdiv and obuf."""
 import math
+import os
+import sys
 
 import numpy as np
 import pytest
@@ -193,3 +197,170 @@ def test_lol_k_of_a_known_tail():
     assert nz.lol_k(fr / (2 * math.pi * n_c), fr, per_day=trials * q ** 2) == pytest.approx(5.0, abs=1e-6)
     # the design's loop: about 7 at 1.3 MHz
     assert nz.lol_k(1.3e6) == pytest.approx(6.99, abs=0.01)
+
+
+# ---------------------------------------------------------------- the decks' detector mode
+# bench/jitter.py and bench/edgenoise.py, mode "detector": the decks that the loop bench's rms
+# error at the detector reads, at less cost (n1's ISF delayed for n2 and n3, the lines in one
+# transient, no outdiv and obuf)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
+import edgenoise  # noqa: E402
+import jitter  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def test_detector_kick_plan_puts_each_phase_once_with_signs_alternating():
+    per = 1.25e-9
+    t, q = jitter.kick_plan(per, kicks=jitter.DET_KICKS, stride=jitter.DET_KICK_STRIDE)
+    n = jitter.DET_KICKS
+    assert len(t) == n and np.all(np.diff(t) > 0)
+    ph = np.mod((t - jitter.T_SETTLE) / per, 1.0)
+    assert sorted(np.round(ph * n - 0.5).astype(int)) == list(range(n))
+    assert np.all(q[0::2] > 0) and np.all(q[1::2] < 0)
+    # the + and - kicks sit on alternate phases, so each half spans the cycle
+    assert set(np.round(ph[0::2] * n - 0.5).astype(int) % 2) == {0}
+    assert np.diff(t) == pytest.approx(jitter.KICK_GAP * per + np.diff(ph) * per, rel=1e-9)
+    # the full plan is today's: 48 kicks, stride 29
+    t48, _ = jitter.kick_plan(per)
+    assert len(t48) == jitter.K_KICKS == 48
+    for bad in (4, 6):          # even, or not prime to the kicks: phases repeat
+        with pytest.raises(jitter.JitterError):
+            jitter.kick_plan(per, kicks=24, stride=bad)
+
+
+def test_stage_delays_of_a_ring_of_equal_stages():
+    # three nodes, n2 and n3 n1's waveform 2/3 and 1/3 of a cycle later
+    per, vdd = 1.25e-9, 1.8
+    t = np.arange(0, 30 * per, per / 200)
+    waves = [vdd / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * (t / per - d))))
+             for d in (0, 2 / 3, 1 / 3)]
+    e1 = nz.edge_times(t, waves[0], vdd / 2)
+    d = jitter.stage_delays(t, waves, e1, per, vdd)
+    assert d["n1"] == pytest.approx(0.0, abs=1e-6) or d["n1"] == pytest.approx(1.0, abs=1e-6)
+    assert d["n2"] == pytest.approx(2 / 3, abs=1e-5)
+    assert d["n3"] == pytest.approx(1 / 3, abs=1e-5)
+
+
+def test_unequal_stages_refuse_the_delayed_isf():
+    jitter.check_equal_stages({"n1": 0.0, "n2": 0.6663, "n3": 0.3332})
+    for n2, n3 in ((0.6763, 0.3332), (0.6663, 0.32), (1 / 3, 2 / 3), (float("nan"), 1 / 3)):
+        bad = {"n1": 0.0, "n2": n2, "n3": n3}
+        with pytest.raises(jitter.JitterError):
+            jitter.check_equal_stages(bad)
+
+
+def test_a_delayed_isf_is_n1s_shifted_in_phase():
+    th = (np.arange(24) * 5 % 24 + 0.5) / 24
+    h = np.sin(2 * np.pi * th) + 0.3 * np.cos(4 * np.pi * th)
+    k = dict(theta=th, h=h, period=1.25e-9, resid=1e-15, shift=np.zeros(24))
+    k2 = jitter.isf_delayed(k, 2 / 3)
+    assert k2["theta"] == pytest.approx(np.mod(th + 2 / 3, 1.0))
+    assert np.array_equal(k2["h"], h) and k2["delayed_from"] == "n1"
+    # on the grid: n1's ISF read 2/3 of a cycle earlier
+    g = np.linspace(0, 1, 240, endpoint=False)
+    assert nz.periodic_interp(k2["theta"], k2["h"], g) == pytest.approx(
+        nz.periodic_interp(th, h, np.mod(g - 2 / 3, 1.0)), abs=1e-12)
+    for bad in (-0.1, 1.0, float("nan")):
+        with pytest.raises(jitter.JitterError):
+            jitter.isf_delayed(k, bad)
+
+
+def test_isf_linearity_with_the_detector_modes_kicks():
+    # 12 kicks a half: 5 harmonics; halves on the same smooth ISF agree
+    th = (np.arange(24) * 5 % 24 + 0.5) / 24
+    h = 1e12 * (np.sin(2 * np.pi * th) + 0.2 * np.sin(6 * np.pi * th + 0.3))
+    assert jitter.isf_linearity(th, h) < 1e-6
+    h2 = h.copy()
+    h2[1::2] *= 1.1                       # the - kicks read 10 % more: about 10 % apart
+    assert 5 < jitter.isf_linearity(th, h2) < 15
+
+
+def test_lines_plan_reads_each_setting_after_its_step():
+    per = 1.25e-9
+    runs, win = jitter.lines_plan(per)
+    assert runs == [(0, 0), (jitter.DV_LINE, 0), (-jitter.DV_LINE, 0), (0, jitter.DV_LINE),
+                    (0, -jitter.DV_LINE)]
+    assert win[0] == pytest.approx((0.0, jitter.T_SETTLE, jitter.T_SETTLE + 14 * per))
+    for a, b in zip(win, win[1:]):
+        assert b[0] == pytest.approx(a[2])               # each step where the last read ends
+        assert b[1] - b[0] == pytest.approx(jitter.DET_LINE_GAP * per)
+        assert b[2] - b[1] == pytest.approx(jitter.LINE_PERIODS * per)
+
+
+def lines_wave(path, per, f_set, drift=None):
+    """n1 of deck_lines_one: a wave whose frequency is f_set[i] in setting i of lines_plan (and
+    moves by drift[i] Hz over that setting's read window), wrdata's two columns."""
+    _, win = jitter.lines_plan(per)
+    dt = per / 100
+    t = np.arange(0, win[-1][2] + per, dt)
+    f = np.empty_like(t)
+    for i, (start, a, b) in enumerate(win):
+        sel = t >= start
+        ramp = np.clip((t[sel] - a) / (b - a), 0, 1)
+        f[sel] = f_set[i] + (0 if drift is None else drift[i] * ramp)
+    ph = np.cumsum(f) * dt
+    np.savetxt(path, np.column_stack([t, 0.9 + 0.9 * np.sin(2 * np.pi * ph)]))
+
+
+def test_lines_in_one_transient_read_the_lines_slopes(tmp_path):
+    per, f0, kn, kp = 1.25e-9, 800e6, 469e6, -723e6
+    dv = jitter.DV_LINE
+    f_set = [f0, f0 + kn * dv, f0 - kn * dv, f0 + kp * dv, f0 - kp * dv]
+    runs, win = jitter.lines_plan(per)
+    lines_wave(tmp_path / "lines.txt", per, f_set)
+    r = jitter.parse_lines_one(str(tmp_path / "lines.txt"), 1.8, runs, win)
+    assert r["k_nbn"] == pytest.approx(kn, rel=2e-3)
+    assert r["k_dsum"] == pytest.approx(kp, rel=2e-3)
+    assert r["f0"] == pytest.approx(f0, rel=1e-5)
+    # a setting still moving by half the step's shift over its window is refused
+    lines_wave(tmp_path / "drift.txt", per, f_set, drift=[0, 0, 0.5 * kn * dv, 0, 0])
+    with pytest.raises(jitter.JitterError):
+        jitter.parse_lines_one(str(tmp_path / "drift.txt"), 1.8, runs, win)
+
+
+def estimate_inputs():
+    """A measure() result and edges of a plausible ring, pump and edges (no deck run)."""
+    th = (np.arange(48) * 29 % 48 + 0.5) / 48
+    h = 8e12 * np.sin(2 * np.pi * th) + 1e12
+    kicks = {st: dict(theta=np.mod(th + d, 1.0), h=h)
+             for st, d in zip(jitter.STAGES, (0, 2 / 3, 1 / 3))}
+    nb = jitter.N_BIAS
+    stage = {(st, side): (np.full(nb, 1e-23), np.full(nb, 1e-16), np.full(nb, 1.0))
+             for st in jitter.STAGES for side in jitter.SIDES}
+    fq = np.logspace(3, 9, 61)
+    m = dict(settle=dict(period=1.25e-9), kicks=kicks, stage=stage,
+             cm=dict(a=(fq, 1e6 / fq + 1.0), b=(fq, 1.2e6 / fq + 1.0)),
+             pump=(fq, np.full_like(fq, 1e-22)), pulse=dict(w_up=0.23e-9, w_dn=0.23e-9))
+    edges = {k: dict(sigma_s=20e-15) for k in ("edgeshape_ref", "edgeshape_fb", "fbdiv",
+                                               "outdiv_obuf")}
+    edges["pfd_pre"] = dict(sigma_s=7e-15, sigma_edges_s=dict(up1=7e-15, dn1=7e-15))
+    return m, edges
+
+
+def test_estimate_without_outdiv_and_obuf_keeps_every_source_inside_the_loop():
+    fit = pm.load_fit(os.path.join(ROOT, "model", "fits", "tt.toml"))
+    m, edges = estimate_inputs()
+    full = jitter.estimate(m, edges, fit, 5, 31, 27.0)
+    det = jitter.estimate(m, {k: v for k, v in edges.items() if k != "outdiv_obuf"}, fit, 5, 31,
+                          27.0)
+    assert set(det["sources"]) == set(full["sources"])
+    for k, s in full["sources"].items():
+        if k == "outdiv_obuf":
+            assert np.all(np.isnan(det["sources"][k]))
+        else:
+            assert np.array_equal(det["sources"][k], s), k
+            assert det["each"][k] == full["each"][k]
+    # the output's jitter needs outdiv and obuf: not given
+    assert math.isnan(det["rms"]) and np.all(np.isnan(det["total"]))
+    assert math.isfinite(full["rms"]) and "not_given" not in full["info"]
+    assert "rms" in det["info"]["not_given"]
+
+
+def test_an_unknown_mode_is_refused_before_any_deck(tmp_path):
+    with pytest.raises(ValueError):
+        jitter.measure("h", "n", str(tmp_path / "j"), 1.8, 5, 0.84, 31, 800e6, mode="fast")
+    with pytest.raises(ValueError):
+        edgenoise.edge_jitter("h", "n", str(tmp_path / "e"), 1.8, 27.0, mode="fast")
+    assert not os.path.exists(tmp_path / "j") and not os.path.exists(tmp_path / "e")
+    assert jitter.MODES == edgenoise.MODES == ("full", "detector")

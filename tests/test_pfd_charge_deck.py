@@ -1,7 +1,8 @@
 """The pfd_pre + 1x charge deck (model/fit.py, deck_pfd and parse_pfd): each window's charge is
 read off the running trapezoid integral of the source's current, never by meas integ, whose
-Simpson weights do not cancel the current's point-to-point ringing under trap. Deck text and a
-synthetic log, no simulation."""
+Simpson weights do not cancel the current's point-to-point ringing under trap; the deck keeps that
+current alone. The pump's DC deck skips the direct Newton try. Deck text and a synthetic log, no
+simulation."""
 import os
 import re
 import sys
@@ -24,6 +25,8 @@ CELLS = """* ports only
 .ends
 .subckt pump UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD VSS
 .ends
+.subckt lpf VCTRL CAL PSEL0 PSEL1 GEAR0 GEAR1 GEAR2 VP_LO VP_MID VP_HI VDD VSS
+.ends
 """
 
 
@@ -45,6 +48,20 @@ def test_windows_read_the_trapezoid_integral(net):
         assert b - a == pytest.approx(20e-9)
         assert a == pytest.approx(5e-9 + k * 20e-9 - 3e-9)
     assert len(re.findall(r"^echo Q \d+ -?\d+ \$&q\d+$", text, re.M)) == len(errs)
+
+
+def test_only_the_source_current_is_kept(net):
+    """The windows read i(vc) alone; the 5 ps limit and trap stay (the step sets the charges)."""
+    for text, _ in (mf.deck_pfd("header.spice", net, vctrl=0.98),
+                    mf.deck_pfd_tri("header.spice", net, vctrl=0.98)):
+        assert re.findall(r"^\.save .*$", text, re.M) == [".save i(vc)"]
+        assert re.search(r"^tran 2p \S+ 0 5p$", text, re.M)
+        assert ".options method=trap klu" in text
+
+
+def test_pump_deck_skips_the_direct_newton(net):
+    text = mf.deck_pump("header.spice", net)
+    assert re.search(r"^\.options klu noopiter$", text, re.M)
 
 
 def test_tri_deck_keeps_the_readout(net):

@@ -91,3 +91,44 @@ def test_drift_cases_follow_the_band_picked_at_lock():
         s_new = 1.0 if case["lock"] == "cold" else 1.1
         assert case["v_lock"] == pytest.approx(0.9 + (t / (base[b] * s_lock) - 1) / 0.25, abs=1e-9)
         assert case["v_new"] == pytest.approx(0.9 + (t / (base[b] * s_new) - 1) / 0.25, abs=1e-9)
+
+
+def test_room_for_the_next_period():
+    # within a band, ROOM for each 0.1 V the control steps down (a faster ring needs no more);
+    # from one band to the next, BAND_ROOM
+    assert ringchar.room((0, 0.5), (0, 0.4)) == pytest.approx(ringchar.ROOM)
+    assert ringchar.room((0, 1.3), (0, 1.25)) == pytest.approx(ringchar.ROOM)
+    assert ringchar.room((0, 0.9), (0, 0.7)) == pytest.approx(ringchar.ROOM ** 2)
+    assert ringchar.room((0, 0.5), (0, 1.3)) == pytest.approx(ringchar.ROOM)
+    assert ringchar.room((3, 0.9), (4, 0.9)) == pytest.approx(ringchar.BAND_ROOM)
+
+
+def test_every_run_is_made_again_at_full_length_when_its_last_edge_is_missing():
+    points = [(0, 1.4), (0, 1.3), (0, 0.5), (0, 0.4), (1, 0.4)]
+    lines = ringchar.points_deck("h.spice", "n.spice", points, 1.8).splitlines()
+    short = [k for k, x in enumerate(lines) if x == "tran $tmx $tst 0 $tmx"]
+    full = [k for k, x in enumerate(lines) if x == "tran $tmx $tsl 0 $tmx"]
+    assert len(short) == len(full) == len(points)
+    last = f"RISE={ringchar.SKIP + 1 + ringchar.NPER}"
+    for i, (a, b) in enumerate(zip(short, full)):
+        # the short run, its last edge read, and the full run only when that edge is not there
+        assert lines[a + 1] == f"let tb{i} = 0" and last in lines[a + 2]
+        assert lines[a + 3] == f"if tb{i} <= 0" and a + 3 < b
+        assert lines[b + 1] == f"let tb{i} = 0" and last in lines[b + 2] and lines[b + 3] == "end"
+    # lengths in periods of the one just measured: never past the full run's
+    td = f"{ringchar.T_EN + ringchar.T_SETTLE:.4g}"
+    n_short = [float(x.split(" + ")[1].split(" * ")[0]) for x in lines if x.startswith("let tstv")]
+    n_full = [x for x in lines if x.startswith("let tslv")]
+    periods = ringchar.SKIP + ringchar.NPER + 1
+    assert n_short == pytest.approx([periods * ringchar.ROOM,
+                                     (periods + 1) * ringchar.RUN_LEN,     # 0.8 V down: capped
+                                     periods * ringchar.ROOM,
+                                     periods * ringchar.BAND_ROOM], rel=1e-3)
+    assert all(x.startswith(f"let tslv = {td} + {periods + 1} * {ringchar.RUN_LEN:g} * per")
+               for x in n_full)
+    # the first run: FIRST_ROOM of the guess's periods, and 5 in the full run
+    fg = ringchar.f_guess(0)
+    tst = float([x for x in lines if x.startswith("set tst = ")][0].split()[-1])
+    tsl = float([x for x in lines if x.startswith("set tsl = ")][0].split()[-1])
+    assert tst == pytest.approx(float(td) + periods * ringchar.FIRST_ROOM / fg, rel=1e-5)
+    assert tsl == pytest.approx(float(td) + (periods + 1) * 5.0 / fg, rel=1e-5)

@@ -248,6 +248,11 @@ signoff and the SKY130 kit under `$PDK_ROOT` are on the machine):
     make test    # the tests: pytest, the pending list, then the whole sign-off (signoff run of
                  # signoff/dangearclock.toml, signoff/pfd_pre.toml and signoff/pump.toml)
     make stepcheck  # once, outside CI: the whole transistor loop's 200 ps step against the model (G5)
+    make configs # fails if signoff/ holds a configuration that `make signoff` does not run
+
+`signoff/` holds exactly the configurations that CI runs (and the locked limits file that the
+models configuration includes); the configurations run once, outside CI, by `make crossings` and
+`make stepcheck` are in `once/` (review K5).
 
 `.ci/run` runs `make test`. While designing, one bench at one corner:
 `signoff sim signoff/dangearclock.toml BENCH --corner tt` (benches: ring, pump, pfd, edgeshape,

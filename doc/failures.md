@@ -579,7 +579,7 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Fix: aim at 1.05 ns: 1049.8 ps at tt and 1055.8 ps at ss (loop bench, signoff sim, 2026-12-23).
 
 ## Filter: gear R ratios 1.19 and 1.36 at ss and -40 C (cells/lpf.spice)
-- Symptom: lpf bench at the crossing corner ss, -40 C, 1.71 V (signoff/crossings.toml): R in 1x
+- Symptom: lpf bench at the crossing corner ss, -40 C, 1.71 V (the crossings configuration, now once/crossings.toml): R in 1x
   over R in 2x 1.19 and over 3x 1.36, against sqrt(2) and sqrt(3) within 3 %; the three signed
   corners read 1.39 to 1.43 and 1.70 to 1.76.
 - Cause: the gear switches are transmission gates on nodes near 0.85 V; at ss and -40 C both halves

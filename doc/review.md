@@ -45,3 +45,9 @@ otherwise.
 | J2 the flow's DRC count checks metal only | flow bench: the routed GDS through the sky130A kit's KLayout deck sky130A_mr.drc with its front-end, back-end, off-grid and floating-metal rules on (flow/run.sh), its marker count the row `flow_drc` (the bench fails on a missing, unparsed or partial report: a rule group switched on but absent from it); the detailed router's own count, row `route_drc_errors` (at most 0) | built; figures from the CI run named in README.md |
 | J3 the settled-step row tests the slope alone | loop bench: `step_resid_ps`, the rms of the step deck's error about its least-squares line over the 64 cycles before the step (bench/loopmeas.py `line_residual`), row `model_match_residual` at most 0.3 ps, set between the settled decks' 0.07 to 0.14 ps and the same decks' 0.70 to 1.12 ps while still ringing from their start (CI run of 229cf56's records); pytest tests/test_loopmeas.py (a line plus a known ring, a pure line, a ringing model loop that passes the slope and fails the residual) | built; figures per corner from the CI run named in README.md |
 | J4 the jitter budget has no supply term | model bench (bench/jitter.py's supply decks): df/dVDD at the 800 MHz lock point of the trimmed band at N = 16, stepped ±5 mV, one ring fed by the bias cell and one by an ideal 20 µA, each run from its own operating point; an .ac of the ring's filtered IBN_RING line against VDD for the bias path's shape; the jitter of 1 mV rms of white supply noise from 10 kHz to 25 MHz through the trimmed loop's 1/(1+L); figures `supply_pushing_mhz_per_v`, `supply_pushing_ideal_ibn_mhz_per_v`, `jitter_supply_1mv_ps`, in the datasheet's jitter section; pytest tests/test_supply.py | built; figures per corner in the datasheet from the CI run named in README.md |
+| K1 a write or restart during the band search or the trim is not taken | aborts of band_search and bw_trim from the sequencer; logic-bench cases stepped through S_SEARCH, S_TRIM and S_REPARK on every fit; an assertion on a start that meets a busy block | not built (pending `review_K1_abort`) |
+| K2 one missing REF edge costs a full search | the FB domain's missing-edge detector and a quick return; the REF-stop cases at 20 ns to 10 us, N = 8, 12, 16, every fit | not built (pending `review_K2_ref_gap`) |
+| K3 the planned 1.5 V supply cannot carry the ring's tuning chain at ss | the ring bench on the regulated supply at every corner and the crossing corners, the chain's saturation margins at VCTRL 1.4 V | not built (pending `review_K3_supply`) |
+| K4 the regulator's rejection targets do not reach its own 2 ps | the supply rows (pushing by frequency, jitter per mV rms) at every corner | not built (pending `review_K4_rejection`) |
+| K5 two configurations sit in signoff/ that CI does not run | `make configs`, which `make signoff` (and so CI) runs first: every file in signoff/*.toml is run by `make signoff` or included by one it runs, else the target fails; the crossings and the step check moved to once/ (once/crossings.toml, once/stepcheck.toml), run by `make crossings` and `make stepcheck` | built |
+| K6 the watchdog's neighbour band keeps the first band's trim (minor) | the watchdog's neighbour case checks the trimmed bandwidth of the band it ends in | not built (pending `review_K6_neighbour_trim`) |
