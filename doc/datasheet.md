@@ -406,7 +406,7 @@ table (0.5 mV rms adds half these figures). The bias cell's IBN_RING following V
 
 | figure | tt | ss_125C_1v71 | ff_m40C_1v89 | limit | from, run |
 |---|---|---|---|---|---|
-| largest reference spur at 800 MHz (reference_spur) | -65.2 dBc | -67.9 dBc | -56.6 dBc | ≤ -32 dBc (stretch -40) | transistor loop, ten-cycle runs, CI run of cc6a1a1 |
+| largest reference spur at 800 MHz (reference_spur) | -64.4 dBc | -67.9 dBc | -55.9 dBc | ≤ -32 dBc (stretch -40) | transistor loop, ten-cycle runs, CI run of 3aeb74d |
 | leakage into VCTRL with CAL low, 0.4 to 1.4 V (lpf_leakage) | 0.0106 nA | 1.74 nA | 0.0125 nA | ≤ 10 nA | lpf bench, schematic, CI run of cc6a1a1 |
 
 The spur is taken from CLK_ADC's edge times over nine whole reference periods of the two
@@ -431,13 +431,13 @@ both limits, binding and stretch, are met.
 
 | part | power | from, run |
 |---|---|---|
-| the analog macro, every block, locked at 800 MHz, D = 1, 150 fF (power) | 6.81 mW at tt (limit 20 mW); 6.01 mW at ss, 9.05 mW at ff | transistor loop, ten-cycle runs, CI run of e23beae (the row is judged at tt alone) |
+| the analog macro, every block, locked at 800 MHz, D = 1, 150 fF (power) | 6.73 mW at tt (limit 20 mW); 5.93 mW at ss, 8.96 mW at ff (6.81 / 6.01 / 9.05 before rcount's clock stop, CI run of e23beae) | transistor loop, ten-cycle runs, CI run of 3aeb74d (the row is judged at tt alone) |
 | the routed logic in lock, FB at 50 MHz | 3.10 mW (sky130hd slow), 4.51 mW (fast) | flow bench, CI run of e23beae |
-| rcount, counting at 1 GHz / gate closed, CKR running at 1 GHz | 0.385 / 0.105 mW at tt (214 / 58 µA); it counts only in the trim's three windows and the watchdog's count | rcount bench, schematic, signoff sim signoff/dangearclock.toml rcount at tt, 2026-12-26 03:13 to 03:15 UTC |
+| rcount, counting at 1 GHz / gate closed, CKR running at 1 GHz | 0.406 mW / 0.26 µW at tt (225.5 / 0.144 µA); its clock stops with the gate closed (0.105 mW, 58 µA, before the clock stop); it counts only in the trim's three windows and the watchdog's count | rcount bench, schematic, signoff sim signoff/dangearclock.toml rcount at tt, 2026-12-26 18:48 to 18:51 UTC |
 | pump, 1x leg at code 35, idle at 0.9 V (DC) | 0.421 mW at tt | pump bench, extraction, signoff run signoff/pump.toml, 2026-12-24 08:27 UTC |
 | bias | 1.41 mW at tt (plan 0.4 mW) | bias bench, schematic, as `signoff/pending` gives it (bias_power); that line names no run |
 
-The macro and the logic together draw about 9.9 to 11.3 mW, the macro at tt and the logic at its
+The macro and the logic together draw about 9.8 to 11.2 mW, the macro at tt and the logic at its
 own slow and fast corners. The ring, fbdiv, outdiv, obuf, edgeshape, both PFDs, seqdet and the
 filter are not given by block: the ring, fbdiv, outdiv, obuf, edgeshape and seqdet benches print
 a power figure, but no row judges it and no named run's figure is recorded; the pfd and lpf
@@ -457,7 +457,7 @@ benches measure none. The plan's budgets for them (ring 5 mW, fbdiv 1.5 mW, outd
 | seqdet | about 1 700 µm² | estimated |
 | outdiv | about 1 100 µm² | estimated |
 | fbdiv | about 910 µm² | estimated |
-| rcount | about 1 400 µm² | estimated |
+| rcount | about 2 000 µm² | estimated |
 | edgeshape | about 470 µm² | estimated |
 | pfd_tri | about 410 µm² | estimated |
 | obuf | about 370 µm² | estimated |
@@ -468,7 +468,7 @@ The undrawn blocks are estimated from their device areas in cells/*.spice by
 (ad + as) times 7. The factor 7 is the one the two drawn blocks show: pfd_pre draws 286 µm² on
 42 µm² of MOS area, the pump 56 249 µm² on 6 622 µm² of MOS area and 7 800 µm² of MIM plate
 (56 249 less 1.2 × 7 800, over 6 622, is 7.1). The factors 1.2 and 2 are allowances for plate
-and resistor spacing, not measured. The estimates sum to about 77 000 µm². Area is reported but
+and resistor spacing, not measured. The estimates sum to about 78 000 µm². Area is reported but
 not binding.
 
 ## Plots

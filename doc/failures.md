@@ -1346,3 +1346,108 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   (about 60 cycles, 2 CPU min less); the rcount gate's flop, which runs on every CKR edge with
   RGATE low in the loop's whole-loop decks, remains the largest cut (about 20). The ci_time row
   stays pending.
+
+## Cal bench: 12-cycle count windows read the tap ladder's tail at ss (bench/cal_bench.py)
+- Symptom: with every count window cut to 12 REF cycles and the middle tap's park dropped (76
+  cycles a run), the rows stayed within 0.024 mV of the CI run of e23beae at all three corners,
+  but a run at ss with 32-cycle low and high windows read up to 0.034 mV more in a single window.
+- Cause: the clamp's switches settle in 4 to 5 ns, but the tail after a tap step is the tap
+  ladder's (0.5 to 0.63 kOhm into the plates' 56 pF): about 30 ns at tt and 45 ns at ss, so at
+  ss the high tap is still 1.66 mV off at its window's start and needs 7 to 8 cycles to fall under
+  0.05 mV. A 12-cycle window then reads the REF/FB pattern's phases only on top of that tail.
+- Fix: windows of 12 / 16 / 20 cycles at the middle / low / high taps (the tail at ss, then 12
+  cycles: one period of the 10 % offset's phase pattern and one more), settles kept at the logic's
+  15 cycles, 88 REF cycles a run against 151. Against the CI run of e23beae every cal row moved by
+  0.029 mV or less (signoff sim signoff/dangearclock.toml cal at tt, ss and ff, 2026-12-26 18:32
+  to 18:58 UTC); 9.5 / 10.3 / 20.2 CPU minutes a corner, one corner at a time, against 18.2 /
+  17.8 / 38.6 in that CI run.
+
+## Pump deck: every DC sweep point was found by gmin stepping (bench/pump_tb.sp, model/fit.py)
+- Symptom: a DC-only run of the drawn pump (550 transistors, 2027 extracted capacitors) took 70 to
+  110 CPU s a mismatch sample, with 2.5 s of parse and set-up.
+- Cause: every point of every sweep fails Newton twice, from its neighbour and from a cold start,
+  and is then found by gmin stepping from zero, about 490 iterations a point against 11 for a
+  point that converges from its neighbour. It happens on the schematic too; no itl2, tolerance,
+  gmin, gshunt or sweep-step setting changed it. Removing the idle buffers, the weak keepers and
+  the 2x and 3x legs together still left 5 of 11 points failing; replacing the 1x drivers' pass
+  gates with sources cured it. The node that blocks Newton was not found.
+- Fix: `noopiter` skips the cold try (the gmin stepping starts from zero, so every point is the
+  same), and code 22 is swept at the two points that are read: 65838 to 48460 iterations at tt,
+  69.5 to 49.8 CPU s side by side, every printed figure the same to its last digit at tt (nominal
+  and samples 1 to 3), ss and ff (signoff sim ... pump, 2026-12-26 18:09 to 18:45 UTC). The
+  model's pump deck (fit_pump) takes the same option: 20 % fewer iterations at tt, 12 % at ff,
+  its figures the same. itl2=10 on top halved the iterations again but moved pump_leg_ratio in
+  its fifth digit; not taken.
+
+## Charge decks: no cheaper step holds the charge curve (model/fit.py)
+- Symptom: the pfd_pre + 1x charge deck costs 5 to 7 CPU min a corner and runs six times in CI
+  (three VCTRLs in the model bench, pfd_pre and pfd_tri at the lock voltage in the loop bench).
+- Cause: over 99 % of it is the transient, 75 581 fixed 5 ps steps at about 2 Newton iterations
+  each, 69 % of it in the devices. Every edge lies on the 5 ps grid, so the step's error is nearly
+  the same in every window (0.3 to 3.7 aC against 2.5 ps steps: the slope 0.08 %, the offset
+  0.006 ps). A 20 ps step moved the slope 5.2 %; adaptive steps (chgtol, trtol 0.3 to 7, tmax 20
+  to 50 ps) moved it 0.14 to 0.66 % and the offset up to 0.15 ps, or cost more than 5 ps; windows
+  15 ns apart would leave up to 15.8 aC of a pulse in the next window; three VCTRLs in one run
+  save only 2.7 CPU s of set-up a deck (attempts at tt, 0.9 V, deck alone, 2026-12-26).
+- Fix: the step stays; the decks save VC's current alone (1.78 to 0.49 GB, CPU within the
+  machine's noise). The model bench at tt gave every figure the same and the committed fit
+  (signoff sim signoff/dangearclock.toml model --corner tt, 2026-12-26 18:46 UTC).
+
+## rcount: stopping its clock with RGATE low saves no loop CPU (cells/rcount.spice)
+- Symptom: the gate's en flop and its clock buffers switched on every CKR edge while RGATE was
+  low, which was taken for about 20 CPU minutes of the loop bench's whole-loop decks. With the
+  clock stopped, three pairs of ten-cycle decks at tt, before and after side by side, took 8.07 /
+  7.84, 7.24 / 7.57 and 7.28 / 7.30 CPU minutes, 11177 against 11185 time points.
+- Cause: the 25 ps step limit of the whole-loop deck sets about 10720 of its time points, and every
+  device is evaluated at every point whether it switches or not. rcount alone at 800 MHz with
+  RGATE low went from 28.9 to 17.5 CPU s (35177 to 26624 iterations): about 0.2 CPU min a
+  ten-cycle deck.
+- Fix: the clock stop is kept for the power it saves (about 47 uA of the cell's idle current at
+  800 MHz, 85 uW) with its rows held; the CPU cut is not there.
+- Attempts on the way: a NOR at the ck stage (6.3 um on ckb against 3.78; at 60 % CKR duty ck
+  never fell below 0.24 V at ss, rcount_gating_edges 5); a latch armed only while CKR is low, from
+  the master's output or a GATE buffer (210 and 191 ps arming delays against a 167 ps low half:
+  count_2g4 149, duty60 49 at tt); the input gate with a 0.42 um CKR nfet (ck's high phase 132 ps
+  against 150, duty40 and duty60 51 at ss). The final gate with bits 2 to 11 at 1x failed
+  rcount_gating_edges at ss (2): the moved 6/7 split put a 511 to 512 carry on a window's last
+  edge, and at 1x that carry reaches Q9 2.52 ns later, after the bench reads the window (2.0 ns);
+  bits 2 to 11 at 2x bring it to 2.02 ns. Every row then 0 at tt, ss and ff (signoff sim
+  signoff/dangearclock.toml rcount, 2026-12-26 18:45 to 18:55 UTC). The carry's settling sits
+  within about 10 ps of the bench's reading point at ss: the logic reads the count a REF edge
+  later, so the product has 18 ns to spare, but the bench's margin is thin.
+
+## Loop bench: one settled-loop run at the trimmed code was not landed (bench/loop_bench.py)
+- Symptom: the loop bench rebuilt as review K7 asks (the settling run at code 35, then the RTL's
+  trimmed code on a REF edge, 48 cycles, the 64 before the step, the 200 ps step with the RTL's
+  gear in the loop, and at tt and ss the 1 % relock, its length 1.5 times the bench's own model
+  relock plus 16 cycles) met every loop row at tt (signoff sim signoff/dangearclock.toml loop
+  --corner tt, 2026-12-26 17:35 UTC: match_peak 0.594 %, match_40 0.803 %, relock_match 8.33 %,
+  0.772 against 0.713 us), but the 64 cycles before the step still walked 0.018 ps a cycle with
+  a 0.154 ps residual, and the run took 92.9 CPU minutes at tt against 92.6 in the CI run of
+  e23beae (the combined run 47.4 against the settling run's and the step deck's 51.6).
+- Cause: after the code change the transistors' lock point moves roughly as 1/I (25.6 ps at code
+  35, about 29.6 at 31; the model's moves 1.5 ps), and the code's edge kicks VCTRL by 0.5 mV, so
+  48 cycles do not settle the step's window; at ss (35 to 61) the move would be about -17 ps.
+  With 80 cycles the window settled at tt (0.0006 ps a cycle, 0.066 ps rms; the run's deck alone,
+  36.1 CPU min). But with the RTL's gear in the loop through the step, ff's error after the step
+  runs about -183, -173 and -160 ps against a 155 ps early window: three SMALL verdicts where four
+  raise LOL, and the specification holds the gear at 1x through the step's match.
+- Fix: not landed. The next form holds the gear at 1x from the trim's settling through the step's
+  41 cycles (the RTL's verdict inputs held at LOCK meanwhile, so its state is that of a loop in
+  lock when the relock starts), and runs at ss and ff before it replaces the step deck; the
+  pfd_pre + 1x charge deck at the trimmed code would let the model follow the lock point's move.
+  K7 stays on the pending list.
+
+## CI: the order of the sign-off's runs is the locked rows' (make signoff)
+- Symptom: in a clean-clone CI run of e1a4be0 on a second machine of the same kind the
+  calibration bench at ff started 96 minutes in and ran 34, the last run to end; a model of the
+  sign-off's queue with the CI run of e23beae's own wall times puts its ff run from 72.0 to 91.7
+  minutes there (94.1 measured in all).
+- Cause: signoff submits each bench's runs in the order of the rows that first name it, the
+  specification's rows first: ring, model, loop, the pump's 32 runs, logic and flow, then the
+  project's rows (rcount, cal, the deck benches). The project cannot reorder the locked
+  rows, and six or seven cores for the models configuration let the model and ring benches
+  start together, which ran the model bench past half its time before (a CI run of 81a3298).
+- Fix: the runs queued ahead of the cal bench are cheaper (the pump's samples about 30 % less
+  CPU each) and its own runs take half their time, so it ends sooner; the cores stay five, two
+  and one.

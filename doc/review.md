@@ -51,3 +51,4 @@ otherwise.
 | K4 the regulator's rejection targets do not reach its own 2 ps | the supply rows (pushing by frequency, jitter per mV rms) at every corner | not built (pending `review_K4_rejection`) |
 | K5 two configurations sit in signoff/ that CI does not run | `make configs`, which `make signoff` (and so CI) runs first: every file in signoff/*.toml is run by `make signoff` or included by one it runs, else the target fails; the crossings and the step check moved to once/ (once/crossings.toml, once/stepcheck.toml), run by `make crossings` and `make stepcheck` | built |
 | K6 the watchdog's neighbour band keeps the first band's trim (minor) | the watchdog's neighbour case checks the trimmed bandwidth of the band it ends in | not built (pending `review_K6_neighbour_trim`) |
+| K7 the transistor loop's step and relock run at the reset code, not the trimmed one | one loop-bench run at the reset code, then the RTL's trimmed code, its 200 ps step with the gear held at 1x and (tt, ss) the 1 % relock, the model from the run's state at each event; `model_match_peak`, `model_match_40` at the trimmed code, `loop_relock_match` at tt and ss | not built (pending `review_K7_trimmed_code`; an attempt in doc/failures.md) |
