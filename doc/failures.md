@@ -1436,7 +1436,11 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   41 cycles (the RTL's verdict inputs held at LOCK meanwhile, so its state is that of a loop in
   lock when the relock starts), and runs at ss and ff before it replaces the step deck; the
   pfd_pre + 1x charge deck at the trimmed code would let the model follow the lock point's move.
-  K7 stays on the pending list.
+  K7 stays on the pending list. The same form (80 cycles after the trim) at ff, the loop bench
+  alone (signoff sim signoff/dangearclock.toml loop --corner ff_m40C_1v89, 2026-12-26 21:07 to
+  21:53 UTC, on the tree before the cuts of 3aeb74d): the gear stayed at 1x through the step, which
+  the bench checks, with match_peak 2.84 %, match_40 4.85 %, a walk of 0.00018 ps a cycle and a
+  residual of 0.037 ps before the step (static 20.55 ps at code 31 against 14.97 at 35); ss not run.
 
 ## CI: the order of the sign-off's runs is the locked rows' (make signoff)
 - Symptom: in a clean-clone CI run of e1a4be0 on a second machine of the same kind the
