@@ -12,6 +12,14 @@ ROW = re.compile(r"^row (\S+), (met|missed) on the schematic: (.*) at (\S+)$")
 UNMEASURED = re.compile(r"^row (\S+), not measured: (.*)$")
 EXIT = re.compile(r"^signoff sim exit (\d+)$")
 
+# What a figure of the table does not say, printed beneath it when its run is in the table.
+NOTES = {
+    ("bias", "ss_m40C_1v71_rclow"):
+        "At ss_m40C_1v71_rclow the bias currents do not settle within the run: the beta multiplier and "
+        "its start-up device oscillate, and bias_startup reads the last 1 % crossing before the run "
+        "ends, so its figure there is no start-up time (`crossing_bias` on signoff/pending).",
+}
+
 
 def read_run(path):
     """(rows, exit status, last lines) of one bench log; rows as (name, verdict, text)."""
@@ -59,6 +67,7 @@ def main():
            "| bench | corner | row | verdict | figure |",
            "|---|---|---|---|---|"]
     missed = failed = 0
+    notes = []
     for b in benches:
         for c in corners:
             path = os.path.join(folder, f"{b}@{c}.log")
@@ -71,6 +80,8 @@ def main():
                 out.append(f"| {b} | {c} | | failed | exit {status}: {' / '.join(tail)} |")
                 failed += 1
                 continue
+            if (b, c) in NOTES:
+                notes.append(NOTES[(b, c)])
             for name, verdict, text in rows:
                 if name in only and c not in only[name]:
                     verdict = f"not judged ({', '.join(only[name])} only)"
@@ -80,6 +91,8 @@ def main():
             if status not in (0, 1):
                 out.append(f"| {b} | {c} | | failed | signoff sim exit {status} |")
                 failed += 1
+    for note in notes:
+        out += ["", note]
     out += ["", f"Rows missed: {missed}; runs failed or not run: {failed}.", ""]
     with open(table, "w") as f:
         f.write("\n".join(out))

@@ -34,6 +34,11 @@ CASES = {
          "row fbdiv_counts_2g0, not measured: 1 of 1 runs gave no value: at a, the measure r1 found nothing\n"
          "signoff sim exit 1\n"},
         "fbdiv", "a", (0, 1), ["| fbdiv | a | fbdiv_counts_2g0 | not measured |"]),
+    # the bias run at ss_m40C_1v71_rclow never settles: its start-up figure carries a note
+    "note beneath the table": (
+        {"bias@ss_m40C_1v71_rclow.log": "row bias_startup, missed on the schematic: 6.96 us (at most 1) "
+         "at ss_m40C_1v71_rclow\nsignoff sim exit 1\n"},
+        "bias", "ss_m40C_1v71_rclow", (1, 0), [ct.NOTES[("bias", "ss_m40C_1v71_rclow")]]),
 }
 
 

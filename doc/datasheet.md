@@ -129,7 +129,11 @@ as it was and sets STATUS.REFUSED.
 
 The two crossing corners (ss at -40 °C, 1.71 V, R and C low; ff at 125 °C, 1.71 V, R and C
 high) were run once outside CI (`make crossings`, 2026-12-22, doc/crossings.md); the blocks that
-miss there are on `signoff/pending` under `crossing_*`.
+miss there are on `signoff/pending` under `crossing_*`. At ss, -40 °C, 1.71 V and at ff, 125 °C,
+1.89 V the bias cell oscillates and does not settle (`crossing_bias`): at the first the beta
+multiplier and its start-up device, so the bias bench's 6.96 µs there is the last 1 % crossing
+before its run ends and no start-up time; at the second, which no crossing run covers, the pump
+reference's OTA loop.
 
 ## Output clock
 
@@ -221,12 +225,13 @@ the rate; on it (the loop holds the rate, the detector never says LOCK), one ban
 middle of the control range, the faster one if the trim's lock point lay above 0.9 V. That band is
 tried once, then BAND_FAIL.
 
-Rate change (rtl/ntable.sv). Each N's band and code are kept from its first LOCK (the table fills
-on first use: a cold start costs nothing more, and the first write of each other N searches and
-trims as a cold start does, less the bias). A write of N or D takes OE low for 2 cycles, loads N
-and D, parks 0.3 µs at 0.9 V on the table's band and code for the new N with RST held, and closes
-in 3x as a start-up does. Without LOCK 4 µs after that closing the entry is dropped and the
-logic searches (a tuning curve that has moved since, as with temperature: review G4).
+Rate change (rtl/ntable.sv). Each N's band and code are kept from its first LOCK, at the
+temperature of that lock (the table fills on first use: a cold start costs nothing more, and the
+first write of each other N searches and trims as a cold start does, less the bias). A write of N
+or D takes OE low for 2 cycles, loads N and D, parks 0.3 µs at 0.9 V on the table's band and code
+for the new N with RST held, and closes in 3x as a start-up does. Without LOCK 4 µs after that
+closing the entry is dropped and the logic searches (a tuning curve that has moved since, as with
+temperature: review G4).
 
 Lost reference (rtl/ref_watch.sv). A 3-bit Gray count of REF's edges is read on FB; 16 FB cycles
 without a new count raise REF_LOST (the pin, at most 19 FB cycles after REF's last edge): OE,
@@ -275,6 +280,13 @@ the ADC, which reads LOL in STATUS).
 | lock point jump at the 2x to 1x change (gear_jump_2x_1x) | 49 ps | 56.2 ps | 32.3 ps | -20 to 20 ps | transistor loop (charge decks), CI run of cc6a1a1; missed, below |
 | model against the transistor loop, 200 ps step: peak (model_match_peak) | 9.14 % | 5.94 % | 13.4 % | ≤ 20 % | transistor loop and model, CI run of cc6a1a1 |
 | the same, 40 cycles after the step (model_match_40) | 6.82 % | 5.94 % | 19.9 % | ≤ 20 % | transistor loop and model, CI run of cc6a1a1 |
+
+The locked bandwidth and phase margin hold after a trim at the same supply and temperature. A
+change of temperature after the trim moves both while the loop stays locked, and from 27 to 125 °C
+at tt takes the bandwidth below 1.0 MHz (no bench here measures it). The logic trims only in a
+band search: at a start, on CTRL.restart, at the first use of an N and after a loss of lock that
+the gears do not relock; CTRL.restart trims again. A write of N or D that parks on the table's
+codes carries the trim of that N's first lock, so the same holds there.
 
 The logic bench (cocotb on Icarus, the RTL around the model on every committed fit, CI run of
 e23beae) locks every N from 8 to 16 (logic_locks_every_n 9), raises BAND_FAIL and no LOCK for a
@@ -503,7 +515,7 @@ runs that measured it and the attempts made.
 | ring_slope_linearity | 62 % | 66.2 % | 40.9 % | ≤ 8 % | the starved stack stops answering to current near its own speed limit, and the curves fold below 0.55 V (the trim now takes the local slope at the lock point, so the bandwidth rows no longer rest on it) |
 | ring_inner_tuning | 7.97 % | 6.4 % | 8.7 % | ≥ 12 % | the same cause as the slope |
 | ring_band_step | 11.1 % | 10.6 % | 11.5 % | ≤ 11 % | the bank is graded on the band frequencies at tt and 0.9 V (cells/ring.spice); over 0.4 to 1.4 V the largest step exceeds 11 % at tt and ff |
-| ring_drift | 332.7 % | 422.9 % | 729.6 % | ≤ 100 % | a fixed band cannot hold lock from -40 to 125 °C; no temperature-compensated ring bias is built, and the logic's new search after a loss serves meanwhile (review G4) |
+| ring_drift | 332.7 % | 422.9 % | 729.6 % | ≤ 100 % | a fixed band cannot hold lock from -40 to 125 °C; no temperature-compensated ring bias is built; the logic searches again only after a loss of lock, and a band that keeps lock keeps its trim, so its bandwidth and phase margin then drift with temperature (review G4) |
 | fbdiv_counts | 0 | 4 | 0 | ≤ 0 | at ss, with junction and wire capacitance, fbdiv miscounts at 1.6 GHz; it counts right at 1.2 GHz, above the ring's 1.01 GHz at ss |
 
 `signoff/pending` also lists the blocks missed at the crossing corners (`crossing_*`), the

@@ -1455,3 +1455,31 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Fix: the runs queued ahead of the cal bench are cheaper (the pump's samples about 30 % less
   CPU each) and its own runs take half their time, so it ends sooner; the cores stay five, two
   and one.
+
+## Bias: the cell oscillates at ss, -40 °C, 1.71 V and at ff, 125 °C, 1.89 V (cells/bias.spice; not mended)
+- Symptom: `make crossings` (2026-12-22) gave bias_startup 6.96 µs at ss_m40C_1v71_rclow, read as a
+  slow start-up; the currents cross their 1 % band until 40 ns before the bias bench's 8 µs run
+  ends. The same condition with R and C high, and ff at 125 °C and 1.89 V (no crossing run covers
+  it), were seen failing in runs outside the project's benches, whose logs are not kept.
+- Cause: at ss, -40 °C, 1.71 V the beta multiplier and its start-up device oscillate and never
+  settle, and the bench reads the start-up as the last 1 % crossing (`cross=last`), so the figure
+  is the run's length, not a start-up time. At ff, 125 °C, 1.89 V the pump reference's OTA loop
+  oscillates, and IBN_RING, which follows VDD, lies further above 23 µA than at 1.71 V. What in
+  either loop sets the oscillation was not measured.
+- Fix: none yet. `crossing_bias` and the datasheet's operating conditions say that the cell does
+  not settle there, and the crossing table's generator prints it beneath the table. The ring's
+  28 kHz reference filter keeps most of it out of the ring; no row of the specification was seen
+  lost to either. The resistor-set reference on the pending list is the next step.
+
+## Loop: a trim at 27 °C holds while the die warms, and the bandwidth falls under 1.0 MHz (rtl/seq.sv, rtl/ntable.sv; not mended)
+- Symptom: at tt, with the band and code that the logic trims at 27 °C and 1.8 V for N = 8 and
+  N = 16 held while the die warms to 125 °C, the loop keeps lock and the bandwidth falls to about
+  half of 1.0 MHz with the phase margin under 50° (seen failing in a run outside the project's
+  benches; no bench here measures a change of temperature after the trim). The datasheet had
+  said that the logic's new search after a loss serves for a fixed band's drift.
+- Cause: the trim sets the code from the ring's local slope at the temperature of the trim. VCTRL
+  stays inside its band, so no loss is seen and nothing searches or trims again; a write of N or D
+  parks on the table's codes, which carry that N's first lock's trim.
+- Fix: the words. The datasheet's lock-and-relock section, `ring_drift` and the rate change now
+  say that the bandwidth and phase margin hold at the temperature and supply of the trim and that
+  CTRL.restart trims again. A trim while locked is not built.
