@@ -17,7 +17,8 @@ NOTES = {
     ("bias", "ss_m40C_1v71_rclow"):
         "At ss_m40C_1v71_rclow the bias currents do not settle within the run: the beta multiplier and "
         "its start-up device oscillate, and bias_startup reads the last 1 % crossing before the run "
-        "ends, so its figure there is no start-up time (`crossing_bias` on signoff/pending).",
+        "ends, so its figure there is no start-up time; bias_ring_current and bias_pump_tracking there are "
+        "read at the operating point, where the cell does not rest (`crossing_bias` on signoff/pending).",
 }
 
 

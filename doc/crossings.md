@@ -74,6 +74,6 @@ Run of `make crossings` (2026-12-22): each block bench once at `ss_m40C_1v71_rcl
 | lpf | ff_125C_1v71_rchigh | lpf_pole_1x | not judged (tt only) | 3.62647 MHz (at least 4.75, at most 5.25) |
 | lpf | ff_125C_1v71_rchigh | lpf_leakage | met | 3.83136 nA (at most 10) |
 
-At ss_m40C_1v71_rclow the bias currents do not settle within the run: the beta multiplier and its start-up device oscillate, and bias_startup reads the last 1 % crossing before the run ends, so its figure there is no start-up time (`crossing_bias` on signoff/pending).
+At ss_m40C_1v71_rclow the bias currents do not settle within the run: the beta multiplier and its start-up device oscillate, and bias_startup reads the last 1 % crossing before the run ends, so its figure there is no start-up time; bias_ring_current and bias_pump_tracking there are read at the operating point, where the cell does not rest (`crossing_bias` on signoff/pending).
 
 Rows missed: 9; runs failed or not run: 2.

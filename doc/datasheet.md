@@ -284,9 +284,10 @@ the ADC, which reads LOL in STATUS).
 The locked bandwidth and phase margin hold after a trim at the same supply and temperature. A
 change of temperature after the trim moves both while the loop stays locked, and from 27 to 125 °C
 at tt takes the bandwidth below 1.0 MHz (no bench here measures it). The logic trims only in a
-band search: at a start, on CTRL.restart, at the first use of an N and after a loss of lock that
-the gears do not relock; CTRL.restart trims again. A write of N or D that parks on the table's
-codes carries the trim of that N's first lock, so the same holds there.
+band search: at a start or CTRL.restart, at the first use of an N, after a park on the table's
+codes or REF's return without LOCK in 4 µs, and after a loss of lock with LARGE or not regained in
+8 µs; CTRL.restart trims again. A write of N or D that parks on the table's codes carries the trim
+of that N's first lock, so the same holds there.
 
 The logic bench (cocotb on Icarus, the RTL around the model on every committed fit, CI run of
 e23beae) locks every N from 8 to 16 (logic_locks_every_n 9), raises BAND_FAIL and no LOCK for a
