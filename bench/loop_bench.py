@@ -144,9 +144,17 @@ TEN = 10
 LEADLAG_S = 150e-12
 LOCK_CYCLES = 32
 MAX_STEP = "25p"          # the full deck's proven step limit (tool notes: a looser one moved edges)
-B_MAX_STEP = "100p"       # the behavioural decks': their ring is a d_osc, whose edges are breakpoints.
-                          # At tt against 25p: every edge within 0.65 ps, lock time and static phase
-                          # (0.01 ps) unchanged, undershoot 0.26 ps less, for 36 to 42 % less CPU
+B_MAX_STEP = "200p"       # the behavioural decks': their ring is a d_osc, whose edges are breakpoints.
+                          # At tt, 100p against 25p: every edge within 0.65 ps, lock time and static
+                          # phase (0.01 ps) unchanged, undershoot 0.26 ps less, for 36 to 42 % less CPU.
+                          # At ss_125C_1v71, 200p against 100p (the decks of one loop bench run, alone
+                          # and side by side with it, 2026-12-27): settling run 23.8 against 32.8 CPU
+                          # minutes, every error within 0.54 ps (0.26 over the last 32 cycles), lock
+                          # time the same, static phase 39.40 against 39.17 ps; step deck 18.4 against
+                          # 26.6, every error within 0.39 ps, undershoot 42.78 against 43.20 ps, walk
+                          # 0.012 against 0.021 ps a cycle. xtrtol=7 there (the analog error control
+                          # that XSPICE holds at trtol 1) took 16 and 12 CPU minutes but moved the
+                          # undershoot to 37.28 ps and the settled error by 2.1 ps: not taken
 
 # the lock window's random margin (review J1): where each source of the jitter estimate
 # (bench/jitter.py, estimate) enters the REF-to-FB error at the detector (model/noise.py,
@@ -1020,6 +1028,22 @@ def main():
         text, errs_tri = pfd_tri_deck(header, netlist, vlock)
         return run_block(os.path.join(work, "blocks"), "fit_pfd_tri", text), errs_tri
 
+    # the two ten-cycle runs and the pfd_tri charge deck go to whichever chain is free first, the
+    # longest first: at tt the settling run with its relock is the longest deck (28.0 CPU minutes
+    # against the step deck's 15.4 in the CI run of 3aeb74d), and a fixed share left chain_a 12
+    # CPU minutes behind chain_b there
+    rest = [("lead", lambda: ten_run("lead", -LEADLAG_S)), ("lag", lambda: ten_run("lag", LEADLAG_S)),
+            ("tri", tri_charge)]
+    rest_lock = threading.Lock()
+
+    def take_rest():
+        while True:
+            with rest_lock:
+                if not rest:
+                    return
+                name, fn = rest.pop(0)
+            job(name, fn)
+
     def chain_a():
         job("align", lambda: align_run(header, netlist, work, vdd, band, trim, vlock, t_close))
         aligned.set()
@@ -1032,8 +1056,7 @@ def main():
         if "mismatched XSPICE/co-simulator" in slog or "Unable to open input file" in slog:
             errs.append("settle: d_cosim did not see gear_cosim's ports (the RTL is not in the loop)")
             res["settle"] = None
-        job("lead", lambda: ten_run("lead", -LEADLAG_S))
-        job("tri", tri_charge)
+        take_rest()
 
     def chain_b():
         # the step deck waits for the model's lock point (H3): the charge deck goes first
@@ -1044,7 +1067,7 @@ def main():
             job("step", lambda: run_ngspice(deck, work, "step"))
         if relock_here:
             job("edgeshape_w", lambda: edgeshape_w(header, netlist, os.path.join(work, "blocks")))
-        job("lag", lambda: ten_run("lag", LEADLAG_S))
+        take_rest()
 
     ta = threading.Thread(target=chain_a)
     tb = threading.Thread(target=chain_b)

@@ -50,10 +50,14 @@ XDUT UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUM
 * integ 0.14 fC and 3.3 % (tt), 0.34 fC and 11.7 % (ff).
 .control
 set num_threads=1
-op
-let hiv = v(vdd)
+* VDD's level and pfd_min_ps from their sources, not from an operating point: the op that read
+* them cost 409 of 115394 iterations at tt, 288 of 115127 at ss and 744 of 127613 at ff (tt 300.9
+* and 308.0 CPU s, within the loaded machine's spread); the same 131 printed figures at each (this
+* deck with and without it on the folders of signoff sim signoff/pump.toml pump_pulse --corner tt,
+* ss_125C_1v71 and ff_m40C_1v89, 2026-12-27 11:47 to 12:13 UTC)
+let hiv = @vdd[dc]
 set hi = "$&hiv"
-let wmv = v(wmin)
+let wmv = @vwm[dc]
 set wm = "$&wmv"
 echo "pulse_min_ps = $wm"
 foreach vc 0.5 0.9 1.3

@@ -20,18 +20,29 @@ VT3 TRIM3 0 DC 0
 VT4 TRIM4 0 DC 0
 VT5 TRIM5 0 DC 0
 
+* THE KIT'S MISMATCH SWITCH, read in .control (1 in a mismatch sample)
+VMM MMSW 0 {MC_MM_SWITCH}
+
 * DEVICE UNDER TEST
 XDUT UP1 DN1 UP DN GEAR0 GEAR1 GEAR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN_PUMP VCTRL VDD 0 pump
 
-* Every point of these sweeps fails Newton from its neighbour and from a cold start, and dynamic
-* gmin stepping, which starts from zero, finds it. noopiter skips the cold try, 100 iterations a
-* point: 65838 to 52203 iterations, every printed figure the same (ngspice on the tt nominal deck
-* that signoff sim writes, with and without it, 2026-12-26 17:34 and 18:03 UTC)
+* Under ngbehavior=hsa (the start-up file signoff sim writes for sky130) ngspice solves each point
+* of a dc sweep as a fresh operating point, never from its neighbour; each fails Newton from a cold
+* start and is found by dynamic gmin stepping, which starts from zero. noopiter skips the cold try,
+* 100 iterations a point: 65838 to 52203 iterations, every printed figure the same (ngspice on the
+* tt nominal deck that signoff sim writes, with and without it, 2026-12-26 17:34 and 18:03 UTC).
+* The figures hang on that path: found by source stepping instead (gminsteps=0), the 1x up current
+* moved by up to 1.2e-5 of itself, 7 % of the up/down difference that mismatch_1x_pct reads,
+* and from nodesets at a solution its neighbours moved by 1e-9 to 1e-8 (tt nominal, 2026-12-27)
 .options method=trap klu noopiter
 .control
 set num_threads=1
-op
-let hiv = v(vdd)
+* VDD's level from its source, not from an operating point: the op that read it cost 330 of 48460
+* iterations at tt nominal (ss 304 of 38610, ff 263 of 92446), 86.8 to 85.0 CPU s at tt; every
+* printed figure the same at tt nominal and samples 1 to 3 and at ss and ff nominal (the decks of
+* signoff sim ... pump --corner tt --samples 3, ss_125C_1v71 and ff_m40C_1v89, with and without it,
+* 2026-12-27 11:20 to 12:00 UTC)
+let hiv = @vdd[dc]
 set hi = "$&hiv"
 
 * CODE 35 (the reset code, 100011), 1x: up and down over VCTRL 0.4 to 1.4 V (index 5 is 0.9 V)
@@ -64,6 +75,15 @@ echo "i1x_dn_0v4_ua = $&i1x_dn_0v4_ua"
 echo "iup_1v4_drop_35_pct = $&iup_1v4_drop_35_pct"
 echo "idn_0v4_drop_pct = $&idn_0v4_drop_pct"
 set i1x = "$&i1x_ua"
+
+* A mismatch sample (the kit's MC_MM_SWITCH at 1) ends here: the sampled row, pump_mismatch, reads
+* mismatch_1x_pct alone, and every figure below is read at each corner's nominal run. The two sweeps
+* above are 22 of the deck's 125 operating points.
+let mmsw = @vmm[dc]
+if mmsw > 0.5
+  rusage time
+  quit
+end
 
 * LEG RATIO: 2x and 3x legs alone, up and down over 0.4 to 1.4 V, against the 1x leg's
 alter VG1 dc = $hi

@@ -4,10 +4,14 @@ Imported by bench/ring_bench.py (the `ring` bench) and bench/loop_bench.py (the 
 
 Each band is one plain `ngspice -b` deck (one thread, trap integration, KLU); a deck may also hold any
 list of (band, VCTRL) points ordered from the fastest ring to the slowest. Inside a band's deck the
-control voltages run from the highest down; every run starts from the stopped ring (EN low in the operating
+control voltages run from the highest down. A run starts from the stopped ring (EN low in the operating
 point, EN rising at 0.2 ns), leaves out the start-up (T_SETTLE after EN, then SKIP rising edges of
 CKR) and averages NPER periods. The time step is at most a 50th of a period
 (the first run of a deck from a generous guess, each later run from the period just measured).
+The band decks of the ring bench and the model's fit, and the drift decks' curves, chain their
+points (points_deck, chain): a band's first two points run so, and the transient of the second goes
+on through the rest, VCTRL stepped after each point's last edge and the periods read from T_SEG
+after the step, which leaves out the start-up that each point's own run would repeat.
 A run stops just after the last edge it reads (room for a period longer than the one just measured:
 ROOM for each 0.1 V down in a band, BAND_ROOM from one band to the next, FIRST_ROOM times the guess's
 period in a deck's first run); when that edge is not there, the same run is made again at the length
@@ -41,6 +45,14 @@ FIRST_ROOM = 3.2  # a deck's first run: room for a ring 3.2 times slower than f_
 IBN_RING = 20e-6  # bias current the bias block sources into IBN_RING
 C_LOAD = 22.5e-15   # fbdiv + outdiv inputs on CKR (20 fF) and rcount's inverter with its 10 um (2.5 fF)
 T_EN = 0.2e-9     # EN rises here
+T_SEG = 5e-9      # chained points (points_deck, chain): periods are read from this long after the
+                  # step of VCTRL. Band 5 at ss_125C_1v71 over 1.4 to 0.4 V, the chain against each
+                  # point's own run from the stopped ring: within 0.009 % at 5 ns, 0.043 % at 2 ns
+                  # (2026-12-27). The ring bench at tt (signoff sim, 2026-12-27, the two versions side
+                  # by side): band decks 15.0 to 11.3 CPU minutes, the bench 23.1 to 18.6; slopes
+                  # from 50 mV differences move most: slope_dev_pct 62.04 to 62.30, min_band_tune_pct
+                  # 7.967 to 7.990, kvco_800 194.5 to 195.0 MHz/V, duty_800 50.71 to 50.64 %,
+                  # max_step_pct 11.054 to 11.050, min_overlap_pct 58.33 to 58.34; the rest the same
 
 
 class MeasureError(RuntimeError):
@@ -64,11 +76,12 @@ def room(p, q):
 
 
 def points_deck(header, netlist, points, vdd, power=True, title="ring tuning curve", temp=None,
-                vsup=None):
+                vsup=None, chain=False):
     """Text of one deck: the (band, VCTRL) points in the order given, which must run from the
     fastest ring to the slowest (each run's step and length follow the period just measured).
     temp (C) and vsup (V) replace the header's temperature and supply (the same process models);
-    with vsup, vdd must equal it."""
+    with vsup, vdd must equal it. chain: the points of a band after its first two run on in one
+    transient (chain_lines)."""
     vh = vdd / 2
     band0, v0 = points[0]
     lines = [
@@ -104,7 +117,9 @@ def points_deck(header, netlist, points, vdd, power=True, title="ring tuning cur
               f"set tmx = {1 / (50 * fg):.6g}",
               f"set tst = {td + (SKIP + NPER + 1) * FIRST_ROOM / fg:.6g}",
               f"set tsl = {td + (SKIP + NPER + 2) * 5.0 / fg:.6g}"]
-    for i, (band, v) in enumerate(points):
+    i = 0
+    while i < len(points):
+        band, v = points[i]
         lines += [f"alter vb{k} dc = {((band >> k) & 1) * vdd:.6g}" for k in range(4)]
         lines += [
             f"alter vc dc = {v:.6g}",
@@ -134,21 +149,83 @@ def points_deck(header, netlist, points, vdd, power=True, title="ring tuning cur
                 'set tst = "$&tstv"',
                 'set tsl = "$&tslv"']
         lines.append("destroy all")
+        n = 0                                 # points of this band that follow point i
+        while chain and i + 1 + n < len(points) and points[i + 1 + n][0] == band:
+            n += 1
+        if n >= 2:
+            lines += chain_lines(points, i + 1, n - 1, vh, td, power)
+            i += 1 + n
+        else:
+            i += 1
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_points(header, netlist, workdir, name, points, vdd, power=True, temp=None, vsup=None):
+def chain_lines(points, j, more, vh, td, power):
+    """Control lines for points j .. j + more of one band, the run before having measured point
+    j - 1 and set tmx, tst and tsl from its period: point j runs from the stopped ring exactly as
+    its own run would (the same step, start and length), and the transient then goes on, pausing
+    after each point's last edge to step VCTRL to the next point, whose periods are read from
+    T_SEG after the step. The step stays point j - 1's period over 50, finer for the slower points
+    that follow. A point whose last edge has not come is run on to the length of RUN_LEN."""
+    out = [f"alter vc dc = {points[j][1]:.6g}", "let tdv = " + f"{td:.6g}",
+           "stop when time > $tst", "tran $tmx 1e-5 0 $tmx"]
+    for i in range(j, j + more + 1):
+        first = "$&tdv"                       # the point's reading starts here
+        out += [
+            f"let tb{i} = 0",
+            f"meas tran tb{i} WHEN v(ckr)={vh:.6g} TD={first} RISE={SKIP + 1 + NPER}",
+            "delete all",
+            f"if tb{i} <= 0",
+            f"echo RERUN {i}",
+            # point j: its own run's length made again; a later point: RUN_LEN of the last period
+            "let tnv = $tsl" if i == j else f"let tnv = tdv + {SKIP + NPER + 2} * {RUN_LEN:g} * tprev",
+        ]
+        out += [
+            'set tn = "$&tnv"',
+            "stop when time > $tn",
+            "resume",
+            "delete all",
+            f"let tb{i} = 0",
+            f"meas tran tb{i} WHEN v(ckr)={vh:.6g} TD={first} RISE={SKIP + 1 + NPER}",
+            "end",
+            f"meas tran ta{i} WHEN v(ckr)={vh:.6g} TD={first} RISE={SKIP + 1}",
+            f"meas tran tf{i} WHEN v(ckr)={vh:.6g} TD={first} FALL={SKIP + 1}",
+            f"let per{i} = (tb{i} - ta{i}) / {NPER}",
+        ]
+        if power:
+            out.append(f"meas tran ia{i} AVG i(vdd) FROM=$&ta{i} TO=$&tb{i}")
+        out.append(f"echo RESULT {i} $&per{i} $&ta{i} $&tf{i}" + (f" $&ia{i}" if power else ""))
+        if i < j + more:
+            n_run = (SKIP + NPER + 1) * room(points[i], points[i + 1])
+            out += [f"alter vc dc = {points[i + 1][1]:.6g}",
+                    "let tnow = time[length(time) - 1]",
+                    f"let tdv = tnow + {T_SEG:g}",
+                    f"let tprev = per{i}",
+                    f"let tnv = tdv + {n_run:.4g} * per{i}",
+                    'set tn = "$&tnv"',
+                    "stop when time > $tn",
+                    "resume"]
+    # the next deck's run (a new band) starts from its own guess of step and length
+    last = j + more
+    out += [f"let tmxv = per{last} / 50", f"let tstv = {td:.4g} + {(SKIP + NPER + 1) * BAND_ROOM:.4g} * per{last}",
+            f"let tslv = {td:.4g} + {SKIP + NPER + 2} * {RUN_LEN:g} * per{last}",
+            'set tmx = "$&tmxv"', 'set tst = "$&tstv"', 'set tsl = "$&tslv"', "destroy all"]
+    return out
+
+
+def run_points(header, netlist, workdir, name, points, vdd, power=True, temp=None, vsup=None,
+               chain=False):
     """Runs the points (fastest first) in one deck; returns lists f (Hz), power (W) and CKR duty
     (fraction) in the points' order. Raises MeasureError for a failed run or an unmeasured point.
-    temp and vsup as in points_deck (then vdd is vsup)."""
+    temp, vsup and chain as in points_deck (then vdd is vsup)."""
     deck = os.path.join(workdir, f"{name}.sp")
     logf = os.path.join(workdir, f"{name}.log")
     if vsup is not None:
         vdd = vsup
     with open(deck, "w") as fh:
         fh.write(points_deck(header, netlist, points, vdd, power, title=f"ring points, {name}",
-                             temp=temp, vsup=vsup))
+                             temp=temp, vsup=vsup, chain=chain))
     with open(logf, "w") as lf:
         pr = subprocess.Popen(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT, cwd=workdir)
         _, status, ru = os.wait4(pr.pid, 0)
@@ -182,7 +259,7 @@ def _run_band(args):
     header, netlist, workdir, band, vctrl, vdd, power = args
     order = sorted(range(len(vctrl)), key=lambda k: -vctrl[k])
     fo, po, do = run_points(header, netlist, workdir, f"ring_band{band}",
-                            [(band, vctrl[k]) for k in order], vdd, power)
+                            [(band, vctrl[k]) for k in order], vdd, power, chain=True)
     f, p, d = [None] * len(vctrl), [None] * len(vctrl), [None] * len(vctrl)
     for i, k in enumerate(order):
         f[k], p[k], d[k] = fo[i], po[i], do[i]
@@ -402,7 +479,7 @@ def measure_drift(header, netlist, workdir, jobs=2):
         temp, vs = cond[c]
         return cb, run_points(header, netlist, workdir, f"drift_{c}_band{b}",
                               [(b, v) for v in DRIFT_V], vs, power=False, temp=temp,
-                              vsup=vs)[0]
+                              vsup=vs, chain=True)[0]
 
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         curve = dict(ex.map(run_curve, [(c, b) for c in ("cold", "hot") for b in bands]))

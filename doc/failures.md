@@ -1378,6 +1378,13 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   model's pump deck (fit_pump) takes the same option: 20 % fewer iterations at tt, 12 % at ff,
   its figures the same. itl2=10 on top halved the iterations again but moved pump_leg_ratio in
   its fifth digit; not taken.
+- Later finding (2026-12-27): no point is ever tried from its neighbour. Under ngbehavior=hsa, which
+  the start-up file that signoff writes for sky130 sets, ngspice solves each point of a dc sweep
+  as a fresh operating point (11 separate `op` runs take the same 4399 iterations as the 11-point
+  sweep and give the same currents to the last bit). From nodesets at a solution an `op`
+  converges in 7 iterations, so the circuit is neither singular nor bistable. The figures hang on
+  the path: source stepping moved the 1x up current by 1.2e-5 of itself (7 % of what
+  mismatch_1x_pct reads). A mismatch sample now stops after the two sweeps that its row reads.
 
 ## Charge decks: no cheaper step holds the charge curve (model/fit.py)
 - Symptom: the pfd_pre + 1x charge deck costs 5 to 7 CPU min a corner and runs six times in CI
@@ -1483,3 +1490,22 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
 - Fix: the words. The datasheet's lock-and-relock section, `ring_drift` and the rate change now
   say that the bandwidth and phase margin hold at the temperature and supply of the trim and that
   CTRL.restart trims again. A trim while locked is not built.
+
+## CI: the run passed 120 minutes on a slower machine of the same kind (.ci/run)
+- Symptom: the clean-clone CI run of e4fc712 took 118 min 3 s and 878.8 CPU minutes on 8 cores; the
+  same commit's CI run elsewhere was stopped at its 120-minute limit as the models configuration's
+  sign-off printed its last checks, before its verdict. The CI run of 3aeb74d on a faster machine took 71 min 38 s and 516.8.
+- Cause: the sign-off is bound by CPU: 878.8 CPU minutes over 118 minutes keep 7.4 of the 8 cores
+  busy, so the wall time follows the CPU total, and that machine's CPU gave 1.6 to 1.7 times the
+  CPU minutes of the faster one for the same decks (the ring bench's 25.3 at tt against 15.6).
+  The loop bench, queued behind the ring and model benches, is the last to end.
+- Fix: less CPU for the same rows, corners and samples: the ring decks chain a band's points in one
+  transient (bench/ringchar.py, T_SEG); the behavioural settling run and step deck take a 200 ps
+  step limit against 100 (bench/loop_bench.py, B_MAX_STEP); a mismatch sample of the pump deck
+  stops after the sweeps its row reads (bench/pump_tb.sp); the loop bench's ten-cycle runs and
+  pfd_tri charge deck go to whichever of its two chains is free first. What each cut measured is
+  beside it; the clean-clone CI run with them is in ci_time (signoff/pending). Not taken: the
+  analog error control that XSPICE holds at trtol 1 set back to 7 (xtrtol=7), which halved the
+  settling run's CPU but moved the step deck's undershoot by 14 %; ngspice's device bypass, which
+  took VCTRL 0.2 V off within ten cycles.
+
