@@ -101,10 +101,14 @@ build/gds/%.gds: layout/%.py
 # The two drawn blocks' own configurations (DRC, LVS, extraction and their rows) run beside the
 # models configuration, each with its log under build/; all three verdicts are printed, and any
 # that fails fails the target. signoff runs one bench a core, and a command bench runs two ngspice:
-# the models configuration gets five cores, pump two and pfd_pre one, so that at most 13 ngspice
-# run at once (with six, one and one, the three model benches and the three ring benches started
-# together and the model bench was still in its fit after 30 minutes, over half its time: a
-# clean-clone CI of 81a3298, stopped). Copies of the pfd_pre + 1x charge deck (1.1 GB each) side
+# the models configuration gets six cores, pump one and pfd_pre one, so that at most 14 ngspice run
+# at once. With five, two and one, the loop bench at ff waited for a model bench to end: in the
+# clean-clone CI run of abe61e5 on a slower machine (121 min 24 s, 838.6 CPU min) it started 45
+# minutes in and ended last, and a model of signoff's queue with that run's own wall times gives
+# 115.9 minutes of runs with five cores and 97.7 with six, where all three loop benches start as
+# the ring benches end (the run's CPU over 8 cores is 104.8 minutes). Six, one and one were first
+# tried when the model bench's time-out was 60 minutes, and it was then still in its fit after 30
+# (a clean-clone CI of 81a3298, stopped); it is 90 now. Copies of the pfd_pre + 1x charge deck (1.1 GB each) side
 # by side took 10 % more CPU each than one alone when 8 ran, 35 % more when 16 ran; with eight cores each, the CI run of
 # 713b967 could run about 25 at once on 24 GB, and in it the model bench's charge deck took 5.8
 # times and the loop bench's pump deck 17 times their time alone.
@@ -128,8 +132,8 @@ configs:
 signoff: setup layout configs
 	@mkdir -p build
 	signoff run -v -j 1 $(PFD_CONFIG) > build/signoff_pfd_pre.log 2>&1 & a=$$!; \
-	signoff run -v -j 2 $(PUMP_CONFIG) > build/signoff_pump.log 2>&1 & b=$$!; \
-	signoff run -v -j 5 $(CONFIG); m=$$?; wait $$a; pa=$$?; wait $$b; pb=$$?; \
+	signoff run -v -j 1 $(PUMP_CONFIG) > build/signoff_pump.log 2>&1 & b=$$!; \
+	signoff run -v -j 6 $(CONFIG); m=$$?; wait $$a; pa=$$?; wait $$b; pb=$$?; \
 	echo "---- signoff/pfd_pre.toml ----"; cat build/signoff_pfd_pre.log; \
 	echo "---- signoff/pump.toml ----"; cat build/signoff_pump.log; \
 	echo "---- verdicts: dangearclock exit $$m, pfd_pre exit $$pa, pump exit $$pb ----"; \

@@ -176,8 +176,10 @@ Figures that no row judges, as the bench printed them:
 <!-- results-table: end -->
 
 The CI run of 3aeb74d: `.ci/run` on a clean clone (2026-12-26, 19:45 to 20:57 UTC, 8 cores), 71
-min 38 s of wall time and 516.8 CPU minutes (doc/ci_time.md, with the cuts that run carries and
-the figures they touch; 94 min 3 s and 646.2 in the CI run of e23beae), exit 0: signoff/dangearclock.toml
+min 38 s of wall time and 516.8 CPU minutes (94 min 3 s and 646.2 in the CI run of e23beae; the
+clean-clone CI run of abe61e5 on a slower machine took 121 min 24 s and 838.6, exit 0, with the
+same verdicts below: doc/ci_time.md gives it by bench, corner and deck, with its cuts and every
+figure they moved, the largest bandwidth_min at ss, 1.06 to 1.02 MHz), exit 0: signoff/dangearclock.toml
 SIGNOFF OPEN, 75 of its 82 spec items passed and every miss pending; its three faults are caught;
 signoff/pfd_pre.toml SIGNOFF PASS, signoff/pump.toml SIGNOFF OPEN (its pulse-charge row). The
 relock in the gears after a 1 % step takes 0.713 / 0.929 / 0.931 us at tt / ss / ff (1x alone

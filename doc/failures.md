@@ -1504,7 +1504,13 @@ Each design failure met on the way: symptom, cause, fix. Newest last.
   step limit against 100 (bench/loop_bench.py, B_MAX_STEP); a mismatch sample of the pump deck
   stops after the sweeps its row reads (bench/pump_tb.sp); the loop bench's ten-cycle runs and
   pfd_tri charge deck go to whichever of its two chains is free first. What each cut measured is
-  beside it; the clean-clone CI run with them is in ci_time (signoff/pending). Not taken: the
+  beside it. The clean-clone CI run of abe61e5 with them, on the same slower machine, took 121 min
+  24 s and 838.6 CPU minutes (exit 0, the same verdicts): the CPU fell 4.6 %, and a loop bench run
+  beside it for its first 30 minutes, but the wall did not fall, because the loop bench at ff
+  waited 45 minutes for a model bench to end and then ended last (doc/ci_time.md). make signoff
+  now gives the models configuration six cores and the pump configuration one, so that the three
+  loop benches start as the ring benches end (a model of the queue on that run's wall times: 97.7
+  minutes of runs against 115.9); no CI run has been made with six. Not taken: the
   analog error control that XSPICE holds at trtol 1 set back to 7 (xtrtol=7), which halved the
   settling run's CPU but moved the step deck's undershoot by 14 %; ngspice's device bypass, which
   took VCTRL 0.2 V off within ten cycles.
