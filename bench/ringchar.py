@@ -132,13 +132,8 @@ def points_deck(header, netlist, points, vdd, power=True, title="ring tuning cur
             f"let tb{i} = 0",                     # 0 again fails the point (per < 0)
             f"meas tran tb{i} {tb_meas}",
             "end",
-            f"meas tran ta{i} WHEN v(ckr)={vh:.6g} TD={td:.6g} RISE={SKIP + 1}",
-            f"meas tran tf{i} WHEN v(ckr)={vh:.6g} TD={td:.6g} FALL={SKIP + 1}",
-            f"let per{i} = (tb{i} - ta{i}) / {NPER}",
         ]
-        if power:
-            lines.append(f"meas tran ia{i} AVG i(vdd) FROM=$&ta{i} TO=$&tb{i}")
-        lines.append(f"echo RESULT {i} $&per{i} $&ta{i} $&tf{i}" + (f" $&ia{i}" if power else ""))
+        lines += result_lines(i, vh, f"{td:.6g}", power)
         if i + 1 < len(points):
             n_run = min((SKIP + NPER + 1) * room(points[i], points[i + 1]), (SKIP + NPER + 2) * RUN_LEN)
             lines += [  # next run (slower): step from this period, length to its last edge
@@ -159,6 +154,18 @@ def points_deck(header, netlist, points, vdd, power=True, title="ring tuning cur
             i += 1
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def result_lines(i, vh, td, power):
+    """Control lines that read point i once its last edge (tb{i}) is measured: the first rising
+    and falling edges after td, the mean period, the mean supply current with power, and its
+    RESULT line (run_points)."""
+    out = [f"meas tran ta{i} WHEN v(ckr)={vh:.6g} TD={td} RISE={SKIP + 1}",
+           f"meas tran tf{i} WHEN v(ckr)={vh:.6g} TD={td} FALL={SKIP + 1}",
+           f"let per{i} = (tb{i} - ta{i}) / {NPER}"]
+    if power:
+        out.append(f"meas tran ia{i} AVG i(vdd) FROM=$&ta{i} TO=$&tb{i}")
+    return out + [f"echo RESULT {i} $&per{i} $&ta{i} $&tf{i}" + (f" $&ia{i}" if power else "")]
 
 
 def chain_lines(points, j, more, vh, td, power):
@@ -189,13 +196,8 @@ def chain_lines(points, j, more, vh, td, power):
             f"let tb{i} = 0",
             f"meas tran tb{i} WHEN v(ckr)={vh:.6g} TD={first} RISE={SKIP + 1 + NPER}",
             "end",
-            f"meas tran ta{i} WHEN v(ckr)={vh:.6g} TD={first} RISE={SKIP + 1}",
-            f"meas tran tf{i} WHEN v(ckr)={vh:.6g} TD={first} FALL={SKIP + 1}",
-            f"let per{i} = (tb{i} - ta{i}) / {NPER}",
         ]
-        if power:
-            out.append(f"meas tran ia{i} AVG i(vdd) FROM=$&ta{i} TO=$&tb{i}")
-        out.append(f"echo RESULT {i} $&per{i} $&ta{i} $&tf{i}" + (f" $&ia{i}" if power else ""))
+        out += result_lines(i, vh, first, power)
         if i < j + more:
             n_run = (SKIP + NPER + 1) * room(points[i], points[i + 1])
             out += [f"alter vc dc = {points[i + 1][1]:.6g}",
